@@ -1,0 +1,1 @@
+"""elmwood-gate clocking IP: benches, measurements and models."""

@@ -1,0 +1,87 @@
+"""SKY130 corner headers for development runs"""
+
+import os
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "elmwood.limits.toml"
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    combined = Path(root) / "sky130A" / "libs.tech" / "combined"
+    if not combined.is_dir():
+        raise RuntimeError(f"no sky130A kit under {root}")
+    return combined
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def header(corner):
+    """Model includes, temperature and supply for a corner of the limits file.
+
+    signoff writes its own header for every run it makes; this one serves block
+    benches run by hand while designing.
+    """
+    table = corners()
+    if corner not in table:
+        raise KeyError(f"unknown corner {corner!r}; known: {', '.join(table)}")
+    entry = table[corner]
+    process = entry["process"]
+    res = entry.get("res", "typical")
+    cap = entry.get("cap", "typical")
+    param = {"high": "high", "low": "low", "typical": "nom"}
+    base = pdk_root()
+    lines = [f"* {corner}"]
+    for name in ("MC_MM_SWITCH", "MC_PR_SWITCH"):
+        lines.append(f".param {name}=0")
+    for name in ("corner_factor", "process_mc_factor", "mismatch_factor"):
+        lines.append(f".param {name}=1")
+    files = [
+        f"continuous/parameters_fet_{process}.spice",
+        f"continuous/parameters_res_{param[res]}.spice",
+        f"continuous/parameters_cap_{param[cap]}.spice",
+        "continuous/models_global.spice",
+        "continuous/models_fet.spice",
+        "continuous/models_bjt.spice",
+        "continuous/models_diodes.spice",
+        "continuous/models_resistors.spice",
+        "continuous/models_capacitors.spice",
+        f"corners/{process}.spice",
+        f"corners/{process}/specialized_cells.spice",
+        f"rescap/res_{res}__cap_{cap}.spice",
+        f"rescap/res_{res}__cap_{cap}__lin.spice",
+    ]
+    for name in files:
+        path = base / name
+        if not path.is_file():
+            raise RuntimeError(f"kit file missing: {path}")
+        lines.append(f".include {path}")
+    lines.append(f".temp {entry['temp']}")
+    lines.append(f".param vdd={entry['vdd']}")
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    """One thread, no KLU, and the project root on the include path."""
+    return (
+        "set num_threads=1\n"
+        "set ng_nomodcheck\n"
+        "set norefvalue\n"
+        "set numdgt=10\n"
+        "set ngbehavior=hsa\n"
+        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n"
+    )
+
+
+if __name__ == "__main__":
+    import sys
+
+    sys.stdout.write(header(sys.argv[1] if len(sys.argv) > 1 else "typical"))
