@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,9 +19,13 @@ REF_PERIOD = 1 / REF_HZ
 DIVIDE = 20
 VCO_HZ = REF_HZ * DIVIDE
 TILE_HZ = VCO_HZ * 3 / 5
+# Injection pulls the ring up, so the 5/3 locking range is centred 16 MHz below 576 MHz in
+# free-running terms (tile_lock bench at typical: 551.8 to 568.0 MHz). The code is chosen for that.
+INJECTION_PULL = 16e6
+TILE_FREE_TARGET = TILE_HZ - INJECTION_PULL
 TILE_PER_REF = round(TILE_HZ / REF_HZ)
 PHASE_STEP = 1e-9
-LOOP_TIME = 2.5e-6
+LOOP_TIME = 2.0e-6
 PREROLL = 100e-9
 STEPS_COARSE = 50
 STEPS_FINE = 200
@@ -31,14 +36,17 @@ CP_CODES = [64e-6 * 1.12**code for code in range(8)]
 CP_NOMINAL = 100e-6
 KVCO_NOMINAL = 200e6
 TILE_CODES = 256
-INJ_STR = 3
+INJ_STR = 1
+WORKERS = 2
 
 KIT_CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4")
 
 # nodes set at time zero, so that neither ring rests at its balanced point
 VCO_KICK = "n1p"
 TILE_KICK = "ip"
-FILTER_C1 = "c1top"
+FILTER_C1 = "zero"
+SWITCH = "xp_inj0"
+SWITCH_GATE = "gate0"
 
 
 def progress(text):
@@ -69,7 +77,6 @@ class Bench:
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(spiceinit())
         (self.folder / "kit_cells.spice").write_text(kit_cells(KIT_CELLS))
-        self.cpu = 0.0
 
     def preamble(self, title):
         return "\n".join([
@@ -86,16 +93,13 @@ class Bench:
             "",
         ])
 
-    def simulate(self, name, deck):
-        """Run one deck; return its log. Any ngspice error fails the bench."""
+    def simulate(self, name, deck, may_fail=()):
+        """Run one deck; return its log. Any ngspice error fails the bench, except a failed
+        measure that the caller expects and checks itself."""
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
-        begin = os.times()
         result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
                                 capture_output=True, text=True)
-        end = os.times()
-        self.cpu += (end.children_user - begin.children_user) + (end.children_system
-                                                                  - begin.children_system)
         log = result.stdout + result.stderr
         (self.folder / f"{name}.log").write_text(log)
         if result.returncode != 0:
@@ -103,10 +107,22 @@ class Bench:
                                + "\n".join(log.splitlines()[-15:]))
         errors = [line for line in log.splitlines()
                   if re.search(r"\berror\b", line, re.IGNORECASE)
-                  and "no error" not in line.lower()]
+                  and "no error" not in line.lower()
+                  and not any(re.search(rf"measure\s+{name}\b", line) for name in may_fail)]
         if errors:
             raise RuntimeError(f"ngspice reported errors on {name}:\n" + "\n".join(errors[:10]))
         return log
+
+    def simulate_all(self, decks, may_fail=()):
+        """Run small decks two at a time; a bench of many oscillators in one deck is far slower,
+        because every oscillator's edges then limit the common time step."""
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            return list(pool.map(lambda item: self.simulate(*item, may_fail=may_fail), decks))
+
+    @staticmethod
+    def cpu():
+        times = os.times()
+        return times.children_user + times.children_system
 
 
 def spiceinit():
@@ -179,23 +195,24 @@ def ring_instance(index, band, vctrl):
 
 
 def ring_frequencies(bench, name, points):
-    """Frequency of clk960 for each (band, vctrl) point, one instance each in one deck."""
-    lines = [bench.preamble(f"ring tuning {name}"), "vip vdd 0 {vdd}"]
-    for index, (band, vctrl) in enumerate(points):
-        lines.append(ring_instance(index, band, vctrl))
-    kicks = " ".join(f"v(xvco{index}.{VCO_KICK})=0.2"
-                     for index in range(len(points)))
-    lines.append(f".ic {kicks}")
+    """Frequency of clk960 for each (band, vctrl) point, one deck each."""
     step = 1 / (STEPS_COARSE * VCO_HZ)
-    lines.append(f".tran {step:.4g} 40n 0 {step:.4g}")
-    lines.append(".control\nrun")
-    for index in range(len(points)):
-        lines.append(f"meas tran period{index} trig v(clk{index}) val={bench.vdd / 2} rise=8 "
-                     f"targ v(clk{index}) val={bench.vdd / 2} rise=18")
-    lines.append(".endc\n.end\n")
-    log = bench.simulate(name, "\n".join(lines))
-    values = measured(log, [f"period{index}" for index in range(len(points))])
-    return [10 / values[f"period{index}"] for index in range(len(points))]
+    level = bench.vdd / 2
+    decks = []
+    for index, (band, vctrl) in enumerate(points):
+        decks.append((f"{name}_{index}", "\n".join([
+            bench.preamble(f"ring tuning {name}, band {band}, {vctrl:.4f} V"),
+            "vip vdd 0 {vdd}",
+            ring_instance(0, band, vctrl),
+            f".ic v(xvco0.{VCO_KICK})=0.2",
+            f".tran {step:.4g} 40n 0 {step:.4g}",
+            ".control\nrun",
+            f"meas tran period0 trig v(clk0) val={level} td=10n rise=1 "
+            f"targ v(clk0) val={level} td=10n rise=11",
+            ".endc\n.end\n",
+        ])))
+    logs = bench.simulate_all(decks)
+    return [10 / measured(log, ["period0"])["period0"] for log in logs]
 
 
 def choose_band(bench, taps):
@@ -250,11 +267,12 @@ def choose_cp_code(kvco):
     return min(range(len(CP_CODES)), key=lambda code: abs(CP_CODES[code] * kvco - target))
 
 
-def tile_instance(index, code, clock):
+def tile_instance(index, code, clock, injection=False):
+    enable = "one" if injection else "zero"
     return "\n".join([
         f"xbias{index} ibcp{index} ibflt{index} ibvco{index} ibcml{index} ibtile{index} "
         f"ibtbuf{index} vdd 0 bias",
-        f"xtile{index} {clock} {bits(code, 8)} {bits(INJ_STR, 2)} zero one zero "
+        f"xtile{index} {clock} {bits(code, 8)} {bits(INJ_STR, 2)} {enable} one zero "
         f"ibtile{index} clki{index} clkq{index} cal{index} vdd 0 tile_top",
     ])
 
@@ -271,50 +289,105 @@ def clock_source(node, period, delay=0.0):
 
 
 def tile_frequencies(bench, name, codes):
-    """Free-running tile frequency (injection off) for each DAC code."""
-    lines = [bench.preamble(f"tile free-running {name}"), "vip vdd 0 {vdd}",
-             clock_source("clk960", 1 / VCO_HZ)]
-    for index, code in enumerate(codes):
-        lines.append(tile_instance(index, code, "clk960"))
-    kicks = " ".join(f"v(xtile{index}.{TILE_KICK})=0.3" for index in range(len(codes)))
-    lines.append(f".ic {kicks}")
+    """Free-running tile frequency (injection off) for each DAC code, one deck each."""
     step = 1 / (STEPS_COARSE * VCO_HZ)
-    lines.append(f".tran {step:.4g} 60n 0 {step:.4g}")
-    lines.append(".control\nrun")
-    for index in range(len(codes)):
-        lines.append(f"meas tran period{index} trig v(clki{index}) val={bench.vdd / 2} rise=10 "
-                     f"targ v(clki{index}) val={bench.vdd / 2} rise=20")
-    lines.append(".endc\n.end\n")
-    log = bench.simulate(name, "\n".join(lines))
-    values = measured(log, [f"period{index}" for index in range(len(codes))])
-    return [10 / values[f"period{index}"] for index in range(len(codes))]
+    level = bench.vdd / 2
+    decks = []
+    for code in codes:
+        decks.append((f"{name}_{code}", "\n".join([
+            bench.preamble(f"tile free-running {name}, code {code}"),
+            "vip vdd 0 {vdd}",
+            clock_source("clk960", 1 / VCO_HZ),
+            tile_instance(0, code, "clk960"),
+            f".ic v(xtile0.{TILE_KICK})=0.3",
+            f".tran {step:.4g} 60n 0 {step:.4g}",
+            ".control\nrun",
+            f"meas tran period0 trig v(clki0) val={level} td=20n rise=1 "
+            f"targ v(clki0) val={level} td=20n rise=9",
+            ".endc\n.end\n",
+        ])))
+    logs = bench.simulate_all(decks, may_fail=["period0"])
+    frequencies = []
+    for code, log in zip(codes, logs):
+        if re.search(r"measure\s+period0\b.*out of interval", log):
+            frequencies.append(None)
+        else:
+            frequencies.append(8 / measured(log, ["period0"])["period0"])
+    return frequencies
 
 
 def choose_tile_code(bench):
-    """DAC code whose free-running frequency is nearest the 5/3 target."""
+    """DAC code whose free-running frequency is nearest the 5/3 calibration target."""
+    target = TILE_FREE_TARGET
     coarse = list(range(0, TILE_CODES, 32)) + [TILE_CODES - 1]
-    progress("tile free-running frequency, coarse codes")
+    progress(f"tile free-running frequency, coarse codes, target {target / 1e6:.1f} MHz")
     frequencies = tile_frequencies(bench, "tile_coarse", coarse)
     for code, frequency in zip(coarse, frequencies):
-        progress(f"  code {code:3d}: {frequency / 1e6:7.1f} MHz")
+        progress(f"  code {code:3d}: " + (f"{frequency / 1e6:7.1f} MHz" if frequency
+                                          else "does not oscillate"))
+
+    # a ring that stops at the lowest codes is reported, and the search goes on above them
+    dead = [code for code, frequency in zip(coarse, frequencies) if frequency is None]
+    figure("tile_dead_codes", len(dead))
+    if dead and dead != coarse[:len(dead)]:
+        raise RuntimeError(f"tile ring stops at codes {dead}, not only at the bottom")
+    coarse, frequencies = coarse[len(dead):], frequencies[len(dead):]
+    if len(coarse) < 2:
+        raise RuntimeError("tile ring oscillates at fewer than two coarse codes")
     if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
         raise RuntimeError("tile frequency is not monotonic in the DAC code")
-    if not frequencies[0] < TILE_HZ < frequencies[-1]:
+    if not frequencies[0] < target < frequencies[-1]:
         raise RuntimeError(f"DAC span {frequencies[0] / 1e6:.1f} to {frequencies[-1] / 1e6:.1f} "
-                           f"MHz misses {TILE_HZ / 1e6:.0f} MHz")
-    upper = next(index for index, frequency in enumerate(frequencies) if frequency > TILE_HZ)
+                           f"MHz misses {target / 1e6:.1f} MHz")
+    upper = next(index for index, frequency in enumerate(frequencies) if frequency > target)
     code_low, code_high = coarse[upper - 1], coarse[upper]
     f_low, f_high = frequencies[upper - 1], frequencies[upper]
-    guess = round(code_low + (TILE_HZ - f_low) * (code_high - code_low) / (f_high - f_low))
+    guess = round(code_low + (target - f_low) * (code_high - code_low) / (f_high - f_low))
 
     fine = sorted({max(0, min(TILE_CODES - 1, guess + offset)) for offset in range(-3, 4)})
     progress(f"tile free-running frequency near code {guess}")
     frequencies = tile_frequencies(bench, "tile_fine", fine)
+    if None in frequencies:
+        raise RuntimeError("tile ring stops near the chosen code")
     for code, frequency in zip(fine, frequencies):
         progress(f"  code {code:3d}: {frequency / 1e6:7.1f} MHz")
-    best = min(range(len(fine)), key=lambda index: abs(frequencies[index] - TILE_HZ))
+    best = min(range(len(fine)), key=lambda index: abs(frequencies[index] - target))
     step = (frequencies[-1] - frequencies[0]) / (fine[-1] - fine[0])
     return fine[best], frequencies[best], step
+
+
+def switch_overdrive(bench, code):
+    """Overdrive of the injection switch in the gated window, at the chosen code.
+
+    The switch's source sits at the I common mode and its gate at the NAND's low level, so the
+    overdrive is their difference less the switch's threshold at its operating point.
+    """
+    step = 1 / (STEPS_COARSE * VCO_HZ)
+    switch = f"@m.xtile0.xdiv.{SWITCH}.msky130_fd_pr__pfet_01v8_lvt[vth]"
+    deck = "\n".join([
+        bench.preamble(f"injection switch overdrive, code {code}"),
+        "vip vdd 0 {vdd}",
+        clock_source("clk960", 1 / VCO_HZ),
+        tile_instance(0, code, "clk960", injection=True),
+        f".ic v(xtile0.{TILE_KICK})=0.3",
+        f".tran {step:.4g} 60n 0 {step:.4g}",
+        ".control",
+        "op",
+        f"let threshold = {switch}",
+        "set switch_vth = \"$&threshold\"",
+        "echo threshold = $switch_vth",
+        "run",
+        "let common = (v(xtile0.ip) + v(xtile0.in)) / 2",
+        "meas tran common_mode avg common from=30n to=60n",
+        f"meas tran gate_low min v(xtile0.xdiv.{SWITCH_GATE}) from=30n to=60n",
+        "let overdrive = common_mode - gate_low - abs($switch_vth)",
+        "echo overdrive = $&overdrive",
+        ".endc",
+        ".end",
+        "",
+    ])
+    log = bench.simulate("switch", deck)
+    return measured(log, ["overdrive", "common_mode", "gate_low", "threshold"])
 
 
 def loop_deck(bench, title, band, cp_code, dac_code, vctrl, ref_delay, release, stop,
@@ -422,7 +495,7 @@ def loop_figures(bench, release, stop):
                   float("nan"))
     lock_error = measure.lock_error(compared, fb_edges, lock_start, end)
 
-    slips, drift_cycles = measure.cycle_slips(tile_edges, lock_start, end,
+    slips, elapsed = measure.cycle_slips(tile_edges, lock_start, end,
                                               WINDOW_LOCK * TILE_PER_REF)
     window = [edge for edge in tile_edges if jitter_start <= edge <= stop]
     dj_pp, drift = measure.jitter_pp(window, 1 / TILE_HZ)
@@ -436,7 +509,7 @@ def loop_figures(bench, release, stop):
     figure("step_ps", first_step * 1e12)
     figure("peak_error_ps", peak * 1e12)
     figure("settle_ns", settle * 1e9)
-    figure("tile_cycles_window", drift_cycles + WINDOW_LOCK * TILE_PER_REF)
+    figure("tile_cycles_window", elapsed)
     return offsets, compared
 
 
@@ -453,6 +526,11 @@ def main():
     progress(f"DAC code {dac_code}: {tile_free / 1e6:.2f} MHz free-running, "
              f"{tile_step / 1e6:.2f} MHz per code")
 
+    switch = switch_overdrive(bench, dac_code)
+    progress(f"injection switch: threshold {switch['threshold']:.3f} V, "
+             f"I common mode {switch['common_mode']:.3f} V, gate low {switch['gate_low']:.3f} V")
+
+    figure("switch_overdrive_v", switch["overdrive"])
     figure("band", band)
     figure("vctrl_v", vctrl)
     figure("kvco_mhz_per_v", kvco / 1e6)
@@ -465,8 +543,8 @@ def main():
 
     release, stop = loop_runs(bench, band, cp_code, dac_code, vctrl)
     loop_figures(bench, release, stop)
-    figure("cpu_s", bench.cpu)
-    progress(f"done in {bench.cpu:.0f} s of ngspice CPU")
+    figure("cpu_s", bench.cpu())
+    progress(f"done in {bench.cpu():.0f} s of ngspice CPU")
 
 
 if __name__ == "__main__":
