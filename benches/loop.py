@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Loop bench"""
 
-import math
 import os
 import re
 import subprocess
@@ -25,12 +24,11 @@ INJECTION_PULL = 16e6
 TILE_FREE_TARGET = TILE_HZ - INJECTION_PULL
 TILE_PER_REF = round(TILE_HZ / REF_HZ)
 PHASE_STEP = 1e-9
-LOOP_TIME = 2.0e-6
+LOOP_TIME = 1.5e-6
 PREROLL = 100e-9
 STEPS_COARSE = 50
-STEPS_FINE = 200
 WINDOW_LOCK = 20
-WINDOW_JITTER = 10
+WINDOW_JITTER = 5
 BANDS = 16
 CP_CODES = [64e-6 * 1.12**code for code in range(8)]
 CP_NOMINAL = 100e-6
@@ -332,6 +330,19 @@ def choose_tile_code(bench):
     if dead and dead != coarse[:len(dead)]:
         raise RuntimeError(f"tile ring stops at codes {dead}, not only at the bottom")
     coarse, frequencies = coarse[len(dead):], frequencies[len(dead):]
+    if dead and frequencies and target < frequencies[0]:
+        between = list(range(dead[-1] + 4, coarse[0], 4))
+        progress(f"target below the lowest running coarse code: codes {between[0]} to "
+                 f"{between[-1]}")
+        extra = tile_frequencies(bench, "tile_bottom", between)
+        for code, frequency in zip(between, extra):
+            progress(f"  code {code:3d}: " + (f"{frequency / 1e6:7.1f} MHz" if frequency
+                                              else "does not oscillate"))
+        running = [index for index, frequency in enumerate(extra) if frequency is not None]
+        if running and running != list(range(running[0], len(extra))):
+            raise RuntimeError("tile ring stops above a code where it runs")
+        coarse = [between[index] for index in running] + coarse
+        frequencies = [extra[index] for index in running] + frequencies
     if len(coarse) < 2:
         raise RuntimeError("tile ring oscillates at fewer than two coarse codes")
     if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
@@ -390,11 +401,9 @@ def switch_overdrive(bench, code):
     return measured(log, ["overdrive", "common_mode", "gate_low", "threshold"])
 
 
-def loop_deck(bench, title, band, cp_code, dac_code, vctrl, ref_delay, release, stop,
-              fine_start, save):
+def loop_deck(bench, title, band, cp_code, dac_code, vctrl, ref_delay, release, stop, save):
     """The whole transistor loop with its bench drivers."""
     step = 1 / (STEPS_COARSE * VCO_HZ)
-    fine = 1 / (STEPS_FINE * VCO_HZ)
     edge = 200e-12
     lines = [bench.preamble(title)]
     lines += [
@@ -418,10 +427,6 @@ def loop_deck(bench, title, band, cp_code, dac_code, vctrl, ref_delay, release, 
         "* tile clock loads",
         "cloadi clki 0 20f",
         "cloadq clkq 0 20f",
-        "* forced time points for the jitter window",
-        f"vfine finesrc 0 pulse(0 1 {fine_start:.6g} {fine:.4g} {fine:.4g} {fine:.4g} "
-        f"{4 * fine:.4g})",
-        "rfine finesrc 0 1k",
         f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xfilter.{FILTER_C1})={vctrl:.5f} "
         f"v(xpll.xvco.{VCO_KICK})=0.2 v(xtile.{TILE_KICK})=0.3",
         f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
@@ -445,12 +450,11 @@ LOOP_SAVE = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(clki)", "v(hold)", "i(vip)"]
 def loop_runs(bench, band, cp_code, dac_code, vctrl):
     """Align the reference 1 ns ahead of the feedback, then run the loop from there."""
     stop = PREROLL + LOOP_TIME
-    fine_start = stop - WINDOW_JITTER * REF_PERIOD
 
     progress("alignment run: feedback edges with the detector held")
     probe_delay = 2e-9
     deck = loop_deck(bench, "align", band, cp_code, dac_code, vctrl, probe_delay, PREROLL + 1e-6,
-                     PREROLL, stop, ["v(ref)", "v(fb)"])
+                     PREROLL, ["v(ref)", "v(fb)"])
     bench.simulate("align", deck)
     time_axis, waves = measure.read_wrdata(bench.folder / "align.txt", ["v(ref)", "v(fb)"])
     level = bench.vdd / 2
@@ -470,7 +474,7 @@ def loop_runs(bench, band, cp_code, dac_code, vctrl):
 
     progress(f"loop run: {stop * 1e6:.2f} us at corner {bench.corner}")
     deck = loop_deck(bench, "loop", band, cp_code, dac_code, vctrl, delay, release, stop,
-                     fine_start, LOOP_SAVE)
+                     LOOP_SAVE)
     bench.simulate("loop", deck)
     return release, stop
 

@@ -96,8 +96,9 @@ that covers it. "Not built yet" means that the covering part is still on the pen
      - serious
      - A pulse shaper between clk960 and the NAND gives an injection window of about 20% of the
        clk960 period, clear of 1/3 and 1/2 at every corner.
-     - The pulse shaper is built into the tile divider. Locking at 3/2 was simulated on the tile
-       alone at typical (doc/datasheet.rst). The lock_range_3_2 row is not built yet (divider bench).
+     - The pulse shaper is built into the tile divider. On the tile alone at typical
+       (benches/blocks/tile_lock.sp, inj_str 1) codes 96 to 108 lock at 3/2, about 30 MHz. The
+       lock_range_3_2 row at every corner is not built yet (divider bench).
    * - R2
      - Calibration runs with injection off, and injection shifts the centre of the locking range,
        so the stored code can lie outside the range while the lock_range rows pass.
@@ -105,7 +106,11 @@ that covers it. "Not built yet" means that the covering part is still on the pen
      - The divider bench must take the code that calibration would store (injection off) and count
        the range only if that code, with its residual, locks. CAL gets a per-ratio count offset for
        the measured shift.
-     - Not built yet (divider bench and CAL).
+     - The case holds in simulation. On the tile alone at typical (benches/blocks/tile_lock.sp)
+       the code whose free-running frequency is 576 MHz (87) does not lock at 5/3, while codes 78
+       to 84 (551.8 to 568.0 MHz free-running) do. The loop bench therefore calibrates to 560 MHz.
+       The divider-bench check and the CAL offset are not built yet (calibration_offset in
+       signoff/pending).
    * - R3
      - A CTRL write that keeps a failed ratio is refused whole, so restart and enable cannot be
        written, and with every ratio failed only a hardware reset recovers the IP.

@@ -76,3 +76,11 @@ def test_tile_code_refuses_a_span_that_misses(monkeypatch):
     monkeypatch.setattr(loop, "tile_frequencies", _fake_ring(lambda code: 600e6 + 1e6 * code))
     with pytest.raises(RuntimeError):
         loop.choose_tile_code(_Bench())
+
+
+def test_tile_code_searches_above_a_dead_bottom(monkeypatch):
+    monkeypatch.setattr(loop, "tile_frequencies", _fake_ring(
+        lambda code: None if code < 10 else 520e6 + 2.5e6 * code))
+    code, frequency, step = loop.choose_tile_code(_Bench())
+    assert code == 16
+    assert frequency == pytest.approx(560e6)

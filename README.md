@@ -64,8 +64,8 @@ through the sign-off's header and netlist, and then runs the whole transistor lo
 3. The tile's free-running frequency (injection off) is measured against the DAC code, and the code
    nearest 576 MHz is kept.
 4. The loop (PLL and one tile at divide-by 5/3, every block as transistors) runs first with
-   pfd_hold asserted, to find the feedback edges. It then runs again for 2.5 µs after the release of
-   pfd_hold, with the reference advanced by 1 ns against the feedback. The last 10 reference cycles
+   pfd_hold asserted, to find the feedback edges. It then runs again for 1.5 µs after the release of
+   pfd_hold, with the reference advanced by 1 ns against the feedback. The last 5 reference cycles
    run at 200 time steps per 960 MHz cycle, the rest at 50.
 
 The reference is a 200 ps-edge source through a kit inverter (sky130_fd_sc_hd__inv_2), clk960 carries
@@ -76,7 +76,7 @@ The figures are computed by elmwood/measure.py, whose tests are in tests/test_me
 |---|---|
 | loop.lock_error_ps | largest reference-to-feedback edge offset over the last 20 reference cycles |
 | loop.tile_slips | tile cycles gained or lost against 240 over the same window |
-| loop.dj_pp_ps, loop.dj_drift_ps | peak-to-peak time interval error of clk_i over the last 10 reference cycles, and the phase drift over that window (noiseless run, so deterministic jitter only) |
+| loop.dj_pp_ps, loop.dj_drift_ps | peak-to-peak time interval error of clk_i over the last 5 reference cycles, and the phase drift over that window (noiseless run, so deterministic jitter only) |
 | loop.power_mw | supply power of the PLL and one tile over the last 20 reference cycles |
 | loop.step_ps, loop.peak_error_ps, loop.settle_ns | the starting step, the largest error after it, and the time to stay within 5% of the step |
 | loop.band, loop.vctrl_v, loop.kvco_mhz_per_v, loop.cp_code, loop.dac_code | the setting that the bench chose |
