@@ -11,7 +11,10 @@ fast (ff, 1.89 V, −40 °C, resistors and capacitors low). No mismatch run has 
 Closed loop
 -----------
 
-LOOP_TABLE
+The closed-loop figures of the loop bench at each corner (lock error, tile slips, power,
+deterministic jitter, and the band, codes and control voltage that the bench chose) are in the
+results table of the README. The loop bench prints the injection switch overdrive too: 1.01 V at
+typical, 0.97 V at slow and 1.13 V at fast, at the code chosen for 5/3 with inj_str 1.
 
 Bias
 ----

@@ -36,7 +36,35 @@ circuits/pll_top.spice and circuits/tile_top.spice wire the blocks together.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the loop bench (benches/loop.py) on transistor schematics, in the run of
+`make check` on a clean clone (`signoff run signoff/elmwood.toml`, 1.5 µs after the step). No figure
+comes from the model or from an extracted layout yet, and the run is noiseless, so the jitter figure
+is deterministic jitter only.
+
+| figure | limit | typical | slow | fast | source |
+|---|---|---|---|---|---|
+| loop.lock_error_ps | at most 100 ps | 34.9 | 64.0 | 28.8 | loop bench, schematic |
+| loop.tile_slips | 0 cycles | 0 | 0 | 0 (239.9 cycles) | loop bench, schematic |
+| loop.power_mw | at most 18 mW (typical) | 5.16 | 4.98 | 5.60 | loop bench, schematic |
+| loop.dj_pp_ps (drift) | at most 30 ps (slow) | 36.2 (7.9) | 31.7 (8.0), unmet | 223 (−3.9), see below | loop bench, schematic |
+| loop.switch_overdrive_v | at least 0.3 V (plan) | 1.01 | 0.97 | 1.13 | loop bench, schematic |
+| loop.band, loop.vctrl_v | 0.60 to 1.10 V (plan) | 7, 0.786 V | 6, 0.778 V | 15, 0.709 V | loop bench, schematic |
+| loop.kvco_mhz_per_v, loop.cp_code | | 274, 1 | 204, 4 | 230, 3 | loop bench, schematic |
+| loop.dac_code (free-running) | | 79 (559.4 MHz) | 115 (559.1 MHz) | 24 (562.3 MHz) | loop bench, schematic |
+
+The rows loop_lock_typical, tile_lock_typical, loop_lock, tile_lock and power are met. Every other
+row stands in signoff/pending with its reason, and `make check` prints that list. At the fast corner
+the tile counts 239.9 cycles against 240 in the window, which rounds to no slip, but its clock shows
+223 ps of peak-to-peak time interval error, so it sits at the edge of its locking range there. The DAC
+step is 5.6 MHz per code at that corner, coarser than the planned 3 MHz, and this stands as an open
+item too. The lock
+transient and the VCO bands at typical are plotted in doc/plots/ by scripts/plots.py, from the
+development run at typical over the same 1.6 µs, whose figures equal the CI run's. Block figures are in doc/datasheet.rst, and the
+review of the plan in doc/design_review.rst.
+
+![lock transient](doc/plots/lock_transient.png)
+
+![VCO bands](doc/plots/vco_tuning.png)
 
 ## Set-up
 
@@ -65,8 +93,8 @@ through the sign-off's header and netlist, and then runs the whole transistor lo
    nearest 576 MHz is kept.
 4. The loop (PLL and one tile at divide-by 5/3, every block as transistors) runs first with
    pfd_hold asserted, to find the feedback edges. It then runs again for 1.5 µs after the release of
-   pfd_hold, with the reference advanced by 1 ns against the feedback. The last 5 reference cycles
-   run at 200 time steps per 960 MHz cycle, the rest at 50.
+   pfd_hold, with the reference advanced by 1 ns against the feedback. The time step is at most
+   1/50 of a 960 MHz cycle (trap), and far smaller at the clock edges.
 
 The reference is a 200 ps-edge source through a kit inverter (sky130_fd_sc_hd__inv_2), clk960 carries
 100 fF of route to the tile, and the IP has its own supply, so the power figure is the IP's alone.
@@ -83,7 +111,20 @@ The figures are computed by elmwood/measure.py, whose tests are in tests/test_me
 | loop.switch_overdrive_v | overdrive of the tile's injection switch when it conducts |
 | loop.cpu_s | ngspice CPU time of the whole bench at that corner |
 
-CPU_TABLE
+The loop bench is the longest run. It takes far more than the plan's 20 minutes a corner, because
+the solver needs about 4.5 iterations and 20 ms for every time point of the 600-transistor loop
+(doc/failures/loop-cpu_time.md). Its ngspice CPU time (loop.cpu_s, the whole bench: block
+measurements, alignment run and loop run) was:
+
+| corner | CI run, 1.5 µs after the step, whole bench | development run, 2.0 µs after the step, with forced time points at the end |
+|---|---|---|
+| typical | 2640 s (44 min) | about 79 min for the loop run alone |
+| slow | 2303 s (38 min) | about 75 min for the loop run alone |
+| fast | FAST_CPU | about 82 min for the loop run alone |
+Each corner runs on one core, and `signoff run` takes the three corners in parallel, so `make check`
+takes about as long as the slowest corner. Every corner is over 30 minutes, so the specification's
+two-run scheme (a behavioural settling run and ten reference cycles on transistors) is the next step
+for the loop bench.
 
 ## Repository
 
