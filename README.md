@@ -43,10 +43,10 @@ is deterministic jitter only.
 
 | figure | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
-| loop.lock_error_ps | at most 100 ps | 34.9 | 64.0 | 28.8 | loop bench, schematic |
-| loop.tile_slips | 0 cycles | 0 | 0 | 0 (239.9 cycles) | loop bench, schematic |
+| loop.lock_error_ps | at most 100 ps | 34.9 | 64.0 | 34.7 | loop bench, schematic |
+| loop.tile_slips | 0 cycles | 0 | 0 | 0 (239.97 cycles) | loop bench, schematic |
 | loop.power_mw | at most 18 mW (typical) | 5.16 | 4.98 | 5.60 | loop bench, schematic |
-| loop.dj_pp_ps (drift) | at most 30 ps (slow) | 36.2 (7.9) | 31.7 (8.0), unmet | 223 (−3.9), see below | loop bench, schematic |
+| loop.dj_pp_ps (drift) | at most 30 ps (slow) | 36.2 (7.9) | 31.7 (8.0), unmet | 229 (3.9), see below | loop bench, schematic |
 | loop.switch_overdrive_v | at least 0.3 V (plan) | 1.01 | 0.97 | 1.13 | loop bench, schematic |
 | loop.band, loop.vctrl_v | 0.60 to 1.10 V (plan) | 7, 0.786 V | 6, 0.778 V | 15, 0.709 V | loop bench, schematic |
 | loop.kvco_mhz_per_v, loop.cp_code | | 274, 1 | 204, 4 | 230, 3 | loop bench, schematic |
@@ -54,8 +54,8 @@ is deterministic jitter only.
 
 The rows loop_lock_typical, tile_lock_typical, loop_lock, tile_lock and power are met. Every other
 row stands in signoff/pending with its reason, and `make check` prints that list. At the fast corner
-the tile counts 239.9 cycles against 240 in the window, which rounds to no slip, but its clock shows
-223 ps of peak-to-peak time interval error, so it sits at the edge of its locking range there. The DAC
+the tile counts 239.97 cycles against 240 in the window, so it does not slip, but its clock shows
+229 ps of peak-to-peak time interval error, so it sits at the edge of its locking range there. The DAC
 step is 5.6 MHz per code at that corner, coarser than the planned 3 MHz, and this stands as an open
 item too. The lock
 transient and the VCO bands at typical are plotted in doc/plots/ by scripts/plots.py, from the
@@ -120,9 +120,10 @@ measurements, alignment run and loop run) was:
 |---|---|---|
 | typical | 2640 s (44 min) | about 79 min for the loop run alone |
 | slow | 2303 s (38 min) | about 75 min for the loop run alone |
-| fast | FAST_CPU | about 82 min for the loop run alone |
+| fast | 3117 s (52 min) | about 82 min for the loop run alone |
 Each corner runs on one core, and `signoff run` takes the three corners in parallel, so `make check`
-takes about as long as the slowest corner. Every corner is over 30 minutes, so the specification's
+takes about as long as the slowest corner: on 8 cores the whole `.ci/run` took about 52 minutes, of
+which the specification check took 2643 s. Every corner is over 30 minutes, so the specification's
 two-run scheme (a behavioural settling run and ten reference cycles on transistors) is the next step
 for the loop bench.
 
