@@ -106,7 +106,8 @@ class Bench:
         errors = [line for line in log.splitlines()
                   if re.search(r"\berror\b", line, re.IGNORECASE)
                   and "no error" not in line.lower()
-                  and not any(re.search(rf"measure\s+{name}\b", line) for name in may_fail)]
+                  and not any(re.search(rf"measure\s+{expected}\b", line)
+                          for expected in may_fail)]
         if errors:
             raise RuntimeError(f"ngspice reported errors on {name}:\n" + "\n".join(errors[:10]))
         return log
@@ -314,15 +315,19 @@ def tile_frequencies(bench, name, codes):
     return frequencies
 
 
+def report_codes(codes, frequencies):
+    for code, frequency in zip(codes, frequencies):
+        progress(f"  code {code:3d}: " + (f"{frequency / 1e6:7.1f} MHz" if frequency
+                                          else "does not oscillate"))
+
+
 def choose_tile_code(bench):
     """DAC code whose free-running frequency is nearest the 5/3 calibration target."""
     target = TILE_FREE_TARGET
     coarse = list(range(0, TILE_CODES, 32)) + [TILE_CODES - 1]
     progress(f"tile free-running frequency, coarse codes, target {target / 1e6:.1f} MHz")
     frequencies = tile_frequencies(bench, "tile_coarse", coarse)
-    for code, frequency in zip(coarse, frequencies):
-        progress(f"  code {code:3d}: " + (f"{frequency / 1e6:7.1f} MHz" if frequency
-                                          else "does not oscillate"))
+    report_codes(coarse, frequencies)
 
     # a ring that stops at the lowest codes is reported, and the search goes on above them
     dead = [code for code, frequency in zip(coarse, frequencies) if frequency is None]
@@ -335,9 +340,7 @@ def choose_tile_code(bench):
         progress(f"target below the lowest running coarse code: codes {between[0]} to "
                  f"{between[-1]}")
         extra = tile_frequencies(bench, "tile_bottom", between)
-        for code, frequency in zip(between, extra):
-            progress(f"  code {code:3d}: " + (f"{frequency / 1e6:7.1f} MHz" if frequency
-                                              else "does not oscillate"))
+        report_codes(between, extra)
         running = [index for index, frequency in enumerate(extra) if frequency is not None]
         if running and running != list(range(running[0], len(extra))):
             raise RuntimeError("tile ring stops above a code where it runs")
@@ -358,10 +361,9 @@ def choose_tile_code(bench):
     fine = sorted({max(0, min(TILE_CODES - 1, guess + offset)) for offset in range(-3, 4)})
     progress(f"tile free-running frequency near code {guess}")
     frequencies = tile_frequencies(bench, "tile_fine", fine)
+    report_codes(fine, frequencies)
     if None in frequencies:
         raise RuntimeError("tile ring stops near the chosen code")
-    for code, frequency in zip(fine, frequencies):
-        progress(f"  code {code:3d}: {frequency / 1e6:7.1f} MHz")
     best = min(range(len(fine)), key=lambda index: abs(frequencies[index] - target))
     step = (frequencies[-1] - frequencies[0]) / (fine[-1] - fine[0])
     return fine[best], frequencies[best], step
