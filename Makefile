@@ -3,10 +3,11 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 SIM := build/sim
+LONG := build/long
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim plots test check signoff pending clean
+.PHONY: all deps sim plots loop-long duty runt test check pending clean
 
 all: check
 
@@ -18,13 +19,30 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
-# loop at the typical corner, then its plots
+# model and loop benches at the typical corner, then their plots
+# signoff sim exits non-zero on a missed row, so the verdicts are printed and only a failed
+# simulation stops the target.
 sim: deps
-	signoff sim signoff/elmwood.toml loop --corner typical --out $(SIM)
-	$(MAKE) plots
+	-signoff sim signoff/elmwood.toml model --corner typical --out $(SIM)/model
+	-signoff sim signoff/elmwood.toml loop --corner typical --out $(SIM)/loop
+	@$(PYTHON) scripts/bench_status.py $(SIM)/model/spec/model/typical $(SIM)/loop/spec/loop/typical
+	$(MAKE) --no-print-directory plots
 
 plots: deps
-	$(PYTHON) scripts/plots.py $(SIM)/spec/loop/typical doc/plots
+	$(PYTHON) scripts/plots.py $(SIM)/model/spec/model/typical $(SIM)/loop/spec/loop/typical doc/plots
+
+# the first loop's whole-transistor run, 1.5 us after a 1 ns step, at the typical corner
+loop-long: deps
+	-signoff sim benches/loop_long.toml loop --corner typical --out $(LONG)
+	@$(PYTHON) scripts/bench_status.py $(LONG)/spec/loop/typical
+
+# the tile's duty under mismatch (16 samples) and its runt check, at the slow corner
+duty: deps
+	-signoff sim benches/tile_sweeps.toml duty --corner slow --samples 16 --out build/duty
+
+runt: deps
+	-signoff sim benches/tile_sweeps.toml runt --corner slow --out build/runt
+	@$(PYTHON) scripts/bench_status.py build/runt/spec/runt/slow
 
 test: deps
 	$(PYTHON) -m pytest -q tests

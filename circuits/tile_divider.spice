@@ -1,8 +1,8 @@
 * Tile quadrature divider
 
 .subckt tile_divider_stage inp inn outp outn tail vdd vss
-xin_p outn inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, Vgs about 0.85 V leaves the tail 0.3 V
-xin_n outp inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xin_p
+xin_p outn inp tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 0.25 um keeps gds under the latch gain up to 330 uA at the fast corner
+xin_n outp inn tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches xin_p
 xload_p outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; lvt diode load keeps the common mode above 1.1 V
 xload_n outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xload_p
 xlatch_p outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; wider than the diode for the hysteresis a two-stage ring needs
@@ -21,6 +21,13 @@ xna y a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stack of two at the pfet width
 .ends tile_divider_nand2
 
+.subckt tile_divider_nor2 a b y vdd vss wp=3 wn=1
+xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb y b m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends tile_divider_nor2
+
 .subckt tile_divider_nand3 a b c y vdd vss
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; only the rise back to off, so small
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; only the rise back to off, so small
@@ -30,67 +37,140 @@ xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; static enable at the bottom
 .ends tile_divider_nand3
 
-.subckt tile_divider_nor2 a b y vdd vss
-xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of two, so three times the nfet width
-xpb y b m vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matches xpa
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-down, small
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-down, small
-.ends tile_divider_nor2
+.subckt tile_divider_switch s d gate vdd
+xp d gate s vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum, carries at most 4 uA
+.ends tile_divider_switch
 
-.subckt tile_divider clk960 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 inj_str0 inj_str1 inj_en ib ip in qp qn vdd vss
+.subckt tile_divider clk960 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 range0 range1 inj_str0 inj_str1 inj_en ib ip in qp qn vdd vss
 
 * Form the quadrature ring
 xstage_i qn qp ip in tail_i vdd vss tile_divider_stage
 xstage_q ip in qp qn tail_q vdd vss tile_divider_stage
-xc_ip ip vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 ; sets the span of the DAC to 480 to 720 MHz at every corner
-xc_in in vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 ; sets the span of the DAC to 480 to 720 MHz at every corner
-xc_qp qp vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 ; sets the span of the DAC to 480 to 720 MHz at every corner
-xc_qn qn vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 ; sets the span of the DAC to 480 to 720 MHz at every corner
+xc_ip ip vss sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 ; puts 480 MHz above code 24 of range 0 at the fast corner and swamps the buffer's gate load
+xc_in in vss sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 ; matches xc_ip
+xc_qp qp vss sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 ; matches xc_ip
+xc_qn qn vss sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 ; matches xc_ip
 
-* Mirror the bias into the DAC and the tails
-xp_ref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 units of 0.25 uA take the 10 uA bias
-xp_base sum ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; base of 10 uA puts code 0 below 480 MHz at fast
-xp_cell0 cell0 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 unit of 0.25 uA, long for matching
-xp_sw0 sum bit0_b cell0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch drop under 20 mV
+* Mirror the bias into the DAC
+xp_ref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 40 units of 0.25 uA take the 10 uA bias
+xp_base sum ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=240 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; base of 240 units holds the step near 1 MHz and code 0 above the start-up current
+
+* Switch the binary LSBs
 xinv_bit0 dac0 bit0_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xp_cell1 cell1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 units of 0.25 uA, long for matching
-xp_sw1 sum bit1_b cell1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch drop under 20 mV
 xinv_bit1 dac1 bit1_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xp_cell2 cell2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 4 units of 0.25 uA, long for matching
-xp_sw2 sum bit2_b cell2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch drop under 20 mV
 xinv_bit2 dac2 bit2_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xp_cell3 cell3 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 8 units of 0.25 uA, long for matching
-xp_sw3 sum bit3_b cell3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch drop under 20 mV
 xinv_bit3 dac3 bit3_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xp_cell4 cell4 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 16 units of 0.25 uA, long for matching
-xp_sw4 sum bit4_b cell4 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch drop under 20 mV
+xp_cell0 cell0 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit, 8 um2 so that 15 units and a segment differ by under a third of a unit at 3 sigma
+xp_cell1 cell1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units
+xp_cell2 cell2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four units
+xp_cell3 cell3 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; eight units
+xsw0 cell0 sum bit0_b vdd tile_divider_switch
+xsw1 cell1 sum bit1_b vdd tile_divider_switch
+xsw2 cell2 sum bit2_b vdd tile_divider_switch
+xsw3 cell3 sum bit3_b vdd tile_divider_switch
+
+* Switch the thermometer segments
+* Segment k carries 16 units and conducts when dac[7:4] is k or more. Its switches form the decode directly, so no segment turns off as the code rises.
 xinv_bit4 dac4 bit4_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xp_cell5 cell5 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 32 units of 0.25 uA, long for matching
-xp_sw5 sum bit5_b cell5 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch drop under 20 mV
 xinv_bit5 dac5 bit5_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xp_cell6 cell6 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 64 units of 0.25 uA, long for matching
-xp_sw6 sum bit6_b cell6 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; switch drop under 20 mV
 xinv_bit6 dac6 bit6_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xp_cell7 cell7 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=128 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 128 units of 0.25 uA, long for matching
-xp_sw7 sum bit7_b cell7 vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; switch drop under 20 mV
 xinv_bit7 dac7 bit7_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xn_sum sum sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; DAC output diode, 1:3 to each tail
-xn_tail_i tail_i sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 30 to 221 uA over the code, wide for a low Vdsat
-xn_tail_q tail_q sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xn_tail_i
+xp_seg1 seg1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xs1a seg1 sum bit7_b vdd tile_divider_switch
+xs1b seg1 sum bit6_b vdd tile_divider_switch
+xs1c seg1 sum bit5_b vdd tile_divider_switch
+xs1d seg1 sum bit4_b vdd tile_divider_switch
+xp_seg2 seg2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xs2a seg2 sum bit7_b vdd tile_divider_switch
+xs2b seg2 sum bit6_b vdd tile_divider_switch
+xs2c seg2 sum bit5_b vdd tile_divider_switch
+xp_seg3 seg3 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xs3a seg3 sum bit7_b vdd tile_divider_switch
+xs3b seg3 sum bit6_b vdd tile_divider_switch
+xs3c seg3 s3c bit5_b vdd tile_divider_switch
+xs3d s3c sum bit4_b vdd tile_divider_switch
+xp_seg4 seg4 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xs4a seg4 sum bit7_b vdd tile_divider_switch
+xs4b seg4 sum bit6_b vdd tile_divider_switch
+xp_seg5 seg5 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xs5a seg5 sum bit7_b vdd tile_divider_switch
+xs5b seg5 s5b bit6_b vdd tile_divider_switch
+xs5c s5b sum bit5_b vdd tile_divider_switch
+xs5d s5b sum bit4_b vdd tile_divider_switch
+xp_seg6 seg6 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xs6a seg6 sum bit7_b vdd tile_divider_switch
+xs6b seg6 s6b bit6_b vdd tile_divider_switch
+xs6c s6b sum bit5_b vdd tile_divider_switch
+xp_seg7 seg7 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xs7a seg7 sum bit7_b vdd tile_divider_switch
+xs7b seg7 s7b bit6_b vdd tile_divider_switch
+xs7c s7b s7c bit5_b vdd tile_divider_switch
+xs7d s7c sum bit4_b vdd tile_divider_switch
+xp_seg8 seg8 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xs8a seg8 sum bit7_b vdd tile_divider_switch
+xp_seg9 seg9 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xs9a seg9 s9a bit7_b vdd tile_divider_switch
+xs9b s9a sum bit6_b vdd tile_divider_switch
+xs9c s9a sum bit5_b vdd tile_divider_switch
+xs9d s9a sum bit4_b vdd tile_divider_switch
+xp_seg10 seg10 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xs10a seg10 s10a bit7_b vdd tile_divider_switch
+xs10b s10a sum bit6_b vdd tile_divider_switch
+xs10c s10a sum bit5_b vdd tile_divider_switch
+xp_seg11 seg11 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xs11a seg11 s11a bit7_b vdd tile_divider_switch
+xs11b s11a sum bit6_b vdd tile_divider_switch
+xs11c s11a s11c bit5_b vdd tile_divider_switch
+xs11d s11c sum bit4_b vdd tile_divider_switch
+xp_seg12 seg12 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xs12a seg12 s12a bit7_b vdd tile_divider_switch
+xs12b s12a sum bit6_b vdd tile_divider_switch
+xp_seg13 seg13 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xs13a seg13 s13a bit7_b vdd tile_divider_switch
+xs13b s13a s13b bit6_b vdd tile_divider_switch
+xs13c s13b sum bit5_b vdd tile_divider_switch
+xs13d s13b sum bit4_b vdd tile_divider_switch
+xp_seg14 seg14 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xs14a seg14 s14a bit7_b vdd tile_divider_switch
+xs14b s14a s14b bit6_b vdd tile_divider_switch
+xs14c s14b sum bit5_b vdd tile_divider_switch
+xp_seg15 seg15 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xs15a seg15 s15a bit7_b vdd tile_divider_switch
+xs15b s15a s15b bit6_b vdd tile_divider_switch
+xs15c s15b s15c bit5_b vdd tile_divider_switch
+xs15d s15c sum bit4_b vdd tile_divider_switch
+
+* Scale the DAC by range
+* range[1:0] sets the sum diode to 15, 11, 8 or 6 fingers against 16 in each tail, so the ranges step by about 1.35 in current. Scaling the whole DAC keeps the relative step the same in every range, and the ring capacitance stays fixed because a switched capacitor on the ring nodes stopped the ring.
+xnand_r2 range0 range1 diode_a vdd vss tile_divider_nand2 ; on below range 3
+xinv_r1 range1 diode_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; on below range 2
+xnor_r0 range0 range1 diode_c vdd vss tile_divider_nor2 wp=1 wn=0.42 ; on in range 0 only
+xn_sum sum sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; six fingers always on
+xn_sum_a sum_a sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two more below range 3
+xn_sw_a sum diode_a sum_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drop under 10 mV
+xn_sum_b sum_b sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three more below range 2
+xn_sw_b sum diode_b sum_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drop under 10 mV
+xn_sum_c sum_c sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four more in range 0
+xn_sw_c sum diode_c sum_c vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drop under 10 mV
+
+* Mirror the DAC into the tails
+xn_tail_i tail_i sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 64 uA at range 0 code 0 for a sure start, 330 uA at the top
+xn_tail_q tail_q sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xn_tail_i
 
 * Copy I and Q to CMOS
-* The comparators trip off centre, which narrows the AND of the two copies below 90 degrees. Their delay moves the window from 90-180 degrees of I onto the falling I crossing.
+* The window is the AND of CMOS copies of I and Q, narrowed below 90 degrees by the comparators' offset and carried toward the falling I crossing by their delay.
+* A short across I only ever advances this ring, so the locking range sits above the free-running frequency and calibration centres each code in the range it measures.
 xcmpa_n cmpa_x in cmpa_t vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; wider than the other side for the offset that narrows the window
 xcmpa_p cmpa_o ip cmpa_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small gate load on the ring
 xcmpa_lx cmpa_x cmpa_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
 xcmpa_lo cmpa_o cmpa_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches the mirror diode
-xcmpa_tail cmpa_t sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 times the DAC current, so the delay tracks the ring period
+xcmpa_tail cmpa_t sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=21 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.3 ring tails, as in the first window, so the delay tracks the ring period
 xinv_cmpa cmpa_o win_a vdd vss tile_divider_inv wp=1 wn=0.5 ; light load on the comparator
 xcmpb_n cmpb_x qn cmpb_t vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; wider than the other side for the offset that narrows the window
 xcmpb_p cmpb_o qp cmpb_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small gate load on the ring
 xcmpb_lx cmpb_x cmpb_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
 xcmpb_lo cmpb_o cmpb_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches the mirror diode
-xcmpb_tail cmpb_t sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 times the DAC current, so the delay tracks the ring period
+xcmpb_tail cmpb_t sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=21 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.3 ring tails, as in the first window, so the delay tracks the ring period
 xinv_cmpb cmpb_o win_b vdd vss tile_divider_inv wp=1 wn=0.5 ; light load on the comparator
 xnand_win win_a win_b window_b vdd vss tile_divider_nand2 ; minimum
 xinv_win window_b window vdd vss tile_divider_inv wp=2 wn=1 ; drives three NAND inputs
@@ -111,33 +191,92 @@ xinv_en2 en2_b en2 vdd vss tile_divider_inv ; static, minimum
 * Gate the injection switches
 * Each finger has its own NAND, so strength code k enables 1 + k unit switches.
 xnand_gate0 pulse window inj_en gate0 vdd vss tile_divider_nand3 ; pulls the gate to vss for the overdrive
-xp_inj0 ip gate0 in vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unit switch, lvt for 0.3 V overdrive at ss and -40 C
+xp_inj0 ip gate0 in vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; unit switch, lvt for 0.3 V overdrive at ss and -40 C, twice the first unit for the 16-finger ring
 xnand_gate1 pulse window en1 gate1 vdd vss tile_divider_nand3 ; pulls the gate to vss for the overdrive
-xp_inj1 ip gate1 in vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one unit for inj_str0
+xp_inj1 ip gate1 in vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; one unit for inj_str0
 xnand_gate2 pulse window en2 gate2 vdd vss tile_divider_nand3 ; pulls the gate to vss for the overdrive
-xp_inj2 ip gate2 in vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two units for inj_str1
+xp_inj2 ip gate2 in vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; two units for inj_str1
 
 * Add wire load estimates
-* 2 fF on short local nets, 4 fF on the ring outputs that also run to the buffer
+* 4 fF on the ring outputs that also run to the buffer, 5 fF on the mirror rails across the DAC, 1 to 3 fF on local nets
 cw_ip ip vss 4f ; wire load estimate
 cw_in in vss 4f ; wire load estimate
 cw_qp qp vss 4f ; wire load estimate
 cw_qn qn vss 4f ; wire load estimate
+cw_ib ib vss 5f ; wire load estimate
+cw_sum sum vss 5f ; wire load estimate
+cw_window window vss 3f ; wire load estimate
+cw_pulse pulse vss 3f ; wire load estimate
 cw_tail_i tail_i vss 1f ; wire load estimate
 cw_tail_q tail_q vss 1f ; wire load estimate
-cw_sum sum vss 3f ; wire load estimate
-cw_ib ib vss 2f ; wire load estimate
+cw_cmpa_x cmpa_x vss 1f ; wire load estimate
 cw_cmpa_o cmpa_o vss 1f ; wire load estimate
+cw_cmpa_t cmpa_t vss 1f ; wire load estimate
+cw_cmpb_x cmpb_x vss 1f ; wire load estimate
 cw_cmpb_o cmpb_o vss 1f ; wire load estimate
+cw_cmpb_t cmpb_t vss 1f ; wire load estimate
 cw_win_a win_a vss 1f ; wire load estimate
 cw_win_b win_b vss 1f ; wire load estimate
-cw_window window vss 3f ; wire load estimate
+cw_window_b window_b vss 1f ; wire load estimate
 cw_clk_b clk_b vss 1f ; wire load estimate
+cw_dl1 dl1 vss 1f ; wire load estimate
+cw_dl2 dl2 vss 1f ; wire load estimate
 cw_clk_late clk_late vss 1f ; wire load estimate
-cw_pulse pulse vss 3f ; wire load estimate
-cw_gate0 gate0 vss 2f ; wire load estimate
-cw_gate1 gate1 vss 2f ; wire load estimate
-cw_gate2 gate2 vss 2f ; wire load estimate
+cw_gate0 gate0 vss 1f ; wire load estimate
+cw_gate1 gate1 vss 1f ; wire load estimate
+cw_gate2 gate2 vss 1f ; wire load estimate
+cw_en1_b en1_b vss 1f ; wire load estimate
 cw_en1 en1 vss 1f ; wire load estimate
+cw_en2_b en2_b vss 1f ; wire load estimate
 cw_en2 en2 vss 1f ; wire load estimate
+cw_bit0_b bit0_b vss 1f ; wire load estimate
+cw_bit1_b bit1_b vss 1f ; wire load estimate
+cw_bit2_b bit2_b vss 1f ; wire load estimate
+cw_bit3_b bit3_b vss 1f ; wire load estimate
+cw_bit4_b bit4_b vss 1f ; wire load estimate
+cw_bit5_b bit5_b vss 1f ; wire load estimate
+cw_bit6_b bit6_b vss 1f ; wire load estimate
+cw_bit7_b bit7_b vss 1f ; wire load estimate
+cw_cell0 cell0 vss 1f ; wire load estimate
+cw_cell1 cell1 vss 1f ; wire load estimate
+cw_cell2 cell2 vss 1f ; wire load estimate
+cw_cell3 cell3 vss 1f ; wire load estimate
+cw_diode_a diode_a vss 1f ; wire load estimate
+cw_diode_b diode_b vss 1f ; wire load estimate
+cw_diode_c diode_c vss 1f ; wire load estimate
+cw_sum_a sum_a vss 1f ; wire load estimate
+cw_sum_b sum_b vss 1f ; wire load estimate
+cw_sum_c sum_c vss 1f ; wire load estimate
+cw_seg1 seg1 vss 1f ; wire load estimate
+cw_seg2 seg2 vss 1f ; wire load estimate
+cw_seg3 seg3 vss 1f ; wire load estimate
+cw_seg4 seg4 vss 1f ; wire load estimate
+cw_seg5 seg5 vss 1f ; wire load estimate
+cw_seg6 seg6 vss 1f ; wire load estimate
+cw_seg7 seg7 vss 1f ; wire load estimate
+cw_seg8 seg8 vss 1f ; wire load estimate
+cw_seg9 seg9 vss 1f ; wire load estimate
+cw_seg10 seg10 vss 1f ; wire load estimate
+cw_seg11 seg11 vss 1f ; wire load estimate
+cw_seg12 seg12 vss 1f ; wire load estimate
+cw_seg13 seg13 vss 1f ; wire load estimate
+cw_seg14 seg14 vss 1f ; wire load estimate
+cw_seg15 seg15 vss 1f ; wire load estimate
+cw_s3c s3c vss 1f ; wire load estimate
+cw_s5b s5b vss 1f ; wire load estimate
+cw_s6b s6b vss 1f ; wire load estimate
+cw_s7b s7b vss 1f ; wire load estimate
+cw_s7c s7c vss 1f ; wire load estimate
+cw_s9a s9a vss 1f ; wire load estimate
+cw_s10a s10a vss 1f ; wire load estimate
+cw_s11a s11a vss 1f ; wire load estimate
+cw_s11c s11c vss 1f ; wire load estimate
+cw_s12a s12a vss 1f ; wire load estimate
+cw_s13a s13a vss 1f ; wire load estimate
+cw_s13b s13b vss 1f ; wire load estimate
+cw_s14a s14a vss 1f ; wire load estimate
+cw_s14b s14b vss 1f ; wire load estimate
+cw_s15a s15a vss 1f ; wire load estimate
+cw_s15b s15b vss 1f ; wire load estimate
+cw_s15c s15c vss 1f ; wire load estimate
 .ends tile_divider

@@ -18,17 +18,30 @@ def pdk_root():
     return combined
 
 
+# crossings that the specification's ranges allow, beside the signed-off corners
+CROSSINGS = {
+    "slow_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
+    "fast_hot": {"process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    "slow_passives_low": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    "fast_passives_high": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
+}
+
+
 def corners():
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
-    return {corner["name"]: corner for corner in table["corner"]}
+    named = {corner["name"]: corner for corner in table["corner"]}
+    for name, entry in CROSSINGS.items():
+        named[name] = dict(entry, name=name)
+    return named
 
 
-def header(corner):
-    """Model includes, temperature and supply for a corner of the limits file.
+def header(corner, mismatch=False):
+    """Model includes, temperature and supply for a corner of the limits file or a crossing.
 
     signoff writes its own header for every run it makes; this one serves block
-    benches run by hand while designing.
+    benches run by hand while designing. With mismatch set, the kit's device
+    mismatch is switched on, and ngspice's rndseed picks the sample.
     """
     table = corners()
     if corner not in table:
@@ -40,8 +53,8 @@ def header(corner):
     param = {"high": "high", "low": "low", "typical": "nom"}
     base = pdk_root()
     lines = [f"* {corner}"]
-    for name in ("MC_MM_SWITCH", "MC_PR_SWITCH"):
-        lines.append(f".param {name}=0")
+    lines.append(f".param MC_MM_SWITCH={1 if mismatch else 0}")
+    lines.append(".param MC_PR_SWITCH=0")
     for name in ("corner_factor", "process_mc_factor", "mismatch_factor"):
         lines.append(f".param {name}=1")
     files = [

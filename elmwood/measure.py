@@ -400,3 +400,88 @@ def duty_cycle(time, value, level, t_start, t_stop):
     # sum the high time
     high = float(np.sum(falls - rises[:-1]))
     return 100.0 * high / float(rises[-1] - rises[0])
+
+
+# tile clock against its injection
+
+def pattern_walk(tile_edges, clock_edges, t_start, t_stop, clocks_per_pattern):
+    """Spread of the delay from every clocks_per_pattern-th clock edge to the next tile edge.
+
+    A fractional divider repeats its injection pattern every few clock cycles, so a locked
+    tile keeps one delay at one point of the pattern, and a beating tile walks through it.
+    """
+    tile_edges = _edge_train(tile_edges, "tile_edges")
+    clock_edges = _edge_train(clock_edges, "clock_edges")
+    t_start, t_stop = _window(t_start, t_stop)
+    if int(clocks_per_pattern) != clocks_per_pattern or clocks_per_pattern < 1:
+        raise ValueError(f"clocks_per_pattern must be a whole number, got {clocks_per_pattern}")
+    points = clock_edges[(clock_edges >= t_start) & (clock_edges <= t_stop)]
+    points = points[::int(clocks_per_pattern)]
+    index = np.searchsorted(tile_edges, points, side="right")
+    points = points[index < tile_edges.size]
+    if points.size < 4:
+        raise ValueError(f"the window holds {points.size} pattern points, at least 4 are needed")
+    delays = tile_edges[index[index < tile_edges.size]] - points
+    return float(delays.max() - delays.min())
+
+
+def slips_against(tile_edges, clock_edges, t_start, t_stop, ratio):
+    """Tile cycles gained over a window against clock cycles divided by ratio, and the
+    unrounded tile count."""
+    ratio = _number(ratio, "ratio")
+    if ratio <= 0:
+        raise ValueError(f"ratio must be positive, got {ratio}")
+    tile = phase_cycles(tile_edges, t_stop) - phase_cycles(tile_edges, t_start)
+    clock = phase_cycles(clock_edges, t_stop) - phase_cycles(clock_edges, t_start)
+    return int(round(tile - clock / ratio)), tile
+
+
+def narrowest_pulse(time, value, supply, t_start):
+    """Narrowest high or low pulse after t_start, between crossings of half the supply.
+
+    A pulse that does not reach 90% of the supply (high) or 10% of it (low) counts as zero.
+    """
+    time, value = _waveform(time, value)
+    supply = _number(supply, "supply")
+    t_start = _number(t_start, "t_start")
+    if supply <= 0:
+        raise ValueError(f"supply must be positive, got {supply}")
+    rises = crossings(time, value, supply / 2, "rise")
+    falls = crossings(time, value, supply / 2, "fall")
+    edges = sorted([(edge, 1) for edge in rises if edge > t_start]
+                   + [(edge, -1) for edge in falls if edge > t_start])
+    if len(edges) < 2:
+        raise ValueError(f"no whole pulse after {t_start:.9g} s")
+    narrowest = math.inf
+    for (earlier, kind), (later, _) in zip(edges, edges[1:]):
+        inside = value[(time > earlier) & (time < later)]
+        full = inside.size and (inside.max() >= 0.9 * supply if kind > 0
+                                else inside.min() <= 0.1 * supply)
+        narrowest = min(narrowest, later - earlier if full else 0.0)
+    return float(narrowest)
+
+
+def beat_swing(edges, goal, group, t_start):
+    """Lowest and highest frequency of a beating oscillator, and the cycles it slipped.
+
+    The frequency is taken over groups of `group` cycles, the length of the injection
+    pattern, so that the pattern's own jitter averages out. For an Adler oscillator outside
+    its locking range the frequency swings between the two edges of that range, so the
+    swing is the range and its middle the range's centre, once a whole beat lies after
+    t_start. The grouping smooths the short fast part of each beat, so the top of the swing
+    reads a little low (about 0.2 MHz in a 12 MHz range at 576 MHz). The slip is counted
+    against `goal`.
+    """
+    edges = _edge_train(edges, "edges")
+    goal = _number(goal, "goal")
+    t_start = _number(t_start, "t_start")
+    if int(group) != group or group < 1:
+        raise ValueError(f"group must be a whole number of cycles, got {group}")
+    group = int(group)
+    edges = edges[edges >= t_start]
+    if edges.size < 2 * group + 1:
+        raise ValueError(f"{edges.size} edges after {t_start:.9g} s are too few")
+    spans = edges[group:] - edges[:-group]
+    frequencies = group / spans
+    slipped = (edges.size - 1) - goal * (edges[-1] - edges[0])
+    return float(frequencies.min()), float(frequencies.max()), float(slipped)

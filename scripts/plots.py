@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a loop run"""
+"""Datasheet plots from the model and loop benches"""
 
 import csv
 import sys
@@ -10,80 +10,93 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 
-from elmwood import measure  # noqa: E402
+def rows(path):
+    if not path.is_file():
+        raise SystemExit(f"plots: missing {path}")
+    with open(path) as handle:
+        table = list(csv.DictReader(handle))
+    if not table:
+        raise SystemExit(f"plots: {path} holds no rows")
+    return table
 
-REF_PERIOD = 1 / 48e6
 
-
-def lock_transient(run, out, vdd):
-    names = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(hold)"]
-    time_axis, waves = measure.read_wrdata(run / "loop.txt", names)
-    level = vdd / 2
-    ref_edges = measure.crossings(time_axis, waves["v(ref)"], level, "rise")
-    fb_edges = measure.crossings(time_axis, waves["v(fb)"], level, "rise")
-    release = measure.crossings(time_axis, waves["v(hold)"], level, "fall")
-    if not len(release):
-        raise ValueError("pfd_hold is never released in the loop run")
-    end = time_axis[-1] - REF_PERIOD / 2
-    compared = [edge for edge in ref_edges if release[0] < edge < end]
-    offsets = measure.edge_offsets(compared, fb_edges)
-
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5))
-    top.plot([edge * 1e6 for edge in compared], offsets * 1e12, ".-", markersize=3)
-    top.axhline(0, color="grey", linewidth=0.5)
-    top.set_ylabel("feedback - reference (ps)")
-    top.set_title("Loop at divide-by 5/3, typical corner (schematic, transistors)")
-    bottom.plot(time_axis * 1e6, waves["v(xpll.vctrl)"], linewidth=0.6)
-    bottom.set_ylabel("vctrl (V)")
-    bottom.set_xlabel("time (us)")
+def save(figure, path):
     figure.tight_layout()
-    figure.savefig(out / "lock_transient.png", dpi=90)
+    figure.savefig(path, dpi=80)
     plt.close(figure)
-    print(f"plots: {out / 'lock_transient.png'}")
+    print(f"plots: {path}")
 
 
-def tuning(run, out):
-    curves = {}
-    with open(run / "tuning.csv") as handle:
-        for row in csv.DictReader(handle):
-            curves.setdefault(int(row["band"]), []).append(
-                (float(row["vctrl_v"]), float(row["frequency_mhz"])))
-    if not curves:
-        raise ValueError("tuning.csv holds no band")
-    figure, axes = plt.subplots(figsize=(6, 4.5))
-    for band, points in sorted(curves.items()):
-        points.sort()
-        axes.plot([point[0] for point in points], [point[1] for point in points], ".-",
-                  linewidth=0.8, label=f"{band}")
-    axes.axhline(960, color="grey", linewidth=0.5)
-    axes.set_xlabel("vctrl (V)")
-    axes.set_ylabel("clk960 frequency (MHz)")
-    axes.set_title("VCO bands at the preset taps, typical corner (schematic)")
-    axes.legend(title="band", fontsize=6, ncol=2, loc="upper left")
-    figure.tight_layout()
-    figure.savefig(out / "vco_tuning.png", dpi=90)
-    plt.close(figure)
-    print(f"plots: {out / 'vco_tuning.png'}")
+def lock_transient(loop, out):
+    transistor = rows(loop / "transistor_offsets.csv")
+    settling = rows(loop / "settling_offsets.csv")
+    model = [row for row in rows(loop / "model_offsets.csv") if row["run"] == "settling"]
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6))
+    left.plot([float(row["time_ns"]) for row in transistor],
+              [float(row["offset_ps"]) for row in transistor], ".-", markersize=3)
+    left.set_title("Transistor run: in lock, then a 1 ns step", fontsize=9)
+    left.set_xlabel("time (ns)")
+    left.set_ylabel("feedback - reference (ps)")
+    start = float(settling[0]["time_ns"])
+    right.plot([float(row["time_ns"]) - start for row in settling],
+               [float(row["offset_ps"]) for row in settling], ".", markersize=3,
+               label="settling run (behavioural oscillator)")
+    right.plot([float(row["time_ns"]) - start for row in settling[:len(model)]],
+               [float(row["model_ps"]) + float(settling[-1]["offset_ps"]) for row in model],
+               linewidth=0.8, label="model")
+    right.set_title("Settling run and model from the 1 ns step", fontsize=9)
+    right.set_xlabel("time from the step (ns)")
+    right.legend(fontsize=7)
+    for axes in (left, right):
+        axes.axhline(0, color="grey", linewidth=0.5)
+    save(figure, out / "lock_transient.png")
+
+
+def tuning(model, out):
+    bands = rows(model / "bands.csv")
+    curve = rows(model / "tuning.csv")
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6))
+    left.plot([int(row["band"]) for row in bands], [float(row["frequency_mhz"]) for row in bands],
+              "o")
+    left.axhline(960, color="grey", linewidth=0.5)
+    left.set_xlabel("band")
+    left.set_ylabel("clk960 at the middle tap (MHz)")
+    left.set_title("Bands counted by the band search", fontsize=9)
+    right.plot([float(row["vctrl_v"]) for row in curve],
+               [float(row["frequency_mhz"]) for row in curve], ".-")
+    right.axhline(960, color="grey", linewidth=0.5)
+    right.set_xlabel("vctrl (V)")
+    right.set_title(f"Band {curve[0]['band']} at the taps and near lock", fontsize=9)
+    save(figure, out / "vco_tuning.png")
+
+
+def phase_noise(model, out):
+    table = rows(model / "phase_noise.csv")
+    names = [name for name in table[0] if name != "frequency_hz"]
+    frequency = [float(row["frequency_hz"]) for row in table]
+    figure, axes = plt.subplots(figsize=(6.5, 4))
+    for name in names:
+        axes.semilogx(frequency, [float(row[name]) for row in table],
+                      linewidth=1.6 if name.startswith("total") else 0.9,
+                      label=name.replace(" (dBc/Hz)", ""))
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) at 720 MHz (dBc/Hz)")
+    axes.set_title("Phase noise by source, estimate from device noise and simulated "
+                   "sensitivities", fontsize=8)
+    axes.legend(fontsize=7)
+    axes.grid(linewidth=0.3)
+    save(figure, out / "phase_noise.png")
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: plots.py RUN_FOLDER OUT_FOLDER")
-    run, out = Path(sys.argv[1]), Path(sys.argv[2])
-    if not (run / "loop.txt").is_file():
-        sys.exit(f"plots: no loop run in {run}")
+    if len(sys.argv) != 4:
+        sys.exit("usage: plots.py MODEL_RUN LOOP_RUN OUT_FOLDER")
+    model, loop, out = (Path(argument) for argument in sys.argv[1:])
     out.mkdir(parents=True, exist_ok=True)
-    vdd = 1.8
-    header = run / "header.spice"
-    if header.is_file():
-        for line in header.read_text().splitlines():
-            if line.startswith(".param vdd="):
-                vdd = float(line.split("=", 1)[1])
-    lock_transient(run, out, vdd)
-    tuning(run, out)
+    lock_transient(loop, out)
+    tuning(model, out)
+    phase_noise(model, out)
 
 
 if __name__ == "__main__":

@@ -47,7 +47,7 @@ def test_read_wrdata_pulse_case():
     time, columns = measure.read_wrdata(CASES / "pulse.txt", ["v(in)", "I(VDD)"])
     assert time.size == 141
     assert time[0] == 0.0
-    assert time[-1] == pytest.approx(10 * NS, rel=1e-9)
+    assert time[-1] == pytest.approx(10 * NS, rel=1e-9, abs=0)
     assert set(columns) == {"v(in)", "I(VDD)"}
     assert columns["v(in)"].max() == pytest.approx(1.8)
     assert np.all(columns["I(VDD)"] == pytest.approx(-1e-3))
@@ -278,23 +278,23 @@ def test_edge_offsets_short_or_garbled():
 def test_lock_error_worst_in_either_order(shifts, worst):
     ref = ideal_train(REF, 4, 100 * NS)
     fb = ref + np.array(shifts) * PS
-    assert measure.lock_error(ref, fb, 0, 200 * NS) == pytest.approx(worst * PS, rel=1e-6)
+    assert measure.lock_error(ref, fb, 0, 200 * NS) == pytest.approx(worst * PS, rel=1e-6, abs=0)
 
 
 def test_lock_error_window():
     ref = ideal_train(REF, 6)
     shifts = np.array([900, 40, -15, 25, 8, -600]) * PS
     fb = ref + shifts
-    assert measure.lock_error(ref, fb, REF, 4 * REF) == pytest.approx(40 * PS, rel=1e-6)
-    assert measure.lock_error(ref, fb, 2 * REF, 2 * REF + NS) == pytest.approx(15 * PS, rel=1e-6)
-    assert measure.lock_error(ref, fb, 0, 6 * REF) == pytest.approx(900 * PS, rel=1e-6)
+    assert measure.lock_error(ref, fb, REF, 4 * REF) == pytest.approx(40 * PS, rel=1e-6, abs=0)
+    assert measure.lock_error(ref, fb, 2 * REF, 2 * REF + NS) == pytest.approx(15 * PS, rel=1e-6, abs=0)
+    assert measure.lock_error(ref, fb, 0, 6 * REF) == pytest.approx(900 * PS, rel=1e-6, abs=0)
 
 
 def test_lock_error_ignores_start_up_outside_window():
     # the feedback starts two reference cycles late
     ref = ideal_train(REF, 8)
     fb = ref[2:] + 20 * PS
-    assert measure.lock_error(ref, fb, 2 * REF, 8 * REF) == pytest.approx(20 * PS, rel=1e-6)
+    assert measure.lock_error(ref, fb, 2 * REF, 8 * REF) == pytest.approx(20 * PS, rel=1e-6, abs=0)
     with pytest.raises(ValueError, match="no feedback edge"):
         measure.lock_error(ref, fb, 0, 8 * REF)
 
@@ -413,7 +413,7 @@ def test_jitter_pp_in_either_order(first, last, spread):
     edges[1] += first * PS
     edges[-2] += last * PS
     pp, _ = measure.jitter_pp(edges, VCO)
-    assert pp == pytest.approx(spread * PS, rel=1e-6)
+    assert pp == pytest.approx(spread * PS, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("drift", [10, -10, 3])
@@ -422,15 +422,15 @@ def test_jitter_pp_reports_drift(drift):
     edges = ideal_train(VCO, 21)
     edges += np.linspace(0, drift * PS, edges.size)
     pp, found = measure.jitter_pp(edges, VCO)
-    assert found == pytest.approx(drift * PS, rel=1e-6)
-    assert pp == pytest.approx(abs(drift) * PS, rel=1e-6)
+    assert found == pytest.approx(drift * PS, rel=1e-6, abs=0)
+    assert pp == pytest.approx(abs(drift) * PS, rel=1e-6, abs=0)
 
 
 def test_jitter_pp_pattern_without_drift():
     pattern = np.array([3, -3, -3, 3] * 5) * PS
     edges = ideal_train(VCO, 20) + pattern
     pp, drift = measure.jitter_pp(edges, VCO)
-    assert pp == pytest.approx(6 * PS, rel=1e-6)
+    assert pp == pytest.approx(6 * PS, rel=1e-6, abs=0)
     assert abs(drift) < 0.01 * PS
 
 

@@ -1,7 +1,6 @@
 fb_divider clocked at 960 MHz
 .include corner.spice
 .include circuits/fb_divider.spice
-.include circuits/tspc_div2.spice
 
 .options method=trap maxstep=20p
 .param fclk=960e6 edge=50p

@@ -1,7 +1,6 @@
 fb_divider input frequency sweep, low and high
 .include corner.spice
 .include circuits/fb_divider.spice
-.include circuits/tspc_div2.spice
 
 .options method=trap
 .param fclk=1e9 edge={min(50p, 0.15/fclk)}

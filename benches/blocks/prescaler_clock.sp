@@ -1,7 +1,6 @@
 prescaler clocked at 720 MHz, enabled then stopped
 .include corner.spice
 .include circuits/prescaler.spice
-.include circuits/tspc_div2.spice
 
 .options method=trap maxstep=25p
 .param fclk=720e6 edge=50p

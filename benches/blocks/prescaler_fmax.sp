@@ -1,7 +1,6 @@
 prescaler input frequency sweep, low and high
 .include corner.spice
 .include circuits/prescaler.spice
-.include circuits/tspc_div2.spice
 
 .options method=trap
 .param fclk=1e9 edge={min(50p, 0.15/fclk)}

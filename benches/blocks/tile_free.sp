@@ -1,9 +1,10 @@
-Tile divider free-running frequency against DAC code
+Tile divider free-running frequency over range and DAC code
 .include corner.spice
 .include circuits/tile_divider.spice
 .include circuits/tile_buffer.spice
+.include circuits/bias.spice
 
-.param code=0
+.param code=0 rng=0
 .param b0={vdd*(floor(code/1)-2*floor(code/2))}
 .param b1={vdd*(floor(code/2)-2*floor(code/4))}
 .param b2={vdd*(floor(code/4)-2*floor(code/8))}
@@ -12,10 +13,21 @@ Tile divider free-running frequency against DAC code
 .param b5={vdd*(floor(code/32)-2*floor(code/64))}
 .param b6={vdd*(floor(code/64)-2*floor(code/128))}
 .param b7={vdd*(floor(code/128)-2*floor(code/256))}
+.param r0={vdd*(rng-2*floor(rng/2))}
+.param r1={vdd*floor(rng/2)}
 
-* Supply the block and sink the bias
+* Supply the tile apart from the buffer and the bias
+* The run starts from the operating point, because the 8 pF DAC gate line needs about 1 us to settle after a supply ramp.
 vdd vdd 0 {vdd}
-ibias ib 0 10u
+vddb vddb 0 {vdd}
+vdda vdda 0 {vdd}
+
+* Take both tile currents from the bias block
+xbias ib_cp ib_flt ib_vco ib_cml ib_tile ib_tbuf vdda 0 bias
+vcp ib_cp vdda 0
+vflt ib_flt vdda 0
+vvco ib_vco vdda 0
+vcml ib_cml vdda 0
 
 * Hold the controls, injection off
 vd0 dac0 0 {b0}
@@ -26,41 +38,51 @@ vd4 dac4 0 {b4}
 vd5 dac5 0 {b5}
 vd6 dac6 0 {b6}
 vd7 dac7 0 {b7}
+vr0 range0 0 {r0}
+vr1 range1 0 {r1}
 vstr0 inj_str0 0 0
 vstr1 inj_str1 0 0
 ven inj_en 0 0
 vclk clk960 0 0
 ven_out out_en 0 {vdd}
 
-* Load the divider with the real buffer
-xdut clk960 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 inj_str0 inj_str1 inj_en ib ip in qp qn vdd 0 tile_divider
-xbuf ip in qp qn out_en clk_i clk_q vdd 0 tile_buffer
+* Nudge the ring by about 5 mV, a noise-sized start
+ikick ip 0 pulse(0 1u 0.2n 50p 50p 0.3n 1)
+
+* Load the divider with the buffer
+xdut clk960 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 range0 range1 inj_str0 inj_str1 inj_en ib_tile ip in qp qn vdd 0 tile_divider
+xbuf ip in qp qn out_en ib_tbuf clk_i clk_q vddb 0 tile_buffer
 cload_i clk_i 0 25f
 cload_q clk_q 0 20f
-
-* Kick the ring differentially at start
-ikick ip 0 pulse(0 50u 0.2n 50p 50p 0.3n 1)
 
 .options method=trap maxstep=25p
 .tran 25p 60n
 
 .control
-echo "code sweep at injection off"
-foreach c 0 16 32 48 64 80 96 112 128 144 160 176 192 208 224 240 255
-  alterparam code=$c
-  reset
-  run
-  let vd = v(ip)-v(in)
-  meas tran tper trig vd val=0 td=30n rise=1 targ vd val=0 td=30n rise=6
-  let fmhz = 5/tper/1e6
-  meas tran cm_i avg v(ip) from=30n to=60n
-  meas tran idd avg i(vdd) from=30n to=60n
-  meas tran vsup avg v(vdd) from=30n to=60n
-  echo "fmhz_$c = $&fmhz"
-  echo "cm_i_$c = $&cm_i"
-  let pw = -idd*vsup*1e3
-  echo "power_mw_$c = $&pw"
-  let tper = 0
+set codes = ( 0 32 64 96 128 160 192 224 255 )
+set ranges = ( 0 1 2 3 )
+foreach r $ranges
+  echo "range $r"
+  foreach c $codes
+    alterparam code=$c
+    alterparam rng=$r
+    reset
+    run
+    let vd = v(ip)-v(in)
+    let tper = 1
+    meas tran tper trig vd val=0 td=40n rise=1 targ vd val=0 td=40n rise=5
+    let fmhz = 4/tper/1e6
+    meas tran swing pp vd from=40n to=60n
+    meas tran cm_i avg v(ip) from=40n to=60n
+    meas tran idd avg i(vdd) from=40n to=60n
+    meas tran vsup avg v(vdd) from=40n to=60n
+    let pw = -idd*vsup*1e3
+    let tag = 1000*$r + $c
+    echo "fmhz_rc$&tag = $&fmhz"
+    echo "swing_rc$&tag = $&swing"
+    echo "cm_i_rc$&tag = $&cm_i"
+    echo "power_mw_rc$&tag = $&pw"
+  end
 end
 .endc
 .end

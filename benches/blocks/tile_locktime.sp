@@ -2,8 +2,9 @@ Tile divider lock time and quadrature at divide-by 5/3
 .include corner.spice
 .include circuits/tile_divider.spice
 .include circuits/tile_buffer.spice
+.include circuits/bias.spice
 
-.param code=83 str=1
+.param code=74 rng=2 str=3
 .param b0={vdd*(floor(code/1)-2*floor(code/2))}
 .param b1={vdd*(floor(code/2)-2*floor(code/4))}
 .param b2={vdd*(floor(code/4)-2*floor(code/8))}
@@ -12,6 +13,8 @@ Tile divider lock time and quadrature at divide-by 5/3
 .param b5={vdd*(floor(code/32)-2*floor(code/64))}
 .param b6={vdd*(floor(code/64)-2*floor(code/128))}
 .param b7={vdd*(floor(code/128)-2*floor(code/256))}
+.param r0={vdd*(rng-2*floor(rng/2))}
+.param r1={vdd*floor(rng/2)}
 .param s0={vdd*(str-2*floor(str/2))}
 .param s1={vdd*floor(str/2)}
 
@@ -21,13 +24,21 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends clkbuf
 
-* Supply the block and sink the bias
+* Supply the tile apart from the buffer, the bias and the clock
 vdd vdd 0 {vdd}
-ibias ib 0 10u
+vddb vddb 0 {vdd}
+vdda vdda 0 {vdd}
+
+* Take both tile currents from the bias block
+xbias ib_cp ib_flt ib_vco ib_cml ib_tile ib_tbuf vdda 0 bias
+vcp ib_cp vdda 0
+vflt ib_flt vdda 0
+vvco ib_vco vdda 0
+vcml ib_cml vdda 0
 
 * Drive 960 MHz with 50 ps edges
 vref clk_src 0 pulse(0 {vdd} 0.37n 50p 50p 0.4708n 1.04167n)
-xclk clk_src clk960 vdd 0 clkbuf
+xclk clk_src clk960 vdda 0 clkbuf
 croute clk960 0 100f
 
 * Hold the controls
@@ -39,19 +50,21 @@ vd4 dac4 0 {b4}
 vd5 dac5 0 {b5}
 vd6 dac6 0 {b6}
 vd7 dac7 0 {b7}
+vr0 range0 0 {r0}
+vr1 range1 0 {r1}
 vstr0 inj_str0 0 {s0}
 vstr1 inj_str1 0 {s1}
 ven inj_en 0 {vdd}
 ven_out out_en 0 {vdd}
 
 * Load the divider with the real buffer
-xdut clk960 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 inj_str0 inj_str1 inj_en ib ip in qp qn vdd 0 tile_divider
-xbuf ip in qp qn out_en clk_i clk_q vdd 0 tile_buffer
+xdut clk960 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 range0 range1 inj_str0 inj_str1 inj_en ib_tile ip in qp qn vdd 0 tile_divider
+xbuf ip in qp qn out_en ib_tbuf clk_i clk_q vddb 0 tile_buffer
 cload_i clk_i 0 25f
 cload_q clk_q 0 20f
 
 * Kick the ring differentially at start
-ikick ip 0 pulse(0 50u 0.2n 50p 50p 0.3n 1)
+ikick ip 0 pulse(0 1u 0.2n 50p 50p 0.3n 1)
 
 .options method=trap maxstep=20p
 .tran 20p 250n

@@ -9,10 +9,10 @@ vddc vddc 0 {vdd}
 ivco_ib vco_ib 0 10u
 icml_ib cml_ib 0 10u
 
-* band 7 at the middle tap
+* band 4 at the middle tap
 vctrl vctrl 0 {0.47*vdd}
-vband0 band0 0 {vdd}
-vband1 band1 0 {vdd}
+vband0 band0 0 0
+vband1 band1 0 0
 vband2 band2 0 {vdd}
 vband3 band3 0 0
 

@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""Tile divider, duty and runt benches"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from elmwood import blocks, measure  # noqa: E402
+from elmwood.spice import Bench, bits, clock_source, figure  # noqa: E402
+
+RUNT_CHANGE = 250e-9
+RUNT_ORDER = ["2", "4_3", "3_2", "5_3", "2", "5_3", "4_3", "2", "3_2", "4_3", "5_3", "3_2",
+              "2"]
+
+
+# divider bench
+
+def run_divider(bench):
+    """Span of the DAC, then each ratio's calibrated code and its locking range."""
+    curves = {}
+    ends = blocks.tile_free(bench, "ends", [(range_code, code)
+                                           for range_code in range(blocks.RANGES)
+                                           for code in (0, blocks.CODES - 1)])
+    dead = sum(frequency is None for frequency in ends)
+    figure("dead_end_codes", dead)
+    for (range_code, code), frequency in zip([(r, c) for r in range(blocks.RANGES)
+                                               for c in (0, blocks.CODES - 1)], ends):
+        bench.say(f"range {range_code} code {code:3d}: "
+                  + (f"{frequency / 1e6:7.1f} MHz" if frequency else "does not oscillate"))
+    if dead:
+        raise RuntimeError(f"{dead} end codes do not oscillate")
+    figure("free_min_mhz", ends[0] / 1e6)
+    figure("free_max_mhz", ends[-1] / 1e6)
+
+    for ratio in blocks.RATIOS:
+        tile = blocks.calibrate_tile(bench, ratio, curves)
+        run, tie = blocks.tile_centre_check(bench, tile)
+        codes = tile.lock.width / tile.step_hz
+        bench.say(f"{ratio}: range {tile.range_code}, free-running code {tile.free_code}, "
+                  f"centre code {tile.centre_code}, {tile.lock.width / 1e6:.2f} MHz = "
+                  f"{codes:.2f} codes of {tile.step_hz / 1e6:.2f} MHz, {tile.codes_locking} "
+                  f"codes lock, shift {tile.shift_hz / 1e6:+.2f} MHz, centre "
+                  + ("locks" if run.locked else "does not lock"))
+        figure(f"lock_codes_{ratio}", codes if run.locked and not tile.cal_fail else 0.0)
+        figure(f"lock_mhz_{ratio}", tile.lock.width / 1e6)
+        figure(f"codes_locking_{ratio}", tile.codes_locking)
+        figure(f"range_{ratio}", tile.range_code)
+        figure(f"free_code_{ratio}", tile.free_code)
+        figure(f"centre_code_{ratio}", tile.centre_code)
+        figure(f"centre_locks_{ratio}", int(run.locked))
+        figure(f"shift_mhz_{ratio}", tile.shift_hz / 1e6)
+        figure(f"step_mhz_{ratio}", tile.step_hz / 1e6)
+        figure(f"margin_codes_{ratio}", min(tile.free_code, blocks.CODES - 1 - tile.free_code))
+        if math.isfinite(tie):
+            figure(f"tie_pp_ps_{ratio}", tie * 1e12)
+
+
+# duty bench
+
+def place_code(bench, ratio, curves):
+    """The code for one mismatch sample: from two injection-off measurements that bracket the
+    target, the nearer, then confirmed by a lock run; the neighbours are tried in turn when
+    it does not lock."""
+    goal = blocks.target(ratio)
+    nearest = min(range(blocks.RANGES), key=lambda code: abs(curves[code](128) - goal))
+    curve = curves[nearest]
+    curve.add([0, blocks.CODES - 1])
+    below, above = curve.bracket(goal)
+    code = below if goal - curve(below) <= curve(above) - goal else above
+    for offset in (0, 1, -1, 2, -2):
+        (run,) = blocks.tile_lock(bench, f"place_{ratio}_{offset}", nearest, code + offset, ratio,
+                                  [blocks.VCO_HZ])
+        if run.locked:
+            return nearest, code + offset, run
+    raise RuntimeError(f"{ratio}: no code near {code} locks in this sample")
+
+
+def run_duty(bench):
+    curves = {range_code: blocks.TileCurve(bench, range_code, codes=(128,))
+              for range_code in range(blocks.RANGES)}
+    lowest, highest = [], []
+    for ratio in blocks.RATIOS:
+        range_code, code, run = place_code(bench, ratio, curves)
+        bench.say(f"{ratio}: range {range_code} code {code} locks, duty "
+                  f"{run.duty_min:.2f} to {run.duty_max:.2f}%")
+        figure(f"duty_min_{ratio}_pct", run.duty_min)
+        figure(f"duty_max_{ratio}_pct", run.duty_max)
+        lowest.append(run.duty_min)
+        highest.append(run.duty_max)
+    figure("duty_min_pct", min(lowest))
+    figure("duty_max_pct", max(highest))
+
+
+# runt bench
+
+def runt_deck(bench, settings, stop):
+    """The tile at slow's own codes, stepped through all twelve ratio changes by its real
+    control inputs, each a kit-inverter driven level from a PWL source."""
+    step = 1 / (blocks.STEPS_PER_CYCLE * blocks.VCO_HZ)
+    controls = {}
+    for index, ratio in enumerate(RUNT_ORDER):
+        range_code, code = settings[ratio]
+        word = code | range_code << 8
+        for bit in range(10):
+            controls.setdefault(bit, []).append((index * RUNT_CHANGE, word >> bit & 1))
+    lines = [bench.preamble("runt through twelve ratio changes"), "vip vdd 0 {vdd}",
+             clock_source("clk960", 1 / blocks.VCO_HZ), "croute clk960 0 100f",
+             blocks.bias_instance(0)]
+    names = []
+    for bit, levels in controls.items():
+        name = f"dac{bit}" if bit < 8 else f"rng{bit - 8}"
+        names.append(name)
+        points = []
+        for time, level in levels:
+            value = "{vdd}" if level else "0"
+            points.append(f"{max(time, 0):.6g} {value}")
+            points.append(f"{time + RUNT_CHANGE - 100e-12:.6g} {value}")
+        lines.append(f"v{name} {name}_src 0 pwl({' '.join(points)})")
+        lines.append(f"r{name} {name}_src {name} 200")
+    dac = " ".join(f"dac{bit}" for bit in range(8))
+    lines += [
+        f"xtile0 clk960 {dac} rng0 rng1 {bits(blocks.INJ_STR, 2)} one one zero ibtile0 ibtbuf0 "
+        "clki0 clkq0 cal0 vdd 0 tile_top",
+        "cloadi0 clki0 0 20f",
+        "cloadq0 clkq0 0 20f",
+        f".ic v(xtile0.{blocks.TILE_KICK})=0.3",
+        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "save v(clki0) v(clkq0)",
+        "run",
+        "wrdata runt.txt v(clki0) v(clkq0)",
+        ".endc\n.end\n",
+    ]
+    return "\n".join(lines)
+
+
+def run_runt(bench):
+    curves = {}
+    settings = {}
+    for ratio in blocks.RATIOS:
+        tile = blocks.calibrate_tile(bench, ratio, curves)
+        settings[ratio] = (tile.range_code, tile.centre_code)
+        bench.say(f"{ratio}: range {tile.range_code}, centre code {tile.centre_code}")
+    stop = len(RUNT_ORDER) * RUNT_CHANGE
+    bench.say(f"runt run: {stop * 1e9:.0f} ns through twelve changes")
+    bench.simulate("runt", runt_deck(bench, settings, stop))
+    time, waves = measure.read_wrdata(bench.folder / "runt.txt", ["v(clki0)", "v(clkq0)"])
+    narrowest = min(measure.narrowest_pulse(time, waves[name], bench.vdd,
+                                            RUNT_CHANGE - 20e-9)
+                    for name in ("v(clki0)", "v(clkq0)"))
+    figure("min_pulse_ps", narrowest * 1e12)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("divider", "duty", "runt"))
+    name = parser.parse_args().bench
+    bench = Bench(name)
+    bench.say(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
+    {"divider": run_divider, "duty": run_duty, "runt": run_runt}[name](bench)
+    figure("cpu_s", bench.cpu())
+    bench.say(f"done in {bench.cpu():.0f} s of ngspice CPU")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"{Path(__file__).stem}: FAILED: {error}", file=sys.stderr)
+        sys.exit(1)

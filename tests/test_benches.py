@@ -1,0 +1,89 @@
+"""Bench helpers"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from elmwood import blocks, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+loader = importlib.util.spec_from_file_location("pll_bench", ROOT / "benches" / "pll.py")
+pll = importlib.util.module_from_spec(loader)
+loader.loader.exec_module(pll)
+
+
+def test_measured_reads_meas_and_echo_lines():
+    log = "period0             =  1.041667e-09 targ=  2.0e-08 trig=  1.0e-08\noverdrive = 0.42\n"
+    values = spice.measured(log, ["period0", "overdrive"])
+    assert values["period0"] == pytest.approx(1.041667e-09)
+    assert values["overdrive"] == pytest.approx(0.42)
+
+
+def test_measured_fails_on_missing_or_garbled_value():
+    with pytest.raises(RuntimeError):
+        spice.measured("period1 = 1e-9\n", ["period0"])
+    with pytest.raises(RuntimeError):
+        spice.measured("period0 = failed\n", ["period0"])
+
+
+def test_failed_measure_is_recognised():
+    assert spice.failed("Error: measure  period0  from=...: out of interval\n", "period0")
+    assert not spice.failed("period0 = 1e-9\n", "period0")
+
+
+def test_bits_put_the_lsb_first():
+    assert spice.bits(1, 4) == "one zero zero zero"
+    assert spice.bits(8, 4) == "zero zero zero one"
+    assert spice.bits(68, 8) == "zero zero one zero zero zero one zero"
+
+
+def test_interpolation_finds_the_control_voltage():
+    curve = [(0.6, 900e6), (0.8, 950e6), (1.0, 1000e6)]
+    assert blocks.interpolate_voltage(curve, 960e6) == pytest.approx(0.84)
+    assert blocks.interpolate_voltage(list(reversed(curve)), 960e6) == pytest.approx(0.84)
+    with pytest.raises(RuntimeError):
+        blocks.interpolate_voltage([(0.6, 900e6), (0.8, 900e6)], 960e6)
+
+
+def test_targets_follow_the_ratios():
+    assert blocks.target("4_3") == pytest.approx(720e6)
+    assert blocks.target("3_2") == pytest.approx(640e6)
+    assert blocks.target("5_3") == pytest.approx(576e6)
+    assert blocks.target("2") == pytest.approx(480e6)
+
+
+def clock_wave(frequency, stop, step=5e-12, vdd=1.8):
+    time = np.arange(0, stop, step)
+    return time, vdd / 2 * (1 + np.sin(2 * np.pi * frequency * time))
+
+
+def test_lock_verdict_needs_both_windows_on_the_goal():
+    stop = blocks.LOCK_SETTLE + 60e-9
+    time, wave = clock_wave(576e6, stop)
+    run = blocks.lock_verdict(time, wave, 0.9, 576e6, stop)
+    assert run.locked
+    assert run.duty_min == pytest.approx(50, abs=0.5)
+    off = blocks.lock_verdict(time, wave, 0.9, 577e6, stop)
+    assert not off.locked
+
+
+def test_lock_verdict_sees_a_slow_beat_and_a_short_run():
+    stop = blocks.LOCK_SETTLE + 60e-9
+    time, wave = clock_wave(576.2e6, stop)
+    assert not blocks.lock_verdict(time, wave, 0.9, 576e6, stop).locked
+    time, wave = clock_wave(576e6, blocks.LOCK_SETTLE + 20e-9)
+    assert not blocks.lock_verdict(time, wave, 0.9, 576e6, blocks.LOCK_SETTLE + 20e-9).locked
+
+
+def test_reference_edges_advance_by_the_step():
+    text = pll.reference_pwl(10e-9, 6, 3, 1e-9)
+    values = [float(field) for field in text.replace("{vdd}", "1").split()]
+    times = values[0::2]
+    falling = [times[index] for index in range(1, len(times) - 1, 4)]
+    spacing = np.diff(falling)
+    assert spacing[0] == pytest.approx(pll.REF_PERIOD, rel=1e-9, abs=0)
+    assert spacing[2] == pytest.approx(pll.REF_PERIOD - 1e-9, rel=1e-9, abs=0)
+    assert spacing[3] == pytest.approx(pll.REF_PERIOD, rel=1e-9, abs=0)
+    assert all(np.diff(times) > 0)

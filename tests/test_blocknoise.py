@@ -1,0 +1,294 @@
+"""Block noise arithmetic"""
+
+import math
+
+import numpy as np
+import pytest
+
+from elmwood import blocknoise
+
+
+# white and flicker fit
+
+def spectrum(white, flicker):
+    frequency = np.logspace(3, 8, 26)
+    return frequency, white + flicker / frequency
+
+
+def test_fit_recovers_white_and_flicker():
+    frequency, density = spectrum(2e-22, 3e-16)
+    white, flicker = blocknoise.fit_white_flicker(frequency, density)
+    assert white == pytest.approx(2e-22, rel=1e-6)
+    assert flicker == pytest.approx(3e-16, rel=1e-6)
+
+
+def test_fit_tells_white_from_flicker():
+    frequency, density = spectrum(6e-22, 1e-16)
+    white, flicker = blocknoise.fit_white_flicker(frequency, density)
+    assert white / flicker == pytest.approx(6e-6, rel=1e-6)
+
+
+def test_fit_of_pure_white_sets_flicker_to_zero():
+    frequency, density = spectrum(1e-21, 0.0)
+    white, flicker = blocknoise.fit_white_flicker(frequency, density)
+    assert white == pytest.approx(1e-21, rel=1e-9)
+    assert flicker == pytest.approx(0.0, abs=1e-30)
+
+
+def test_fit_rejects_a_rising_spectrum():
+    frequency = np.logspace(3, 8, 26)
+    with pytest.raises(RuntimeError):
+        blocknoise.fit_white_flicker(frequency, 1e-30 * frequency ** 2)
+
+
+def test_fit_rejects_garbled_input():
+    frequency, density = spectrum(1e-21, 1e-16)
+    density[4] = np.nan
+    with pytest.raises(RuntimeError):
+        blocknoise.fit_white_flicker(frequency, density)
+    with pytest.raises(RuntimeError):
+        blocknoise.fit_white_flicker(frequency[:3], density[:3])
+    with pytest.raises(RuntimeError):
+        blocknoise.fit_white_flicker(frequency, -np.abs(density))
+
+
+# edge shifts and ISF
+
+def edge_train(period, count, offset, kicks, shifts):
+    edges = offset + period * np.arange(count)
+    for kick, shift in zip(kicks, shifts):
+        edges[edges > kick] += shift
+    return edges
+
+
+def test_edge_shifts_recover_known_shifts():
+    period = 1e-9
+    kicks = [4.3e-9, 7.6e-9, 10.9e-9]
+    shifts = [3e-12, -5e-12, 0.5e-12]
+    rises = edge_train(period, 16, 0.0, kicks, shifts)
+    falls = edge_train(period, 16, 0.45e-9, kicks, shifts)
+    found, fitted, residual = blocknoise.edge_shifts([rises, falls], kicks, period, 1.5 * period)
+    assert found == pytest.approx(shifts, abs=1e-16)
+    assert fitted == pytest.approx(period, rel=1e-9)
+    assert residual < 1e-16
+
+
+def test_edge_shifts_find_the_period_from_a_poor_guess():
+    kicks = [4.3e-9, 7.6e-9]
+    rises = edge_train(1.04e-9, 14, 0.1e-9, kicks, [2e-12, 1e-12])
+    found, fitted, _ = blocknoise.edge_shifts([rises], kicks, 0.95e-9, 1.5e-9)
+    assert fitted == pytest.approx(1.04e-9, rel=1e-9)
+    assert found == pytest.approx([2e-12, 1e-12], abs=1e-16)
+
+
+def test_edge_shifts_take_up_a_slow_drift():
+    period = 1e-9
+    kicks = [4.3e-9, 7.6e-9, 10.9e-9]
+    shifts = [3e-12, -5e-12, 0.5e-12]
+    rises = edge_train(period, 16, 0.0, kicks, shifts)
+    falls = edge_train(period, 16, 0.45e-9, kicks, shifts)
+    rises += 20e-12 * (rises / 16e-9) ** 2
+    falls += 20e-12 * (falls / 16e-9) ** 2
+    found, _, residual = blocknoise.edge_shifts([rises, falls], kicks, period, 1.5 * period,
+                                                drift=2)
+    assert found == pytest.approx(shifts, abs=1e-15)
+    assert residual < 1e-15
+    plain, _, _ = blocknoise.edge_shifts([rises, falls], kicks, period, 1.5 * period)
+    assert np.max(np.abs(plain - shifts)) > 1e-13
+
+
+def test_edge_shifts_reject_a_missing_edge():
+    kicks = [4.3e-9]
+    rises = np.delete(edge_train(1e-9, 12, 0.0, kicks, [1e-12]), 8)
+    with pytest.raises(RuntimeError):
+        blocknoise.edge_shifts([rises], kicks, 1e-9, 1.5e-9)
+
+
+def test_edge_shifts_need_edges_between_kicks():
+    kicks = [4.3e-9, 4.9e-9]
+    rises = edge_train(1e-9, 12, 0.0, kicks, [1e-12, 1e-12])
+    with pytest.raises(RuntimeError):
+        blocknoise.edge_shifts([rises], kicks, 1e-9, 1.5e-9)
+
+
+def test_late_edges_give_a_negative_isf():
+    period, charge = 1e-9, 2e-15
+    h = blocknoise.isf([1e-12, -2e-12], period, charge)
+    assert h[0] == pytest.approx(-2 * math.pi * 1e-3 / charge)
+    assert h[1] == pytest.approx(4 * math.pi * 1e-3 / charge)
+
+
+def test_kick_phases_follow_the_last_rise():
+    rises = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    phases = blocknoise.kick_phases(rises, [0.25e-9, 2.9e-9], 1e-9)
+    assert phases == pytest.approx([0.25, 0.9])
+    with pytest.raises(RuntimeError):
+        blocknoise.kick_phases(rises, [-0.5e-9], 1e-9)
+
+
+# frequency noise of a ring
+
+def test_ring_noise_of_a_flat_isf():
+    phases = (np.arange(8) + 0.5) / 8
+    h = np.full(8, 1e13)
+    white, flicker = blocknoise.ring_frequency_noise(phases, h, phases, np.full(8, 1e-22),
+                                                     np.full(8, 4e-16), 6)
+    assert white == pytest.approx(6 * 1e26 * 1e-22 / (2 * math.pi) ** 2, rel=1e-9)
+    assert flicker == pytest.approx(6 * (1e13 * 2e-8) ** 2 / (2 * math.pi) ** 2, rel=1e-9)
+
+
+def test_ring_flicker_follows_the_mean_of_the_isf():
+    phases = (np.arange(64) + 0.5) / 64
+    wave = np.sin(2 * math.pi * phases)
+    flat = np.full(64, 1e-16)
+    _, symmetric = blocknoise.ring_frequency_noise(phases, 1e13 * wave, phases, flat, flat, 1)
+    _, offset = blocknoise.ring_frequency_noise(phases, 1e13 * (wave + 0.5), phases, flat,
+                                                flat, 1)
+    assert symmetric < 1e-6 * offset
+    assert offset == pytest.approx((0.5e13 * 1e-8) ** 2 / (2 * math.pi) ** 2, rel=1e-3)
+
+
+def test_ring_noise_rejects_negative_noise():
+    phases = (np.arange(4) + 0.5) / 4
+    with pytest.raises(RuntimeError):
+        blocknoise.ring_frequency_noise(phases, np.ones(4), phases, -np.ones(4), np.ones(4), 1)
+
+
+def test_phase_noise_of_white_frequency_noise():
+    assert blocknoise.phase_noise_dbc(2e3, 0.0, 1e6) == pytest.approx(-90.0)
+
+
+# edge jitter and phase
+
+def test_edge_jitter_known_answer():
+    # 1e-22 A^2/Hz over 50 ps on 10 fF slewing 20 V/ns: 0.5 mV, so 25 fs
+    sigma = blocknoise.edge_jitter(1e-22, 200e-6, 20e9, 2.0)
+    assert sigma == pytest.approx(math.sqrt(1e-22 * 50e-12 / 2) / 10e-15 / 20e9, rel=1e-9)
+    assert sigma == pytest.approx(25e-15, rel=1e-9)
+
+
+def test_edge_jitter_window_shrinks_with_conductance():
+    slow = blocknoise.edge_jitter(1e-22, 200e-6, 20e9, 2.0, conductance=1e-6)
+    fast = blocknoise.edge_jitter(1e-22, 200e-6, 20e9, 2.0, conductance=1e-3)
+    plain = blocknoise.edge_jitter(1e-22, 200e-6, 20e9, 2.0)
+    assert fast < slow < plain
+    assert fast == pytest.approx(math.sqrt(1e-22 * 5e-12 / 2) / 10e-15 / 20e9, rel=1e-3)
+
+
+def test_edge_jitter_rejects_missing_values():
+    with pytest.raises(RuntimeError):
+        blocknoise.edge_jitter(1e-22, 0.0, 20e9, 2.0)
+    with pytest.raises(RuntimeError):
+        blocknoise.edge_jitter(float("nan"), 1e-4, 20e9, 2.0)
+    with pytest.raises(RuntimeError):
+        blocknoise.edge_jitter(1e-22, 1e-4, 20e9, None)
+
+
+def test_phase_from_jitter_known_answer():
+    density = blocknoise.phase_from_jitter(1e-12, 1e9)
+    assert density == pytest.approx(8 * math.pi ** 2 * 1e9 * 1e-24)
+
+    # the density over 0 to f/2 gives back the phase error per cycle
+    assert density * 0.5e9 == pytest.approx((2 * math.pi * 1e9 * 1e-12) ** 2)
+    with pytest.raises(RuntimeError):
+        blocknoise.phase_from_jitter(-1e-12, 1e9)
+
+
+def test_worst_edge_in_either_order():
+    assert blocknoise.worst_jitter({"rise": 3e-13, "fall": 2e-13}) == ("rise", 3e-13)
+    assert blocknoise.worst_jitter({"fall": 2e-13, "rise": 3e-13}) == ("rise", 3e-13)
+    assert blocknoise.worst_jitter({"rise": 2e-13, "fall": 3e-13}) == ("fall", 3e-13)
+    with pytest.raises(RuntimeError):
+        blocknoise.worst_jitter({})
+
+
+# pump
+
+def test_on_fraction_takes_the_longer_pulse_in_either_order():
+    period = 1 / 48e6
+    assert blocknoise.on_fraction([449e-12, 461e-12], period) == pytest.approx(461e-12 * 48e6)
+    assert blocknoise.on_fraction([461e-12, 449e-12], period) == pytest.approx(461e-12 * 48e6)
+    with pytest.raises(RuntimeError):
+        blocknoise.on_fraction([461e-12, float("nan")], period)
+    with pytest.raises(RuntimeError):
+        blocknoise.on_fraction([], period)
+
+
+def test_pump_average_gates_white_and_flicker():
+    result = blocknoise.pump_average((8e-22, 2.7e-16), (1e-26, 1e-24), 0.02)
+    assert result["white"] == pytest.approx(0.02 * 8e-22 + 0.98 * 1e-26)
+    assert result["flicker"] == pytest.approx(0.02 ** 2 * 2.7e-16 + 0.98 ** 2 * 1e-24)
+    with pytest.raises(RuntimeError):
+        blocknoise.pump_average((1, 1), (0, 0), 1.5)
+
+
+# raw files and netlists
+
+RAW = """Title: * test
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(ringp)\tvoltage
+\t2\ti(vhold0)\tcurrent
+Values:
+ 0\t0.000000e+00
+\t1.0
+\t-2e-6
+ 1\t1.000000e-12
+\t1.1
+\t-3e-6
+"""
+
+
+def test_read_raw(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_text(RAW)
+    vectors = blocknoise.read_raw(path)
+    assert vectors["time"] == pytest.approx([0.0, 1e-12])
+    assert vectors["ringp"] == pytest.approx([1.0, 1.1])
+    assert vectors["i(vhold0)"] == pytest.approx([-2e-6, -3e-6])
+
+
+def test_read_raw_rejects_a_short_file(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_text(RAW.rsplit("\t-3e-6", 1)[0])
+    with pytest.raises(RuntimeError):
+        blocknoise.read_raw(path)
+    path.write_text(RAW.replace("\t1.1\n", "\tbad\n"))
+    with pytest.raises(RuntimeError):
+        blocknoise.read_raw(path)
+
+
+NETLIST = """
+.subckt inv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+.ends inv
+.subckt chain a y vdd vss
+xone a mid vdd vss inv
+xtwo mid y vdd vss inv
+xstack side mid tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends chain
+"""
+
+
+def test_signal_path_follows_gates_not_supplies():
+    subcircuits = blocknoise._subcircuits([NETLIST])
+    top = [line.split() for line in ["xc in out vddb 0 chain", "rsrc src in 50"]]
+    edges = blocknoise.signal_graph(subcircuits, top, rails={"0", "vddb"})
+    nodes = blocknoise.path_nodes(edges, ["src"], "out")
+    assert nodes == {"src", "in", "xc.mid", "out"}
+    assert "xc.tap" not in nodes
+
+
+def test_kicks_alternate_in_sign():
+    charges = blocknoise.kick_charges(2e-15, 4)
+    assert list(charges) == [2e-15, -2e-15, 2e-15, -2e-15]
+    assert blocknoise.isf([1e-12, 1e-12], 1e-9, charges[:2]) == pytest.approx(
+        [-2 * math.pi * 1e-3 / 2e-15, 2 * math.pi * 1e-3 / 2e-15])
+    with pytest.raises(RuntimeError):
+        blocknoise.isf([1e-12], 1e-9, [0.0])
