@@ -7,7 +7,7 @@ LONG := build/long
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim plots loop-long duty runt test check pending clean
+.PHONY: all deps sim sim-model sim-loop plots loop-long duty runt test check pending clean
 
 all: check
 
@@ -19,17 +19,23 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
-# model and loop benches at the typical corner, then their plots
+# the loop bench at the typical corner and the model bench at slow, where the jitter and
+# ratio-change rows bind, then their plots
 # signoff sim exits non-zero on a missed row, so the verdicts are printed and only a failed
 # simulation stops the target.
 sim: deps
-	-signoff sim signoff/elmwood.toml model --corner typical --out $(SIM)/model
-	-signoff sim signoff/elmwood.toml loop --corner typical --out $(SIM)/loop
-	@$(PYTHON) scripts/bench_status.py $(SIM)/model/spec/model/typical $(SIM)/loop/spec/loop/typical
+	$(MAKE) --no-print-directory -j2 sim-model sim-loop
+	@$(PYTHON) scripts/bench_status.py $(SIM)/model/spec/model/slow $(SIM)/loop/spec/loop/typical
 	$(MAKE) --no-print-directory plots
 
+sim-model:
+	-signoff sim signoff/elmwood.toml model --corner slow --out $(SIM)/model
+
+sim-loop:
+	-signoff sim signoff/elmwood.toml loop --corner typical --out $(SIM)/loop
+
 plots: deps
-	$(PYTHON) scripts/plots.py $(SIM)/model/spec/model/typical $(SIM)/loop/spec/loop/typical doc/plots
+	$(PYTHON) scripts/plots.py $(SIM)/model/spec/model/slow $(SIM)/loop/spec/loop/typical doc/plots
 
 # the first loop's whole-transistor run, 1.5 us after a 1 ns step, at the typical corner
 loop-long: deps

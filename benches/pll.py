@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from elmwood import blocks, measure  # noqa: E402
+from elmwood import blocks, kit, measure  # noqa: E402
 from elmwood.model import loop as loop_model  # noqa: E402
 from elmwood.model import noise as noise_model  # noqa: E402
 from elmwood.model import sequence, tile as tile_model  # noqa: E402
@@ -25,6 +25,7 @@ CYCLES_LOCKED = 10
 CYCLES_STEP = 15
 TILE_SKIP = 5
 LONG_CYCLES = 72
+ALIGN_TOLERANCE = 0.1e6
 SETTLE_CYCLES = 144
 SETTLE_STEP = 20e-12
 SETTLE_BAND = 100e-12
@@ -154,27 +155,48 @@ def loop_deck(bench, title, setting, tile, reference, release, stop, save):
 LOOP_SAVE = ["v(ref)", "v(fb)", "v(clk960)", "v(clki)", "i(vip)"]
 
 
-def transistor_run(bench, setting, tile, locked=CYCLES_LOCKED, after=CYCLES_STEP):
-    """Align the reference with the feedback, then run `locked` cycles in lock and `after`
-    cycles after a 1 ns advance of the reference."""
+def alignment(bench, setting, tile, name):
+    """The loop with the detector held: the last feedback edge of the preroll, the reference
+    buffer's delay, and the feedback period at the preset control voltage."""
     level = bench.vdd / 2
-    cycles = locked + after + 2
-
-    bench.say("alignment run: feedback edges with the detector held")
     probe = 2e-9
-    deck = loop_deck(bench, "align", setting, tile, reference_pwl(probe, 4, 99, 0.0),
+    bench.say(f"{name} run: feedback edges with the detector held at "
+              f"{setting['vctrl']:.4f} V")
+    deck = loop_deck(bench, name, setting, tile, reference_pwl(probe, 4, 99, 0.0),
                      PREROLL + 1e-6, PREROLL, ["v(ref)", "v(fb)"])
-    bench.simulate("align", deck)
-    time, waves = measure.read_wrdata(bench.folder / "align.txt", ["v(ref)", "v(fb)"])
+    bench.simulate(name, deck)
+    time, waves = measure.read_wrdata(bench.folder / f"{name}.txt", ["v(ref)", "v(fb)"])
     ref_edges = measure.crossings(time, waves["v(ref)"], level, "rise")
     fb_edges = measure.crossings(time, waves["v(fb)"], level, "rise")
     settled = [edge for edge in fb_edges if PREROLL / 2 < edge < PREROLL - 1e-9]
-    if not settled or not len(ref_edges):
-        raise RuntimeError("no feedback or reference edge in the alignment run")
+    if len(settled) < 2 or not len(ref_edges):
+        raise RuntimeError(f"too few feedback or reference edges in the {name} run")
+    period = (settled[-1] - settled[0]) / (len(settled) - 1)
+    return settled[-1], ref_edges[0] - probe, period
+
+
+def transistor_run(bench, setting, tile, locked=CYCLES_LOCKED, after=CYCLES_STEP):
+    """Align the reference with the feedback, then run `locked` cycles in lock and `after`
+    cycles after a 1 ns advance of the reference.
+
+    The ring in the loop runs slightly off its own bench at the same control voltage (about
+    1 MHz at slow), so the preset is corrected by the frequency that the first alignment run
+    measures, through the tuning curve's slope, and aligned again.
+    """
+    cycles = locked + after + 2
+    last, buffer_delay, period = alignment(bench, setting, tile, "align")
+    offset = blocks.DIVIDE / period - blocks.VCO_HZ
+    gain = local_gain(setting["taps"], setting["curve"], setting["vctrl"])
+    bench.say(f"feedback at {blocks.DIVIDE / period / 1e6:.3f} MHz in the loop, "
+              f"{offset / 1e6:+.3f} MHz from the tuning curve")
+    if abs(offset) > ALIGN_TOLERANCE:
+        setting = dict(setting, vctrl=setting["vctrl"] - offset / gain)
+        last, buffer_delay, period = alignment(bench, setting, tile, "realign")
+        bench.say(f"feedback at {blocks.DIVIDE / period / 1e6:.3f} MHz after the correction")
+    figure("vctrl_preset_v", setting["vctrl"])
+    figure("loop_offset_mhz", offset / 1e6)
 
     # put the reference edges on the feedback's, and release the detector just before one
-    last = settled[-1]
-    buffer_delay = ref_edges[0] - probe
     first = last - buffer_delay
     while first - REF_PERIOD > 5e-9:
         first -= REF_PERIOD
@@ -189,7 +211,7 @@ def transistor_run(bench, setting, tile, locked=CYCLES_LOCKED, after=CYCLES_STEP
     bench.say(f"transistor run: {stop * 1e9:.0f} ns at corner {bench.corner}")
     deck = loop_deck(bench, "loop", setting, tile, reference, release, stop, LOOP_SAVE)
     bench.simulate("loop", deck)
-    return release, boundary, stop
+    return release, boundary, stop, setting["vctrl"], offset
 
 
 def transistor_figures(bench, release, boundary, stop):
@@ -216,8 +238,10 @@ def transistor_figures(bench, release, boundary, stop):
     # tile in lock, from the last cycles before the step
     window_start = compared[before][TILE_SKIP]
     window_stop = boundary
-    slips, elapsed = measure.slips_against(tile_edges, clock_edges,
-                                           compared[-1] - 20 * REF_PERIOD, compared[-1], 5 / 3)
+    slips, elapsed = measure.slips_against(tile_edges, clock_edges, window_start, window_stop,
+                                           5 / 3)
+    slips_after, _ = measure.slips_against(tile_edges, clock_edges, window_stop, compared[-1],
+                                           5 / 3)
     walk = measure.pattern_walk(tile_edges, clock_edges, window_start, window_stop, 5)
     window = tile_edges[(tile_edges >= window_start) & (tile_edges <= window_stop)]
     dj_pp, drift = measure.jitter_pp(window, 1 / blocks.target("5_3"))
@@ -229,6 +253,7 @@ def transistor_figures(bench, release, boundary, stop):
     figure("residual_mhz", residual / 1e6)
     figure("tile_slips", abs(slips))
     figure("tile_cycles_window", elapsed)
+    figure("tile_slips_after_step", abs(slips_after))
     figure("tile_walk_ps", walk * 1e12)
     figure("dj_pp_ps", dj_pp * 1e12)
     figure("dj_drift_ps", drift * 1e12)
@@ -363,13 +388,15 @@ def relative(measured_value, predicted):
 
 def model_agreement(bench, params, setting, transistor, settling):
     """The model's view of both runs, each from the static offset that the run measured, and
-    the larger of their relative differences."""
+    the larger of their relative differences. For the transistor run the model's oscillator
+    takes the loop's own offset from the tuning curve and the residual in lock."""
     # transistor run: from its offset and residual frequency in lock, through the step
     locked = transistor["offsets"][~transistor["after"]]
     static = transistor["static"]
     predicted = loop_model.simulate_lock(
-        params, setting["vctrl"], locked[0] - static, locked.size + CYCLES_STEP,
-        step=PHASE_STEP, step_cycle=locked.size, frequency_offset=transistor["residual"])
+        params, transistor["preset"], locked[0] - static, locked.size + CYCLES_STEP,
+        step=PHASE_STEP, step_cycle=locked.size,
+        frequency_offset=transistor["table_offset"] + transistor["residual"])
     measured_after = transistor["offsets"][transistor["after"]][:CYCLES_STEP] - static
     model_after = predicted.offsets[locked.size:locked.size + measured_after.size]
     step_error = float(np.max(np.abs(measured_after - model_after))) / PHASE_STEP
@@ -409,8 +436,9 @@ def run_loop(bench):
     figure("dac_code", tile.centre_code)
     figure("tile_free_mhz", tile.free_hz / 1e6)
 
-    release, boundary, stop = transistor_run(bench, setting, tile)
+    release, boundary, stop, preset, offset = transistor_run(bench, setting, tile)
     transistor = transistor_figures(bench, release, boundary, stop)
+    transistor.update(preset=preset, table_offset=offset)
     settling = settling_run(bench, setting, params)
     figure("lock_error_ps", max(transistor["lock_error"], settling["lock_error"]) * 1e12)
     model_agreement(bench, params, setting, transistor, settling)
@@ -421,7 +449,7 @@ def run_long(bench):
     tile = blocks.calibrate_tile(bench, "5_3", {})
     figure("tile_range", tile.range_code)
     figure("dac_code", tile.centre_code)
-    release, _, stop = transistor_run(bench, setting, tile, locked=0, after=LONG_CYCLES)
+    release, _, stop, _, _ = transistor_run(bench, setting, tile, locked=0, after=LONG_CYCLES)
     long_figures(bench, release, stop)
 
 
@@ -447,6 +475,13 @@ def run_model(bench):
     figure("cold_vctrl_v", cold.vctrl)
     if cold.lock_time is not None:
         figure("cold_lock_us", cold.lock_time * 1e6)
+
+    # measure the tile and the noise only where their rows bind, to keep CI inside its budget
+    if not (kit.binds("model.ratio_change_ns", bench.corner)
+            or kit.binds("model.jitter_rms_ps", bench.corner)):
+        bench.say(f"no ratio_change or jitter row binds at {bench.corner}: the tile's Adler "
+                  "parameters and the noise are not measured here")
+        return
 
     # tile: Adler parameters per ratio, then the twelve ratio changes
     curves = {}

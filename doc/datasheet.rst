@@ -1,20 +1,21 @@
 elmwood-gate datasheet
 ======================
 
-Every figure below comes from a transistor schematic (sky130_fd_pr devices with junction areas and
-estimated wire loads) simulated in ngspice 45. The bench that made it is named in each table, and
-block benches are run with ``benches/blocks/run DECK CORNER``. No block is drawn yet, so no figure
-comes from an extracted layout, and no figure comes from the model, which is not built yet. The
-corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, resistors and capacitors high) and
-fast (ff, 1.89 V, −40 °C, resistors and capacitors low). No mismatch run has been made.
+Every figure below names the bench that made it and says where it comes from. Block figures
+come from transistor schematics (sky130_fd_pr devices with junction areas and estimated wire
+loads) simulated in ngspice 45, with block benches run by ``benches/blocks/run DECK CORNER``.
+Loop dynamics, cold start, ratio change and jitter come from the phase-domain model in
+elmwood/model/, fed by the model bench at the same corner. No block is drawn yet, so no figure
+comes from an extracted layout. The corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V,
+125 °C, resistors and capacitors high) and fast (ff, 1.89 V, −40 °C, resistors and capacitors
+low). Random jitter and phase noise are estimates from device noise and simulated
+sensitivities, because ngspice has no periodic noise analysis.
 
 Closed loop
 -----------
 
-The closed-loop figures of the loop bench at each corner (lock error, tile slips, power,
-deterministic jitter, and the band, codes and control voltage that the bench chose) are in the
-results table of the README. The loop bench prints the injection switch overdrive too: 1.01 V at
-typical, 0.97 V at slow and 1.13 V at fast, at the code chosen for 5/3 with inj_str 1.
+The figures of the model, loop and divider benches at each corner are in the results table of
+the README, each with the run that made it.
 
 Bias
 ----
@@ -84,6 +85,31 @@ loop_filter_leakage.sp, with an ideal 10 µA bench source in place of the bias.
      - 10.52 kΩ, 75.9 pF, 2.94 pF
      - 7.35 kΩ, 59.8 pF, 2.32 pF
 
+The pump decodes cp_code[2:0] into seven thermometer segments on a 64 µA base, so it has eight
+levels. At typical with the 10 µA bench source and vctrl at 0.85 V (charge_pump_currents.sp):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cp_code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Up current (µA)
+     - 64.1
+     - 72.1
+     - 80.1
+     - 90.1
+     - 101.1
+     - 113.1
+     - 126.1
+     - 141.2
+
 The pump codes follow 64·1.12^code µA from a 64 µA base and seven thermometer segments. With the
 real bias in place of the bench source the low tap at the slow corner is 0.610 V, 10 mV inside the
 0.60 to 1.10 V control window.
@@ -91,8 +117,9 @@ real bias in place of the bench source the low tap at the slow corner is 0.610 V
 VCO and CML-to-CMOS buffer
 --------------------------
 
-Benches benches/blocks/vco_tuning.sp (VCO loaded by the real buffer, whose output drives 115 fF) and
-benches/blocks/cml2cmos_clock.sp.
+Bench benches/blocks/vco_tuning.sp: every band at the middle tap (0.47·vdd), the VCO biased by
+the bias block and loaded by the real CML-to-CMOS buffer, the feedback divider and 115 fF.
+The band capacitors are 2.1, 3.8, 7.9 and 16.5 fF per side, so every step stays under 5%.
 
 .. list-table::
    :header-rows: 1
@@ -101,22 +128,67 @@ benches/blocks/cml2cmos_clock.sp.
      - Typical
      - Slow
      - Fast
-   * - Band 0 and band 15 at vctrl 0.846 V
-     - 1308, 731 MHz
-     - 1244, 643 MHz
-     - 1627, 990 MHz
+   * - Band nearest 960 MHz at the middle tap
+     - 5
+     - 4
+     - 12
+   * - Band 0, 2, 13 and 15 at the middle tap (MHz)
+     - 1110, 1047, 776, 744
+     - 1094, 1023, 742, 707
+     - 1287, 1224, 930, 896
    * - Largest band step
-     - 4.8%
-     - 5.5%
-     - 3.8%
-   * - Fine range from 0.6 to 1.1 V, band 0, 8 and 15
-     - 175, 132, 107 MHz
-     - 140, 100, 79 MHz
-     - 160, 133, 112 MHz
-   * - VCO power in the 960 MHz band
-     - 2.07 mW
-     - 1.86 mW
-     - 2.30 mW
+     - 3.53%
+     - 3.71%
+     - 3.55%
+   * - Locked vctrl in that band
+     - 0.861 V
+     - 0.799 V
+     - 0.915 V
+   * - Gain in that band
+     - 279 MHz/V
+     - 196 MHz/V
+     - 303 MHz/V
+   * - VCO power in that band
+     - 2.10 mW
+     - 1.96 mW
+     - 2.36 mW
+
+At the four crossings (slow and cold, fast and hot at 1.71 V, and each process against the
+opposite resistor and capacitor corner) the VCO alone misses the band row, because the bias
+block gives 6.5 to 18.4 µA on ib_vco there against 10.0 to 11.1 µA at the signed-off corners.
+This stands in signoff/pending.
+
+The floor current of the ring reaches the tails through an RC filter (0.9 MΩ of res_high_po and
+3.7 pF of MIM, corner 49 kHz at typical), which takes the bias block's noise out of the ring.
+The VCO's phase noise at 1 MHz, from elmwood/blocknoise.py (impulse sensitivity from 20 charge
+kicks in one transient, .noise at 12 bias points of the cycle, and the tail current noise times
+the measured df/dI), is an estimate from device noise and simulated sensitivities:
+
+.. list-table::
+   :header-rows: 1
+
+   * - L(1 MHz), dBc/Hz
+     - Typical (band 5, 0.861 V)
+     - Slow (band 4, 0.799 V)
+   * - Without the floor filter
+     - −67.9 (ring devices −92.9, tail current −67.9)
+     - −69.0 (ring devices −93.8, tail current −69.0)
+   * - With the floor filter
+     - −74.5 (ring devices −92.9, tail current −74.5)
+     - −76.9 (ring devices −93.8, tail current −77.0)
+
+What remains is mostly flicker in the vbn diode and the replica tail, whose sizes set the
+tuning, so a larger cut needs a longer tail chain and re-centred bands.
+
+Bench benches/blocks/cml2cmos_clock.sp, first loop's figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
    * - Buffer duty cycle at 960 MHz
      - 50.0%
      - 51.9%
@@ -129,10 +201,6 @@ benches/blocks/cml2cmos_clock.sp.
      - 0.84 mW
      - 0.76 mW
      - 0.90 mW
-
-The gain in the 960 MHz band is about 272 MHz/V at typical. At the fast corner 960 MHz is reached
-only in band 15, at 0.71 V, and the slow-corner band 0 step exceeds the planned 5%. Both are open
-(signoff/pending).
 
 PFD, feedback divider and prescaler
 -----------------------------------
@@ -176,12 +244,59 @@ The PFD's net pulse width follows the phase error from −2 to +2 ns with a slop
 zone. The feedback divider has no reset and leaves every illegal state of its divide-by-5 within two
 cycles, shown from four starting states at every corner.
 
-Tile divider and buffers
-------------------------
+Tile divider
+------------
 
-Benches benches/blocks/tile_free.sp (injection off), tile_lock.sp, tile_locktime.sp,
-tile_switch.sp and tile_buffer.sp. The clock comes from a 50 ps-edge source through an inverter and
-100 fF of route.
+The tile ring is tuned by a DAC of a 240-unit base, 4 binary LSBs and 15 thermometer segments of
+16 units (dac[7:4] decoded in each segment's switches), and range[1:0] scales the whole DAC by
+switching the sum diode between 15, 11, 8 and 6 fingers against 16 in each tail. The window is
+the AND of comparator copies of I and Q. A short across I only advances this ring, so the
+locking range lies above the free-running frequency, and calibration centres each code in the
+range it measures (divider bench).
+
+Free-running range ends, injection off (benches/blocks/tile_free.sp with the 45-degree window of
+an earlier cut, whose comparators loaded the ring alike; the divider bench prints the final
+design's lowest and highest codes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - MHz, code 0 to 255
+     - Range 0
+     - Range 1
+     - Range 2
+     - Range 3
+   * - Typical
+     - 339–519
+     - 407–620
+     - 491–740
+     - 579–861
+   * - Slow
+     - 312–482
+     - 377–573
+     - 455–674
+     - 536–753
+   * - Fast
+     - 417–625
+     - 497–743
+     - 593–885
+     - 696–1030
+
+Every target lies at least 64 codes from either end of one range, and every step near a target
+is at most 1.17 MHz per code. The DAC steps at codes 15/16, 127/128 and 239/240 were 0.16 to
+0.51 µA and all positive at the slow corner over six mismatch seeds (benches/blocks/tile_dac.sp,
+range 3). At slow, 1.71 V and 125 °C the I common mode is 1.10 V at range 3 code 255 and the
+switch overdrive 0.75 V (benches/blocks/tile_switch.sp); at −40 °C the common mode falls to
+1.03 V at that code, below the plan's 1.1 V, with 0.49 V of overdrive.
+
+Tile buffer
+-----------
+
+Each channel is a mirror-loaded amplifier with a 60 µA tail from ib_tbuf and two inverters, with a
+duty loop around the amplifier: RC averages of the two inverter outputs drive a second input pair
+that cancels the amplifier's offset and the inverters' skew. Bench
+benches/blocks/tile_buffer_duty.sp drives it with a 0.5 V differential sine on a 1.25 V common
+mode through 1 kΩ, so that the ring's own mismatch does not enter.
 
 .. list-table::
    :header-rows: 1
@@ -190,42 +305,23 @@ tile_switch.sp and tile_buffer.sp. The clock comes from a 50 ps-edge source thro
      - Typical
      - Slow
      - Fast
-   * - Free-running frequency at code 0 and code 255
-     - 281.6, 919.6 MHz
-     - 217.3, 764.7 MHz
-     - 422.1, 1480 MHz
-   * - Locking range at 5/3, inj_str 1, codes (free-running MHz)
-     - 78 to 84 (551.8 to 568.0)
-     - 131 and 135 lock (only these run)
-     - 23 locks, 20 does not
-   * - Locking range at 3/2, inj_str 1, codes
-     - 96 to 108 (about 30 MHz)
+   * - Duty per cycle, nominal devices, 480 to 720 MHz
+     - 49.74–50.14%
+     - 49.87–50.33%
+     - 49.75–50.12%
+   * - Duty per cycle under mismatch, 16 seeds, 480 to 720 MHz
      -
+     - 49.04–51.24%
      -
-   * - Switch overdrive at code 66, inj_str 3
-     - 1.07 V
-     - 1.05 V (ss, 1.71 V, 125 °C); 0.48 V (ss, 1.71 V, −40 °C)
-     -
-   * - Injection pulse width
-     - 214 ps
-     - 285 ps
-     - 150 ps
-   * - Lock time at 5/3 from a free-running start, code 83
-     - 71 ns
-     -
-     -
-   * - I to Q phase error in lock
-     - −0.9°
-     -
-     -
-   * - Buffer duty cycle at 719 MHz, and buffer power
-     - 48.5%, 0.86 mW
-     -
+   * - Power, both channels, 720 MHz
+     - 0.68 mW
+     - 0.61 mW
+     - 0.76 mW
+   * - Input capacitance per ring node, 720 MHz
+     - 7.3 fF
+     - 7.0 fF
      -
 
-The pulse shaper makes the injection window about 20% of the clk960 period, clear of one third and
-one half at every corner, so divide-by 3/2 has the second harmonic it needs to lock. Injection pulls
-the ring up, so the locking range at 5/3 is centred about 16 MHz (six codes) below the code whose
-free-running frequency is 576 MHz. The loop bench therefore calibrates to 560 MHz with injection off.
-inj_str 2 and 3 made locking worse in the tile bench, and the I common mode is 1.01 to 1.08 V at ss,
-1.71 V and −40 °C, below the planned 1.1 V. Divide-by 4/3 and 2 were not run.
+At slow and −40 °C with nominal devices clk_i reaches 48.46%, just outside ±1.5%, because the
+NAND and driver sit outside the duty loop. The duty loop settles within the 100 ns lead-in of
+every run; its settling after a ratio change was not measured.

@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had only the specification and the
-plan, and who reported only faults they could show with a failing case. A second reading of the plan
-added three cases (R1 to R3). The table keeps each case, its severity, the fix, and the test or run
-that covers it. "Not built yet" means that the covering part is still on the pending list
-(signoff/pending) and nothing checks the fix today.
+plan, and who reported only faults they could show with a failing case (DR1 to DR9). A second
+reading of the plan added three cases (R1 to R3). The first closed loop was then reviewed by
+reading its netlists, benches and figures and by rerunning the tile divider alone (L1 to L10), and
+the plan's second edition was reviewed before further design work (S1 to S7). The table keeps each
+case, its severity, the fix, and the test or run that covers it. "Comes with the logic" and "not
+built yet" mean that the covering part is still on the pending list (signoff/pending) and nothing
+checks the fix today.
 
 .. list-table::
    :header-rows: 1
@@ -23,9 +26,12 @@ that covers it. "Not built yet" means that the covering part is still on the pen
      - serious
      - Counts over 512 cycles, the neighbour band is counted and the nearer kept, and the middle tap
        sits at 0.47·vdd.
-     - The loop bench measures every band at the middle tap and prints the chosen band and the
-       locked control voltage (loop.vctrl_v) at each corner. The model's cold start at every corner
-       and the logic-bench case with the target one band step from a band's middle are not built yet.
+     - The model bench runs the band search on transistors at the middle tap, prints the chosen
+       band and the locked control voltage (model.vctrl_v, row vctrl_after_band), and runs the
+       model's cold start from the middle tap through lock (rows cold_start_lock and
+       cold_start_vctrl) at every corner. The runs at 1.71 and 1.89 V are the slow and fast
+       corners; the other supply and temperature crossings are not run. The logic-bench case with
+       the target one band step from a band's middle comes with the logic.
    * - DR2
      - Nothing stops the PFD while a preset is applied, so about Icp/2 flows into the tap, 0.25 V
        through about 5 kΩ, more than a band step.
@@ -33,8 +39,8 @@ that covers it. "Not built yet" means that the covering part is still on the pen
      - Input pfd_hold holds both PFD flip-flops in reset during BIAS, BAND and GAIN.
      - pfd_hold is built into the PFD. The loop bench holds the detector through its alignment run
        and releases it before the first compared edges. The logic-bench check that pfd_hold is high
-       whenever a preset is applied, and the model's band search with a finite tap resistance, are
-       not built yet.
+       whenever a preset is applied comes with the logic. The model's band search uses counts from
+       transistor runs at a fixed control voltage, so a finite tap resistance is not modelled.
    * - DR3
      - GAIN over 128 cycles gives 20% steps of Kvco, the 2-bit pump code steps by ±15%, and the bias
        spread was not counted, so the bandwidth reaches 0.85 MHz at fast and 2.24 MHz (53.7° of
@@ -42,31 +48,36 @@ that covers it. "Not built yet" means that the covering part is still on the pen
      - serious
      - Counts over 2048 cycles, a 3-bit cp_code in ×1.12 steps, and taps offset by I_g·R_g from the
        bias, so the chosen code makes Icp·R·Kvco independent of bias, resistor corner and supply.
-     - The preset taps are built with I_g·R_g offsets. The loop bench measures Kvco between the low
-       and high taps and picks cp_code by the same rule. The loop_bandwidth and phase_margin rows are
-       not built yet (model).
+     - The preset taps are built with I_g·R_g offsets, and every bench picks cp_code by the GAIN
+       rule from 2048-cycle counts at the taps. The loop_bandwidth and phase_margin rows (model
+       bench) hold at every corner, and two planted faults (six filter plates in place of 36, and
+       16 pump base units in place of 64) must fail them.
    * - DR4
      - A sign-only DAC search with 1 MHz counts stores a code up to 1.33 codes from the target, which
        can lie outside a 1.5-code locking range, and nothing reports it.
      - serious
      - After the search the two bracketing codes are counted over 1536 cycles and the nearer is
        stored, with every RUN load in place.
-     - loop.tile_slips (tile_lock_typical) shows the tile locked at the code nearest 576 MHz. The
-       logic-bench case with codes at 573.1 and 576.1 MHz and the bring-up run are not built yet.
+     - The calibration rule counts the bracketing codes and keeps the nearer
+       (tests/test_model_sequence.py holds the 573.1 and 576.1 MHz case). The divider bench's lock
+       check of the centre code and loop.tile_slips cover the stored code. The logic-bench case and
+       the bring-up run come with the logic.
    * - DR5
      - Eight comparisons cannot tell a target below code 0 from one inside the first step, and RUN
        still enables injection and output for a ratio whose calibration failed.
      - serious
      - The end code is counted after the search and sets cal_fail. RUN keeps inj_en and out_en low
        while the active ratio's cal_fail is set, and CTRL.ratio resets to 2.
-     - Not built yet (logic bench cases at each end of the span).
+     - The calibration rule sets cal_fail at either end of the span (tests/test_model_sequence.py).
+       The logic-bench cases come with the logic.
    * - DR6
      - The Adler time constant at 1.5 codes of locking range is 71 ns, so a ratio change from a phase
        near 180° misses 250 ns unless the range is kept wide.
      - serious
      - The locking range is kept at 15 MHz and 5 codes at every ratio at slow, and injection is
        reduced only while ratio_change and deterministic_jitter both hold.
-     - Not built yet (ratio_change row, model, with the locking range from the divider bench).
+     - ratio_change row at slow (model bench), from the locking range that the bench measures at
+       each ratio and the worst of 360 starting phases.
    * - DR7
      - A series NMOS and PMOS driven straight from clk960 and Q has no overdrive at ss, −40 °C and
        1.71 V.
@@ -74,21 +85,23 @@ that covers it. "Not built yet" means that the covering part is still on the pen
      - One PMOS across the I outputs, its gate pulled low by a NAND of clk960 and a CMOS copy of Q,
        with the I common mode at 1.1 V or more.
      - The tile divider is built this way. The loop bench prints the switch overdrive
-       (loop.switch_overdrive_v) at each corner. The slow and cold crossing run is not built yet.
+       (loop.switch_overdrive_v) at each corner. benches/blocks/tile_switch.sp was run at slow and
+       at the slow and cold crossing.
    * - DR8
      - The CI budget left out the planted faults and ran the model and the loop as one run.
      - serious
      - Separate model and loop benches, and no planted fault reruns the loop bench.
-     - The loop bench stands alone in signoff/elmwood.toml. The model bench and the planted faults
-       are not built yet. The CI wall time is recorded in the README.
+     - The model and loop benches are separate, and both planted faults rerun the model bench only.
+       The CI wall time is recorded in the README.
    * - DR9
      - With the control voltage preset 20 mV off, the slow-corner loop drifts 7.3 ps in the
        jitter window.
      - serious
      - The loop run starts from the locked control voltage with the 1 ns phase step alone, and the
        jitter figure is printed with the drift over its window.
-     - The loop bench finds the locked control voltage on the measured tuning curve, and prints
-       loop.dj_pp_ps beside loop.dj_drift_ps.
+     - The loop bench starts its transistor run in lock at the control voltage found on the
+       measured tuning curve and takes the step after 10 cycles, and prints loop.dj_pp_ps beside
+       loop.dj_drift_ps.
    * - R1
      - At divide-by 3/2 a 50% duty 960 MHz clock has no second harmonic, and the three high windows
        over two tile periods cover every tile phase once, so the gated injection gives no
@@ -98,23 +111,137 @@ that covers it. "Not built yet" means that the covering part is still on the pen
        clk960 period, clear of 1/3 and 1/2 at every corner.
      - The pulse shaper is built into the tile divider. On the tile alone at typical
        (benches/blocks/tile_lock.sp, inj_str 1) codes 96 to 108 lock at 3/2, about 30 MHz. The
-       lock_range_3_2 row at every corner is not built yet (divider bench).
+       lock_range_3_2 row (divider bench) covers it at every corner.
    * - R2
      - Calibration runs with injection off, and injection shifts the centre of the locking range,
        so the stored code can lie outside the range while the lock_range rows pass.
      - serious
-     - The divider bench must take the code that calibration would store (injection off) and count
-       the range only if that code, with its residual, locks. CAL gets a per-ratio count offset for
-       the measured shift.
-     - The case holds in simulation. On the tile alone at typical (benches/blocks/tile_lock.sp)
-       the code whose free-running frequency is 576 MHz (87) does not lock at 5/3, while codes 78
-       to 84 (551.8 to 568.0 MHz free-running) do. The loop bench therefore calibrates to 560 MHz.
-       The divider-bench check and the CAL offset are not built yet (calibration_offset in
-       signoff/pending).
+     - Calibration centres each code in the locking range it measures with injection on (L1), in
+       place of a fixed offset, because the shift changes with ratio, corner and pulse width.
+     - The divider bench prints each ratio's centre code with a lock check and the shift of the
+       range centre from the free-running frequency, at every corner.
    * - R3
      - A CTRL write that keeps a failed ratio is refused whole, so restart and enable cannot be
        written, and with every ratio failed only a hardware reset recovers the IP.
      - serious
      - enable, restart and auto_relock take effect on every CTRL write. Only a change to a failed
        ratio is refused, and restart clears cal_fail.
-     - Not built yet (logic bench case: restart with all four cal_fail bits set).
+     - Comes with the logic (logic-bench case: restart with all four cal_fail bits set).
+   * - L1
+     - The loop bench picked the tile code from a pull of 16 MHz measured once at typical. At fast
+       that code sat at the edge of a two-code locking range, and the tile beat at about 70 kHz
+       with 229 ps of TIE while both tile_lock rows passed.
+     - serious
+     - Calibration centres each code in the locking range it measures with injection on, and keeps
+       the width. Every bench that picks a code uses the one calibration rule of the model
+       (elmwood/model/sequence.py), and the window repair (S1) moves the range centre onto the
+       free-running frequency.
+     - The divider bench prints each ratio's centre code with a lock check, the range in MHz and
+       in codes and the codes that lock (lock_range rows at every corner). The loop bench runs the
+       tile at the 5/3 centre code and the tile_walk row bounds its phase walk at every corner.
+       The logic-bench cases for the search come with the logic.
+   * - L2
+     - The tile DAC stepped 5.6 MHz per code at fast, the ring did not start at codes 0 to 4 there,
+       and the span at typical was three times what the targets need.
+     - serious
+     - A 2-bit range and a segmented DAC (4 thermometer MSBs, 4 binary LSBs), each target at least
+       24 codes from the ends of one range with a step of at most 3 MHz there.
+     - dac_span rows and the divider bench's step, code margin and end-code start-up figures at
+       every corner (divider.step_mhz_*, divider.margin_codes_*, divider.dead_end_codes). The
+       segment boundaries under mismatch were run on the block bench at slow only.
+   * - L3
+     - cycle_slips rounded 239.97 cycles to 240, so a beating tile passed tile_lock.
+     - serious
+     - The loop bench prints the tile's phase walk at one point of the 5/3 pattern.
+     - tile_walk row of the project's configuration (at most 20 ps) at every corner.
+   * - L4
+     - The loop bench took 38 to 52 minutes of CPU per corner, over the 30-minute threshold.
+     - serious
+     - The specification's two-run scheme: a transistor run of 25 reference cycles from lock and a
+       settling run with a behavioural oscillator, and a CPU budget for every bench.
+     - loop.cpu_s at every corner and the CI wall time, recorded in the README.
+   * - L5
+     - At fast, 960 MHz was reached only in band 15, and the slow band-0 step was 5.5%.
+     - serious
+     - New band capacitor weights (2.1, 3.8, 7.9 and 16.5 fF per side) and longer loads: the band
+       search picks band 5 at typical, 4 at slow and 11 at fast, every step under 5%.
+     - vco_band and vctrl_after_band rows at every corner. The crossings miss the band row
+       because of the bias block's current there, and stand in signoff/pending.
+   * - L6
+     - The loop bench picked cp_code from Kvco alone, so at slow the bandwidth rose to about
+       1.9 MHz.
+     - moderate
+     - One GAIN function (elmwood/model/sequence.py, gain_code) serves the model and every bench.
+     - loop_bandwidth and phase_margin rows at every corner. The logic-bench case with Kvco on a
+       code boundary comes with the logic.
+   * - L7
+     - The tile buffer's tail had its gate at vdd, and its duty under mismatch was never run.
+     - minor
+     - The buffer takes ib_tbuf and closes a duty loop around its amplifier.
+     - duty_low and duty_high rows, 16 samples at slow.
+   * - L8
+     - Deterministic jitter was 31.7 ps at slow and 36.2 ps at typical.
+     - minor
+     - Measured again after the window repair, with the drift printed beside it.
+     - deterministic_jitter row at slow, with loop.dj_drift_ps.
+   * - L9
+     - Every deck warned that tspc_div2 was defined twice, because both the feedback divider and
+       the prescaler pulled in the listed cell.
+     - minor
+     - Each divider carries its own TSPC stage inside its file (fb_divider_div2,
+       prescaler_div2), so every subcircuit is defined once.
+     - The bench logs of the sign-off run.
+   * - L10
+     - `make sim` stopped after 51 minutes on a missed row and drew no plot.
+     - serious
+     - `make sim` prints the verdicts, fails only when a bench's simulation fails
+       (scripts/bench_status.py), and then draws its plots.
+     - `make sim` in a fresh clone, with its run time in the README.
+   * - S1
+     - A window wholly before the falling I crossing shifts the range by more than its half-width
+       and costs deterministic jitter.
+     - serious
+     - The window straddles the falling I crossing. Not achieved: a short across I only ever
+       advances this ring (a probe pulse swept over the whole cycle never retarded it), so the
+       locking range lies 7 to 14 MHz above the free-running frequency, and a narrower window
+       that moved it closer locked over only 0.6 MHz at slow. The wider window is kept, and
+       calibration centres each code in its measured range.
+     - The divider bench prints the centre shift and the TIE at the centre for every ratio at
+       every corner. The centre_shift_5_3 row (at most 4 MHz) is missed and stands in
+       signoff/pending.
+   * - S2
+     - The one-sided kick shortens only the high phase, and can cut a runt pulse after a change
+       to 4/3.
+     - serious
+     - Ring and injection take half of the ±3% and the buffers the other half, and no single
+       pulse moves the ring by more than 0.1 cycle at 720 MHz.
+     - duty rows per cycle in lock and the no_runt row through the twelve changes.
+   * - S3
+     - A transistor run stopped at 0.8 µs ends near the undershoot and still moves.
+     - serious
+     - The two-run scheme of the specification.
+     - The loop bench names the run of every figure (loop.lock_error_transistor_ps,
+       loop.lock_error_settling_ps, loop.settling_drift_ps).
+   * - S4
+     - With a 300 ps step a 0.5 mV error in the preset vctrl moves the undershoot by 25%.
+     - serious
+     - A 1 ns step, and the model starts from the static offset and residual frequency that the
+       transistor run measured in lock.
+     - model_agreement row at every corner.
+   * - S5
+     - The duty bench cannot run the calibration rule per sample within its budget.
+     - serious
+     - Each sample's code is placed from two injection-off measurements that bracket the target,
+       and confirmed by a lock run, with its neighbours tried when it does not lock.
+     - The duty bench's printed lock checks; a sample with no locking code fails the bench.
+   * - S6
+     - A search in steps of two misses a range that holds only an odd code.
+     - minor
+     - The search covers the other parity before giving up.
+     - tests/test_model_sequence.py (a range holding one odd code). The logic-bench case comes
+       with the logic.
+   * - S7
+     - The plan's "3-bit thermometer code" read as four pump levels.
+     - wrong
+     - The pump decodes cp_code[2:0] into seven segments, eight levels.
+     - The pump current at all eight codes in the datasheet.

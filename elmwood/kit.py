@@ -36,6 +36,14 @@ def corners():
     return named
 
 
+def binds(figure, corner):
+    """True when a row of the limits file holds `figure` at `corner`."""
+    with open(LIMITS, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    return any(row["figure"] == figure and corner in row.get("corners", [corner])
+               for row in rows)
+
+
 def header(corner, mismatch=False):
     """Model includes, temperature and supply for a corner of the limits file or a crossing.
 

@@ -35,7 +35,7 @@ def lock_transient(loop, out):
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6))
     left.plot([float(row["time_ns"]) for row in transistor],
               [float(row["offset_ps"]) for row in transistor], ".-", markersize=3)
-    left.set_title("Transistor run: in lock, then a 1 ns step", fontsize=9)
+    left.set_title(f"Transistor run at {loop.name}: in lock, then a 1 ns step", fontsize=9)
     left.set_xlabel("time (ns)")
     left.set_ylabel("feedback - reference (ps)")
     start = float(settling[0]["time_ns"])
@@ -62,7 +62,7 @@ def tuning(model, out):
     left.axhline(960, color="grey", linewidth=0.5)
     left.set_xlabel("band")
     left.set_ylabel("clk960 at the middle tap (MHz)")
-    left.set_title("Bands counted by the band search", fontsize=9)
+    left.set_title(f"Bands counted by the band search, {model.name} corner", fontsize=9)
     right.plot([float(row["vctrl_v"]) for row in curve],
                [float(row["frequency_mhz"]) for row in curve], ".-")
     right.axhline(960, color="grey", linewidth=0.5)
@@ -82,8 +82,8 @@ def phase_noise(model, out):
                       label=name.replace(" (dBc/Hz)", ""))
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) at 720 MHz (dBc/Hz)")
-    axes.set_title("Phase noise by source, estimate from device noise and simulated "
-                   "sensitivities", fontsize=8)
+    axes.set_title(f"Phase noise by source at the {model.name} corner, an estimate from device "
+                   "noise and simulated sensitivities (model)", fontsize=8)
     axes.legend(fontsize=7)
     axes.grid(linewidth=0.3)
     save(figure, out / "phase_noise.png")

@@ -87,3 +87,11 @@ def test_reference_edges_advance_by_the_step():
     assert spacing[2] == pytest.approx(pll.REF_PERIOD - 1e-9, rel=1e-9, abs=0)
     assert spacing[3] == pytest.approx(pll.REF_PERIOD, rel=1e-9, abs=0)
     assert all(np.diff(times) > 0)
+
+
+def test_binds_reads_the_rows_corners():
+    from elmwood import kit
+    assert kit.binds("model.phase_margin_deg", "fast")
+    assert kit.binds("model.jitter_rms_ps", "slow")
+    assert not kit.binds("model.jitter_rms_ps", "typical")
+    assert not kit.binds("model.no_such_figure", "slow")
