@@ -496,7 +496,7 @@ def run_model(bench):
             tile.free_hz, tile.shift_hz, tile.lock.width, blocks.target(ratio))
     worst, change = tile_model.worst_ratio_change(adler)
     figure("ratio_change_ns", worst * 1e9)
-    bench.say(f"worst ratio change {change}: {worst * 1e9:.1f} ns")
+    bench.say(f"worst ratio change {change[0]} to {change[1]}: {worst * 1e9:.1f} ns")
 
     # noise by source, an estimate from device noise and simulated sensitivities
     tile = settings["4_3"]

@@ -137,9 +137,11 @@ checks the fix today.
        (elmwood/model/sequence.py), and the window repair (S1) moves the range centre onto the
        free-running frequency.
      - The divider bench prints each ratio's centre code with a lock check, the range in MHz and
-       in codes and the codes that lock (lock_range rows at every corner). The loop bench runs the
-       tile at the 5/3 centre code and the tile_walk row bounds its phase walk at every corner.
-       The logic-bench cases for the search come with the logic.
+       in codes and the codes that lock (lock_range rows at every corner). Every centre code locks
+       except 4/3 at slow, where the range measured 18 codes away does not carry to the centre
+       (lock_range_4_3 in signoff/pending). The loop bench runs the tile at the 5/3 centre code
+       and the tile_walk row bounds its phase walk at every corner. The logic-bench cases for the
+       search come with the logic.
    * - L2
      - The tile DAC stepped 5.6 MHz per code at fast, the ring did not start at codes 0 to 4 there,
        and the span at typical was three times what the targets need.
@@ -153,13 +155,16 @@ checks the fix today.
      - cycle_slips rounded 239.97 cycles to 240, so a beating tile passed tile_lock.
      - serious
      - The loop bench prints the tile's phase walk at one point of the 5/3 pattern.
-     - tile_walk row of the project's configuration (at most 20 ps) at every corner.
+     - tile_walk row of the project's configuration (at most 20 ps) at every corner: 2.3, 6.3 and
+       9.8 ps at typical, slow and fast in the sign-off run.
    * - L4
      - The loop bench took 38 to 52 minutes of CPU per corner, over the 30-minute threshold.
      - serious
      - The specification's two-run scheme: a transistor run of 25 reference cycles from lock and a
        settling run with a behavioural oscillator, and a CPU budget for every bench.
-     - loop.cpu_s at every corner and the CI wall time, recorded in the README.
+     - loop.cpu_s at every corner and the CI wall time, recorded in the README. The bench now takes
+       38 to 45 minutes of CPU a corner, still over 30, because the repaired tile simulates more
+       slowly; this stands in signoff/pending.
    * - L5
      - At fast, 960 MHz was reached only in band 15, and the slow band-0 step was 5.5%.
      - serious
@@ -182,8 +187,9 @@ checks the fix today.
    * - L8
      - Deterministic jitter was 31.7 ps at slow and 36.2 ps at typical.
      - minor
-     - Measured again after the window repair, with the drift printed beside it.
-     - deterministic_jitter row at slow, with loop.dj_drift_ps.
+     - Measured again on the repaired tile, with the drift printed beside it.
+     - deterministic_jitter row at slow, with loop.dj_drift_ps: 32.4 ps with 10.1 ps of drift in
+       the sign-off run, still missed and in signoff/pending.
    * - L9
      - Every deck warned that tspc_div2 was defined twice, because both the feedback divider and
        the prescaler pulled in the listed cell.
@@ -227,7 +233,8 @@ checks the fix today.
      - serious
      - A 1 ns step, and the model starts from the static offset and residual frequency that the
        transistor run measured in lock.
-     - model_agreement row at every corner.
+     - model_agreement row at every corner: 10.0, 6.5 and 9.4% at typical, slow and fast in the
+       sign-off run.
    * - S5
      - The duty bench cannot run the calibration rule per sample within its budget.
      - serious

@@ -82,8 +82,8 @@ def phase_noise(model, out):
                       label=name.replace(" (dBc/Hz)", ""))
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) at 720 MHz (dBc/Hz)")
-    axes.set_title(f"Phase noise by source at the {model.name} corner, an estimate from device "
-                   "noise and simulated sensitivities (model)", fontsize=8)
+    axes.set_title(f"Phase noise by source at the {model.name} corner (model)\nan estimate from "
+                   "device noise and simulated sensitivities", fontsize=8)
     axes.legend(fontsize=7)
     axes.grid(linewidth=0.3)
     save(figure, out / "phase_noise.png")

@@ -70,11 +70,16 @@ prints its figures. Benches share no results.
   the target 15 MHz below the free-running frequency, the tile beats, and its frequency swings
   between the two edges of its range (Adler), so one run gives both edges.
 - The model bench (model) measures the tuning curve of the chosen band, the pump currents, R, C1
-  and C2, the PFD's reset time, the tile's Adler parameters at each ratio and the noise of each
-  block, and runs the model: margin and bandwidth with the sampling delay, a cold start from the
-  middle tap through BAND, GAIN and lock, the twelve ratio changes, and the phase noise by source.
+  and C2 and the PFD's reset time, and runs the model: margin and bandwidth with the sampling
+  delay, and a cold start from the middle tap through BAND, GAIN and lock. Where the ratio_change
+  and jitter rows bind (the slow corner) it also measures the tile's Adler parameters at each
+  ratio and the noise of each block, and runs the twelve ratio changes and the phase noise by
+  source. It leaves them out at the other corners to keep CI inside its time.
 - The loop bench (loop) runs the whole transistor loop at divide-by 5/3 from lock, with the tile at
-  its centred code: 10 reference cycles in lock, then the reference 1 ns earlier for 15 more. A
+  its centred code: 10 reference cycles in lock, then the reference 1 ns earlier for 15 more. The
+  ring in the loop runs about 1 MHz off its own bench at the same control voltage at slow, so a
+  first run with the detector held measures the feedback frequency, the preset is corrected
+  through the tuning curve's slope, and a second held run aligns the reference with the feedback. A
   settling run of 144 reference cycles follows, with the PFD, pump and filter on transistors and a
   phase integrator fitted to the measured tuning curve in place of the oscillator and dividers. The
   model is started from the static offset and residual frequency that each run measured, and
@@ -92,7 +97,80 @@ calibration enables it after its injection-off counts.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the sign-off run of `.ci/run` on a clean clone of this design
+(`signoff run signoff/elmwood.toml`, before the last commits, which change only documents, the
+pending list, the bench completion test, one progress line and the phase-noise plot's title). "Schematic" means
+transistor schematics with junction areas and estimated wire loads; no block is drawn yet. The
+model's jitter is an estimate from device noise and simulated sensitivities, and the transistor
+runs are noiseless, so their jitter is deterministic jitter only. The model bench measures the
+tile and the noise only at slow, where the ratio_change and jitter rows bind.
+
+| figure | limit | typical | slow | fast | run |
+|---|---|---|---|---|---|
+| loop.lock_error_ps | at most 100 ps | 34 | 35.2 | 32 | transistor run in lock and settling run, schematic |
+| loop.lock_error_transistor_ps |  | 8.02 | 16 | 24.9 | transistor run, 10 cycles in lock, schematic |
+| loop.lock_error_settling_ps |  | 34 | 35.2 | 32 | settling run, last 20 cycles, behavioural oscillator |
+| loop.tile_slips | 0 cycles | 0 | 0 | 0 | transistor run, schematic |
+| loop.tile_walk_ps | at most 20 ps (own row) | 2.32 | 6.25 | 9.8 | transistor run, schematic |
+| loop.dj_pp_ps (drift) | at most 30 ps (slow) | 14.8 (0.693) | 32.4 (-10.1) | 38.9 (6.01) | transistor run, noiseless, schematic |
+| loop.power_mw | at most 18 mW (typical) | 5.55 | 5.41 | 5.67 | transistor run, schematic |
+| loop.model_error_pct | at most 20% | 10 | 6.47 | 9.38 | model against both runs |
+| loop.tile_slips_after_step |  | 0 | 1 | 0 | transistor run, schematic |
+| loop.switch_overdrive_v |  | 0.932 | 0.893 | 1.06 | tile alone, schematic |
+| loop.cpu_s |  | 2442 | 2308 | 2693 | whole loop bench |
+| model.phase_margin_deg | at least 55° | 62.6 | 62 | 61.4 | model |
+| model.bandwidth_mhz | 1 to 2 MHz | 1.37 | 1.36 | 1.36 | model |
+| model.band, model.cp_code | band 2 to 13 (own row) | 5 (1) | 4 (2) | 11 (2) | band search and GAIN on transistors |
+| model.vctrl_v | 0.65 to 1.05 V (own row) | 0.861 | 0.803 | 0.843 | tuning curve, schematic |
+| model.kvco_local_mhz_per_v |  | 278 | 194 | 301 | tuning curve, schematic |
+| model.cold_vctrl_v | 0.60 to 1.10 V (own row) | 0.861 | 0.802 | 0.843 | model cold start |
+| model.ratio_change_ns | at most 250 ns (slow) |  | 361 |  | model, Adler parameters from tile transients |
+| model.jitter_rms_ps | at most 12 ps (slow) |  | 43.8 |  | model, estimate from device noise and simulated sensitivities |
+| model.cpu_s |  | 108 | 1938 | 123 | whole model bench |
+| divider.free_min_mhz | at most 480 MHz | 328 | 303 | 396 | tile alone, schematic |
+| divider.free_max_mhz | at least 720 MHz | 848 | 741 | 1014 | tile alone, schematic |
+| divider.lock_codes_4_3 (MHz, shift) | at least 1.5 codes | 15.2 (13.1, 13.9) | 0 (19.3, 11.9) | 24.8 (22.4, 10.3) | tile alone, schematic |
+| divider.lock_codes_3_2 (MHz, shift) | at least 1.5 codes | 24.1 (19.5, 12.9) | 27.2 (19.5, 12.6) | 13.2 (13.7, 9.09) | tile alone, schematic |
+| divider.lock_codes_5_3 (MHz, shift) | at least 1.5 codes | 15.9 (16, 7.39) | 13.3 (10.3, 11) | 4.35 (11.7, 8.63) | tile alone, schematic |
+| divider.lock_codes_2 (MHz, shift) | at least 1.5 codes | 27.1 (21.4, 8) | 64.4 (20.2, 9.27) | 30.7 (27.9, 13) | tile alone, schematic |
+| divider.cpu_s |  | 2417 | 2324 | 2489 | whole divider bench |
+
+Met at every corner: loop_lock, tile_lock, power, model_agreement, phase_margin, loop_bandwidth,
+dac_span_low and dac_span_high, lock_range_3_2, lock_range_5_3 and lock_range_2, and the own rows
+tile_walk, vco_band, vctrl_after_band, cold_start_lock and cold_start_vctrl. lock_range_4_3 misses
+at slow, where the centre code beats (see signoff/pending), and the centre of every locking range
+lies 7 to 14 MHz above the free-running frequency, so the own row centre_shift_5_3 misses at every
+corner. deterministic_jitter (32.4 ps at slow), jitter (43.8 ps) and ratio_change (361 ns) miss,
+and duty_low, duty_high and no_runt are make targets that were not run. Each stands in
+signoff/pending with its figure and reason.
+
+After the 1 ns step the loop's frequency excursion pulls the tile at slow off its 10.4 MHz locking
+range for one slip before it relocks (loop.tile_slips_after_step), so the lock row counts the
+cycles in lock before the step, as the plan places it.
+
+The lock transient at typical (loop bench), the bands of the search and the chosen band's curve,
+and the phase noise by source at slow (model bench) are plotted in doc/plots/ by scripts/plots.py
+from the `make sim` run.
+
+![lock transient](doc/plots/lock_transient.png)
+
+![VCO bands](doc/plots/vco_tuning.png)
+
+![phase noise by source](doc/plots/phase_noise.png)
+
+### CPU time and run time
+
+Each bench runs on one core per corner (two ngspice runs at a time inside a bench), and the
+CPU time above is the ngspice CPU of the whole bench at that corner. The loop bench takes 38 to 45
+minutes against the plan's 30, the divider bench 39 to 41 against 20, and the model bench 32
+minutes at slow against 10 (2 minutes at typical and fast), because the repaired tile simulates
+at about 0.45 s of CPU per ns. This stands in signoff/pending.
+
+CI_TIMES_PLACEHOLDER
+
+The first loop's whole-transistor run (`make loop-long`, 1.5 µs after a 1 ns step) was not rerun
+on the repaired circuits. On the first design it gave a lock error of 34.9, 64.0 and 34.7 ps at
+typical, slow and fast, and took 38 to 52 minutes of CPU a corner.
 
 ## Repository
 
