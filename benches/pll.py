@@ -43,7 +43,7 @@ def pll_setting(bench):
     taps = blocks.tap_voltages(bench)
     bench.say(f"preset taps {taps[0]:.3f} {taps[1]:.3f} {taps[2]:.3f} V")
     band, frequencies, counts = blocks.search_band(bench, taps[1])
-    bench.say(f"band search: " + ", ".join(f"{entry[0]}:{entry[1]}" for entry in counts)
+    bench.say("band search: " + ", ".join(f"{entry[0]}:{entry[1]}" for entry in counts)
               + f" -> band {band}")
     vctrl, curve = blocks.tuning_curve(bench, band, taps, frequencies[band])
     cp_code, count_low, count_high = blocks.choose_gain(curve, taps)

@@ -309,7 +309,7 @@ def tile_lock_decks(bench, name, range_code, code, ratio, clocks, stop):
     return decks
 
 
-def lock_verdict(time, wave, level, goal, stop):
+def lock_verdict(time, wave, level, goal):
     """Two successive windows of LOCK_WINDOW tile cycles at the end of the run, each within
     LOCK_TOLERANCE of the goal frequency; also the duty cycle of each cycle in them."""
     edges = measure.crossings(time, wave, level, "rise")
@@ -341,8 +341,7 @@ def tile_lock(bench, name, range_code, code, ratio, clocks, stop=None):
     runs = []
     for (title, _), clock in zip(decks, clocks):
         time, waves = measure.read_wrdata(bench.folder / f"{title}.txt", ["v(clki0)"])
-        runs.append(lock_verdict(time, waves["v(clki0)"], bench.vdd / 2, target(ratio, clock),
-                                 stop))
+        runs.append(lock_verdict(time, waves["v(clki0)"], bench.vdd / 2, target(ratio, clock)))
     return runs
 
 
@@ -351,7 +350,6 @@ class LockRange:
     low: float
     high: float
     runs: int
-    locked: bool = True
 
     @property
     def width(self):

@@ -62,19 +62,19 @@ def clock_wave(frequency, stop, step=5e-12, vdd=1.8):
 def test_lock_verdict_needs_both_windows_on_the_goal():
     stop = blocks.LOCK_SETTLE + 60e-9
     time, wave = clock_wave(576e6, stop)
-    run = blocks.lock_verdict(time, wave, 0.9, 576e6, stop)
+    run = blocks.lock_verdict(time, wave, 0.9, 576e6)
     assert run.locked
     assert run.duty_min == pytest.approx(50, abs=0.5)
-    off = blocks.lock_verdict(time, wave, 0.9, 577e6, stop)
+    off = blocks.lock_verdict(time, wave, 0.9, 577e6)
     assert not off.locked
 
 
 def test_lock_verdict_sees_a_slow_beat_and_a_short_run():
     stop = blocks.LOCK_SETTLE + 60e-9
     time, wave = clock_wave(576.2e6, stop)
-    assert not blocks.lock_verdict(time, wave, 0.9, 576e6, stop).locked
+    assert not blocks.lock_verdict(time, wave, 0.9, 576e6).locked
     time, wave = clock_wave(576e6, blocks.LOCK_SETTLE + 20e-9)
-    assert not blocks.lock_verdict(time, wave, 0.9, 576e6, blocks.LOCK_SETTLE + 20e-9).locked
+    assert not blocks.lock_verdict(time, wave, 0.9, 576e6).locked
 
 
 def test_reference_edges_advance_by_the_step():
