@@ -166,9 +166,12 @@ minutes against the plan's 30, the divider bench 39 to 41 against 20, and the mo
 minutes at slow against 10 (2 minutes at typical and fast), because the repaired tile simulates
 at about 0.45 s of CPU per ns. This stands in signoff/pending.
 
-On 8 cores the specification check of the sign-off run (model, loop and divider benches at three
-corners) took 3141 s, while `make sim` ran beside it in another clone. `make sim` in a fresh clone
-took 2941 s (49 minutes), its two benches in parallel, with that CI run sharing the machine.
+On 8 cores the whole `.ci/run` took 4239 s (71 minutes): 3141 s for the specification check
+(model, loop and divider benches at three corners) and 1083 s for the two planted faults, which
+both failed their rows (phase margin 22.8 to 31.4°, bandwidth 0.52 to 0.62 MHz), while `make sim`
+ran beside it in another clone. That run ended SIGNOFF FAIL only because lock_range_4_3 was not
+yet on the pending list; every other failing item was. `make sim` in a fresh clone took 2941 s
+(49 minutes), its two benches in parallel, with that CI run sharing the machine.
 
 The first loop's whole-transistor run (`make loop-long`, 1.5 µs after a 1 ns step) was not rerun
 on the repaired circuits. On the first design it gave a lock error of 34.9, 64.0 and 34.7 ps at
