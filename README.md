@@ -98,8 +98,9 @@ calibration enables it after its injection-off counts.
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` on a clean clone of this design
-(`signoff run signoff/elmwood.toml`, before the last commits, which change only documents, the
-pending list, the bench completion test, one progress line and the phase-noise plot's title). "Schematic" means
+(`signoff run signoff/elmwood.toml`, before the last commits, which change documents, the
+pending list, a test of the bench completion check, two progress lines, the phase-noise plot's
+title, and an unused field and parameter of the tile lock measurements). "Schematic" means
 transistor schematics with junction areas and estimated wire loads; no block is drawn yet. The
 model's jitter is an estimate from device noise and simulated sensitivities, and the transistor
 runs are noiseless, so their jitter is deterministic jitter only. The model bench measures the
