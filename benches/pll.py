@@ -214,13 +214,16 @@ def transistor_run(bench, setting, tile, locked=CYCLES_LOCKED, after=CYCLES_STEP
     return release, boundary, stop, setting["vctrl"], offset
 
 
-def transistor_figures(bench, release, boundary, stop):
+def loop_edges(bench):
+    """The transistor run's waveforms and the rising edges of ref, fb, clk960 and clk_i."""
     time, waves = measure.read_wrdata(bench.folder / "loop.txt", LOOP_SAVE)
-    level = bench.vdd / 2
-    ref_edges = measure.crossings(time, waves["v(ref)"], level, "rise")
-    fb_edges = measure.crossings(time, waves["v(fb)"], level, "rise")
-    clock_edges = measure.crossings(time, waves["v(clk960)"], level, "rise")
-    tile_edges = measure.crossings(time, waves["v(clki)"], level, "rise")
+    edges = [measure.crossings(time, waves[name], bench.vdd / 2, "rise")
+             for name in ("v(ref)", "v(fb)", "v(clk960)", "v(clki)")]
+    return (time, waves, *edges)
+
+
+def transistor_figures(bench, release, boundary, stop):
+    time, waves, ref_edges, fb_edges, clock_edges, tile_edges = loop_edges(bench)
 
     compared = ref_edges[(ref_edges > release) & (ref_edges < stop - REF_PERIOD / 2)]
     offsets = measure.edge_offsets(compared, fb_edges)
@@ -246,7 +249,7 @@ def transistor_figures(bench, release, boundary, stop):
     window = tile_edges[(tile_edges >= window_start) & (tile_edges <= window_stop)]
     dj_pp, drift = measure.jitter_pp(window, 1 / blocks.target("5_3"))
     power = measure.average_power(time, -waves["i(vip)"], bench.vdd, window_start, window_stop)
-    duty = measure.duty_cycle(time, waves["v(clki)"], level, window_start, window_stop)
+    duty = measure.duty_cycle(time, waves["v(clki)"], bench.vdd / 2, window_start, window_stop)
 
     figure("lock_error_transistor_ps", lock_error * 1e12)
     figure("static_offset_ps", static * 1e12)
@@ -269,12 +272,7 @@ def transistor_figures(bench, release, boundary, stop):
 
 def long_figures(bench, release, stop):
     """The first loop's figures over the end of a long run from the step."""
-    time, waves = measure.read_wrdata(bench.folder / "loop.txt", LOOP_SAVE)
-    level = bench.vdd / 2
-    ref_edges = measure.crossings(time, waves["v(ref)"], level, "rise")
-    fb_edges = measure.crossings(time, waves["v(fb)"], level, "rise")
-    clock_edges = measure.crossings(time, waves["v(clk960)"], level, "rise")
-    tile_edges = measure.crossings(time, waves["v(clki)"], level, "rise")
+    time, waves, ref_edges, fb_edges, clock_edges, tile_edges = loop_edges(bench)
     end = stop - REF_PERIOD / 2
     start = end - 20 * REF_PERIOD
     compared = ref_edges[(ref_edges > release) & (ref_edges < end)]

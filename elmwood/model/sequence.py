@@ -146,6 +146,17 @@ class Calibration:
     counted: list = field(default_factory=list)
 
 
+def _lock_edge(locked, inside, outside):
+    """Binary search for the last locking code from a locking code toward one that does not."""
+    while abs(outside - inside) > 1:
+        middle = (inside + outside) // 2
+        if locked(middle):
+            inside = middle
+        else:
+            outside = middle
+    return inside
+
+
 def calibrate(count_free, locks, target_mhz, ranges=4, count_free_long=None):
     """Tile code for one ratio by the CAL rule.
 
@@ -230,24 +241,9 @@ def calibrate(count_free, locks, target_mhz, ranges=4, count_free_long=None):
 
     # binary-search both edges of the locking range
     failed = [code for code in tested if code != found]
-    low = max([code for code in failed if code < found], default=-1)
-    high = found
-    while high - low > 1:
-        middle = (low + high) // 2
-        if locked(middle):
-            high = middle
-        else:
-            low = middle
-    first = high
-    low = found
-    high = min([code for code in failed if code > found], default=DAC_CODES)
-    while high - low > 1:
-        middle = (low + high) // 2
-        if locked(middle):
-            low = middle
-        else:
-            high = middle
-    last = low
+    first = _lock_edge(locked, found, max([code for code in failed if code < found], default=-1))
+    last = _lock_edge(locked, found, min([code for code in failed if code > found],
+                                         default=DAC_CODES))
     return Calibration(tile_range, free_code, (first + last) // 2, last - first + 1, False,
                        tested, counted)
 
