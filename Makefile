@@ -4,10 +4,11 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 SIM := build/sim
 LONG := build/long
+NOMINAL := build/nominal
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim sim-model sim-loop plots loop-long duty runt test check pending clean
+.PHONY: all deps sim sim-model sim-loop plots loop-long nominal duty runt test check pending clean
 
 all: check
 
@@ -42,12 +43,18 @@ loop-long: deps
 	-signoff sim benches/loop_long.toml loop --corner typical --out $(LONG)
 	@$(PYTHON) scripts/bench_status.py $(LONG)/spec/loop/typical
 
-# the tile's duty under mismatch (16 samples) and its runt check, at the slow corner
-duty: deps
-	-signoff sim benches/tile_sweeps.toml duty --corner slow --samples 16 --out build/duty
+# the tile's duty under mismatch (16 samples) and its runt check, at the slow corner, each
+# starting from the codes and range shifts of the divider bench there without mismatch
+nominal: deps
+	-signoff sim signoff/elmwood.toml divider --corner slow --out $(NOMINAL)
 
-runt: deps
-	-signoff sim benches/tile_sweeps.toml runt --corner slow --out build/runt
+duty: nominal
+	-TILE_NOMINAL=$(CURDIR)/$(NOMINAL)/spec/divider/slow/command.log \
+	  signoff sim benches/tile_sweeps.toml duty --corner slow --samples 16 --out build/duty
+
+runt: nominal
+	-TILE_NOMINAL=$(CURDIR)/$(NOMINAL)/spec/divider/slow/command.log \
+	  signoff sim benches/tile_sweeps.toml runt --corner slow --out build/runt
 	@$(PYTHON) scripts/bench_status.py build/runt/spec/runt/slow
 
 test: deps

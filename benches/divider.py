@@ -3,6 +3,8 @@
 
 import argparse
 import math
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,8 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from elmwood import blocks, measure  # noqa: E402
-from elmwood.spice import Bench, bits, clock_source, figure  # noqa: E402
+from elmwood.spice import Bench, bits, clock_source, figure, measured  # noqa: E402
 
+PLACE_SPAN = 4
 RUNT_CHANGE = 250e-9
 RUNT_ORDER = ["2", "4_3", "3_2", "5_3", "2", "5_3", "4_3", "2", "3_2", "4_3", "5_3", "3_2",
               "2"]
@@ -61,30 +64,55 @@ def run_divider(bench):
 
 # duty bench
 
-def place_code(bench, ratio, curves):
-    """The code for one mismatch sample: from two injection-off measurements that bracket the
-    target, the nearer, then confirmed by a lock run; the neighbours are tried in turn when
-    it does not lock."""
+def nominal_settings(bench):
+    """Each ratio's range, centre code and centre shift from the divider bench's log at this
+    corner without mismatch, which TILE_NOMINAL names."""
+    path = os.environ.get("TILE_NOMINAL")
+    if not path:
+        raise RuntimeError("TILE_NOMINAL names no divider bench log; run the divider bench at "
+                           "this corner first")
+    text = Path(path).read_text()
+    corner = re.search(r"^divider: corner (\S+),", text, re.MULTILINE)
+    if not corner or corner.group(1) != bench.corner:
+        raise RuntimeError(f"{path} is not a divider bench log at the {bench.corner} corner")
+    settings = {}
+    for ratio in blocks.RATIOS:
+        names = [f"range_{ratio}", f"centre_code_{ratio}", f"shift_mhz_{ratio}",
+                 f"centre_locks_{ratio}"]
+        values = measured(text, names)
+        if values[f"centre_locks_{ratio}"] != 1:
+            raise RuntimeError(f"{ratio}: the nominal centre code does not lock")
+        settings[ratio] = (int(values[f"range_{ratio}"]), int(values[f"centre_code_{ratio}"]),
+                           values[f"shift_mhz_{ratio}"] * 1e6)
+    return settings
+
+
+def place_code(bench, ratio, setting):
+    """The code for one mismatch sample, whose locking range is centred on the target when the
+    nominal shift holds: the free-running frequency at two codes around the nominal centre
+    gives the code, and one lock run confirms it."""
+    range_code, centre, shift = setting
     goal = blocks.target(ratio)
-    nearest = min(range(blocks.RANGES), key=lambda code: abs(curves[code](128) - goal))
-    curve = curves[nearest]
-    curve.add([0, blocks.CODES - 1])
-    below, above = curve.bracket(goal)
-    code = below if goal - curve(below) <= curve(above) - goal else above
-    for offset in (0, 1, -1, 2, -2):
-        (run,) = blocks.tile_lock(bench, f"place_{ratio}_{offset}", nearest, code + offset, ratio,
-                                  [blocks.VCO_HZ])
-        if run.locked:
-            return nearest, code + offset, run
-    raise RuntimeError(f"{ratio}: no code near {code} locks in this sample")
+    low, high = max(0, centre - PLACE_SPAN), min(blocks.CODES - 1, centre + PLACE_SPAN)
+    free_low, free_high = blocks.tile_free(bench, f"place_{ratio}",
+                                           [(range_code, low), (range_code, high)])
+    if free_low is None or free_high is None or free_high <= free_low:
+        raise RuntimeError(f"{ratio}: range {range_code} codes {low} and {high} give no rising "
+                           "free-running frequency in this sample")
+    code = low + (goal - shift - free_low) * (high - low) / (free_high - free_low)
+    code = int(round(min(max(code, 0), blocks.CODES - 1)))
+    run = blocks.confirm_lock(bench, f"lock_{ratio}", range_code, code, ratio)
+    if not run.locked:
+        raise RuntimeError(f"{ratio}: range {range_code} code {code}, placed from the nominal "
+                           "shift, does not lock in this sample")
+    return range_code, code, run
 
 
 def run_duty(bench):
-    curves = {range_code: blocks.TileCurve(bench, range_code, codes=(128,))
-              for range_code in range(blocks.RANGES)}
+    nominal = nominal_settings(bench)
     lowest, highest = [], []
     for ratio in blocks.RATIOS:
-        range_code, code, run = place_code(bench, ratio, curves)
+        range_code, code, run = place_code(bench, ratio, nominal[ratio])
         bench.say(f"{ratio}: range {range_code} code {code} locks, duty "
                   f"{run.duty_min:.2f} to {run.duty_max:.2f}%")
         figure(f"duty_min_{ratio}_pct", run.duty_min)
@@ -127,7 +155,7 @@ def runt_deck(bench, settings, stop):
         "clki0 clkq0 cal0 vdd 0 tile_top",
         "cloadi0 clki0 0 20f",
         "cloadq0 clkq0 0 20f",
-        f".ic v(xtile0.{blocks.TILE_KICK})=0.3",
+        f".ic {blocks.tile_start('xtile0', bench.vdd)}",
         f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         ".control",
         "set wr_singlescale",
@@ -142,12 +170,10 @@ def runt_deck(bench, settings, stop):
 
 
 def run_runt(bench):
-    curves = {}
-    settings = {}
-    for ratio in blocks.RATIOS:
-        tile = blocks.calibrate_tile(bench, ratio, curves)
-        settings[ratio] = (tile.range_code, tile.centre_code)
-        bench.say(f"{ratio}: range {tile.range_code}, centre code {tile.centre_code}")
+    nominal = nominal_settings(bench)
+    settings = {ratio: (range_code, centre) for ratio, (range_code, centre, _) in nominal.items()}
+    for ratio, (range_code, centre) in settings.items():
+        bench.say(f"{ratio}: range {range_code}, centre code {centre}")
     stop = len(RUNT_ORDER) * RUNT_CHANGE
     bench.say(f"runt run: {stop * 1e9:.0f} ns through twelve changes")
     bench.simulate("runt", runt_deck(bench, settings, stop))

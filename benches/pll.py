@@ -137,7 +137,7 @@ def loop_deck(bench, title, setting, tile, reference, release, stop, save):
         "cloadi clki 0 20f",
         "cloadq clkq 0 20f",
         f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xfilter.{FILTER_C1})={vctrl:.5f} "
-        f"v(xpll.xvco.{blocks.VCO_KICK})=0.2 v(xtile.{blocks.TILE_KICK})=0.3",
+        f"v(xpll.xvco.{blocks.VCO_KICK})=0.2 {blocks.tile_start('xtile', bench.vdd)}",
         f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         ".control",
         "set wr_singlescale",

@@ -27,6 +27,7 @@ LOCK_SETTLE = 150e-9
 # nodes set at time zero, so that neither ring rests at its balanced point
 VCO_KICK = "n1p"
 TILE_KICK = "ip"
+TILE_AVERAGES = [f"xbuf.xchan_{side}.avg_{sign}" for side in "iq" for sign in "pn"]
 
 
 def target(ratio, clock=VCO_HZ):
@@ -250,6 +251,16 @@ def tile_instance(index, range_code, dac_code, clock, injection):
     ])
 
 
+def tile_start(instance, vdd):
+    """Initial conditions of one tile: a kick off the ring's balanced point, and the averages of
+    the buffer's duty loop at mid-supply. From the stopped ring's operating point the averages
+    start at the rails and take about 100 ns through their 40 ns RC, which holds the ring up to
+    1.3% slow meanwhile."""
+    nodes = [f"v({instance}.{TILE_KICK})=0.3"]
+    nodes += [f"v({instance}.{node})={vdd / 2:.4g}" for node in TILE_AVERAGES]
+    return " ".join(nodes)
+
+
 def tile_free(bench, name, points):
     """Free-running tile frequency, injection off, for each (range, code); None where the ring
     does not oscillate."""
@@ -262,11 +273,11 @@ def tile_free(bench, name, points):
             "vip vdd 0 {vdd}",
             clock_source("clk960", 1 / VCO_HZ),
             tile_instance(0, range_code, code, "clk960", injection=False),
-            f".ic v(xtile0.{TILE_KICK})=0.3",
+            f".ic {tile_start('xtile0', bench.vdd)}",
             f".tran {step:.4g} 55n 0 {step:.4g}",
             ".control\nrun",
-            f"meas tran period0 trig v(clki0) val={level} td=12n rise=1 "
-            f"targ v(clki0) val={level} td=12n rise=9",
+            f"meas tran period0 trig v(clki0) val={level} td=20n rise=1 "
+            f"targ v(clki0) val={level} td=20n rise=9",
             ".endc\n.end\n",
         ])))
     logs = bench.simulate_all(decks, may_fail=["period0"])
@@ -295,7 +306,7 @@ def tile_lock_decks(bench, name, range_code, code, ratio, clocks, stop):
             clock_source("clk960", 1 / clock),
             "croute clk960 0 100f",
             tile_instance(0, range_code, code, "clk960", injection=True),
-            f".ic v(xtile0.{TILE_KICK})=0.3",
+            f".ic {tile_start('xtile0', bench.vdd)}",
             f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
             ".control",
             "set wr_singlescale",
@@ -364,6 +375,8 @@ PATTERN = {"4_3": 3, "3_2": 2, "5_3": 3, "2": 1}
 BEAT_SETTLE = 25e-9
 BEAT_WINDOW = 140e-9
 BEAT_LIMIT = 0.1
+CENTRE_ROUNDS = 3
+CENTRE_TOLERANCE = 2
 
 
 def lock_range(bench, name, range_code, code, ratio, free, detuning=15e6, attempts=3):
@@ -471,13 +484,24 @@ class TileSetting:
     free_hz: float
 
 
+def adler_locks(curves, lock, base, goal):
+    """Whether a code locks, from the Adler picture of one measured locking range: the range
+    moves with the code's change of free-running frequency from `base`, the frequency of the
+    code where it was measured."""
+    def locks(range_code, code):
+        moved = curves[range_code](code) - base
+        return lock.low + moved < goal < lock.high + moved
+    return locks
+
+
 def calibrate_tile(bench, ratio, curves):
     """The calibration rule on transistors, for one ratio.
 
     Counts with injection off come from the measured curve of each range. Whether a code
-    locks comes from the Adler picture of the locking range that a clock sweep measures at the
-    free-running code: a code locks when the target lies inside that range moved by the
-    code's change of free-running frequency.
+    locks comes from the Adler picture of a locking range that a beat run measures, first at
+    the free-running code and then at each predicted centre code until the prediction stays
+    within CENTRE_TOLERANCE codes of the code measured, because the range's offset from the
+    free-running frequency changes along the DAC.
     """
     goal = target(ratio)
     for range_code in range(RANGES):
@@ -496,15 +520,20 @@ def calibrate_tile(bench, ratio, curves):
     free = sequence.calibrate(count_free, lambda *_: True, goal / 1e6, ranges=RANGES)
     curve = curves[free.range]
 
-    # sweep the clock at the free-running code
-    base = curve(free.free_code)
-    lock = lock_range(bench, f"range_{ratio}", free.range, free.free_code, ratio, base)
+    # measure the range, then again at the predicted centre
+    code = free.free_code
+    for attempt in range(CENTRE_ROUNDS):
+        curve.add([code])
+        base = curve(code)
+        lock = lock_range(bench, f"range_{ratio}_{attempt}", free.range, code, ratio, base)
+        result = sequence.calibrate(count_free, adler_locks(curves, lock, base, goal),
+                                    goal / 1e6, ranges=RANGES)
+        if result.cal_fail or abs(result.centre_code - code) <= CENTRE_TOLERANCE:
+            break
+        bench.say(f"  {ratio}: centre predicted at code {result.centre_code}, "
+                  f"{result.centre_code - code:+d} from code {code}, measured again there")
+        code = result.centre_code
 
-    def locks(range_code, code):
-        moved = curves[range_code](code) - base
-        return lock.low + moved < goal < lock.high + moved
-
-    result = sequence.calibrate(count_free, locks, goal / 1e6, ranges=RANGES)
     centre = result.free_code if result.cal_fail else result.centre_code
     if result.cal_fail:
         bench.say(f"  {ratio}: calibration fails, the free-running code {centre} stands in")
@@ -513,10 +542,24 @@ def calibrate_tile(bench, ratio, curves):
                        curve.step(centre), lock, lock.centre - base, curve(centre))
 
 
+def confirm_lock(bench, name, range_code, code, ratio):
+    """One lock run at the nominal clock, and one with twice the settling time when the first
+    has not settled. A tile that starts near its unstable phase slips a cycle before it locks,
+    and the Adler settling from there can outlast LOCK_SETTLE; a beating tile fails both."""
+    (run,) = tile_lock(bench, name, range_code, code, ratio, [VCO_HZ])
+    if run.locked:
+        return run
+    bench.say(f"  {ratio}: range {range_code} code {code} has not settled at "
+              f"{LOCK_SETTLE * 1e9:.0f} ns, run again twice as long")
+    stop = 2 * LOCK_SETTLE + (2 * LOCK_WINDOW + 3) / target(ratio)
+    (run,) = tile_lock(bench, f"{name}_long", range_code, code, ratio, [VCO_HZ], stop)
+    return run
+
+
 def tile_centre_check(bench, setting):
     """The centre code at the nominal clock: whether it locks, and its TIE there."""
-    (run,) = tile_lock(bench, f"centre_{setting.ratio}", setting.range_code,
-                       setting.centre_code, setting.ratio, [VCO_HZ])
+    run = confirm_lock(bench, f"centre_{setting.ratio}", setting.range_code,
+                       setting.centre_code, setting.ratio)
     tie = math.nan
     if run.locked:
         tie, _ = measure.jitter_pp(run.edges, 1 / target(setting.ratio))
@@ -536,7 +579,7 @@ def switch_overdrive(bench, range_code, code):
         "vip vdd 0 {vdd}",
         clock_source("clk960", 1 / VCO_HZ),
         tile_instance(0, range_code, code, "clk960", injection=True),
-        f".ic v(xtile0.{TILE_KICK})=0.3",
+        f".ic {tile_start('xtile0', bench.vdd)}",
         f".tran {step:.4g} 60n 0 {step:.4g}",
         ".control",
         "op",

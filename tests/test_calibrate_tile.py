@@ -1,0 +1,122 @@
+"""Calibration of the tile on the bench, against a tile with a known locking range"""
+
+import pytest
+
+from elmwood import blocks
+
+
+class Curve:
+    """Free-running frequency of one range, 1 MHz a code above an offset"""
+
+    def __init__(self, offset_mhz):
+        self.offset = offset_mhz
+
+    def add(self, codes):
+        pass
+
+    def __call__(self, code):
+        return (self.offset + code) * 1e6
+
+    def step(self, code):
+        return 1e6
+
+
+class Bench:
+    def say(self, text):
+        print(text)
+
+
+def tile(monkeypatch, slope):
+    """A tile whose 12 MHz locking range sits 8 MHz above free-running at code 176 and moves
+    by `slope` MHz a code; the codes where the range was measured are returned."""
+    measured = []
+
+    def lock_range(bench, name, range_code, code, ratio, free):
+        measured.append((range_code, code))
+        shift = (8 + slope * (code - 176)) * 1e6
+        return blocks.LockRange(free + shift - 6e6, free + shift + 6e6, 1)
+
+    monkeypatch.setattr(blocks, "lock_range", lock_range)
+    curves = {0: Curve(200), 1: Curve(300), 2: Curve(400), 3: Curve(700)}
+    return curves, measured
+
+
+def test_centre_follows_a_moving_range(monkeypatch):
+    # The true centre is where 400 + c + 8 + 0.5 (c - 176) = 576, c = 170.7, and codes
+    # 167 to 174 lock; one measurement at the free-running code 176 would give 168.
+    curves, measured = tile(monkeypatch, slope=0.5)
+    setting = blocks.calibrate_tile(Bench(), "5_3", curves)
+    assert setting.range_code == 2
+    assert setting.free_code == 176
+    assert measured == [(2, 176), (2, 168), (2, 172)]
+    assert setting.centre_code == 170
+    assert setting.shift_hz == pytest.approx(6e6)
+    assert setting.lock.width == pytest.approx(12e6)
+    assert not setting.cal_fail
+
+
+def test_fixed_range_needs_one_more_measurement(monkeypatch):
+    curves, measured = tile(monkeypatch, slope=0.0)
+    setting = blocks.calibrate_tile(Bench(), "5_3", curves)
+    assert measured == [(2, 176), (2, 168)]
+    assert setting.centre_code == 168
+    assert setting.codes_locking == 11
+
+
+def test_range_falling_with_code_moves_the_centre_up(monkeypatch):
+    # 400 + c + 8 - 0.5 (c - 176) = 576 gives c = 160, below the fixed-range answer 168;
+    # each measurement closes half the gap, so three leave the centre two codes high
+    curves, measured = tile(monkeypatch, slope=-0.5)
+    setting = blocks.calibrate_tile(Bench(), "5_3", curves)
+    assert measured == [(2, 176), (2, 168), (2, 164)]
+    assert setting.centre_code == 162
+
+
+def test_target_below_every_range_fails(monkeypatch):
+    _, measured = tile(monkeypatch, slope=0.0)
+    curves = {index: Curve(1000 + 300 * index) for index in range(4)}
+    setting = blocks.calibrate_tile(Bench(), "5_3", curves)
+    assert setting.cal_fail
+    assert setting.codes_locking == 0
+    assert setting.centre_code == 0
+    assert measured == [(0, 0)]
+
+
+def lock_runs(monkeypatch, verdicts):
+    """tile_lock answering each run in turn from `verdicts`; the stop times are recorded."""
+    stops = []
+
+    def tile_lock(bench, name, range_code, code, ratio, clocks, stop=None):
+        stops.append(stop)
+        return [blocks.TileRun(verdicts[len(stops) - 1], [], None)]
+
+    monkeypatch.setattr(blocks, "tile_lock", tile_lock)
+    return stops
+
+
+def test_settled_tile_needs_one_run(monkeypatch):
+    stops = lock_runs(monkeypatch, [True])
+    assert blocks.confirm_lock(Bench(), "centre", 3, 193, "4_3").locked
+    assert stops == [None]
+
+
+def test_slow_start_gets_a_run_twice_as_long(monkeypatch):
+    stops = lock_runs(monkeypatch, [False, True])
+    assert blocks.confirm_lock(Bench(), "centre", 3, 193, "4_3").locked
+    assert stops[0] is None
+    assert stops[1] == pytest.approx(2 * blocks.LOCK_SETTLE + 27 / 720e6)
+
+
+def test_beating_tile_fails_both_runs(monkeypatch):
+    stops = lock_runs(monkeypatch, [False, False])
+    assert not blocks.confirm_lock(Bench(), "centre", 3, 193, "4_3").locked
+    assert len(stops) == 2
+
+
+def test_tile_start_kicks_the_ring_and_settles_the_duty_loop():
+    line = blocks.tile_start("xtile0", 1.71)
+    assert "v(xtile0.ip)=0.3" in line
+    for side in "iq":
+        for sign in "pn":
+            assert f"v(xtile0.xbuf.xchan_{side}.avg_{sign})=0.855" in line
+    assert blocks.tile_start("xtile", 1.8).count("=0.9") == 4

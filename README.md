@@ -51,7 +51,8 @@ failing item is on the pending list, which is the state of the project today.
 `make sim` prints every row's verdict, met or not, and fails only when a bench's simulation fails
 (scripts/bench_status.py reads each bench's log). Longer runs are make targets of their own:
 `make loop-long` (the first loop's whole-transistor run, 1.5 µs after a 1 ns step), `make duty`
-(16 mismatch samples at slow) and `make runt` (twelve ratio changes at slow).
+(16 mismatch samples at slow) and `make runt` (twelve ratio changes at slow), each after the
+divider bench at slow without mismatch (`make nominal`).
 
 ## How the benches work
 
@@ -66,9 +67,13 @@ prints its figures. Benches share no results.
   nearest the nominal product.
 - The tile code comes from the calibration rule. Injection-off counts come from the free-running
   curve of each range, measured at a few codes and at the codes that bracket the target. Whether a
-  code locks comes from the locking range measured at the free-running code: the bench clock puts
-  the target 15 MHz below the free-running frequency, the tile beats, and its frequency swings
-  between the two edges of its range (Adler), so one run gives both edges.
+  code locks comes from the locking range measured first at the free-running code and then at each
+  predicted centre code, up to three times, until the prediction stays within two codes of the
+  code measured, because the range's offset from the free-running frequency changes along the
+  DAC. In each measurement the bench clock puts the target 15 MHz below the free-running
+  frequency, the tile beats, and its frequency swings between the two edges of its range (Adler),
+  so one run gives both edges. The centre code's lock is confirmed at the nominal clock, with a
+  second run twice as long when the first has not settled.
 - The model bench (model) measures the tuning curve of the chosen band, the pump currents, R, C1
   and C2 and the PFD's reset time, and runs the model: margin and bandwidth with the sampling
   delay, and a cold start from the middle tap through BAND, GAIN and lock. Where the ratio_change
@@ -89,6 +94,13 @@ prints its figures. Benches share no results.
   for each ratio the range, the free-running and centre codes, the locking range in MHz and in DAC
   steps, the codes that lock as calibration sees them, the centre shift and a lock check of the
   centre code with its TIE.
+- The duty and runt benches (benches/tile_sweeps.toml) start from the divider bench's log at slow
+  without mismatch, which `make nominal` writes and TILE_NOMINAL names: each ratio's range, centre
+  code and centre shift. A duty sample measures its own free-running frequency four codes either
+  side of the nominal centre, places the code whose range the nominal shift centres on the target,
+  and confirms lock in one run, which gives the duty of every cycle in lock. A sample whose code
+  does not lock fails the bench. The runt bench steps the tile through the twelve ratio changes at
+  the nominal centre codes through its real control inputs.
 
 The reference is a 200 ps-edge source through a kit inverter (sky130_fd_sc_hd__inv_2), clk960
 carries 100 fF of route to the tile, and the IP has its own supply, so the power figure is the IP's
