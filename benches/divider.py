@@ -15,6 +15,7 @@ from elmwood import blocks, measure  # noqa: E402
 from elmwood.spice import Bench, bits, clock_source, figure, measured  # noqa: E402
 
 PLACE_SPAN = 4
+PLACE_ROUNDS = 3
 RUNT_CHANGE = 250e-9
 RUNT_ORDER = ["2", "4_3", "3_2", "5_3", "2", "5_3", "4_3", "2", "3_2", "4_3", "5_3", "3_2",
               "2"]
@@ -89,23 +90,35 @@ def nominal_settings(bench):
 
 def place_code(bench, ratio, setting):
     """The code for one mismatch sample, whose locking range is centred on the target when the
-    nominal shift holds: the free-running frequency at two codes around the nominal centre
-    gives the code, and one lock run confirms it."""
-    range_code, centre, shift = setting
+    nominal shift holds: the free-running frequency at two codes PLACE_SPAN either side of a
+    code gives the code, measured again around it when it lies further out, and one lock run
+    confirms it."""
+    range_code, code, shift = setting
     goal = blocks.target(ratio)
-    low, high = max(0, centre - PLACE_SPAN), min(blocks.CODES - 1, centre + PLACE_SPAN)
-    free_low, free_high = blocks.tile_free(bench, f"place_{ratio}",
-                                           [(range_code, low), (range_code, high)])
-    if free_low is None or free_high is None or free_high <= free_low:
-        raise RuntimeError(f"{ratio}: range {range_code} codes {low} and {high} give no rising "
-                           "free-running frequency in this sample")
-    code = low + (goal - shift - free_low) * (high - low) / (free_high - free_low)
-    code = int(round(min(max(code, 0), blocks.CODES - 1)))
-    run = blocks.confirm_lock(bench, f"lock_{ratio}", range_code, code, ratio)
+    for attempt in range(PLACE_ROUNDS):
+        low = max(0, code - PLACE_SPAN)
+        high = min(blocks.CODES - 1, low + 2 * PLACE_SPAN)
+        low = high - 2 * PLACE_SPAN
+        free_low, free_high = blocks.tile_free(bench, f"place_{ratio}",
+                                               [(range_code, low), (range_code, high)])
+        if free_low is None or free_high is None or free_high <= free_low:
+            raise RuntimeError(f"{ratio}: range {range_code} codes {low} and {high} give no "
+                               "rising free-running frequency in this sample")
+        placed = low + (goal - shift - free_low) * (high - low) / (free_high - free_low)
+        placed = int(round(min(max(placed, 0), blocks.CODES - 1)))
+        if low <= placed <= high:
+            break
+        bench.say(f"  {ratio}: code {placed} lies outside codes {low} to {high}, "
+                  "measured again there")
+        code = placed
+    else:
+        raise RuntimeError(f"{ratio}: no code within {PLACE_SPAN} codes of its estimate after "
+                           f"{PLACE_ROUNDS} rounds")
+    run = blocks.confirm_lock(bench, f"lock_{ratio}", range_code, placed, ratio)
     if not run.locked:
-        raise RuntimeError(f"{ratio}: range {range_code} code {code}, placed from the nominal "
+        raise RuntimeError(f"{ratio}: range {range_code} code {placed}, placed from the nominal "
                            "shift, does not lock in this sample")
-    return range_code, code, run
+    return range_code, placed, run
 
 
 def run_duty(bench):

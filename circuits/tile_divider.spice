@@ -153,9 +153,14 @@ xn_sw_b sum diode_b sum_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xn_sum_c sum_c sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four more in range 0
 xn_sw_c sum diode_c sum_c vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drop under 10 mV
 
+* Filter the tail gates
+* A code or range change then ramps the tail current over about 5 ns, so that the ring's swing keeps up. A step made the ring run near 900 MHz for 3 ns after a change to 4/3 and cut a 490 ps pulse.
+xr_gate sum tail_gate vss sky130_fd_pr__res_high_po w=1.41 l=8.4 ; 2 kohm, wide for low 1/f
+xc_gate tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 ; 2.5 pF, 5 ns with xr_gate, inside the 20 ns that the ratio change allows the DAC
+
 * Mirror the DAC into the tails
-xn_tail_i tail_i sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 64 uA at range 0 code 0 for a sure start, 330 uA at the top
-xn_tail_q tail_q sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xn_tail_i
+xn_tail_i tail_i tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 64 uA at range 0 code 0 for a sure start, 330 uA at the top
+xn_tail_q tail_q tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xn_tail_i
 
 * Copy I and Q to CMOS
 * The window is the AND of CMOS copies of I and Q, narrowed below 90 degrees by the comparators' offset and carried toward the falling I crossing by their delay.
@@ -164,13 +169,13 @@ xcmpa_n cmpa_x in cmpa_t vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 
 xcmpa_p cmpa_o ip cmpa_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small gate load on the ring
 xcmpa_lx cmpa_x cmpa_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
 xcmpa_lo cmpa_o cmpa_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches the mirror diode
-xcmpa_tail cmpa_t sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=21 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.3 ring tails, as in the first window, so the delay tracks the ring period
+xcmpa_tail cmpa_t tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=21 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.3 ring tails, as in the first window, so the delay tracks the ring period
 xinv_cmpa cmpa_o win_a vdd vss tile_divider_inv wp=1 wn=0.5 ; light load on the comparator
 xcmpb_n cmpb_x qn cmpb_t vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; wider than the other side for the offset that narrows the window
 xcmpb_p cmpb_o qp cmpb_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small gate load on the ring
 xcmpb_lx cmpb_x cmpb_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
 xcmpb_lo cmpb_o cmpb_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches the mirror diode
-xcmpb_tail cmpb_t sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=21 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.3 ring tails, as in the first window, so the delay tracks the ring period
+xcmpb_tail cmpb_t tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=21 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.3 ring tails, as in the first window, so the delay tracks the ring period
 xinv_cmpb cmpb_o win_b vdd vss tile_divider_inv wp=1 wn=0.5 ; light load on the comparator
 xnand_win win_a win_b window_b vdd vss tile_divider_nand2 ; minimum
 xinv_win window_b window vdd vss tile_divider_inv wp=2 wn=1 ; drives three NAND inputs
@@ -205,6 +210,7 @@ cw_qp qp vss 4f ; wire load estimate
 cw_qn qn vss 4f ; wire load estimate
 cw_ib ib vss 5f ; wire load estimate
 cw_sum sum vss 5f ; wire load estimate
+cw_tail_gate tail_gate vss 5f ; wire load estimate
 cw_window window vss 3f ; wire load estimate
 cw_pulse pulse vss 3f ; wire load estimate
 cw_tail_i tail_i vss 1f ; wire load estimate

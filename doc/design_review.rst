@@ -137,9 +137,10 @@ checks the fix today.
        (elmwood/model/sequence.py), and the window repair (S1) moves the range centre onto the
        free-running frequency.
      - The divider bench prints each ratio's centre code with a lock check, the range in MHz and
-       in codes and the codes that lock (lock_range rows at every corner). Every centre code locks
-       except 4/3 at slow, where the range measured 18 codes away does not carry to the centre
-       (lock_range_4_3 in signoff/pending). The loop bench runs the tile at the 5/3 centre code
+       in codes and the codes that lock (lock_range rows at every corner). The range is measured
+       again at each predicted centre until the prediction stays within two codes, because at 4/3
+       and slow a range measured 18 codes away did not carry to the centre
+       (doc/failures/calibration-range_moves_with_code.md). The loop bench runs the tile at the 5/3 centre code
        and the tile_walk row bounds its phase walk at every corner. The logic-bench cases for the
        search come with the logic.
    * - L2
@@ -220,8 +221,12 @@ checks the fix today.
        to 4/3.
      - serious
      - Ring and injection take half of the ±3% and the buffers the other half, and no single
-       pulse moves the ring by more than 0.1 cycle at 720 MHz.
-     - duty rows per cycle in lock and the no_runt row through the twelve changes.
+       pulse moves the ring by more than 0.1 cycle at 720 MHz (0.048 cycle at slow, inj_str 0).
+       The runt bench found the larger cause: a code step made the ring overshoot to about
+       900 MHz for 3 ns after each change to 4/3 and cut a 486 ps pulse. An RC on the tail gates
+       now ramps the current over about 5 ns (doc/failures/tile_divider-runt_after_step.md).
+     - duty rows per cycle in lock (`make duty`) and the no_runt row through the twelve changes
+       (`make runt`), both at slow and outside CI for their CPU time (signoff/pending).
    * - S3
      - A transistor run stopped at 0.8 µs ends near the undershoot and still moves.
      - serious
@@ -238,9 +243,12 @@ checks the fix today.
    * - S5
      - The duty bench cannot run the calibration rule per sample within its budget.
      - serious
-     - Each sample's code is placed from two injection-off measurements that bracket the target,
-       and confirmed by a lock run, with its neighbours tried when it does not lock.
-     - The duty bench's printed lock checks; a sample with no locking code fails the bench.
+     - Each sample's code is placed from two injection-off measurements four codes either side of
+       the nominal centre and the nominal centre shift, both from the divider bench at slow without
+       mismatch, measured again around the placed code when mismatch puts it outside that pair,
+       and confirmed by one lock run.
+     - The duty bench's printed lock checks; a sample whose placed code does not lock fails the
+       bench. The duty bench runs as `make duty`, outside CI (signoff/pending).
    * - S6
      - A search in steps of two misses a range that holds only an odd code.
      - minor

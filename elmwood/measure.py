@@ -146,10 +146,17 @@ def read_wrdata(path, names):
     # check the time column
     time = table[:, 0]
     steps = np.diff(time)
-    if np.any(steps <= 0):
-        number = rows[int(np.flatnonzero(steps <= 0)[0]) + 1] + 1
+    if np.any(steps < 0):
+        number = rows[int(np.flatnonzero(steps < 0)[0]) + 1] + 1
         raise ValueError(f"{path} time is not strictly increasing at line {number}")
-    return time, {name: table[:, column].copy() for name, column in zip(names, wanted)}
+
+    # keep the last of rows that print the same time
+    # ngspice can take steps below the printed resolution after a breakpoint.
+    keep = np.append(steps > 0, True)
+    if np.count_nonzero(keep) < 2:
+        raise ValueError(f"{path} holds fewer than 2 distinct times")
+    table = table[keep]
+    return table[:, 0], {name: table[:, column].copy() for name, column in zip(names, wanted)}
 
 
 def _diagnose_rows(path, lines, rows, width):

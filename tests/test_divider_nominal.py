@@ -56,13 +56,15 @@ def test_centre_that_does_not_lock_fails(monkeypatch, tmp_path):
         settings(monkeypatch, unlocked)
 
 
-def tile(monkeypatch, locked=True, slope_mhz=1.0):
-    """A sample whose free-running frequency is 400 MHz plus slope_mhz a code; the lock runs
-    are recorded."""
+def tile(monkeypatch, locked=True, slope_mhz=1.0, bend=0.0, measured=None):
+    """A sample whose free-running frequency is 400 MHz plus slope_mhz a code, bent by `bend`
+    MHz a code squared from code 120; the lock runs and the codes measured are recorded."""
     runs = []
 
     def tile_free(bench, name, points):
-        return [(400 + slope_mhz * code) * 1e6 for _, code in points]
+        if measured is not None:
+            measured.extend(code for _, code in points)
+        return [(400 + slope_mhz * code + bend * (code - 120) ** 2) * 1e6 for _, code in points]
 
     def tile_lock(bench, name, range_code, code, ratio, clocks, stop=None):
         runs.append((range_code, code))
@@ -74,12 +76,40 @@ def tile(monkeypatch, locked=True, slope_mhz=1.0):
 
 
 def test_code_centres_the_nominal_range_on_the_target(monkeypatch):
-    # 400 + c + 11 = 576 at c = 165, from codes 116 and 124 around the nominal 120
-    runs = tile(monkeypatch)
+    # 400 + c + 11 = 576 at c = 165; the first pair, 116 and 124, puts it outside, so the pair
+    # around 165 is measured too
+    measured = []
+    runs = tile(monkeypatch, measured=measured)
     range_code, code, run = divider.place_code(BENCH, "5_3", (2, 120, 11e6))
     assert (range_code, code) == (2, 165)
+    assert measured == [116, 124, 161, 169]
     assert runs == [(2, 165)]
     assert run.duty_min == 49.0
+
+
+def test_code_near_the_nominal_needs_one_pair(monkeypatch):
+    measured = []
+    tile(monkeypatch, measured=measured)
+    _, code, _ = divider.place_code(BENCH, "5_3", (2, 163, 11e6))
+    assert code == 165
+    assert measured == [159, 167]
+
+
+def test_bent_curve_is_measured_again_near_the_code(monkeypatch):
+    # with 0.01 MHz a code squared, 400 + c + 0.01 (c - 120)^2 = 565 at c = 153.6; the slope at
+    # 116 to 124 points to 165, the pair around it to 154, and the pair around that agrees
+    measured = []
+    tile(monkeypatch, bend=0.01, measured=measured)
+    _, code, _ = divider.place_code(BENCH, "5_3", (2, 120, 11e6))
+    assert code == 154
+    assert measured == [116, 124, 161, 169, 150, 158]
+
+
+def test_pair_stays_inside_the_dac(monkeypatch):
+    measured = []
+    tile(monkeypatch, measured=measured)
+    divider.place_code(BENCH, "5_3", (2, 253, 11e6))
+    assert max(measured) <= 255
 
 
 def test_negative_shift_moves_the_code_up(monkeypatch):

@@ -160,10 +160,26 @@ def test_read_wrdata_time_not_increasing(tmp_path):
     with pytest.raises(ValueError, match="not strictly increasing at line 12"):
         measure.read_wrdata(edited_case(tmp_path, swap), ["v(in)"])
 
-    def repeat(lines):
-        return lines[:20] + [lines[19]] + lines[20:]
+    def back(lines):
+        fields = lines[20].split()
+        fields[0] = lines[18].split()[0]
+        return lines[:20] + [" ".join(fields)] + lines[21:]
     with pytest.raises(ValueError, match="not strictly increasing at line 21"):
-        measure.read_wrdata(edited_case(tmp_path, repeat), ["v(in)"])
+        measure.read_wrdata(edited_case(tmp_path, back), ["v(in)"])
+
+
+def test_read_wrdata_keeps_the_last_of_rows_at_one_printed_time(tmp_path):
+    # ngspice steps below the printed resolution after a breakpoint
+    def repeat(lines):
+        fields = lines[19].split()
+        fields[1] = "0.5"
+        return lines[:19] + [" ".join(fields)] + lines[19:]
+    time, waves = measure.read_wrdata(edited_case(tmp_path, repeat), ["v(in)"])
+    assert np.all(np.diff(time) > 0)
+    original = edited_case(tmp_path, lambda lines: lines)
+    base_time, base = measure.read_wrdata(original, ["v(in)"])
+    assert time.size == base_time.size
+    assert np.array_equal(waves["v(in)"], base["v(in)"])
 
 
 # crossings

@@ -97,8 +97,9 @@ prints its figures. Benches share no results.
 - The duty and runt benches (benches/tile_sweeps.toml) start from the divider bench's log at slow
   without mismatch, which `make nominal` writes and TILE_NOMINAL names: each ratio's range, centre
   code and centre shift. A duty sample measures its own free-running frequency four codes either
-  side of the nominal centre, places the code whose range the nominal shift centres on the target,
-  and confirms lock in one run, which gives the duty of every cycle in lock. A sample whose code
+  side of the nominal centre, places the code whose range the nominal shift centres on the target
+  (measuring again four codes either side of that code when it lies outside the pair, up to
+  three pairs), and confirms lock in one run, which gives the duty of every cycle in lock. A sample whose code
   does not lock fails the bench. The runt bench steps the tile through the twelve ratio changes at
   the nominal centre codes through its real control inputs.
 
