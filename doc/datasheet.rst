@@ -178,7 +178,11 @@ the measured df/dI), is an estimate from device noise and simulated sensitivitie
      - −76.9 (ring devices −93.8, tail current −77.0)
 
 What remains is mostly flicker in the vbn diode and the replica tail, whose sizes set the
-tuning, so a larger cut needs a longer tail chain and re-centred bands.
+tuning. Nine times the gate area on the devices that set vbn gave −82.1 dBc/Hz at 1 MHz at slow
+(block bench), but the long diode stopped tracking the stage tails, and 960 MHz moved from band 12
+to band 5 at fast and from band 5 to band 3 at typical, so it was not kept
+(doc/failures/vco-tail_reference_area.md). Above about 3 MHz the white noise of the diode and the
+tails sets the spectrum, and area does not lower it.
 
 Bench benches/blocks/cml2cmos_clock.sp, first loop's figures:
 
@@ -288,6 +292,12 @@ is at most 1.17 MHz per code. The DAC steps at codes 15/16, 127/128 and 239/240 
 range 3). At slow, 1.71 V and 125 °C the I common mode is 1.10 V at range 3 code 255 and the
 switch overdrive 0.75 V (benches/blocks/tile_switch.sp); at −40 °C the common mode falls to
 1.03 V at that code, below the plan's 1.1 V, with 0.49 V of overdrive.
+
+The tail gates sit behind a 2 kΩ poly resistor and a 2.5 pF MIM capacitor, so that a code or
+range change ramps the tail current over about 5 ns. With a step in place of the ramp the ring ran
+near 900 MHz for 3 ns after every change to 4/3 and cut a 486 ps pulse. With the ramp the
+narrowest pulse through the twelve ratio changes at slow is 636 ps against the 556 ps limit
+(`make runt`, run runt2, schematic).
 
 Tile buffer
 -----------
