@@ -156,16 +156,16 @@ checks the fix today.
      - cycle_slips rounded 239.97 cycles to 240, so a beating tile passed tile_lock.
      - serious
      - The loop bench prints the tile's phase walk at one point of the 5/3 pattern.
-     - tile_walk row of the project's configuration (at most 20 ps) at every corner: 2.3, 6.3 and
-       9.8 ps at typical, slow and fast in the sign-off run.
+     - tile_walk row of the project's configuration (at most 20 ps) at every corner: 1.6, 0.9 and
+       6.8 ps at typical, slow and fast in the sign-off run.
    * - L4
      - The loop bench took 38 to 52 minutes of CPU per corner, over the 30-minute threshold.
      - serious
      - The specification's two-run scheme: a transistor run of 25 reference cycles from lock and a
        settling run with a behavioural oscillator, and a CPU budget for every bench.
-     - loop.cpu_s at every corner and the CI wall time, recorded in the README. The bench now takes
-       38 to 45 minutes of CPU a corner, still over 30, because the repaired tile simulates more
-       slowly; this stands in signoff/pending.
+     - loop.cpu_s at every corner and the CI wall time, recorded in the README. The bench took
+       41 to 44 minutes of CPU a corner in the sign-off run, still over 30, because the
+       repaired tile simulates more slowly; this stands in signoff/pending.
    * - L5
      - At fast, 960 MHz was reached only in band 15, and the slow band-0 step was 5.5%.
      - serious
@@ -184,13 +184,15 @@ checks the fix today.
      - The tile buffer's tail had its gate at vdd, and its duty under mismatch was never run.
      - minor
      - The buffer takes ib_tbuf and closes a duty loop around its amplifier.
-     - duty_low and duty_high rows, 16 samples at slow.
+     - duty_low and duty_high rows, 16 samples at slow, run by `make duty` outside CI for its CPU
+       time (signoff/pending).
    * - L8
      - Deterministic jitter was 31.7 ps at slow and 36.2 ps at typical.
      - minor
      - Measured again on the repaired tile, with the drift printed beside it.
-     - deterministic_jitter row at slow, with loop.dj_drift_ps: 32.4 ps with 10.1 ps of drift in
-       the sign-off run, still missed and in signoff/pending.
+     - deterministic_jitter row at slow, with loop.dj_drift_ps: 28.8 ps with 14.6 ps of drift in
+       the sign-off run, met once every tile deck started the buffer's duty loop settled
+       (doc/failures/tile_buffer-duty_loop_start.md).
    * - L9
      - Every deck warned that tspc_div2 was defined twice, because both the feedback divider and
        the prescaler pulled in the listed cell.
@@ -210,7 +212,8 @@ checks the fix today.
      - serious
      - The window straddles the falling I crossing. Not achieved: a short across I only ever
        advances this ring (a probe pulse swept over the whole cycle never retarded it), so the
-       locking range lies 7 to 14 MHz above the free-running frequency, and a narrower window
+       locking range lies 6.6 to 14.2 MHz above the free-running frequency in the sign-off run,
+       and a narrower window
        that moved it closer locked over only 0.6 MHz at slow. The wider window is kept, and
        calibration centres each code in its measured range.
      - The divider bench prints the centre shift and the TIE at the centre for every ratio at
@@ -238,7 +241,7 @@ checks the fix today.
      - serious
      - A 1 ns step, and the model starts from the static offset and residual frequency that the
        transistor run measured in lock.
-     - model_agreement row at every corner: 10.0, 6.5 and 9.4% at typical, slow and fast in the
+     - model_agreement row at every corner: 10.0, 6.4 and 9.4% at typical, slow and fast in the
        sign-off run.
    * - S5
      - The duty bench cannot run the calibration rule per sample within its budget.

@@ -111,60 +111,61 @@ calibration enables it after its injection-off counts.
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` on a clean clone of this design
-(`signoff run signoff/elmwood.toml`, before the last commits, which change documents, the
-pending list, a test of the bench completion check, two progress lines, the phase-noise plot's
-title, and an unused field and parameter of the tile lock measurements). "Schematic" means
-transistor schematics with junction areas and estimated wire loads; no block is drawn yet. The
-model's jitter is an estimate from device noise and simulated sensitivities, and the transistor
-runs are noiseless, so their jitter is deterministic jitter only. The model bench measures the
-tile and the noise only at slow, where the ratio_change and jitter rows bind.
+(`signoff run signoff/elmwood.toml`, before the last commit, which changes documents and the
+pending list only). "Schematic" means transistor schematics with junction areas and estimated
+wire loads; no block is drawn yet. The model's jitter is an estimate from device noise and
+simulated sensitivities, and the transistor runs are noiseless, so their jitter is deterministic
+jitter only. The model bench measures the tile and the noise only at slow, where the
+ratio_change and jitter rows bind.
 
 | figure | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
 | loop.lock_error_ps | at most 100 ps | 34 | 35.2 | 32 | transistor run in lock and settling run, schematic |
-| loop.lock_error_transistor_ps |  | 8.02 | 16 | 24.9 | transistor run, 10 cycles in lock, schematic |
+| loop.lock_error_transistor_ps |  | 8.36 | 15.2 | 16.9 | transistor run, 10 cycles in lock, schematic |
 | loop.lock_error_settling_ps |  | 34 | 35.2 | 32 | settling run, last 20 cycles, behavioural oscillator |
 | loop.tile_slips | 0 cycles | 0 | 0 | 0 | transistor run, schematic |
-| loop.tile_walk_ps | at most 20 ps (own row) | 2.32 | 6.25 | 9.8 | transistor run, schematic |
-| loop.dj_pp_ps (drift) | at most 30 ps (slow) | 14.8 (0.693) | 32.4 (-10.1) | 38.9 (6.01) | transistor run, noiseless, schematic |
-| loop.power_mw | at most 18 mW (typical) | 5.55 | 5.41 | 5.67 | transistor run, schematic |
-| loop.model_error_pct | at most 20% | 10 | 6.47 | 9.38 | model against both runs |
-| loop.tile_slips_after_step |  | 0 | 1 | 0 | transistor run, schematic |
-| loop.switch_overdrive_v |  | 0.932 | 0.893 | 1.06 | tile alone, schematic |
-| loop.cpu_s |  | 2442 | 2308 | 2693 | whole loop bench |
+| loop.tile_walk_ps | at most 20 ps (own row) | 1.61 | 0.919 | 6.78 | transistor run, schematic |
+| loop.dj_pp_ps (drift) | at most 30 ps (slow) | 5.97 (-0.324) | 28.8 (-14.6) | 34.1 (1.59) | transistor run, noiseless, schematic |
+| loop.power_mw | at most 18 mW (typical) | 5.56 | 5.41 | 5.67 | transistor run, schematic |
+| loop.model_error_pct | at most 20% | 10 | 6.35 | 9.38 | model against both runs |
+| loop.tile_slips_after_step |  | 0 | 0 | 0 | transistor run, schematic |
+| loop.switch_overdrive_v |  | 0.927 | 0.892 | 1.07 | tile alone, schematic |
+| loop.cpu_s |  | 2625 | 2466 | 2663 | whole loop bench |
 | model.phase_margin_deg | at least 55° | 62.6 | 62 | 61.4 | model |
 | model.bandwidth_mhz | 1 to 2 MHz | 1.37 | 1.36 | 1.36 | model |
 | model.band, model.cp_code | band 2 to 13 (own row) | 5 (1) | 4 (2) | 11 (2) | band search and GAIN on transistors |
 | model.vctrl_v | 0.65 to 1.05 V (own row) | 0.861 | 0.803 | 0.843 | tuning curve, schematic |
 | model.kvco_local_mhz_per_v |  | 278 | 194 | 301 | tuning curve, schematic |
 | model.cold_vctrl_v | 0.60 to 1.10 V (own row) | 0.861 | 0.802 | 0.843 | model cold start |
-| model.ratio_change_ns | at most 250 ns (slow) |  | 361 |  | model, Adler parameters from tile transients |
-| model.jitter_rms_ps | at most 12 ps (slow) |  | 43.8 |  | model, estimate from device noise and simulated sensitivities |
-| model.cpu_s |  | 108 | 1938 | 123 | whole model bench |
-| divider.free_min_mhz | at most 480 MHz | 328 | 303 | 396 | tile alone, schematic |
-| divider.free_max_mhz | at least 720 MHz | 848 | 741 | 1014 | tile alone, schematic |
-| divider.lock_codes_4_3 (MHz, shift) | at least 1.5 codes | 15.2 (13.1, 13.9) | 0 (19.3, 11.9) | 24.8 (22.4, 10.3) | tile alone, schematic |
-| divider.lock_codes_3_2 (MHz, shift) | at least 1.5 codes | 24.1 (19.5, 12.9) | 27.2 (19.5, 12.6) | 13.2 (13.7, 9.09) | tile alone, schematic |
-| divider.lock_codes_5_3 (MHz, shift) | at least 1.5 codes | 15.9 (16, 7.39) | 13.3 (10.3, 11) | 4.35 (11.7, 8.63) | tile alone, schematic |
-| divider.lock_codes_2 (MHz, shift) | at least 1.5 codes | 27.1 (21.4, 8) | 64.4 (20.2, 9.27) | 30.7 (27.9, 13) | tile alone, schematic |
-| divider.cpu_s |  | 2417 | 2324 | 2489 | whole divider bench |
+| model.ratio_change_ns | at most 250 ns (slow) |  | 421 |  | model, Adler parameters from tile transients |
+| model.jitter_rms_ps | at most 12 ps (slow) |  | 46.9 |  | model, estimate from device noise and simulated sensitivities |
+| model.cpu_s |  | 98.8 | 2372 | 108 | whole model bench |
+| divider.free_min_mhz | at most 480 MHz | 329 | 306 | 400 | tile alone, schematic |
+| divider.free_max_mhz | at least 720 MHz | 856 | 752 | 1018 | tile alone, schematic |
+| divider.lock_codes_4_3 (MHz, shift) | at least 1.5 codes | 11.5 (12.6, 9.33) | 13.6 (9.24, 7.7) | 13 (16, 11.5) | tile alone, schematic |
+| divider.lock_codes_3_2 (MHz, shift) | at least 1.5 codes | 14.9 (14.5, 9.72) | 16.1 (16.2, 8.45) | 21.8 (20.3, 12.2) | tile alone, schematic |
+| divider.lock_codes_5_3 (MHz, shift) | at least 1.5 codes | 3.55 (3.62, 7.77) | 8.84 (7.7, 6.61) | 13.2 (13.9, 11.5) | tile alone, schematic |
+| divider.lock_codes_2 (MHz, shift) | at least 1.5 codes | 20.9 (19.1, 9.61) | 24.9 (18.9, 9.28) | 31.8 (26.6, 14.2) | tile alone, schematic |
+| divider.tie_pp_ps_5_3 |  | 3.78 | 14.4 | 24.8 | tile alone at its 5/3 centre, noiseless, schematic |
+| divider.cpu_s |  | 2795 | 2766 | 3218 | whole divider bench |
 
 Met at every corner: loop_lock, tile_lock, power, model_agreement, phase_margin, loop_bandwidth,
-dac_span_low and dac_span_high, lock_range_3_2, lock_range_5_3 and lock_range_2, and the own rows
-tile_walk, vco_band, vctrl_after_band, cold_start_lock and cold_start_vctrl. lock_range_4_3 misses
-at slow, where the centre code beats (see signoff/pending), and the centre of every locking range
-lies 7 to 14 MHz above the free-running frequency, so the own row centre_shift_5_3 misses at every
-corner. deterministic_jitter (32.4 ps at slow), jitter (43.8 ps) and ratio_change (361 ns) miss,
-and duty_low, duty_high and no_runt are make targets that were not run. Each stands in
-signoff/pending with its figure and reason.
+dac_span_low and dac_span_high, the four lock_range rows, deterministic_jitter (at slow, where it
+binds), and the own rows tile_walk, vco_band, vctrl_after_band, cold_start_lock and
+cold_start_vctrl. The centre of every locking range lies 6.6 to 14.2 MHz above the
+free-running frequency, so the own row centre_shift_5_3 misses (7.8, 6.6 and 11.5 MHz at
+typical, slow and fast). jitter (46.9 ps) and ratio_change (421 ns, from the 7.7 MHz 5/3 range at
+slow) miss. duty_low, duty_high and no_runt run as make targets outside CI. Each stands in
+signoff/pending with its figure, its attempts and its reason.
 
-After the 1 ns step the loop's frequency excursion pulls the tile at slow off its 10.4 MHz locking
-range for one slip before it relocks (loop.tile_slips_after_step), so the lock row counts the
-cycles in lock before the step, as the plan places it.
+`make runt` at slow, after the tail-gate RC, gave a narrowest pulse of 636 ps through the twelve
+ratio changes against the 556 ps limit (run runt2, schematic, at the nominal centre codes of the
+divider bench at slow). The duty figures are in signoff/pending with the runs that made them.
 
 The lock transient at typical (loop bench), the bands of the search and the chosen band's curve,
 and the phase noise by source at slow (model bench) are plotted in doc/plots/ by scripts/plots.py
-from the `make sim` run.
+from the loop bench at typical and the model bench at slow of the sign-off run above (`make sim`
+runs the same two benches and draws the same plots).
 
 ![lock transient](doc/plots/lock_transient.png)
 
