@@ -176,17 +176,21 @@ runs the same two benches and draws the same plots).
 ### CPU time and run time
 
 Each bench runs on one core per corner (two ngspice runs at a time inside a bench), and the
-CPU time above is the ngspice CPU of the whole bench at that corner. The loop bench takes 38 to 45
-minutes against the plan's 30, the divider bench 39 to 41 against 20, and the model bench 32
-minutes at slow against 10 (2 minutes at typical and fast), because the repaired tile simulates
-at about 0.45 s of CPU per ns. This stands in signoff/pending.
+CPU time above is the ngspice CPU of the whole bench at that corner. In the sign-off run the loop
+bench took 41 to 44 minutes against the plan's 30, the divider bench 46 to 54 against 20, and
+the model bench 40 minutes at slow against 10 (2 at typical and fast), because the repaired tile
+simulates at about 0.5 s of CPU per ns. A duty sample takes 10 to 18 minutes against 4 and the
+runt bench 24 against 10. This stands in signoff/pending.
 
-On 8 cores the whole `.ci/run` took 4239 s (71 minutes): 3141 s for the specification check
-(model, loop and divider benches at three corners) and 1083 s for the two planted faults, which
-both failed their rows (phase margin 22.8 to 31.4°, bandwidth 0.52 to 0.62 MHz), while `make sim`
-ran beside it in another clone. That run ended SIGNOFF FAIL only because lock_range_4_3 was not
-yet on the pending list; every other failing item was. `make sim` in a fresh clone took 2941 s
-(49 minutes), its two benches in parallel, with that CI run sharing the machine.
+On 8 cores the whole `.ci/run` took 4504 s (75 minutes): 2889 s for the specification check
+(model, loop and divider benches at three corners) and 1600 s for the two planted faults,
+which both failed their rows (phase margin 22.8 to 31.4° with the C1 fault, bandwidth 0.52 to
+0.62 MHz with the pump fault). The verdict was SIGNOFF OPEN. A `make duty` run at the lowest
+priority shared the machine for most of it. The run before
+it, on the same design with 45- and 40-minute limits on the divider and model benches, timed out
+on them while a duty run at normal priority shared the machine, so each bench now has 90 minutes.
+`make sim` was not rerun on the final design; in a fresh clone of an earlier design it took
+2941 s (49 minutes), its two benches in parallel.
 
 The first loop's whole-transistor run (`make loop-long`, 1.5 µs after a 1 ns step) was not rerun
 on the repaired circuits. On the first design it gave a lock error of 34.9, 64.0 and 34.7 ps at
