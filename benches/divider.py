@@ -95,7 +95,7 @@ def place_code(bench, ratio, setting):
     confirms it."""
     range_code, code, shift = setting
     goal = blocks.target(ratio)
-    for attempt in range(PLACE_ROUNDS):
+    for _ in range(PLACE_ROUNDS):
         low = max(0, code - PLACE_SPAN)
         high = min(blocks.CODES - 1, low + 2 * PLACE_SPAN)
         low = high - 2 * PLACE_SPAN

@@ -446,23 +446,6 @@ class TileCurve:
         degree = min(3, codes.size - 1)
         return float(np.polyval(np.polyfit(codes, values, degree), code))
 
-    def bracket(self, goal, rounds=3):
-        """Two neighbouring codes measured on either side of a frequency, found by measuring
-        the codes that the fit points at, at most `rounds` times."""
-        for _ in range(rounds):
-            fitted = [self(code) for code in range(CODES)]
-            guess = min(range(CODES - 1),
-                        key=lambda code: abs((fitted[code] + fitted[code + 1]) / 2 - goal))
-            self.add([guess, guess + 1])
-            below = [code for code, value in self.points.items() if value <= goal]
-            above = [code for code, value in self.points.items() if value > goal]
-            if below and above and min(above) - max(below) == 1:
-                return max(below), min(above)
-            if not below or not above:
-                break
-        raise RuntimeError(f"range {self.range_code} does not bracket {goal / 1e6:.1f} MHz "
-                           f"within {rounds} rounds")
-
     def step(self, code):
         """MHz per code at a code, from the measured neighbours."""
         self.add([max(0, code - 1), min(CODES - 1, code + 1)])
