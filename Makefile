@@ -8,7 +8,8 @@ NOMINAL := build/nominal
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim sim-model sim-loop plots loop-long nominal duty runt test check pending clean
+.PHONY: all deps sim sim-model sim-loop plots loop-long nominal duty runt logic rtl-tables test check pending \
+        clean
 
 all: check
 
@@ -16,7 +17,7 @@ all: check
 deps: build/.deps
 build/.deps: requirements.txt
 	@echo "deps: installing $$(tr '\n' ' ' < requirements.txt)"
-	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "deps: $$tool is missing"; exit 1; }; done
+	@for tool in ngspice signoff iverilog vvp verilator; do command -v $$tool >/dev/null || { echo "deps: $$tool is missing"; exit 1; }; done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
@@ -56,6 +57,14 @@ runt: nominal
 	-TILE_NOMINAL=$(CURDIR)/$(NOMINAL)/spec/divider/slow/command.log \
 	  signoff sim benches/tile_sweeps.toml runt --corner slow --out build/runt
 	@$(PYTHON) scripts/bench_status.py build/runt/spec/runt/slow
+
+# the logic bench around the model and the reset test, on Icarus
+logic: deps
+	$(PYTHON) tb/run.py
+
+# the GAIN rule's table in the logic, from the model's rule
+rtl-tables:
+	$(PYTHON) scripts/gain_table.py
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -171,14 +171,15 @@ def test_calibration_picks_the_nearer_range(bases, expected):
     assert not result.cal_fail
 
 
-def test_binary_search_keeps_a_code_that_counts_the_target():
-    # Code 112 runs at 576.5 MHz and counts exactly 576, so its bit stays set.
+def test_binary_search_drops_a_code_that_counts_the_target():
+    # Code 112 runs at 576.5 MHz and counts exactly 576, so its bit is dropped and the two
+    # codes counted long straddle the target.
     frequency = tile_dac([576.5e6 - 2.5e6 * 112])
     result = sequence.calibrate(free_counter(frequency), lock_window(frequency, 0.0, 7.5e6), 576,
                                 ranges=1)
     trials = [code for _, code, _ in result.counted[1:9]]
-    assert trials == [128, 64, 96, 112, 120, 116, 114, 113]
-    assert [code for _, code, _ in result.counted[9:]] == [112, 113]
+    assert trials == [128, 64, 96, 112, 104, 108, 110, 111]
+    assert [code for _, code, _ in result.counted[9:]] == [111, 112]
     assert result.free_code == 112
 
 

@@ -168,8 +168,8 @@ def calibrate(count_free, locks, target_mhz, ranges=4, count_free_long=None):
 
     The range is the one whose count at code 128 is nearest the target (a tie
     keeps the lower range). A binary search from the MSB keeps each bit whose
-    count is at or below the target, and the two codes around the result are
-    counted long, the nearer giving the free-running code (a tie keeps the
+    count is below the target, so that the two codes around the result
+    straddle it, and they are counted long, the nearer giving the free-running code (a tie keeps the
     lower). When the end code of the span is on the wrong side of the target,
     cal_fail is set. The lock search runs outward from the free-running code
     in steps of two to +-32 codes, then over the other parity to +-31, and
@@ -212,7 +212,7 @@ def calibrate(count_free, locks, target_mhz, ranges=4, count_free_long=None):
     # search the free-running code
     code = 0
     for bit in (128, 64, 32, 16, 8, 4, 2, 1):
-        if free(tile_range, code | bit) <= target:
+        if free(tile_range, code | bit) < target:
             code |= bit
     lower, upper = (code, code + 1) if code < DAC_CODES - 1 else (code - 1, code)
     long_lower, long_upper = free_long(tile_range, lower), free_long(tile_range, upper)

@@ -1,0 +1,292 @@
+"""Logic bench plant tests"""
+
+import copy
+import importlib.util
+import json
+import math
+import subprocess
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from elmwood.model import sequence
+from tb import plant
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "scripts" / "logic_corner.py"
+CORNER = ROOT / "tb" / "corner_slow.json"
+FIVE_THIRDS = Fraction(5, 3)
+
+loader = importlib.util.spec_from_file_location("logic_corner", SCRIPT)
+logic_corner = importlib.util.module_from_spec(loader)
+loader.loader.exec_module(logic_corner)
+
+
+def approx(expected, rel=1e-9, abs=0.0):
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
+@pytest.fixture(scope="module")
+def slow():
+    return plant.Plant.from_file(CORNER)
+
+
+def generate(tmp_path, model_text, divider_text):
+    (tmp_path / "model.log").write_text(model_text)
+    (tmp_path / "divider.log").write_text(divider_text)
+    return subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "model.log"),
+                           str(tmp_path / "divider.log"), "case"],
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+# corner generator
+
+def test_generator_gives_the_figures_in_si_units(tmp_path):
+    model = (CASES / "logic_corner_model.log").read_text()
+    divider = (CASES / "logic_corner_divider.log").read_text()
+    result = generate(tmp_path, model, divider)
+    assert result.returncode == 0, result.stderr
+    corner = json.loads(result.stdout)
+    assert "run case at the slow corner" in corner["generated_by"]
+    assert corner["corner"] == "slow" and corner["vdd"] == 1.71
+    assert corner["taps"] == [0.6, 0.8, 1.0]
+    assert corner["bands"] == {"4": 960.5e6, "8": 850e6}
+    assert (corner["band"], corner["cp_code"], corner["vctrl"]) == (4, 3, 0.79)
+    assert corner["kvco"] == 200e6 and corner["pump"] == 90.5e-6
+    assert (corner["r"], corner["c1"], corner["c2"]) == (10e3, 70e-12, 3e-12)
+    assert corner["t_reset"] == 600e-12 and corner["pump_mismatch"] == -0.005
+    assert corner["tile"]["ends"]["2"] == [450e6, 670e6]
+    assert corner["tile"]["ends"]["3"] == [530e6, 750e6]
+    assert corner["tile"]["5_3"] == {"range": 2, "free_code": 131, "centre_code": 124,
+                                     "step": 0.9e6, "shift": 6.5e6, "width": 7.5e6,
+                                     "codes_locking": 8}
+    assert corner["tile"]["2"]["shift"] == -9.25e6
+    assert corner["inj_str"] == 0
+    json_path = tmp_path / "corner.json"
+    json_path.write_text(result.stdout)
+    assert plant.load_corner(json_path)["tile"]["4_3"]["free_code"] == 197
+
+
+@pytest.mark.parametrize("log, old, new, message", [
+    ("model", "filter_c2_pf = 3\n", "", "filter_c2_pf"),
+    ("model", "icp_ua = 90.5", "icp_ua = 9o.5", "icp_ua"),
+    ("model", "band  4 at 0.800 V:   960.5 MHz", "band  4 at 0.800 V:   96x.5 MHz", "96x.5"),
+    ("model", "cp_code = 3", "cp_code = 3.5", "cp_code"),
+    ("divider", "range 2 code 255:   670.0 MHz", "range 2 code 255:   670.0 GHz", "670.0 GHz"),
+    ("divider", "divider: range 3 code   0:   530.0 MHz\n", "", "range 3 code 0"),
+    ("divider", "shift_mhz_5_3 = 6.5\n", "", "shift_mhz_5_3"),
+])
+def test_generator_fails_on_a_missing_or_garbled_line(tmp_path, monkeypatch, capsys, log, old,
+                                                     new, message):
+    texts = {name: (CASES / f"logic_corner_{name}.log").read_text()
+             for name in ("model", "divider")}
+    assert old in texts[log]
+    texts[log] = texts[log].replace(old, new)
+    for name, text in texts.items():
+        (tmp_path / f"{name}.log").write_text(text)
+    monkeypatch.setattr(sys, "argv", ["logic_corner.py", str(tmp_path / "model.log"),
+                                      str(tmp_path / "divider.log"), "case"])
+    with pytest.raises(SystemExit) as stop:
+        logic_corner.main()
+    assert isinstance(stop.value.code, str)
+    assert message in stop.value.code and f"{log} log" in stop.value.code
+    assert capsys.readouterr().out == ""
+
+
+def test_load_corner_refuses_a_missing_key(tmp_path):
+    corner = json.loads(CORNER.read_text())
+    del corner["kvco"]
+    path = tmp_path / "corner.json"
+    path.write_text(json.dumps(corner))
+    with pytest.raises(ValueError, match="kvco"):
+        plant.load_corner(path)
+
+
+# ratios
+
+@pytest.mark.parametrize("given, expected", [
+    (0, Fraction(4, 3)), (2, FIVE_THIRDS), (3, Fraction(2)), (Fraction(2), Fraction(2)),
+    ("5_3", FIVE_THIRDS), ("3/2", Fraction(3, 2)),
+])
+def test_ratio_by_index_or_fraction(given, expected):
+    assert plant.ratio_of(given) == expected
+    assert plant.ratio_index(expected) == plant.RATIOS.index(expected)
+
+
+@pytest.mark.parametrize("given", [4, -1, True, "7/4"])
+def test_ratio_refuses_unknown(given):
+    with pytest.raises(ValueError):
+        plant.ratio_of(given)
+
+
+# VCO and loop
+
+def test_vco_fit_meets_the_measured_bands(slow):
+    for band, measured in slow.measured_bands.items():
+        assert slow.vco_hz(band, slow.taps[1]) == approx(measured, rel=0.005)
+    middle = [slow.vco_hz(band, slow.taps[1]) for band in range(sequence.BANDS)]
+    assert np.all(np.diff(middle) < 0)
+
+
+def test_vco_gain_follows_the_band(slow):
+    volts = slow.taps[1] + 0.1
+    assert (slow.vco_hz(4, volts) - slow.vco_hz(4, slow.taps[1])) / 0.1 == approx(193.887e6)
+    ratio = slow.band_hz(8) / slow.band_hz(4)
+    assert slow.gain(8) == approx(193.887e6 * ratio)
+    assert slow.feedback_hz(4, volts) == approx(slow.vco_hz(4, volts) / 20)
+    assert slow.vco_hz(4, slow.locked_vctrl(4)) == approx(960e6)
+
+
+def test_loop_params_scale_the_measured_pump(slow):
+    params = slow.loop_params(4, 2)
+    assert (params.icp_up + params.icp_dn) / 2 == approx(88.8656e-6)
+    assert (params.icp_up - params.icp_dn) / 88.8656e-6 == approx(-0.000372472)
+    assert slow.loop_params(4, 3).icp_up == approx(params.icp_up * 1.12)
+    assert (params.r, params.c1, params.t_reset) == (10528.3, 73.0122e-12, 615.834e-12)
+
+
+def test_lock_run_holds_lock(slow):
+    vctrl = slow.locked_vctrl(4)
+    run = slow.lock_run(4, 2, vctrl, 0.0, 48)
+    assert np.max(np.abs(run.offsets)) < 5e-12
+    assert run.vctrl[-1] == approx(vctrl, abs=1e-4)
+
+
+def test_lock_run_corrects_a_late_feedback(slow):
+    run = slow.lock_run(4, 2, slow.locked_vctrl(4), 2e-9, 48)
+    assert run.vctrl[1] > run.vctrl[0]
+    assert abs(run.offsets[-1]) < abs(run.offsets[0]) / 4
+
+
+# tile
+
+def test_tile_curve_passes_its_points_and_rises(slow):
+    for tile_range, points in slow.tile_points.items():
+        curve = slow.tile_curve(tile_range)
+        for code, hz, slope in points:
+            assert slow.tile_free_hz(tile_range, code) == approx(hz)
+            if slope is not None:
+                assert curve.derivative()(code) == approx(slope)
+        assert np.all(np.diff([slow.tile_free_hz(tile_range, code) for code in range(256)]) > 0)
+    assert slow.tile_free_hz(2, 131) == approx(576e6 + 0.3 * 870377)
+
+
+def test_tile_curve_refuses_a_falling_point(slow):
+    broken = copy.deepcopy(slow)
+    broken.tile_points[2] = sorted(broken.tile_points[2] + [(200, 500e6, None)])
+    with pytest.raises(ValueError, match="monotonic"):
+        broken.tile_curve(2)
+
+
+def test_locked_tile_runs_on_the_target(slow):
+    for code in (123, 119, 127):
+        assert slow.tile_hz(2, code, True, 0) == (576e6, FIVE_THIRDS)
+    assert slow.tile_hz(2, 123, False, 0) == (slow.tile_free_hz(2, 123), None)
+
+
+@pytest.mark.parametrize("centre, expected", [(581e6, 580e6), (571e6, 572e6)])
+def test_beating_tile_runs_at_the_adler_average(slow, centre, expected):
+    # detuning 5 MHz and half-width 3 MHz give a 4 MHz beat
+    tile = copy.deepcopy(slow)
+    tile.ratios[FIVE_THIRDS].width = 6e6
+    tile.ratios[FIVE_THIRDS].shift = centre - tile.tile_free_hz(2, 140)
+    assert tile.tile_hz(2, 140, True, 0) == (approx(expected), None)
+
+
+def test_other_injection_strength_is_refused(slow):
+    with pytest.raises(ValueError, match="inj_str"):
+        slow.tile_hz(2, 123, True, 1)
+    assert slow.tile_hz(2, 123, False, 1)[1] is None
+
+
+# expected values
+
+def test_expected_band_is_the_signoff_band(slow):
+    band, counts = slow.expected_band()
+    assert band == 4
+    assert [entry[0] for entry in counts] == [8, 4, 2, 3, 3, 4]
+    assert counts[0] == (8, 451) and counts[1] == (4, 512)
+    assert slow.expected_gain(4)[0] == 2
+
+
+def test_expected_calibration_near_the_signoff_codes(slow):
+    # The plant's curve runs 0.3 step above the target at the free code with the slope
+    # measured at the centre, so at code 124 it is 0.5 MHz faster than the measured tile and
+    # the 5/3 range sits 0.6 code lower, centred on code 123.
+    result = slow.expected_calibration(FIVE_THIRDS)
+    assert (result.range, result.cal_fail) == (2, False)
+    assert abs(result.centre_code - 124) <= 1
+    assert abs(result.width - 9) <= 1
+    for ratio, code in ((Fraction(4, 3), 186), (Fraction(3, 2), 91), (Fraction(2), 117)):
+        assert abs(slow.expected_calibration(ratio).centre_code - code) <= 1
+
+
+# special cases
+
+# halfway in frequency, the counts 520 and 503 keep the faster band
+@pytest.mark.parametrize("position, band", [(7, 7), (9, 9), (7.5, 7)])
+def test_target_at_band(slow, position, band):
+    moved = plant.target_at_band(slow, position)
+    below = math.floor(position)
+    if position == below:
+        assert moved.band_hz(below) == approx(960e6)
+    else:
+        assert moved.band_hz(below) + moved.band_hz(below + 1) == approx(1920e6)
+    assert moved.expected_band()[0] == band
+    assert moved.gain(band) == approx(slow.kvco * moved.band_hz(band) / slow.kvco_hz)
+    assert moved.expected_gain(band)[0] == 2
+
+
+@pytest.mark.parametrize("difference, code", [(157, 2), (156, 3), (175, 2), (176, 1)])
+def test_tap_difference_on_a_code_boundary(slow, difference, code):
+    moved = plant.set_tap_difference(slow, difference)
+    low, high = moved.tap_counts(4)
+    assert high - low == difference
+    assert moved.expected_gain(4)[0] == code
+
+
+def test_straddled_target_stores_the_code_that_locks(slow):
+    moved = plant.straddle_target(slow)
+    assert moved.tile_free_hz(2, 130) == approx(573.1e6)
+    assert moved.tile_free_hz(2, 131) == approx(576.1e6)
+    assert not moved.count_locks(FIVE_THIRDS, 2, 130)
+    result = moved.expected_calibration(FIVE_THIRDS)
+    assert (result.free_code, result.centre_code, result.width) == (131, 131, 1)
+
+
+def test_single_odd_code_is_found_after_the_even_search(slow):
+    for ratio in (FIVE_THIRDS, Fraction(3, 2)):
+        result = plant.single_odd_code(slow, ratio).expected_calibration(ratio)
+        assert result.free_code % 2 == 0
+        assert (result.centre_code, result.width) == (result.free_code + 1, 1)
+        assert all(code % 2 == 0 for code in result.tested[:33])
+        assert result.tested[33] == result.free_code + 1
+
+
+@pytest.mark.parametrize("ratio, side, code", [(3, "below", 0), (0, "above", 255)])
+def test_target_outside_span_fails_calibration(slow, ratio, side, code):
+    moved = plant.target_outside_span(slow, ratio, side)
+    goal = plant.target_hz(ratio)
+    for tile_range in range(4):
+        ends = (moved.tile_free_hz(tile_range, 0), moved.tile_free_hz(tile_range, 255))
+        assert goal < ends[0] if side == "below" else goal > ends[1]
+    result = moved.expected_calibration(ratio)
+    assert (result.free_code, result.centre_code, result.cal_fail) == (code, None, True)
+
+
+def test_no_locking_code_fails_calibration(slow):
+    moved = plant.no_locking_code(slow, FIVE_THIRDS)
+    assert not any(moved.count_locks(FIVE_THIRDS, 2, code) for code in range(256))
+    result = moved.expected_calibration(FIVE_THIRDS)
+    assert result.cal_fail and result.centre_code is None
+
+
+def test_dead_tile_runs_at_zero(slow):
+    dead = plant.dead_tile(slow)
+    assert dead.tile_hz(2, 123, True, 0) == (0.0, None)
+    assert dead.expected_calibration(FIVE_THIRDS).cal_fail
+    assert not slow.dead
