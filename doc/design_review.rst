@@ -6,9 +6,10 @@ plan, and who reported only faults they could show with a failing case (DR1 to D
 reading of the plan added three cases (R1 to R3). The first closed loop was then reviewed by
 reading its netlists, benches and figures and by rerunning the tile divider alone (L1 to L10), and
 the plan's second edition was reviewed before further design work (S1 to S7). The table keeps each
-case, its severity, the fix, and the test or run that covers it. "Comes with the logic" and "not
-built yet" mean that the covering part is still on the pending list (signoff/pending) and nothing
-checks the fix today.
+case, its severity, the fix, and the test or run that covers it. "Not built yet" means that the
+covering part is still on the pending list (signoff/pending) and nothing checks the fix today.
+The logic bench runs the SystemVerilog logic on Icarus around the model at the slow corner's
+parameters (tb/, run logic3), so its cases check the logic's rules, not transistors.
 
 .. list-table::
    :header-rows: 1
@@ -30,16 +31,19 @@ checks the fix today.
        band and the locked control voltage (model.vctrl_v, row vctrl_after_band), and runs the
        model's cold start from the middle tap through lock (rows cold_start_lock and
        cold_start_vctrl) at every corner. The runs at 1.71 and 1.89 V are the slow and fast
-       corners; the other supply and temperature crossings are not run. The logic-bench case with
-       the target one band step from a band's middle comes with the logic.
+       corners; the other supply and temperature crossings are not run. The logic bench case
+       band_one_step_from_middle puts 960 MHz on bands 7 and 9, one step from band 8, and halfway
+       between bands 8 and 9 and bands 5 and 6, and checks the band against the model's rule and
+       the locked control voltage against the window.
    * - DR2
      - Nothing stops the PFD while a preset is applied, so about Icp/2 flows into the tap, 0.25 V
        through about 5 kΩ, more than a band step.
      - serious
      - Input pfd_hold holds both PFD flip-flops in reset during BIAS, BAND and GAIN.
      - pfd_hold is built into the PFD. The loop bench holds the detector through its alignment run
-       and releases it before the first compared edges. The logic-bench check that pfd_hold is high
-       whenever a preset is applied comes with the logic. The model's band search uses counts from
+       and releases it before the first compared edges. Every logic bench case watches that
+       pfd_hold is high whenever a preset is applied, and the case pfd_hold_with_presets takes the
+       logic through a cold start and a relock. The model's band search uses counts from
        transistor runs at a fixed control voltage, so a finite tap resistance is not modelled.
    * - DR3
      - GAIN over 128 cycles gives 20% steps of Kvco, the 2-bit pump code steps by ±15%, and the bias
@@ -51,7 +55,9 @@ checks the fix today.
      - The preset taps are built with I_g·R_g offsets, and every bench picks cp_code by the GAIN
        rule from 2048-cycle counts at the taps. The loop_bandwidth and phase_margin rows (model
        bench) hold at every corner, and two planted faults (six filter plates in place of 36, and
-       16 pump base units in place of 64) must fail them.
+       16 pump base units in place of 64) must fail them. The logic's rule is a table generated
+       from the model's gain_code, and the logic bench case gain_code_boundary sets Kvco so that
+       the tap counts differ by 157, 156, 176 and 175, on both sides of two code boundaries.
    * - DR4
      - A sign-only DAC search with 1 MHz counts stores a code up to 1.33 codes from the target, which
        can lie outside a 1.5-code locking range, and nothing reports it.
@@ -60,8 +66,11 @@ checks the fix today.
        stored, with every RUN load in place.
      - The calibration rule counts the bracketing codes and keeps the nearer
        (tests/test_model_sequence.py holds the 573.1 and 576.1 MHz case). The divider bench's lock
-       check of the centre code and loop.tile_slips cover the stored code. The logic-bench case and
-       the bring-up run come with the logic.
+       check of the centre code and loop.tile_slips cover the stored code. The logic bench case
+       codes_straddling_target stores the 576.1 MHz code and locks there. The search first kept
+       codes up to one count above the target, so both codes counted long could lie above it; it
+       now keeps a bit only below the target (doc/failures/calibration-free_code_above_target.md).
+       The bring-up run is not built yet.
    * - DR5
      - Eight comparisons cannot tell a target below code 0 from one inside the first step, and RUN
        still enables injection and output for a ratio whose calibration failed.
@@ -69,7 +78,9 @@ checks the fix today.
      - The end code is counted after the search and sets cal_fail. RUN keeps inj_en and out_en low
        while the active ratio's cal_fail is set, and CTRL.ratio resets to 2.
      - The calibration rule sets cal_fail at either end of the span (tests/test_model_sequence.py).
-       The logic-bench cases come with the logic.
+       The logic bench case target_outside_span puts ratio 2 below code 0 and 4/3 above code 255
+       of every range, and failed_ratio_from_reset keeps injection and output off while ratio 2,
+       active from reset, has failed.
    * - DR6
      - The Adler time constant at 1.5 codes of locking range is 71 ns, so a ratio change from a phase
        near 180° misses 250 ns unless the range is kept wide.
@@ -126,7 +137,9 @@ checks the fix today.
      - serious
      - enable, restart and auto_relock take effect on every CTRL write. Only a change to a failed
        ratio is refused, and restart clears cal_fail.
-     - Comes with the logic (logic-bench case: restart with all four cal_fail bits set).
+     - The logic bench case restart_all_failed: with a dead tile all four cal_fail bits are set, a
+       change to a failed ratio is refused while auto_relock is still written, and a restart with a
+       change of ratio is taken, clears cal_fail and calibrates again.
    * - L1
      - The loop bench picked the tile code from a pull of 16 MHz measured once at typical. At fast
        that code sat at the edge of a two-code locking range, and the tile beat at about 70 kHz
@@ -141,8 +154,9 @@ checks the fix today.
        again at each predicted centre until the prediction stays within two codes, because at 4/3
        and slow a range measured 18 codes away did not carry to the centre
        (doc/failures/calibration-range_moves_with_code.md). The loop bench runs the tile at the 5/3 centre code
-       and the tile_walk row bounds its phase walk at every corner. The logic-bench cases for the
-       search come with the logic.
+       and the tile_walk row bounds its phase walk at every corner. The logic bench compares the
+       code, range and width that the logic stores for every ratio with the model's rule on the
+       same plant (cold_start_to_run and the cases after it).
    * - L2
      - The tile DAC stepped 5.6 MHz per code at fast, the ring did not start at codes 0 to 4 there,
        and the span at typical was three times what the targets need.
@@ -178,8 +192,9 @@ checks the fix today.
        1.9 MHz.
      - moderate
      - One GAIN function (elmwood/model/sequence.py, gain_code) serves the model and every bench.
-     - loop_bandwidth and phase_margin rows at every corner. The logic-bench case with Kvco on a
-       code boundary comes with the logic.
+     - loop_bandwidth and phase_margin rows at every corner. The logic's table is generated from
+       the same function (scripts/gain_table.py), and the logic bench case gain_code_boundary
+       checks its choice against gain_code on the logic's own counts.
    * - L7
      - The tile buffer's tail had its gate at vdd, and its duty under mismatch was never run.
      - minor
@@ -256,8 +271,8 @@ checks the fix today.
      - A search in steps of two misses a range that holds only an odd code.
      - minor
      - The search covers the other parity before giving up.
-     - tests/test_model_sequence.py (a range holding one odd code). The logic-bench case comes
-       with the logic.
+     - tests/test_model_sequence.py (a range holding one odd code), and the logic bench case
+       one_odd_code, which finds the odd code after the 33 even ones.
    * - S7
      - The plan's "3-bit thermometer code" read as four pump levels.
      - wrong

@@ -36,6 +36,7 @@ class Bench:
         self.vctrl = plant.taps[1]
         self.locked_vctrl = None
         self.hold_violations = []
+        self.load_violations = []
         self.presets_applied = 0
         self.disturbed = None
         self.broken = None
@@ -168,6 +169,8 @@ class Bench:
         if self.anchor_task is not None and not self.anchor_task.done():
             self.anchor_task.cancel()
         cal_en = int(dut.cal_en.value)
+        if cal_en and not int(dut.out_en.value):
+            self.load_violations.append((now_ps(), self.state()))
         if not cal_en:
             dut.cal_half.value = 0.0
             return

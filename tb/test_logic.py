@@ -41,6 +41,9 @@ class Checks:
         self.expect(not violations, f"pfd_hold high whenever a preset is applied "
                                     f"({self.bench.presets_applied} presets, "
                                     f"{len(violations)} violations {violations[:3]})")
+        unloaded = self.bench.load_violations
+        self.expect(not unloaded, f"out_en high whenever the prescaler counts, so calibration "
+                                  f"sees the RUN loads ({len(unloaded)} violations {unloaded[:3]})")
         self.bench.stop()
 
     def finish(self):
