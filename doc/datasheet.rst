@@ -5,11 +5,12 @@ Every figure below names the bench that made it and says where it comes from. Bl
 come from transistor schematics (sky130_fd_pr devices with junction areas and estimated wire
 loads) simulated in ngspice 45, with block benches run by ``benches/blocks/run DECK CORNER``.
 Loop dynamics, cold start, ratio change and jitter come from the phase-domain model in
-elmwood/model/, fed by the model bench at the same corner. No block is drawn yet, so no figure
-comes from an extracted layout. The corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V,
-125 °C, resistors and capacitors high) and fast (ff, 1.89 V, −40 °C, resistors and capacitors
-low). Random jitter and phase noise are estimates from device noise and simulated
-sensitivities, because ngspice has no periodic noise analysis.
+elmwood/model/, fed by the model bench at the same corner. The logic's figures come from the
+logic bench, which runs the SystemVerilog logic on Icarus around that model at the slow corner's
+parameters. No block is drawn yet, so no figure comes from an extracted layout. The corners are
+typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, resistors and capacitors high) and fast (ff,
+1.89 V, −40 °C, resistors and capacitors low). Random jitter and phase noise are estimates from
+device noise and simulated sensitivities, because ngspice has no periodic noise analysis.
 
 Closed loop
 -----------
@@ -335,3 +336,253 @@ mode through 1 kΩ, so that the ring's own mismatch does not enter.
 At slow and −40 °C with nominal devices clk_i reaches 48.46%, just outside ±1.5%, because the
 NAND and driver sit outside the duty loop. The duty loop settles within the 100 ns lead-in of
 every run; its settling after a ratio change was not measured.
+
+Logic
+-----
+
+The logic (rtl/, top module elmwood_logic) runs the start-up sequence, the lock detector and the
+tile calibration, and holds the APB registers. All registers, APB included, are clocked by the
+48 MHz reference on clk. Reset is asserted asynchronously and released through a two-flop
+synchronizer on the second rising edge of clk after rst_n rises. In reset the outputs are band 8,
+cp_code 3, pfd_hold high, the middle tap, dac 128, tile_range 0, inj_str 0, and inj_en, out_en and
+cal_en low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Function
+   * - clk, rst_n (in)
+     - 48 MHz reference and active-low reset
+   * - psel, penable, pwrite, paddr[7:0], pwdata[31:0] (in), prdata[31:0], pready, pslverr (out)
+     - APB completer with no wait states (pready is tied high)
+   * - fb (in), band[3:0], cp_code[2:0], pfd_hold, preset[2:0] (out)
+     - Feedback to be counted, VCO band, pump code, PFD hold and one-hot filter tap (001 low,
+       010 middle, 100 high)
+   * - cal_clk (in), dac[7:0], tile_range[1:0], inj_str[1:0], inj_en, out_en, cal_en (out)
+     - Tile clock divided by 8 to be counted, tile code, range and injection strength, and the
+       injection, output and prescaler enables
+
+After reset CTRL.enable is 0 and the sequencer waits in BIAS with pfd_hold high and the middle
+tap applied. Write the inj_str you want into DAC0 to DAC3, then set CTRL.enable, and the sequence
+runs to RUN with no further writes. Clearing enable or writing restart returns the sequencer to
+BIAS from any state. STATUS.state reads the number beside each state. The times are those of the
+cold start in the logic bench at the slow corner's parameters (run logic5, below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Drives
+     - Exit
+     - Time
+   * - BIAS (0)
+     - pfd_hold high, middle tap
+     - 96 cycles after enable is set
+     - 2.00 µs
+   * - BAND (1)
+     - pfd_hold high, middle tap, band under search
+     - Six counts, or five when the band found counts 512 or has no neighbour toward 512
+     - 66.75 µs
+   * - GAIN (2)
+     - pfd_hold high, low tap, then high tap, then middle tap
+     - Two counts and 128 cycles at the middle tap, FAIL on a bad difference
+     - 93.56 µs
+   * - CLOSE (3)
+     - pfd_hold high, no tap
+     - One cycle
+     - 0.02 µs
+   * - LOCK (4)
+     - pfd_hold low, lock detector running
+     - CAL on lock (RUN when STATUS.cal_done is set), BAND or FAIL after 16384 cycles
+     - 21.85 µs
+   * - CAL (5)
+     - The tile from the calibrator, with out_en and cal_en high
+     - RUN after the fourth ratio, BAND or FAIL on a loss of lock
+     - 1280.27 µs
+   * - RUN (6)
+     - Code, range and inj_str of the active ratio, inj_en and out_en high unless its cal_fail
+       is set
+     - BAND on a loss of lock with auto_relock
+     -
+   * - FAIL (7)
+     - pfd_hold high, middle tap, inj_en, out_en and cal_en low
+     - Clearing enable or writing restart
+     -
+
+BAND counts the feedback over 512 cycles, 16 cycles after each band change. GAIN counts it over
+2048 cycles, 128 cycles after each tap change. CAL counts cal_clk over 384 or 1536 cycles, 32
+cycles after each code or range change. The enable of each count crosses into the counted clock's
+domain through two flops, and the logic reads the tally once its echo has come back low through
+two more flops after the window. A counted clock that never runs, or that stops during the window
+so that the echo does not fall within 31 cycles, reads zero.
+
+BAND searches band[3:0] from the MSB and keeps each bit whose count is above 512, because a
+higher band runs slower. It then counts the band found and its neighbour toward 512 and keeps the
+nearer, the band found on a tie. GAIN counts at the low and high taps and returns to the middle
+tap for 128 cycles before CLOSE, so the loop starts from the tap at which BAND chose the band.
+CLOSE releases the tap, and one cycle later pfd_hold falls as the new cp_code reaches the pump.
+The cp_code comes from the count difference (high tap less low tap) by the table below, which
+scripts/gain_table.py generates from the GAIN rule of the model. A difference of zero or less, or
+of 8192 or more, sends the sequencer to FAIL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Count difference
+     - 197 or more
+     - 176 to 196
+     - 157 to 175
+     - 141 to 156
+     - 126 to 140
+     - 112 to 125
+     - 100 to 111
+     - 1 to 99
+   * - cp_code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+
+The lock detector runs in LOCK, CAL and RUN and is cleared in the other states. It counts the
+feedback over back-to-back windows of 256 cycles. Four windows in a row within one count of 256
+set STATUS.locked, and while locked any window two or more counts off clears it and reports a
+loss of lock. If LOCK sees no lock within 16384 cycles (341 µs), the sequencer retries BAND once
+and then goes to FAIL. A loss of lock in CAL or RUN sets STATUS.lost_lock. In CAL the sequencer
+goes to BAND when CTRL.auto_relock is set, and calibrates again after the relock, or to FAIL when
+it is clear. In RUN with auto_relock it returns to BAND and, once locked, goes from LOCK straight
+to RUN with the calibration kept. Without auto_relock RUN continues, and STATUS.locked stays low
+until four good windows follow. STATUS.cal_done is set on entry to RUN and cleared only by restart
+or reset. Clearing and setting enable therefore does not calibrate again, and you must write
+restart for that.
+
+CAL calibrates 4/3, 3/2, 5/3 and 2 in that order into DAC0 to DAC3. A 384-cycle count of cal_clk
+equals the tile frequency in MHz. The targets are therefore 720, 640, 576 and 480 counts, and
+four times that over 1536 cycles. With injection off the calibrator counts code 128 in each range
+and keeps the range nearest the target (the lower one on a tie). It then searches dac[7:0] from
+the MSB, keeping each bit whose count is below the target, and counts the code found and the next
+code (254 and 255 when the search ends at 255) over 1536 cycles. The nearer of the two is the
+free-running code (the lower on a tie). If the lower is code 0 and counts above the target, or the
+upper is code 255 and counts below it, cal_fail is set at once.
+
+Injection is then turned on at the inj_str in DACn. A code locks when two successive 384-cycle
+counts equal the target. The search tries the free-running code, then codes ±2, ±4 and on to ±32
+from it, then ±1, ±3 and on to ±31, and skips codes outside 0 to 255. From the first code that
+locks, two binary searches find the lower and upper edges of the locking range, each bounded by
+the nearest tested code that did not lock or, if there is none, by the end of the span. DACn.code
+takes the middle of the two edges (rounded down), DACn.range the range, and WIDTH the number of
+codes from edge to edge. If no code locks, cal_fail is set. With cal_fail set WIDTH reads 0 and
+DACn holds the free-running code and its range. Calibration writes only the code and range and
+leaves inj_str as you wrote it. out_en and cal_en are high while calibration runs, which puts the
+RUN loads on the tile while it is counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Access
+     - Reset
+   * - CTRL (0x00)
+     - [0] enable, [1] restart (reads 0), [2] auto_relock, [5:4] ratio (00 4/3, 01 3/2,
+       10 5/3, 11 2)
+     - RW, restart WO
+     - 0x30
+   * - STATUS (0x04)
+     - [2:0] state, [4] locked, [5] lost_lock, [6] cal_done, [11:8] cal_fail (bit 8 for 4/3),
+       [13:12] active ratio
+     - RO, lost_lock W1C
+     - 0x3000
+   * - BAND (0x08)
+     - [3:0] band found, [8] override enable, [15:12] override value
+     - RW, band found RO
+     - 0x8008
+   * - CP (0x0C)
+     - [2:0] cp_code found, [8] override enable, [14:12] override value
+     - RW, cp_code found RO
+     - 0x3003
+   * - DAC0 to DAC3 (0x10 to 0x1C)
+     - [7:0] code, [9:8] range, [11:10] inj_str, for 4/3, 3/2, 5/3 and 2
+     - RW
+     - 0x080
+   * - COUNT (0x20)
+     - [15:0] last calibration count
+     - RO
+     - 0
+   * - ID (0x24)
+     - [31:0] identification
+     - RO
+     - 0x454C4701
+   * - WIDTH (0x28)
+     - [7:0] 4/3, [15:8] 3/2, [23:16] 5/3, [31:24] 2
+     - RO
+     - 0
+
+PSLVERR is asserted in the access phase, and nothing changes, for a read or write of an unmapped
+or unaligned address (any but the eleven words from 0x00 to 0x28) and for a write to COUNT, ID or
+WIDTH. Reads have no side effects, and an unmapped address reads 0. A CTRL write always applies
+enable, restart and auto_relock. It refuses only a change of ratio to one whose cal_fail is set,
+with PSLVERR and the ratio kept, unless the same write sets restart. Restart clears cal_fail and
+runs the whole sequence again from BIAS, calibration included. A band override reaches band[3:0]
+on the next cycle outside BAND, and a cp_code override reaches cp_code[2:0] on the next cycle in
+any state.
+
+The outputs dac, tile_range, inj_str, inj_en and out_en are registered from the register values
+of the cycle in progress. A ratio change in RUN therefore reaches the tile on the clock edge that
+completes the APB write, 20.8 ns after the access phase starts, and a DACn write to the active
+ratio does the same. In RUN inj_en and out_en stay low while the active ratio's cal_fail is set.
+Outside RUN and CAL they are low, and dac, tile_range and inj_str follow the DACn of the active
+ratio.
+
+Logic bench, run logic5 (tb/run.py), model of the slow corner from the sign-off run ci3
+(schematic). These are figures of the logic around the model, not of transistors. The feedback
+follows the band curve and the cycle-by-cycle lock run of the model. The tile is the Adler model
+with the slow corner's measured shift and width of the locking range per ratio, and each code's
+free-running frequency comes from a curve through the divider bench's measured points. Each case
+compares the results of the logic with the model's rules on the same plant.
+
+All 13 cases pass and reset_unknown_outputs is 0. The cold start reaches RUN 1464.5 µs of
+simulated time after the enable write, with the state times in the table above. BAND chooses
+band 4, GAIN chooses cp_code 2 from counts 1969 and 2133, and the model locks at vctrl 0.8016 V.
+Calibration stores (code, range, width) of (186, 3, 13) at 4/3, (91, 3, 16) at 3/2, (123, 2, 9)
+at 5/3 and (117, 1, 24) at 2. Each case also checks that pfd_hold was high whenever a preset was
+applied and that out_en was high whenever cal_en was.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case (design review finding)
+     - What it checks
+   * - cold_start_to_run
+     - Band, cp_code and each ratio's code, range and width by the model's rules, locked vctrl
+   * - ratio_steps
+     - All twelve ratio changes in RUN, one write each, reach the tile in 20.8 ns (limit 21 ns) and lock
+   * - band_one_step_from_middle (DR1)
+     - Band and locked vctrl with 960 MHz at bands 7 and 9 and halfway between 8 and 9 and 5 and 6
+   * - pfd_hold_with_presets (DR2)
+     - pfd_hold high whenever a preset is applied, through a cold start and a relock
+   * - gain_code_boundary (DR3, L6)
+     - cp_code by the GAIN rule at tap count differences of 157, 156, 176 and 175
+   * - codes_straddling_target (DR4)
+     - 5/3 codes at 573.1 and 576.1 MHz and a 1.5-code locking range, the nearer stored and locked
+   * - target_outside_span (DR5)
+     - Targets of 2 below code 0 and of 4/3 above code 255 set cal_fail, RUN at 2 with output off
+   * - no_code_locks
+     - 5/3 with no code that locks sets cal_fail with width 0, and a change to 5/3 is refused
+   * - one_odd_code (S6)
+     - A 1.6-code locking range that holds one odd code only, stored with width 1
+   * - failed_ratio_from_reset (DR5)
+     - Ratio 2, active from reset, fails, and RUN holds inj_en and out_en low
+   * - restart_all_failed (R3)
+     - A dead tile sets all four cal_fail bits, a refused ratio still writes auto_relock, restart
+       recovers
+   * - loss_of_lock
+     - lost_lock set and W1C, relock to RUN without calibrating, RUN kept without auto_relock
+   * - bus_errors
+     - PSLVERR at 245 unmapped addresses and on writes to COUNT, ID and WIDTH, nothing changed
+   * - Reset test
+     - No output unknown in or after reset, from power-up and from each of the eight states

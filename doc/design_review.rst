@@ -9,7 +9,7 @@ the plan's second edition was reviewed before further design work (S1 to S7). Th
 case, its severity, the fix, and the test or run that covers it. "Not built yet" means that the
 covering part is still on the pending list (signoff/pending) and nothing checks the fix today.
 The logic bench runs the SystemVerilog logic on Icarus around the model at the slow corner's
-parameters (tb/, run logic3), so its cases check the logic's rules, not transistors.
+parameters (tb/, run logic5), so its cases check the logic's rules, not transistors.
 
 .. list-table::
    :header-rows: 1

@@ -166,9 +166,9 @@ ratio_change and jitter rows bind.
 | divider.lock_codes_2 (MHz, shift) | at least 1.5 codes | 20.9 (19.1, 9.61) | 24.9 (18.9, 9.28) | 31.8 (26.6, 14.2) | tile alone, schematic |
 | divider.tie_pp_ps_5_3 |  | 3.78 | 14.4 | 24.8 | tile alone at its 5/3 centre, noiseless, schematic |
 | divider.cpu_s |  | 2795 | 2766 | 3218 | whole divider bench |
-| logic.failures | 0 cases | 0 | | | logic bench around the model, slow corner's parameters (run logic3) |
-| logic.cases | at least 6 cases | 13 | | | logic bench (run logic3) |
-| logic.reset_unknown_outputs | 0 outputs | 0 | | | reset test on Icarus (run logic3) |
+| logic.failures | 0 cases | 0 | | | logic bench around the model, slow corner's parameters (run logic5) |
+| logic.cases | at least 6 cases | 13 | | | logic bench (run logic5) |
+| logic.reset_unknown_outputs | 0 outputs | 0 | | | reset test on Icarus (run logic5) |
 
 Met at every corner: loop_lock, tile_lock, power, model_agreement, phase_margin, loop_bandwidth,
 dac_span_low and dac_span_high, the four lock_range rows, deterministic_jitter (at slow, where it
