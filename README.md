@@ -148,7 +148,7 @@ ratio_change and jitter rows bind.
 | loop.model_error_pct | at most 20% | 10 | 6.35 | 9.38 | model against both runs |
 | loop.tile_slips_after_step |  | 0 | 0 | 0 | transistor run, schematic |
 | loop.switch_overdrive_v |  | 0.927 | 0.892 | 1.07 | tile alone, schematic |
-| loop.cpu_s |  | 2625 | 2466 | 2663 | whole loop bench |
+| loop.cpu_s |  | 2971 | 2741 | 3044 | whole loop bench |
 | model.phase_margin_deg | at least 55° | 62.6 | 62 | 61.4 | model |
 | model.bandwidth_mhz | 1 to 2 MHz | 1.37 | 1.36 | 1.36 | model |
 | model.band, model.cp_code | band 2 to 13 (own row) | 5 (1) | 4 (2) | 11 (2) | band search and GAIN on transistors |
@@ -157,7 +157,7 @@ ratio_change and jitter rows bind.
 | model.cold_vctrl_v | 0.60 to 1.10 V (own row) | 0.861 | 0.802 | 0.843 | model cold start |
 | model.ratio_change_ns | at most 250 ns (slow) |  | 421 |  | model, Adler parameters from tile transients |
 | model.jitter_rms_ps | at most 12 ps (slow) |  | 46.9 |  | model, estimate from device noise and simulated sensitivities |
-| model.cpu_s |  | 98.8 | 2372 | 108 | whole model bench |
+| model.cpu_s |  | 117 | 2592 | 129 | whole model bench |
 | divider.free_min_mhz | at most 480 MHz | 329 | 306 | 400 | tile alone, schematic |
 | divider.free_max_mhz | at least 720 MHz | 856 | 752 | 1018 | tile alone, schematic |
 | divider.lock_codes_4_3 (MHz, shift) | at least 1.5 codes | 11.5 (12.6, 9.33) | 13.6 (9.24, 7.7) | 13 (16, 11.5) | tile alone, schematic |
@@ -165,15 +165,16 @@ ratio_change and jitter rows bind.
 | divider.lock_codes_5_3 (MHz, shift) | at least 1.5 codes | 3.55 (3.62, 7.77) | 8.84 (7.7, 6.61) | 13.2 (13.9, 11.5) | tile alone, schematic |
 | divider.lock_codes_2 (MHz, shift) | at least 1.5 codes | 20.9 (19.1, 9.61) | 24.9 (18.9, 9.28) | 31.8 (26.6, 14.2) | tile alone, schematic |
 | divider.tie_pp_ps_5_3 |  | 3.78 | 14.4 | 24.8 | tile alone at its 5/3 centre, noiseless, schematic |
-| divider.cpu_s |  | 2795 | 2766 | 3218 | whole divider bench |
-| logic.failures | 0 cases | 0 | | | logic bench around the model, slow corner's parameters (run logic5) |
-| logic.cases | at least 6 cases | 13 | | | logic bench (run logic5) |
-| logic.reset_unknown_outputs | 0 outputs | 0 | | | reset test on Icarus (run logic5) |
+| divider.cpu_s |  | 3105 | 3059 | 3589 | whole divider bench |
+| logic.failures | 0 cases | 0 |  |  | logic bench on Icarus around the model, slow corner's parameters |
+| logic.cases | at least 6 cases | 13 |  |  | logic bench |
+| logic.reset_unknown_outputs | 0 outputs | 0 |  |  | reset test on Icarus |
 
 Met at every corner: loop_lock, tile_lock, power, model_agreement, phase_margin, loop_bandwidth,
 dac_span_low and dac_span_high, the four lock_range rows, deterministic_jitter (at slow, where it
 binds), and the own rows tile_walk, vco_band, vctrl_after_band, cold_start_lock and
-cold_start_vctrl. The centre of every locking range lies 6.6 to 14.2 MHz above the
+cold_start_vctrl. The logic rows logic_bench, logic_cases and logic_reset are met. They have no
+analog corner, and signoff lists them under typical. The centre of every locking range lies 6.6 to 14.2 MHz above the
 free-running frequency, so the own row centre_shift_5_3 misses (7.8, 6.6 and 11.5 MHz at
 typical, slow and fast). jitter (46.9 ps) and ratio_change (421 ns, from the 7.7 MHz 5/3 range at
 slow) miss. duty_low, duty_high and no_runt run as make targets outside CI. Each stands in
@@ -198,20 +199,21 @@ runs the same two benches and draws the same plots).
 
 Each bench runs on one core per corner (two ngspice runs at a time inside a bench), and the
 CPU time above is the ngspice CPU of the whole bench at that corner. In the sign-off run the loop
-bench took 41 to 44 minutes against the plan's 30, the divider bench 46 to 54 against 20, and
-the model bench 40 minutes at slow against 10 (2 at typical and fast), because the repaired tile
-simulates at about 0.5 s of CPU per ns. A duty sample takes 10 to 18 minutes against 4 and the
-runt bench 24 against 10. This stands in signoff/pending.
+bench took 46 to 51 minutes against the plan's 30, the divider bench 51 to 60 against 20, and
+the model bench 43 minutes at slow against 10 (2 at typical and fast), because the repaired tile
+simulates at about 0.5 s of CPU per ns. The run before, on the same circuits, gave 41 to 44, 46
+to 54 and 40 minutes, and the CPU time of a bench moves with the load of the machine. A duty
+sample takes 10 to 18 minutes against 4 and the runt bench 24 against 10. This stands in
+signoff/pending. The logic bench and its reset test took about 2 minutes of wall time against
+the plan's 3.
 
-On 8 cores the whole `.ci/run` took 4504 s (75 minutes): 2889 s for the specification check
-(model, loop and divider benches at three corners) and 1600 s for the two planted faults,
-which both failed their rows (phase margin 22.8 to 31.4° with the C1 fault, bandwidth 0.52 to
-0.62 MHz with the pump fault). The verdict was SIGNOFF OPEN. A `make duty` run at the lowest
-priority shared the machine for most of it. The run before
-it, on the same design with 45- and 40-minute limits on the divider and model benches, timed out
-on them while a duty run at normal priority shared the machine, so each bench now has 90 minutes.
-`make sim` was not rerun on the final design; in a fresh clone of an earlier design it took
-2941 s (49 minutes), its two benches in parallel.
+On 8 cores the whole `.ci/run` took 5333 s (89 minutes): 3244 s for the specification check
+(model, loop and divider benches at three corners, and the logic bench) and 2071 s for the three
+planted faults, which all failed their rows (phase margin 22.8 to 31.4° with the C1 fault,
+bandwidth 0.52 to 0.62 MHz with the pump fault, and 4 of the logic bench's 13 cases with the
+calibration storing the lower edge of the locking range). The verdict was SIGNOFF OPEN. Nothing
+else ran on the machine. `make sim` was not rerun on the final design; in a fresh clone of an
+earlier design it took 2941 s (49 minutes), its two benches in parallel.
 
 The first loop's whole-transistor run (`make loop-long`, 1.5 µs after a 1 ns step) was not rerun
 on the repaired circuits. On the first design it gave a lock error of 34.9, 64.0 and 34.7 ps at
