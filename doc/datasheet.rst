@@ -539,7 +539,8 @@ Outside RUN and CAL they are low, and dac, tile_range and inj_str follow the DAC
 ratio.
 
 Logic bench, run logic5 (tb/run.py), model of the slow corner from the sign-off run ci3
-(schematic). These are figures of the logic around the model, not of transistors. The feedback
+(schematic). The logic bench of the later sign-off run of `.ci/run` printed the same cases, times
+and codes. These are figures of the logic around the model, not of transistors. The feedback
 follows the band curve and the cycle-by-cycle lock run of the model. The tile is the Adler model
 with the slow corner's measured shift and width of the locking range per ratio, and each code's
 free-running frequency comes from a curve through the divider bench's measured points. Each case
