@@ -339,7 +339,7 @@ module elmwood_calibrate (
               end
             end
 
-          // first code that locks; a candidate far the span is skipped untested
+          // first code that locks; a candidate outside the span is skipped untested
           HUNT_PICK:
             if (request) begin
               stage <= HUNT_WAIT;
@@ -377,11 +377,11 @@ module elmwood_calibrate (
           SCAN_LOWER:
             if (scan == 7'd0) begin
               near  <= found;
-              far <= -10'sd1;
+              far   <= -10'sd1;
               stage   <= EDGE_LOWER_PICK;
             end else if (failed[scan - 7'd1]) begin
               near  <= found;
-              far <= $signed({2'b00, free_code}) + $signed({3'b000, scan}) - 10'sd33;
+              far   <= $signed({2'b00, free_code}) + $signed({3'b000, scan}) - 10'sd33;
               stage   <= EDGE_LOWER_PICK;
             end else begin
               scan <= scan - 7'd1;
@@ -399,7 +399,7 @@ module elmwood_calibrate (
               if (result_locked)
                 near <= middle;
               else
-                far <= middle;
+                far  <= middle;
               stage <= EDGE_LOWER_PICK;
             end
 
@@ -407,11 +407,11 @@ module elmwood_calibrate (
           SCAN_UPPER:
             if (scan == 7'd64) begin
               near  <= found;
-              far <= 10'sd256;
+              far   <= 10'sd256;
               stage   <= EDGE_UPPER_PICK;
             end else if (failed[scan + 7'd1]) begin
               near  <= found;
-              far <= $signed({2'b00, free_code}) + $signed({3'b000, scan}) - 10'sd31;
+              far   <= $signed({2'b00, free_code}) + $signed({3'b000, scan}) - 10'sd31;
               stage   <= EDGE_UPPER_PICK;
             end else begin
               scan <= scan + 7'd1;
@@ -426,7 +426,7 @@ module elmwood_calibrate (
               if (result_locked)
                 near <= middle;
               else
-                far <= middle;
+                far  <= middle;
               stage <= EDGE_UPPER_PICK;
             end
 

@@ -65,6 +65,9 @@ module elmwood_logic (
   logic        count_ready;
   logic [15:0] count_value;
   logic [11:0] active_setting;
+  logic        running;
+  logic        calibrating;
+  logic        serving;
 
   // reset released on the reference clock
   elmwood_sync reset_sync (.clk(clk), .rst_n(rst_n), .d(1'b1), .q(rst_sync_n));
@@ -117,6 +120,10 @@ module elmwood_logic (
   // clock edge that completes the write.
   assign active_setting = settings_next[12 * ratio_next +: 12];
 
+  assign running     = (state_next == RUN);
+  assign calibrating = cal_active && !running;
+  assign serving     = running && !cal_fail_next[ratio_next];
+
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       dac        <= 8'd128;
@@ -125,27 +132,13 @@ module elmwood_logic (
       inj_en     <= 1'b0;
       out_en     <= 1'b0;
       cal_en     <= 1'b0;
-    end else if (state_next == RUN) begin
-      dac        <= active_setting[7:0];
-      tile_range <= active_setting[9:8];
-      inj_str    <= active_setting[11:10];
-      inj_en     <= !cal_fail_next[ratio_next];
-      out_en     <= !cal_fail_next[ratio_next];
-      cal_en     <= 1'b0;
-    end else if (cal_active) begin
-      dac        <= cal_dac;
-      tile_range <= cal_range;
-      inj_str    <= cal_inj_str;
-      inj_en     <= cal_inj_en;
-      out_en     <= 1'b1;
-      cal_en     <= 1'b1;
     end else begin
-      dac        <= active_setting[7:0];
-      tile_range <= active_setting[9:8];
-      inj_str    <= active_setting[11:10];
-      inj_en     <= 1'b0;
-      out_en     <= 1'b0;
-      cal_en     <= 1'b0;
+      dac        <= calibrating ? cal_dac : active_setting[7:0];
+      tile_range <= calibrating ? cal_range : active_setting[9:8];
+      inj_str    <= calibrating ? cal_inj_str : active_setting[11:10];
+      inj_en     <= calibrating ? cal_inj_en : serving;
+      out_en     <= calibrating || serving;
+      cal_en     <= calibrating;
     end
 
 endmodule

@@ -70,6 +70,7 @@ module elmwood_sequencer (
   logic [12:0] difference;
   logic [3:0]  band_next;
   logic [3:0]  band_kept;
+  logic [6:0]  settle_last;
 
   logic        count_start;
   logic [11:0] count_cycles;
@@ -87,6 +88,7 @@ module elmwood_sequencer (
   endfunction
 
   assign count_cycles = (state == GAIN) ? GAIN_CYCLES : BAND_CYCLES;
+  assign settle_last  = (state == GAIN) ? TAP_SETTLE : BAND_SETTLE - 7'd1;
   assign count_start  = (step == MEASURE) && !count_busy;
   assign error_found  = distance(count_found, BAND_TARGET);
   assign error_other  = distance(count_value, BAND_TARGET);
@@ -209,12 +211,12 @@ module elmwood_sequencer (
           LOCK:
             lock_timer <= lock_timer + 15'd1;
 
-          // BAND: four bits from the MSB, then the band found and its neighbour toward 512
-          BAND:
+          // settle, count, then the step of BAND or GAIN
+          BAND, GAIN:
             case (step)
               SETTLE: begin
                 timer <= timer + 7'd1;
-                if (timer == BAND_SETTLE - 7'd1)
+                if (timer == settle_last && !(state == GAIN && trial == 3'd2))
                   step <= MEASURE;
               end
               MEASURE:
@@ -225,34 +227,18 @@ module elmwood_sequencer (
                   step  <= SETTLE;
                   timer <= 7'd0;
                   trial <= trial + 3'd1;
-                  if (trial < 3'd4) begin
+
+                  // BAND: four bits from the MSB, then the band found and its neighbour
+                  if (state == BAND && trial < 3'd4) begin
                     band_found <= band_kept;
                     band_try   <= (trial < 3'd3) ? band_kept | (4'd4 >> trial) : band_kept;
-                  end else begin
+                  end else if (state == BAND) begin
                     count_found <= count_value;
                     band_try    <= (count_value > BAND_TARGET) ? band_try + 4'd1
                                                                : band_try - 4'd1;
-                  end
-                end
-            endcase
 
-          // GAIN: low tap, high tap, then back to the middle tap before the loop closes
-          GAIN:
-            case (step)
-              SETTLE: begin
-                timer <= timer + 7'd1;
-                if (timer == TAP_SETTLE && trial < 3'd2)
-                  step <= MEASURE;
-              end
-              MEASURE:
-                if (!count_busy)
-                  step <= WAIT;
-              default:
-                if (count_done) begin
-                  step  <= SETTLE;
-                  timer <= 7'd0;
-                  trial <= trial + 3'd1;
-                  if (trial == 3'd0) begin
+                  // GAIN: low tap, high tap, then back to the middle tap before CLOSE
+                  end else if (trial == 3'd0) begin
                     count_low <= count_value;
                     preset    <= TAP_HIGH;
                   end else begin
