@@ -148,7 +148,7 @@ ratio_change and jitter rows bind.
 | loop.model_error_pct | at most 20% | 10 | 6.35 | 9.38 | model against both runs |
 | loop.tile_slips_after_step |  | 0 | 0 | 0 | transistor run, schematic |
 | loop.switch_overdrive_v |  | 0.927 | 0.892 | 1.07 | tile alone, schematic |
-| loop.cpu_s |  | 2971 | 2741 | 3044 | whole loop bench |
+| loop.cpu_s |  | 3430 | 3223 | 3527 | whole loop bench |
 | model.phase_margin_deg | at least 55° | 62.6 | 62 | 61.4 | model |
 | model.bandwidth_mhz | 1 to 2 MHz | 1.37 | 1.36 | 1.36 | model |
 | model.band, model.cp_code | band 2 to 13 (own row) | 5 (1) | 4 (2) | 11 (2) | band search and GAIN on transistors |
@@ -157,7 +157,7 @@ ratio_change and jitter rows bind.
 | model.cold_vctrl_v | 0.60 to 1.10 V (own row) | 0.861 | 0.802 | 0.843 | model cold start |
 | model.ratio_change_ns | at most 250 ns (slow) |  | 421 |  | model, Adler parameters from tile transients |
 | model.jitter_rms_ps | at most 12 ps (slow) |  | 46.9 |  | model, estimate from device noise and simulated sensitivities |
-| model.cpu_s |  | 117 | 2592 | 129 | whole model bench |
+| model.cpu_s |  | 96.4 | 3080 | 105 | whole model bench |
 | divider.free_min_mhz | at most 480 MHz | 329 | 306 | 400 | tile alone, schematic |
 | divider.free_max_mhz | at least 720 MHz | 856 | 752 | 1018 | tile alone, schematic |
 | divider.lock_codes_4_3 (MHz, shift) | at least 1.5 codes | 11.5 (12.6, 9.33) | 13.6 (9.24, 7.7) | 13 (16, 11.5) | tile alone, schematic |
@@ -165,7 +165,7 @@ ratio_change and jitter rows bind.
 | divider.lock_codes_5_3 (MHz, shift) | at least 1.5 codes | 3.55 (3.62, 7.77) | 8.84 (7.7, 6.61) | 13.2 (13.9, 11.5) | tile alone, schematic |
 | divider.lock_codes_2 (MHz, shift) | at least 1.5 codes | 20.9 (19.1, 9.61) | 24.9 (18.9, 9.28) | 31.8 (26.6, 14.2) | tile alone, schematic |
 | divider.tie_pp_ps_5_3 |  | 3.78 | 14.4 | 24.8 | tile alone at its 5/3 centre, noiseless, schematic |
-| divider.cpu_s |  | 3105 | 3059 | 3589 | whole divider bench |
+| divider.cpu_s |  | 3744 | 3605 | 4351 | whole divider bench |
 | logic.failures | 0 cases | 0 |  |  | logic bench on Icarus around the model, slow corner's parameters |
 | logic.cases | at least 6 cases | 13 |  |  | logic bench |
 | logic.reset_unknown_outputs | 0 outputs | 0 |  |  | reset test on Icarus |
@@ -199,16 +199,17 @@ runs the same two benches and draws the same plots).
 
 Each bench runs on one core per corner (two ngspice runs at a time inside a bench), and the
 CPU time above is the ngspice CPU of the whole bench at that corner. In the sign-off run the loop
-bench took 46 to 51 minutes against the plan's 30, the divider bench 51 to 60 against 20, and
-the model bench 43 minutes at slow against 10 (2 at typical and fast), because the repaired tile
-simulates at about 0.5 s of CPU per ns. The run before, on the same circuits, gave 41 to 44, 46
-to 54 and 40 minutes, and the CPU time of a bench moves with the load of the machine. A duty
+bench took 54 to 59 minutes against the plan's 30, the divider bench 60 to 73 against 20, and
+the model bench 51 minutes at slow against 10 (2 at typical and fast), because the repaired tile
+simulates at about 0.5 s of CPU per ns. The two runs before, on the same circuits, gave 41 to 44,
+46 to 54 and 40 minutes, and 46 to 51, 51 to 60 and 43 minutes, so the CPU time of a bench moves
+with the load of the machine by up to a third. A duty
 sample takes 10 to 18 minutes against 4 and the runt bench 24 against 10. This stands in
 signoff/pending. The logic bench and its reset test took about 2 minutes of wall time against
 the plan's 3.
 
-On 8 cores the whole `.ci/run` took 5333 s (89 minutes): 3244 s for the specification check
-(model, loop and divider benches at three corners, and the logic bench) and 2071 s for the three
+On 8 cores the whole `.ci/run` took 5904 s (98 minutes): 3775 s for the specification check
+(model, loop and divider benches at three corners, and the logic bench) and 2113 s for the three
 planted faults, which all failed their rows (phase margin 22.8 to 31.4° with the C1 fault,
 bandwidth 0.52 to 0.62 MHz with the pump fault, and 4 of the logic bench's 13 cases with the
 calibration storing the lower edge of the locking range). The verdict was SIGNOFF OPEN. Nothing
