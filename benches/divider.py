@@ -204,8 +204,7 @@ def main():
     bench = Bench(name)
     bench.say(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
     {"divider": run_divider, "duty": run_duty, "runt": run_runt}[name](bench)
-    figure("cpu_s", bench.cpu())
-    bench.say(f"done in {bench.cpu():.0f} s of ngspice CPU")
+    bench.report_time()
 
 
 if __name__ == "__main__":

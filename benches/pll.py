@@ -498,12 +498,13 @@ def run_model(bench):
 
     # noise by source, an estimate from device noise and simulated sensitivities
     tile = settings["4_3"]
-    vco = blocknoise.vco_noise(bench, setting["band"], setting["vctrl"])
-    ring = blocknoise.tile_ring_noise(bench, tile.range_code, tile.centre_code)
-    pump = blocknoise.pump_noise(bench, setting["cp_code"], setting["vctrl"])
-    reference = blocknoise.reference_noise(bench, setting["cp_code"], setting["vctrl"])
-    buffers = blocknoise.buffer_noise(bench, setting["band"], setting["vctrl"],
-                                      tile.range_code, tile.centre_code)
+    with bench.section("noise"):
+        vco = blocknoise.vco_noise(bench, setting["band"], setting["vctrl"])
+        ring = blocknoise.tile_ring_noise(bench, tile.range_code, tile.centre_code)
+        pump = blocknoise.pump_noise(bench, setting["cp_code"], setting["vctrl"])
+        reference = blocknoise.reference_noise(bench, setting["cp_code"], setting["vctrl"])
+        buffers = blocknoise.buffer_noise(bench, setting["band"], setting["vctrl"],
+                                          tile.range_code, tile.centre_code)
     loop = noise_model.Loop(icp=icp, r=params.r, c1=params.c1, c2=params.c2, kvco=gain,
                             n=blocks.DIVIDE, f_ref=blocks.REF_HZ)
     sources = {
@@ -547,8 +548,7 @@ def main():
     bench = Bench(bench_name)
     bench.say(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
     {"model": run_model, "loop": run_loop, "long": run_long}[bench_name](bench)
-    figure("cpu_s", bench.cpu())
-    bench.say(f"done in {bench.cpu():.0f} s of ngspice CPU")
+    bench.report_time()
 
 
 if __name__ == "__main__":

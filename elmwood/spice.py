@@ -4,12 +4,25 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4")
 WORKERS = 2
+
+# simulated transistor time, by what a deck holds
+ACCOUNTS = {
+    "loop": "whole loop",
+    "tile": "tile alone",
+    "vco": "VCO, divider, detector and pump alone",
+    "settling": "settling run (detector, pump and filter)",
+    "noise": "noise runs",
+}
+TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def progress(bench, text):
@@ -63,6 +76,9 @@ class Bench:
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(spiceinit())
         (self.folder / "kit_cells.spice").write_text(kit_cells())
+        self.simulated = dict.fromkeys(ACCOUNTS, 0.0)
+        self.section_name = None
+        self.lock = threading.Lock()
 
     def say(self, text):
         progress(self.name, text)
@@ -85,6 +101,10 @@ class Bench:
     def simulate(self, name, deck, may_fail=()):
         """Run one deck and return its log. Any ngspice error fails the bench, except a failed
         measure that the caller expects and checks itself."""
+        account, seconds = simulated_time(deck, self.section_name)
+        if account:
+            with self.lock:
+                self.simulated[account] += seconds
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
         result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
@@ -109,6 +129,27 @@ class Bench:
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             return list(pool.map(lambda item: self.simulate(*item, may_fail=may_fail), decks))
 
+    @contextmanager
+    def section(self, account):
+        """Count every transient run inside the block under one account."""
+        if account not in ACCOUNTS:
+            raise ValueError(f"unknown account {account!r}")
+        self.section_name = account
+        try:
+            yield
+        finally:
+            self.section_name = None
+
+    def report_time(self):
+        """Print the simulated time of each account, and the ngspice CPU."""
+        for account, seconds in self.simulated.items():
+            figure(f"sim_{account}_ns", seconds * 1e9)
+        spent = ", ".join(f"{ACCOUNTS[account]} {seconds * 1e9:.0f} ns"
+                          for account, seconds in self.simulated.items() if seconds)
+        self.say(f"simulated at corner {self.corner}: {spent or 'no transient'}")
+        figure("cpu_s", self.cpu())
+        self.say(f"done in {self.cpu():.0f} s of ngspice CPU")
+
     @staticmethod
     def cpu():
         times = os.times()
@@ -130,6 +171,61 @@ def failed(log, name):
     """True when ngspice reports that the measure could not be taken."""
     return bool(re.search(rf"measure\s+{re.escape(name)}\b.*(out of interval|failed)", log,
                           re.IGNORECASE))
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix (20n, 1.5u, 3e-9)."""
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnum])?[a-zA-Z]*", text.strip(), re.IGNORECASE)
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise ValueError(f"not a SPICE number: {text!r}") from None
+    suffix = (match.group(2) or "").lower()
+    return value * (1e6 if suffix == "meg" else SUFFIXES.get(suffix, 1.0))
+
+
+def instances(deck):
+    """Subcircuit names of the deck's top-level instances, with their counts."""
+    counts = {}
+    depth = 0
+    for line in deck.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            depth += 1
+        elif head == ".ends":
+            depth -= 1
+        elif depth == 0 and head.startswith("x"):
+            names = [word for word in words[1:] if "=" not in word]
+            if names:
+                counts[names[-1]] = counts.get(names[-1], 0) + 1
+    return counts
+
+
+def simulated_time(deck, section=None):
+    """The account a deck's transient belongs to, and its simulated time in seconds times the
+    number of copies of that block. A deck without a transient costs nothing here."""
+    stops = [spice_number(match.group(2)) for match in TRAN.finditer(deck)]
+    if not stops:
+        return None, 0.0
+    held = instances(deck)
+    if section:
+        return section, sum(stops)
+    if held.get("pll_top"):
+        return "loop", sum(stops) * held["pll_top"]
+    if held.get("tile_top"):
+        return "tile", sum(stops) * held["tile_top"]
+    if held.get("vco"):
+        return "vco", sum(stops) * held["vco"]
+    if held.get("charge_pump") and held.get("loop_filter"):
+        return "settling", sum(stops)
+    if any(held.get(block) for block in ("pfd", "charge_pump", "fb_divider", "cml2cmos")):
+        return "vco", sum(stops)
+    raise ValueError(f"deck holds no known block for its transient: {sorted(held)}")
 
 
 def bits(value, width):

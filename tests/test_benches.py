@@ -95,3 +95,45 @@ def test_binds_reads_the_rows_corners():
     assert kit.binds("model.jitter_rms_ps", "slow")
     assert not kit.binds("model.jitter_rms_ps", "typical")
     assert not kit.binds("model.no_such_figure", "slow")
+
+
+def test_spice_numbers_take_their_suffix():
+    assert spice.spice_number("20n") == pytest.approx(20e-9)
+    assert spice.spice_number("1.5u") == pytest.approx(1.5e-6)
+    assert spice.spice_number("3e-9") == pytest.approx(3e-9)
+    assert spice.spice_number("2meg") == pytest.approx(2e6)
+    assert spice.spice_number("5ns") == pytest.approx(5e-9)
+    with pytest.raises(ValueError):
+        spice.spice_number("n20")
+    with pytest.raises(ValueError):
+        spice.spice_number("")
+
+
+def test_simulated_time_counts_each_block_by_its_instances():
+    tile = "xtile0 a b tile_top\n.tran 20p 55n 0 20p\n"
+    assert spice.simulated_time(tile) == ("tile", pytest.approx(55e-9))
+    two = "xtile0 a tile_top\nxtile1 b tile_top\n.tran 20p 100n\n"
+    assert spice.simulated_time(two) == ("tile", pytest.approx(200e-9))
+    loop = "xpll a pll_top\nxtile a b tile_top\n.tran 20p 700n 0 20p\n"
+    assert spice.simulated_time(loop) == ("loop", pytest.approx(700e-9))
+    ring = "xvco0 a vco\nxdiv0 b fb_divider\n.tran 20p 40n\n"
+    assert spice.simulated_time(ring) == ("vco", pytest.approx(40e-9))
+    settle = "xpfd a pfd\nxcp b charge_pump\nxfilter c loop_filter\n.tran 20p 3u\n"
+    assert spice.simulated_time(settle) == ("settling", pytest.approx(3e-6))
+    assert spice.simulated_time(tile, section="noise") == ("noise", pytest.approx(55e-9))
+
+
+def test_simulated_time_ignores_analyses_without_a_transient():
+    assert spice.simulated_time("xtile0 a tile_top\n.control\nop\n.endc\n") == (None, 0.0)
+
+
+def test_simulated_time_reads_instances_outside_subcircuits_only():
+    deck = ".subckt wrap a\nxin a tile_top\n.ends\nxvco a vco\n.tran 1p 10n\n"
+    assert spice.simulated_time(deck) == ("vco", pytest.approx(10e-9))
+
+
+def test_simulated_time_fails_on_an_unknown_deck():
+    with pytest.raises(ValueError):
+        spice.simulated_time("xfoo a something\n.tran 1p 10n\n")
+    with pytest.raises(ValueError):
+        spice.simulated_time("xtile0 a tile_top\n.tran 20p garbled\n")
