@@ -26,27 +26,31 @@ RUNT_ORDER = ["2", "4_3", "3_2", "5_3", "2", "5_3", "4_3", "2", "3_2", "4_3", "5
 def run_divider(bench):
     """Span of the DAC, then each ratio's calibrated code and its locking range."""
     curves = {}
-    ends = blocks.tile_free(bench, "ends", [(range_code, code)
-                                           for range_code in range(blocks.RANGES)
-                                           for code in (0, blocks.CODES - 1)])
-    dead = sum(frequency is None for frequency in ends)
+    blocks.range_curves(bench, curves)
+    ends = [(range_code, code) for range_code in range(blocks.RANGES)
+            for code in (0, blocks.CODES - 1)]
+    frequencies = blocks.tile_free(bench, "ends", ends,
+                                   [curves[range_code](code) for range_code, code in ends])
+    dead = sum(frequency is None for frequency in frequencies)
     figure("dead_end_codes", dead)
-    for (range_code, code), frequency in zip([(r, c) for r in range(blocks.RANGES)
-                                               for c in (0, blocks.CODES - 1)], ends):
+    for (range_code, code), frequency in zip(ends, frequencies):
         bench.say(f"range {range_code} code {code:3d}: "
                   + (f"{frequency / 1e6:7.1f} MHz" if frequency else "does not oscillate"))
+        if frequency:
+            curves[range_code].put(code, frequency)
     if dead:
         raise RuntimeError(f"{dead} end codes do not oscillate")
-    figure("free_min_mhz", ends[0] / 1e6)
-    figure("free_max_mhz", ends[-1] / 1e6)
+    figure("free_min_mhz", frequencies[0] / 1e6)
+    figure("free_max_mhz", frequencies[-1] / 1e6)
 
     for ratio in blocks.RATIOS:
         tile = blocks.calibrate_tile(bench, ratio, curves)
+        step = curves[tile.range_code].step(tile.centre_code)
         run, tie = blocks.tile_centre_check(bench, tile)
-        codes = tile.lock.width / tile.step_hz
+        codes = tile.lock.width / step
         bench.say(f"{ratio}: range {tile.range_code}, free-running code {tile.free_code}, "
                   f"centre code {tile.centre_code}, {tile.lock.width / 1e6:.2f} MHz = "
-                  f"{codes:.2f} codes of {tile.step_hz / 1e6:.2f} MHz, {tile.codes_locking} "
+                  f"{codes:.2f} codes of {step / 1e6:.2f} MHz, {tile.codes_locking} "
                   f"codes lock, shift {tile.shift_hz / 1e6:+.2f} MHz, centre "
                   + ("locks" if run.locked else "does not lock"))
         figure(f"lock_codes_{ratio}", codes if run.locked and not tile.cal_fail else 0.0)
@@ -57,7 +61,7 @@ def run_divider(bench):
         figure(f"centre_code_{ratio}", tile.centre_code)
         figure(f"centre_locks_{ratio}", int(run.locked))
         figure(f"shift_mhz_{ratio}", tile.shift_hz / 1e6)
-        figure(f"step_mhz_{ratio}", tile.step_hz / 1e6)
+        figure(f"step_mhz_{ratio}", step / 1e6)
         figure(f"margin_codes_{ratio}", min(tile.free_code, blocks.CODES - 1 - tile.free_code))
         if math.isfinite(tie):
             figure(f"tie_pp_ps_{ratio}", tie * 1e12)

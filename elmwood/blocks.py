@@ -234,14 +234,14 @@ def pfd_reset_time(bench):
 
 # tile divider
 
-def tile_instance(index, range_code, dac_code, clock, injection):
+def tile_instance(index, range_code, dac_code, clock, injection, enable_at=INJECTION_DELAY):
     """The tile with its bias. Injection, when on, is enabled once the ring runs, as the
     calibration enables it after its injection-off counts."""
     enable = f"inj{index}" if injection else "zero"
     return "\n".join([
         bias_instance(index),
-        f"vinj{index} injsrc{index} 0 pwl(0 0 {INJECTION_DELAY:.6g} 0 "
-        f"{INJECTION_DELAY + 100e-12:.6g} {{vdd}})",
+        f"vinj{index} injsrc{index} 0 pwl(0 0 {enable_at:.6g} 0 "
+        f"{enable_at + 100e-12:.6g} {{vdd}})",
         f"rinj{index} injsrc{index} inj{index} 200",
         f"xtile{index} {clock} {bits(dac_code, 8)} {bits(range_code, 2)} {bits(INJ_STR, 2)} "
         f"{enable} one zero ibtile{index} ibtbuf{index} clki{index} clkq{index} cal{index} "
@@ -261,29 +261,184 @@ def tile_start(instance, vdd):
     return " ".join(nodes)
 
 
-def tile_free(bench, name, points):
-    """Free-running tile frequency, injection off, for each (range, code); None where the ring
-    does not oscillate."""
-    step = 1 / (STEPS_PER_CYCLE * VCO_HZ)
-    level = bench.vdd / 2
-    decks = []
-    for range_code, code in points:
-        decks.append((f"{name}_r{range_code}_c{code}", "\n".join([
-            bench.preamble(f"tile free-running {name}, range {range_code}, code {code}"),
-            "vip vdd 0 {vdd}",
-            clock_source("clk960", 1 / VCO_HZ),
-            tile_instance(0, range_code, code, "clk960", injection=False),
-            f".ic {tile_start('xtile0', bench.vdd)}",
-            f".tran {step:.4g} 55n 0 {step:.4g}",
-            ".control\nrun",
-            f"meas tran period0 trig v(clki0) val={level} td=20n rise=1 "
-            f"targ v(clki0) val={level} td=20n rise=9",
-            ".endc\n.end\n",
-        ])))
-    logs = bench.simulate_all(decks, may_fail=["period0"])
-    return [None if failed(log, "period0") else 8 / measured(log, ["period0"])["period0"]
-            for log in logs]
+# free-running frequency
 
+FREE_SKIP = 3
+FREE_PERIODS = 8
+FREE_FLOOR = 300e6
+FREE_MARGIN = 0.85
+FREE_RETRIES = 2
+UNIT_BASE = 240
+
+
+def tile_kick(index):
+    """Start the ring with 90 fC across its I outputs.
+
+    An initial condition on a ring node moves the bias nodes with it in the operating point, and
+    the frequency then creeps by about 0.1% over the next 50 ns; a charge kick leaves them alone
+    and the frequency is within a few hundred ppm from the fourth cycle on."""
+    return f"ikick{index} xtile{index}.in xtile{index}.ip pulse(0 300u 0.1n 50p 50p 0.3n 1)"
+
+
+def free_span(expected):
+    """Time for FREE_SKIP cycles of start and FREE_PERIODS measured cycles at a frequency that
+    may lie FREE_MARGIN below the expected one."""
+    return 0.4e-9 + (FREE_SKIP + FREE_PERIODS + 1.5) / (FREE_MARGIN * expected)
+
+
+def free_frequency(edges, before=math.inf):
+    """Frequency over FREE_PERIODS rising edges after FREE_SKIP cycles of start, all before
+    `before`; None when the edges do not reach that far."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges < before]
+    if edges.size < FREE_SKIP + FREE_PERIODS + 1:
+        return None
+    span = edges[FREE_SKIP + FREE_PERIODS] - edges[FREE_SKIP]
+    if span <= 0:
+        raise ValueError("rising edges out of order")
+    return FREE_PERIODS / span
+
+
+def free_deck(bench, title, range_code, code, stop):
+    step = 1 / (STEPS_PER_CYCLE * VCO_HZ)
+    return "\n".join([
+        bench.preamble(f"tile free-running, range {range_code}, code {code}"),
+        "vip vdd 0 {vdd}",
+        clock_source("clk960", 1 / VCO_HZ),
+        tile_instance(0, range_code, code, "clk960", injection=False),
+        tile_kick(0),
+        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "save v(clki0)",
+        "run",
+        f"meas tran swing pp v(clki0) from={stop / 2:.6g} to={stop:.6g}",
+        f"wrdata {title}.txt v(clki0)",
+        ".endc\n.end\n",
+    ])
+
+
+def tile_free(bench, name, points, expected=None):
+    """Free-running tile frequency, injection off, for each (range, code); None where the ring
+    does not oscillate. Each run lasts long enough for the expected frequency (FREE_FLOOR when
+    none is given) and runs again twice as long when the ring turns out slower."""
+    expected = list(expected) if expected is not None else [FREE_FLOOR] * len(points)
+    if len(expected) != len(points):
+        raise ValueError("one expected frequency is needed for each point")
+    results = [None] * len(points)
+    pending = list(range(len(points)))
+    for attempt in range(FREE_RETRIES + 1):
+        titles = [f"{name}_r{points[index][0]}_c{points[index][1]}"
+                  + (f"_long{attempt}" if attempt else "") for index in pending]
+        bench.simulate_all([(title, free_deck(bench, title, *points[index],
+                                              free_span(expected[index])))
+                            for title, index in zip(titles, pending)])
+        slower = []
+        for title, index in zip(titles, pending):
+            time, waves = measure.read_wrdata(bench.folder / f"{title}.txt", ["v(clki0)"])
+            edges = measure.crossings(time, waves["v(clki0)"], bench.vdd / 2, "rise")
+            results[index] = free_frequency(edges)
+            swing = measured((bench.folder / f"{title}.log").read_text(), ["swing"])["swing"]
+            if results[index] is None and swing >= bench.vdd / 2:
+                slower.append(index)
+                expected[index] /= 2
+        if not slower:
+            return results
+        pending = slower
+    range_code, code = points[pending[0]]
+    raise RuntimeError(f"{name}: range {range_code} code {code} runs slower than "
+                       f"{expected[pending[0]] * 2 / 1e6:.0f} MHz after every retry")
+
+
+class TileCurve:
+    """Free-running frequency against code in one range, measured at a few codes and
+    interpolated linearly between them.
+
+    With one measured code the curve follows the DAC's units, base and code, because the
+    ring's frequency follows its current one for one; that serves only to place the next
+    measurement."""
+
+    def __init__(self, bench, range_code, points=None):
+        self.bench = bench
+        self.range_code = range_code
+        self.points = dict(points or {})
+
+    def add(self, codes):
+        codes = sorted({code for code in codes if code not in self.points})
+        if not codes:
+            return
+        expected = [self(code) if self.points else FREE_FLOOR for code in codes]
+        frequencies = tile_free(self.bench, f"free_r{self.range_code}",
+                                [(self.range_code, code) for code in codes], expected)
+        for code, frequency in zip(codes, frequencies):
+            if frequency is None:
+                raise RuntimeError(f"tile ring stops at range {self.range_code} code {code}")
+            self.put(code, frequency)
+
+    def put(self, code, frequency):
+        """Keep a frequency measured elsewhere, unless the code is measured already."""
+        self.points.setdefault(code, frequency)
+        ordered = sorted(self.points.items())
+        if any(later[1] <= earlier[1] for earlier, later in zip(ordered, ordered[1:])):
+            raise RuntimeError(f"tile frequency is not monotonic in range {self.range_code}: "
+                               + ", ".join(f"{code}: {value / 1e6:.1f}"
+                                           for code, value in ordered))
+
+    def __call__(self, code):
+        if not self.points:
+            raise RuntimeError(f"range {self.range_code} has no measured code")
+        if code in self.points:
+            return self.points[code]
+        codes = np.array(sorted(self.points), dtype=float)
+        values = np.array([self.points[key] for key in sorted(self.points)])
+        if codes.size == 1:
+            return float(values[0] * (UNIT_BASE + code) / (UNIT_BASE + codes[0]))
+        if code < codes[0]:
+            pair = slice(0, 2)
+        elif code > codes[-1]:
+            pair = slice(-2, None)
+        else:
+            return float(np.interp(code, codes, values))
+        (c1, c2), (f1, f2) = codes[pair], values[pair]
+        return float(f1 + (code - c1) * (f2 - f1) / (c2 - c1))
+
+    def code_for(self, frequency):
+        """The code, unrounded, where the curve reaches a frequency."""
+        low, high = 0.0, float(CODES - 1)
+        for _ in range(40):
+            middle = (low + high) / 2
+            if self(middle) < frequency:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    def bracket(self, goal, rounds=4):
+        """Measure codes until two neighbours straddle the goal, or an end code lies on the
+        goal's far side."""
+        for _ in range(rounds):
+            lower = int(math.floor(self.code_for(goal)))
+            lower = min(max(lower, 0), CODES - 2)
+            pair = (lower, lower + 1)
+            if all(code in self.points for code in pair):
+                low, high = self.points[pair[0]], self.points[pair[1]]
+                if (low < goal <= high or (lower == 0 and goal <= low)
+                        or (lower == CODES - 2 and goal > high)):
+                    return pair
+            self.add(pair)
+        raise RuntimeError(f"range {self.range_code}: no two codes straddle "
+                           f"{goal / 1e6:.2f} MHz after {rounds} rounds")
+
+    def step(self, code):
+        """Hz per code at a code, from the measured neighbours."""
+        low, high = max(0, code - 1), min(CODES - 1, code + 1)
+        self.add([low, high])
+        return (self.points[high] - self.points[low]) / (high - low)
+
+
+# injection locking
 
 @dataclass
 class TileRun:
@@ -361,6 +516,7 @@ class LockRange:
     low: float
     high: float
     runs: int
+    free: float = math.nan
 
     @property
     def width(self):
@@ -370,87 +526,86 @@ class LockRange:
     def centre(self):
         return (self.low + self.high) / 2
 
+    @property
+    def shift(self):
+        """Centre of the range less the free-running frequency of the code it was measured at."""
+        return self.centre - self.free
+
 
 PATTERN = {"4_3": 3, "3_2": 2, "5_3": 3, "2": 1}
-BEAT_SETTLE = 25e-9
+BEAT_SETTLE = 40e-9
 BEAT_WINDOW = 140e-9
 BEAT_LIMIT = 0.1
+BEAT_SLIPS = 1.2
+DETUNING = 15e6
 CENTRE_ROUNDS = 3
 CENTRE_TOLERANCE = 2
 
+# The range centre sits above the free-running frequency in this design (6.6 to 14.2 MHz in the
+# sign-off run of the model and logic work), so the first beat run is placed there.
+SHIFT_GUESS = 0.015
 
-def lock_range(bench, name, range_code, code, ratio, free, detuning=15e6, attempts=3):
-    """Locking range in tile frequency at one code, from the beat at a bench clock that puts
-    the target `detuning` below the free-running frequency.
 
-    Outside its range an Adler oscillator's frequency swings between the range's two edges,
-    so one run with at least one whole beat gives both. A run that stays locked, or slips
-    less than one cycle, is repeated with the detuning doubled.
+def lock_range(bench, name, range_code, code, ratio, free, detuning=DETUNING, attempts=3):
+    """Locking range in tile frequency at one code, and the code's free-running frequency, from
+    one run.
+
+    The ring runs free for FREE_SKIP + FREE_PERIODS cycles, which give its frequency, and the
+    injection is then enabled with the bench clock putting the target `detuning` below the
+    expected free-running frequency `free`. Outside its range an Adler oscillator's frequency
+    swings between the range's two edges, so a window with more than one whole beat gives
+    both. A run that stays locked, or slips less than BEAT_SLIPS cycles, is repeated with the
+    detuning doubled.
     """
     numerator, denominator = RATIOS[ratio]
+    step = 1 / (STEPS_PER_CYCLE * VCO_HZ)
+    enable = free_span(free)
     for attempt in range(attempts):
         goal = free - detuning
         clock = goal * numerator / denominator
-        stop = BEAT_SETTLE + BEAT_WINDOW
-        decks = tile_lock_decks(bench, f"{name}_beat{attempt}", range_code, code, ratio,
-                                [clock], stop)
-        bench.simulate_all(decks)
-        time, waves = measure.read_wrdata(bench.folder / f"{decks[0][0]}.txt", ["v(clki0)"])
+        stop = enable + BEAT_SETTLE + BEAT_WINDOW
+        title = f"{name}_beat{attempt}"
+        deck = "\n".join([
+            bench.preamble(f"tile locking range {ratio}, range {range_code}, code {code}, "
+                           f"clock {clock / 1e6:.4f} MHz"),
+            "vip vdd 0 {vdd}",
+            clock_source("clk960", 1 / clock),
+            "croute clk960 0 100f",
+            tile_instance(0, range_code, code, "clk960", injection=True, enable_at=enable),
+            tile_kick(0),
+            f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=12",
+            "save v(clki0)",
+            "run",
+            f"wrdata {title}.txt v(clki0)",
+            ".endc\n.end\n",
+        ])
+        bench.simulate(title, deck)
+        time, waves = measure.read_wrdata(bench.folder / f"{title}.txt", ["v(clki0)"])
         edges = measure.crossings(time, waves["v(clki0)"], bench.vdd / 2, "rise")
-        low, high, slipped = measure.beat_swing(edges, goal, PATTERN[ratio], BEAT_SETTLE)
+        measured_free = free_frequency(edges, before=enable)
+        if measured_free is None:
+            raise RuntimeError(f"{ratio} at range {range_code} code {code}: too few free-running "
+                               f"cycles before the injection at {enable * 1e9:.1f} ns")
+        goal = clock * denominator / numerator
+        low, high, slipped = measure.beat_swing(edges, goal, PATTERN[ratio],
+                                                enable + BEAT_SETTLE)
         if high - low > BEAT_LIMIT * goal:
             raise RuntimeError(f"{ratio} at range {range_code} code {code}: the frequency swings "
                                f"from {low / 1e6:.1f} to {high / 1e6:.1f} MHz, no Adler beat")
-        if abs(slipped) >= 1.2:
-            bench.say(f"  {ratio} range {range_code} code {code}: beat of {slipped:+.2f} cycles "
-                      f"{detuning / 1e6:.1f} MHz from free-running gives {low / 1e6:.2f} to "
+        if abs(slipped) >= BEAT_SLIPS:
+            bench.say(f"  {ratio} range {range_code} code {code}: free-running "
+                      f"{measured_free / 1e6:.2f} MHz, beat of {slipped:+.2f} cycles at "
+                      f"{(measured_free - goal) / 1e6:.1f} MHz gives {low / 1e6:.2f} to "
                       f"{high / 1e6:.2f} MHz")
-            return LockRange(low, high, attempt + 1)
+            return LockRange(low, high, attempt + 1, measured_free)
         bench.say(f"  {ratio}: {slipped:+.2f} cycles slipped at {detuning / 1e6:.1f} MHz from "
                   f"free-running, detuning doubled")
         detuning *= 2
     raise RuntimeError(f"{ratio}: no whole beat at up to {detuning / 2e6:.0f} MHz of detuning")
-
-
-class TileCurve:
-    """Free-running frequency against code in one range, measured at a few codes and
-    interpolated by a cubic between them."""
-
-    def __init__(self, bench, range_code, codes=(0, 64, 128, 192, 255)):
-        self.bench = bench
-        self.range_code = range_code
-        self.points = {}
-        self.add(codes)
-
-    def add(self, codes):
-        codes = [code for code in codes if code not in self.points]
-        if not codes:
-            return
-        frequencies = tile_free(self.bench, f"free_r{self.range_code}",
-                                [(self.range_code, code) for code in codes])
-        for code, frequency in zip(codes, frequencies):
-            if frequency is None:
-                raise RuntimeError(f"tile ring stops at range {self.range_code} code {code}")
-            self.points[code] = frequency
-        ordered = sorted(self.points.items())
-        if any(later[1] <= earlier[1] for earlier, later in zip(ordered, ordered[1:])):
-            raise RuntimeError(f"tile frequency is not monotonic in range {self.range_code}: "
-                               + ", ".join(f"{code}: {value / 1e6:.1f}"
-                                           for code, value in ordered))
-
-    def __call__(self, code):
-        if code in self.points:
-            return self.points[code]
-        codes = np.array(sorted(self.points))
-        values = np.array([self.points[code] for code in codes])
-        degree = min(3, codes.size - 1)
-        return float(np.polyval(np.polyfit(codes, values, degree), code))
-
-    def step(self, code):
-        """MHz per code at a code, from the measured neighbours."""
-        self.add([max(0, code - 1), min(CODES - 1, code + 1)])
-        low, high = max(0, code - 1), min(CODES - 1, code + 1)
-        return (self.points[high] - self.points[low]) / (high - low)
 
 
 @dataclass
@@ -461,55 +616,63 @@ class TileSetting:
     centre_code: int
     codes_locking: int
     cal_fail: bool
-    step_hz: float
     lock: LockRange
     shift_hz: float
     free_hz: float
 
 
-def adler_locks(curves, lock, base, goal):
-    """Whether a code locks, from the Adler picture of one measured locking range: the range
-    moves with the code's change of free-running frequency from `base`, the frequency of the
-    code where it was measured."""
-    def locks(range_code, code):
-        moved = curves[range_code](code) - base
+def adler_locks(curves, lock, code, goal):
+    """Whether a code locks, from the Adler picture of one locking range measured at `code`: the
+    range moves with the code's change of free-running frequency."""
+    def locks(range_code, other):
+        moved = curves[range_code](other) - curves[range_code](code)
         return lock.low + moved < goal < lock.high + moved
     return locks
 
 
-def calibrate_tile(bench, ratio, curves):
+def range_curves(bench, curves):
+    """Code 128 of every range not measured yet, which the range choice needs."""
+    missing = [range_code for range_code in range(RANGES) if range_code not in curves]
+    if not missing:
+        return
+    frequencies = tile_free(bench, "range", [(range_code, sequence.DAC_START)
+                                             for range_code in missing])
+    for range_code, frequency in zip(missing, frequencies):
+        if frequency is None:
+            raise RuntimeError(f"tile ring stops at range {range_code} code "
+                               f"{sequence.DAC_START}")
+        curves[range_code] = TileCurve(bench, range_code, {sequence.DAC_START: frequency})
+
+
+def calibrate_tile(bench, ratio, curves, shift_guess=SHIFT_GUESS):
     """The calibration rule on transistors, for one ratio.
 
-    Counts with injection off come from the measured curve of each range. Whether a code
-    locks comes from the Adler picture of a locking range that a beat run measures, first at
-    the free-running code and then at each predicted centre code until the prediction stays
-    within CENTRE_TOLERANCE codes of the code measured, because the range's offset from the
-    free-running frequency changes along the DAC.
+    Counts with injection off come from the measured curve of each range: code 128 of every
+    range, then the codes that straddle the target. Whether a code locks comes from the Adler
+    picture of a locking range that a beat run measures, first at the code where a shift of
+    `shift_guess` times the target would centre the range and then at each predicted centre
+    code until the prediction stays within CENTRE_TOLERANCE codes of the code measured,
+    because the range's offset from the free-running frequency changes along the DAC.
     """
     goal = target(ratio)
-    for range_code in range(RANGES):
-        if range_code not in curves:
-            curves[range_code] = TileCurve(bench, range_code, codes=(128,))
+    range_curves(bench, curves)
 
     def count_free(range_code, code):
         return curves[range_code](code) / 1e6
 
-    # find the free-running code, measuring the codes that bracket it
-    nearest = min(range(RANGES), key=lambda code: abs(curves[code](128) - goal))
-    curves[nearest].add((0, 64, 192, 255))
-    free = sequence.calibrate(count_free, lambda *_: True, goal / 1e6, ranges=RANGES)
-    curves[nearest].add([max(0, free.free_code - 1), free.free_code,
-                         min(CODES - 1, free.free_code + 1)])
+    # find the free-running code
+    nearest = min(range(RANGES), key=lambda code: abs(curves[code](sequence.DAC_START) - goal))
+    curves[nearest].bracket(goal)
     free = sequence.calibrate(count_free, lambda *_: True, goal / 1e6, ranges=RANGES)
     curve = curves[free.range]
 
-    # measure the range, then again at the predicted centre
-    code = free.free_code
+    # measure the range near the guessed centre, then again at each predicted centre
+    code = int(round(curve.code_for(goal - shift_guess * goal)))
+    code = min(max(code, 0), CODES - 1)
     for attempt in range(CENTRE_ROUNDS):
-        curve.add([code])
-        base = curve(code)
-        lock = lock_range(bench, f"range_{ratio}_{attempt}", free.range, code, ratio, base)
-        result = sequence.calibrate(count_free, adler_locks(curves, lock, base, goal),
+        lock = lock_range(bench, f"range_{ratio}_{attempt}", free.range, code, ratio, curve(code))
+        curve.put(code, lock.free)
+        result = sequence.calibrate(count_free, adler_locks(curves, lock, code, goal),
                                     goal / 1e6, ranges=RANGES)
         if result.cal_fail or abs(result.centre_code - code) <= CENTRE_TOLERANCE:
             break
@@ -522,7 +685,7 @@ def calibrate_tile(bench, ratio, curves):
         bench.say(f"  {ratio}: calibration fails, the free-running code {centre} stands in")
     return TileSetting(ratio, result.range, result.free_code, centre,
                        0 if result.cal_fail else result.width, result.cal_fail,
-                       curve.step(centre), lock, lock.centre - base, curve(centre))
+                       lock, lock.shift, curve(centre))
 
 
 def confirm_lock(bench, name, range_code, code, ratio):

@@ -14,6 +14,16 @@ class Curve:
     def add(self, codes):
         pass
 
+    def put(self, code, frequency):
+        assert frequency == pytest.approx(self(code))
+
+    def bracket(self, goal):
+        code = int(goal / 1e6 - self.offset)
+        return code, code + 1
+
+    def code_for(self, frequency):
+        return frequency / 1e6 - self.offset
+
     def __call__(self, code):
         return (self.offset + code) * 1e6
 
@@ -34,7 +44,7 @@ def tile(monkeypatch, slope):
     def lock_range(bench, name, range_code, code, ratio, free):
         measured.append((range_code, code))
         shift = (8 + slope * (code - 176)) * 1e6
-        return blocks.LockRange(free + shift - 6e6, free + shift + 6e6, 1)
+        return blocks.LockRange(free + shift - 6e6, free + shift + 6e6, 1, free)
 
     monkeypatch.setattr(blocks, "lock_range", lock_range)
     curves = {0: Curve(200), 1: Curve(300), 2: Curve(400), 3: Curve(700)}
@@ -42,34 +52,34 @@ def tile(monkeypatch, slope):
 
 
 def test_centre_follows_a_moving_range(monkeypatch):
-    # The true centre is where 400 + c + 8 + 0.5 (c - 176) = 576, c = 170.7, and codes
-    # 167 to 174 lock; one measurement at the free-running code 176 would give 168.
+    # The true centre is where 400 + c + 8 + 0.5 (c - 176) = 576, c = 170.7; the first beat
+    # run sits at 167, where a 1.5% shift would centre the range, and predicts 172.
     curves, measured = tile(monkeypatch, slope=0.5)
     setting = blocks.calibrate_tile(Bench(), "5_3", curves)
     assert setting.range_code == 2
     assert setting.free_code == 176
-    assert measured == [(2, 176), (2, 168), (2, 172)]
+    assert measured == [(2, 167), (2, 172)]
     assert setting.centre_code == 170
     assert setting.shift_hz == pytest.approx(6e6)
     assert setting.lock.width == pytest.approx(12e6)
     assert not setting.cal_fail
 
 
-def test_fixed_range_needs_one_more_measurement(monkeypatch):
+def test_fixed_range_needs_one_measurement_near_its_centre(monkeypatch):
     curves, measured = tile(monkeypatch, slope=0.0)
     setting = blocks.calibrate_tile(Bench(), "5_3", curves)
-    assert measured == [(2, 176), (2, 168)]
+    assert measured == [(2, 167)]
     assert setting.centre_code == 168
     assert setting.codes_locking == 11
 
 
 def test_range_falling_with_code_moves_the_centre_up(monkeypatch):
     # 400 + c + 8 - 0.5 (c - 176) = 576 gives c = 160, below the fixed-range answer 168;
-    # each measurement closes half the gap, so three leave the centre two codes high
+    # the second measurement predicts a centre within two codes of its own and stops there
     curves, measured = tile(monkeypatch, slope=-0.5)
     setting = blocks.calibrate_tile(Bench(), "5_3", curves)
-    assert measured == [(2, 176), (2, 168), (2, 164)]
-    assert setting.centre_code == 162
+    assert measured == [(2, 167), (2, 163)]
+    assert setting.centre_code == 161
 
 
 def test_target_below_every_range_fails(monkeypatch):
