@@ -25,7 +25,7 @@ RUNT_ORDER = ["2", "4_3", "3_2", "5_3", "2", "5_3", "4_3", "2", "3_2", "4_3", "5
 
 def run_divider(bench):
     """Span of the DAC, then each ratio's calibrated code and its locking range."""
-    curves = {}
+    curves = blocks.TileCurves()
     blocks.range_curves(bench, curves)
     ends = [(range_code, code) for range_code in range(blocks.RANGES)
             for code in (0, blocks.CODES - 1)]

@@ -370,7 +370,7 @@ class TileCurve:
         if not codes:
             return
         expected = [self(code) if self.points else FREE_FLOOR for code in codes]
-        frequencies = tile_free(self.bench, f"free_r{self.range_code}",
+        frequencies = tile_free(self.bench, "free",
                                 [(self.range_code, code) for code in codes], expected)
         for code, frequency in zip(codes, frequencies):
             if frequency is None:
@@ -542,8 +542,20 @@ CENTRE_ROUNDS = 3
 CENTRE_TOLERANCE = 2
 
 # The range centre sits above the free-running frequency in this design (6.6 to 14.2 MHz in the
-# sign-off run of the model and logic work), so the first beat run is placed there.
-SHIFT_GUESS = 0.015
+# sign-off run of the model and logic work, within 1.6 MHz of each other at one corner), so the
+# first beat run is placed there, and later ratios start from the shifts measured before them.
+SHIFT_GUESS = 9e6
+
+
+class TileCurves(dict):
+    """Free-running curves by range, with the centre shifts that calibration has measured."""
+
+    def __init__(self):
+        super().__init__()
+        self.shifts = []
+
+    def shift_guess(self):
+        return float(np.mean(self.shifts)) if self.shifts else SHIFT_GUESS
 
 
 def lock_range(bench, name, range_code, code, ratio, free, detuning=DETUNING, attempts=3):
@@ -644,13 +656,13 @@ def range_curves(bench, curves):
         curves[range_code] = TileCurve(bench, range_code, {sequence.DAC_START: frequency})
 
 
-def calibrate_tile(bench, ratio, curves, shift_guess=SHIFT_GUESS):
+def calibrate_tile(bench, ratio, curves):
     """The calibration rule on transistors, for one ratio.
 
     Counts with injection off come from the measured curve of each range: code 128 of every
     range, then the codes that straddle the target. Whether a code locks comes from the Adler
-    picture of a locking range that a beat run measures, first at the code where a shift of
-    `shift_guess` times the target would centre the range and then at each predicted centre
+    picture of a locking range that a beat run measures, first at the code where the shifts
+    measured so far (SHIFT_GUESS before any) would centre the range and then at each predicted centre
     code until the prediction stays within CENTRE_TOLERANCE codes of the code measured,
     because the range's offset from the free-running frequency changes along the DAC.
     """
@@ -667,7 +679,8 @@ def calibrate_tile(bench, ratio, curves, shift_guess=SHIFT_GUESS):
     curve = curves[free.range]
 
     # measure the range near the guessed centre, then again at each predicted centre
-    code = int(round(curve.code_for(goal - shift_guess * goal)))
+    guess = curves.shift_guess() if isinstance(curves, TileCurves) else SHIFT_GUESS
+    code = int(round(curve.code_for(goal - guess)))
     code = min(max(code, 0), CODES - 1)
     for attempt in range(CENTRE_ROUNDS):
         lock = lock_range(bench, f"range_{ratio}_{attempt}", free.range, code, ratio, curve(code))
@@ -683,6 +696,8 @@ def calibrate_tile(bench, ratio, curves, shift_guess=SHIFT_GUESS):
     centre = result.free_code if result.cal_fail else result.centre_code
     if result.cal_fail:
         bench.say(f"  {ratio}: calibration fails, the free-running code {centre} stands in")
+    elif isinstance(curves, TileCurves):
+        curves.shifts.append(lock.shift)
     return TileSetting(ratio, result.range, result.free_code, centre,
                        0 if result.cal_fail else result.width, result.cal_fail,
                        lock, lock.shift, curve(centre))

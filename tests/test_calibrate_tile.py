@@ -130,3 +130,18 @@ def test_tile_start_kicks_the_ring_and_settles_the_duty_loop():
         for sign in "pn":
             assert f"v(xtile0.xbuf.xchan_{side}.avg_{sign})=0.855" in line
     assert blocks.tile_start("xtile", 1.8).count("=0.9") == 4
+
+
+def test_later_ratio_starts_from_the_shift_measured_before(monkeypatch):
+    # 5/3 measures a shift of 8 MHz; 4/3 then places its first beat run at 700 + c + 8 = 720,
+    # code 12, where the default guess of 9 MHz would place it at code 11
+    plain, measured = tile(monkeypatch, slope=0.0)
+    curves = blocks.TileCurves()
+    curves.update(plain)
+    blocks.calibrate_tile(Bench(), "5_3", curves)
+    assert curves.shifts == [pytest.approx(8e6)]
+    setting = blocks.calibrate_tile(Bench(), "4_3", curves)
+    assert measured == [(2, 167), (3, 12)]
+    assert setting.centre_code == 12
+    blocks.calibrate_tile(Bench(), "4_3", plain)
+    assert measured[-1] == (3, 11)
