@@ -451,20 +451,32 @@ def run_long(bench):
     long_figures(bench, release, stop)
 
 
-# model bench
+# gain and model benches
 
-def run_model(bench):
-    from elmwood import blocknoise
-
+def loop_gain(bench):
+    """Band, gain and loop components on transistors, and the model's bandwidth and phase
+    margin with the sampling delay."""
     setting = pll_setting(bench)
     params = loop_parameters(bench, setting)
     gain = local_gain(setting["taps"], setting["curve"], setting["vctrl"])
     icp = (params.icp_up + params.icp_dn) / 2
     bandwidth, margin = loop_model.loop_margins(icp, params.r, params.c1, params.c2, gain,
                                                 n=blocks.DIVIDE, f_ref=blocks.REF_HZ)
+    bench.say(f"loop model: bandwidth {bandwidth / 1e6:.3f} MHz, phase margin {margin:.1f} deg")
     figure("kvco_local_mhz_per_v", gain / 1e6)
     figure("bandwidth_mhz", bandwidth / 1e6)
     figure("phase_margin_deg", margin)
+    return setting, params, gain, icp
+
+
+def run_gain(bench):
+    loop_gain(bench)
+
+
+def run_model(bench):
+    from elmwood import blocknoise
+
+    setting, params, gain, icp = loop_gain(bench)
 
     # cold start from the middle tap through lock, with the bench's own band and gain counts
     cold = sequence.cold_start(setting["counts"], setting["gain_counts"], params,
@@ -543,11 +555,12 @@ def run_model(bench):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("model", "loop", "long"))
+    runs = {"gain": run_gain, "model": run_model, "loop": run_loop, "long": run_long}
+    parser.add_argument("bench", choices=tuple(runs))
     bench_name = parser.parse_args().bench
     bench = Bench(bench_name)
     bench.say(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
-    {"model": run_model, "loop": run_loop, "long": run_long}[bench_name](bench)
+    runs[bench_name](bench)
     bench.report_time()
 
 

@@ -24,6 +24,16 @@ LOCK_TOLERANCE = 0.05e6
 LOCK_WINDOW = 12
 LOCK_SETTLE = 150e-9
 
+# ring runs
+RING_SKIP = 10e-9
+RING_PERIODS = 10
+RING_MARGIN = 0.85
+RING_FLOOR = 500e6
+RING_STOP = 40e-9
+BAND_STEP = 1.07
+REFINE_ROUNDS = 2
+REFINE_TOLERANCE = 0.1e6
+
 # nodes set at time zero, so that neither ring rests at its balanced point
 VCO_KICK = "n1p"
 TILE_KICK = "ip"
@@ -111,38 +121,121 @@ def ring_instance(index, band, vctrl):
     ])
 
 
-def ring_frequencies(bench, name, points):
-    """Frequency of clk960 for each (band, vctrl) point, one deck each."""
+def ring_span(expected):
+    """Run time for RING_SKIP of start and RING_PERIODS measured cycles of clk960, at a frequency
+    that may lie RING_MARGIN below the expected one."""
+    return RING_SKIP + (RING_PERIODS + 1.5) / (RING_MARGIN * expected)
+
+
+def ring_frequencies(bench, name, points, expected=None):
+    """Frequency of clk960 for each (band, vctrl) point, one deck each. Each run stops once the
+    measured cycles are over at the expected frequency (RING_FLOOR when none is given), and a
+    ring found slower runs again for the whole RING_STOP."""
     step = 1 / (STEPS_PER_CYCLE * VCO_HZ)
     level = bench.vdd / 2
-    decks = []
-    for index, (band, vctrl) in enumerate(points):
-        decks.append((f"{name}_{index}", "\n".join([
-            bench.preamble(f"ring tuning {name}, band {band}, {vctrl:.4f} V"),
+    expected = list(expected) if expected is not None else [RING_FLOOR] * len(points)
+    if len(expected) != len(points):
+        raise ValueError("one expected frequency is needed for each point")
+
+    def deck(title, band, vctrl, stop):
+        return "\n".join([
+            bench.preamble(f"ring tuning {title}, band {band}, {vctrl:.4f} V"),
             "vip vdd 0 {vdd}",
             ring_instance(0, band, vctrl),
             f".ic v(xvco0.{VCO_KICK})=0.2",
-            f".tran {step:.4g} 40n 0 {step:.4g}",
+            f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
             ".control\nrun",
-            f"meas tran period0 trig v(clk0) val={level} td=10n rise=1 "
-            f"targ v(clk0) val={level} td=10n rise=11",
+            f"meas tran period0 trig v(clk0) val={level} td={RING_SKIP:.6g} rise=1 "
+            f"targ v(clk0) val={level} td={RING_SKIP:.6g} rise={RING_PERIODS + 1}",
             ".endc\n.end\n",
-        ])))
-    logs = bench.simulate_all(decks)
-    return [10 / measured(log, ["period0"])["period0"] for log in logs]
+        ])
+
+    titles = [f"{name}_{index}" for index in range(len(points))]
+    logs = bench.simulate_all(
+        [(title, deck(title, band, vctrl, min(ring_span(frequency), RING_STOP)))
+         for title, (band, vctrl), frequency in zip(titles, points, expected)],
+        may_fail=("period0",))
+
+    # rerun a ring slower than its estimate for the whole stop
+    slower = [index for index, log in enumerate(logs) if failed(log, "period0")]
+    if slower:
+        bench.say("  " + ", ".join(f"band {points[index][0]} at {points[index][1]:.3f} V"
+                                   for index in slower)
+                  + f" slower than expected, run again for {RING_STOP * 1e9:.0f} ns")
+        reruns = bench.simulate_all([(f"{titles[index]}_long",
+                                      deck(titles[index], *points[index], RING_STOP))
+                                     for index in slower])
+        for index, log in zip(slower, reruns):
+            logs[index] = log
+    return [RING_PERIODS / measured(log, ["period0"])["period0"] for log in logs]
+
+
+def band_estimate(frequencies, band):
+    """A frequency that band is unlikely to run below, from the nearest measured band and a
+    step of BAND_STEP per band toward slower bands; RING_FLOOR when none is measured."""
+    if not frequencies:
+        return RING_FLOOR
+    nearest = min(frequencies, key=lambda other: (abs(other - band), other))
+    return frequencies[nearest] / BAND_STEP ** max(band - nearest, 0)
+
+
+def bracket_neighbour(frequencies, band):
+    """The band next to `band` on 960 MHz's side, or None where the band runs at 960 MHz."""
+    if band not in frequencies:
+        raise ValueError(f"no frequency for band {band}")
+    if frequencies[band] == VCO_HZ:
+        return None
+    return band + 1 if frequencies[band] > VCO_HZ else band - 1
+
+
+def check_bracket(frequencies, band):
+    """Fail unless the band's frequency at the middle tap and its neighbour's lie on either side
+    of 960 MHz, or the band runs at it; a higher band runs slower."""
+    frequencies = dict(frequencies)
+    for searched, frequency in frequencies.items():
+        if not (isinstance(frequency, (int, float)) and math.isfinite(frequency)
+                and frequency > 0):
+            raise ValueError(f"band {searched} has no valid frequency: {frequency!r}")
+    neighbour = bracket_neighbour(frequencies, band)
+    if neighbour is None:
+        return
+    found = frequencies[band] / 1e6
+    if neighbour < 0:
+        raise RuntimeError(f"no band brackets 960 MHz at the middle tap: band 0, the fastest, "
+                           f"runs {found:.1f} MHz")
+    if neighbour >= BANDS:
+        raise RuntimeError(f"no band brackets 960 MHz at the middle tap: band {BANDS - 1}, the "
+                           f"slowest, runs {found:.1f} MHz")
+    if neighbour not in frequencies:
+        raise ValueError(f"no frequency for band {neighbour}, the neighbour of band {band}")
+    other = frequencies[neighbour] / 1e6
+    if (found - VCO_HZ / 1e6) * (other - VCO_HZ / 1e6) > 0:
+        raise RuntimeError(f"no band brackets 960 MHz at the middle tap: band {band} runs "
+                           f"{found:.1f} MHz and band {neighbour} {other:.1f} MHz")
 
 
 def search_band(bench, middle):
-    """The start-up band search on transistors: 512-cycle feedback counts at the middle tap."""
+    """The start-up band search on transistors: 512-cycle feedback counts at the middle tap.
+    The search fails when no band brackets 960 MHz there."""
     frequencies = {}
+
+    def measure_band(band):
+        (frequencies[band],) = ring_frequencies(bench, f"band{band}", [(band, middle)],
+                                                [band_estimate(frequencies, band)])
+        bench.say(f"  band {band:2d} at {middle:.3f} V: {frequencies[band] / 1e6:7.1f} MHz")
 
     def feedback_count(band):
         if band not in frequencies:
-            (frequencies[band],) = ring_frequencies(bench, f"band{band}", [(band, middle)])
-            bench.say(f"  band {band:2d} at {middle:.3f} V: {frequencies[band] / 1e6:7.1f} MHz")
+            measure_band(band)
         return sequence.count(frequencies[band] / DIVIDE, 512)
 
     band, counts = sequence.band_search(feedback_count)
+
+    # measure the neighbour that an exact count leaves out
+    neighbour = bracket_neighbour(frequencies, band)
+    if neighbour is not None and 0 <= neighbour < BANDS and neighbour not in frequencies:
+        measure_band(neighbour)
+    check_bracket(frequencies, band)
     return band, frequencies, counts
 
 
@@ -156,15 +249,22 @@ def interpolate_voltage(curve, goal):
 
 
 def tuning_curve(bench, band, taps, middle_frequency):
-    """The band's frequency at the three taps, then the locked control voltage refined twice."""
-    low, high = ring_frequencies(bench, "taps", [(band, taps[0]), (band, taps[2])])
+    """The band's frequency at the three taps, then the locked control voltage refined until a
+    measured point lies within REFINE_TOLERANCE of 960 MHz, at most REFINE_ROUNDS times."""
+    low, high = ring_frequencies(bench, "taps", [(band, taps[0]), (band, taps[2])],
+                                 [middle_frequency] * 2)
     curve = [(taps[0], low), (taps[1], middle_frequency), (taps[2], high)]
     vctrl = interpolate_voltage(curve, VCO_HZ)
-    for attempt in range(2):
-        (frequency,) = ring_frequencies(bench, f"refine{attempt}", [(band, vctrl)])
+    for attempt in range(REFINE_ROUNDS):
+        if not 0 < vctrl < bench.vdd:
+            raise RuntimeError(f"960 MHz lies outside band {band}: its curve through the taps "
+                               f"puts it at {vctrl:.3f} V")
+        (frequency,) = ring_frequencies(bench, f"refine{attempt}", [(band, vctrl)], [VCO_HZ])
         bench.say(f"  {vctrl:.4f} V: {frequency / 1e6:.2f} MHz")
         curve.append((vctrl, frequency))
         vctrl = interpolate_voltage(curve, VCO_HZ)
+        if abs(frequency - VCO_HZ) < REFINE_TOLERANCE:
+            break
     curve.sort()
     if any(later[1] <= earlier[1] for earlier, later in zip(curve, curve[1:])):
         raise RuntimeError(f"tuning curve of band {band} is not monotonic: {curve}")
@@ -222,7 +322,7 @@ def pfd_reset_time(bench):
         "xpfd ref fb zero up upb dn dnb vdd 0 pfd",
         "cup up 0 5f",
         "cdn dn 0 5f",
-        f".tran 2p {3 * period:.6g}",
+        f".tran 2p {2 * period:.6g}",
         ".control\nrun",
         f"meas tran width trig v(up) val={level} td={period:.6g} rise=1 "
         f"targ v(up) val={level} td={period:.6g} fall=1",
