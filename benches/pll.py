@@ -423,7 +423,7 @@ def model_agreement(bench, params, setting, transistor, settling):
 def run_loop(bench):
     setting = pll_setting(bench)
     params = loop_parameters(bench, setting)
-    curves = {}
+    curves = blocks.TileCurves()
     tile = blocks.calibrate_tile(bench, "5_3", curves)
     bench.say(f"tile 5/3: range {tile.range_code}, free-running code {tile.free_code}, centre "
               f"code {tile.centre_code}, {tile.codes_locking} codes lock, range "
@@ -444,7 +444,7 @@ def run_loop(bench):
 
 def run_long(bench):
     setting = pll_setting(bench)
-    tile = blocks.calibrate_tile(bench, "5_3", {})
+    tile = blocks.calibrate_tile(bench, "5_3", blocks.TileCurves())
     figure("tile_range", tile.range_code)
     figure("dac_code", tile.centre_code)
     release, _, stop, _, _ = transistor_run(bench, setting, tile, locked=0, after=LONG_CYCLES)
@@ -494,7 +494,7 @@ def run_model(bench):
         return
 
     # tile: Adler parameters per ratio, then the twelve ratio changes
-    curves = {}
+    curves = blocks.TileCurves()
     adler = {}
     settings = {}
     for ratio in blocks.RATIOS:
