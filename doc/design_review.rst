@@ -5,8 +5,10 @@ The plan was reviewed before any design work by reviewers who had only the speci
 plan, and who reported only faults they could show with a failing case (DR1 to DR9). A second
 reading of the plan added three cases (R1 to R3). The first closed loop was then reviewed by
 reading its netlists, benches and figures and by rerunning the tile divider alone (L1 to L10), and
-the plan's second edition was reviewed before further design work (S1 to S7). The table keeps each
-case, its severity, the fix, and the test or run that covers it. "Not built yet" means that the
+the plan's second edition was reviewed before further design work (S1 to S7). The corners, the
+model and the logic were reviewed by reading, by rerunning CI and by runs at two crossings (C1 to
+C12), and the plan's third edition and its amendments were reviewed before the work on the CPU
+budget and the range (T1 to T5, A1 to A5). The table keeps each case, its severity, the fix, and the test or run that covers it. "Not built yet" means that the
 covering part is still on the pending list (signoff/pending) and nothing checks the fix today.
 The logic bench runs the SystemVerilog logic on Icarus around the model at the slow corner's
 parameters (tb/, run logic5), so its cases check the logic's rules, not transistors.
@@ -278,3 +280,126 @@ parameters (tb/, run logic5), so its cases check the logic's rules, not transist
      - wrong
      - The pump decodes cp_code[2:0] into seven segments, eight levels.
      - The pump current at all eight codes in the datasheet.
+   * - C1
+     - At ss, 1.71 V, −40 °C the fastest VCO band runs at 704 MHz at the middle tap and the tile's
+       fastest code at 574 MHz. At ff, 1.71 V, 125 °C the slowest band runs at 1257 MHz and the
+       tile's slowest code at 762 MHz. Neither the PLL nor any tile ratio locks there, because
+       every ring current comes from the constant-gm core.
+     - serious
+     - A ring current whose temperature coefficient holds the rings' frequencies, for the VCO
+       floor and the tile DAC.
+     - Not built yet: the crossing rows of the PLL and of the tile (signoff/pending, crossings).
+   * - C2
+     - A calibrated tile holds lock over ±3.7 °C at typical.
+     - serious
+     - The same ring current.
+     - Not built yet: the temperature-hold row of the divider bench.
+   * - C3
+     - The loop bench took its lock, tile and power figures over 4.5 reference cycles (54 tile
+       cycles), where the rows name the last 20 (240).
+     - serious
+     - 20 reference cycles in lock after the tile has settled, then the 1 ns step and 5 more.
+     - The loop bench prints loop.tile_cycles_window, 240 at every corner in the sign-off run,
+       and takes the lock, tile, walk, jitter and power figures over that window.
+   * - C4
+     - CI took 98 minutes. Both circuit faults reran the model bench, 51 minutes at slow, at three
+       corners, and the duty and runt benches ran outside CI and read another bench's log.
+     - serious
+     - A count of simulated transistor time for each bench, duty and runt benches that find their
+       own codes in CI, and each circuit fault on the shortest bench that shows it.
+     - Every bench prints sim_loop_ns, sim_tile_ns, sim_vco_ns, sim_settling_ns, sim_noise_ns and
+       cpu_s, tabled in the README with the CI wall time. The duty and runt benches run in
+       `signoff run signoff/elmwood.toml`. The two circuit faults fail the gain bench's own rows
+       gain_margin and gain_bandwidth, which rerun only the band search, the tuning curve and the
+       loop components.
+   * - C5
+     - The VCO's tails sit in triode and its small vbn diode is mirrored eight times into each
+       tail, so flicker sets L(1 MHz) at −77 dBc/Hz at slow.
+     - moderate
+     - New current paths sized for flicker, with the tails in saturation.
+     - Not built yet: the VCO work on the ring current. The jitter row stands in signoff/pending.
+   * - C6
+     - Four faults of the logic at mode changes (a late store after a restart, the LOCK retry lost
+       in CAL, the tile enables two cycles late, band showing the rejected neighbour).
+     - moderate
+     - Block the late store, clear retried on entry to CAL, end calibrating with the state, drive
+       band from the next state.
+     - Not built yet: a logic bench case for each.
+   * - C7
+     - Where no band brackets 960 MHz the model bench printed figures from an extrapolated tuning
+       curve before it failed.
+     - minor
+     - The band search fails at once, with its reason, when 960 MHz lies outside every band, and
+       the tuning curve refuses a control voltage outside the supply.
+     - tests/test_band_bracket.py (made-up band tables in both orders, a missing and a garbled
+       count). The crossing rows that would show it on transistors are not built yet.
+   * - C8
+     - The 5/3 locking range is narrowest at typical (3.6 MHz), and the deterministic jitter is
+       34.1 ps at fast, where its row does not bind.
+     - minor
+     - With the injection and range work that follows.
+     - The lock_range rows and loop.dj_pp_ps at every corner in the README. The wider range is
+       not built yet.
+   * - C9
+     - The PLL holds lock only from about 0 to 53 °C after BAND at 27 °C.
+     - serious
+     - The VCO holds its band over −40 to 125 °C.
+     - Not built yet: the vctrl-across-temperature row.
+   * - C10
+     - In one of 16 duty samples the 4/3 code lay above the top of the fastest range.
+     - serious
+     - Each target at least 24 codes from either end of one range under mismatch.
+     - The duty bench's 16 samples in CI, each calibrating all four ratios. The span margin is
+       not built yet.
+   * - C11
+     - Five of the twelve ratio changes of the runt run were unlocked after 250 ns, because the
+       DAC switches its units off and kicks their shared gate.
+     - serious
+     - Steered or cascoded units, and the model takes the DAC's measured settling.
+     - The runt bench prints the tile's frequency over the last 50 ns of each change. The DAC
+       repair is not built yet.
+   * - C12
+     - At the crossings the loop filter leaks 20 to 24 nA, and the tile block bench's ring does
+       not start at range 0 codes 0 and 32.
+     - minor
+     - The crossings sweep records both.
+     - Not built yet: the crossings sweep (signoff/pending, crossings).
+   * - T1
+     - A copy of the VCO's tail current as the tile's reference moves the VCO by ±11 to 13% over
+       temperature and does not follow process.
+     - serious
+     - A ring current from the bias, whose coefficient holds the rings' frequencies.
+     - Not built yet: as C9.
+   * - T2
+     - A sweep of the bench clock cannot read a locking range to a tenth of a code within any
+       budget.
+     - serious
+     - Beat runs at a known offset give the centre and the half-width.
+     - The divider bench reads both edges of each range from one beat run at 15 MHz from the
+       code's free-running frequency, counted in the same run, and measures again only where
+       the predicted centre lies more than two codes from the code measured.
+   * - T3
+     - The duty and runt budgets were shorter than one lock settling, and the CPU table did not
+       add up.
+     - serious
+     - Counts of simulated ns with every lock event counted, and the duty read after frequency
+       capture, checked once against a settled run.
+     - The counts that each bench prints, and the duty check of the nominal sample set beside a
+       settled run in the README.
+   * - T4
+     - A run of ten cycles with the step inside cannot give figures defined over 20 cycles.
+     - serious
+     - 20 cycles in lock, then the step and 5 more.
+     - As C3.
+   * - T5
+     - A 10 kHz filter on the tile's reference leaves its own noise in the jitter band.
+     - moderate
+     - The ring current from the bias, filtered at 1 kHz or lower, as a source of the jitter
+       model.
+     - Not built yet: the tile's reference on the ring current.
+   * - A1 to A5
+     - The band residual in the control window, the filter settling at cold start, the kick of
+       steered units, the tracking step, and the span under mismatch.
+     - serious
+     - As the plan's amendments.
+     - Not built yet: the range work that follows.

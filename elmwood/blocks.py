@@ -742,13 +742,19 @@ def adler_locks(curves, lock, code, goal):
     return locks
 
 
+# Code 128 of each range at the slow corner less about 10%, which sizes the first run; a slower
+# ring is run again twice as long.
+RANGE_EXPECTED = (360e6, 430e6, 515e6, 600e6)
+
+
 def range_curves(bench, curves):
     """Code 128 of every range not measured yet, which the range choice needs."""
     missing = [range_code for range_code in range(RANGES) if range_code not in curves]
     if not missing:
         return
     frequencies = tile_free(bench, "range", [(range_code, sequence.DAC_START)
-                                             for range_code in missing])
+                                             for range_code in missing],
+                            [RANGE_EXPECTED[range_code] for range_code in missing])
     for range_code, frequency in zip(missing, frequencies):
         if frequency is None:
             raise RuntimeError(f"tile ring stops at range {range_code} code "
