@@ -16,16 +16,24 @@ from elmwood import blocks, kit, measure  # noqa: E402
 from elmwood.model import loop as loop_model  # noqa: E402
 from elmwood.model import noise as noise_model  # noqa: E402
 from elmwood.model import sequence, tile as tile_model  # noqa: E402
-from elmwood.spice import Bench, bits, figure  # noqa: E402
+from elmwood.spice import Bench, bits, clock_source, figure  # noqa: E402
+from elmwood.spice import measured as spice_measured  # noqa: E402
 
 REF_PERIOD = 1 / blocks.REF_HZ
 PHASE_STEP = 1e-9
-PREROLL = 100e-9
-CYCLES_LOCKED = 10
-CYCLES_STEP = 15
-TILE_SKIP = 5
+CYCLES_LOCKED = 20
+CYCLES_STEP = 5
 LONG_CYCLES = 72
-ALIGN_TOLERANCE = 0.1e6
+LOOP_SPAN = 700e-9
+STOP_MARGIN = 3e-9
+RELEASE_MARGIN = 3e-9
+RELEASE_TOLERANCE = 20e-12
+SETTLE_CHECK = 2
+SETTLED_MOVE = 2e-12
+VCO_RUN = 75e-9
+ALIGN_PROBE = 2e-9
+ALIGN_RUNS = 3
+ALIGN_TOLERANCE = 20e3
 SETTLE_CYCLES = 144
 SETTLE_STEP = 20e-12
 SETTLE_BAND = 100e-12
@@ -35,6 +43,8 @@ EDGE = 200e-12
 
 # nodes set at time zero, so that neither ring rests at its balanced point
 FILTER_C1 = "zero"
+TILE_CLOCK_LOAD = 3e-15
+TILE_KICK = 0.1e-9
 
 
 # PLL settings, as the start-up sequence picks them
@@ -96,6 +106,167 @@ def loop_parameters(bench, setting):
                                  t_reset=reset)
 
 
+# feedback divider start
+
+def divider_start(prefix, vdd):
+    """Initial conditions of the feedback divider, count 000 with both halving stages parked
+    as they rest with clk960 high.
+
+    The operating point leaves the divider's dynamic nodes and latches to the solver, which
+    resolved them differently with and without the tile in the deck, so the loop's feedback
+    came 8 clk960 cycles away from the edge that the PLL blocks alone gave. Both decks set
+    the same state."""
+    high = f"{vdd:.4g}"
+    nodes = {
+        "xhalf.tog": high, "xhalf.y": "0", "xhalf.x": "0", "clk480": "0",
+        "xquarter.tog": high, "xquarter.y": high, "xquarter.x": "0", "clk240": "0",
+        "ckb": high, "ck": "0", "q0": "0", "q1": "0", "q2": "0", "next": high, "fbb": high,
+        "xff0.m": high, "xff0.mb": "0", "xff0.s": high,
+        "xff1.m": "0", "xff1.mb": high, "xff1.s": high,
+        "xff2.m": "0", "xff2.mb": high, "xff2.s": high,
+    }
+    return " ".join(f"v({prefix}{node})={value}" for node, value in nodes.items())
+
+
+# tile start
+
+def tile_kick_at(instance, delay):
+    """Start a tile ring with 90 fC across its I outputs at `delay`, the kick of
+    blocks.tile_kick with its time free, so that the ring's phase can be placed."""
+    return (f"ikick_{instance} {instance}.in {instance}.ip "
+            f"pulse(0 300u {delay:.12g} 50p 50p 0.3n 1)")
+
+
+def tile_averages(instance, vdd):
+    return " ".join(f"v({instance}.{node})={vdd / 2:.4g}" for node in blocks.TILE_AVERAGES)
+
+
+def pattern_phase(tile_edges, clock_edges, t_start, t_stop):
+    """Phase of the tile against clk960 at each whole 5/3 pattern in a window, as a delay from
+    0 to P, the clock period over 3.
+
+    The delay from any clock edge to the next tile edge, taken modulo P, is the same for all
+    five clock edges of a pattern when the tile is locked, so its circular mean over the five
+    cancels the pattern's own jitter. Returns the patterns' mid times and the delays."""
+    tile_edges = np.asarray(tile_edges, dtype=float)
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    points = clock_edges[(clock_edges >= t_start) & (clock_edges <= t_stop)]
+    index = np.searchsorted(tile_edges, points, side="right")
+    points = points[index < tile_edges.size]
+    index = index[index < tile_edges.size]
+    patterns = points.size // 5
+    if patterns < 1 or np.diff(clock_edges).size < 1:
+        raise ValueError(f"no whole 5/3 pattern between {t_start:.6g} and {t_stop:.6g} s")
+    grid = float(np.median(np.diff(clock_edges))) / 3
+    angles = 2 * np.pi * (tile_edges[index] - points) / grid
+    times, delays = [], []
+    for pattern in range(patterns):
+        group = slice(5 * pattern, 5 * pattern + 5)
+        mean = np.angle(np.mean(np.exp(1j * angles[group])))
+        times.append(float(np.mean(points[group])))
+        delays.append(float(mean % (2 * np.pi)) / (2 * np.pi) * grid)
+    return np.array(times), np.array(delays), grid
+
+
+def unwrap_delays(delays, grid):
+    return np.unwrap(np.asarray(delays) * 2 * np.pi / grid) * grid / (2 * np.pi)
+
+
+def settling_fit(times, delays, grid):
+    """Locked delay of a tile that is still pulling in, from an exponential fit to its pattern
+    phase, and the time constant. Returns the delay within 0 to grid, the time constant and
+    the fit's rms residual."""
+    from scipy.optimize import curve_fit
+
+    # fit in ns and ps, so that the three parameters are of one scale
+    times = (np.asarray(times, dtype=float) - times[0]) * 1e9
+    delays = unwrap_delays(delays, grid) * 1e12
+    if delays.size < 4:
+        raise ValueError(f"{delays.size} patterns are too few for the settling fit")
+    first, last, span = delays[0], delays[-1], grid * 1e12
+
+    def trajectory(moment, locked, amplitude, tau):
+        return locked + amplitude * np.exp(-moment / tau)
+
+    try:
+        values, _ = curve_fit(trajectory, times, delays, p0=[last, first - last, 10.0],
+                              bounds=([last - span / 2, -span, 0.5], [last + span / 2, span, 200]))
+    except RuntimeError as error:
+        raise RuntimeError(f"the tile's settling does not fit an exponential: {error}") from None
+    scatter = float(np.sqrt(np.mean((trajectory(times, *values) - delays) ** 2))) * 1e-12
+    return float(values[0] * 1e-12 % grid), float(values[2] * 1e-9), scatter
+
+
+INJECTION_RUN = 60e-9
+PULL_IN = 2
+
+
+def injection_run(bench, tile):
+    """The tile alone on a 960 MHz bench clock at its calibrated code: the overdrive of the
+    injection switch in the gated window, and the tile's locked phase against the clock.
+
+    The ring is started by the charge kick that the loop run uses, so that its free-running
+    edges up to the injection are those of the loop's tile, moved by the loop's kick delay.
+    The injection is enabled at INJECTION_DELAY and the run ends before the tile has settled
+    from every start, so the locked phase comes from an exponential fit to the pattern phase
+    once the first PULL_IN patterns, which capture the frequency, have passed."""
+    step = 1 / (blocks.STEPS_PER_CYCLE * blocks.VCO_HZ)
+    switch = "@m.xtile0.xdiv.xp_inj0.msky130_fd_pr__pfet_01v8_lvt[vth]"
+    deck = "\n".join([
+        bench.preamble(f"tile on a bench clock, range {tile.range_code}, code {tile.centre_code}"),
+        "vip vdd 0 {vdd}",
+        clock_source("clk960", 1 / blocks.VCO_HZ),
+        "croute clk960 0 100f",
+        blocks.tile_instance(0, tile.range_code, tile.centre_code, "clk960", injection=True),
+        tile_kick_at("xtile0", TILE_KICK),
+        f".ic {tile_averages('xtile0', bench.vdd)}",
+        f".tran {step:.4g} {INJECTION_RUN:.6g} 0 {step:.4g}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "op",
+        f"let threshold = {switch}",
+        "set switch_vth = \"$&threshold\"",
+        "echo threshold = $switch_vth",
+        "save v(clki0) v(clk960) v(xtile0.ip) v(xtile0.in) v(xtile0.xdiv.gate0)",
+        "run",
+        "let common = (v(xtile0.ip) + v(xtile0.in)) / 2",
+        "meas tran common_mode avg common from=30n to=60n",
+        "meas tran gate_low min v(xtile0.xdiv.gate0) from=30n to=60n",
+        "let overdrive = common_mode - gate_low - abs($switch_vth)",
+        "echo overdrive = $&overdrive",
+        "wrdata injection.txt v(clki0) v(clk960)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    log = bench.simulate("injection", deck)
+    values = spice_measured(log, ["overdrive", "common_mode", "gate_low", "threshold"])
+    time, waves = measure.read_wrdata(bench.folder / "injection.txt", ["v(clki0)", "v(clk960)"])
+    level = bench.vdd / 2
+    tile_edges = measure.crossings(time, waves["v(clki0)"], level, "rise")
+    clock_edges = measure.crossings(time, waves["v(clk960)"], level, "rise")
+    enable = blocks.INJECTION_DELAY
+    free = tile_edges[tile_edges < enable]
+    if free.size < 4:
+        raise RuntimeError(f"the tile has {free.size} edges before its injection at "
+                           f"{enable * 1e9:.0f} ns, too few to place it in the loop")
+    times, delays, grid = pattern_phase(tile_edges, clock_edges, enable, INJECTION_RUN)
+    locked, tau, scatter = settling_fit(times[PULL_IN:], delays[PULL_IN:], grid)
+    bench.say(f"tile on the bench clock: locked delay {locked * 1e12:.1f} ps of "
+              f"{grid * 1e12:.1f} ps, time constant {tau * 1e9:.1f} ns, fit within "
+              f"{scatter * 1e12:.2f} ps rms")
+    figure("tile_locked_delay_ps", locked * 1e12)
+    figure("tile_phase_tau_ns", tau * 1e9)
+    with open(bench.folder / "injection_phase.csv", "w") as handle:
+        handle.write("time_ns,delay_ps\n")
+        for moment, delay in zip(times, unwrap_delays(delays, grid)):
+            handle.write(f"{moment * 1e9:.4f},{delay * 1e12:.3f}\n")
+    return dict(values, locked=locked, tau=tau, free_edges=free, grid=grid,
+                clock_edges=clock_edges, fitted_start=times[0])
+
+
 # transistor loop run
 
 def reference_pwl(first_edge, cycles, step_cycle, step):
@@ -109,7 +280,7 @@ def reference_pwl(first_edge, cycles, step_cycle, step):
     return " ".join(f"{time:.12g} {level}" for time, level in points)
 
 
-def loop_deck(bench, title, setting, tile, reference, release, stop, save):
+def loop_deck(bench, title, setting, tile, reference, release, stop, save, kick, enable):
     step = 1 / (blocks.STEPS_PER_CYCLE * blocks.VCO_HZ)
     vctrl = setting["vctrl"]
     return "\n".join([
@@ -128,16 +299,17 @@ def loop_deck(bench, title, setting, tile, reference, release, stop, save):
         "fb clk960 ibtile ibtbuf vdd 0 pll_top",
         "* route from the PLL to the tile",
         "croute clk960 0 100f",
-        "* injection enabled once the tile ring runs",
-        f"vinj injsrc 0 pwl(0 0 {blocks.INJECTION_DELAY:.6g} 0 "
-        f"{blocks.INJECTION_DELAY + 100e-12:.6g} {{vdd}})",
+        "* tile kicked, and injection enabled once its ring runs",
+        tile_kick_at("xtile", kick),
+        f"vinj injsrc 0 pwl(0 0 {enable:.12g} 0 {enable + 100e-12:.12g} {{vdd}})",
         "rinj injsrc inj 200",
         f"xtile clk960 {bits(tile.centre_code, 8)} {bits(tile.range_code, 2)} "
         f"{bits(blocks.INJ_STR, 2)} inj one zero ibtile ibtbuf clki clkq calclk vdd 0 tile_top",
         "cloadi clki 0 20f",
         "cloadq clkq 0 20f",
-        f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xfilter.{FILTER_C1})={vctrl:.5f} "
-        f"v(xpll.xvco.{blocks.VCO_KICK})=0.2 {blocks.tile_start('xtile', bench.vdd)}",
+        f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xfilter.{FILTER_C1})={vctrl:.6f} "
+        f"v(xpll.xvco.{blocks.VCO_KICK})=0.2 v(fb)=0 {tile_averages('xtile', bench.vdd)}",
+        f".ic {divider_start('xpll.xdiv.', bench.vdd)}",
         f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         ".control",
         "set wr_singlescale",
@@ -153,65 +325,179 @@ def loop_deck(bench, title, setting, tile, reference, release, stop, save):
 
 
 LOOP_SAVE = ["v(ref)", "v(fb)", "v(clk960)", "v(clki)", "i(vip)"]
+VCO_SAVE = ["v(ref)", "v(fb)", "v(clk960)"]
 
 
-def alignment(bench, setting, tile, name):
-    """The loop with the detector held: the last feedback edge of the preroll, the reference
-    buffer's delay, and the feedback period at the preset control voltage."""
+def vco_deck(bench, title, setting, vctrl, probe, stop):
+    """The PLL's blocks as pll_top holds them, with the detector held, and no tile: the ring
+    starts as in the loop run, so its feedback edges are the loop's until the release. One
+    reference edge at `probe` gives the reference buffer's delay."""
+    step = 1 / (blocks.STEPS_PER_CYCLE * blocks.VCO_HZ)
+    return "\n".join([
+        bench.preamble(title),
+        "vip vdd 0 {vdd}",
+        "* reference through a kit inverter",
+        f"vref refsrc 0 pwl({reference_pwl(probe, 1, 1, 0.0)})",
+        "rref refsrc refdrv 50",
+        "xrefbuf refdrv 0 0 vddb vddb ref sky130_fd_sc_hd__inv_2",
+        "* the blocks of the PLL, detector held",
+        bias_line(),
+        "xpfd ref fb one up upb dn dnb vdd 0 pfd",
+        f"xcp up upb dn dnb {bits(setting['cp_code'], 3)} ibcp vctrl vdd 0 charge_pump",
+        "xfilter vctrl zero zero zero ibflt vdd 0 loop_filter",
+        f"xvco vctrl {bits(setting['band'], 4)} ibvco ringp ringn vdd 0 vco",
+        "xbuf ringp ringn ibcml clk960 vdd 0 cml2cmos",
+        "xdiv clk960 fb vdd 0 fb_divider",
+        "* route to the tile, and the tile's clock inverter",
+        "croute clk960 0 100f",
+        f"ctile clk960 0 {TILE_CLOCK_LOAD:.3g}",
+        f".ic v(vctrl)={vctrl:.6f} v(xfilter.{FILTER_C1})={vctrl:.6f} "
+        f"v(xvco.{blocks.VCO_KICK})=0.2 v(fb)=0",
+        f".ic {divider_start('xdiv.', bench.vdd)}",
+        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"save {' '.join(VCO_SAVE)}",
+        "run",
+        f"wrdata {title}.txt {' '.join(VCO_SAVE)}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def vco_edges(bench, name):
+    time, waves = measure.read_wrdata(bench.folder / f"{name}.txt", VCO_SAVE)
     level = bench.vdd / 2
-    probe = 2e-9
-    bench.say(f"{name} run: feedback edges with the detector held at "
-              f"{setting['vctrl']:.4f} V")
-    deck = loop_deck(bench, name, setting, tile, reference_pwl(probe, 4, 99, 0.0),
-                     PREROLL + 1e-6, PREROLL, ["v(ref)", "v(fb)"])
-    bench.simulate(name, deck)
-    time, waves = measure.read_wrdata(bench.folder / f"{name}.txt", ["v(ref)", "v(fb)"])
-    ref_edges = measure.crossings(time, waves["v(ref)"], level, "rise")
-    fb_edges = measure.crossings(time, waves["v(fb)"], level, "rise")
-    settled = [edge for edge in fb_edges if PREROLL / 2 < edge < PREROLL - 1e-9]
-    if len(settled) < 2 or not len(ref_edges):
-        raise RuntimeError(f"too few feedback or reference edges in the {name} run")
-    period = (settled[-1] - settled[0]) / (len(settled) - 1)
-    return settled[-1], ref_edges[0] - probe, period
+    return [measure.crossings(time, waves[node], level, "rise") for node in VCO_SAVE]
 
 
-def transistor_run(bench, setting, tile, locked=CYCLES_LOCKED, after=CYCLES_STEP):
-    """Align the reference with the feedback, then run `locked` cycles in lock and `after`
-    cycles after a 1 ns advance of the reference.
+def vco_alignment(bench, setting):
+    """The feedback and clk960 edges of the loop until the release, from the PLL's blocks
+    alone with the detector held.
 
-    The ring in the loop runs slightly off its own bench at the same control voltage (about
-    1 MHz at slow), so the preset is corrected by the frequency that the first alignment run
-    measures, through the tuning curve's slope, and aligned again.
-    """
-    cycles = locked + after + 2
-    last, buffer_delay, period = alignment(bench, setting, tile, "align")
-    offset = blocks.DIVIDE / period - blocks.VCO_HZ
+    The ring creeps upwards for hundreds of ns after its start (about 1 MHz over the first
+    200 ns at slow), so the preset is set for 960 MHz over the last two reference cycles
+    before the release, where the loop takes over. The first run measures the frequency
+    there at the preset from the tuning curve, and each later run corrects it through the
+    tuning curve's slope, then by the secant of the last two runs."""
     gain = local_gain(setting["taps"], setting["curve"], setting["vctrl"])
-    bench.say(f"feedback at {blocks.DIVIDE / period / 1e6:.3f} MHz in the loop, "
-              f"{offset / 1e6:+.3f} MHz from the tuning curve")
-    if abs(offset) > ALIGN_TOLERANCE:
-        setting = dict(setting, vctrl=setting["vctrl"] - offset / gain)
-        last, buffer_delay, period = alignment(bench, setting, tile, "realign")
-        bench.say(f"feedback at {blocks.DIVIDE / period / 1e6:.3f} MHz after the correction")
-    figure("vctrl_preset_v", setting["vctrl"])
-    figure("loop_offset_mhz", offset / 1e6)
+    voltages, offsets = [], []
+    vctrl = setting["vctrl"]
+    for attempt in range(ALIGN_RUNS):
+        name = f"vco_align{attempt}"
+        bench.say(f"{name}: PLL blocks alone at {vctrl:.6f} V for {VCO_RUN * 1e9:.0f} ns")
+        bench.simulate(name, vco_deck(bench, name, setting, vctrl, ALIGN_PROBE, VCO_RUN))
+        ref_edges, fb_edges, clock_edges = vco_edges(bench, name)
+        fb_edges = fb_edges[fb_edges < VCO_RUN - RELEASE_MARGIN]
+        if fb_edges.size < 3 or ref_edges.size != 1:
+            raise RuntimeError(f"{name}: {fb_edges.size} feedback edges and {ref_edges.size} "
+                               "reference edges, 3 and 1 are needed")
+        span = clock_edges[(clock_edges >= fb_edges[-3]) & (clock_edges <= fb_edges[-1])]
+        frequency = 1 / float(np.polyfit(np.arange(span.size), span, 1)[0])
+        offset = frequency - blocks.VCO_HZ
+        voltages.append(vctrl)
+        offsets.append(offset)
+        bench.say(f"  feedback at {frequency / 1e6:.4f} MHz before the release, "
+                  f"{offset / 1e3:+.1f} kHz")
+        if abs(offset) <= ALIGN_TOLERANCE:
+            break
+        if len(voltages) > 1 and offsets[-1] != offsets[-2]:
+            slope = (offsets[-1] - offsets[-2]) / (voltages[-1] - voltages[-2])
+        else:
+            slope = gain
+        vctrl = vctrl - offset / slope
+    else:
+        raise RuntimeError(f"the feedback is {offsets[-1] / 1e3:+.1f} kHz from 960 MHz after "
+                           f"{ALIGN_RUNS} runs, more than {ALIGN_TOLERANCE / 1e3:.0f} kHz")
+    figure("vctrl_preset_v", vctrl)
+    figure("loop_offset_mhz", offsets[0] / 1e6)
+    figure("align_offset_khz", offsets[-1] / 1e3)
+    return dict(vctrl=vctrl, fb_edges=fb_edges, clock_edges=clock_edges,
+                buffer_delay=float(ref_edges[0] - ALIGN_PROBE), table_offset=offsets[0],
+                frequency=blocks.VCO_HZ + offsets[-1])
 
-    # put the reference edges on the feedback's, and release the detector just before one
-    first = last - buffer_delay
-    while first - REF_PERIOD > 5e-9:
-        first -= REF_PERIOD
-    release = last - 3e-9
-    boundary = last + (locked - 0.5) * REF_PERIOD
-    stop = last + (locked + after - 0.5) * REF_PERIOD
-    bench.say(f"feedback edge at {last * 1e9:.3f} ns, release at {release * 1e9:.3f} ns, "
-              f"step after {boundary * 1e9:.1f} ns, stop at {stop * 1e9:.1f} ns")
 
-    skipped = round((last - first) / REF_PERIOD)
-    reference = reference_pwl(first, cycles + skipped, skipped + locked, PHASE_STEP)
-    bench.say(f"transistor run: {stop * 1e9:.0f} ns at corner {bench.corner}")
-    deck = loop_deck(bench, "loop", setting, tile, reference, release, stop, LOOP_SAVE)
+def phase_at(tile_edges, clock_edges, instant):
+    """The tile's delay against clk960 at an instant, from its edges before it, extrapolated
+    at their last period over the five clock edges around the instant."""
+    tile_edges = np.asarray(tile_edges, dtype=float)
+    tile_edges = tile_edges[tile_edges < instant]
+    period = float(np.mean(np.diff(tile_edges[-4:])))
+    ahead = tile_edges[-1] + period * np.arange(1, 8)
+    train = np.concatenate([tile_edges, ahead])
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    near = np.argsort(np.abs(clock_edges - instant))[:5]
+    times, delays, grid = pattern_phase(train, np.sort(clock_edges[near]), -np.inf, np.inf)
+    return float(delays[0]), grid
+
+
+def tile_placement(injection, clock_edges, rounds=4):
+    """The delay of the tile's kick in the loop that puts the tile, when its injection is
+    enabled, at the phase where it locks on the bench clock, and the phase that the bench run
+    started from. A later kick also enables later, while the free-running tile drifts against
+    the clock, so the delay is refined a few times."""
+    free = injection["free_edges"]
+    grid = injection["grid"]
+    started, _ = phase_at(free, injection["clock_edges"], blocks.INJECTION_DELAY)
+    shift = 0.0
+    for _ in range(rounds):
+        placed, _ = phase_at(free + shift, clock_edges, blocks.INJECTION_DELAY + shift)
+        error = (injection["locked"] - placed + grid / 2) % grid - grid / 2
+        shift = (shift + error) % grid
+    return shift, started
+
+
+def loop_timeline(fb_edges, static, locked=CYCLES_LOCKED, after=CYCLES_STEP, span=LOOP_SPAN):
+    """Release, window, step and stop of the transistor run, all on reference edges placed on
+    the feedback edge of the release. The window is the last one that leaves room for the
+    step and its cycles inside LOOP_SPAN."""
+    release_edge = float(fb_edges[-1]) - static
+    lead = math.floor((span - STOP_MARGIN - (locked + after - 1) * REF_PERIOD + PHASE_STEP
+                       - release_edge) / REF_PERIOD)
+    if lead < SETTLE_CHECK + 1:
+        raise RuntimeError(f"the release at {release_edge * 1e9:.1f} ns leaves {lead} reference "
+                           f"cycles before the window, {SETTLE_CHECK + 1} are needed")
+    window = release_edge + lead * REF_PERIOD
+    boundary = window + (locked - 0.5) * REF_PERIOD
+    last = window + (locked + after - 1) * REF_PERIOD - PHASE_STEP
+    return dict(release_edge=release_edge, lead=lead, window=window, boundary=boundary,
+                window_stop=window + locked * REF_PERIOD, last=last,
+                stop=last + STOP_MARGIN)
+
+
+def transistor_run(bench, setting, tile, alignment, injection, params, locked=CYCLES_LOCKED,
+                   after=CYCLES_STEP, span=LOOP_SPAN):
+    """The whole loop from lock: the preset and the reference from the PLL's blocks alone, the
+    tile kicked so that it starts where it locks on the bench clock, CYCLES_LOCKED reference
+    cycles in lock once the tile has settled, then CYCLES_STEP cycles after a 1 ns advance of
+    the reference."""
+    static = params.t_reset * (params.icp_dn - params.icp_up) / params.icp_up
+    times = loop_timeline(alignment["fb_edges"], static, locked, after, span)
+    release = times["release_edge"] - RELEASE_MARGIN
+
+    # reference edges on the feedback's, back to the start
+    first = times["release_edge"] - alignment["buffer_delay"]
+    skipped = math.floor((first - 5e-9) / REF_PERIOD)
+    first -= skipped * REF_PERIOD
+    cycles = skipped + times["lead"] + locked + after + 1
+    reference = reference_pwl(first, cycles, skipped + times["lead"] + locked, PHASE_STEP)
+
+    shift, started = tile_placement(injection, alignment["clock_edges"])
+    kick = TILE_KICK + shift
+    enable = blocks.INJECTION_DELAY + shift
+    bench.say(f"tile kicked at {kick * 1e9:.3f} ns and injected at {enable * 1e9:.3f} ns to "
+              f"start at {injection['locked'] * 1e12:.1f} ps, where it locks on the bench clock")
+    bench.say(f"release at {release * 1e9:.2f} ns, static offset placed at {static * 1e12:.2f} "
+              f"ps, window from {times['window'] * 1e9:.2f} ns, step after "
+              f"{times['boundary'] * 1e9:.2f} ns, stop at {times['stop'] * 1e9:.2f} ns")
+    bench.say(f"transistor run: {times['stop'] * 1e9:.0f} ns at corner {bench.corner}")
+    deck = loop_deck(bench, "loop", dict(setting, vctrl=alignment["vctrl"]), tile, reference,
+                     release, times["stop"], LOOP_SAVE, kick, enable)
     bench.simulate("loop", deck)
-    return release, boundary, stop, setting["vctrl"], offset
+    return dict(times, release=release, static_placed=static)
 
 
 def loop_edges(bench):
@@ -222,34 +508,62 @@ def loop_edges(bench):
     return (time, waves, *edges)
 
 
-def transistor_figures(bench, release, boundary, stop):
-    time, waves, ref_edges, fb_edges, clock_edges, tile_edges = loop_edges(bench)
+def settled_tile(tile_edges, clock_edges, start, stop):
+    """The rule that the tile has settled before the window: no slip against clk960 over
+    SETTLE_CHECK reference cycles, and its pattern phase moving less than SETTLED_MOVE."""
+    slips, _ = measure.slips_against(tile_edges, clock_edges, start, stop, 5 / 3)
+    _, delays, grid = pattern_phase(tile_edges, clock_edges, start, stop)
+    move = float(np.ptp(unwrap_delays(delays, grid)))
+    return slips, move
 
-    compared = ref_edges[(ref_edges > release) & (ref_edges < stop - REF_PERIOD / 2)]
+
+def transistor_figures(bench, times):
+    time, waves, ref_edges, fb_edges, clock_edges, tile_edges = loop_edges(bench)
+    window, window_stop = times["window"], times["window_stop"]
+
+    # the tile must have settled before the window
+    check_start = window - SETTLE_CHECK * REF_PERIOD
+    slips, move = settled_tile(tile_edges, clock_edges, check_start, window)
+    figure("tile_settle_move_ps", move * 1e12)
+    bench.say(f"tile over the {SETTLE_CHECK} reference cycles before the window: {slips} "
+              f"slips, pattern phase moved {move * 1e12:.2f} ps")
+    if slips or move > SETTLED_MOVE:
+        raise RuntimeError(f"the tile has not settled before the window: {slips} slips and "
+                           f"{move * 1e12:.2f} ps of pattern phase movement over "
+                           f"{SETTLE_CHECK} reference cycles, at most {SETTLED_MOVE * 1e12:.0f} "
+                           "ps")
+
+    # reference against feedback, in the window and after the step
+    half = REF_PERIOD / 2
+    compared = ref_edges[(ref_edges > window - half) & (ref_edges < times["last"] + half)]
     offsets = measure.edge_offsets(compared, fb_edges)
-    before = compared < boundary
+    before = compared < times["boundary"]
     after = ~before
-    if before.sum() < CYCLES_LOCKED - 1 or after.sum() < CYCLES_STEP - 1:
-        raise RuntimeError(f"transistor run has {before.sum()} cycles before the step and "
-                           f"{after.sum()} after it")
+    if before.sum() != CYCLES_LOCKED or after.sum() != CYCLES_STEP:
+        raise RuntimeError(f"transistor run has {before.sum()} cycles in the window and "
+                           f"{after.sum()} after the step, {CYCLES_LOCKED} and {CYCLES_STEP} "
+                           "are needed")
+    released = measure.edge_offsets(ref_edges[ref_edges > times["release"]][:2], fb_edges)[0]
+    figure("release_offset_ps", released * 1e12)
+    if abs(released - times["static_placed"]) > RELEASE_TOLERANCE:
+        raise RuntimeError(f"the feedback came {released * 1e12:.1f} ps from the reference at "
+                           f"the release, where the PLL blocks alone placed "
+                           f"{times['static_placed'] * 1e12:.1f} ps")
     locked_offsets = offsets[before]
     lock_error = float(np.max(np.abs(locked_offsets)))
     static = float(np.mean(locked_offsets))
     slope = float(np.polyfit(np.arange(locked_offsets.size), locked_offsets, 1)[0])
     residual = -blocks.DIVIDE * slope / REF_PERIOD**2
 
-    # tile in lock, from the last cycles before the step
-    window_start = compared[before][TILE_SKIP]
-    window_stop = boundary
-    slips, elapsed = measure.slips_against(tile_edges, clock_edges, window_start, window_stop,
-                                           5 / 3)
-    slips_after, _ = measure.slips_against(tile_edges, clock_edges, window_stop, compared[-1],
-                                           5 / 3)
-    walk = measure.pattern_walk(tile_edges, clock_edges, window_start, window_stop, 5)
-    window = tile_edges[(tile_edges >= window_start) & (tile_edges <= window_stop)]
-    dj_pp, drift = measure.jitter_pp(window, 1 / blocks.target("5_3"))
-    power = measure.average_power(time, -waves["i(vip)"], bench.vdd, window_start, window_stop)
-    duty = measure.duty_cycle(time, waves["v(clki)"], bench.vdd / 2, window_start, window_stop)
+    # tile in the window
+    slips, elapsed = measure.slips_against(tile_edges, clock_edges, window, window_stop, 5 / 3)
+    slips_after, _ = measure.slips_against(tile_edges, clock_edges, times["boundary"],
+                                           compared[-1], 5 / 3)
+    walk = measure.pattern_walk(tile_edges, clock_edges, window, window_stop, 5)
+    inside = tile_edges[(tile_edges >= window) & (tile_edges <= window_stop)]
+    dj_pp, drift = measure.jitter_pp(inside, 1 / blocks.target("5_3"))
+    power = measure.average_power(time, -waves["i(vip)"], bench.vdd, window, window_stop)
+    duty = measure.duty_cycle(time, waves["v(clki)"], bench.vdd / 2, window, window_stop)
 
     figure("lock_error_transistor_ps", lock_error * 1e12)
     figure("static_offset_ps", static * 1e12)
@@ -428,15 +742,16 @@ def run_loop(bench):
     bench.say(f"tile 5/3: range {tile.range_code}, free-running code {tile.free_code}, centre "
               f"code {tile.centre_code}, {tile.codes_locking} codes lock, range "
               f"{tile.lock.width / 1e6:.2f} MHz, shift {tile.shift_hz / 1e6:+.2f} MHz")
-    switch = blocks.switch_overdrive(bench, tile.range_code, tile.centre_code)
-    figure("switch_overdrive_v", switch["overdrive"])
+    injection = injection_run(bench, tile)
+    figure("switch_overdrive_v", injection["overdrive"])
     figure("tile_range", tile.range_code)
     figure("dac_code", tile.centre_code)
     figure("tile_free_mhz", tile.free_hz / 1e6)
 
-    release, boundary, stop, preset, offset = transistor_run(bench, setting, tile)
-    transistor = transistor_figures(bench, release, boundary, stop)
-    transistor.update(preset=preset, table_offset=offset)
+    alignment = vco_alignment(bench, setting)
+    times = transistor_run(bench, setting, tile, alignment, injection, params)
+    transistor = transistor_figures(bench, times)
+    transistor.update(preset=alignment["vctrl"], table_offset=alignment["table_offset"])
     settling = settling_run(bench, setting, params)
     figure("lock_error_ps", max(transistor["lock_error"], settling["lock_error"]) * 1e12)
     model_agreement(bench, params, setting, transistor, settling)
@@ -447,8 +762,13 @@ def run_long(bench):
     tile = blocks.calibrate_tile(bench, "5_3", {})
     figure("tile_range", tile.range_code)
     figure("dac_code", tile.centre_code)
-    release, _, stop, _, _ = transistor_run(bench, setting, tile, locked=0, after=LONG_CYCLES)
-    long_figures(bench, release, stop)
+    params = loop_parameters(bench, setting)
+    injection = injection_run(bench, tile)
+    alignment = vco_alignment(bench, setting)
+    span = VCO_RUN + (LONG_CYCLES + SETTLE_CHECK + 2) * REF_PERIOD
+    times = transistor_run(bench, setting, tile, alignment, injection, params, locked=0,
+                           after=LONG_CYCLES, span=span)
+    long_figures(bench, times["release"], times["stop"])
 
 
 # model bench
