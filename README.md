@@ -53,59 +53,65 @@ failing item is on the pending list, which is the state of the project today.
 
 `make sim` prints every row's verdict, met or not, and fails only when a bench's simulation fails
 (scripts/bench_status.py reads each bench's log). Longer runs are make targets of their own:
-`make loop-long` (the first loop's whole-transistor run, 1.5 µs after a 1 ns step), `make duty`
-(16 mismatch samples at slow) and `make runt` (twelve ratio changes at slow), each after the
-divider bench at slow without mismatch (`make nominal`). `make logic` runs the logic bench and
-the reset test alone, in about two minutes.
+`make loop-long` (the first loop's whole-transistor run, 1.5 µs after a 1 ns step). `make duty`
+(16 mismatch samples at slow) and `make runt` (twelve ratio changes at slow) run those two
+benches of the sign-off configuration alone. `make logic` runs the logic bench and the reset test
+alone, in about two minutes.
 
 ## How the benches work
 
-benches/pll.py serves two benches, and benches/divider.py three. Each measures what it uses at its
-own corner through the sign-off's header and netlist (elmwood/blocks.py and elmwood/blocknoise.py),
-picks settings by the same rules as the start-up logic (elmwood/model/sequence.py), runs, and
-prints its figures. Benches share no results.
+benches/pll.py serves the gain, model and loop benches, and benches/divider.py the divider, duty
+and runt benches. Each measures what it uses at its own corner, and sample where it has one,
+through the sign-off's header and netlist (elmwood/blocks.py and elmwood/blocknoise.py), picks
+settings by the same rules as the start-up logic (elmwood/model/sequence.py), runs, and prints its
+figures. Benches share no results and read no other bench's log.
 
 - The band is found by the BAND rule: a binary search on 512-cycle feedback counts at the middle
-  tap, then the neighbour band is counted and the nearer kept. cp_code comes from the GAIN rule,
-  the code whose weight times the 2048-cycle count difference between the high and low taps is
-  nearest the nominal product.
+  tap, then the neighbour band is counted and the nearer kept. The search fails at once, with its
+  reason, when the chosen band and its neighbour do not lie on either side of 960 MHz. cp_code
+  comes from the GAIN rule, the code whose weight times the 2048-cycle count difference between
+  the high and low taps is nearest the nominal product. Each ring run ends once its measured
+  cycles are over.
 - The tile code comes from the calibration rule. Injection-off counts come from the free-running
-  curve of each range, measured at a few codes and at the codes that bracket the target. Whether a
-  code locks comes from the locking range measured first at the free-running code and then at each
-  predicted centre code, up to three times, until the prediction stays within two codes of the
-  code measured, because the range's offset from the free-running frequency changes along the
-  DAC. In each measurement the bench clock puts the target 15 MHz below the free-running
-  frequency, the tile beats, and its frequency swings between the two edges of its range (Adler),
-  so one run gives both edges. The centre code's lock is confirmed at the nominal clock, with a
-  second run twice as long when the first has not settled.
-- The model bench (model) measures the tuning curve of the chosen band, the pump currents, R, C1
-  and C2 and the PFD's reset time, and runs the model: margin and bandwidth with the sampling
-  delay, and a cold start from the middle tap through BAND, GAIN and lock. Where the ratio_change
-  and jitter rows bind (the slow corner) it also measures the tile's Adler parameters at each
-  ratio and the noise of each block, and runs the twelve ratio changes and the phase noise by
-  source. It leaves them out at the other corners to keep CI inside its time.
-- The loop bench (loop) runs the whole transistor loop at divide-by 5/3 from lock, with the tile at
-  its centred code: 10 reference cycles in lock, then the reference 1 ns earlier for 15 more. The
-  ring in the loop runs about 1 MHz off its own bench at the same control voltage at slow, so a
-  first run with the detector held measures the feedback frequency, the preset is corrected
-  through the tuning curve's slope, and a second held run aligns the reference with the feedback. A
-  settling run of 144 reference cycles follows, with the PFD, pump and filter on transistors and a
-  phase integrator fitted to the measured tuning curve in place of the oscillator and dividers. The
-  model is started from the static offset and residual frequency that each run measured, and
+  curve of each range: code 128 of every range, then the codes that straddle the target, each from
+  a run that starts the ring with a charge kick and counts eight cycles after three. Whether a
+  code locks comes from the locking range that one beat run measures. The run counts the code's
+  own free-running frequency first, then enables the injection with the bench clock putting the
+  target 15 MHz below it, and 40 ns later reads the swing of the tile's frequency, which lies
+  between the two edges of its range (Adler). The first beat run sits where the centre shifts
+  measured before it (9 MHz before any) would centre the range, and the range is measured again
+  at the predicted centre only when that lies more than two codes from the code measured.
+- The gain bench (gain) runs the band search, the tuning curve of the chosen band, the pump
+  currents, R, C1 and C2 and the PFD's reset time, and the model's margin and bandwidth with the
+  sampling delay. It is the shortest bench that shows a fault of the pump or the filter, so the
+  two planted circuit faults aim at its own rows, gain_margin and gain_bandwidth.
+- The model bench (model) measures the same, and runs the model: margin and bandwidth, and a cold
+  start from the middle tap through BAND, GAIN and lock. Where the ratio_change and jitter rows
+  bind (the slow corner) it also calibrates the tile at each ratio, which gives the Adler
+  parameters, measures the noise of each block, and runs the twelve ratio changes and the phase
+  noise by source.
+- The loop bench (loop) runs the whole transistor loop at divide-by 5/3 from lock, with the tile
+  at its centred code. The reference is placed on the feedback edges that the VCO and the
+  feedback divider alone give at the preset control voltage. After the tile has settled, 20
+  reference cycles in lock (240 tile cycles, loop.tile_cycles_window) give the lock error, the
+  tile's count and walk, the deterministic jitter, the power and the residual frequency, and then
+  the reference is advanced by 1 ns for 5 more cycles. A settling run of 144 reference cycles
+  follows, with the PFD, pump and filter on transistors and a phase integrator fitted to the
+  measured tuning curve in place of the oscillator and dividers. The model is started from the
+  static offset and residual frequency that the transistor run measured, and
   loop.model_error_pct is the largest relative difference in the transistor run's step response,
   the settling run's undershoot and its settling time.
-- The divider bench (divider) prints the free-running frequency at the lowest and highest codes, and
-  for each ratio the range, the free-running and centre codes, the locking range in MHz and in DAC
-  steps, the codes that lock as calibration sees them, the centre shift and a lock check of the
-  centre code with its TIE.
-- The duty and runt benches (benches/tile_sweeps.toml) start from the divider bench's log at slow
-  without mismatch, which `make nominal` writes and TILE_NOMINAL names: each ratio's range, centre
-  code and centre shift. A duty sample measures its own free-running frequency four codes either
-  side of the nominal centre, places the code whose range the nominal shift centres on the target
-  (measuring again four codes either side of that code when it lies outside the pair, up to
-  three pairs), and confirms lock in one run, which gives the duty of every cycle in lock. A sample whose code
-  does not lock fails the bench. The runt bench steps the tile through the twelve ratio changes at
-  the nominal centre codes through its real control inputs.
+- The divider bench (divider) prints the free-running frequency at both ends of every range, and
+  for each ratio the range, the free-running and centre codes, the locking range in MHz and in
+  DAC steps at the centre code, the codes that lock as calibration sees them, the centre shift
+  and a lock check of the centre code with its TIE.
+- The duty bench (duty) runs at slow in each of 16 mismatch samples. Each sample calibrates its
+  own tile at every ratio by the rule above and runs its centre code at the nominal clock, which
+  gives the duty of every tile cycle read once the tile has captured the frequency. A sample
+  whose tile locks at no code it tries fails the bench.
+- The runt bench (runt) calibrates the tile at slow at every ratio, then steps it through the
+  twelve ratio changes at those centred codes through its real control inputs, and prints the
+  narrowest pulse and the tile's frequency over the last 50 ns of each change.
 
 The logic bench (logic, tb/run.py) runs the SystemVerilog logic on Icarus under cocotb, with the
 model standing in for the analog side (tb/plant.py). The feedback runs at the frequency of the
