@@ -16,29 +16,29 @@ xbias_n outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.4 ad=4.64 as=4.64 pd=3
 xcap_p0 outp capp0 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 ; with its shunt half a 2.1 fF step, under 5% at the high cap corner
 xshunt_p0 capp0 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 ; shunt half, so no plate node floats
 xswitch_p0 capp0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; about 1 kohm, 2 ps on 2.1 fF
-xbleed_p0 capp0 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=44 ; about 0.3 Mohm, holds the open switch's node at vss against the caps' 4 to 40 kohm at 960 MHz; a floating node crept for microseconds as its junction rectified the swing
+xbleed_p0 capp0 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; about 0.1 Mohm, holds the open switch's node at vss, since a floating node crept for microseconds as its junction rectified the swing
 xcap_p1 outp capp1 sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23 ; 3.8 fF
 xswitch_p1 capp1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 ; scaled with the cap
-xbleed_p1 capp1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=44 ; holds the open switch's node at vss
+xbleed_p1 capp1 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
 xcap_p2 outp capp2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=1.84 ; 7.9 fF, over twice bit 1 to widen the band span
 xswitch_p2 capp2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 ; scaled with the cap
-xbleed_p2 capp2 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=44 ; holds the open switch's node at vss
+xbleed_p2 capp2 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
 xcap_p3 outp capp3 sky130_fd_pr__cap_mim_m3_1 w=1.88 l=1.88 m=2 ; 16.5 fF, steps at bit carries stay under 5%
 xswitch_p3 capp3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 ; scaled with the cap
-xbleed_p3 capp3 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=44 ; holds the open switch's node at vss
+xbleed_p3 capp3 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
 xcap_n0 outn capn0 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 ; with its shunt half a 2.1 fF step, under 5% at the high cap corner
 xshunt_n0 capn0 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 ; shunt half, so no plate node floats
 xswitch_n0 capn0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; about 1 kohm, 2 ps on 2.1 fF
-xbleed_n0 capn0 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=44 ; holds the open switch's node at vss
+xbleed_n0 capn0 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
 xcap_n1 outn capn1 sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23 ; 3.8 fF
 xswitch_n1 capn1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 ; scaled with the cap
-xbleed_n1 capn1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=44 ; holds the open switch's node at vss
+xbleed_n1 capn1 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
 xcap_n2 outn capn2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=1.84 ; 7.9 fF, over twice bit 1 to widen the band span
 xswitch_n2 capn2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 ; scaled with the cap
-xbleed_n2 capn2 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=44 ; holds the open switch's node at vss
+xbleed_n2 capn2 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
 xcap_n3 outn capn3 sky130_fd_pr__cap_mim_m3_1 w=1.88 l=1.88 m=2 ; 16.5 fF, steps at bit carries stay under 5%
 xswitch_n3 capn3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 ; scaled with the cap
-xbleed_n3 capn3 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=44 ; holds the open switch's node at vss
+xbleed_n3 capn3 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
 .ends vco_stage
 
 .subckt vco vctrl band0 band1 band2 band3 ib outp outn vdd vss
