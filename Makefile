@@ -4,11 +4,10 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 SIM := build/sim
 LONG := build/long
-NOMINAL := build/nominal
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim sim-model sim-loop plots loop-long nominal duty runt logic rtl-tables test check pending \
+.PHONY: all deps sim sim-model sim-loop plots loop-long duty runt logic rtl-tables test check pending \
         clean
 
 all: check
@@ -45,17 +44,12 @@ loop-long: deps
 	@$(PYTHON) scripts/bench_status.py $(LONG)/spec/loop/typical
 
 # the tile's duty under mismatch (16 samples) and its runt check, at the slow corner, each
-# starting from the codes and range shifts of the divider bench there without mismatch
-nominal: deps
-	-signoff sim signoff/elmwood.toml divider --corner slow --out $(NOMINAL)
+# bench calibrating its own codes
+duty: deps
+	-signoff sim signoff/elmwood.toml duty --corner slow --samples 16 --out build/duty
 
-duty: nominal
-	-TILE_NOMINAL=$(CURDIR)/$(NOMINAL)/spec/divider/slow/command.log \
-	  signoff sim benches/tile_sweeps.toml duty --corner slow --samples 16 --out build/duty
-
-runt: nominal
-	-TILE_NOMINAL=$(CURDIR)/$(NOMINAL)/spec/divider/slow/command.log \
-	  signoff sim benches/tile_sweeps.toml runt --corner slow --out build/runt
+runt: deps
+	-signoff sim signoff/elmwood.toml runt --corner slow --samples 0 --out build/runt
 	@$(PYTHON) scripts/bench_status.py build/runt/spec/runt/slow
 
 # the logic bench around the model and the reset test, on Icarus

@@ -3,8 +3,6 @@
 
 import argparse
 import math
-import os
-import re
 import sys
 from pathlib import Path
 
@@ -12,10 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from elmwood import blocks, measure  # noqa: E402
-from elmwood.spice import Bench, bits, clock_source, figure, measured  # noqa: E402
+from elmwood.model import sequence  # noqa: E402
+from elmwood.spice import Bench, bits, clock_source, figure  # noqa: E402
 
-PLACE_SPAN = 4
-PLACE_ROUNDS = 3
 RUNT_CHANGE = 250e-9
 RUNT_ORDER = ["2", "4_3", "3_2", "5_3", "2", "5_3", "4_3", "2", "3_2", "4_3", "5_3", "3_2",
               "2"]
@@ -67,103 +64,176 @@ def run_divider(bench):
             figure(f"tie_pp_ps_{ratio}", tie * 1e12)
 
 
-# duty bench
+# duty and runt benches
 
-def nominal_settings(bench):
-    """Each ratio's range, centre code and centre shift from the divider bench's log at this
-    corner without mismatch, which TILE_NOMINAL names."""
-    path = os.environ.get("TILE_NOMINAL")
-    if not path:
-        raise RuntimeError("TILE_NOMINAL names no divider bench log; run the divider bench at "
-                           "this corner first")
-    text = Path(path).read_text()
-    corner = re.search(r"^divider: corner (\S+),", text, re.MULTILINE)
-    if not corner or corner.group(1) != bench.corner:
-        raise RuntimeError(f"{path} is not a divider bench log at the {bench.corner} corner")
-    settings = {}
+CAPTURE_TAUS = 2
+SETTLE_TAUS = 7.2
+CAPTURE_WALK = 0.1
+RUNT_READ = 50e-9
+RUNT_BUDGET = 4.5e-6
+
+# Place each first beat run by the centre shift seen at slow (runs duty/nom_slow and
+# duty/s1_slow: 4/3 1.09 and 1.43%, 3/2 1.33 and 1.52%, 5/3 1.36 and 1.33%, 2 1.94 and 2.22%
+# of the target). The rule measures again wherever this misses by more than two codes.
+SHIFT_GUESSES = {"4_3": 0.0125, "3_2": 0.014, "5_3": 0.0135, "2": 0.02}
+
+
+def adler_tau(lock):
+    """Adler time constant of a locking range, from its half-width."""
+    if not lock.width > 0:
+        raise RuntimeError(f"locking range of {lock.width / 1e6:.3f} MHz has no Adler time "
+                           "constant")
+    return 1 / (2 * math.pi * lock.width / 2)
+
+
+def range_points(bench, curves):
+    """Code 128 of every range, lowest range first, each run as long as the range below it
+    needs. The ranges rise with the range bits, so a run sized for the range below is long
+    enough, and tile_free runs a slower one again for twice as long."""
+    expected = blocks.FREE_FLOOR
+    for range_code in range(blocks.RANGES):
+        if range_code in curves:
+            expected = curves[range_code](sequence.DAC_START)
+            continue
+        point = (range_code, sequence.DAC_START)
+        (frequency,) = blocks.tile_free(bench, "range", [point], [expected])
+        if frequency is None:
+            raise RuntimeError(f"tile ring stops at range {range_code} code "
+                               f"{sequence.DAC_START}")
+        bench.say(f"range {range_code} code {sequence.DAC_START}: "
+                  f"{frequency / 1e6:.1f} MHz")
+        curves[range_code] = blocks.TileCurve(bench, range_code,
+                                              {sequence.DAC_START: frequency})
+        expected = frequency
+
+
+def calibrate_ratios(bench):
+    """The calibration rule for every ratio at this corner and sample."""
+    curves = {}
+    range_points(bench, curves)
+    tiles = {}
     for ratio in blocks.RATIOS:
-        names = [f"range_{ratio}", f"centre_code_{ratio}", f"shift_mhz_{ratio}",
-                 f"centre_locks_{ratio}"]
-        values = measured(text, names)
-        if values[f"centre_locks_{ratio}"] != 1:
-            raise RuntimeError(f"{ratio}: the nominal centre code does not lock")
-        settings[ratio] = (int(values[f"range_{ratio}"]), int(values[f"centre_code_{ratio}"]),
-                           values[f"shift_mhz_{ratio}"] * 1e6)
-    return settings
+        tile = blocks.calibrate_tile(bench, ratio, curves, SHIFT_GUESSES[ratio])
+        bench.say(f"{ratio}: range {tile.range_code}, free-running code {tile.free_code}, "
+                  f"centre code {tile.centre_code}, range {tile.lock.low / 1e6:.2f} to "
+                  f"{tile.lock.high / 1e6:.2f} MHz from free-running "
+                  f"{tile.lock.free / 1e6:.2f} MHz, tau {adler_tau(tile.lock) * 1e9:.1f} ns")
+        tiles[ratio] = tile
+    return tiles
 
 
-def place_code(bench, ratio, setting):
-    """The code for one mismatch sample, whose locking range is centred on the target when the
-    nominal shift holds: the free-running frequency at two codes PLACE_SPAN either side of a
-    code gives the code, measured again around it when it lies further out, and one lock run
-    confirms it."""
-    range_code, code, shift = setting
-    goal = blocks.target(ratio)
-    for _ in range(PLACE_ROUNDS):
-        low = max(0, code - PLACE_SPAN)
-        high = min(blocks.CODES - 1, low + 2 * PLACE_SPAN)
-        low = high - 2 * PLACE_SPAN
-        free_low, free_high = blocks.tile_free(bench, f"place_{ratio}",
-                                               [(range_code, low), (range_code, high)])
-        if free_low is None or free_high is None or free_high <= free_low:
-            raise RuntimeError(f"{ratio}: range {range_code} codes {low} and {high} give no "
-                               "rising free-running frequency in this sample")
-        placed = low + (goal - shift - free_low) * (high - low) / (free_high - free_low)
-        placed = int(round(min(max(placed, 0), blocks.CODES - 1)))
-        if low <= placed <= high:
-            break
-        bench.say(f"  {ratio}: code {placed} lies outside codes {low} to {high}, "
-                  "measured again there")
-        code = placed
-    else:
-        raise RuntimeError(f"{ratio}: no code within {PLACE_SPAN} codes of its estimate after "
-                           f"{PLACE_ROUNDS} rounds")
-    run = blocks.confirm_lock(bench, f"lock_{ratio}", range_code, placed, ratio)
-    if not run.locked:
-        raise RuntimeError(f"{ratio}: range {range_code} code {placed}, placed from the nominal "
-                           "shift, does not lock in this sample")
-    return range_code, placed, run
+def cycle_duties(rises, falls):
+    """Duty of each whole cycle between successive rising edges, in percent."""
+    duties = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size != 1:
+            raise ValueError(f"cycle from {start:.6g} s has {inside.size} falling edges")
+        duties.append(100 * (inside[0] - start) / (end - start))
+    return duties
 
 
-def run_duty(bench):
-    nominal = nominal_settings(bench)
-    lowest, highest = [], []
-    for ratio in blocks.RATIOS:
-        range_code, code, run = place_code(bench, ratio, nominal[ratio])
-        bench.say(f"{ratio}: range {range_code} code {code} locks, duty "
-                  f"{run.duty_min:.2f} to {run.duty_max:.2f}%")
+def capture_read(time, wave, level, goal, start, cycles=2 * blocks.LOCK_WINDOW):
+    """Duty of the first `cycles` tile cycles after `start`, and whether the tile has captured
+    the goal frequency: its phase walks less than CAPTURE_WALK cycles against the goal over
+    those cycles."""
+    rises = measure.crossings(time, wave, level, "rise")
+    falls = measure.crossings(time, wave, level, "fall")
+    rises = rises[rises > start]
+    if rises.size < cycles + 1:
+        return blocks.TileRun(False, [], rises)
+    rises = rises[:cycles + 1]
+    frequency = cycles / (rises[-1] - rises[0])
+    walk = cycles - goal * (rises[-1] - rises[0])
+    duties = cycle_duties(rises, falls)
+    return blocks.TileRun(abs(walk) < CAPTURE_WALK, [frequency], rises, min(duties),
+                          max(duties))
+
+
+def duty_run(bench, tile):
+    """Lock run at the centre code and the nominal clock, read once the tile has captured."""
+    tau = adler_tau(tile.lock)
+    goal = blocks.target(tile.ratio)
+    cycles = 2 * blocks.LOCK_WINDOW
+    start = blocks.INJECTION_DELAY + CAPTURE_TAUS * tau
+    stop = start + (cycles + 2) / goal
+    title = f"duty_{tile.ratio}"
+    bench.simulate_all(blocks.tile_lock_decks(bench, title, tile.range_code, tile.centre_code,
+                                              tile.ratio, [blocks.VCO_HZ], stop))
+    time, waves = measure.read_wrdata(bench.folder / f"{title}_0.txt", ["v(clki0)"])
+    run = capture_read(time, waves["v(clki0)"], bench.vdd / 2, goal, start, cycles)
+    if run.locked:
+        return run, stop
+    bench.say(f"  {tile.ratio}: no capture {CAPTURE_TAUS} tau after injection, "
+              f"run again to {SETTLE_TAUS} tau")
+    return settled_run(bench, tile, "duty_long")
+
+
+def settled_run(bench, tile, name):
+    """Lock run long enough to settle the phase from its worst start."""
+    tau = adler_tau(tile.lock)
+    goal = blocks.target(tile.ratio)
+    stop = max(blocks.INJECTION_DELAY + SETTLE_TAUS * tau,
+               blocks.LOCK_SETTLE) + (2 * blocks.LOCK_WINDOW + 3) / goal
+    (run,) = blocks.tile_lock(bench, f"{name}_{tile.ratio}", tile.range_code,
+                              tile.centre_code, tile.ratio, [blocks.VCO_HZ], stop)
+    return run, stop
+
+
+def run_duty(bench, settled=False):
+    tiles = calibrate_ratios(bench)
+    lowest, highest, differences = [], [], []
+    for ratio, tile in tiles.items():
+        run, stop = duty_run(bench, tile)
+        if not run.locked:
+            raise RuntimeError(f"{ratio}: range {tile.range_code} code {tile.centre_code}, the "
+                               "calibrated code, does not lock in this sample")
+        bench.say(f"{ratio}: range {tile.range_code} code {tile.centre_code} locks, duty "
+                  f"{run.duty_min:.2f} to {run.duty_max:.2f}% in a {stop * 1e9:.0f} ns run")
         figure(f"duty_min_{ratio}_pct", run.duty_min)
         figure(f"duty_max_{ratio}_pct", run.duty_max)
         lowest.append(run.duty_min)
         highest.append(run.duty_max)
+        if settled:
+            check, stop = settled_run(bench, tile, "settled")
+            if not check.locked:
+                raise RuntimeError(f"{ratio}: the settled run does not lock")
+            bench.say(f"{ratio}: settled {stop * 1e9:.0f} ns run, duty {check.duty_min:.2f} "
+                      f"to {check.duty_max:.2f}%")
+            figure(f"settled_min_{ratio}_pct", check.duty_min)
+            figure(f"settled_max_{ratio}_pct", check.duty_max)
+            differences += [abs(check.duty_min - run.duty_min),
+                            abs(check.duty_max - run.duty_max)]
     figure("duty_min_pct", min(lowest))
     figure("duty_max_pct", max(highest))
+    if settled:
+        figure("settled_difference_pct", max(differences))
 
 
 # runt bench
 
-def runt_deck(bench, settings, stop):
-    """The tile at slow's own codes, stepped through all twelve ratio changes by its real
-    control inputs, each a kit-inverter driven level from a PWL source."""
+def runt_starts(first):
+    """Start of each segment: the initial lock, then the twelve changes."""
+    return [0.0] + [first + index * RUNT_CHANGE for index in range(len(RUNT_ORDER) - 1)]
+
+
+def runt_deck(bench, settings, first):
+    """The tile stepped through all twelve ratio changes by its own DAC and range inputs, each
+    bit a PWL level through 200 ohm."""
     step = 1 / (blocks.STEPS_PER_CYCLE * blocks.VCO_HZ)
-    controls = {}
-    for index, ratio in enumerate(RUNT_ORDER):
-        range_code, code = settings[ratio]
-        word = code | range_code << 8
-        for bit in range(10):
-            controls.setdefault(bit, []).append((index * RUNT_CHANGE, word >> bit & 1))
+    starts = runt_starts(first)
+    stop = starts[-1] + RUNT_CHANGE
+    ends = starts[1:] + [stop]
     lines = [bench.preamble("runt through twelve ratio changes"), "vip vdd 0 {vdd}",
              clock_source("clk960", 1 / blocks.VCO_HZ), "croute clk960 0 100f",
              blocks.bias_instance(0)]
-    names = []
-    for bit, levels in controls.items():
+    for bit in range(10):
         name = f"dac{bit}" if bit < 8 else f"rng{bit - 8}"
-        names.append(name)
         points = []
-        for time, level in levels:
-            value = "{vdd}" if level else "0"
-            points.append(f"{max(time, 0):.6g} {value}")
-            points.append(f"{time + RUNT_CHANGE - 100e-12:.6g} {value}")
+        for ratio, start, end in zip(RUNT_ORDER, starts, ends):
+            range_code, code = settings[ratio]
+            value = "{vdd}" if (code | range_code << 8) >> bit & 1 else "0"
+            points += [f"{start:.6g} {value}", f"{end - 100e-12:.6g} {value}"]
         lines.append(f"v{name} {name}_src 0 pwl({' '.join(points)})")
         lines.append(f"r{name} {name}_src {name} 200")
     dac = " ".join(f"dac{bit}" for bit in range(8))
@@ -186,28 +256,73 @@ def runt_deck(bench, settings, stop):
     return "\n".join(lines)
 
 
+def window_frequency(rises, end, window, group):
+    """Frequency over the last whole groups of `group` cycles that fit in the window before
+    `end`, so that the injection pattern averages out."""
+    inside = rises[(rises > end - window) & (rises <= end)]
+    cycles = (inside.size - 1) // group * group
+    if cycles < group:
+        raise ValueError(f"{inside.size} rising edges in the {window * 1e9:.0f} ns before "
+                         f"{end * 1e9:.1f} ns")
+    inside = inside[-(cycles + 1):]
+    return cycles / (inside[-1] - inside[0])
+
+
+def centred_range(tile):
+    """Locking range at the centre code: the measured range moved with the free-running
+    frequency from the code it was measured at."""
+    moved = tile.free_hz - tile.lock.free
+    return tile.lock.low + moved, tile.lock.high + moved
+
+
+def runt_first(tau, spent):
+    """Initial lock long enough to settle from the worst phase, shortened to what the budget
+    leaves after the calibration, but never below frequency capture."""
+    changes = (len(RUNT_ORDER) - 1) * RUNT_CHANGE
+    left = RUNT_BUDGET - spent - changes
+    return min(RUNT_CHANGE, SETTLE_TAUS * tau, max(CAPTURE_TAUS * tau, left))
+
+
 def run_runt(bench):
-    nominal = nominal_settings(bench)
-    settings = {ratio: (range_code, centre) for ratio, (range_code, centre, _) in nominal.items()}
-    for ratio, (range_code, centre) in settings.items():
-        bench.say(f"{ratio}: range {range_code}, centre code {centre}")
-    stop = len(RUNT_ORDER) * RUNT_CHANGE
-    bench.say(f"runt run: {stop * 1e9:.0f} ns through twelve changes")
-    bench.simulate("runt", runt_deck(bench, settings, stop))
+    tiles = calibrate_ratios(bench)
+    first = runt_first(adler_tau(tiles[RUNT_ORDER[0]].lock), bench.simulated["tile"])
+    settings = {ratio: (tile.range_code, tile.centre_code) for ratio, tile in tiles.items()}
+    starts = runt_starts(first)
+    stop = starts[-1] + RUNT_CHANGE
+    bench.say(f"runt run: {first * 1e9:.0f} ns of initial lock at {RUNT_ORDER[0]}, then twelve "
+              f"changes of {RUNT_CHANGE * 1e9:.0f} ns, {stop * 1e9:.0f} ns in all")
+    bench.simulate("runt", runt_deck(bench, settings, first))
     time, waves = measure.read_wrdata(bench.folder / "runt.txt", ["v(clki0)", "v(clkq0)"])
-    narrowest = min(measure.narrowest_pulse(time, waves[name], bench.vdd,
-                                            RUNT_CHANGE - 20e-9)
+    narrowest = min(measure.narrowest_pulse(time, waves[name], bench.vdd, first - 20e-9)
                     for name in ("v(clki0)", "v(clkq0)"))
     figure("min_pulse_ps", narrowest * 1e12)
+
+    rises = measure.crossings(time, waves["v(clki0)"], bench.vdd / 2, "rise")
+    outside = 0
+    for index, (ratio, end) in enumerate(zip(RUNT_ORDER[1:], starts[2:] + [stop]), 1):
+        frequency = window_frequency(rises, end, RUNT_READ, blocks.PATTERN[ratio])
+        low, high = centred_range(tiles[ratio])
+        inside = low < frequency < high
+        outside += not inside
+        bench.say(f"change {index} to {ratio}: {frequency / 1e6:.2f} MHz over the last "
+                  f"{RUNT_READ * 1e9:.0f} ns, range {low / 1e6:.2f} to {high / 1e6:.2f} MHz"
+                  + ("" if inside else ", outside"))
+        figure(f"last_mhz_{index}", frequency / 1e6)
+    figure("changes_outside_range", outside)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=("divider", "duty", "runt"))
-    name = parser.parse_args().bench
-    bench = Bench(name)
+    parser.add_argument("--settled", action="store_true",
+                        help="duty: also read each ratio from a run settled to 7.2 tau")
+    arguments = parser.parse_args()
+    bench = Bench(arguments.bench)
     bench.say(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
-    {"divider": run_divider, "duty": run_duty, "runt": run_runt}[name](bench)
+    if arguments.bench == "duty":
+        run_duty(bench, arguments.settled)
+    else:
+        {"divider": run_divider, "runt": run_runt}[arguments.bench](bench)
     bench.report_time()
 
 
