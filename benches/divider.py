@@ -10,7 +10,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from elmwood import blocks, measure  # noqa: E402
-from elmwood.model import sequence  # noqa: E402
 from elmwood.spice import Bench, bits, clock_source, figure  # noqa: E402
 
 RUNT_CHANGE = 250e-9
@@ -72,12 +71,6 @@ CAPTURE_WALK = 0.1
 RUNT_READ = 50e-9
 RUNT_BUDGET = 4.5e-6
 
-# Place each first beat run by the centre shift seen at slow (runs duty/nom_slow and
-# duty/s1_slow: 4/3 1.09 and 1.43%, 3/2 1.33 and 1.52%, 5/3 1.36 and 1.33%, 2 1.94 and 2.22%
-# of the target). The rule measures again wherever this misses by more than two codes.
-SHIFT_GUESSES = {"4_3": 0.0125, "3_2": 0.014, "5_3": 0.0135, "2": 0.02}
-
-
 def adler_tau(lock):
     """Adler time constant of a locking range, from its half-width."""
     if not lock.width > 0:
@@ -86,34 +79,13 @@ def adler_tau(lock):
     return 1 / (2 * math.pi * lock.width / 2)
 
 
-def range_points(bench, curves):
-    """Code 128 of every range, lowest range first, each run as long as the range below it
-    needs. The ranges rise with the range bits, so a run sized for the range below is long
-    enough, and tile_free runs a slower one again for twice as long."""
-    expected = blocks.FREE_FLOOR
-    for range_code in range(blocks.RANGES):
-        if range_code in curves:
-            expected = curves[range_code](sequence.DAC_START)
-            continue
-        point = (range_code, sequence.DAC_START)
-        (frequency,) = blocks.tile_free(bench, "range", [point], [expected])
-        if frequency is None:
-            raise RuntimeError(f"tile ring stops at range {range_code} code "
-                               f"{sequence.DAC_START}")
-        bench.say(f"range {range_code} code {sequence.DAC_START}: "
-                  f"{frequency / 1e6:.1f} MHz")
-        curves[range_code] = blocks.TileCurve(bench, range_code,
-                                              {sequence.DAC_START: frequency})
-        expected = frequency
-
-
 def calibrate_ratios(bench):
     """The calibration rule for every ratio at this corner and sample."""
-    curves = {}
-    range_points(bench, curves)
+    curves = blocks.TileCurves()
+    blocks.range_curves(bench, curves)
     tiles = {}
     for ratio in blocks.RATIOS:
-        tile = blocks.calibrate_tile(bench, ratio, curves, SHIFT_GUESSES[ratio])
+        tile = blocks.calibrate_tile(bench, ratio, curves)
         bench.say(f"{ratio}: range {tile.range_code}, free-running code {tile.free_code}, "
                   f"centre code {tile.centre_code}, range {tile.lock.low / 1e6:.2f} to "
                   f"{tile.lock.high / 1e6:.2f} MHz from free-running "

@@ -196,31 +196,6 @@ def test_sample_that_does_not_lock_fails(monkeypatch):
         divider.run_duty(SimpleNamespace(say=print))
 
 
-# calibration start
-
-def test_ranges_are_measured_upwards_each_sized_by_the_one_below(monkeypatch):
-    calls = []
-    frequencies = {0: 400e6, 1: 480e6, 2: 570e6, 3: 660e6}
-
-    def tile_free(bench, name, points, expected):
-        calls.append((points, expected))
-        return [frequencies[range_code] for range_code, _ in points]
-
-    monkeypatch.setattr(blocks, "tile_free", tile_free)
-    curves = {}
-    divider.range_points(SimpleNamespace(say=print), curves)
-    assert [expected for _, expected in calls] == [[blocks.FREE_FLOOR], [400e6], [480e6],
-                                                   [570e6]]
-    assert [points for points, _ in calls] == [[(code, 128)] for code in range(4)]
-    assert curves[3](128) == 660e6
-
-
-def test_stopped_range_fails(monkeypatch):
-    monkeypatch.setattr(blocks, "tile_free", lambda bench, name, points, expected: [None])
-    with pytest.raises(RuntimeError, match="range 0 code 128"):
-        divider.range_points(SimpleNamespace(say=print), {})
-
-
 # runt run
 
 def test_window_frequency_of_a_patterned_clock():
@@ -283,15 +258,15 @@ def test_first_segment_keeps_frequency_capture():
     assert divider.runt_first(50e-9, 0.5e-6) == pytest.approx(250e-9)
 
 
-def test_each_ratio_is_calibrated_from_its_own_shift_guess(monkeypatch):
-    guesses = {}
+def test_each_ratio_is_calibrated_with_the_shifts_before_it(monkeypatch):
+    seen = []
 
-    def calibrate_tile(bench, ratio, curves, shift_guess):
-        guesses[ratio] = shift_guess
+    def calibrate_tile(bench, ratio, curves):
+        seen.append((ratio, type(curves).__name__))
         return tile(ratio=ratio)
 
-    monkeypatch.setattr(divider, "range_points", lambda bench, curves: None)
+    monkeypatch.setattr(blocks, "range_curves", lambda bench, curves: None)
     monkeypatch.setattr(blocks, "calibrate_tile", calibrate_tile)
     tiles = divider.calibrate_ratios(SimpleNamespace(say=print))
     assert list(tiles) == list(blocks.RATIOS)
-    assert guesses == divider.SHIFT_GUESSES
+    assert seen == [(ratio, "TileCurves") for ratio in blocks.RATIOS]
