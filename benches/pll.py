@@ -29,7 +29,10 @@ STOP_MARGIN = 3e-9
 RELEASE_MARGIN = 3e-9
 RELEASE_TOLERANCE = 20e-12
 SETTLE_CHECK = 2
-SETTLED_MOVE = 2e-12
+# A tile still moving 5 ps in two reference cycles would walk about 50 ps over the window, which
+# the walk row shows; slower movement follows the loop's own settling, which the window's
+# figures carry.
+SETTLED_MOVE = 5e-12
 VCO_RUN = 75e-9
 ALIGN_PROBE = 2e-9
 ALIGN_RUNS = 3
@@ -378,11 +381,10 @@ def vco_alignment(bench, setting):
     """The feedback and clk960 edges of the loop until the release, from the PLL's blocks
     alone with the detector held.
 
-    The ring creeps upwards for hundreds of ns after its start (about 1 MHz over the first
-    200 ns at slow), so the preset is set for 960 MHz over the last two reference cycles
-    before the release, where the loop takes over. The first run measures the frequency
-    there at the preset from the tuning curve, and each later run corrects it through the
-    tuning curve's slope, then by the secant of the last two runs."""
+    The preset is set for 960 MHz over the last two reference cycles before the release, where
+    the loop takes over, because the ring's own bench runs under other loads. The first run
+    measures the frequency there at the preset from the tuning curve, and each later run
+    corrects it through the tuning curve's slope, then by the secant of the last two runs."""
     gain = local_gain(setting["taps"], setting["curve"], setting["vctrl"])
     voltages, offsets = [], []
     vctrl = setting["vctrl"]

@@ -134,25 +134,31 @@ The band capacitors are 2.1, 3.8, 7.9 and 16.5 fF per side, so every step stays 
      - 4
      - 12
    * - Band 0, 2, 13 and 15 at the middle tap (MHz)
-     - 1110, 1047, 776, 744
-     - 1094, 1023, 742, 707
-     - 1287, 1224, 930, 896
+     - 1113, 1053, 775, 744
+     - 1063, 1005, 738, 707
+     - 1386, 1305, 939, 896
    * - Largest band step
-     - 3.53%
-     - 3.71%
-     - 3.55%
+     - 3.76%
+     - 4.40%
+     - 3.63%
    * - Locked vctrl in that band
-     - 0.861 V
-     - 0.799 V
-     - 0.915 V
+     - 0.853 V
+     - 0.882 V
+     - 0.859 V
    * - Gain in that band
+     - 263 MHz/V
+     - 187 MHz/V
      - 279 MHz/V
-     - 196 MHz/V
-     - 303 MHz/V
    * - VCO power in that band
      - 2.10 mW
-     - 1.96 mW
-     - 2.36 mW
+     - 1.95 mW
+     - 2.35 mW
+
+Each band switch's node is held at vss by a 0.1 MΩ res_high_po bleed while the switch is open.
+Without it the node floated, its junction rectified the swing coupled through the capacitor, and
+the ring crept by about 1 MHz over its first 300 ns, which the loop had to follow in its lock
+window (doc/failures/loop-ring_creep.md). The table above comes from runs vco_typical, vco_slow
+and vco_fast of benches/blocks/vco_tuning.sp with the bleeds in place.
 
 At the four crossings (slow and cold, fast and hot at 1.71 V, and each process against the
 opposite resistor and capacitor corner) the VCO alone misses the band row, because the bias

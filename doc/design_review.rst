@@ -201,8 +201,7 @@ parameters (tb/, run logic5), so its cases check the logic's rules, not transist
      - The tile buffer's tail had its gate at vdd, and its duty under mismatch was never run.
      - minor
      - The buffer takes ib_tbuf and closes a duty loop around its amplifier.
-     - duty_low and duty_high rows, 16 samples at slow, run by `make duty` outside CI for its CPU
-       time (signoff/pending).
+     - duty_low and duty_high rows, 16 samples at slow, in the sign-off run (duty bench).
    * - L8
      - Deterministic jitter was 31.7 ps at slow and 36.2 ps at typical.
      - minor
@@ -245,8 +244,8 @@ parameters (tb/, run logic5), so its cases check the logic's rules, not transist
        The runt bench found the larger cause: a code step made the ring overshoot to about
        900 MHz for 3 ns after each change to 4/3 and cut a 486 ps pulse. An RC on the tail gates
        now ramps the current over about 5 ns (doc/failures/tile_divider-runt_after_step.md).
-     - duty rows per cycle in lock (`make duty`) and the no_runt row through the twelve changes
-       (`make runt`), both at slow and outside CI for their CPU time (signoff/pending).
+     - duty rows per cycle in lock (duty bench) and the no_runt row through the twelve changes
+       (runt bench), both at slow in the sign-off run.
    * - S3
      - A transistor run stopped at 0.8 µs ends near the undershoot and still moves.
      - serious
@@ -263,12 +262,13 @@ parameters (tb/, run logic5), so its cases check the logic's rules, not transist
    * - S5
      - The duty bench cannot run the calibration rule per sample within its budget.
      - serious
-     - Each sample's code is placed from two injection-off measurements four codes either side of
-       the nominal centre and the nominal centre shift, both from the divider bench at slow without
-       mismatch, measured again around the placed code when mismatch puts it outside that pair,
-       and confirmed by one lock run.
-     - The duty bench's printed lock checks; a sample whose placed code does not lock fails the
-       bench. The duty bench runs as `make duty`, outside CI (signoff/pending).
+     - First, each sample's code was placed from the nominal centre shift of the divider bench at
+       slow. Now each sample runs the calibration rule on its own tile, from its own free-running
+       counts and beat runs, and reads the duty two Adler time constants after the injection
+       starts, which a settled run of the nominal sample matched within 0.1 points.
+     - The duty bench in the sign-off run; a sample whose tile locks at no code it tries fails the
+       bench. It takes about 2.2 µs of tile a sample against the plan's 0.9 (signoff/pending,
+       cpu_budget).
    * - S6
      - A search in steps of two misses a range that holds only an odd code.
      - minor

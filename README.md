@@ -203,28 +203,28 @@ runs the same two benches and draws the same plots).
 
 ### CPU time and run time
 
-Each bench runs on one core per corner (two ngspice runs at a time inside a bench), and the
-CPU time above is the ngspice CPU of the whole bench at that corner. In the sign-off run the loop
-bench took 54 to 59 minutes against the plan's 30, the divider bench 60 to 73 against 20, and
-the model bench 51 minutes at slow against 10 (2 at typical and fast), because the repaired tile
-simulates at about 0.5 s of CPU per ns. The two runs before, on the same circuits, gave 41 to 44,
-46 to 54 and 40 minutes, and 46 to 51, 51 to 60 and 43 minutes, so the CPU time of a bench moves
-with the load of the machine by up to a third. A duty
-sample takes 10 to 18 minutes against 4 and the runt bench 24 against 10. This stands in
-signoff/pending. The logic bench and its reset test took about 2 minutes of wall time against
-the plan's 3.
+Every bench prints the transistor time it simulated, by kind, and the ngspice CPU it spent, as
+figures: sim_loop_ns (whole loop), sim_tile_ns (tile alone), sim_vco_ns (VCO, divider, detector
+and pump alone), sim_settling_ns (the settling run's detector, pump and filter), sim_noise_ns
+(the noise runs) and cpu_s. The plan's budget is a count of simulated nanoseconds per bench and
+corner, because CPU per ns differs by about two between machines.
 
-On 8 cores the whole `.ci/run` took 5904 s (98 minutes): 3775 s for the specification check
-(model, loop and divider benches at three corners, and the logic bench) and 2113 s for the three
-planted faults, which all failed their rows (phase margin 22.8 to 31.4° with the C1 fault,
-bandwidth 0.52 to 0.62 MHz with the pump fault, and 4 of the logic bench's 13 cases with the
-calibration storing the lower edge of the locking range). The verdict was SIGNOFF OPEN. Nothing
-else ran on the machine. `make sim` was not rerun on the final design; in a fresh clone of an
-earlier design it took 2941 s (49 minutes), its two benches in parallel.
+Before this budget work the benches were not counted by a run. The table below counts the decks
+that they wrote, from their run lengths in the code and, for the divider bench at slow, the 44
+decks of its sign-off run. The model bench's VCO count at typical was measured by running its
+code of then (run base_typ, 382.5 ns and 56 s). The CPU column is the sign-off run's.
 
-The first loop's whole-transistor run (`make loop-long`, 1.5 µs after a 1 ns step) was not rerun
-on the repaired circuits. On the first design it gave a lock error of 34.9, 64.0 and 34.7 ps at
-typical, slow and fast, and took 38 to 52 minutes of CPU a corner.
+| bench (before) | whole loop | tile alone | VCO and divider | CPU a corner | decks that cost most |
+|---|---|---|---|---|---|
+| model | | 2.6 µs at slow | 383 ns | 96 to 105 s, 3080 s at slow | four tile calibrations at slow, each from 55 ns runs of one code |
+| loop | 710 to 810 ns | 0.8 to 1.2 µs | 383 ns | 3223 to 3527 s | two held whole-loop runs of 100 ns before the 610 ns run |
+| divider | | 3.7 µs at slow | | 3605 to 4351 s | 33 free-running runs of 55 ns, one code each |
+| duty (a sample) | | 1.2 to 2.6 µs | | 600 to 1080 s | the divider bench at slow first, then two 55 ns runs a placement |
+| runt | | 3.25 µs | | about 1440 s | one run through the twelve changes, after the divider bench at slow |
+
+SIGNOFF_RUN_TABLE
+
+SIGNOFF_CI_TIME
 
 ## Repository
 
