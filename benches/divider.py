@@ -155,7 +155,11 @@ def settled_run(bench, tile, name):
 def run_duty(bench, settled=False):
     tiles = calibrate_ratios(bench)
     lowest, highest, differences = [], [], []
+    failed = [ratio for ratio, tile in tiles.items() if tile.cal_fail]
     for ratio, tile in tiles.items():
+        if tile.cal_fail:
+            bench.say(f"{ratio}: calibration finds no code that locks in this sample")
+            continue
         run, stop = duty_run(bench, tile)
         if not run.locked:
             raise RuntimeError(f"{ratio}: range {tile.range_code} code {tile.centre_code}, the "
@@ -176,6 +180,9 @@ def run_duty(bench, settled=False):
             figure(f"settled_max_{ratio}_pct", check.duty_max)
             differences += [abs(check.duty_min - run.duty_min),
                             abs(check.duty_max - run.duty_max)]
+    if failed:
+        raise RuntimeError(f"calibration finds no code that locks at {', '.join(failed)} in "
+                           "this sample")
     figure("duty_min_pct", min(lowest))
     figure("duty_max_pct", max(highest))
     if settled:

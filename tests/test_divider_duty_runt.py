@@ -196,6 +196,19 @@ def test_sample_that_does_not_lock_fails(monkeypatch):
         divider.run_duty(SimpleNamespace(say=print))
 
 
+def test_sample_whose_calibration_fails_fails_after_the_others(monkeypatch, capsys):
+    runs = {"5_3": blocks.TileRun(True, [], None, 49.0, 51.0)}
+    tiles = {"4_3": blocks.TileSetting("4_3", 3, 255, 255, 0, True, tile().lock, 2e6, 709e6),
+             "5_3": tile(ratio="5_3")}
+    monkeypatch.setattr(divider, "calibrate_ratios", lambda bench: tiles)
+    monkeypatch.setattr(divider, "duty_run", lambda bench, setting: (runs[setting.ratio], 1e-7))
+    with pytest.raises(RuntimeError, match="no code that locks at 4_3"):
+        divider.run_duty(SimpleNamespace(say=print))
+    figures = printed(capsys.readouterr().out)
+    assert figures["duty_min_5_3_pct"] == 49.0
+    assert "duty_min_pct" not in figures
+
+
 # runt run
 
 def test_window_frequency_of_a_patterned_clock():
