@@ -163,7 +163,9 @@ and vco_fast of benches/blocks/vco_tuning.sp with the bleeds in place.
 At the four crossings (slow and cold, fast and hot at 1.71 V, and each process against the
 opposite resistor and capacitor corner) the VCO alone misses the band row, because the bias
 block gives 6.5 to 18.4 µA on ib_vco there against 10.0 to 11.1 µA at the signed-off corners.
-This stands in signoff/pending.
+With the bleeds, band 0 runs at 712.7 MHz at slow and cold and band 15 at 1256.9 MHz at fast and
+hot (runs vco_slow_cold and vco_fast_hot), so no band reaches 960 MHz at either. This stands in
+signoff/pending.
 
 The floor current of the ring reaches the tails through an RC filter (0.9 MΩ of res_high_po and
 3.7 pF of MIM, corner 49 kHz at typical), which takes the bias block's noise out of the ring.
