@@ -71,6 +71,7 @@ CAPTURE_WALK = 0.1
 RUNT_READ = 50e-9
 RUNT_BUDGET = 4.5e-6
 
+
 def adler_tau(lock):
     """Adler time constant of a locking range, from its half-width."""
     if not lock.width > 0:

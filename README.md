@@ -129,8 +129,9 @@ must fail.
 
 The reference is a 200 ps-edge source through a kit inverter (sky130_fd_sc_hd__inv_2), clk960
 carries 100 fF of route to the tile, and the IP has its own supply, so the power figure is the IP's
-alone. The tile's injection is enabled 10 ns after the start of each run, once its ring runs, as
-calibration enables it after its injection-off counts.
+alone. In a lock run the tile's injection is enabled 10 ns after the start, once its ring runs,
+as calibration enables it after its injection-off counts, and in a beat run once the ring's
+free-running cycles have been counted.
 
 ## Results
 
