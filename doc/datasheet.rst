@@ -186,6 +186,9 @@ the measured df/dI), is an estimate from device noise and simulated sensitivitie
      - −74.5 (ring devices −92.9, tail current −74.5)
      - −76.9 (ring devices −93.8, tail current −77.0)
 
+These estimates were made before the band-switch bleeds. With them, the model bench at slow in
+the sign-off run gives L(1 MHz) = −77.3 dBc/Hz from the same method.
+
 What remains is mostly flicker in the vbn diode and the replica tail, whose sizes set the
 tuning. Nine times the gate area on the devices that set vbn gave −82.1 dBc/Hz at 1 MHz at slow
 (block bench), but the long diode stopped tracking the stage tails, and 960 MHz moved from band 12
@@ -305,8 +308,9 @@ switch overdrive 0.75 V (benches/blocks/tile_switch.sp); at −40 °C the common
 The tail gates sit behind a 2 kΩ poly resistor and a 2.5 pF MIM capacitor, so that a code or
 range change ramps the tail current over about 5 ns. With a step in place of the ramp the ring ran
 near 900 MHz for 3 ns after every change to 4/3 and cut a 486 ps pulse. With the ramp the
-narrowest pulse through the twelve ratio changes at slow is 636 ps against the 556 ps limit
-(`make runt`, run runt2, schematic).
+narrowest pulse through the twelve ratio changes at slow was 636 ps against the 556 ps limit
+(run runt2, schematic), and 635.5 ps in the sign-off run's runt bench, which calibrates its own
+codes at slow.
 
 Tile buffer
 -----------

@@ -300,7 +300,9 @@ parameters (tb/, run logic5), so its cases check the logic's rules, not transist
      - serious
      - 20 reference cycles in lock after the tile has settled, then the 1 ns step and 5 more.
      - The loop bench prints loop.tile_cycles_window, 240 at every corner in the sign-off run,
-       and takes the lock, tile, walk, jitter and power figures over that window.
+       and takes the lock, tile, walk, jitter and power figures over that window. Measured so,
+       the deterministic jitter at slow is 30.3 ps against its 30 ps row (signoff/pending), and
+       the walk is 1.6, 2.0 and 10.9 ps at typical, slow and fast.
    * - C4
      - CI took 98 minutes. Both circuit faults reran the model bench, 51 minutes at slow, at three
        corners, and the duty and runt benches ran outside CI and read another bench's log.
@@ -349,8 +351,9 @@ parameters (tb/, run logic5), so its cases check the logic's rules, not transist
      - In one of 16 duty samples the 4/3 code lay above the top of the fastest range.
      - serious
      - Each target at least 24 codes from either end of one range under mismatch.
-     - The duty bench's 16 samples in CI, each calibrating all four ratios. The span margin is
-       not built yet.
+     - The duty bench's 16 samples in CI, each calibrating all four ratios. In the sign-off run
+       samples 11 and 13 fail at 4/3, whose target lies above the top of range 3 there. The span
+       margin is not built yet.
    * - C11
      - Five of the twelve ratio changes of the runt run were unlocked after 250 ns, because the
        DAC switches its units off and kicks their shared gate.

@@ -145,51 +145,76 @@ ratio_change and jitter rows bind.
 
 | figure | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
-| loop.lock_error_ps | at most 100 ps | 34 | 35.2 | 32 | transistor run in lock and settling run, schematic |
-| loop.lock_error_transistor_ps |  | 8.36 | 15.2 | 16.9 | transistor run, 10 cycles in lock, schematic |
-| loop.lock_error_settling_ps |  | 34 | 35.2 | 32 | settling run, last 20 cycles, behavioural oscillator |
+| loop.lock_error_ps | at most 100 ps | 37 | 49.3 | 37.8 | transistor run in lock and settling run, schematic |
+| loop.lock_error_transistor_ps |  | 37 | 49.3 | 37.8 | transistor run, 20 cycles in lock, schematic |
+| loop.lock_error_settling_ps |  | 33.8 | 36.8 | 32.8 | settling run, last 20 cycles, behavioural oscillator |
+| loop.tile_cycles_window |  | 240 | 240 | 240 | transistor run, tile cycles against clk960 in the window |
 | loop.tile_slips | 0 cycles | 0 | 0 | 0 | transistor run, schematic |
-| loop.tile_walk_ps | at most 20 ps (own row) | 1.61 | 0.919 | 6.78 | transistor run, schematic |
-| loop.dj_pp_ps (drift) | at most 30 ps (slow) | 5.97 (-0.324) | 28.8 (-14.6) | 34.1 (1.59) | transistor run, noiseless, schematic |
-| loop.power_mw | at most 18 mW (typical) | 5.56 | 5.41 | 5.67 | transistor run, schematic |
-| loop.model_error_pct | at most 20% | 10 | 6.35 | 9.38 | model against both runs |
+| loop.tile_walk_ps | at most 20 ps (own row) | 1.55 | 2.05 | 10.9 | transistor run, schematic |
+| loop.dj_pp_ps (drift) | at most 30 ps (slow) | 11.2 (3.23) | 30.3 (5.23) | 50.3 (21.1) | transistor run, noiseless, schematic |
+| loop.power_mw | at most 18 mW (typical) | 5.55 | 5.45 | 5.68 | transistor run, schematic |
+| loop.model_error_pct | at most 20% | 6.06 | 3.79 | 8.57 | model against both runs |
 | loop.tile_slips_after_step |  | 0 | 0 | 0 | transistor run, schematic |
-| loop.switch_overdrive_v |  | 0.927 | 0.892 | 1.07 | tile alone, schematic |
-| loop.cpu_s |  | 3430 | 3223 | 3527 | whole loop bench |
-| model.phase_margin_deg | at least 55° | 62.6 | 62 | 61.4 | model |
-| model.bandwidth_mhz | 1 to 2 MHz | 1.37 | 1.36 | 1.36 | model |
-| model.band, model.cp_code | band 2 to 13 (own row) | 5 (1) | 4 (2) | 11 (2) | band search and GAIN on transistors |
-| model.vctrl_v | 0.65 to 1.05 V (own row) | 0.861 | 0.803 | 0.843 | tuning curve, schematic |
-| model.kvco_local_mhz_per_v |  | 278 | 194 | 301 | tuning curve, schematic |
-| model.cold_vctrl_v | 0.60 to 1.10 V (own row) | 0.861 | 0.802 | 0.843 | model cold start |
-| model.ratio_change_ns | at most 250 ns (slow) |  | 421 |  | model, Adler parameters from tile transients |
-| model.jitter_rms_ps | at most 12 ps (slow) |  | 46.9 |  | model, estimate from device noise and simulated sensitivities |
-| model.cpu_s |  | 96.4 | 3080 | 105 | whole model bench |
-| divider.free_min_mhz | at most 480 MHz | 329 | 306 | 400 | tile alone, schematic |
-| divider.free_max_mhz | at least 720 MHz | 856 | 752 | 1018 | tile alone, schematic |
-| divider.lock_codes_4_3 (MHz, shift) | at least 1.5 codes | 11.5 (12.6, 9.33) | 13.6 (9.24, 7.7) | 13 (16, 11.5) | tile alone, schematic |
-| divider.lock_codes_3_2 (MHz, shift) | at least 1.5 codes | 14.9 (14.5, 9.72) | 16.1 (16.2, 8.45) | 21.8 (20.3, 12.2) | tile alone, schematic |
-| divider.lock_codes_5_3 (MHz, shift) | at least 1.5 codes | 3.55 (3.62, 7.77) | 8.84 (7.7, 6.61) | 13.2 (13.9, 11.5) | tile alone, schematic |
-| divider.lock_codes_2 (MHz, shift) | at least 1.5 codes | 20.9 (19.1, 9.61) | 24.9 (18.9, 9.28) | 31.8 (26.6, 14.2) | tile alone, schematic |
-| divider.tie_pp_ps_5_3 |  | 3.78 | 14.4 | 24.8 | tile alone at its 5/3 centre, noiseless, schematic |
-| divider.cpu_s |  | 3744 | 3605 | 4351 | whole divider bench |
+| loop.switch_overdrive_v |  | 0.926 | 0.909 | 1.06 | tile alone, schematic |
+| gain.phase_margin_deg, gain.bandwidth_mhz | own rows, as the model's | 62.8, 1.3 | 62.3, 1.32 | 61.2, 1.25 | model, gain bench |
+| model.phase_margin_deg | at least 55° | 62.8 | 62.3 | 61.2 | model |
+| model.bandwidth_mhz | 1 to 2 MHz | 1.30 | 1.32 | 1.25 | model |
+| model.band, model.cp_code | band 2 to 13 (own row) | 5 (1) | 4 (2) | 12 (2) | band search and GAIN on transistors |
+| model.vctrl_v | 0.65 to 1.05 V (own row) | 0.853 | 0.882 | 0.860 | tuning curve, schematic |
+| model.kvco_local_mhz_per_v |  | 262 | 188 | 274 | tuning curve, schematic |
+| model.cold_vctrl_v | 0.60 to 1.10 V (own row) | 0.853 | 0.882 | 0.860 | model cold start |
+| model.ratio_change_ns | at most 250 ns (slow) |  | 637 |  | model, Adler parameters from tile transients |
+| model.jitter_rms_ps | at most 12 ps (slow) |  | 46.0 |  | model, estimate from device noise and simulated sensitivities |
+| divider.free_min_mhz | at most 480 MHz | 330 | 307 | 401 | tile alone, schematic |
+| divider.free_max_mhz | at least 720 MHz | 857 | 752 | 1019 | tile alone, schematic |
+| divider.lock_codes_4_3 (MHz, shift) | at least 1.5 codes | 11.1 (12.3, 8.64) | 12.3 (9.16, 7.89) | 13.9 (17.0, 10.5) | tile alone, schematic |
+| divider.lock_codes_3_2 (MHz, shift) | at least 1.5 codes | 14.5 (13.6, 8.63) | 16.0 (16.0, 8.42) | 18.4 (16.1, 8.84) | tile alone, schematic |
+| divider.lock_codes_5_3 (MHz, shift) | at least 1.5 codes | 3.21 (3.36, 7.16) | 3.69 (3.20, 7.97) | 13.9 (13.5, 10.4) | tile alone, schematic |
+| divider.lock_codes_2 (MHz, shift) | at least 1.5 codes | 22.3 (19.5, 9.41) | 23.0 (17.5, 8.50) | 25.7 (22.8, 11.2) | tile alone, schematic |
+| divider.tie_pp_ps_5_3 |  | 3.78 | 17.9 | 24.8 | tile alone at its 5/3 centre, noiseless, schematic |
+| duty.duty_min_pct, duty.duty_max_pct | 47 to 53% (slow, 16 samples) |  | 48.45 to 51.22 (14 samples; 11 and 13 fail) |  | tile alone at each sample's centred codes, schematic |
+| runt.min_pulse_ps | at least 556 ps (slow) |  | 636 (5 of 12 changes end outside their range) |  | tile alone through the twelve changes, schematic |
 | logic.failures | 0 cases | 0 |  |  | logic bench on Icarus around the model, slow corner's parameters |
 | logic.cases | at least 6 cases | 13 |  |  | logic bench |
 | logic.reset_unknown_outputs | 0 outputs | 0 |  |  | reset test on Icarus |
 
 Met at every corner: loop_lock, tile_lock, power, model_agreement, phase_margin, loop_bandwidth,
-dac_span_low and dac_span_high, the four lock_range rows, deterministic_jitter (at slow, where it
-binds), and the own rows tile_walk, vco_band, vctrl_after_band, cold_start_lock and
-cold_start_vctrl. The logic rows logic_bench, logic_cases and logic_reset are met. They have no
-analog corner, and signoff lists them under typical. The centre of every locking range lies 6.6 to 14.2 MHz above the
-free-running frequency, so the own row centre_shift_5_3 misses (7.8, 6.6 and 11.5 MHz at
-typical, slow and fast). jitter (46.9 ps) and ratio_change (421 ns, from the 7.7 MHz 5/3 range at
-slow) miss. duty_low, duty_high and no_runt run as make targets outside CI. Each stands in
-signoff/pending with its figure, its attempts and its reason.
+dac_span_low and dac_span_high, the four lock_range rows, and the own rows tile_walk, vco_band,
+vctrl_after_band, cold_start_lock, cold_start_vctrl, gain_margin and gain_bandwidth. no_runt is
+met at slow (635.5 ps against 556 ps).
+The logic rows logic_bench, logic_cases and logic_reset are met. They have no analog
+corner, and signoff lists them under typical. The loop bench counts 240 tile cycles in its
+20-cycle window at every corner.
 
-`make runt` at slow, after the tail-gate RC, gave a narrowest pulse of 636 ps through the twelve
-ratio changes against the 556 ps limit (run runt2, schematic, at the nominal centre codes of the
-divider bench at slow). The duty figures are in signoff/pending with the runs that made them.
+These miss and stand in signoff/pending with their figures, attempts and reasons:
+deterministic_jitter at slow (30.3 ps over the 20 cycles in lock that the row names, with 5.2 ps
+of drift, against 28.8 ps over the 4.5 cycles of the earlier window), centre_shift_5_3 (7.16,
+7.97 and 10.4 MHz at typical, slow and fast), jitter (46.0 ps), ratio_change (637 ns, from the
+5.0 MHz 5/3 range that the model bench read at slow), and duty_low and duty_high, where
+samples 11 and 13 fail at 4/3: their target lies above the top of range 3 (code 255 free-runs at
+711.5 and 709.0 MHz), so the calibration rule fails (design review C10). The other 14 samples give
+48.45 to 51.22% over the four ratios.
+
+The locking ranges came down from the earlier sign-off run's (7.7 MHz at 5/3 and slow, 9.24 MHz at
+4/3) wherever the earlier run read them early in the tile's start-up: the beat window now opens
+40 ns after the injection, which itself follows the free-running count
+(doc/failures/calibration-beat_window_start.md). At 5/3 the width read at one code still moves by
+about 1 MHz with the detuning (doc/failures/calibration-beat_reading_5_3.md), which
+signoff/pending keeps open.
+
+The duty bench reads each sample's duty two Adler time constants after the injection starts.
+Once, at slow without mismatch, a run settled to 7.2 time constants was set beside it (run
+nom_slow, schematic):
+
+| ratio | duty read at 2τ | duty after 7.2τ |
+|---|---|---|
+| 4/3 | 49.51 to 50.12% | 49.50 to 50.12% |
+| 3/2 | 49.61 to 50.32% | 49.61 to 50.27% |
+| 5/3 | 49.54 to 50.46% | 49.53 to 50.46% |
+| 2 | 50.00 to 50.09% | 49.99 to 49.99% |
+
+The largest difference is 0.098 points, inside the 0.2 points that the reading after capture is
+allowed.
 
 The lock transient at typical (loop bench), the bands of the search and the chosen band's curve,
 and the phase noise by source at slow (model bench) are plotted in doc/plots/ by scripts/plots.py
@@ -223,16 +248,56 @@ code of then (run base_typ, 382.5 ns and 56 s). The CPU column is the sign-off r
 | duty (a sample) | | 1.2 to 2.6 µs | | 600 to 1080 s | the divider bench at slow first, then two 55 ns runs a placement |
 | runt | | 3.25 µs | | about 1440 s | one run through the twelve changes, after the divider bench at slow |
 
-SIGNOFF_RUN_TABLE
+In the sign-off run each bench printed these counts and its CPU (schematic, one corner a run,
+up to two ngspice runs at a time inside a bench, eight bench runs at a time on the machine):
 
-SIGNOFF_CI_TIME
+| bench | corner | whole loop | tile alone | VCO and divider | settling run | noise runs | CPU | plan's count |
+|---|---|---|---|---|---|---|---|---|
+| gain | typical |  |  | 227 ns |  |  | 66 s | VCO and divider 600 ns |
+| gain | slow |  |  | 226 ns |  |  | 63 s | VCO and divider 600 ns |
+| gain | fast |  |  | 252 ns |  |  | 75 s | VCO and divider 600 ns |
+| model | typical |  |  | 227 ns |  |  | 88 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
+| model | slow |  | 1295 ns | 226 ns |  | 443 ns | 1109 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
+| model | fast |  |  | 252 ns |  |  | 103 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
+| loop | typical | 700 ns | 500 ns | 377 ns | 3031 ns |  | 2725 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
+| loop | slow | 699 ns | 500 ns | 301 ns | 3031 ns |  | 2505 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
+| loop | fast | 698 ns | 526 ns | 327 ns | 3031 ns |  | 2956 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
+| divider | typical |  | 2521 ns |  |  |  | 1810 s | tile 2.5 µs |
+| divider | slow |  | 2488 ns |  |  |  | 1719 s | tile 2.5 µs |
+| divider | fast |  | 2695 ns |  |  |  | 2131 s | tile 2.5 µs |
+| runt | slow |  | 4417 ns |  |  |  | 2577 s | tile 4.5 µs |
+| duty (14 samples; 11 and 13 fail before printing) | slow | | 1855 to 2627 ns a sample | | | | 1284 to 1977 s a sample | tile 0.9 µs a sample |
+
+The benches that ran before (model, loop and divider at three corners) now simulate about
+0.7 µs of whole loop and 2.5 to 2.7 µs of tile a corner, and the model bench at slow 1.3 µs of
+tile, against 0.7 to 0.8 µs, about 3.7 µs and about 2.6 µs before. Their CPU did not fall in
+step, because eight bench runs shared the machine's 8 cores, each with up to two ngspice runs,
+and the tile simulated at about 0.7 s of CPU per ns against 0.3 s with the machine idle. The duty
+bench runs four calibrations and four duty runs a sample, which signoff/pending keeps as
+cpu_budget with the loop's VCO runs and the divider bench at typical and fast.
+
+On 8 cores the whole `.ci/run` took 7398 s (123 minutes), with nothing else running on the
+machine: 7229 s for the specification check and 141 s for the three planted faults. That is
+longer than the 5904 s (98 minutes) of the run before, which did not run the duty and runt
+benches, and over CI's limit of 120 minutes, so the CPU budget is not met. The duty bench's 16
+samples took 1284 to 1977 s of CPU each, and the runt bench, which started only once the duty
+samples had taken their slots, ran last (2577 s of CPU). The faults all failed their rows: the
+C1 fault gave a phase margin of 22.1 to 31.2° and the pump fault a bandwidth of 0.50 to
+0.58 MHz on the gain bench at three corners, and the calibration storing the lower edge of the
+locking range failed 4 of the logic bench's 13 cases. Before this change the faults reran the
+model bench and took 2113 s. The verdict was SIGNOFF OPEN. `make sim` was not rerun on this
+design.
+
+The first loop's whole-transistor run (`make loop-long`, 1.5 µs after a 1 ns step) was not rerun
+on the repaired circuits. On the first design it gave a lock error of 34.9, 64.0 and 34.7 ps at
+typical, slow and fast, and took 38 to 52 minutes of CPU a corner.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the two top levels |
-| benches/ | the bench scripts, the configurations of the long make targets, block benches (benches/blocks/, run with `benches/blocks/run DECK CORNER`) and the behavioural loop of the first design (benches/dev/) |
+| benches/ | the bench scripts, the configuration of the long loop run (loop_long.toml), block benches (benches/blocks/, run with `benches/blocks/run DECK CORNER`) and the behavioural loop of the first design (benches/dev/) |
 | elmwood/ | block measurements, noise measurements, transient measurements, corner headers, and the phase-domain model (elmwood/model/) |
 | rtl/ | the logic in SystemVerilog, one module a file, and the GAIN table generated from the model |
 | tb/ | the logic bench, its reset test and the model of the analog side that they run around |
