@@ -831,37 +831,3 @@ def tile_centre_check(bench, setting):
     if run.locked:
         tie, _ = measure.jitter_pp(run.edges, 1 / target(setting.ratio))
     return run, tie
-
-
-def switch_overdrive(bench, range_code, code):
-    """Overdrive of the injection switch in the gated window.
-
-    The switch's source sits at the I common mode and its gate at the NAND's low level, so the
-    overdrive is their difference less the switch's threshold at its operating point.
-    """
-    step = 1 / (STEPS_PER_CYCLE * VCO_HZ)
-    switch = "@m.xtile0.xdiv.xp_inj0.msky130_fd_pr__pfet_01v8_lvt[vth]"
-    deck = "\n".join([
-        bench.preamble(f"injection switch overdrive, range {range_code}, code {code}"),
-        "vip vdd 0 {vdd}",
-        clock_source("clk960", 1 / VCO_HZ),
-        tile_instance(0, range_code, code, "clk960", injection=True),
-        f".ic {tile_start('xtile0', bench.vdd)}",
-        f".tran {step:.4g} 60n 0 {step:.4g}",
-        ".control",
-        "op",
-        f"let threshold = {switch}",
-        "set switch_vth = \"$&threshold\"",
-        "echo threshold = $switch_vth",
-        "run",
-        "let common = (v(xtile0.ip) + v(xtile0.in)) / 2",
-        "meas tran common_mode avg common from=30n to=60n",
-        "meas tran gate_low min v(xtile0.xdiv.gate0) from=30n to=60n",
-        "let overdrive = common_mode - gate_low - abs($switch_vth)",
-        "echo overdrive = $&overdrive",
-        ".endc",
-        ".end",
-        "",
-    ])
-    log = bench.simulate("switch", deck)
-    return measured(log, ["overdrive", "common_mode", "gate_low", "threshold"])
