@@ -137,7 +137,8 @@ free-running cycles have been counted.
 
 The figures below come from the sign-off run of `.ci/run` on a clean clone of this design
 (`signoff run signoff/elmwood.toml`, before the last commits, which change documents, plots, the
-pending list's texts and one blank line in benches/divider.py only). "Schematic" means transistor schematics with junction areas and estimated
+pending list's texts, one blank line in benches/divider.py and the removal of
+elmwood/blocks.switch_overdrive, which no bench called any longer). "Schematic" means transistor schematics with junction areas and estimated
 wire loads; no block is drawn yet. The model's jitter is an estimate from device noise and
 simulated sensitivities, and the transistor runs are noiseless, so their jitter is deterministic
 jitter only. The model bench measures the tile and the noise only at slow, where the
