@@ -13,8 +13,10 @@ from elmwood import blocks, measure  # noqa: E402
 from elmwood.spice import Bench, bits, clock_source, figure  # noqa: E402
 
 RUNT_CHANGE = 250e-9
-RUNT_ORDER = ["2", "4_3", "3_2", "5_3", "2", "5_3", "4_3", "2", "3_2", "4_3", "5_3", "3_2",
-              "2"]
+# The twelve ratio changes as two chains of six, each from its own initial lock, run side by
+# side; together they hold every ordered pair of ratios once.
+RUNT_CHAINS = (("2", "4_3", "3_2", "5_3", "2", "5_3", "4_3"),
+               ("4_3", "2", "3_2", "4_3", "5_3", "3_2", "2"))
 
 
 # divider bench
@@ -80,17 +82,26 @@ def adler_tau(lock):
     return 1 / (2 * math.pi * lock.width / 2)
 
 
+# The duty and runt benches place each centre code from one beat run, and the run that uses it
+# shows whether it locks.
+PLACEMENT_ROUNDS = 1
+
+
+def describe(bench, tile):
+    bench.say(f"{tile.ratio}: range {tile.range_code}, free-running code {tile.free_code}, "
+              f"centre code {tile.centre_code}, range {tile.lock.low / 1e6:.2f} to "
+              f"{tile.lock.high / 1e6:.2f} MHz from free-running {tile.lock.free / 1e6:.2f} MHz, "
+              f"tau {adler_tau(tile.lock) * 1e9:.1f} ns")
+
+
 def calibrate_ratios(bench):
     """The calibration rule for every ratio at this corner and sample."""
     curves = blocks.TileCurves()
     blocks.range_curves(bench, curves)
     tiles = {}
     for ratio in blocks.RATIOS:
-        tile = blocks.calibrate_tile(bench, ratio, curves)
-        bench.say(f"{ratio}: range {tile.range_code}, free-running code {tile.free_code}, "
-                  f"centre code {tile.centre_code}, range {tile.lock.low / 1e6:.2f} to "
-                  f"{tile.lock.high / 1e6:.2f} MHz from free-running "
-                  f"{tile.lock.free / 1e6:.2f} MHz, tau {adler_tau(tile.lock) * 1e9:.1f} ns")
+        tile = blocks.calibrate_tile(bench, ratio, curves, rounds=PLACEMENT_ROUNDS)
+        describe(bench, tile)
         tiles[ratio] = tile
     return tiles
 
@@ -123,18 +134,23 @@ def capture_read(time, wave, level, goal, start, cycles=2 * blocks.LOCK_WINDOW):
                           max(duties))
 
 
-def duty_run(bench, tile):
+def capture_run(bench, tile, title=None):
     """Lock run at the centre code and the nominal clock, read once the tile has captured."""
     tau = adler_tau(tile.lock)
     goal = blocks.target(tile.ratio)
     cycles = 2 * blocks.LOCK_WINDOW
     start = blocks.INJECTION_DELAY + CAPTURE_TAUS * tau
     stop = start + (cycles + 2) / goal
-    title = f"duty_{tile.ratio}"
+    title = title or f"duty_{tile.ratio}"
     bench.simulate_all(blocks.tile_lock_decks(bench, title, tile.range_code, tile.centre_code,
                                               tile.ratio, [blocks.VCO_HZ], stop))
     time, waves = measure.read_wrdata(bench.folder / f"{title}_0.txt", ["v(clki0)"])
-    run = capture_read(time, waves["v(clki0)"], bench.vdd / 2, goal, start, cycles)
+    return capture_read(time, waves["v(clki0)"], bench.vdd / 2, goal, start, cycles), stop
+
+
+def duty_run(bench, tile):
+    """The capture run, and a run settled to SETTLE_TAUS where the tile has not captured."""
+    run, stop = capture_run(bench, tile, f"duty_again_{tile.ratio}")
     if run.locked:
         return run, stop
     bench.say(f"  {tile.ratio}: no capture {CAPTURE_TAUS} tau after injection, "
@@ -153,15 +169,41 @@ def settled_run(bench, tile, name):
     return run, stop
 
 
+def placed_duty(bench, ratio, curves):
+    """Calibration of one ratio placed from one beat run, and its duty once captured. Where
+    the placed code does not capture, the placement is measured again from the predicted centre
+    with the full calibration rounds, and read again with the settled run to fall back on."""
+    tile = blocks.calibrate_tile(bench, ratio, curves, rounds=PLACEMENT_ROUNDS)
+    describe(bench, tile)
+    if tile.cal_fail:
+        return tile, None, None
+    run, stop = capture_run(bench, tile)
+    if run.locked:
+        return tile, run, stop
+    bench.say(f"  {ratio}: range {tile.range_code} code {tile.centre_code} has not captured "
+              f"{CAPTURE_TAUS} tau after injection, placement measured again there")
+    again = blocks.calibrate_tile(bench, ratio, curves, code=tile.centre_code, label="again_")
+    describe(bench, again)
+    if again.cal_fail:
+        return again, None, None
+    if (again.range_code, again.centre_code) == (tile.range_code, tile.centre_code):
+        bench.say(f"  {ratio}: the same code again, run to {SETTLE_TAUS} tau")
+        run, stop = settled_run(bench, again, "duty_long")
+    else:
+        run, stop = duty_run(bench, again)
+    return again, run, stop
+
+
 def run_duty(bench, settled=False):
-    tiles = calibrate_ratios(bench)
-    lowest, highest, differences = [], [], []
-    failed = [ratio for ratio, tile in tiles.items() if tile.cal_fail]
-    for ratio, tile in tiles.items():
+    curves = blocks.TileCurves()
+    blocks.range_curves(bench, curves)
+    lowest, highest, differences, failed = [], [], [], []
+    for ratio in blocks.RATIOS:
+        tile, run, stop = placed_duty(bench, ratio, curves)
         if tile.cal_fail:
             bench.say(f"{ratio}: calibration finds no code that locks in this sample")
+            failed.append(ratio)
             continue
-        run, stop = duty_run(bench, tile)
         if not run.locked:
             raise RuntimeError(f"{ratio}: range {tile.range_code} code {tile.centre_code}, the "
                                "calibrated code, does not lock in this sample")
@@ -192,25 +234,25 @@ def run_duty(bench, settled=False):
 
 # runt bench
 
-def runt_starts(first):
-    """Start of each segment: the initial lock, then the twelve changes."""
-    return [0.0] + [first + index * RUNT_CHANGE for index in range(len(RUNT_ORDER) - 1)]
+def runt_starts(first, order):
+    """Start of each segment of a chain: the initial lock, then its changes."""
+    return [0.0] + [first + index * RUNT_CHANGE for index in range(len(order) - 1)]
 
 
-def runt_deck(bench, settings, first):
-    """The tile stepped through all twelve ratio changes by its own DAC and range inputs, each
-    bit a PWL level through 200 ohm."""
+def runt_deck(bench, settings, first, order, title):
+    """The tile stepped through one chain of ratio changes by its own DAC and range inputs,
+    each bit a PWL level through 200 ohm."""
     step = 1 / (blocks.STEPS_PER_CYCLE * blocks.VCO_HZ)
-    starts = runt_starts(first)
+    starts = runt_starts(first, order)
     stop = starts[-1] + RUNT_CHANGE
     ends = starts[1:] + [stop]
-    lines = [bench.preamble("runt through twelve ratio changes"), "vip vdd 0 {vdd}",
+    lines = [bench.preamble(f"runt through ratio changes {' '.join(order)}"), "vip vdd 0 {vdd}",
              clock_source("clk960", 1 / blocks.VCO_HZ), "croute clk960 0 100f",
              blocks.bias_instance(0)]
     for bit in range(10):
         name = f"dac{bit}" if bit < 8 else f"rng{bit - 8}"
         points = []
-        for ratio, start, end in zip(RUNT_ORDER, starts, ends):
+        for ratio, start, end in zip(order, starts, ends):
             range_code, code = settings[ratio]
             value = "{vdd}" if (code | range_code << 8) >> bit & 1 else "0"
             points += [f"{start:.6g} {value}", f"{end - 100e-12:.6g} {value}"]
@@ -230,7 +272,7 @@ def runt_deck(bench, settings, first):
         "option numdgt=12",
         "save v(clki0) v(clkq0)",
         "run",
-        "wrdata runt.txt v(clki0) v(clkq0)",
+        f"wrdata {title}.txt v(clki0) v(clkq0)",
         ".endc\n.end\n",
     ]
     return "\n".join(lines)
@@ -255,39 +297,49 @@ def centred_range(tile):
     return tile.lock.low + moved, tile.lock.high + moved
 
 
-def runt_first(tau, spent):
-    """Initial lock long enough to settle from the worst phase, shortened to what the budget
-    leaves after the calibration, but never below frequency capture."""
-    changes = (len(RUNT_ORDER) - 1) * RUNT_CHANGE
-    left = RUNT_BUDGET - spent - changes
-    return min(RUNT_CHANGE, SETTLE_TAUS * tau, max(CAPTURE_TAUS * tau, left))
+def runt_firsts(taus, spent):
+    """Initial lock of each chain, long enough to settle from the worst phase, shortened to its
+    share of what the budget leaves after the calibration, but never below frequency capture."""
+    changes = sum(len(order) - 1 for order in RUNT_CHAINS) * RUNT_CHANGE
+    share = (RUNT_BUDGET - spent - changes) / len(RUNT_CHAINS)
+    return [min(RUNT_CHANGE, SETTLE_TAUS * tau, max(CAPTURE_TAUS * tau, share)) for tau in taus]
 
 
 def run_runt(bench):
     tiles = calibrate_ratios(bench)
-    first = runt_first(adler_tau(tiles[RUNT_ORDER[0]].lock), bench.simulated["tile"])
+    firsts = runt_firsts([adler_tau(tiles[order[0]].lock) for order in RUNT_CHAINS],
+                         bench.simulated["tile"])
     settings = {ratio: (tile.range_code, tile.centre_code) for ratio, tile in tiles.items()}
-    starts = runt_starts(first)
-    stop = starts[-1] + RUNT_CHANGE
-    bench.say(f"runt run: {first * 1e9:.0f} ns of initial lock at {RUNT_ORDER[0]}, then twelve "
-              f"changes of {RUNT_CHANGE * 1e9:.0f} ns, {stop * 1e9:.0f} ns in all")
-    bench.simulate("runt", runt_deck(bench, settings, first))
-    time, waves = measure.read_wrdata(bench.folder / "runt.txt", ["v(clki0)", "v(clkq0)"])
-    narrowest = min(measure.narrowest_pulse(time, waves[name], bench.vdd, first - 20e-9)
-                    for name in ("v(clki0)", "v(clkq0)"))
-    figure("min_pulse_ps", narrowest * 1e12)
+    decks = []
+    for index, (order, first) in enumerate(zip(RUNT_CHAINS, firsts)):
+        stop = runt_starts(first, order)[-1] + RUNT_CHANGE
+        bench.say(f"runt chain {index}: {first * 1e9:.0f} ns of initial lock at {order[0]}, "
+                  f"then {len(order) - 1} changes of {RUNT_CHANGE * 1e9:.0f} ns, "
+                  f"{stop * 1e9:.0f} ns in all")
+        decks.append((f"runt{index}", runt_deck(bench, settings, first, order, f"runt{index}")))
+    bench.simulate_all(decks)
 
-    rises = measure.crossings(time, waves["v(clki0)"], bench.vdd / 2, "rise")
-    outside = 0
-    for index, (ratio, end) in enumerate(zip(RUNT_ORDER[1:], starts[2:] + [stop]), 1):
-        frequency = window_frequency(rises, end, RUNT_READ, blocks.PATTERN[ratio])
-        low, high = centred_range(tiles[ratio])
-        inside = low < frequency < high
-        outside += not inside
-        bench.say(f"change {index} to {ratio}: {frequency / 1e6:.2f} MHz over the last "
-                  f"{RUNT_READ * 1e9:.0f} ns, range {low / 1e6:.2f} to {high / 1e6:.2f} MHz"
-                  + ("" if inside else ", outside"))
-        figure(f"last_mhz_{index}", frequency / 1e6)
+    narrowest, outside, change = math.inf, 0, 0
+    for (title, _), order, first in zip(decks, RUNT_CHAINS, firsts):
+        time, waves = measure.read_wrdata(bench.folder / f"{title}.txt",
+                                          ["v(clki0)", "v(clkq0)"])
+        narrowest = min([narrowest] + [
+            measure.narrowest_pulse(time, waves[name], bench.vdd, first - 20e-9)
+            for name in ("v(clki0)", "v(clkq0)")])
+        starts = runt_starts(first, order)
+        stop = starts[-1] + RUNT_CHANGE
+        rises = measure.crossings(time, waves["v(clki0)"], bench.vdd / 2, "rise")
+        for before, ratio, end in zip(order, order[1:], starts[2:] + [stop]):
+            change += 1
+            frequency = window_frequency(rises, end, RUNT_READ, blocks.PATTERN[ratio])
+            low, high = centred_range(tiles[ratio])
+            inside = low < frequency < high
+            outside += not inside
+            bench.say(f"change {change}, {before} to {ratio}: {frequency / 1e6:.2f} MHz over "
+                      f"the last {RUNT_READ * 1e9:.0f} ns, range {low / 1e6:.2f} to "
+                      f"{high / 1e6:.2f} MHz" + ("" if inside else ", outside"))
+            figure(f"last_mhz_{change}", frequency / 1e6)
+    figure("min_pulse_ps", narrowest * 1e12)
     figure("changes_outside_range", outside)
 
 
@@ -299,11 +351,14 @@ def main():
     arguments = parser.parse_args()
     bench = Bench(arguments.bench)
     bench.say(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
-    if arguments.bench == "duty":
-        run_duty(bench, arguments.settled)
-    else:
-        {"divider": run_divider, "runt": run_runt}[arguments.bench](bench)
-    bench.report_time()
+    try:
+        if arguments.bench == "duty":
+            run_duty(bench, arguments.settled)
+        else:
+            {"divider": run_divider, "runt": run_runt}[arguments.bench](bench)
+    finally:
+        # the counts of a bench that fails are printed too
+        bench.report_time()
 
 
 if __name__ == "__main__":

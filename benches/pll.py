@@ -133,13 +133,6 @@ def divider_start(prefix, vdd):
 
 # tile start
 
-def tile_kick_at(instance, delay):
-    """Start a tile ring with 90 fC across its I outputs at `delay`, the kick of
-    blocks.tile_kick with its time free, so that the ring's phase can be placed."""
-    return (f"ikick_{instance} {instance}.in {instance}.ip "
-            f"pulse(0 300u {delay:.12g} 50p 50p 0.3n 1)")
-
-
 def tile_averages(instance, vdd):
     return " ".join(f"v({instance}.{node})={vdd / 2:.4g}" for node in blocks.TILE_AVERAGES)
 
@@ -221,7 +214,7 @@ def injection_run(bench, tile):
         clock_source("clk960", 1 / blocks.VCO_HZ),
         "croute clk960 0 100f",
         blocks.tile_instance(0, tile.range_code, tile.centre_code, "clk960", injection=True),
-        tile_kick_at("xtile0", TILE_KICK),
+        blocks.tile_kick("xtile0", TILE_KICK),
         f".ic {tile_averages('xtile0', bench.vdd)}",
         f".tran {step:.4g} {INJECTION_RUN:.6g} 0 {step:.4g}",
         ".control",
@@ -303,7 +296,7 @@ def loop_deck(bench, title, setting, tile, reference, release, stop, save, kick,
         "* route from the PLL to the tile",
         "croute clk960 0 100f",
         "* tile kicked, and injection enabled once its ring runs",
-        tile_kick_at("xtile", kick),
+        blocks.tile_kick("xtile", kick),
         f"vinj injsrc 0 pwl(0 0 {enable:.12g} 0 {enable + 100e-12:.12g} {{vdd}})",
         "rinj injsrc inj 200",
         f"xtile clk960 {bits(tile.centre_code, 8)} {bits(tile.range_code, 2)} "
@@ -470,13 +463,17 @@ def loop_timeline(fb_edges, static, locked=CYCLES_LOCKED, after=CYCLES_STEP, spa
                 stop=last + STOP_MARGIN)
 
 
-def transistor_run(bench, setting, tile, alignment, injection, params, locked=CYCLES_LOCKED,
+def pump_static(params):
+    """Static offset of the pump's measured current mismatch alone."""
+    return params.t_reset * (params.icp_dn - params.icp_up) / params.icp_up
+
+
+def transistor_run(bench, setting, tile, alignment, injection, static, locked=CYCLES_LOCKED,
                    after=CYCLES_STEP, span=LOOP_SPAN):
     """The whole loop from lock: the preset and the reference from the PLL's blocks alone, the
-    tile kicked so that it starts where it locks on the bench clock, CYCLES_LOCKED reference
-    cycles in lock once the tile has settled, then CYCLES_STEP cycles after a 1 ns advance of
-    the reference."""
-    static = params.t_reset * (params.icp_dn - params.icp_up) / params.icp_up
+    reference `static` after the feedback at the release, the tile kicked so that it starts
+    where it locks on the bench clock, CYCLES_LOCKED reference cycles in lock once the tile
+    has settled, then CYCLES_STEP cycles after a 1 ns advance of the reference."""
     times = loop_timeline(alignment["fb_edges"], static, locked, after, span)
     release = times["release_edge"] - RELEASE_MARGIN
 
@@ -751,10 +748,13 @@ def run_loop(bench):
     figure("tile_free_mhz", tile.free_hz / 1e6)
 
     alignment = vco_alignment(bench, setting)
-    times = transistor_run(bench, setting, tile, alignment, injection, params)
+    # The detector, pump and filter settle to a static offset of their own (36 ps at slow,
+    # against 0.4 ps from the pump's mismatch alone), and the loop placed elsewhere spent its
+    # window moving there (doc/failures/loop-static_offset_placement.md).
+    settling = settling_run(bench, setting, params)
+    times = transistor_run(bench, setting, tile, alignment, injection, settling["static"])
     transistor = transistor_figures(bench, times)
     transistor.update(preset=alignment["vctrl"], table_offset=alignment["table_offset"])
-    settling = settling_run(bench, setting, params)
     figure("lock_error_ps", max(transistor["lock_error"], settling["lock_error"]) * 1e12)
     model_agreement(bench, params, setting, transistor, settling)
 
@@ -768,8 +768,8 @@ def run_long(bench):
     injection = injection_run(bench, tile)
     alignment = vco_alignment(bench, setting)
     span = VCO_RUN + (LONG_CYCLES + SETTLE_CHECK + 2) * REF_PERIOD
-    times = transistor_run(bench, setting, tile, alignment, injection, params, locked=0,
-                           after=LONG_CYCLES, span=span)
+    times = transistor_run(bench, setting, tile, alignment, injection, pump_static(params),
+                           locked=0, after=LONG_CYCLES, span=span)
     long_figures(bench, times["release"], times["stop"])
 
 

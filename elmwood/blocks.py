@@ -371,13 +371,15 @@ FREE_RETRIES = 2
 UNIT_BASE = 240
 
 
-def tile_kick(index):
-    """Start the ring with 90 fC across its I outputs.
+def tile_kick(instance="xtile0", delay=0.1e-9):
+    """Start a tile ring with 90 fC across its I outputs at `delay`.
 
     An initial condition on a ring node moves the bias nodes with it in the operating point, and
     the frequency then creeps by about 0.1% over the next 50 ns; a charge kick leaves them alone
-    and the frequency is within a few hundred ppm from the fourth cycle on."""
-    return f"ikick{index} xtile{index}.in xtile{index}.ip pulse(0 300u 0.1n 50p 50p 0.3n 1)"
+    and the frequency is within a few hundred ppm from the fourth cycle on. The loop bench moves
+    the kick to place the ring's phase."""
+    return (f"ikick_{instance} {instance}.in {instance}.ip "
+            f"pulse(0 300u {delay:.12g} 50p 50p 0.3n 1)")
 
 
 def free_span(expected):
@@ -406,7 +408,7 @@ def free_deck(bench, title, range_code, code, stop):
         "vip vdd 0 {vdd}",
         clock_source("clk960", 1 / VCO_HZ),
         tile_instance(0, range_code, code, "clk960", injection=False),
-        tile_kick(0),
+        tile_kick(),
         f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         ".control",
         "set wr_singlescale",
@@ -684,7 +686,7 @@ def lock_range(bench, name, range_code, code, ratio, free, detuning=DETUNING, at
             clock_source("clk960", 1 / clock),
             "croute clk960 0 100f",
             tile_instance(0, range_code, code, "clk960", injection=True, enable_at=enable),
-            tile_kick(0),
+            tile_kick(),
             f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
             ".control",
             "set wr_singlescale",
@@ -762,15 +764,17 @@ def range_curves(bench, curves):
         curves[range_code] = TileCurve(bench, range_code, {sequence.DAC_START: frequency})
 
 
-def calibrate_tile(bench, ratio, curves):
+def calibrate_tile(bench, ratio, curves, rounds=CENTRE_ROUNDS, code=None, label=""):
     """The calibration rule on transistors, for one ratio.
 
     Counts with injection off come from the measured curve of each range: code 128 of every
     range, then the codes that straddle the target. Whether a code locks comes from the Adler
-    picture of a locking range that a beat run measures, first at the code where the shifts
-    measured so far (SHIFT_GUESS before any) would centre the range and then at each predicted centre
-    code until the prediction stays within CENTRE_TOLERANCE codes of the code measured,
-    because the range's offset from the free-running frequency changes along the DAC.
+    picture of a locking range that a beat run measures, first at `code`, or where none is
+    given at the code where the shifts measured so far (SHIFT_GUESS before any) would centre
+    the range, and then, up to `rounds` beat runs in all, at each predicted centre code until
+    the prediction stays within CENTRE_TOLERANCE codes of the code measured, because the
+    range's offset from the free-running frequency changes along the DAC. `label` keeps the
+    run names of a second call apart.
     """
     goal = target(ratio)
     range_curves(bench, curves)
@@ -785,15 +789,22 @@ def calibrate_tile(bench, ratio, curves):
     curve = curves[free.range]
 
     # measure the range near the guessed centre, then again at each predicted centre
-    guess = curves.shift_guess() if isinstance(curves, TileCurves) else SHIFT_GUESS
-    code = int(round(curve.code_for(goal - guess)))
+    if code is None:
+        code = int(round(curve.code_for(goal - curves.shift_guess())))
     code = min(max(code, 0), CODES - 1)
-    for attempt in range(CENTRE_ROUNDS):
-        lock = lock_range(bench, f"range_{ratio}_{attempt}", free.range, code, ratio, curve(code))
+    if rounds < 1:
+        raise ValueError(f"calibration needs at least one beat run, {rounds} asked")
+    for attempt in range(rounds):
+        lock = lock_range(bench, f"range_{label}{ratio}_{attempt}", free.range, code, ratio,
+                          curve(code))
         curve.put(code, lock.free)
         result = sequence.calibrate(count_free, adler_locks(curves, lock, code, goal),
                                     goal / 1e6, ranges=RANGES)
         if result.cal_fail or abs(result.centre_code - code) <= CENTRE_TOLERANCE:
+            break
+        if attempt == rounds - 1:
+            bench.say(f"  {ratio}: centre placed at code {result.centre_code}, "
+                      f"{result.centre_code - code:+d} from code {code}, from this beat run")
             break
         bench.say(f"  {ratio}: centre predicted at code {result.centre_code}, "
                   f"{result.centre_code - code:+d} from code {code}, measured again there")
@@ -802,7 +813,7 @@ def calibrate_tile(bench, ratio, curves):
     centre = result.free_code if result.cal_fail else result.centre_code
     if result.cal_fail:
         bench.say(f"  {ratio}: calibration fails, the free-running code {centre} stands in")
-    elif isinstance(curves, TileCurves):
+    else:
         curves.shifts.append(lock.shift)
     return TileSetting(ratio, result.range, result.free_code, centre,
                        0 if result.cal_fail else result.width, result.cal_fail,

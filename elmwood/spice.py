@@ -13,6 +13,16 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4")
 WORKERS = 2
 
+
+def workers():
+    """ngspice runs to start at once: WORKERS while the machine has a core free for each, else
+    one. Sixteen runs of one tile deck on 8 cores took 1.55 times the CPU of eight (73.7 against
+    47.6 s each), so a second run only pays where a core would otherwise stand idle, as at the
+    end of a sign-off run. The results do not depend on it."""
+    load = os.getloadavg()[0]
+    cores = os.cpu_count() or 1
+    return WORKERS if load + WORKERS <= cores else 1
+
 # simulated transistor time, by what a deck holds
 ACCOUNTS = {
     "loop": "whole loop",
@@ -124,9 +134,9 @@ class Bench:
         return log
 
     def simulate_all(self, decks, may_fail=()):
-        """Run small decks two at a time. A bench of many oscillators in one deck is far slower,
-        because every oscillator's edges then limit the common time step."""
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        """Run small decks up to two at a time (see workers). A bench of many oscillators in one
+        deck is far slower, because every oscillator's edges then limit the common time step."""
+        with ThreadPoolExecutor(max_workers=workers()) as pool:
             return list(pool.map(lambda item: self.simulate(*item, may_fail=may_fail), decks))
 
     @contextmanager

@@ -137,3 +137,10 @@ def test_simulated_time_fails_on_an_unknown_deck():
         spice.simulated_time("xfoo a something\n.tran 1p 10n\n")
     with pytest.raises(ValueError):
         spice.simulated_time("xtile0 a tile_top\n.tran 20p garbled\n")
+
+
+@pytest.mark.parametrize("load, expected", [(0.0, 2), (6.0, 2), (6.5, 1), (15.8, 1)])
+def test_second_run_only_on_a_free_core(monkeypatch, load, expected):
+    monkeypatch.setattr(spice.os, "getloadavg", lambda: (load, 0.0, 0.0))
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 8)
+    assert spice.workers() == expected

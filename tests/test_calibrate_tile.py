@@ -47,8 +47,13 @@ def tile(monkeypatch, slope):
         return blocks.LockRange(free + shift - 6e6, free + shift + 6e6, 1, free)
 
     monkeypatch.setattr(blocks, "lock_range", lock_range)
-    curves = {0: Curve(200), 1: Curve(300), 2: Curve(400), 3: Curve(700)}
-    return curves, measured
+    return curves_of({0: Curve(200), 1: Curve(300), 2: Curve(400), 3: Curve(700)}), measured
+
+
+def curves_of(by_range):
+    curves = blocks.TileCurves()
+    curves.update(by_range)
+    return curves
 
 
 def test_centre_follows_a_moving_range(monkeypatch):
@@ -82,9 +87,30 @@ def test_range_falling_with_code_moves_the_centre_up(monkeypatch):
     assert setting.centre_code == 161
 
 
+def test_one_round_places_the_centre_from_the_first_beat_run(monkeypatch):
+    # the first beat run at 167 predicts 172 (see above); with one round it stands
+    curves, measured = tile(monkeypatch, slope=0.5)
+    setting = blocks.calibrate_tile(Bench(), "5_3", curves, rounds=1)
+    assert measured == [(2, 167)]
+    assert setting.centre_code == 172
+
+
+def test_given_code_takes_the_first_beat_run(monkeypatch):
+    curves, measured = tile(monkeypatch, slope=0.5)
+    setting = blocks.calibrate_tile(Bench(), "5_3", curves, code=172)
+    assert measured == [(2, 172)]
+    assert setting.centre_code == 170
+
+
+def test_no_beat_run_fails(monkeypatch):
+    curves, _ = tile(monkeypatch, slope=0.0)
+    with pytest.raises(ValueError, match="at least one beat run"):
+        blocks.calibrate_tile(Bench(), "5_3", curves, rounds=0)
+
+
 def test_target_below_every_range_fails(monkeypatch):
     _, measured = tile(monkeypatch, slope=0.0)
-    curves = {index: Curve(1000 + 300 * index) for index in range(4)}
+    curves = curves_of({index: Curve(1000 + 300 * index) for index in range(4)})
     setting = blocks.calibrate_tile(Bench(), "5_3", curves)
     assert setting.cal_fail
     assert setting.codes_locking == 0
@@ -135,13 +161,11 @@ def test_tile_start_kicks_the_ring_and_settles_the_duty_loop():
 def test_later_ratio_starts_from_the_shift_measured_before(monkeypatch):
     # 5/3 measures a shift of 8 MHz; 4/3 then places its first beat run at 700 + c + 8 = 720,
     # code 12, where the default guess of 9 MHz would place it at code 11
-    plain, measured = tile(monkeypatch, slope=0.0)
-    curves = blocks.TileCurves()
-    curves.update(plain)
+    curves, measured = tile(monkeypatch, slope=0.0)
+    blocks.calibrate_tile(Bench(), "4_3", curves_of(curves))
+    assert measured[-1] == (3, 11)
     blocks.calibrate_tile(Bench(), "5_3", curves)
     assert curves.shifts == [pytest.approx(8e6)]
     setting = blocks.calibrate_tile(Bench(), "4_3", curves)
-    assert measured == [(2, 167), (3, 12)]
+    assert measured[1:] == [(2, 167), (3, 12)]
     assert setting.centre_code == 12
-    blocks.calibrate_tile(Bench(), "4_3", plain)
-    assert measured[-1] == (3, 11)

@@ -138,10 +138,10 @@ def decks(monkeypatch):
         np.loadtxt(path, skiprows=1)[:, 0], {"v(clki0)": np.loadtxt(path, skiprows=1)[:, 1]}))
 
 
-def test_duty_run_lasts_two_tau_and_the_cycles_read(tmp_path, decks):
+def test_capture_run_lasts_two_tau_and_the_cycles_read(tmp_path, decks):
     bench = Bench(tmp_path, [clock(1 / GOAL, [49.0], count=200)])
     setting = tile(width=10e6)
-    run, stop = divider.duty_run(bench, setting)
+    run, stop = divider.capture_run(bench, setting)
     expected = blocks.INJECTION_DELAY + 2 * 31.831e-9 + 26 / GOAL
     assert stop == pytest.approx(expected, rel=1e-4)
     assert bench.stops == [pytest.approx(expected, rel=1e-4)]
@@ -165,10 +165,12 @@ def test_duty_run_without_capture_runs_to_settle(tmp_path, decks, monkeypatch):
 
 # worst of the ratios
 
-def duty_sample(monkeypatch, runs):
-    tiles = {ratio: tile(ratio=ratio) for ratio in runs}
-    monkeypatch.setattr(divider, "calibrate_ratios", lambda bench: tiles)
-    monkeypatch.setattr(divider, "duty_run", lambda bench, setting: (runs[setting.ratio], 1e-7))
+def duty_sample(monkeypatch, runs, tiles=None):
+    """Every ratio placed and read; a ratio not given locks at 50%."""
+    tiles = tiles or {ratio: tile(ratio=ratio) for ratio in blocks.RATIOS}
+    monkeypatch.setattr(blocks, "range_curves", lambda bench, curves: None)
+    monkeypatch.setattr(divider, "placed_duty", lambda bench, ratio, curves: (
+        tiles[ratio], runs.get(ratio, blocks.TileRun(True, [], None, 50.0, 50.0)), 1e-7))
 
 
 def printed(text):
@@ -198,15 +200,68 @@ def test_sample_that_does_not_lock_fails(monkeypatch):
 
 def test_sample_whose_calibration_fails_fails_after_the_others(monkeypatch, capsys):
     runs = {"5_3": blocks.TileRun(True, [], None, 49.0, 51.0)}
-    tiles = {"4_3": blocks.TileSetting("4_3", 3, 255, 255, 0, True, tile().lock, 2e6, 709e6),
-             "5_3": tile(ratio="5_3")}
-    monkeypatch.setattr(divider, "calibrate_ratios", lambda bench: tiles)
-    monkeypatch.setattr(divider, "duty_run", lambda bench, setting: (runs[setting.ratio], 1e-7))
+    tiles = {ratio: tile(ratio=ratio) for ratio in blocks.RATIOS}
+    tiles["4_3"] = blocks.TileSetting("4_3", 3, 255, 255, 0, True, tile().lock, 2e6, 709e6)
+    duty_sample(monkeypatch, runs, tiles)
     with pytest.raises(RuntimeError, match="no code that locks at 4_3"):
         divider.run_duty(SimpleNamespace(say=print))
     figures = printed(capsys.readouterr().out)
     assert figures["duty_min_5_3_pct"] == 49.0
     assert "duty_min_pct" not in figures
+
+
+# placement from one beat run
+
+def placement(monkeypatch, captured, centres):
+    """Calibration that places the centre at each of `centres` in turn, and a capture run that
+    captures as `captured` says; the calls are returned."""
+    calls = []
+
+    def calibrate_tile(bench, ratio, curves, rounds=blocks.CENTRE_ROUNDS, code=None, label=""):
+        calls.append(("calibrate", rounds, code, label))
+        setting = tile(ratio=ratio)
+        setting.centre_code = centres[len([c for c in calls if c[0] == "calibrate"]) - 1]
+        return setting
+
+    def capture_run(bench, setting, title=None):
+        calls.append(("capture", setting.centre_code))
+        return blocks.TileRun(captured, [], None, 49.0, 51.0), 1e-7
+
+    def duty_run(bench, setting):
+        calls.append(("duty", setting.centre_code))
+        return blocks.TileRun(True, [], None, 49.5, 50.5), 2e-7
+
+    def settled_run(bench, setting, name):
+        calls.append(("settled", setting.centre_code))
+        return blocks.TileRun(True, [], None, 49.6, 50.4), 3e-7
+
+    monkeypatch.setattr(blocks, "calibrate_tile", calibrate_tile)
+    monkeypatch.setattr(divider, "capture_run", capture_run)
+    monkeypatch.setattr(divider, "duty_run", duty_run)
+    monkeypatch.setattr(divider, "settled_run", settled_run)
+    return calls
+
+
+def test_placement_from_one_beat_run_that_captures(monkeypatch):
+    calls = placement(monkeypatch, True, [131])
+    setting, run, stop = divider.placed_duty(SimpleNamespace(say=print), "5_3", {})
+    assert calls == [("calibrate", 1, None, ""), ("capture", 131)]
+    assert (run.duty_min, stop) == (49.0, 1e-7)
+
+
+def test_placement_that_does_not_capture_is_measured_again(monkeypatch):
+    calls = placement(monkeypatch, False, [131, 133])
+    setting, run, stop = divider.placed_duty(SimpleNamespace(say=print), "5_3", {})
+    assert calls == [("calibrate", 1, None, ""), ("capture", 131),
+                     ("calibrate", blocks.CENTRE_ROUNDS, 131, "again_"), ("duty", 133)]
+    assert setting.centre_code == 133 and run.duty_min == 49.5
+
+
+def test_placement_measured_again_at_the_same_code_runs_to_settle(monkeypatch):
+    calls = placement(monkeypatch, False, [131, 131])
+    setting, run, stop = divider.placed_duty(SimpleNamespace(say=print), "5_3", {})
+    assert calls[-1] == ("settled", 131)
+    assert run.duty_min == 49.6
 
 
 # runt run
@@ -237,19 +292,27 @@ def test_range_moves_with_the_centre_code(moved):
     assert (low, high) == (pytest.approx(567e6 + moved), pytest.approx(577e6 + moved))
 
 
-def test_runt_deck_steps_the_codes_after_the_first_segment():
+def test_chains_hold_every_ratio_change_once():
+    pairs = [pair for order in divider.RUNT_CHAINS for pair in zip(order, order[1:])]
+    assert len(pairs) == 12
+    assert set(pairs) == {(a, b) for a in blocks.RATIOS for b in blocks.RATIOS if a != b}
+
+
+@pytest.mark.parametrize("order", divider.RUNT_CHAINS)
+def test_runt_deck_steps_the_codes_after_the_first_segment(order):
     settings = {"2": (1, 140), "4_3": (3, 171), "3_2": (3, 80), "5_3": (2, 120)}
     bench = SimpleNamespace(preamble=lambda title: f"* {title}", vdd=VDD)
-    deck = divider.runt_deck(bench, settings, 150e-9)
+    deck = divider.runt_deck(bench, settings, 150e-9, order, "runt0")
     stop = float(re.search(r"^\.tran \S+ (\S+)", deck, re.M).group(1))
-    assert stop == pytest.approx(150e-9 + 12 * 250e-9)
+    assert stop == pytest.approx(150e-9 + 6 * 250e-9)
+    assert "wrdata runt0.txt" in deck
 
     def level(name, instant):
         points = re.search(rf"^v{name} \S+ 0 pwl\((.*)\)", deck, re.M).group(1).split()
         pairs = [(float(time), value) for time, value in zip(points[::2], points[1::2])]
         return [value for time, value in pairs if time <= instant][-1] == "{vdd}"
 
-    for index, ratio in enumerate(divider.RUNT_ORDER):
+    for index, ratio in enumerate(order):
         instant = (0 if index == 0 else 150e-9 + (index - 1) * 250e-9) + 1e-9
         range_code, code = settings[ratio]
         word = sum(level(f"dac{bit}", instant) << bit for bit in range(8))
@@ -257,29 +320,32 @@ def test_runt_deck_steps_the_codes_after_the_first_segment():
         assert word == code | range_code << 8, (index, ratio)
 
 
-def test_first_segment_settles_when_the_budget_allows():
-    assert divider.runt_first(20e-9, 1.0e-6) == pytest.approx(144e-9)
+def test_first_segments_settle_when_the_budget_allows():
+    assert divider.runt_firsts([20e-9, 30e-9], 0.8e-6) == [pytest.approx(144e-9),
+                                                           pytest.approx(216e-9)]
 
 
-def test_first_segment_shortens_to_the_budget_left():
-    # 4.5 us less 1.4 us of calibration and 3 us of changes leaves 100 ns
-    assert divider.runt_first(20e-9, 1.4e-6) == pytest.approx(100e-9)
+def test_first_segments_share_the_budget_left():
+    # 4.5 us less 1.3 us of calibration and 3 us of changes leaves 100 ns for each chain
+    assert divider.runt_firsts([20e-9, 30e-9], 1.3e-6) == [pytest.approx(100e-9)] * 2
 
 
-def test_first_segment_keeps_frequency_capture():
-    assert divider.runt_first(20e-9, 1.6e-6) == pytest.approx(40e-9)
-    assert divider.runt_first(50e-9, 0.5e-6) == pytest.approx(250e-9)
+def test_first_segments_keep_frequency_capture():
+    assert divider.runt_firsts([20e-9, 30e-9], 1.6e-6) == [pytest.approx(40e-9),
+                                                           pytest.approx(60e-9)]
+    assert divider.runt_firsts([50e-9, 10e-9], 0.5e-6) == [pytest.approx(250e-9),
+                                                           pytest.approx(72e-9)]
 
 
 def test_each_ratio_is_calibrated_with_the_shifts_before_it(monkeypatch):
     seen = []
 
-    def calibrate_tile(bench, ratio, curves):
-        seen.append((ratio, type(curves).__name__))
+    def calibrate_tile(bench, ratio, curves, rounds=blocks.CENTRE_ROUNDS):
+        seen.append((ratio, type(curves).__name__, rounds))
         return tile(ratio=ratio)
 
     monkeypatch.setattr(blocks, "range_curves", lambda bench, curves: None)
     monkeypatch.setattr(blocks, "calibrate_tile", calibrate_tile)
     tiles = divider.calibrate_ratios(SimpleNamespace(say=print))
     assert list(tiles) == list(blocks.RATIOS)
-    assert seen == [(ratio, "TileCurves") for ratio in blocks.RATIOS]
+    assert seen == [(ratio, "TileCurves", 1) for ratio in blocks.RATIOS]

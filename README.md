@@ -79,8 +79,10 @@ figures. Benches share no results and read no other bench's log.
   own free-running frequency first, then enables the injection with the bench clock putting the
   target 15 MHz below it, and 40 ns later reads the swing of the tile's frequency, which lies
   between the two edges of its range (Adler). The first beat run sits where the centre shifts
-  measured before it (9 MHz before any) would centre the range, and the range is measured again
-  at the predicted centre only when that lies more than two codes from the code measured.
+  measured before it (9 MHz before any) would centre the range. The divider, model and loop
+  benches measure the range again at the predicted centre when that lies more than two codes
+  from the code measured. The duty and runt benches place the centre from the first beat run,
+  and the run at that code shows whether it locks.
 - The gain bench (gain) runs the band search, the tuning curve of the chosen band, the pump
   currents, R, C1 and C2 and the PFD's reset time, and the model's margin and bandwidth with the
   sampling delay. It is the shortest bench that shows a fault of the pump or the filter, so the
@@ -92,12 +94,13 @@ figures. Benches share no results and read no other bench's log.
   noise by source.
 - The loop bench (loop) runs the whole transistor loop at divide-by 5/3 from lock, with the tile
   at its centred code. The reference is placed on the feedback edges that the VCO and the
-  feedback divider alone give at the preset control voltage. After the tile has settled, 20
+  feedback divider alone give at the preset control voltage, at the static offset to which the
+  PFD, pump and filter of the settling run settle. After the tile has settled, 20
   reference cycles in lock (240 tile cycles, loop.tile_cycles_window) give the lock error, the
   tile's count and walk, the deterministic jitter, the power and the residual frequency, and then
-  the reference is advanced by 1 ns for 5 more cycles. A settling run of 144 reference cycles
-  follows, with the PFD, pump and filter on transistors and a phase integrator fitted to the
-  measured tuning curve in place of the oscillator and dividers. The model is started from the
+  the reference is advanced by 1 ns for 5 more cycles. The settling run, which comes first,
+  lasts 144 reference cycles with the PFD, pump and filter on transistors and a phase integrator
+  fitted to the measured tuning curve in place of the oscillator and dividers. The model is started from the
   static offset and residual frequency that the transistor run measured, and
   loop.model_error_pct is the largest relative difference in the transistor run's step response,
   the settling run's undershoot and its settling time.
@@ -107,11 +110,13 @@ figures. Benches share no results and read no other bench's log.
   and a lock check of the centre code with its TIE.
 - The duty bench (duty) runs at slow in each of 16 mismatch samples. Each sample calibrates its
   own tile at every ratio by the rule above and runs its centre code at the nominal clock, which
-  gives the duty of every tile cycle read once the tile has captured the frequency. A sample
-  whose tile locks at no code it tries fails the bench.
+  gives the duty of every tile cycle read once the tile has captured the frequency. Where the
+  code placed from one beat run has not captured, the range is measured again there and the
+  code read again. A sample whose tile locks at no code it tries fails the bench.
 - The runt bench (runt) calibrates the tile at slow at every ratio, then steps it through the
   twelve ratio changes at those centred codes through its real control inputs, and prints the
-  narrowest pulse and the tile's frequency over the last 50 ns of each change.
+  narrowest pulse and the tile's frequency over the last 50 ns of each change. The changes run
+  as two chains of six, each from its own initial lock, side by side.
 
 The logic bench (logic, tb/run.py) runs the SystemVerilog logic on Icarus under cocotb, with the
 model standing in for the analog side (tb/plant.py). The feedback runs at the frequency of the
