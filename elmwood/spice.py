@@ -5,7 +5,7 @@ import re
 import subprocess
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -14,14 +14,16 @@ KIT_CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4")
 WORKERS = 2
 
 
-def workers():
-    """ngspice runs to start at once: WORKERS while the machine has a core free for each, else
-    one. Sixteen runs of one tile deck on 8 cores took 1.55 times the CPU of eight (73.7 against
-    47.6 s each), so a second run only pays where a core would otherwise stand idle, as at the
-    end of a sign-off run. The results do not depend on it."""
-    load = os.getloadavg()[0]
-    cores = os.cpu_count() or 1
-    return WORKERS if load + WORKERS <= cores else 1
+LOAD_POLL = 5
+
+
+def core_free():
+    """Whether the machine has a core free for one more ngspice run. Sixteen runs of one tile
+    deck on 8 cores took 1.55 times the CPU of eight (73.7 against 47.6 s each, runs cpu16 and
+    cpu8), so a second run only pays where a core would otherwise stand idle, as at the end of a
+    sign-off run. The results do not depend on it."""
+    return os.getloadavg()[0] + 1 <= (os.cpu_count() or 1)
+
 
 # simulated transistor time, by what a deck holds
 ACCOUNTS = {
@@ -134,10 +136,22 @@ class Bench:
         return log
 
     def simulate_all(self, decks, may_fail=()):
-        """Run small decks up to two at a time (see workers). A bench of many oscillators in one
-        deck is far slower, because every oscillator's edges then limit the common time step."""
-        with ThreadPoolExecutor(max_workers=workers()) as pool:
-            return list(pool.map(lambda item: self.simulate(*item, may_fail=may_fail), decks))
+        """Run small decks up to WORKERS at a time, starting another beside a running one only on
+        a free core. A bench of many oscillators in one deck is far slower, because every
+        oscillator's edges then limit the common time step."""
+        logs = [None] * len(decks)
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            running = {}
+            for index, (name, deck) in enumerate(decks):
+                while running and (len(running) >= WORKERS or not core_free()):
+                    done, _ = wait(running, timeout=LOAD_POLL, return_when=FIRST_COMPLETED)
+                    for future in done:
+                        logs[running.pop(future)] = future.result()
+                future = pool.submit(self.simulate, name, deck, may_fail=may_fail)
+                running[future] = index
+            for future in list(running):
+                logs[running.pop(future)] = future.result()
+        return logs
 
     @contextmanager
     def section(self, account):

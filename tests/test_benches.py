@@ -139,8 +139,55 @@ def test_simulated_time_fails_on_an_unknown_deck():
         spice.simulated_time("xtile0 a tile_top\n.tran 20p garbled\n")
 
 
-@pytest.mark.parametrize("load, expected", [(0.0, 2), (6.0, 2), (6.5, 1), (15.8, 1)])
-def test_second_run_only_on_a_free_core(monkeypatch, load, expected):
+@pytest.mark.parametrize("load, free", [(0.0, True), (7.0, True), (7.2, False), (15.8, False)])
+def test_core_free_from_the_load(monkeypatch, load, free):
     monkeypatch.setattr(spice.os, "getloadavg", lambda: (load, 0.0, 0.0))
     monkeypatch.setattr(spice.os, "cpu_count", lambda: 8)
-    assert spice.workers() == expected
+    assert spice.core_free() is free
+
+
+def overlap(monkeypatch, free):
+    """Largest number of decks that ran at once, with the machine's cores free or not."""
+    import threading
+    import time
+
+    state = {"now": 0, "most": 0}
+    lock = threading.Lock()
+
+    def simulate(self, name, deck, may_fail=()):
+        with lock:
+            state["now"] += 1
+            state["most"] = max(state["most"], state["now"])
+        time.sleep(0.05)
+        with lock:
+            state["now"] -= 1
+        return f"log of {name}"
+
+    monkeypatch.setattr(spice, "core_free", lambda: free)
+    monkeypatch.setattr(spice, "LOAD_POLL", 0.01)
+    monkeypatch.setattr(spice.Bench, "simulate", simulate)
+    bench = object.__new__(spice.Bench)
+    logs = spice.Bench.simulate_all(bench, [(f"deck{index}", "") for index in range(5)])
+    assert logs == [f"log of deck{index}" for index in range(5)]
+    return state["most"]
+
+
+def test_decks_run_two_at_a_time_on_free_cores(monkeypatch):
+    assert overlap(monkeypatch, True) == 2
+
+
+def test_decks_run_one_at_a_time_on_a_busy_machine(monkeypatch):
+    assert overlap(monkeypatch, False) == 1
+
+
+def test_a_failed_deck_fails_the_batch(monkeypatch):
+    def simulate(self, name, deck, may_fail=()):
+        if name == "deck1":
+            raise RuntimeError("ngspice failed on deck1")
+        return name
+
+    monkeypatch.setattr(spice, "core_free", lambda: True)
+    monkeypatch.setattr(spice.Bench, "simulate", simulate)
+    bench = object.__new__(spice.Bench)
+    with pytest.raises(RuntimeError, match="deck1"):
+        spice.Bench.simulate_all(bench, [(f"deck{index}", "") for index in range(3)])
