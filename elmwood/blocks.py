@@ -369,7 +369,6 @@ FREE_FLOOR = 300e6
 FREE_MARGIN = 0.85
 FREE_RETRIES = 2
 UNIT_BASE = 240
-BRACKET_NEAR = 3
 
 
 def tile_kick(instance="xtile0", delay=0.1e-9):
@@ -518,24 +517,19 @@ class TileCurve:
                 high = middle
         return (low + high) / 2
 
-    def bracket(self, goal, rounds=5):
+    def bracket(self, goal, rounds=4):
         """Measure codes until two neighbours straddle the goal, or an end code lies on the
-        goal's far side. A guess more than BRACKET_NEAR codes from every measured code is
-        measured alone, because it serves only to place the next guess."""
+        goal's far side."""
         for _ in range(rounds):
-            guess = self.code_for(goal)
-            lower = min(max(int(math.floor(guess)), 0), CODES - 2)
+            lower = int(math.floor(self.code_for(goal)))
+            lower = min(max(lower, 0), CODES - 2)
             pair = (lower, lower + 1)
             if all(code in self.points for code in pair):
                 low, high = self.points[pair[0]], self.points[pair[1]]
                 if (low < goal <= high or (lower == 0 and goal <= low)
                         or (lower == CODES - 2 and goal > high)):
                     return pair
-            distance = min(abs(code - measured) for code in pair for measured in self.points)
-            if distance > BRACKET_NEAR:
-                self.add([min(max(int(round(guess)), 0), CODES - 1)])
-            else:
-                self.add(pair)
+            self.add(pair)
         raise RuntimeError(f"range {self.range_code}: no two codes straddle "
                            f"{goal / 1e6:.2f} MHz after {rounds} rounds")
 
