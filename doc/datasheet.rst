@@ -309,7 +309,7 @@ The tail gates sit behind a 2 kΩ poly resistor and a 2.5 pF MIM capacitor, so t
 range change ramps the tail current over about 5 ns. With a step in place of the ramp the ring ran
 near 900 MHz for 3 ns after every change to 4/3 and cut a 486 ps pulse. With the ramp the
 narrowest pulse through the twelve ratio changes at slow was 636 ps against the 556 ps limit
-(run runt2, schematic), and 635.5 ps in the sign-off run's runt bench, which calibrates its own
+(run runt2, schematic), and 636.7 ps in the sign-off run's runt bench, which calibrates its own
 codes at slow.
 
 Tile buffer

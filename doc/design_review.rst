@@ -300,9 +300,12 @@ parameters (tb/, run logic5), so its cases check the logic's rules, not transist
      - serious
      - 20 reference cycles in lock after the tile has settled, then the 1 ns step and 5 more.
      - The loop bench prints loop.tile_cycles_window, 240 at every corner in the sign-off run,
-       and takes the lock, tile, walk, jitter and power figures over that window. Measured so,
-       the deterministic jitter at slow is 30.3 ps against its 30 ps row (signoff/pending), and
-       the walk is 1.6, 2.0 and 10.9 ps at typical, slow and fast.
+       and takes the lock, tile, walk, jitter and power figures over that window. The window
+       first showed the loop still moving to its own static offset, 30.3 ps of deterministic
+       jitter at slow. With the reference placed at the settling run's static offset it is
+       20.1 ps, and the walk 1.3, 0.9 and 7.5 ps at typical, slow and fast
+       (doc/failures/loop-static_offset_placement.md). At fast the tile's settling before the
+       window is met by 4.55 ps against 5 ps (loop_settle_fast in signoff/pending).
    * - C4
      - CI took 98 minutes. Both circuit faults reran the model bench, 51 minutes at slow, at three
        corners, and the duty and runt benches ran outside CI and read another bench's log.
@@ -310,8 +313,10 @@ parameters (tb/, run logic5), so its cases check the logic's rules, not transist
      - A count of simulated transistor time for each bench, duty and runt benches that find their
        own codes in CI, and each circuit fault on the shortest bench that shows it.
      - Every bench prints sim_loop_ns, sim_tile_ns, sim_vco_ns, sim_settling_ns, sim_noise_ns and
-       cpu_s, tabled in the README with the CI wall time. The duty and runt benches run in
-       `signoff run signoff/elmwood.toml`. The two circuit faults fail the gain bench's own rows
+       cpu_s, tabled in the README with the CI wall time, 2688 s on 8 cores in the sign-off run.
+       The duty and runt benches run in `signoff run signoff/elmwood.toml`. The duty bench, the
+       divider bench at typical and fast and the loop bench's VCO runs stay over their counts
+       (cpu_budget in signoff/pending). The two circuit faults fail the gain bench's own rows
        gain_margin and gain_bandwidth, which rerun only the band search, the tuning curve and the
        loop components.
    * - C5

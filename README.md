@@ -40,7 +40,7 @@ circuits/pll_top.spice and circuits/tile_top.spice wire the blocks together.
 ## Set-up
 
 ```
-make sim      # model and loop benches at the typical corner, then the plots in doc/plots/
+make sim      # loop bench at typical and model bench at slow, then the plots in doc/plots/
 make check    # tests, every sign-off configuration, and the open items
 ```
 
@@ -141,9 +141,8 @@ free-running cycles have been counted.
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` on a clean clone of this design
-(`signoff run signoff/elmwood.toml`, before the last commits, which change documents, plots, the
-pending list's texts, one blank line in benches/divider.py and the removal of
-elmwood/blocks.switch_overdrive, which no bench called any longer). "Schematic" means transistor schematics with junction areas and estimated
+(`signoff run signoff/elmwood.toml`, before the last commit, which changes only documents and
+the pending list's texts). "Schematic" means transistor schematics with junction areas and estimated
 wire loads; no block is drawn yet. The model's jitter is an estimate from device noise and
 simulated sensitivities, and the transistor runs are noiseless, so their jitter is deterministic
 jitter only. The model bench measures the tile and the noise only at slow, where the
@@ -151,15 +150,17 @@ ratio_change and jitter rows bind.
 
 | figure | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
-| loop.lock_error_ps | at most 100 ps | 37 | 49.3 | 37.8 | transistor run in lock and settling run, schematic |
-| loop.lock_error_transistor_ps |  | 37 | 49.3 | 37.8 | transistor run, 20 cycles in lock, schematic |
+| loop.lock_error_ps | at most 100 ps | 35.7 | 46.3 | 32.8 | transistor run in lock and settling run, schematic |
+| loop.lock_error_transistor_ps |  | 35.7 | 46.3 | 31.0 | transistor run, 20 cycles in lock, schematic |
 | loop.lock_error_settling_ps |  | 33.8 | 36.8 | 32.8 | settling run, last 20 cycles, behavioural oscillator |
+| loop.settling_static_ps, loop.static_offset_ps |  | 33.7, 35.2 | 36.2, 45.5 | 32.8, 25.7 | reference placed at the first, whole loop settles to the second, schematic |
+| loop.tile_settle_move_ps | at most 5 ps (bench rule) | 0.38 | 0.44 | 4.55 | transistor run, two cycles before the window, schematic |
 | loop.tile_cycles_window |  | 240 | 240 | 240 | transistor run, tile cycles against clk960 in the window |
 | loop.tile_slips | 0 cycles | 0 | 0 | 0 | transistor run, schematic |
-| loop.tile_walk_ps | at most 20 ps (own row) | 1.55 | 2.05 | 10.9 | transistor run, schematic |
-| loop.dj_pp_ps (drift) | at most 30 ps (slow) | 11.2 (3.23) | 30.3 (5.23) | 50.3 (21.1) | transistor run, noiseless, schematic |
+| loop.tile_walk_ps | at most 20 ps (own row) | 1.26 | 0.91 | 7.49 | transistor run, schematic |
+| loop.dj_pp_ps (drift) | at most 30 ps (slow) | 8.91 (1.95) | 20.1 (-0.99) | 32.7 (8.46) | transistor run, noiseless, schematic |
 | loop.power_mw | at most 18 mW (typical) | 5.55 | 5.45 | 5.68 | transistor run, schematic |
-| loop.model_error_pct | at most 20% | 6.06 | 3.79 | 8.57 | model against both runs |
+| loop.model_error_pct | at most 20% | 6.06 | 3.90 | 8.57 | model against both runs |
 | loop.tile_slips_after_step |  | 0 | 0 | 0 | transistor run, schematic |
 | loop.switch_overdrive_v |  | 0.926 | 0.909 | 1.06 | tile alone, schematic |
 | gain.phase_margin_deg, gain.bandwidth_mhz | own rows, as the model's | 62.8, 1.3 | 62.3, 1.32 | 61.2, 1.25 | model, gain bench |
@@ -179,7 +180,7 @@ ratio_change and jitter rows bind.
 | divider.lock_codes_2 (MHz, shift) | at least 1.5 codes | 22.3 (19.5, 9.41) | 23.0 (17.5, 8.50) | 25.7 (22.8, 11.2) | tile alone, schematic |
 | divider.tie_pp_ps_5_3 |  | 3.78 | 17.9 | 24.8 | tile alone at its 5/3 centre, noiseless, schematic |
 | duty.duty_min_pct, duty.duty_max_pct | 47 to 53% (slow, 16 samples) |  | 48.45 to 51.22 (14 samples; 11 and 13 fail) |  | tile alone at each sample's centred codes, schematic |
-| runt.min_pulse_ps | at least 556 ps (slow) |  | 636 (5 of 12 changes end outside their range) |  | tile alone through the twelve changes, schematic |
+| runt.min_pulse_ps | at least 556 ps (slow) |  | 636.7 (5 of 12 changes end outside their range) |  | tile alone through the twelve changes, schematic |
 | logic.failures | 0 cases | 0 |  |  | logic bench on Icarus around the model, slow corner's parameters |
 | logic.cases | at least 6 cases | 13 |  |  | logic bench |
 | logic.reset_unknown_outputs | 0 outputs | 0 |  |  | reset test on Icarus |
@@ -187,19 +188,21 @@ ratio_change and jitter rows bind.
 Met at every corner: loop_lock, tile_lock, power, model_agreement, phase_margin, loop_bandwidth,
 dac_span_low and dac_span_high, the four lock_range rows, and the own rows tile_walk, vco_band,
 vctrl_after_band, cold_start_lock, cold_start_vctrl, gain_margin and gain_bandwidth. no_runt is
-met at slow (635.5 ps against 556 ps).
+met at slow (636.7 ps against 556 ps), and deterministic_jitter at slow (20.1 ps with -1.0 ps
+of drift over the 20 cycles in lock, against 30.3 ps when the reference was placed at the pump's
+mismatch offset, doc/failures/loop-static_offset_placement.md).
 The logic rows logic_bench, logic_cases and logic_reset are met. They have no analog
 corner, and signoff lists them under typical. The loop bench counts 240 tile cycles in its
 20-cycle window at every corner.
 
 These miss and stand in signoff/pending with their figures, attempts and reasons:
-deterministic_jitter at slow (30.3 ps over the 20 cycles in lock that the row names, with 5.2 ps
-of drift, against 28.8 ps over the 4.5 cycles of the earlier window), centre_shift_5_3 (7.16,
-7.97 and 10.4 MHz at typical, slow and fast), jitter (46.0 ps), ratio_change (637 ns, from the
-5.0 MHz 5/3 range that the model bench read at slow), and duty_low and duty_high, where
-samples 11 and 13 fail at 4/3: their target lies above the top of range 3 (code 255 free-runs at
-711.5 and 709.0 MHz), so the calibration rule fails (design review C10). The other 14 samples give
-48.45 to 51.22% over the four ratios.
+centre_shift_5_3 (7.16, 7.97 and 10.4 MHz at typical, slow and fast), jitter (46.0 ps),
+ratio_change (637 ns, from the 5.0 MHz 5/3 range that the model bench read at slow), and
+duty_low and duty_high, where samples 11 and 13 fail at 4/3: their target lies above the top of
+range 3 (code 255 free-runs at 719.8 and 709.0 MHz, runs duty11 and duty13), so the calibration
+rule fails (design review C10). The other 14 samples give 48.45 to 51.22% over the four ratios.
+The loop bench at fast meets its rule that the tile has settled before the window by a thin
+margin (4.55 ps of movement against 5 ps), which stays open as loop_settle_fast.
 
 The locking ranges came down from the earlier sign-off run's (7.7 MHz at 5/3 and slow, 9.24 MHz at
 4/3) wherever the earlier run read them early in the tile's start-up: the beat window now opens
@@ -224,8 +227,8 @@ allowed.
 
 The lock transient at typical (loop bench), the bands of the search and the chosen band's curve,
 and the phase noise by source at slow (model bench) are plotted in doc/plots/ by scripts/plots.py
-from the loop bench at typical and the model bench at slow of the sign-off run above (`make sim`
-runs the same two benches and draws the same plots).
+from the loop bench at typical and the model bench at slow, drawn by `make sim` on this design
+(run sim_typical, the same benches and code as the sign-off run above).
 
 ![lock transient](doc/plots/lock_transient.png)
 
@@ -255,44 +258,51 @@ code of then (run base_typ, 382.5 ns and 56 s). The CPU column is the sign-off r
 | runt | | 3.25 µs | | about 1440 s | one run through the twelve changes, after the divider bench at slow |
 
 In the sign-off run each bench printed these counts and its CPU (schematic, one corner a run,
-up to two ngspice runs at a time inside a bench, eight bench runs at a time on the machine):
+eight bench runs at a time on the machine, a second ngspice run inside a bench only on a free core):
 
 | bench | corner | whole loop | tile alone | VCO and divider | settling run | noise runs | CPU | plan's count |
 |---|---|---|---|---|---|---|---|---|
-| gain | typical |  |  | 227 ns |  |  | 66 s | VCO and divider 600 ns |
-| gain | slow |  |  | 226 ns |  |  | 63 s | VCO and divider 600 ns |
-| gain | fast |  |  | 252 ns |  |  | 75 s | VCO and divider 600 ns |
-| model | typical |  |  | 227 ns |  |  | 88 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
-| model | slow |  | 1295 ns | 226 ns |  | 443 ns | 1109 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
-| model | fast |  |  | 252 ns |  |  | 103 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
-| loop | typical | 700 ns | 500 ns | 377 ns | 3031 ns |  | 2725 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
-| loop | slow | 699 ns | 500 ns | 301 ns | 3031 ns |  | 2505 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
-| loop | fast | 698 ns | 526 ns | 327 ns | 3031 ns |  | 2956 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
-| divider | typical |  | 2521 ns |  |  |  | 1810 s | tile 2.5 µs |
-| divider | slow |  | 2488 ns |  |  |  | 1719 s | tile 2.5 µs |
-| divider | fast |  | 2695 ns |  |  |  | 2131 s | tile 2.5 µs |
-| runt | slow |  | 4417 ns |  |  |  | 2577 s | tile 4.5 µs |
-| duty (14 samples; 11 and 13 fail before printing) | slow | | 1855 to 2627 ns a sample | | | | 1284 to 1977 s a sample | tile 0.9 µs a sample |
+| gain | fast |  |  | 252 ns |  |  | 40 s | VCO and divider 600 ns |
+| gain | slow |  |  | 226 ns |  |  | 32 s | VCO and divider 600 ns |
+| gain | typical |  |  | 227 ns |  |  | 38 s | VCO and divider 600 ns |
+| model | fast |  |  | 252 ns |  |  | 52 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
+| model | slow |  | 1295 ns | 226 ns |  | 443 ns | 549 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
+| model | typical |  |  | 227 ns |  |  | 41 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
+| loop | fast | 698 ns | 526 ns | 327 ns | 3031 ns |  | 1282 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
+| loop | slow | 699 ns | 500 ns | 301 ns | 3031 ns |  | 1132 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
+| loop | typical | 700 ns | 500 ns | 377 ns | 3031 ns |  | 1152 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
+| divider | fast |  | 2695 ns |  |  |  | 865 s | tile 2.5 µs |
+| divider | slow |  | 2488 ns |  |  |  | 720 s | tile 2.5 µs |
+| divider | typical |  | 2521 ns |  |  |  | 768 s | tile 2.5 µs |
+| runt | slow |  | 4500 ns |  |  |  | 1212 s | tile 4.5 µs |
+| duty (16 samples; 11 and 13 fail) | slow | | 1728 to 1978 ns a sample | | | | 550 to 693 s a sample | tile 0.9 µs a sample |
 
-The benches that ran before (model, loop and divider at three corners) now simulate about
-0.7 µs of whole loop and 2.5 to 2.7 µs of tile a corner, and the model bench at slow 1.3 µs of
-tile, against 0.7 to 0.8 µs, about 3.7 µs and about 2.6 µs before. Their CPU did not fall in
-step, because eight bench runs shared the machine's 8 cores, each with up to two ngspice runs,
-and the tile simulated at about 0.7 s of CPU per ns against 0.3 s with the machine idle. The duty
-bench runs four calibrations and four duty runs a sample, which signoff/pending keeps as
-cpu_budget with the loop's VCO runs and the divider bench at typical and fast.
+On 8 cores the whole `.ci/run` took 2688 s (45 minutes), with nothing else running on the
+machine: 2607 s for the specification check and 64 s for the three planted faults. The run
+before took 7398 s (123 minutes), and the one before it, without the duty and runt benches,
+5904 s (98 minutes).
 
-On 8 cores the whole `.ci/run` took 7398 s (123 minutes), with nothing else running on the
-machine: 7229 s for the specification check and 141 s for the three planted faults. That is
-longer than the 5904 s (98 minutes) of the run before, which did not run the duty and runt
-benches, and over CI's limit of 120 minutes, so the CPU budget is not met. The duty bench's 16
-samples took 1284 to 1977 s of CPU each, and the runt bench, which started only once the duty
-samples had taken their slots, ran last (2577 s of CPU). The faults all failed their rows: the
-C1 fault gave a phase margin of 22.1 to 31.2° and the pump fault a bandwidth of 0.50 to
-0.58 MHz on the gain bench at three corners, and the calibration storing the lower edge of the
-locking range failed 4 of the logic bench's 13 cases. Before this change the faults reran the
-model bench and took 2113 s. The verdict was SIGNOFF OPEN. `make sim` was not rerun on this
-design.
+Most of the gain is CPU per simulated nanosecond, not fewer nanoseconds. Each bench used to
+start two ngspice runs at a time, so eight bench runs kept sixteen on the 8 cores, and the tile
+took about 0.7 s of CPU per ns against about 0.3 s with one run a core. Sixteen copies of one
+201 ns beat deck at slow, run beside one loop bench, took 73.7 s of CPU each against 47.6 s
+for seven (runs cpu16 and cpu8).
+A bench now starts a second run beside its first only while the load average leaves a core
+free, which happens near the end of the run, and the tile took 0.28 to 0.36 s per ns. The duty
+and runt benches place each centre code from one beat run and let the run at that code show
+its lock, which took a duty sample from 1.9 to 2.6 µs of tile to 1.8 to 2.0 µs, and the runt
+bench runs its twelve changes as two chains of six side by side, so it no longer ends the run
+alone for 2577 s of CPU.
+
+The duty bench is still about twice its count: each sample runs four calibrations, each with
+its free-running runs and a 205 ns beat run, and four duty runs of 2 Adler time constants and
+24 cycles. The divider bench is over its count at typical and fast by 21 and 195 ns, and the
+loop bench's VCO and divider runs by 1 to 77 ns. signoff/pending keeps them as cpu_budget. The
+faults all failed their rows: the C1 fault gave a phase margin of 22.1 to 31.2° and the pump
+fault a bandwidth of 0.50 to 0.58 MHz on the gain bench at three corners, and the calibration
+storing the lower edge of the locking range failed 4 of the logic bench's 13 cases. The verdict
+was SIGNOFF OPEN, with 26 of the 39 specification items met. `make sim` was run on this design
+(run sim_typical) and drew the plots above unchanged.
 
 The first loop's whole-transistor run (`make loop-long`, 1.5 µs after a 1 ns step) was not rerun
 on the repaired circuits. On the first design it gave a lock error of 34.9, 64.0 and 34.7 ps at
