@@ -141,8 +141,9 @@ free-running cycles have been counted.
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` on a clean clone of this design
-(`signoff run signoff/elmwood.toml`, before the last commit, which changes only documents and
-the pending list's texts). "Schematic" means transistor schematics with junction areas and estimated
+(`signoff run signoff/elmwood.toml`, before the last commits, which change only documents, the
+lock transient plot that `make sim` drew and the pending list, where the run listed
+deterministic_jitter, met at 20.1 ps, as still open). "Schematic" means transistor schematics with junction areas and estimated
 wire loads; no block is drawn yet. The model's jitter is an estimate from device noise and
 simulated sensitivities, and the transistor runs are noiseless, so their jitter is deterministic
 jitter only. The model bench measures the tile and the noise only at slow, where the
@@ -302,7 +303,7 @@ faults all failed their rows: the C1 fault gave a phase margin of 22.1 to 31.2°
 fault a bandwidth of 0.50 to 0.58 MHz on the gain bench at three corners, and the calibration
 storing the lower edge of the locking range failed 4 of the logic bench's 13 cases. The verdict
 was SIGNOFF OPEN, with 26 of the 39 specification items met. `make sim` was run on this design
-(run sim_typical) and drew the plots above unchanged.
+(run sim_typical) and drew the plots above.
 
 The first loop's whole-transistor run (`make loop-long`, 1.5 µs after a 1 ns step) was not rerun
 on the repaired circuits. On the first design it gave a lock error of 34.9, 64.0 and 34.7 ps at
