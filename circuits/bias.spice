@@ -1,4 +1,4 @@
-* Constant-gm bias
+* Bias: constant-gm core and ring current
 .subckt bias ib_cp ib_flt ib_vco ib_cml ib_tile ib_tbuf vdd vss
 
 * beta multiplier core
@@ -13,10 +13,24 @@ xp_bleed kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.121
 xn_sense kick ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; holds kick low once the core runs
 xn_kick pg kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls pg low while the core is dead
 
+* ring current, Vgs over R
+* The ring's frequency at a fixed current rises with temperature, so the rings take a current
+* that falls about 0.1 %/K, where the core's rises about 0.3 %/K. The pump and the filter taps
+* stay on the core, because the GAIN rule relies on I_g*R_g.
+xn_ring_ref ry rx vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; weak inversion, Vgs falls about 2 mV/K
+xn_ring_follow rz ry rx vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; lvt, holds Vgs of xn_ring_ref across xr_ring, wide so rx stays a fast node
+xr_ring rx vss vss sky130_fd_pr__res_high_po w=0.35 l=62 ; about 62 kohm, 10 uA at typical
+xp_ring_diode rz rz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; lvt leaves the follower drain room at 1.71 V and -40 C
+xp_ring_mirror ry rz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1:1 into xn_ring_ref
+xc_ring ry vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; about 4 pF, dominant pole of the Vgs loop below the follower's
+xp_ring_sense rk rz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; holds rk high while the ring current flows
+xn_ring_sink rk ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 1.2 uA from the core, pulls rk low while the ring current is dead
+xp_ring_kick ry rk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lifts ry while rk is low
+
 * output mirrors
+xn_vco ib_vco rx vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; ring current for the VCO floor, copy of xn_ring_ref
 xn_cp ib_cp ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
 xn_flt ib_flt ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
-xn_vco ib_vco ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
 xn_cml ib_cml ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
 xn_tile ib_tile ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
 xn_tbuf ib_tbuf ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
@@ -25,6 +39,9 @@ xn_tbuf ib_tbuf ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16
 cw_ng ng vss 5f ; wire load estimate
 cw_pg pg vss 2f ; wire load estimate
 cw_kick kick vss 1f ; wire load estimate
+cw_ry ry vss 2f ; wire load estimate
+cw_rx rx vss 2f ; wire load estimate
+cw_rk rk vss 1f ; wire load estimate
 cw_ib_cp ib_cp vss 20f ; wire load estimate, 20 fF for each route across the macro, 1 to 5 fF locally
 cw_ib_flt ib_flt vss 20f ; wire load estimate
 cw_ib_vco ib_vco vss 20f ; wire load estimate

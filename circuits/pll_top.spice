@@ -1,5 +1,5 @@
 * 960 MHz PLL
-.subckt pll_top ref pfd_hold band0 band1 band2 band3 cp0 cp1 cp2 preset0 preset1 preset2
+.subckt pll_top ref pfd_hold band0 band1 band2 band3 band4 cp0 cp1 cp2 preset0 preset1 preset2
 + fb clk960 ib_tile ib_tbuf vdd vss
 
 * bias for the PLL and one tile
@@ -11,7 +11,7 @@ xcp up upb dn dnb cp0 cp1 cp2 ib_cp vctrl vdd vss charge_pump
 xfilter vctrl preset0 preset1 preset2 ib_flt vdd vss loop_filter
 
 * ring, output buffer and feedback divider
-xvco vctrl band0 band1 band2 band3 ib_vco ringp ringn vdd vss vco
+xvco vctrl band0 band1 band2 band3 band4 ib_vco ringp ringn vdd vss vco
 xbuf ringp ringn ib_cml clk960 vdd vss cml2cmos
 xdiv clk960 fb vdd vss fb_divider
 .ends pll_top
