@@ -368,7 +368,7 @@ cal_en low.
      - 48 MHz reference and active-low reset
    * - psel, penable, pwrite, paddr[7:0], pwdata[31:0] (in), prdata[31:0], pready, pslverr (out)
      - APB completer with no wait states (pready is tied high)
-   * - fb (in), band[3:0], cp_code[2:0], pfd_hold, preset[2:0] (out)
+   * - fb (in), band[4:0], cp_code[2:0], pfd_hold, preset[2:0] (out)
      - Feedback to be counted, VCO band, pump code, PFD hold and one-hot filter tap (001 low,
        010 middle, 100 high)
    * - cal_clk (in), dac[7:0], tile_range[1:0], inj_str[1:0], inj_en, out_en, cal_en (out)
@@ -390,12 +390,12 @@ cold start in the logic bench at the slow corner's parameters (run logic5, below
      - Time
    * - BIAS (0)
      - pfd_hold high, middle tap
-     - 96 cycles after enable is set
-     - 2.00 µs
+     - 1248 cycles after enable is set
+     - 26.00 µs
    * - BAND (1)
-     - pfd_hold high, middle tap, band under search
-     - Six counts, or five when the band found counts 512 or has no neighbour toward 512
-     - 66.75 µs
+     - pfd_hold high, middle tap, band under search from band 16
+     - Seven counts, or six when the band found counts 512 or has no neighbour toward 512
+     - 77.85 µs
    * - GAIN (2)
      - pfd_hold high, low tap, then high tap, then middle tap
      - Two counts and 128 cycles at the middle tap, FAIL on a bad difference
@@ -429,7 +429,7 @@ domain through two flops, and the logic reads the tally once its echo has come b
 two more flops after the window. A counted clock that never runs, or that stops during the window
 so that the echo does not fall within 31 cycles, reads zero.
 
-BAND searches band[3:0] from the MSB and keeps each bit whose count is above 512, because a
+BAND searches band[4:0] from the MSB and keeps each bit whose count is above 512, because a
 higher band runs slower. It then counts the band found and its neighbour toward 512 and keeps the
 nearer, the band found on a tie. GAIN counts at the low and high taps and returns to the middle
 tap for 128 cycles before CLOSE, so the loop starts from the tap at which BAND chose the band.
@@ -510,9 +510,9 @@ RUN loads on the tile while it is counted.
      - RO, lost_lock W1C
      - 0x3000
    * - BAND (0x08)
-     - [3:0] band found, [8] override enable, [15:12] override value
+     - [4:0] band found, [8] override enable, [16:12] override value
      - RW, band found RO
-     - 0x8008
+     - 0x10010
    * - CP (0x0C)
      - [2:0] cp_code found, [8] override enable, [14:12] override value
      - RW, cp_code found RO
@@ -539,7 +539,7 @@ or unaligned address (any but the eleven words from 0x00 to 0x28) and for a writ
 WIDTH. Reads have no side effects, and an unmapped address reads 0. A CTRL write always applies
 enable, restart and auto_relock. It refuses only a change of ratio to one whose cal_fail is set,
 with PSLVERR and the ratio kept, unless the same write sets restart. Restart clears cal_fail and
-runs the whole sequence again from BIAS, calibration included. A band override reaches band[3:0]
+runs the whole sequence again from BIAS, calibration included. A band override reaches band[4:0]
 on the next cycle outside BAND, and a cp_code override reaches cp_code[2:0] on the next cycle in
 any state.
 

@@ -17,7 +17,7 @@ module elmwood_apb (
   input  logic        locked,
   input  logic        lost_lock_set,
   input  logic        calibrated,
-  input  logic [3:0]  found_band,
+  input  logic [4:0]  found_band,
   input  logic [2:0]  found_cp,
   input  logic        store,
   input  logic [1:0]  store_ratio,
@@ -32,7 +32,7 @@ module elmwood_apb (
   output logic        auto_relock,
   output logic [1:0]  ratio_next,
   output logic        band_override,
-  output logic [3:0]  band_value,
+  output logic [4:0]  band_value,
   output logic        cp_override,
   output logic [2:0]  cp_value,
   output logic [47:0] settings,
@@ -114,7 +114,7 @@ module elmwood_apb (
       auto_relock   <= 1'b0;
       ratio         <= 2'b11;
       band_override <= 1'b0;
-      band_value    <= 4'd8;
+      band_value    <= 5'd16;
       cp_override   <= 1'b0;
       cp_value      <= 3'd3;
       settings      <= {4{DAC_RESET}};
@@ -141,7 +141,7 @@ module elmwood_apb (
               lost_lock <= 1'b0;
           BAND: begin
             band_override <= pwdata[8];
-            band_value    <= pwdata[15:12];
+            band_value    <= pwdata[16:12];
           end
           CP: begin
             cp_override <= pwdata[8];
@@ -166,7 +166,7 @@ module elmwood_apb (
       case (paddr)
         CTRL:    prdata = {26'd0, ratio, 1'b0, auto_relock, 1'b0, enable};
         STATUS:  prdata = {18'd0, ratio, cal_fail, 1'b0, calibrated, lost_lock, locked, 1'b0, state};
-        BAND:    prdata = {16'd0, band_value, 3'd0, band_override, 4'd0, found_band};
+        BAND:    prdata = {15'd0, band_value, 3'd0, band_override, 3'd0, found_band};
         CP:      prdata = {17'd0, cp_value, 3'd0, cp_override, 5'd0, found_cp};
         8'h10, 8'h14, 8'h18, 8'h1C:
                  prdata = {20'd0, settings[12 * dac_index +: 12]};

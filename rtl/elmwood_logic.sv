@@ -12,7 +12,7 @@ module elmwood_logic (
   output logic        pready,
   output logic        pslverr,
   input  logic        fb,
-  output logic [3:0]  band,
+  output logic [4:0]  band,
   output logic [2:0]  cp_code,
   output logic        pfd_hold,
   output logic [2:0]  preset,
@@ -33,7 +33,7 @@ module elmwood_logic (
   logic        auto_relock;
   logic [1:0]  ratio_next;
   logic        band_override;
-  logic [3:0]  band_value;
+  logic [4:0]  band_value;
   logic        cp_override;
   logic [2:0]  cp_value;
   logic [47:0] settings;
@@ -50,7 +50,7 @@ module elmwood_logic (
   logic        cal_done;
   logic        calibrated;
   logic        lost_lock_set;
-  logic [3:0]  found_band;
+  logic [4:0]  found_band;
   logic [2:0]  found_cp;
   logic [7:0]  cal_dac;
   logic [1:0]  cal_range;

@@ -8,7 +8,7 @@ module elmwood_sequencer (
   input  logic        restart,
   input  logic        auto_relock,
   input  logic        band_override,
-  input  logic [3:0]  band_value,
+  input  logic [4:0]  band_value,
   input  logic        cp_override,
   input  logic [2:0]  cp_value,
   input  logic        locked,
@@ -23,9 +23,9 @@ module elmwood_sequencer (
   output logic        lost_lock_set,
   output logic        pfd_hold,
   output logic [2:0]  preset,
-  output logic [3:0]  band,
+  output logic [4:0]  band,
   output logic [2:0]  cp_code,
-  output logic [3:0]  found_band,
+  output logic [4:0]  found_band,
   output logic [2:0]  found_cp
 );
 
@@ -48,29 +48,31 @@ module elmwood_sequencer (
   localparam logic [11:0] BAND_CYCLES = 12'd512;
   localparam logic [11:0] GAIN_CYCLES = 12'd2048;
   localparam logic [15:0] BAND_TARGET = 16'd512;
-  localparam logic [6:0]  BIAS_WAIT   = 7'd96;
-  localparam logic [6:0]  BAND_SETTLE = 7'd16;
-  localparam logic [6:0]  TAP_SETTLE  = 7'd127;
+  localparam logic [10:0] BIAS_WAIT   = 11'd1248;
+  localparam logic [10:0] BAND_SETTLE = 11'd16;
+  localparam logic [10:0] TAP_SETTLE  = 11'd127;
+  localparam logic [4:0]  BAND_START  = 5'd16;
+  localparam logic [4:0]  BAND_LAST   = 5'd31;
   localparam logic [14:0] LOCK_LIMIT  = 15'd16383;
 
   typedef enum logic [1:0] {SETTLE, MEASURE, WAIT} step_t;
 
   step_t       step;
-  logic [6:0]  timer;
+  logic [10:0] timer;
   logic [14:0] lock_timer;
   logic        retried;
   logic [2:0]  trial;
-  logic [3:0]  band_found;
-  logic [3:0]  band_try;
+  logic [4:0]  band_found;
+  logic [4:0]  band_try;
   logic [15:0] count_found;
   logic [15:0] count_low;
   logic [15:0] count_high;
   logic [15:0] error_found;
   logic [15:0] error_other;
   logic [12:0] difference;
-  logic [3:0]  band_next;
-  logic [3:0]  band_kept;
-  logic [6:0]  settle_last;
+  logic [4:0]  band_next;
+  logic [4:0]  band_kept;
+  logic [10:0] settle_last;
 
   logic        count_start;
   logic [11:0] count_cycles;
@@ -88,7 +90,7 @@ module elmwood_sequencer (
   endfunction
 
   assign count_cycles = (state == GAIN) ? GAIN_CYCLES : BAND_CYCLES;
-  assign settle_last  = (state == GAIN) ? TAP_SETTLE : BAND_SETTLE - 7'd1;
+  assign settle_last  = (state == GAIN) ? TAP_SETTLE : BAND_SETTLE - 11'd1;
   assign count_start  = (step == MEASURE) && !count_busy;
   assign error_found  = distance(count_found, BAND_TARGET);
   assign error_other  = distance(count_value, BAND_TARGET);
@@ -104,11 +106,11 @@ module elmwood_sequencer (
       state_next = BIAS;
     else
       case (state)
-        BIAS:  if (timer == BIAS_WAIT - 7'd1) state_next = BAND;
-        BAND:  if (step == WAIT && count_done && (trial == 3'd5 ||
-                   (trial == 3'd4 && (count_value == BAND_TARGET ||
-                                      (count_value > BAND_TARGET && band_try == 4'd15) ||
-                                      (count_value < BAND_TARGET && band_try == 4'd0)))))
+        BIAS:  if (timer == BIAS_WAIT - 11'd1) state_next = BAND;
+        BAND:  if (step == WAIT && count_done && (trial == 3'd6 ||
+                   (trial == 3'd5 && (count_value == BAND_TARGET ||
+                                      (count_value > BAND_TARGET && band_try == BAND_LAST) ||
+                                      (count_value < BAND_TARGET && band_try == 5'd0)))))
                  state_next = GAIN;
         GAIN:  if (step == SETTLE && trial == 3'd2 && timer == TAP_SETTLE)
                  state_next = (count_high > count_low && count_high - count_low < 16'd8192)
@@ -123,8 +125,8 @@ module elmwood_sequencer (
       endcase
   end
 
-  // band found after the sixth count
-  assign band_next = (trial == 3'd5 && error_other < error_found) ? band_try : band_found;
+  // band found after the seventh count
+  assign band_next = (trial == 3'd6 && error_other < error_found) ? band_try : band_found;
   assign band_kept = (count_value > BAND_TARGET) ? band_try : band_found;
 
   // sequence
@@ -132,12 +134,12 @@ module elmwood_sequencer (
     if (!rst_n) begin
       state         <= BIAS;
       step          <= SETTLE;
-      timer         <= 7'd0;
+      timer         <= 11'd0;
       lock_timer    <= 15'd0;
       retried       <= 1'b0;
       trial         <= 3'd0;
-      band_found    <= 4'd8;
-      band_try      <= 4'd8;
+      band_found    <= BAND_START;
+      band_try      <= BAND_START;
       count_found   <= 16'd0;
       count_low     <= 16'd0;
       count_high    <= 16'd0;
@@ -148,7 +150,7 @@ module elmwood_sequencer (
       lost_lock_set <= 1'b0;
       pfd_hold      <= 1'b1;
       preset        <= TAP_MIDDLE;
-      band          <= 4'd8;
+      band          <= BAND_START;
       cp_code       <= 3'd3;
     end else begin
       state         <= state_next;
@@ -166,7 +168,7 @@ module elmwood_sequencer (
 
       if (state_next != state) begin
         step       <= SETTLE;
-        timer      <= 7'd0;
+        timer      <= 11'd0;
         lock_timer <= 15'd0;
         trial      <= 3'd0;
         if (state == CAL && !cal_done)
@@ -181,8 +183,8 @@ module elmwood_sequencer (
           BAND: begin
             pfd_hold   <= 1'b1;
             preset     <= TAP_MIDDLE;
-            band_found <= 4'd0;
-            band_try   <= 4'd8;
+            band_found <= 5'd0;
+            band_try   <= BAND_START;
             if (state == LOCK)
               retried <= 1'b1;
           end
@@ -207,7 +209,7 @@ module elmwood_sequencer (
       end else begin
         case (state)
           BIAS:
-            timer <= (enable && !restart) ? timer + 7'd1 : 7'd0;
+            timer <= (enable && !restart) ? timer + 11'd1 : 11'd0;
           LOCK:
             lock_timer <= lock_timer + 15'd1;
 
@@ -215,7 +217,7 @@ module elmwood_sequencer (
           BAND, GAIN:
             case (step)
               SETTLE: begin
-                timer <= timer + 7'd1;
+                timer <= timer + 11'd1;
                 if (timer == settle_last && !(state == GAIN && trial == 3'd2))
                   step <= MEASURE;
               end
@@ -225,17 +227,17 @@ module elmwood_sequencer (
               default:
                 if (count_done) begin
                   step  <= SETTLE;
-                  timer <= 7'd0;
+                  timer <= 11'd0;
                   trial <= trial + 3'd1;
 
-                  // BAND: four bits from the MSB, then the band found and its neighbour
-                  if (state == BAND && trial < 3'd4) begin
+                  // BAND: five bits from the MSB, then the band found and its neighbour
+                  if (state == BAND && trial < 3'd5) begin
                     band_found <= band_kept;
-                    band_try   <= (trial < 3'd3) ? band_kept | (4'd4 >> trial) : band_kept;
+                    band_try   <= (trial < 3'd4) ? band_kept | (5'd8 >> trial) : band_kept;
                   end else if (state == BAND) begin
                     count_found <= count_value;
-                    band_try    <= (count_value > BAND_TARGET) ? band_try + 4'd1
-                                                               : band_try - 4'd1;
+                    band_try    <= (count_value > BAND_TARGET) ? band_try + 5'd1
+                                                               : band_try - 5'd1;
 
                   // GAIN: low tap, high tap, then back to the middle tap before CLOSE
                   end else if (trial == 3'd0) begin

@@ -7,6 +7,7 @@ from cocotb.utils import get_sim_time
 REF_PS = 2 * 10416.667
 STATES = ("BIAS", "BAND", "GAIN", "CLOSE", "LOCK", "CAL", "RUN", "FAIL")
 TAPS = {0b001: 0, 0b010: 1, 0b100: 2}
+MIDDLE_TAP = 0b010
 REGISTERS = {"CTRL": 0x00, "STATUS": 0x04, "BAND": 0x08, "CP": 0x0C, "DAC0": 0x10,
              "DAC1": 0x14, "DAC2": 0x18, "DAC3": 0x1C, "COUNT": 0x20, "ID": 0x24,
              "WIDTH": 0x28}
@@ -47,6 +48,7 @@ class Bench:
         self.tile_changes = []
         self.free_codes = {}
         self.transitions = []
+        self.band_searches = []
 
     def say(self, text):
         self.dut._log.info(f"{self.name}: {text}")
@@ -68,7 +70,7 @@ class Bench:
             await RisingEdge(dut.clk)
         self.tasks = [cocotb.start_soon(self.pll_driver()), cocotb.start_soon(self.tile_driver()),
                       cocotb.start_soon(self.tile_watch()), cocotb.start_soon(self.store_watch()),
-                      cocotb.start_soon(self.state_watch())]
+                      cocotb.start_soon(self.state_watch()), cocotb.start_soon(self.band_watch())]
         await FallingEdge(dut.clk)
         dut.rst_n.value = 1
         for _ in range(4):
@@ -210,6 +212,46 @@ class Bench:
         while True:
             await signal.value_change
             self.transitions.append((now_ps(), self.state()))
+
+    async def band_watch(self):
+        """Every BAND count as (band, count), one list per band search."""
+        sequencer = self.dut.dut.sequencer
+        while True:
+            await RisingEdge(sequencer.count_done)
+            await ReadOnly()
+            if self.state() != "BAND":
+                continue
+            if int(sequencer.trial.value) == 0:
+                self.band_searches.append([])
+            self.band_searches[-1].append((int(sequencer.band_try.value),
+                                           int(sequencer.count_value.value)))
+
+    async def watch_bias(self, limit):
+        """Reference cycles from enable to the first BAND count, sampled after each edge.
+
+        Returns the cycles spent in BIAS with enable set, the cycles up to and including the
+        one that starts the first count (None when no count starts within `limit` cycles), and
+        the cycles on that way where pfd_hold is low or the middle tap is not applied.
+        """
+        dut = self.dut
+        sequencer = dut.dut.sequencer
+        bias = 0
+        waited = 0
+        slips = []
+        while waited < limit:
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            if not int(dut.dut.enable.value):
+                continue
+            waited += 1
+            state = self.state()
+            if state == "BIAS":
+                bias += 1
+            if not int(dut.pfd_hold.value) or int(dut.preset.value) != MIDDLE_TAP:
+                slips.append((waited, state, int(dut.pfd_hold.value), int(dut.preset.value)))
+            if state == "BAND" and int(sequencer.count_start.value):
+                return bias, waited, slips
+        return bias, None, slips
 
     def timeline(self):
         """Time in us spent in each state entered, in order, from the first transition on."""

@@ -16,7 +16,7 @@ module elmwood_harness;
   logic        pready;
   logic        pslverr;
   logic        fb;
-  logic [3:0]  band;
+  logic [4:0]  band;
   logic [2:0]  cp_code;
   logic        pfd_hold;
   logic [2:0]  preset;
@@ -39,7 +39,7 @@ module elmwood_harness;
   logic        cal_kick = 1'b0;
 
   // buses that the plant watches
-  logic [10:0] pll_bus;
+  logic [11:0] pll_bus;
   logic [13:0] tile_bus;
 
   elmwood_logic dut (

@@ -58,6 +58,9 @@ def load_corner(path):
         raise ValueError(f"{path} needs three taps and at least two band frequencies")
     if str(corner["band"]) not in corner["bands"]:
         raise ValueError(f"{path} has no frequency for its band {corner['band']}")
+    for band in corner["bands"]:
+        if not (band.isdigit() and int(band) < sequence.BANDS):
+            raise ValueError(f"{path} has band {band!r}, bands run from 0 to {sequence.BANDS - 1}")
     tile = corner["tile"]
     for key in ["ends", *blocks.RATIOS]:
         if key not in tile:
@@ -304,9 +307,10 @@ def _whole(value, name, limit):
 def target_at_band(plant, position):
     """Copy of the plant with 960 MHz at the middle tap of band `position`.
 
-    A whole position puts 960 MHz exactly on that band, for example band 7, one band step
-    from band 8. A position ending in .5 puts it halfway between the frequencies of the
-    bands either side.
+    A whole position puts 960 MHz exactly on that band, for example band 15, one band step
+    from band 16. A position ending in .5 puts it halfway between the frequencies of the
+    bands either side, where -0.5 and 31.5 lie half a step beyond the fastest and the
+    slowest band.
     """
     plant = copy.deepcopy(plant)
     below = math.floor(position)

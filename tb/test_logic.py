@@ -16,6 +16,9 @@ RESET_RATIO = 3
 VCTRL_WINDOW = (0.60, 1.10)
 COLD_START_US = 4000
 WRITE_LIMIT_PS = 21000
+BAND_MASK = 0x1F
+# 25 us of BIAS at 48 MHz, so that the VCO floor filter has settled before BAND counts
+BIAS_MIN_CYCLES = 1200
 
 
 def ctrl(enable=1, restart=0, auto_relock=0, ratio=RESET_RATIO):
@@ -75,11 +78,25 @@ async def cold_start(bench, checks, auto_relock=0, limit_us=COLD_START_US):
     return reached and bench.state() == "RUN", took
 
 
-async def check_band_and_gain(bench, checks):
+async def check_band(bench, checks):
+    """The band found against the BAND rule, on the model's counts and on the logic's own."""
     band_wanted, counts = bench.plant.expected_band()
-    found = (await bench.read("BAND"))[0] & 0xF
+    found = (await bench.read("BAND"))[0] & BAND_MASK
     checks.expect(found == band_wanted, f"band {found}, BAND rule on the model {band_wanted} "
                                         f"(counts {counts})")
+    counted = bench.band_searches[-1] if bench.band_searches else []
+    try:
+        replayed = sequence.replay_band_search(counted)
+    except ValueError as error:
+        replayed = f"none ({error})"
+    checks.expect(replayed == found and len(counted) == len(counts),
+                  f"the logic's {len(counted)} counts {counted} give band {replayed} by the BAND "
+                  f"rule, {len(counts)} counts on the model")
+    return found
+
+
+async def check_band_and_gain(bench, checks):
+    found = await check_band(bench, checks)
     sequencer = bench.dut.dut.sequencer
     low, high = int(sequencer.count_low.value), int(sequencer.count_high.value)
     chosen = (await bench.read("CP"))[0] & 0x7
@@ -223,10 +240,67 @@ async def ratio_steps(dut):
 
 
 @cocotb.test()
-async def band_one_step_from_middle(dut):
-    """DR1: 960 MHz one band step from band 8, and halfway between two bands."""
+async def bias_before_band(dut):
+    """A2: BIAS holds pfd_hold and the middle tap for at least 25 us before the first BAND count."""
+    bench, checks = await begin(dut, "bias")
+    watch = cocotb.start_soon(bench.watch_bias(4 * sequence.BIAS_CYCLES))
+    await bench.write("CTRL", ctrl())
+    bias, waited, slips = await watch
+    bench.say(f"BIAS for {bias} cycles, first BAND count starts in cycle {waited} after enable")
+    checks.expect(waited is not None, f"a BAND count starts within {4 * sequence.BIAS_CYCLES} "
+                                      f"cycles of enable")
+    checks.expect(bias >= BIAS_MIN_CYCLES and bias == sequence.BIAS_CYCLES,
+                  f"BIAS lasts {bias} reference cycles ({bias / 48:.2f} us), at least "
+                  f"{BIAS_MIN_CYCLES} and {sequence.BIAS_CYCLES} by the model")
+    checks.expect(not slips, f"pfd_hold high and the middle tap applied on every cycle from "
+                             f"enable to the first BAND count ({len(slips)} slips {slips[:3]})")
+    checks.finish()
+
+
+@cocotb.test()
+async def band_register(dut):
+    """BAND reads band 16 after reset, and its override drives a five-bit band."""
+    bench, checks = await begin(dut, "band_register")
+    value = (await bench.read("BAND"))[0]
+    checks.expect(value == 16 << 12 | 16, f"BAND reads 0x{value:05x} after reset, override value "
+                                          f"16 and band 16")
+    for band in (31, 0, 21):
+        # Set every bit of the word, so that a field that is too wide shows.
+        await bench.write("BAND", 0xFFFF_FFFF & ~(BAND_MASK << 12) | band << 12)
+        value = (await bench.read("BAND"))[0]
+        await FallingEdge(dut.clk)
+        driven = int(dut.band.value)
+        checks.expect(value == band << 12 | 1 << 8 | 16 and driven == band,
+                      f"override to band {band}: BAND reads 0x{value:05x}, band[4:0] is {driven}")
+    await bench.write("BAND", 0)
+    await bench.write("CTRL", ctrl())
+    reached = await bench.wait_state(("GAIN", "FAIL"), 1000)
+    checks.expect(reached and bench.state() == "GAIN", f"reaches GAIN with the override off "
+                                                       f"({bench.state()})")
+    await check_band(bench, checks)
+    checks.finish()
+
+
+@cocotb.test()
+async def band_search_ends(dut):
+    """960 MHz beyond band 0 or band 31, and on either of them, against the BAND rule."""
     checks = None
-    for position in (7, 9, 8.5, 5.5):
+    for position in (-0.5, 31.5, 0, 31):
+        plant = plants.target_at_band(plants.Plant.from_file(CORNER), position)
+        bench, checks = await begin(dut, f"band_end_{position}", plant, checks)
+        await bench.write("CTRL", ctrl())
+        reached = await bench.wait_state(("GAIN", "FAIL"), 1000)
+        checks.expect(reached and bench.state() == "GAIN", f"reaches GAIN ({bench.state()})")
+        await check_band(bench, checks)
+        await bench.write("CTRL", ctrl(enable=0))
+    checks.finish()
+
+
+@cocotb.test()
+async def band_one_step_from_middle(dut):
+    """DR1: 960 MHz one band step from band 16, and halfway between two bands."""
+    checks = None
+    for position in (15, 17, 16.5, 13.5):
         plant = plants.target_at_band(plants.Plant.from_file(CORNER), position)
         bench, checks = await begin(dut, f"band_{position}", plant, checks)
         await bench.write("CTRL", ctrl())

@@ -8,6 +8,7 @@ import pytest
 
 from elmwood import blocks
 from elmwood.model import loop as loop_model
+from elmwood.model import sequence
 
 ROOT = Path(__file__).resolve().parent.parent
 loader = importlib.util.spec_from_file_location("pll_bench", ROOT / "benches" / "pll.py")
@@ -15,7 +16,7 @@ pll = importlib.util.module_from_spec(loader)
 loader.loader.exec_module(pll)
 
 # made-up middle-tap table: 4.5% a band, band 5 just under 960 MHz
-TABLE = {band: 1300e6 / 1.045**band * 1.0 for band in range(16)}
+TABLE = {band: 1300e6 / 1.045**band * 1.0 for band in range(sequence.BANDS)}
 TABLE = {band: frequency * 955.7e6 / TABLE[5] for band, frequency in TABLE.items()}
 
 
@@ -78,11 +79,11 @@ class Quiet:
 
 def test_search_fails_at_once_when_every_band_is_slow(monkeypatch):
     print("every band under 960 MHz: the search stops after its own counts")
-    rings = RingTable({band: 900e6 - 10e6 * band for band in range(16)})
+    rings = RingTable({band: 900e6 - 10e6 * band for band in range(sequence.BANDS)})
     monkeypatch.setattr(blocks, "ring_frequencies", rings)
     with pytest.raises(RuntimeError, match="band 0, the fastest, runs 900.0 MHz"):
         blocks.search_band(Quiet(), 0.85)
-    assert len(rings.asked) == 5
+    assert len(rings.asked) == 6
 
 
 def test_search_measures_the_neighbour_an_exact_count_leaves_out(monkeypatch):

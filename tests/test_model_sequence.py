@@ -15,8 +15,8 @@ def approx(expected, rel=1e-6, abs=0.0):
     return pytest.approx(expected, rel=rel, abs=abs)
 
 
-def band_table(fastest, step=0.045):
-    return [fastest * (1 - step) ** band for band in range(16)]
+def band_table(fastest, step=0.03):
+    return [fastest * (1 - step) ** band for band in range(sequence.BANDS)]
 
 
 def counter(counts):
@@ -51,21 +51,57 @@ def test_pump_current_steps():
 
 # BAND
 
+def test_start_up_constants():
+    assert (sequence.BANDS, sequence.BAND_START) == (32, 16)
+    assert sequence.BIAS_CYCLES == 1248
+    assert sequence.BIAS_CYCLES / 48e6 == approx(26e-6)
+
+
 def test_band_search_order_of_counts():
     counts = [sequence.count(frequency / 20, 512) for frequency in band_table(1200e6)]
     band, measured = sequence.band_search(counter(counts))
-    assert [entry[0] for entry in measured] == [8, 4, 6, 5, 4, 5]
-    assert measured[1] == (4, counts[4])
-    assert band == 5
+    assert [entry[0] for entry in measured] == [16, 8, 4, 6, 7, 7, 8]
+    assert measured[1] == (8, counts[8]) == (8, 501)
+    assert measured[-2:] == [(7, 517), (8, 501)]
+    assert band == 7
+
+
+# 960 MHz 0.5% above or below band 0, 16 or 31, bands 3% apart
+@pytest.mark.parametrize("placed, scale, order", [
+    (0, 1.005, [16, 8, 4, 2, 1, 0, 1]),
+    (16, 1.005, [16, 24, 20, 18, 17, 16, 17]),
+    (31, 1.005, [16, 24, 28, 30, 31, 31]),
+    (0, 0.995, [16, 8, 4, 2, 1, 0]),
+    (16, 0.995, [16, 8, 12, 14, 15, 15, 16]),
+    (31, 0.995, [16, 24, 28, 30, 31, 30, 31]),
+])
+def test_band_search_over_five_bits(placed, scale, order):
+    print(f"band {placed} at {960 * scale:.1f} MHz: bands counted {order}")
+    table = [960e6 * scale * 0.97 ** (band - placed) for band in range(sequence.BANDS)]
+    counts = [sequence.count(frequency / 20, 512) for frequency in table]
+    band, measured = sequence.band_search(counter(counts))
+    assert band == placed
+    assert [entry[0] for entry in measured] == order
+    assert all(count == counts[entry] for entry, count in measured)
+
+
+def test_band_search_keeps_a_nearer_neighbour_found_below():
+    # The search ends on band 15, and band 16 above it counts nearer 512.
+    counts = [600] * 15 + [520, 509] + [400] * 15
+    band, measured = sequence.band_search(counter(counts))
+    assert measured == [(16, 509), (8, 600), (12, 600), (14, 600), (15, 520), (15, 520), (16, 509)]
+    assert band == 16
+    counts[16] = 500
+    assert sequence.band_search(counter(counts))[0] == 15
 
 
 def test_band_search_finds_the_nearest_band_over_the_range():
-    for fastest in np.linspace(1000e6, 1900e6, 181):
+    for fastest in np.linspace(1000e6, 2400e6, 281):
         counts = [sequence.count(frequency / 20, 512) for frequency in band_table(fastest)]
         band, measured = sequence.band_search(counter(counts))
-        nearest = min(range(16), key=lambda index: abs(counts[index] - 512))
+        nearest = min(range(sequence.BANDS), key=lambda index: abs(counts[index] - 512))
         assert band == nearest, f"fastest band at {fastest / 1e6:.0f} MHz"
-        assert len(measured) <= 6
+        assert len(measured) <= 7
 
 
 @pytest.mark.parametrize("found, neighbour, expected", [
@@ -73,7 +109,7 @@ def test_band_search_finds_the_nearest_band_over_the_range():
 ])
 def test_band_search_keeps_the_nearer_neighbour(found, neighbour, expected):
     # The search ends on band 5, one band step from the target.
-    counts = [600] * 5 + [found, neighbour] + [400] * 9
+    counts = [600] * 5 + [found, neighbour] + [400] * 25
     band, measured = sequence.band_search(counter(counts))
     assert band == expected
     assert measured[-2:] == [(5, found), (6, neighbour)]
@@ -96,14 +132,14 @@ def test_band_search_looks_below_when_the_found_count_drops(below, expected):
 
 def test_band_search_at_the_ends_and_on_target():
     band, measured = sequence.band_search(lambda band: 700)
-    assert band == 15 and len(measured) == 5
+    assert band == 31 and len(measured) == 6
     band, measured = sequence.band_search(lambda band: 300)
-    assert band == 0 and len(measured) == 5
-    counts = [600] * 5 + [512] + [400] * 10
+    assert band == 0 and len(measured) == 6
+    counts = [600] * 5 + [512] + [400] * 26
     band, measured = sequence.band_search(counter(counts))
-    assert band == 5 and measured[-2:] == [(4, 600), (5, 512)]
-    band, measured = sequence.band_search(counter([512] + [400] * 15))
-    assert band == 0 and len(measured) == 5
+    assert band == 5 and len(measured) == 7 and measured[-2:] == [(4, 600), (5, 512)]
+    band, measured = sequence.band_search(counter([512] + [400] * 31))
+    assert band == 0 and len(measured) == 6
 
 
 @pytest.mark.parametrize("function", [None, lambda band: -1, lambda band: 511.5, lambda band: None,
@@ -297,7 +333,7 @@ def test_calibration_takes_frequencies_in_mhz():
 
 # cold start
 
-FASTEST = 1300e6
+FASTEST = 1285e6
 BANDS = band_table(FASTEST)
 SPREAD = KVCO * 0.313 / 2
 
@@ -323,14 +359,14 @@ def cold_start_inputs():
 def test_replay_of_band_counts():
     band, counts, _ = cold_start_inputs()
     assert sequence.replay_band_search(counts) == band
-    table = {index: feedback_count(index) for index in range(16)}
+    table = {index: feedback_count(index) for index in range(sequence.BANDS)}
     assert sequence.replay_band_search(table) == band
 
 
 @pytest.mark.parametrize("mangle", [
     lambda counts: counts[1:], lambda counts: counts + [(3, 500)],
-    lambda counts: [counts[1], counts[0]] + counts[2:], lambda counts: [(8, 400)],
-    lambda counts: [(band, -count) for band, count in counts], lambda counts: {8: 400},
+    lambda counts: [counts[1], counts[0]] + counts[2:], lambda counts: [(16, 400)],
+    lambda counts: [(band, -count) for band, count in counts], lambda counts: {16: 400},
     lambda counts: 5,
 ])
 def test_replay_refuses_counts_off_the_rule(mangle):
@@ -344,7 +380,7 @@ def test_cold_start_locks_near_the_middle_tap():
     code = sequence.gain_code(*gain)
     result = sequence.cold_start(counts, gain, loop_params(band, sequence.pump_current(code)),
                                  MIDDLE_TAP, 5e-9)
-    nearest = min(range(16), key=lambda index: abs(BANDS[index] - 960e6))
+    nearest = min(range(sequence.BANDS), key=lambda index: abs(BANDS[index] - 960e6))
     locked = MIDDLE_TAP + (960e6 - BANDS[nearest]) / KVCO
     print(f"cold start: band {result.band}, cp_code {result.cp_code}, vctrl {result.vctrl:.4f} V, "
           f"lock after {result.lock_time * 1e6:.2f} us")

@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "logic_corner.py"
 CORNER = ROOT / "tb" / "corner_slow.json"
+CORNER_32 = CASES / "logic" / "corner_32_bands.json"
 FIVE_THIRDS = Fraction(5, 3)
 
 loader = importlib.util.spec_from_file_location("logic_corner", SCRIPT)
@@ -71,6 +72,15 @@ def test_generator_gives_the_figures_in_si_units(tmp_path):
     assert plant.load_corner(json_path)["tile"]["4_3"]["free_code"] == 197
 
 
+def test_generator_reads_two_digit_bands(tmp_path):
+    model = (CASES / "logic_corner_model.log").read_text()
+    divider = (CASES / "logic_corner_divider.log").read_text()
+    assert "band  8 at 0.800 V" in model
+    result = generate(tmp_path, model.replace("band  8 at 0.800 V", "band 31 at 0.800 V"), divider)
+    assert result.returncode == 0, result.stderr
+    assert json.loads(result.stdout)["bands"] == {"4": 960.5e6, "31": 850e6}
+
+
 @pytest.mark.parametrize("log, old, new, message", [
     ("model", "filter_c2_pf = 3\n", "", "filter_c2_pf"),
     ("model", "icp_ua = 90.5", "icp_ua = 9o.5", "icp_ua"),
@@ -103,6 +113,16 @@ def test_load_corner_refuses_a_missing_key(tmp_path):
     path = tmp_path / "corner.json"
     path.write_text(json.dumps(corner))
     with pytest.raises(ValueError, match="kvco"):
+        plant.load_corner(path)
+
+
+@pytest.mark.parametrize("band", ["32", "-1", "1.5", "x"])
+def test_load_corner_refuses_a_band_outside_five_bits(tmp_path, band):
+    corner = json.loads(CORNER_32.read_text())
+    corner["bands"][band] = 500e6
+    path = tmp_path / "corner.json"
+    path.write_text(json.dumps(corner))
+    with pytest.raises(ValueError, match="bands run from 0 to 31"):
         plant.load_corner(path)
 
 
@@ -208,9 +228,21 @@ def test_other_injection_strength_is_refused(slow):
 def test_expected_band_is_the_signoff_band(slow):
     band, counts = slow.expected_band()
     assert band == 4
-    assert [entry[0] for entry in counts] == [8, 4, 2, 3, 3, 4]
-    assert counts[0] == (8, 451) and counts[1] == (4, 512)
+    assert [entry[0] for entry in counts] == [16, 8, 4, 2, 3, 3, 4]
+    assert counts[:3] == [(16, 351), (8, 451), (4, 512)]
     assert slow.expected_gain(4)[0] == 2
+
+
+def test_plant_takes_a_table_of_32_bands():
+    wide = plant.Plant.from_file(CORNER_32)
+    assert wide.band_ratio == approx(0.97, rel=1e-4)
+    for band, measured in wide.measured_bands.items():
+        assert wide.vco_hz(band, wide.taps[1]) == approx(measured, rel=1e-4)
+    band, counts = wide.expected_band()
+    assert band == 16
+    assert counts == [(16, 514), (24, 402), (20, 455), (18, 483), (17, 498), (16, 514), (17, 498)]
+    with pytest.raises(ValueError, match="band runs from 0 to 31"):
+        wide.tuning(32)
 
 
 def test_expected_calibration_near_the_signoff_codes(slow):
@@ -228,7 +260,8 @@ def test_expected_calibration_near_the_signoff_codes(slow):
 # special cases
 
 # halfway in frequency, the counts 520 and 503 keep the faster band
-@pytest.mark.parametrize("position, band", [(7, 7), (9, 9), (7.5, 7)])
+@pytest.mark.parametrize("position, band", [(7, 7), (9, 9), (7.5, 7), (15, 15), (17, 17),
+                                            (16.5, 16), (0, 0), (31, 31), (-0.5, 0), (31.5, 31)])
 def test_target_at_band(slow, position, band):
     moved = plant.target_at_band(slow, position)
     below = math.floor(position)

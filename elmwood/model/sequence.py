@@ -12,8 +12,10 @@ from elmwood.model import _checks as check
 from elmwood.model.loop import LoopParams, simulate_lock
 from elmwood.model.tile import VCO_HZ
 
-BANDS = 16
+BANDS = 32
+BAND_START = 16
 BAND_TARGET = 512
+BIAS_CYCLES = 1248
 GAIN_CYCLES = 2048
 CP_CODES = 8
 CP_STEP = 1.12
@@ -72,10 +74,11 @@ def band_search(feedback_count):
     """Band by the BAND rule, and the (band, count) pairs in the order counted.
 
     feedback_count(band) is the 512-cycle count of the feedback at the middle
-    tap. A higher band runs slower. The search tries each bit from the MSB and
-    keeps it when the count is above 512, counts the band found, then counts
-    its neighbour toward 512 (none at the ends or on an exact count) and keeps
-    whichever count is nearer 512. A tie keeps the band found.
+    tap. A higher band runs slower. The search tries each of the five bits
+    from the MSB, starting at band 16, and keeps it when the count is above
+    512, counts the band found, then counts its neighbour toward 512 (none at
+    the ends or on an exact count) and keeps whichever count is nearer 512. A
+    tie keeps the band found. That makes seven counts, or six.
     """
     if not callable(feedback_count):
         raise ValueError("feedback_count must be callable")
@@ -88,9 +91,11 @@ def band_search(feedback_count):
 
     # search MSB first
     band = 0
-    for bit in (8, 4, 2, 1):
+    bit = BAND_START
+    while bit:
         if measure(band | bit) > BAND_TARGET:
             band |= bit
+        bit >>= 1
 
     # compare with the neighbour
     found = measure(band)
@@ -325,6 +330,9 @@ def replay_band_search(band_counts):
 
 def cold_start(band_counts, gain_counts, params, middle_tap, offset=0.0, windows=12):
     """BAND and GAIN from their counts, then LOCK from the preset middle tap.
+
+    The loop run starts where the loop closes, so lock_time leaves out BIAS
+    (BIAS_CYCLES reference cycles from enable) and the BAND and GAIN counts.
 
     band_counts are the BAND counts (see replay_band_search) and gain_counts
     the pair of 2048-cycle counts (low, high) at the preset taps. params is
