@@ -43,6 +43,10 @@ SETTLE_BAND = 100e-12
 SETTLE_HOLD = 20
 JITTER_BAND = (10e3, 24e6)
 EDGE = 200e-12
+BAND_BUDGET = 300e-9
+MODEL_VCO_BUDGET = 600e-9
+TEMPERATURE_NAMES = {-40: "m40c", 125: "125c"}
+TARGET_NAMES = ("below", "", "above")
 
 # nodes set at time zero, so that neither ring rests at its balanced point
 FILTER_C1 = "zero"
@@ -78,7 +82,27 @@ def pll_setting(bench):
         for voltage, frequency in curve:
             handle.write(f"{band},{voltage:.5f},{frequency / 1e6:.4f}\n")
     return dict(taps=taps, band=band, vctrl=vctrl, curve=curve, cp_code=cp_code,
-                counts=counts, gain_counts=(count_low, count_high), kvco=gain)
+                counts=counts, gain_counts=(count_low, count_high), kvco=gain,
+                frequencies=frequencies)
+
+
+def measured_band_step(bench, setting):
+    """The band step at the middle tap. A neighbour is measured only where the search measured
+    neither, as when the band counts exactly 512."""
+    band, frequencies = setting["band"], setting["frequencies"]
+    if band - 1 not in frequencies and band + 1 not in frequencies:
+        neighbour = band + 1 if band < blocks.BANDS - 1 else band - 1
+        (frequencies[neighbour],) = blocks.ring_frequencies(
+            bench, f"band{neighbour}", [(neighbour, setting["taps"][1])],
+            [blocks.band_estimate(frequencies, neighbour)])
+        bench.say(f"  band {neighbour:2d} at {setting['taps'][1]:.3f} V: "
+                  f"{frequencies[neighbour] / 1e6:7.1f} MHz, for the band step")
+    step = blocks.band_step(frequencies, band)
+    neighbours = ", ".join(f"band {other} {frequencies[other] / 1e6:.1f} MHz"
+                           for other in (band - 1, band + 1) if other in frequencies)
+    bench.say(f"band {band} runs {frequencies[band] / 1e6:.1f} MHz at the middle tap "
+              f"({neighbours}): band step {100 * step:.2f}%")
+    return step
 
 
 def local_gain(taps, curve, vctrl):
@@ -291,8 +315,8 @@ def loop_deck(bench, title, setting, tile, reference, release, stop, save, kick,
         f"vhold holdsrc 0 pwl(0 0 {release:.6g} 0 {release + EDGE:.6g} {{vdd}})",
         "rhold holdsrc holddrv 50",
         "xholdbuf holddrv 0 0 vddb vddb hold sky130_fd_sc_hd__inv_2",
-        f"xpll ref hold {bits(setting['band'], 4)} {bits(setting['cp_code'], 3)} zero zero zero "
-        "fb clk960 ibtile ibtbuf vdd 0 pll_top",
+        f"xpll ref hold {bits(setting['band'], blocks.BAND_PINS)} {bits(setting['cp_code'], 3)} "
+        "zero zero zero fb clk960 ibtile ibtbuf vdd 0 pll_top",
         "* route from the PLL to the tile",
         "croute clk960 0 100f",
         "* tile kicked, and injection enabled once its ring runs",
@@ -341,7 +365,7 @@ def vco_deck(bench, title, setting, vctrl, probe, stop):
         "xpfd ref fb one up upb dn dnb vdd 0 pfd",
         f"xcp up upb dn dnb {bits(setting['cp_code'], 3)} ibcp vctrl vdd 0 charge_pump",
         "xfilter vctrl zero zero zero ibflt vdd 0 loop_filter",
-        f"xvco vctrl {bits(setting['band'], 4)} ibvco ringp ringn vdd 0 vco",
+        f"xvco vctrl {bits(setting['band'], blocks.BAND_PINS)} ibvco ringp ringn vdd 0 vco",
         "xbuf ringp ringn ibcml clk960 vdd 0 cml2cmos",
         "xdiv clk960 fb vdd 0 fb_divider",
         "* route to the tile, and the tile's clock inverter",
@@ -795,6 +819,75 @@ def run_gain(bench):
     loop_gain(bench)
 
 
+def run_band(bench):
+    """BAND and the tuning curve alone, the short bench of the crossing rows."""
+    setting = pll_setting(bench)
+    step = measured_band_step(bench, setting)
+    figure("band_step_pct", 100 * step)
+    spent = bench.simulated["vco"]
+    bench.say(f"VCO and divider time {spent * 1e9:.0f} ns, budget {BAND_BUDGET * 1e9:.0f} ns"
+              + ("" if spent <= BAND_BUDGET else ", over budget"))
+
+
+# control voltage over temperature
+
+def temperature_curve(bench, setting, temp, targets):
+    """The chosen band's ring at one temperature, at both window ends and the middle tap, and
+    the control voltage for each target frequency. The voltage nearest a window end is run
+    once more when it lies inside the window."""
+    band, taps = setting["band"], setting["taps"]
+    low, high = blocks.CONTROL_WINDOW
+    voltages = [low, taps[1], high]
+    line = np.polyfit(*zip(*setting["curve"]), 1)
+    expected = [float(np.polyval(line, voltage)) for voltage in voltages]
+    name = TEMPERATURE_NAMES[temp]
+    bench.say(f"band {band} at {temp} C, VCO, CML buffer and divider at "
+              + ", ".join(f"{voltage:.3f}" for voltage in voltages) + " V")
+    frequencies = blocks.ring_frequencies(bench, f"temp_{name}",
+                                          [(band, voltage) for voltage in voltages], expected,
+                                          temp=temp)
+    curve = list(zip(voltages, frequencies))
+    for voltage, frequency in curve:
+        bench.say(f"  {temp} C, {voltage:.3f} V: {frequency / 1e6:.2f} MHz")
+
+    # refine the voltage nearest a window end
+    found = [blocks.voltage_for(curve, target)[0] for target in targets]
+    nearest, inside = blocks.nearest_window_end(found)
+    if inside:
+        (frequency,) = blocks.ring_frequencies(bench, f"temp_{name}_refine", [(band, nearest)],
+                                               [blocks.VCO_HZ], temp=temp)
+        bench.say(f"  {temp} C, {nearest:.4f} V: {frequency / 1e6:.2f} MHz, refined")
+        curve.append((nearest, frequency))
+    else:
+        bench.say(f"  {temp} C: {nearest:.4f} V lies outside the window, not refined")
+    return [blocks.voltage_for(curve, target) for target in targets]
+
+
+def vctrl_over_temperature(bench, setting):
+    """Control voltage of the band chosen at the corner, at both ends of the temperature range,
+    for 960 MHz and for 960 MHz moved half a band step either way."""
+    start = bench.simulated["vco"]
+    step = measured_band_step(bench, setting)
+    targets = blocks.residual_targets(step)
+    found = []
+    for temp in blocks.TEMPERATURES:
+        for target, (vctrl, outside), label in zip(
+                targets, temperature_curve(bench, setting, temp, targets), TARGET_NAMES):
+            note = (", extrapolated from the two nearest measured points, outside the "
+                    "measured span" if outside else "")
+            bench.say(f"band {setting['band']} at {temp} C: {target / 1e6:.2f} MHz at "
+                      f"{vctrl:.4f} V{note}")
+            figure("_".join(filter(None, ["vctrl", TEMPERATURE_NAMES[temp], label, "v"])),
+                   vctrl)
+            found.append(vctrl)
+    lowest, highest = blocks.window_extremes(found)
+    figure("vctrl_temp_min_v", lowest)
+    figure("vctrl_temp_max_v", highest)
+    spent = bench.simulated["vco"] - start
+    bench.say(f"control voltage over temperature: {lowest:.4f} to {highest:.4f} V, "
+              f"{spent * 1e9:.0f} ns of VCO and divider")
+
+
 def run_model(bench):
     from elmwood import blocknoise
 
@@ -807,6 +900,13 @@ def run_model(bench):
     figure("cold_vctrl_v", cold.vctrl)
     if cold.lock_time is not None:
         figure("cold_lock_us", cold.lock_time * 1e6)
+
+    # control voltage of the chosen band at both ends of the temperature range
+    vctrl_over_temperature(bench, setting)
+    spent = bench.simulated["vco"]
+    bench.say(f"VCO and divider time {spent * 1e9:.0f} ns, budget "
+              f"{MODEL_VCO_BUDGET * 1e9:.0f} ns" + ("" if spent <= MODEL_VCO_BUDGET
+                                                    else ", over budget"))
 
     # measure the tile and the noise only where their rows bind, to keep CI inside its budget
     if not (kit.binds("model.ratio_change_ns", bench.corner)
@@ -877,7 +977,8 @@ def run_model(bench):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    runs = {"gain": run_gain, "model": run_model, "loop": run_loop, "long": run_long}
+    runs = {"gain": run_gain, "band": run_band, "model": run_model, "loop": run_loop,
+            "long": run_long}
     parser.add_argument("bench", choices=tuple(runs))
     bench_name = parser.parse_args().bench
     bench = Bench(bench_name)

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from elmwood import measure
+from elmwood.blocks import BAND_PINS
 from elmwood.spice import bits
 
 REF_HZ = 48e6
@@ -593,7 +594,7 @@ def vco_ring(band, vctrl):
         name="vco",
         circuit="\n".join([
             "xbias ib_cp ib_flt ib_vco ib_cml ib_tile ib_tbuf vddb 0 bias",
-            f"xring vctrl {bits(band, 4)} ib_vco ringp ringn vring 0 vco",
+            f"xring vctrl {bits(band, BAND_PINS)} ib_vco ringp ringn vring 0 vco",
             "xbuf ringp ringn ib_cml clk960 vddb 0 cml2cmos",
             "xdiv clk960 fb vddb 0 fb_divider",
             "croute clk960 0 115f",

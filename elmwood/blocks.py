@@ -12,7 +12,8 @@ from elmwood.spice import bits, clock_source, failed, measured
 REF_HZ = 48e6
 DIVIDE = 20
 VCO_HZ = REF_HZ * DIVIDE
-BANDS = 16
+BANDS = sequence.BANDS
+BAND_PINS = 5
 CP_CODES = [64e-6 * 1.12**code for code in range(8)]
 STEPS_PER_CYCLE = 50
 RATIOS = {"4_3": (4, 3), "3_2": (3, 2), "5_3": (5, 3), "2": (2, 1)}
@@ -30,9 +31,15 @@ RING_PERIODS = 10
 RING_MARGIN = 0.85
 RING_FLOOR = 500e6
 RING_STOP = 40e-9
-BAND_STEP = 1.07
+# A band eight away from a measured one, the search's longest step toward slower bands, still
+# runs inside RING_MARGIN of its estimate with steps from 2 to 6%.
+BAND_STEP = 1.04
 REFINE_ROUNDS = 2
 REFINE_TOLERANCE = 0.1e6
+
+# control window and the range the band must hold over
+CONTROL_WINDOW = (0.60, 1.10)
+TEMPERATURES = (-40, 125)
 
 # nodes set at time zero, so that neither ring rests at its balanced point
 VCO_KICK = "n1p"
@@ -113,8 +120,8 @@ def ring_instance(index, band, vctrl):
     return "\n".join([
         f"vctrl{index} ctrl{index} 0 {vctrl:.5f}",
         bias_instance(index),
-        f"xvco{index} ctrl{index} {bits(band, 4)} ibvco{index} ringp{index} ringn{index} "
-        f"vdd 0 vco",
+        f"xvco{index} ctrl{index} {bits(band, BAND_PINS)} ibvco{index} ringp{index} "
+        f"ringn{index} vdd 0 vco",
         f"xbuf{index} ringp{index} ringn{index} ibcml{index} clk{index} vdd 0 cml2cmos",
         f"xdiv{index} clk{index} fb{index} vdd 0 fb_divider",
         f"croute{index} clk{index} 0 115f",
@@ -127,19 +134,25 @@ def ring_span(expected):
     return RING_SKIP + (RING_PERIODS + 1.5) / (RING_MARGIN * expected)
 
 
-def ring_frequencies(bench, name, points, expected=None):
+def ring_frequencies(bench, name, points, expected=None, temp=None):
     """Frequency of clk960 for each (band, vctrl) point, one deck each. Each run stops once the
     measured cycles are over at the expected frequency (RING_FLOOR when none is given), and a
-    ring found slower runs again for the whole RING_STOP."""
+    ring found slower runs again for the whole RING_STOP. With `temp` the decks run at that
+    temperature in place of the header's."""
     step = 1 / (STEPS_PER_CYCLE * VCO_HZ)
     level = bench.vdd / 2
     expected = list(expected) if expected is not None else [RING_FLOOR] * len(points)
     if len(expected) != len(points):
         raise ValueError("one expected frequency is needed for each point")
 
+    # A later .temp overrides the header's.
+    heat = [] if temp is None else [f".temp {temp:g}"]
+    at = "" if temp is None else f" at {temp:g} C"
+
     def deck(title, band, vctrl, stop):
         return "\n".join([
-            bench.preamble(f"ring tuning {title}, band {band}, {vctrl:.4f} V"),
+            bench.preamble(f"ring tuning {title}, band {band}, {vctrl:.4f} V{at}"),
+            *heat,
             "vip vdd 0 {vdd}",
             ring_instance(0, band, vctrl),
             f".ic v(xvco0.{VCO_KICK})=0.2",
@@ -161,7 +174,7 @@ def ring_frequencies(bench, name, points, expected=None):
     if slower:
         bench.say("  " + ", ".join(f"band {points[index][0]} at {points[index][1]:.3f} V"
                                    for index in slower)
-                  + f" slower than expected, run again for {RING_STOP * 1e9:.0f} ns")
+                  + f"{at} slower than expected, run again for {RING_STOP * 1e9:.0f} ns")
         reruns = bench.simulate_all([(f"{titles[index]}_long",
                                       deck(titles[index], *points[index], RING_STOP))
                                      for index in slower])
@@ -283,6 +296,104 @@ def kvco(curve):
     """Gain between the lowest and highest measured points of a tuning curve, Hz/V."""
     (v1, f1), (v2, f2) = curve[0], curve[-1]
     return (f2 - f1) / (v2 - v1)
+
+
+# band step and control voltage over temperature
+
+def _frequency(value, name):
+    if (isinstance(value, bool) or not isinstance(value, (int, float, np.floating))
+            or not math.isfinite(value) or value <= 0):
+        raise ValueError(f"{name} has no valid frequency: {value!r}")
+    return float(value)
+
+
+def _voltage(value):
+    if (isinstance(value, bool) or not isinstance(value, (int, float, np.floating))
+            or not math.isfinite(value)):
+        raise ValueError(f"not a control voltage: {value!r}")
+    return float(value)
+
+
+def band_step(frequencies, band):
+    """Relative step at the middle tap between a band and each measured neighbour, the larger
+    of the two. A step is the faster band's frequency over the slower's, less one."""
+    if band not in frequencies:
+        raise ValueError(f"no frequency for band {band}")
+    found = _frequency(frequencies[band], f"band {band}")
+    steps = []
+    for neighbour in (band - 1, band + 1):
+        if neighbour not in frequencies:
+            continue
+        other = _frequency(frequencies[neighbour], f"band {neighbour}")
+        faster, slower = (other, found) if neighbour < band else (found, other)
+        if faster <= slower:
+            raise RuntimeError(f"band {min(band, neighbour)} runs {faster / 1e6:.1f} MHz and band "
+                               f"{max(band, neighbour)} {slower / 1e6:.1f} MHz: a higher band "
+                               "must run slower")
+        steps.append(faster / slower - 1)
+    if not steps:
+        raise ValueError(f"neither neighbour of band {band} is measured")
+    return max(steps)
+
+
+def residual_targets(step):
+    """960 MHz moved half a band step down, 960 MHz, and moved half a step up: the worst
+    residuals that BAND can leave."""
+    if (isinstance(step, bool) or not isinstance(step, (int, float, np.floating))
+            or not 0 < step < 1):
+        raise ValueError(f"band step must lie between 0 and 1, got {step!r}")
+    return [VCO_HZ * (1 - step / 2), VCO_HZ, VCO_HZ * (1 + step / 2)]
+
+
+def voltage_for(curve, goal):
+    """Control voltage at which a tuning curve reaches a frequency, and whether the frequency
+    lies outside the measured span. Inside, the line runs through the two points around the
+    goal; outside, through the two measured points nearest it, and the voltage is never
+    clipped."""
+    goal = _frequency(goal, "goal")
+    points = []
+    for point in curve:
+        try:
+            voltage, frequency = point
+        except (TypeError, ValueError):
+            raise ValueError(f"not a tuning point: {point!r}") from None
+        voltage = _voltage(voltage)
+        points.append((voltage, _frequency(frequency, f"tuning point at {voltage:.4f} V")))
+    if len(points) < 2:
+        raise ValueError(f"a tuning curve needs two points, got {len(points)}")
+    points.sort()
+    for (v1, f1), (v2, f2) in zip(points, points[1:]):
+        if v2 == v1 or f2 <= f1:
+            raise RuntimeError(f"tuning curve is not monotonic between {v1:.4f} V "
+                               f"({f1 / 1e6:.2f} MHz) and {v2:.4f} V ({f2 / 1e6:.2f} MHz)")
+    frequencies = [frequency for _, frequency in points]
+    outside = not frequencies[0] <= goal <= frequencies[-1]
+    if goal < frequencies[0]:
+        index = 0
+    elif goal > frequencies[-1]:
+        index = len(points) - 2
+    else:
+        index = min(max(int(np.searchsorted(frequencies, goal)) - 1, 0), len(points) - 2)
+    (v1, f1), (v2, f2) = points[index], points[index + 1]
+    return v1 + (goal - f1) * (v2 - v1) / (f2 - f1), outside
+
+
+def nearest_window_end(voltages, window=CONTROL_WINDOW):
+    """The voltage nearest either end of the window, and whether it lies inside."""
+    low, high = window
+    checked = [_voltage(voltage) for voltage in voltages]
+    if not checked:
+        raise ValueError("no control voltage given")
+    nearest = min(checked, key=lambda voltage: min(abs(voltage - low), abs(voltage - high)))
+    return nearest, low <= nearest <= high
+
+
+def window_extremes(voltages):
+    """Lowest and highest of a set of control voltages."""
+    checked = [_voltage(voltage) for voltage in voltages]
+    if not checked:
+        raise ValueError("no control voltage given")
+    return min(checked), max(checked)
 
 
 # charge pump and detector

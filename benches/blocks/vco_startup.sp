@@ -15,8 +15,9 @@ vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 {vdd}
 vband3 band3 0 0
+vband4 band4 0 0
 
-xvco vctrl band0 band1 band2 band3 vco_ib outp outn vdd 0 vco
+xvco vctrl band0 band1 band2 band3 band4 vco_ib outp outn vdd 0 vco
 xcml outp outn cml_ib clk vddc 0 cml2cmos
 cclk clk 0 115f
 
@@ -25,7 +26,7 @@ vctrl_kick vctrl_kick 0 {0.47*vdd}
 vdd_kick vdd_kick 0 {vdd}
 ivco_ib_kick vco_ib_kick 0 10u
 icml_ib_kick cml_ib_kick 0 10u
-xvco_kick vctrl_kick band0 band1 band2 band3 vco_ib_kick outp_kick outn_kick vdd_kick 0 vco
+xvco_kick vctrl_kick band0 band1 band2 band3 band4 vco_ib_kick outp_kick outn_kick vdd_kick 0 vco
 xcml_kick outp_kick outn_kick cml_ib_kick clk_kick vdd_kick 0 cml2cmos
 cclk_kick clk_kick 0 115f
 .ic v(xvco_kick.n1p)=0.2

@@ -16,9 +16,10 @@ vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
 vband3 band3 0 0
+vband4 band4 0 0
 
 * ring, buffer and feedback divider
-xvco vctrl band0 band1 band2 band3 ib_vco outp outn vring 0 vco
+xvco vctrl band0 band1 band2 band3 band4 ib_vco outp outn vring 0 vco
 xcml outp outn ib_cml clk vdd 0 cml2cmos
 xdiv clk fb vdd 0 fb_divider
 croute clk 0 115f
@@ -36,16 +37,17 @@ set vtap = "$&tap"
 destroy all
 
 * measure every band at the middle tap
-echo "progress: 16 bands at the middle tap, $vtap V"
+echo "progress: 32 bands at the middle tap, $vtap V"
 set freqs = ( )
 set chosen = 0
 let nearest = 1e9
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let c = $code
   alter vband0 = (c - 2 * floor(c / 2)) * $vsup
   alter vband1 = (floor(c / 2) - 2 * floor(c / 4)) * $vsup
   alter vband2 = (floor(c / 4) - 2 * floor(c / 8)) * $vsup
-  alter vband3 = floor(c / 8) * $vsup
+  alter vband3 = (floor(c / 8) - 2 * floor(c / 16)) * $vsup
+  alter vband4 = floor(c / 16) * $vsup
   alter vctrl = $vtap
   tran 20p 40n
   let vd = v(outp) - v(outn)
@@ -90,7 +92,8 @@ let c = $chosen
 alter vband0 = (c - 2 * floor(c / 2)) * $vsup
 alter vband1 = (floor(c / 2) - 2 * floor(c / 4)) * $vsup
 alter vband2 = (floor(c / 4) - 2 * floor(c / 8)) * $vsup
-alter vband3 = floor(c / 8) * $vsup
+alter vband3 = (floor(c / 8) - 2 * floor(c / 16)) * $vsup
+alter vband4 = floor(c / 16) * $vsup
 set ends = ( )
 foreach offset -0.1 0.1
   let vc = $vtap + $offset
