@@ -29,7 +29,7 @@ xp_ring_kick ry rk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 
 * output mirrors
 xn_vco ib_vco rx vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; ring current for the VCO floor, copy of xn_ring_ref
-xn_cp ib_cp ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
+xn_cp ib_cp ng vss vss sky130_fd_pr__nfet_01v8 w=5.76 l=4 ad=1.67 as=1.67 pd=12.1 ps=12.1 ; 0.72 of xn_unit, pump 46 to 102 uA for the VCO's 240 to 330 MHz/V
 xn_flt ib_flt ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
 xn_cml ib_cml ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
 xn_tile ib_tile ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit

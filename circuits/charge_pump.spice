@@ -2,7 +2,7 @@
 .subckt charge_pump up upb dn dnb code0 code1 code2 ib vctrl vdd vss
 
 * reference diode and cascode biases
-xp_ref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=1.85 l=1 m=10 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 ; ten 1 uA units, 7% narrow for the low Vsd of the cascoded copies
+xp_ref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=1.85 l=1 m=10 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 ; ten units of ib, 7% narrow for the low Vsd of the cascoded copies
 xp_leg_a nbc ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA for the weak diode
 xn_nbc nbc nbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak diode, vbnc about Vgs + 0.25 V
 xn_leg_b pbc nbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; copies xn_nbc

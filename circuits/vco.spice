@@ -4,7 +4,7 @@
 * input pair and tail
 xpair_p outp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; lvt and wide, so the tail node sits above the tail's Vdsat
 xpair_n outn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; as xpair_p
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 ; 8x the vbn diode, Vdsat about 0.2 V, 48 um2 against flicker
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.5 ad=37.12 as=37.12 pd=256.6 ps=256.6 ; 8x the vbn diode, Vdsat about 0.1 V at the balanced point, 64 um2 against flicker
 
 * symmetric loads
 xdiode_p outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; over twice minimum length, since at 0.3 um the threshold spread ran the fast corner 30% high
@@ -14,35 +14,35 @@ xbias_n outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.4 ad=4.64 as=4.64 pd=3
 
 * band capacitors
 * Five binary bits of one unit cap. The step is one unit over the node's whole capacitance, so it
-* is largest in band 0 and falls to about 2% in band 31.
-xcap_p0 outp capp0 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=1 ; unit of about 3.0 fF, first step under 5% at typical
+* is largest in band 0 and falls to about 2.5% in band 31.
+xcap_p0 outp capp0 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=1 ; unit of about 4.7 fF, the step that covers the process spread in bands 4 to 27
 xswitch_p0 capp0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 ; about 1 kohm a unit, 3 ps on its cap
 xbleed_p0 capp0 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
-xcap_p1 outp capp1 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=2 ; 2 units, binary
+xcap_p1 outp capp1 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=2 ; 2 units, binary
 xswitch_p1 capp1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 ; about 1 kohm a unit, 3 ps on its cap
 xbleed_p1 capp1 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
-xcap_p2 outp capp2 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=4 ; 4 units, binary
+xcap_p2 outp capp2 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=4 ; 4 units, binary
 xswitch_p2 capp2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 ; about 1 kohm a unit, 3 ps on its cap
 xbleed_p2 capp2 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
-xcap_p3 outp capp3 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=8 ; 8 units, binary
+xcap_p3 outp capp3 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=8 ; 8 units, binary
 xswitch_p3 capp3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 ; about 1 kohm a unit, 3 ps on its cap
 xbleed_p3 capp3 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
-xcap_p4 outp capp4 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=16 ; 16 units, binary
+xcap_p4 outp capp4 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=16 ; 16 units, binary
 xswitch_p4 capp4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 ; about 1 kohm a unit, 3 ps on its cap
 xbleed_p4 capp4 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
-xcap_n0 outn capn0 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=1 ; unit of about 3.0 fF, first step under 5% at typical
+xcap_n0 outn capn0 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=1 ; unit of about 4.7 fF, the step that covers the process spread in bands 4 to 27
 xswitch_n0 capn0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 ; about 1 kohm a unit, 3 ps on its cap
 xbleed_n0 capn0 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
-xcap_n1 outn capn1 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=2 ; 2 units, binary
+xcap_n1 outn capn1 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=2 ; 2 units, binary
 xswitch_n1 capn1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 ; about 1 kohm a unit, 3 ps on its cap
 xbleed_n1 capn1 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
-xcap_n2 outn capn2 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=4 ; 4 units, binary
+xcap_n2 outn capn2 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=4 ; 4 units, binary
 xswitch_n2 capn2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 ; about 1 kohm a unit, 3 ps on its cap
 xbleed_n2 capn2 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
-xcap_n3 outn capn3 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=8 ; 8 units, binary
+xcap_n3 outn capn3 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=8 ; 8 units, binary
 xswitch_n3 capn3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 ; about 1 kohm a unit, 3 ps on its cap
 xbleed_n3 capn3 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
-xcap_n4 outn capn4 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=16 ; 16 units, binary
+xcap_n4 outn capn4 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=16 ; 16 units, binary
 xswitch_n4 capn4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 ; about 1 kohm a unit, 3 ps on its cap
 xbleed_n4 capn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
 .ends vco_stage
@@ -52,7 +52,7 @@ xbleed_n4 capn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open s
 xvi vi vctrl vi_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt keeps the V-to-I linear from 0.6 V
 xvi_res vi_source vss vss sky130_fd_pr__res_high_po w=0.35 l=20 ; about 21 kohm of degeneration for a linear V-to-I
 xvi_diode vi vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt leaves the V-to-I drain headroom at 1.1 V
-xvi_mirror vbn vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 ; 0.7 of the V-to-I current, about 0.3 of the ring frequency per volt
+xvi_mirror vbn vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=1 ad=1.131 as=1.131 pd=8.38 ps=8.38 ; about the whole V-to-I current, 240 to 330 MHz/V at 960 MHz
 
 * floor current from the ring current
 * Filter the floor mirror's gate well below the loop bandwidth, since the bias and its
@@ -61,11 +61,11 @@ xvi_mirror vbn vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=1 ad=0.812 as=0.81
 xib_diode ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; terminates the ring current sink, long for matching
 xib_filter ib ib_gate vdd sky130_fd_pr__res_high_po w=0.35 l=900 ; about 0.9 Mohm, carries no DC
 xib_hold ib_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 ; about 3.7 pF to vdd, corner near 50 kHz
-xib_mirror vbn ib_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.8 l=1 ad=5.742 as=5.742 pd=40.18 ps=40.18 ; about 5x, most of the tail, puts 960 MHz in bands 4 to 27 at every corner and crossing
-xvbn_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; tail reference, same length as the tails, 6 um2 against flicker
+xib_mirror vbn ib_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27.4 l=1 ad=7.946 as=7.946 pd=55.38 ps=55.38 ; about 7x, most of the tail, centres 960 MHz in bands 4 to 27 over the corners and crossings
+xvbn_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; tail reference, same length as the tails, 8 um2 against flicker
 
 * replica half stage for vbp
-xrep_tail rep_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 1/4 of a stage tail
+xrep_tail rep_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 1/4 of a stage tail
 xrep_pair vbp vdd rep_tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1/4 of a pair device, held fully on
 xrep_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1/4 of a load half
 xrep_bias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1/4 of a load half

@@ -33,8 +33,8 @@ def test_bracket_fails_beyond_either_end():
     print("960 MHz beyond the fastest and the slowest band")
     with pytest.raises(RuntimeError, match="band 0, the fastest, runs 930.0 MHz"):
         blocks.check_bracket({0: 930e6, 1: 900e6}, 0)
-    with pytest.raises(RuntimeError, match="band 15, the slowest, runs 990.0 MHz"):
-        blocks.check_bracket({15: 990e6, 14: 1030e6}, 15)
+    with pytest.raises(RuntimeError, match="band 31, the slowest, runs 990.0 MHz"):
+        blocks.check_bracket({31: 990e6, 30: 1030e6}, 31)
 
 
 def test_bracket_fails_with_both_bands_on_one_side():
@@ -142,7 +142,7 @@ def test_ring_span_covers_the_measured_cycles():
     assert blocks.ring_span(960e6) == pytest.approx(10e-9 + 11.5 / (0.85 * 960e6))
     assert blocks.ring_span(500e6) == pytest.approx(10e-9 + 11.5 / (0.85 * 500e6))
     assert blocks.band_estimate({}, 8) == blocks.RING_FLOOR
-    assert blocks.band_estimate({8: 900e6}, 10) == pytest.approx(900e6 / 1.07**2)
+    assert blocks.band_estimate({8: 900e6}, 10) == pytest.approx(900e6 / blocks.BAND_STEP**2)
     assert blocks.band_estimate({8: 900e6, 4: 1000e6}, 2) == pytest.approx(1000e6)
 
 

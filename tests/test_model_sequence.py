@@ -41,8 +41,8 @@ def test_count_refuses_garbage(args):
 
 
 def test_pump_current_steps():
-    assert sequence.pump_current(0) == approx(64e-6)
-    assert sequence.pump_current(7) == approx(64e-6 * 1.12**7)
+    assert sequence.pump_current(0) == approx(46.08e-6)
+    assert sequence.pump_current(7) == approx(46.08e-6 * 1.12**7)
     assert sequence.pump_current(7) == approx(141.5e-6, rel=1e-3)
     for code in (-1, 8, 2.0):
         with pytest.raises(ValueError):
