@@ -46,5 +46,15 @@ let target = 0.9 * i_cp_ua
 meas tran t_start when cp=target rise=1
 let t_start_us = t_start * 1e6
 print t_start_us
+
+* ring current start-up, and no ringing once settled
+let ring_target = 0.9 * i_vco_ua
+meas tran t_ring when vco=ring_target rise=1
+let t_ring_us = t_ring * 1e6
+print t_ring_us
+meas tran ring_low min vco from=2.5u to=3u
+meas tran ring_high max vco from=2.5u to=3u
+let ring_ripple_ua = ring_high - ring_low
+print ring_ripple_ua
 .endc
 .end
