@@ -335,7 +335,8 @@ async def pfd_hold_with_presets(dut):
 async def gain_code_boundary(dut):
     """DR3 and L6: Kvco on a cp_code boundary, the logic against the GAIN rule."""
     checks = None
-    for difference in (157, 156, 176, 175):
+    # either side of code 2's limits, 218 and 245
+    for difference in (218, 217, 245, 244):
         plant = plants.set_tap_difference(plants.Plant.from_file(CORNER), difference)
         bench, checks = await begin(dut, f"gain_{difference}", plant, checks)
         await bench.write("CTRL", ctrl())

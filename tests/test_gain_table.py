@@ -20,8 +20,8 @@ def table_code(bounds, difference):
 
 
 def test_bounds_of_the_nominal_product():
-    # 2 P / (1.12^c + 1.12^(c+1)) rounded up, with P = 1.5625 x 133.5
-    assert gain_table.limits() == [197, 176, 157, 141, 126, 112, 100]
+    # 2 P / (1.12^c + 1.12^(c+1)) rounded up, with P = (100 uA / 46.08 uA) x 133.5
+    assert gain_table.limits() == [274, 245, 218, 195, 174, 156, 139]
 
 
 def test_table_gives_the_rule_at_every_difference():

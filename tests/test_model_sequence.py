@@ -43,7 +43,7 @@ def test_count_refuses_garbage(args):
 def test_pump_current_steps():
     assert sequence.pump_current(0) == approx(46.08e-6)
     assert sequence.pump_current(7) == approx(46.08e-6 * 1.12**7)
-    assert sequence.pump_current(7) == approx(141.5e-6, rel=1e-3)
+    assert sequence.pump_current(7) == approx(101.9e-6, rel=1e-3)
     for code in (-1, 8, 2.0):
         with pytest.raises(ValueError):
             sequence.pump_current(code)
@@ -153,20 +153,28 @@ def test_band_search_refuses_garbage(function):
 
 def test_gain_code_at_the_nominal_difference():
     assert sequence.NOMINAL_DIFFERENCE == 133.5
-    assert sequence.NOMINAL_PRODUCT == approx(1.5625 * 133.5)
-    assert sequence.gain_code(1000, 1000 + 133.5) == 4
-    assert sequence.gain_code(1000, 1000 + 133.5 * 1.12**2) == 2
-    assert sequence.gain_code(1000, 1000 + 133.5 / 1.12**2) == 6
+    assert sequence.NOMINAL_PRODUCT == approx(100 / 46.08 * 133.5)
+
+    # The nominal difference takes code 7 (101.9 uA), the code nearest 100 uA.
+    assert sequence.gain_code(1000, 1000 + 133.5) == 7
+    assert sequence.gain_code(1000, 1000 + 133.5 * 1.12**2) == 5
+
+    # step two codes either way from 184.1, where code 4 meets the nominal product
+    assert sequence.gain_code(1000, 1000 + 184.1) == 4
+    assert sequence.gain_code(1000, 1000 + 184.1 * 1.12**2) == 2
+    assert sequence.gain_code(1000, 1000 + 184.1 / 1.12**2) == 6
     assert sequence.gain_code(0, 10000) == 0
     assert sequence.gain_code(0, 5) == 7
 
 
-def test_gain_code_follows_the_tap_spread():
-    difference = sequence.count((960e6 + KVCO * 0.1565) / 20, 2048) - sequence.count(
-        (960e6 - KVCO * 0.1565) / 20, 2048
+@pytest.mark.parametrize("kvco, differences, code", [(KVCO, (133, 134), 7),
+                                                     (280e6, (186, 187), 4)])
+def test_gain_code_follows_the_tap_spread(kvco, differences, code):
+    difference = sequence.count((960e6 + kvco * 0.1565) / 20, 2048) - sequence.count(
+        (960e6 - kvco * 0.1565) / 20, 2048
     )
-    assert difference in (133, 134)
-    assert sequence.gain_code(0, difference) == 4
+    assert difference in differences
+    assert sequence.gain_code(0, difference) == code
 
 
 @pytest.mark.parametrize("low, high", [(1000, 1000), (1100, 1000), (float("nan"), 1000), ("a", 1)])
@@ -385,7 +393,8 @@ def test_cold_start_locks_near_the_middle_tap():
     print(f"cold start: band {result.band}, cp_code {result.cp_code}, vctrl {result.vctrl:.4f} V, "
           f"lock after {result.lock_time * 1e6:.2f} us")
     assert result.band == band == nearest
-    assert result.cp_code == code == 4
+    # 200 MHz/V counts a difference of 133, below code 6's limit of 139
+    assert result.cp_code == code == 7
     assert result.vctrl == approx(locked, abs=1e-4)
     assert result.lock_time == approx(1024 * REF, rel=1e-9)
 

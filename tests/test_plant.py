@@ -20,6 +20,7 @@ CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "logic_corner.py"
 CORNER = ROOT / "tb" / "corner_slow.json"
 CORNER_32 = CASES / "logic" / "corner_32_bands.json"
+CORNER_HIGH_GAIN = CASES / "logic" / "corner_32_bands_high_gain.json"
 FIVE_THIRDS = Fraction(5, 3)
 
 loader = importlib.util.spec_from_file_location("logic_corner", SCRIPT)
@@ -34,6 +35,11 @@ def approx(expected, rel=1e-9, abs=0.0):
 @pytest.fixture(scope="module")
 def slow():
     return plant.Plant.from_file(CORNER)
+
+
+@pytest.fixture(scope="module")
+def high_gain():
+    return plant.Plant.from_file(CORNER_HIGH_GAIN)
 
 
 def generate(tmp_path, model_text, divider_text):
@@ -259,22 +265,25 @@ def test_expected_calibration_near_the_signoff_codes(slow):
 
 # special cases
 
-# halfway in frequency, the counts 520 and 503 keep the faster band
+# halfway in frequency, the counts 519 and 504 keep the faster band
 @pytest.mark.parametrize("position, band", [(7, 7), (9, 9), (7.5, 7), (15, 15), (17, 17),
                                             (16.5, 16), (0, 0), (31, 31), (-0.5, 0), (31.5, 31)])
-def test_target_at_band(slow, position, band):
-    moved = plant.target_at_band(slow, position)
+def test_target_at_band(high_gain, position, band):
+    moved = plant.target_at_band(high_gain, position)
     below = math.floor(position)
     if position == below:
         assert moved.band_hz(below) == approx(960e6)
     else:
         assert moved.band_hz(below) + moved.band_hz(below + 1) == approx(1920e6)
     assert moved.expected_band()[0] == band
-    assert moved.gain(band) == approx(slow.kvco * moved.band_hz(band) / slow.kvco_hz)
+    assert moved.gain(band) == approx(high_gain.kvco * moved.band_hz(band) / high_gain.kvco_hz)
+
+    # 280 MHz/V gives tap differences of 234 to 240, inside code 2's span of 218 to 244
     assert moved.expected_gain(band)[0] == 2
 
 
-@pytest.mark.parametrize("difference, code", [(157, 2), (156, 3), (175, 2), (176, 1)])
+# code 2 runs from a difference of 218 to 244 by the GAIN rule
+@pytest.mark.parametrize("difference, code", [(218, 2), (217, 3), (244, 2), (245, 1)])
 def test_tap_difference_on_a_code_boundary(slow, difference, code):
     moved = plant.set_tap_difference(slow, difference)
     low, high = moved.tap_counts(4)
