@@ -14,37 +14,39 @@ xbias_n outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.4 ad=4.64 as=4.64 pd=3
 
 * band capacitors
 * Five binary bits of one unit cap. The step is one unit over the node's whole capacitance, so it
-* is largest in band 0 and falls to about 2.5% in band 31.
+* is largest in band 0 and falls to about 2.5% in band 31. An open switch's node is held at vdd,
+* because with a resistor to vss the node rectified its swing through the larger bits and the ring
+* settled over about 50 ns from its start.
 xcap_p0 outp capp0 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=1 ; unit of about 4.7 fF, the step that covers the process spread in bands 4 to 27
 xswitch_p0 capp0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 ; about 1 kohm a unit, 3 ps on its cap
-xbleed_p0 capp0 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
+xpull_p0 capp0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, holds the open switch's node at vdd
 xcap_p1 outp capp1 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=2 ; 2 units, binary
 xswitch_p1 capp1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 ; about 1 kohm a unit, 3 ps on its cap
-xbleed_p1 capp1 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
+xpull_p1 capp1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, holds the open switch's node at vdd
 xcap_p2 outp capp2 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=4 ; 4 units, binary
 xswitch_p2 capp2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 ; about 1 kohm a unit, 3 ps on its cap
-xbleed_p2 capp2 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
+xpull_p2 capp2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, holds the open switch's node at vdd
 xcap_p3 outp capp3 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=8 ; 8 units, binary
 xswitch_p3 capp3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 ; about 1 kohm a unit, 3 ps on its cap
-xbleed_p3 capp3 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
+xpull_p3 capp3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, holds the open switch's node at vdd
 xcap_p4 outp capp4 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=16 ; 16 units, binary
 xswitch_p4 capp4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 ; about 1 kohm a unit, 3 ps on its cap
-xbleed_p4 capp4 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
+xpull_p4 capp4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, holds the open switch's node at vdd
 xcap_n0 outn capn0 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=1 ; unit of about 4.7 fF, the step that covers the process spread in bands 4 to 27
 xswitch_n0 capn0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 ; about 1 kohm a unit, 3 ps on its cap
-xbleed_n0 capn0 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
+xpull_n0 capn0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, holds the open switch's node at vdd
 xcap_n1 outn capn1 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=2 ; 2 units, binary
 xswitch_n1 capn1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 ; about 1 kohm a unit, 3 ps on its cap
-xbleed_n1 capn1 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
+xpull_n1 capn1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, holds the open switch's node at vdd
 xcap_n2 outn capn2 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=4 ; 4 units, binary
 xswitch_n2 capn2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 ; about 1 kohm a unit, 3 ps on its cap
-xbleed_n2 capn2 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
+xpull_n2 capn2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, holds the open switch's node at vdd
 xcap_n3 outn capn3 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=8 ; 8 units, binary
 xswitch_n3 capn3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 ; about 1 kohm a unit, 3 ps on its cap
-xbleed_n3 capn3 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
+xpull_n3 capn3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, holds the open switch's node at vdd
 xcap_n4 outn capn4 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=16 ; 16 units, binary
 xswitch_n4 capn4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 ; about 1 kohm a unit, 3 ps on its cap
-xbleed_n4 capn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open switch's node at vss
+xpull_n4 capn4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, holds the open switch's node at vdd
 .ends vco_stage
 
 .subckt vco vctrl band0 band1 band2 band3 band4 ib outp outn vdd vss
@@ -52,7 +54,7 @@ xbleed_n4 capn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; holds the open s
 xvi vi vctrl vi_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt keeps the V-to-I linear from 0.6 V
 xvi_res vi_source vss vss sky130_fd_pr__res_high_po w=0.35 l=20 ; about 21 kohm of degeneration for a linear V-to-I
 xvi_diode vi vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt leaves the V-to-I drain headroom at 1.1 V
-xvi_mirror vbn vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=1 ad=1.131 as=1.131 pd=8.38 ps=8.38 ; about the whole V-to-I current, 240 to 330 MHz/V at 960 MHz
+xvi_mirror vbn vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; about the whole V-to-I current, 240 to 330 MHz/V at 960 MHz
 
 * floor current from the ring current
 * Filter the floor mirror's gate well below the loop bandwidth, since the bias and its
@@ -61,7 +63,7 @@ xvi_mirror vbn vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=1 ad=1.131 as=1.13
 xib_diode ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; terminates the ring current sink, long for matching
 xib_filter ib ib_gate vdd sky130_fd_pr__res_high_po w=0.35 l=900 ; about 0.9 Mohm, carries no DC
 xib_hold ib_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 ; about 3.7 pF to vdd, corner near 50 kHz
-xib_mirror vbn ib_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27.4 l=1 ad=7.946 as=7.946 pd=55.38 ps=55.38 ; about 7x, most of the tail, centres 960 MHz in bands 4 to 27 over the corners and crossings
+xib_mirror vbn ib_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.6 l=1 ad=7.714 as=7.714 pd=53.78 ps=53.78 ; about 7x, most of the tail, centres 960 MHz in bands 4 to 27 over the corners and crossings
 xvbn_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; tail reference, same length as the tails, 8 um2 against flicker
 
 * replica half stage for vbp

@@ -3,10 +3,11 @@
 .include circuits/charge_pump.spice
 
 vdd vdd 0 {vdd}
-ibias ib 0 10u
+* the bias block gives the pump 0.72 of its 10 uA unit
+ibias ib 0 7.2u
 vctrl vctrl 0 0.85
 
-* code 4, about 100 uA
+* code 4, about 72 uA
 vc0 code0 0 0
 vc1 code1 0 0
 vc2 code2 0 {vdd}

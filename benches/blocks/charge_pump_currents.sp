@@ -3,7 +3,8 @@
 .include circuits/charge_pump.spice
 
 vdd vdd 0 {vdd}
-ibias ib 0 10u
+* the bias block gives the pump 0.72 of its 10 uA unit
+ibias ib 0 7.2u
 vctrl vctrl 0 0.85
 
 * static switch and code levels, changed by alter below
