@@ -288,7 +288,10 @@ parameters (tb/, run logic5), so its cases check the logic's rules, not transist
      - serious
      - A ring current whose temperature coefficient holds the rings' frequencies, for the VCO
        floor and the tile DAC.
-     - Not built yet: the crossing rows of the PLL and of the tile (signoff/pending, crossings).
+     - The PLL's part: the bias block's ring current (Vgs over R, −0.11 %/K) feeds the VCO floor,
+       and the rows band_slow_cold, vctrl_slow_cold, band_fast_hot and vctrl_fast_hot run the band
+       bench at both crossings (bands 6 and 23 in runs v10/slow_cold and v10/fast_hot). The
+       tile's part is not built yet (signoff/pending, crossings).
    * - C2
      - A calibrated tile holds lock over ±3.7 °C at typical.
      - serious
@@ -324,7 +327,10 @@ parameters (tb/, run logic5), so its cases check the logic's rules, not transist
        tail, so flicker sets L(1 MHz) at −77 dBc/Hz at slow.
      - moderate
      - New current paths sized for flicker, with the tails in saturation.
-     - Not built yet: the VCO work on the ring current. The jitter row stands in signoff/pending.
+     - benches/blocks/vco_tail.sp reads the tail's Vds less its Vdsat at the balanced point in
+       bands 0 and 31 at both window ends, positive at every corner and crossing (datasheet, VCO).
+       The vbn diode and the tails have eight times their old gate area. The model's jitter
+       estimate at slow is in the datasheet; the jitter row stands in signoff/pending.
    * - C6
      - Four faults of the logic at mode changes (a late store after a restart, the LOCK retry lost
        in CAL, the tile enables two cycles late, band showing the rejected neighbour).
@@ -351,7 +357,10 @@ parameters (tb/, run logic5), so its cases check the logic's rules, not transist
      - The PLL holds lock only from about 0 to 53 °C after BAND at 27 °C.
      - serious
      - The VCO holds its band over −40 to 125 °C.
-     - Not built yet: the vctrl-across-temperature row.
+     - The rows vctrl_temp_min and vctrl_temp_max: the model bench runs the band chosen at each
+       corner at −40 and 125 °C for 960 MHz and for 960 MHz moved half a band step either way.
+       Picks at −40, 27 and 125 °C at each corner's process and supply were run outside CI
+       (runs v10, datasheet, VCO).
    * - C10
      - In one of 16 duty samples the 4/3 code lay above the top of the fastest range.
      - serious
@@ -377,7 +386,8 @@ parameters (tb/, run logic5), so its cases check the logic's rules, not transist
        temperature and does not follow process.
      - serious
      - A ring current from the bias, whose coefficient holds the rings' frequencies.
-     - Not built yet: as C9.
+     - As C9 for the VCO. Process and supply are covered by 32 bands, not by the current. The
+       tile's reference is not built yet.
    * - T2
      - A sweep of the bench clock cannot read a locking range to a tenth of a code within any
        budget.
@@ -405,9 +415,29 @@ parameters (tb/, run logic5), so its cases check the logic's rules, not transist
      - The ring current from the bias, filtered at 1 kHz or lower, as a source of the jitter
        model.
      - Not built yet: the tile's reference on the ring current.
-   * - A1 to A5
-     - The band residual in the control window, the filter settling at cold start, the kick of
-       steered units, the tracking step, and the span under mismatch.
+   * - A1
+     - A ring that moves ±3% over the range leaves too little of the control window for the band
+       residual, and the first row judged only the residual that the corner left.
+     - serious
+     - The row judges 960 MHz moved half a band step either way, and finer bands with more
+       control authority carry what the coefficient leaves.
+     - As C9. The VCO has 32 bands and 240 to 330 MHz/V at 960 MHz (datasheet, VCO); tracking of a
+       floor trim was not chosen.
+   * - A2
+     - A 2 µs BIAS ends before the VCO floor filter (about 3.3 µs) has settled, and a 1 kHz tile
+       filter is far from its value when CAL starts.
+     - serious
+     - BIAS at least 25 µs, and a reset switch or a long wait for the tile filter.
+     - BIAS lasts 1248 reference cycles (26 µs), checked by the logic bench's bias_before_band
+       case. The tile filter is not built yet.
+   * - A3 and A5
+     - The kick of steered units on a filtered gate, and the span under mismatch.
      - serious
      - As the plan's amendments.
-     - Not built yet: the range work that follows.
+     - Not built yet: the tile work that follows.
+   * - A4
+     - A trim step in a tracking loop bounded only by lock puts up to 2 ns on clk960.
+     - serious, if tracking is chosen
+     - A step before the floor filter, at most 0.4 MHz, at most once per 10 µs.
+     - Not applicable: the VCO holds its band by finer bands and gain (A1), and no tracking loop
+       was built.

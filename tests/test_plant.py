@@ -46,7 +46,7 @@ def generate(tmp_path, model_text, divider_text):
     (tmp_path / "model.log").write_text(model_text)
     (tmp_path / "divider.log").write_text(divider_text)
     return subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "model.log"),
-                           str(tmp_path / "divider.log"), "case"],
+                           str(tmp_path / "divider.log"), "run case"],
                           capture_output=True, text=True, cwd=ROOT)
 
 
