@@ -8,6 +8,7 @@ from fractions import Fraction
 
 import numpy as np
 from scipy.interpolate import CubicHermiteSpline, PchipInterpolator
+from scipy.optimize import least_squares
 
 from elmwood import blocks
 from elmwood.model import sequence
@@ -15,7 +16,11 @@ from elmwood.model.loop import LoopParams, simulate_lock, vco_frequency
 from elmwood.model.tile import RATIOS, VCO_HZ, AdlerParams, locks, tile_ratio
 
 PRESCALE = 8
-TUNING_VOLTS = np.linspace(0.2, 1.6, 15)
+CONTROL_WINDOW = (0.60, 1.10)
+TUNING_VOLTS = np.linspace(*CONTROL_WINDOW, 11)
+BAND_TOLERANCE = 0.005
+# a tap count this far above a whole count, so that the feedback's phase rarely adds an edge
+COUNT_FRACTION = 0.02
 FREE_OFFSET = 0.3
 WIDE_STEP = 3e6
 CORNER_KEYS = ("corner", "vdd", "taps", "bands", "band", "vctrl", "kvco", "pump", "cp_code",
@@ -92,8 +97,8 @@ class Plant:
     """VCO, pump, filter and tile at one corner, answering the logic's outputs.
 
     A test case may change any attribute before use: the band curve (band_zero_hz,
-    band_ratio), kvco and kvco_hz, the pump and filter, tile_points per range, the Adler figures in
-    ratios, dead and inj_str.
+    band_slope, band_bend, band_shortfall, band_residuals), kvco and kvco_hz, the pump and
+    filter, tile_points per range, the Adler figures in ratios, dead and inj_str.
     """
 
     def __init__(self, corner):
@@ -101,11 +106,15 @@ class Plant:
         self.taps = tuple(float(tap) for tap in corner["taps"])
         self.measured_bands = {int(band): float(hz) for band, hz in corner["bands"].items()}
 
-        # fit ln F(band) to the middle-tap frequencies
-        bands = np.array(sorted(self.measured_bands))
-        slope, intercept = np.polyfit(bands, np.log([self.measured_bands[b] for b in bands]), 1)
-        self.band_zero_hz = math.exp(intercept)
-        self.band_ratio = math.exp(slope)
+        # fit the band curve to the middle-tap frequencies
+        (self.band_zero_hz, self.band_slope, self.band_bend,
+         self.band_shortfall) = fit_bands(self.measured_bands)
+
+        # Carry the fit's small residuals too, so that every measured band counts as measured.
+        self.band_residuals = {
+            band: math.log(hz / band_curve(band, self.band_zero_hz, self.band_slope,
+                                           self.band_bend, self.band_shortfall))
+            for band, hz in sorted(self.measured_bands.items())}
         self.kvco = float(corner["kvco"])
         self.kvco_hz = self.band_hz(int(corner["band"]))
 
@@ -146,8 +155,21 @@ class Plant:
     # VCO and feedback
 
     def band_hz(self, band):
-        """F(band), the log-linear fit of the VCO frequency at the middle tap."""
-        return self.band_zero_hz * self.band_ratio**band
+        """F(band) at the middle tap, the fitted band curve times its residual there.
+
+        The residual in ln F is interpolated between measured bands and held beyond them.
+        Bands -1 and 32 stand one end step beyond the array, for 960 MHz placed past it.
+        """
+        if band == -1:
+            return self.band_hz(0) ** 2 / self.band_hz(1)
+        if band == sequence.BANDS:
+            last = sequence.BANDS - 1
+            return self.band_hz(last) ** 2 / self.band_hz(last - 1)
+        band = _whole(band, "band", sequence.BANDS)
+        curve = band_curve(band, self.band_zero_hz, self.band_slope, self.band_bend,
+                           self.band_shortfall)
+        residual = np.interp(band, list(self.band_residuals), list(self.band_residuals.values()))
+        return float(curve * math.exp(residual))
 
     def gain(self, band):
         """K(band) in Hz/V, kvco scaled by F(band) over kvco_hz, F of the band it was measured in.
@@ -157,9 +179,16 @@ class Plant:
         return self.kvco * self.band_hz(band) / self.kvco_hz
 
     def tuning(self, band):
-        """(vctrl, f_vco) table of a band over 0.2 to 1.6 V: F(band) + K(band) (vctrl - tap)."""
+        """(vctrl, f_vco) table of a band over the control window: F(band) + K(band) (vctrl - tap).
+
+        A gain at which the ring would stop inside the window is refused, because the
+        straight line no longer describes the VCO there.
+        """
         band = _whole(band, "band", sequence.BANDS)
         hertz = self.band_hz(band) + self.gain(band) * (TUNING_VOLTS - self.taps[1])
+        if hertz[0] <= 0:
+            raise ValueError(f"band {band} at {self.gain(band) / 1e6:.0f} MHz/V runs at "
+                             f"{hertz[0] / 1e6:.0f} MHz at {TUNING_VOLTS[0]:.2f} V")
         return tuple(zip(TUNING_VOLTS.tolist(), hertz.tolist()))
 
     def vco_hz(self, band, vctrl):
@@ -294,6 +323,68 @@ class Plant:
                                   ranges=blocks.RANGES, count_free_long=count_free_long)
 
 
+# band curve
+
+def band_units(band, shortfall):
+    """Closed band capacitance in units: each closed bit adds its binary weight less `shortfall`."""
+    band = np.asarray(band)
+    ones = np.array([bin(int(value)).count("1") for value in band.ravel()]).reshape(band.shape)
+    return band - shortfall * ones
+
+
+def band_curve(band, zero_hz, slope, bend, shortfall):
+    """F(band) = zero_hz exp(-slope ln(1 + bend u) / bend), u the band's units.
+
+    bend 0 gives a fixed ratio per unit, and bend = slope gives zero_hz / (1 + bend u), a
+    period that grows in proportion to the capacitance.
+    """
+    units = band_units(band, shortfall)
+    if bend > 0:
+        logarithm = np.log1p(bend * units) / bend
+    else:
+        logarithm = units
+    return zero_hz * np.exp(-slope * logarithm)
+
+
+def fit_bands(measured):
+    """(zero_hz, slope, bend, shortfall) fitted to {band: Hz} by least squares in ln F.
+
+    The shortfall takes up the step that a carry into a higher bit makes larger than its
+    neighbours, and the bend the steps that shrink as capacitance is added.
+    """
+    bands = np.array(sorted(measured), dtype=float)
+    hertz = np.array([measured[band] for band in sorted(measured)], dtype=float)
+    if bands.size < 4:
+        raise ValueError(f"the band curve needs four measured bands, got {bands.size}")
+    if np.any(hertz <= 0) or np.any(np.diff(hertz) >= 0):
+        raise ValueError(f"measured band frequencies must be positive and fall as the band "
+                         f"rises, got {measured}")
+
+    # start from a fixed ratio per band
+    slope, intercept = np.polyfit(bands, np.log(hertz), 1)
+    start = [intercept, -slope, 0.01, 0.1]
+
+    def misses(figures):
+        zero, step, bend, shortfall = figures
+        return np.log(band_curve(bands, math.exp(zero), step, bend, shortfall)) - np.log(hertz)
+
+    fit = least_squares(misses, start, bounds=([-np.inf, 0, 0, 0], [np.inf, np.inf, np.inf, 1]),
+                        x_scale=[1, abs(slope), 0.01, 0.1], xtol=1e-14, ftol=1e-14, gtol=1e-14)
+    if not fit.success:
+        raise ValueError(f"the band curve fit did not converge: {fit.message}")
+    zero, step, bend, shortfall = fit.x
+    figures = (math.exp(zero), float(step), float(bend), float(shortfall))
+
+    # check the curve against every measured band
+    worst = np.max(np.abs(np.expm1(misses(fit.x))))
+    if worst > BAND_TOLERANCE:
+        raise ValueError(f"the band curve misses a measured band by {100 * worst:.2f}%, more "
+                         f"than {100 * BAND_TOLERANCE:.1f}%")
+    if np.any(np.diff(band_curve(np.arange(sequence.BANDS), *figures)) >= 0):
+        raise ValueError("the fitted band curve does not fall at every band")
+    return figures
+
+
 def _whole(value, name, limit):
     if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
         raise ValueError(f"{name} must be a whole number, got {value!r}")
@@ -309,49 +400,58 @@ def target_at_band(plant, position):
 
     A whole position puts 960 MHz exactly on that band, for example band 15, one band step
     from band 16. A position ending in .5 puts it halfway between the frequencies of the
-    bands either side, where -0.5 and 31.5 lie half a step beyond the fastest and the
-    slowest band.
+    bands either side, where -0.5 and 31.5 lie half an end step beyond the fastest and the
+    slowest band. The whole band curve is scaled, so that its steps are kept.
     """
     plant = copy.deepcopy(plant)
     below = math.floor(position)
+    if not -0.5 <= position <= sequence.BANDS - 0.5:
+        raise ValueError(f"position runs from -0.5 to {sequence.BANDS - 0.5}, got {position}")
     if position == below:
-        plant.band_zero_hz = VCO_HZ / plant.band_ratio**below
+        scale = VCO_HZ / plant.band_hz(below)
     elif position - below == 0.5:
-        plant.band_zero_hz = 2 * VCO_HZ / (plant.band_ratio**below * (1 + plant.band_ratio))
+        scale = 2 * VCO_HZ / (plant.band_hz(below) + plant.band_hz(below + 1))
     else:
         raise ValueError(f"position must be a band or halfway between two, got {position}")
+    plant.band_zero_hz *= scale
     return plant
 
 
 def set_tap_difference(plant, difference, band=None):
-    """Copy of the plant whose 2048-cycle count difference between the taps is `difference`,
-    with Kvco in the middle of the interval that gives it. band defaults to the one BAND finds."""
+    """Copy of the plant whose 2048-cycle count difference between the taps is `difference`.
+
+    Kvco is set so that the two tap frequencies lie exactly `difference` counts apart, and
+    the band curve is scaled by less than one count (about 0.05%) so that both counts end
+    COUNT_FRACTION above a whole count. The logic counts one edge more than the model only
+    when the feedback's phase puts an edge at the start of its window, which this fraction
+    makes rare, and it then does so at both taps alike far more often than at one. band
+    defaults to the one BAND finds, which the scaling must not change.
+    """
     plant = copy.deepcopy(plant)
     if band is None:
         band, _ = plant.expected_band()
-    scale = plant.kvco
+    band = _whole(band, "band", sequence.BANDS)
+    low_tap, middle_tap, high_tap = plant.taps
+    per_hz = sequence.GAIN_CYCLES / (blocks.REF_HZ * blocks.DIVIDE)
 
-    def counted(kvco):
-        plant.kvco = kvco
-        low, high = plant.tap_counts(band)
-        return high - low
+    # place the gain, then the band, in exact counts
+    gain = difference / (per_hz * (high_tap - low_tap))
+    floor = min(low_tap, TUNING_VOLTS[0])
+    if gain * (middle_tap - floor) >= plant.band_hz(band):
+        raise ValueError(f"a difference of {difference} needs {gain / 1e6:.0f} MHz/V, at which "
+                         f"band {band} stops above {floor:.2f} V")
+    low_count = per_hz * (plant.band_hz(band) - gain * (middle_tap - low_tap))
+    whole = math.floor(low_count - COUNT_FRACTION + 0.5)
+    middle_hz = (whole + COUNT_FRACTION) / per_hz + gain * (middle_tap - low_tap)
+    plant.band_zero_hz *= middle_hz / plant.band_hz(band)
+    plant.kvco = gain * plant.kvco_hz / plant.band_hz(band)
 
-    # bisect for the lowest Kvco giving each count difference
-    def lowest(wanted):
-        low, high = 0.0, 16 * scale
-        if counted(high) < wanted:
-            raise ValueError(f"no Kvco up to {high / 1e6:.0f} MHz/V gives a difference of {wanted}")
-        for _ in range(80):
-            middle = (low + high) / 2
-            if counted(middle) >= wanted:
-                high = middle
-            else:
-                low = middle
-        return high
-
-    start, stop = lowest(difference), lowest(difference + 1)
-    if counted((start + stop) / 2) != difference:
-        raise ValueError(f"no Kvco gives a count difference of exactly {difference}")
+    # check the placement on the plant's own rules
+    low, high = plant.tap_counts(band)
+    if high - low != difference or low != whole:
+        raise ValueError(f"the taps count {low} and {high}, not {whole} and {whole + difference}")
+    if plant.expected_band()[0] != band:
+        raise ValueError(f"placing the tap counts moves BAND off band {band}")
     return plant
 
 

@@ -345,7 +345,7 @@ async def gain_code_boundary(dut):
         await check_band_and_gain(bench, checks)
         sequencer = bench.dut.dut.sequencer
         counted = int(sequencer.count_high.value) - int(sequencer.count_low.value)
-        checks.expect(abs(counted - difference) <= 2,
+        checks.expect(counted == difference,
                       f"the logic counts a difference of {counted} where the model gives "
                       f"{difference}")
         await bench.write("CTRL", ctrl(enable=0))

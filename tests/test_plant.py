@@ -38,6 +38,11 @@ def slow():
 
 
 @pytest.fixture(scope="module")
+def recorded():
+    return json.loads(CORNER.read_text())
+
+
+@pytest.fixture(scope="module")
 def high_gain():
     return plant.Plant.from_file(CORNER_HIGH_GAIN)
 
@@ -158,39 +163,82 @@ def test_vco_fit_meets_the_measured_bands(slow):
     assert np.all(np.diff(middle) < 0)
 
 
-def test_vco_gain_follows_the_band(slow):
+def test_vco_fit_recovers_a_binary_array():
+    figures = (1.2e9, 0.045, 0.013, 0.26)
+    measured = {band: float(plant.band_curve(band, *figures)) for band in (4, 6, 7, 8, 16)}
+    assert plant.fit_bands(measured) == approx(figures, rel=1e-5)
+
+    # the carry into bit 3 is the larger step
+    step = [plant.band_curve(band, *figures) / plant.band_curve(band + 1, *figures)
+            for band in (6, 7)]
+    assert step[1] - 1 > 1.5 * (step[0] - 1)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"16": None, "8": None}, "four measured bands"),
+    ({"16": 1100e6}, "fall as the band rises"),
+    ({"7": -931.2e6}, "positive"),
+    ({"7": 951.2e6}, "misses a measured band"),
+])
+def test_vco_fit_refuses_a_short_or_garbled_band_table(recorded, change, message):
+    bands = {int(band): hz for band, hz in recorded["bands"].items()}
+    for band, hz in change.items():
+        if hz is None:
+            del bands[int(band)]
+        else:
+            bands[int(band)] = hz
+    with pytest.raises(ValueError, match=message):
+        plant.fit_bands(bands)
+
+
+def test_vco_gain_follows_the_band(slow, recorded):
+    band, kvco = recorded["band"], recorded["kvco"]
     volts = slow.taps[1] + 0.1
-    assert (slow.vco_hz(4, volts) - slow.vco_hz(4, slow.taps[1])) / 0.1 == approx(193.887e6)
-    ratio = slow.band_hz(8) / slow.band_hz(4)
-    assert slow.gain(8) == approx(193.887e6 * ratio)
-    assert slow.feedback_hz(4, volts) == approx(slow.vco_hz(4, volts) / 20)
-    assert slow.vco_hz(4, slow.locked_vctrl(4)) == approx(960e6)
+    assert (slow.vco_hz(band, volts) - slow.vco_hz(band, slow.taps[1])) / 0.1 == approx(kvco)
+    ratio = slow.band_hz(8) / slow.band_hz(band)
+    assert slow.gain(8) == approx(kvco * ratio)
+    assert slow.feedback_hz(band, volts) == approx(slow.vco_hz(band, volts) / 20)
+    assert slow.vco_hz(band, slow.locked_vctrl(band)) == approx(960e6)
+
+    # the model bench locked its band at the recorded vctrl
+    assert slow.locked_vctrl(band) == approx(recorded["vctrl"], abs=1e-3)
 
 
-def test_loop_params_scale_the_measured_pump(slow):
-    params = slow.loop_params(4, 2)
-    assert (params.icp_up + params.icp_dn) / 2 == approx(88.8656e-6)
-    assert (params.icp_up - params.icp_dn) / 88.8656e-6 == approx(-0.000372472)
-    assert slow.loop_params(4, 3).icp_up == approx(params.icp_up * 1.12)
-    assert (params.r, params.c1, params.t_reset) == (10528.3, 73.0122e-12, 615.834e-12)
+def test_tuning_refuses_a_gain_that_stops_the_ring(slow):
+    fast = copy.deepcopy(slow)
+    fast.kvco = 6e9
+    with pytest.raises(ValueError, match="MHz at 0.60 V"):
+        fast.tuning(6)
+    volts = [point[0] for point in slow.tuning(6)]
+    assert (volts[0], volts[-1]) == approx((0.60, 1.10))
+
+
+def test_loop_params_scale_the_measured_pump(slow, recorded):
+    band, code, pump = recorded["band"], recorded["cp_code"], recorded["pump"]
+    params = slow.loop_params(band, code)
+    assert (params.icp_up + params.icp_dn) / 2 == approx(pump)
+    assert (params.icp_up - params.icp_dn) / pump == approx(recorded["pump_mismatch"])
+    assert slow.loop_params(band, code + 1).icp_up == approx(params.icp_up * 1.12)
+    assert (params.r, params.c1, params.c2, params.t_reset) == tuple(
+        recorded[key] for key in ("r", "c1", "c2", "t_reset"))
 
 
 def test_lock_run_holds_lock(slow):
-    vctrl = slow.locked_vctrl(4)
-    run = slow.lock_run(4, 2, vctrl, 0.0, 48)
+    vctrl = slow.locked_vctrl(6)
+    run = slow.lock_run(6, 1, vctrl, 0.0, 48)
     assert np.max(np.abs(run.offsets)) < 5e-12
     assert run.vctrl[-1] == approx(vctrl, abs=1e-4)
 
 
 def test_lock_run_corrects_a_late_feedback(slow):
-    run = slow.lock_run(4, 2, slow.locked_vctrl(4), 2e-9, 48)
+    run = slow.lock_run(6, 1, slow.locked_vctrl(6), 2e-9, 48)
     assert run.vctrl[1] > run.vctrl[0]
     assert abs(run.offsets[-1]) < abs(run.offsets[0]) / 4
 
 
 # tile
 
-def test_tile_curve_passes_its_points_and_rises(slow):
+def test_tile_curve_passes_its_points_and_rises(slow, recorded):
     for tile_range, points in slow.tile_points.items():
         curve = slow.tile_curve(tile_range)
         for code, hz, slope in points:
@@ -198,7 +246,9 @@ def test_tile_curve_passes_its_points_and_rises(slow):
             if slope is not None:
                 assert curve.derivative()(code) == approx(slope)
         assert np.all(np.diff([slow.tile_free_hz(tile_range, code) for code in range(256)]) > 0)
-    assert slow.tile_free_hz(2, 131) == approx(576e6 + 0.3 * 870377)
+    figures = recorded["tile"]["5_3"]
+    assert slow.tile_free_hz(figures["range"], figures["free_code"]) == approx(
+        576e6 + 0.3 * figures["step"])
 
 
 def test_tile_curve_refuses_a_falling_point(slow):
@@ -208,10 +258,13 @@ def test_tile_curve_refuses_a_falling_point(slow):
         broken.tile_curve(2)
 
 
-def test_locked_tile_runs_on_the_target(slow):
-    for code in (123, 119, 127):
-        assert slow.tile_hz(2, code, True, 0) == (576e6, FIVE_THIRDS)
-    assert slow.tile_hz(2, 123, False, 0) == (slow.tile_free_hz(2, 123), None)
+def test_locked_tile_runs_on_the_target(slow, recorded):
+    figures = recorded["tile"]["5_3"]
+    half = (figures["codes_locking"] - 1) // 2
+    centre = figures["centre_code"]
+    for code in (centre, centre - half, centre + half):
+        assert slow.tile_hz(figures["range"], code, True, 0) == (576e6, FIVE_THIRDS)
+    assert slow.tile_hz(2, centre, False, 0) == (slow.tile_free_hz(2, centre), None)
 
 
 @pytest.mark.parametrize("centre, expected", [(581e6, 580e6), (571e6, 572e6)])
@@ -231,17 +284,25 @@ def test_other_injection_strength_is_refused(slow):
 
 # expected values
 
-def test_expected_band_is_the_signoff_band(slow):
+def test_expected_band_is_the_signoff_band(slow, recorded):
     band, counts = slow.expected_band()
-    assert band == 4
-    assert [entry[0] for entry in counts] == [16, 8, 4, 2, 3, 3, 4]
-    assert counts[:3] == [(16, 351), (8, 451), (4, 512)]
-    assert slow.expected_gain(4)[0] == 2
+    assert band == recorded["band"]
+
+    # the model bench's own search visited 16, 8, 4, 6, 7, 6 and 7
+    assert [entry[0] for entry in counts] == [16, 8, 4, 6, 7, 6, 7]
+    for visited, count in counts:
+        measured = recorded["bands"][str(visited)]
+        assert count == sequence.count(measured / 20, sequence.BAND_TARGET)
+    assert slow.expected_gain(band)[0] == recorded["cp_code"]
 
 
 def test_plant_takes_a_table_of_32_bands():
     wide = plant.Plant.from_file(CORNER_32)
-    assert wide.band_ratio == approx(0.97, rel=1e-4)
+    assert (wide.band_hz(31) / wide.band_hz(0)) ** (1 / 31) == approx(0.97, rel=1e-4)
+
+    # the table is rounded to 0.1 MHz, which the fit reads as a slight shortfall
+    for band in range(31):
+        assert wide.band_hz(band + 1) / wide.band_hz(band) == approx(0.97, rel=2e-4)
     for band, measured in wide.measured_bands.items():
         assert wide.vco_hz(band, wide.taps[1]) == approx(measured, rel=1e-4)
     band, counts = wide.expected_band()
@@ -251,16 +312,18 @@ def test_plant_takes_a_table_of_32_bands():
         wide.tuning(32)
 
 
-def test_expected_calibration_near_the_signoff_codes(slow):
+def test_expected_calibration_near_the_signoff_codes(slow, recorded):
     # The plant's curve runs 0.3 step above the target at the free code with the slope
-    # measured at the centre, so at code 124 it is 0.5 MHz faster than the measured tile and
-    # the 5/3 range sits 0.6 code lower, centred on code 123.
+    # measured there, so every range sits about one code below the measured one.
+    figures = recorded["tile"]["5_3"]
     result = slow.expected_calibration(FIVE_THIRDS)
-    assert (result.range, result.cal_fail) == (2, False)
-    assert abs(result.centre_code - 124) <= 1
-    assert abs(result.width - 9) <= 1
-    for ratio, code in ((Fraction(4, 3), 186), (Fraction(3, 2), 91), (Fraction(2), 117)):
-        assert abs(slow.expected_calibration(ratio).centre_code - code) <= 1
+    assert (result.range, result.cal_fail) == (figures["range"], False)
+    assert abs(result.centre_code - figures["centre_code"]) <= 1
+    assert abs(result.width - figures["codes_locking"]) <= 1
+    for key in ("4_3", "3_2", "2"):
+        result = slow.expected_calibration(key)
+        assert result.range == recorded["tile"][key]["range"]
+        assert abs(result.centre_code - recorded["tile"][key]["centre_code"]) <= 1
 
 
 # special cases
@@ -284,11 +347,30 @@ def test_target_at_band(high_gain, position, band):
 
 # code 2 runs from a difference of 218 to 244 by the GAIN rule
 @pytest.mark.parametrize("difference, code", [(218, 2), (217, 3), (244, 2), (245, 1)])
-def test_tap_difference_on_a_code_boundary(slow, difference, code):
+def test_tap_difference_on_a_code_boundary(slow, recorded, difference, code):
     moved = plant.set_tap_difference(slow, difference)
-    low, high = moved.tap_counts(4)
+    band = recorded["band"]
+    assert moved.expected_band()[0] == band
+    low, high = moved.tap_counts(band)
     assert high - low == difference
-    assert moved.expected_gain(4)[0] == code
+    assert moved.expected_gain(band)[0] == code
+
+    # both taps a fiftieth of a count above a whole count, the curve moved under one count
+    per_hz = sequence.GAIN_CYCLES / 48e6
+    for tap, count in zip((moved.taps[0], moved.taps[2]), (low, high)):
+        assert moved.feedback_hz(band, tap) * per_hz - count == approx(0.02, abs=1e-6)
+    assert moved.band_hz(band) == approx(slow.band_hz(band), rel=5e-4)
+
+
+def test_tap_difference_beyond_the_ring_is_refused(slow):
+    with pytest.raises(ValueError, match="stops above"):
+        plant.set_tap_difference(slow, 5000)
+
+
+@pytest.mark.parametrize("position", [-1, 32, 7.25])
+def test_target_at_band_refuses_a_position_off_the_array(high_gain, position):
+    with pytest.raises(ValueError, match="position"):
+        plant.target_at_band(high_gain, position)
 
 
 def test_straddled_target_stores_the_code_that_locks(slow):
