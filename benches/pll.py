@@ -29,6 +29,7 @@ STOP_MARGIN = 3e-9
 RELEASE_MARGIN = 3e-9
 RELEASE_TOLERANCE = 20e-12
 SETTLE_CHECK = 2
+SETTLE_LEAD = 7
 # A tile still moving 5 ps in two reference cycles would walk about 50 ps over the window, which
 # the walk row shows; slower movement follows the loop's own settling, which the window's
 # figures carry.
@@ -394,9 +395,10 @@ def vco_edges(bench, name):
     return [measure.crossings(time, waves[node], level, "rise") for node in VCO_SAVE]
 
 
-def vco_alignment(bench, setting):
+def vco_alignment(bench, setting, release_by=VCO_RUN - RELEASE_MARGIN):
     """The feedback and clk960 edges of the loop until the release, from the PLL's blocks
-    alone with the detector held.
+    alone with the detector held. The release falls on the last feedback edge before
+    release_by.
 
     The preset is set for 960 MHz over the last two reference cycles before the release, where
     the loop takes over, because the ring's own bench runs under other loads. The first run
@@ -410,7 +412,7 @@ def vco_alignment(bench, setting):
         bench.say(f"{name}: PLL blocks alone at {vctrl:.6f} V for {VCO_RUN * 1e9:.0f} ns")
         bench.simulate(name, vco_deck(bench, name, setting, vctrl, ALIGN_PROBE, VCO_RUN))
         ref_edges, fb_edges, clock_edges = vco_edges(bench, name)
-        fb_edges = fb_edges[fb_edges < VCO_RUN - RELEASE_MARGIN]
+        fb_edges = fb_edges[fb_edges < min(release_by, VCO_RUN - RELEASE_MARGIN)]
         if fb_edges.size < 3 or ref_edges.size != 1:
             raise RuntimeError(f"{name}: {fb_edges.size} feedback edges and {ref_edges.size} "
                                "reference edges, 3 and 1 are needed")
@@ -771,7 +773,12 @@ def run_loop(bench):
     figure("dac_code", tile.centre_code)
     figure("tile_free_mhz", tile.free_hz / 1e6)
 
-    alignment = vco_alignment(bench, setting)
+    # Release early enough for SETTLE_LEAD reference cycles before the window, whatever
+    # the divider's phase, because the loop still pulls its phase after the release and the
+    # tile follows clk960 (doc/failures/loop-fast_settle_margin.md).
+    release_by = (LOOP_SPAN - STOP_MARGIN + PHASE_STEP
+                  - (CYCLES_LOCKED + CYCLES_STEP - 1 + SETTLE_LEAD) * REF_PERIOD)
+    alignment = vco_alignment(bench, setting, release_by)
     # The detector, pump and filter settle to a static offset of their own (36 ps at slow,
     # against 0.4 ps from the pump's mismatch alone), and the loop placed elsewhere spent its
     # window moving there (doc/failures/loop-static_offset_placement.md).

@@ -3,7 +3,7 @@
 
 * reference diode and cascode biases
 xp_ref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=1.85 l=1 m=10 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 ; ten units of ib, 7% narrow for the low Vsd of the cascoded copies
-xp_leg_a nbc ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA for the weak diode
+xp_leg_a nbc ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 units for the weak diode
 xn_nbc nbc nbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak diode, vbnc about Vgs + 0.25 V
 xn_leg_b pbc nbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; copies xn_nbc
 xp_pbc pbc pbc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak diode, vbpc about Vsg + 0.25 V
@@ -97,39 +97,39 @@ xn_pass_dn7 gate_dn7 step7 nbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xn_park_dn7 gate_dn7 step7_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks the segment at vss
 
 * up sources
-xp_up_base xu_base ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=64 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 64 uA in 1 uA units, Vov about 0.15 V
+xp_up_base xu_base ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=64 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 64 units of ib/10 (0.72 uA from the bias block), Vov about 0.15 V
 xp_upc_base yu pbc xu_base vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=64 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one cascode unit per source unit
-xp_up_1 xu_1 gate_up1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 8 uA, each total is 64*1.12^code rounded to 1 uA
+xp_up_1 xu_1 gate_up1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 8 units, each total is 64*1.12^code rounded to a unit
 xp_upc_1 yu pbc xu_1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one cascode unit per source unit
-xp_up_2 xu_2 gate_up2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 8 uA
+xp_up_2 xu_2 gate_up2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 8 units
 xp_upc_2 yu pbc xu_2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one cascode unit per source unit
-xp_up_3 xu_3 gate_up3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10 uA
+xp_up_3 xu_3 gate_up3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10 units
 xp_upc_3 yu pbc xu_3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one cascode unit per source unit
-xp_up_4 xu_4 gate_up4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=11 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 11 uA
+xp_up_4 xu_4 gate_up4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=11 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 11 units
 xp_upc_4 yu pbc xu_4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=11 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one cascode unit per source unit
-xp_up_5 xu_5 gate_up5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 12 uA
+xp_up_5 xu_5 gate_up5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 12 units
 xp_upc_5 yu pbc xu_5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one cascode unit per source unit
-xp_up_6 xu_6 gate_up6 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=13 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 13 uA
+xp_up_6 xu_6 gate_up6 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=13 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 13 units
 xp_upc_6 yu pbc xu_6 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=13 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one cascode unit per source unit
-xp_up_7 xu_7 gate_up7 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 15 uA
+xp_up_7 xu_7 gate_up7 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 15 units
 xp_upc_7 yu pbc xu_7 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one cascode unit per source unit
 
 * down sources
-xn_dn_base xd_base nbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 64 uA in 1 uA units
+xn_dn_base xd_base nbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 64 units
 xn_dnc_base yd nbc xd_base vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one cascode unit per source unit
-xn_dn_1 xd_1 gate_dn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 8 uA
+xn_dn_1 xd_1 gate_dn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 8 units
 xn_dnc_1 yd nbc xd_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one cascode unit per source unit
-xn_dn_2 xd_2 gate_dn2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 8 uA
+xn_dn_2 xd_2 gate_dn2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 8 units
 xn_dnc_2 yd nbc xd_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one cascode unit per source unit
-xn_dn_3 xd_3 gate_dn3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 10 uA
+xn_dn_3 xd_3 gate_dn3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 10 units
 xn_dnc_3 yd nbc xd_3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one cascode unit per source unit
-xn_dn_4 xd_4 gate_dn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 11 uA
+xn_dn_4 xd_4 gate_dn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 11 units
 xn_dnc_4 yd nbc xd_4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one cascode unit per source unit
-xn_dn_5 xd_5 gate_dn5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 12 uA
+xn_dn_5 xd_5 gate_dn5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 12 units
 xn_dnc_5 yd nbc xd_5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one cascode unit per source unit
-xn_dn_6 xd_6 gate_dn6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=13 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 13 uA
+xn_dn_6 xd_6 gate_dn6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=13 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 13 units
 xn_dnc_6 yd nbc xd_6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=13 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one cascode unit per source unit
-xn_dn_7 xd_7 gate_dn7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 15 uA
+xn_dn_7 xd_7 gate_dn7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 15 units
 xn_dnc_7 yd nbc xd_7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one cascode unit per source unit
 
 * steering switches
@@ -143,7 +143,7 @@ xn_amp_p amid vctrl tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.
 xn_amp_m dummy dummy tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches xn_amp_p
 xp_amp_d amid amid vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 15 uA at Vsg near 1 V
 xp_amp_o dummy amid vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches xp_amp_d
-xn_tail tail nbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 uA, covers the up/down mismatch with margin
+xn_tail tail nbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 units, covers the up/down mismatch with margin
 
 * bias decoupling and dummy hold
 xc_ib vdd ib sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF, holds ib against switching kicks

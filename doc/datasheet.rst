@@ -21,8 +21,25 @@ the README, each with the run that made it.
 Bias
 ----
 
-Bench benches/blocks/bias_startup.sp, with each output terminated in a diode-connected PMOS, and
-benches/blocks/bias_supply.sp.
+The bias block holds two references. A constant-gm core (a beta multiplier on res_high_po with a
+start-up leg) gives 10 µA outputs for the charge pump, the filter taps, the CML buffer, the tile
+and the tile buffers, because the GAIN rule relies on the filter taps' I_g·R_g. Its current rises
+about 0.3 %/K, which held the rings' frequencies only at the three signed-off corners, where the
+rise cancels the devices' own change of speed (design review, C1).
+
+The VCO floor takes a ring current instead. It is the gate-source voltage of a wide nfet_01v8 in
+weak inversion held across 62 kΩ of res_high_po by an lvt follower and a 1:1 lvt PMOS mirror, so
+it falls about 0.11 %/K and holds the ring's frequency at a fixed band and vctrl. The gate-source
+voltage was chosen over a junction voltage because it needs no bipolar device and fits the
+1.71 V supply beside a PMOS diode. The cell has a second state with no current, so an NMOS copy of
+the core's current holds a kick PMOS on until the cell's own copy lifts its gate. A 4 pF MIM
+capacitor on the reference device's drain keeps the loop stable (doc/failures/bias-ring_*.md). The
+VCO takes the ring current through its own mirror; the tile's DAC reference gets a second mirror
+when the tile moves to it.
+
+Benches benches/blocks/bias_startup.sp (1 µs supply ramp, each output terminated in a
+diode-connected PMOS, read at 3 µs), bias_supply.sp and bias_temperature.sp, runs
+bias_startup_CORNER, bias_supply_CORNER and btemp_CORNER, schematic:
 
 .. list-table::
    :header-rows: 1
@@ -31,24 +48,62 @@ benches/blocks/bias_supply.sp.
      - Typical
      - Slow
      - Fast
-   * - Each ib output, 3 µs after a 1 µs supply ramp from 0 V
+     - Slow, −40 °C
+     - Fast, 125 °C, 1.71 V
+   * - Core outputs at 3 µs
      - 10.00 µA
      - 10.82 µA
-     - 9.74 µA
-   * - Output change from 1.71 to 1.89 V
-     - +2.7%
-     - +2.3%
-     - +3.1%
+     - 9.73 µA
+     - 6.78 µA
+     - 15.53 µA
+   * - Ring current (ib_vco) at 3 µs
+     - 9.14 µA
+     - 7.25 µA
+     - 11.16 µA
+     - 8.72 µA
+     - 8.94 µA
+   * - Ring current at 90%
+     - 1.42 µs
+     - 1.64 µs
+     - 1.25 µs
+     - 1.66 µs
+     - 1.30 µs
+   * - Core change from −40 to 125 °C
+     - +0.30 %/K
+     - +0.29 %/K
+     - +0.31 %/K
+     - +0.29 %/K
+     - +0.31 %/K
+   * - Ring current change from −40 to 125 °C
+     - −0.115 %/K
+     - −0.108 %/K
+     - −0.119 %/K
+     - −0.108 %/K
+     - −0.112 %/K
+   * - Ring current change from 1.71 to 1.89 V
+     - +2.6%
+     - +2.2%
+     - +3.2%
+     - +3.5%
+     - +2.0%
    * - Power, six outputs included
-     - 0.146 mW
-     - 0.149 mW
-     - 0.149 mW
+     - 0.180 mW
+     - 0.170 mW
+     - 0.199 mW
+     - 0.131 mW
+     - 0.238 mW
+
+With each process against the opposite resistor and capacitor corner (runs
+bias_startup_slow_passives_low and bias_startup_fast_passives_high) the ring current is 9.97 and
+8.21 µA and starts within 1.49 µs. The temperature sweep gives the slow corner's process and
+supply at every temperature, so its slow and slow-at-−40 °C columns are the same run.
 
 Charge pump and loop filter
 ---------------------------
 
-Benches benches/blocks/charge_pump_currents.sp, charge_pump_charge.sp, loop_filter_preset.sp and
-loop_filter_leakage.sp, with an ideal 10 µA bench source in place of the bias.
+Benches benches/blocks/charge_pump_currents.sp and charge_pump_charge.sp with an ideal 7.2 µA
+bench source, the pump's share of the bias core (runs blk_charge_pump_currents_CORNER and
+blk_cpq_CORNER), and loop_filter_preset.sp and loop_filter_leakage.sp with the real bias.
 
 .. list-table::
    :header-rows: 1
@@ -58,19 +113,19 @@ loop_filter_leakage.sp, with an ideal 10 µA bench source in place of the bias.
      - Slow
      - Fast
    * - Pump current at codes 0, 4 and 7 (vctrl 0.85 V)
-     - 64.1, 101.1, 141.2 µA
-     - 64.6, 101.9, 142.3 µA
-     - 63.6, 100.4, 140.2 µA
-   * - Worst up/down mismatch, vctrl 0.6 to 1.1 V, every code
-     - 0.13%
-     - 0.13%
+     - 45.9, 72.4, 101.0 µA
+     - 46.3, 73.0, 101.9 µA
+     - 45.5, 71.9, 100.3 µA
+   * - Worst up/down mismatch, vctrl 0.6 to 1.1 V, codes 0, 4 and 7
      - 0.16%
+     - 0.12%
+     - 0.20%
    * - Net charge per reference cycle at zero phase error, code 4
-     - −1.15 fC
-     - −1.59 fC
-     - −0.92 fC
+     - −0.95 fC
+     - −1.19 fC
+     - −0.78 fC
    * - Pump power, code 4
-     - 0.309 mW
+     - 0.222 mW
      -
      -
    * - Preset taps low, middle, high
@@ -86,8 +141,10 @@ loop_filter_leakage.sp, with an ideal 10 µA bench source in place of the bias.
      - 10.52 kΩ, 75.9 pF, 2.94 pF
      - 7.35 kΩ, 59.8 pF, 2.32 pF
 
-The pump decodes cp_code[2:0] into seven thermometer segments on a 64 µA base, so it has eight
-levels. At typical with the 10 µA bench source and vctrl at 0.85 V (charge_pump_currents.sp):
+The pump decodes cp_code[2:0] into seven thermometer segments on its base, so it has eight
+levels. The bias block gives it 0.72 of its 10 µA unit, which centres the GAIN rule's codes on
+the VCO's gain of 240 to 330 MHz/V. At typical with the 7.2 µA bench source and vctrl at 0.85 V
+(charge_pump_currents.sp):
 
 .. list-table::
    :header-rows: 1
@@ -102,25 +159,37 @@ levels. At typical with the 10 µA bench source and vctrl at 0.85 V (charge_pump
      - 6
      - 7
    * - Up current (µA)
-     - 64.1
-     - 72.1
-     - 80.1
-     - 90.1
-     - 101.1
-     - 113.1
-     - 126.1
-     - 141.2
+     - 45.9
+     - 51.6
+     - 57.3
+     - 64.5
+     - 72.4
+     - 81.0
+     - 90.3
+     - 101.0
 
-The pump codes follow 64·1.12^code µA from a 64 µA base and seven thermometer segments. With the
+The pump codes follow 46.08·1.12^code µA. At fast, 125 °C, 1.71 V the mismatch reaches 0.73 to
+1.88% with the 7.2 µA bench source, where it was 0.41 to 1.25% at 10 µA (run cp10). With the
 real bias in place of the bench source the low tap at the slow corner is 0.610 V, 10 mV inside the
 0.60 to 1.10 V control window.
 
 VCO and CML-to-CMOS buffer
 --------------------------
 
-Bench benches/blocks/vco_tuning.sp: every band at the middle tap (0.47·vdd), the VCO biased by
-the bias block and loaded by the real CML-to-CMOS buffer, the feedback divider and 115 fF.
-The band capacitors are 2.1, 3.8, 7.9 and 16.5 fF per side, so every step stays under 5%.
+The ring's tail current is a floor, mirrored about seven times from the bias block's ring current
+through a 49 kHz RC filter, plus a V-to-I share that tunes it. The ring current holds the ring's
+frequency over temperature at a fixed band and vctrl. It cannot hold it over process, because
+it follows the resistor corner, so the bands cover the process, supply and passive spread:
+32 bands (band[4:0]) of one 4.7 fF MIM unit per ring node, switched in binary. Finer bands with
+more control authority were chosen over a tracking loop that steps a floor trim in the logic,
+because the band and gain alone hold the lock over the whole temperature range at every corner
+(below), with no comparator on vctrl, no trim DAC and no time error on clk960 from trim steps.
+Each open switch's node is held at vdd by a weak PMOS, so that the ring settles within 20 ns of
+its start (doc/failures/vco-band_node_settling.md).
+
+Bench benches/blocks/vco_tuning.sp (every band at the middle tap, 0.47·vdd, biased by the bias
+block and loaded by the real CML-to-CMOS buffer, the feedback divider and 115 fF), runs
+blk_vco_tuning_CORNER, schematic:
 
 .. list-table::
    :header-rows: 1
@@ -129,72 +198,127 @@ The band capacitors are 2.1, 3.8, 7.9 and 16.5 fF per side, so every step stays 
      - Typical
      - Slow
      - Fast
+     - Slow, −40 °C
+     - Fast, 125 °C, 1.71 V
    * - Band nearest 960 MHz at the middle tap
-     - 5
-     - 4
-     - 12
-   * - Band 0, 2, 13 and 15 at the middle tap (MHz)
-     - 1113, 1053, 775, 744
-     - 1063, 1005, 738, 707
-     - 1386, 1305, 939, 896
-   * - Largest band step
-     - 3.76%
-     - 4.40%
-     - 3.63%
+     - 13
+     - 6
+     - 25
+     - 6
+     - 23
+   * - Band 0, 4 and 27 at the middle tap (MHz)
+     - 1577, 1353, 599
+     - 1224, 1035, 438
+     - 2169, 1910, 916
+     - 1275, 1040, below 400
+     - 1805, 1607, 866
+   * - Largest step between neighbouring bands
+     - 5.80%
+     - 6.65%
+     - 4.56%
+     - 6.49%
+     - 5.46%
    * - Locked vctrl in that band
-     - 0.853 V
-     - 0.882 V
-     - 0.859 V
+     - 0.838 V
+     - 0.805 V
+     - 0.845 V
+     - 0.860 V
+     - 0.814 V
    * - Gain in that band
-     - 263 MHz/V
-     - 187 MHz/V
-     - 279 MHz/V
+     - 304 MHz/V
+     - 323 MHz/V
+     - 288 MHz/V
+     - 239 MHz/V
+     - 334 MHz/V
    * - VCO power in that band
-     - 2.10 mW
-     - 1.95 mW
-     - 2.35 mW
+     - 3.33 mW
+     - 2.49 mW
+     - 4.43 mW
+     - 2.78 mW
+     - 3.18 mW
 
-Each band switch's node is held at vss by a 0.1 MΩ res_high_po bleed while the switch is open.
-Without it the node floated, its junction rectified the swing coupled through the capacitor, and
-the ring crept by about 1 MHz over its first 300 ns, which the loop had to follow in its lock
-window (doc/failures/loop-ring_creep.md). The table above comes from runs vco_typical, vco_slow
-and vco_fast of benches/blocks/vco_tuning.sp with the bleeds in place.
+With each process against the opposite passives, 960 MHz lies in band 18 (slow process, low
+passives) and band 12 (fast process, high passives). The largest step lies between the lowest
+bands, which hold the least capacitance. It exceeds the 5% of the plan at every corner but
+fast, and in the band that BAND picks the step is 4.2% at typical and 5.4% at slow and −40 °C
+(band bench, runs band2). The step stands in signoff/pending (band_step). The VCO takes
+2.5 to 4.4 mW, over the plan's 2.1 mW, because the larger band array needs more tail current.
 
-At the four crossings (slow and cold, fast and hot at 1.71 V, and each process against the
-opposite resistor and capacitor corner) the VCO alone misses the band row, because the bias
-block gives 6.5 to 18.4 µA on ib_vco there against 10.0 to 11.1 µA at the signed-off corners.
-With the bleeds, band 0 runs at 712.7 MHz at slow and cold and band 15 at 1256.9 MHz at fast and
-hot (runs vco_slow_cold and vco_fast_hot), so no band reaches 960 MHz at either. This stands in
-signoff/pending.
-
-The floor current of the ring reaches the tails through an RC filter (0.9 MΩ of res_high_po and
-3.7 pF of MIM, corner 49 kHz at typical), which takes the bias block's noise out of the ring.
-The VCO's phase noise at 1 MHz, from elmwood/blocknoise.py (impulse sensitivity from 20 charge
-kicks in one transient, .noise at 12 bias points of the cycle, and the tail current noise times
-the measured df/dI), is an estimate from device noise and simulated sensitivities:
+The band chosen at any temperature holds 960 MHz over the whole range. For each corner's process
+and supply, BAND was run at −40, 27 and 125 °C and the chosen band was then run at −40 and
+125 °C for 960 MHz and for 960 MHz moved half a band step either way (VCO, CML buffer and feedback
+divider, runs v10, outside CI; the model bench's rows vctrl_temp_min and vctrl_temp_max do the
+same for the corner's own temperature in CI):
 
 .. list-table::
    :header-rows: 1
 
-   * - L(1 MHz), dBc/Hz
-     - Typical (band 5, 0.861 V)
-     - Slow (band 4, 0.799 V)
-   * - Without the floor filter
-     - −67.9 (ring devices −92.9, tail current −67.9)
-     - −69.0 (ring devices −93.8, tail current −69.0)
-   * - With the floor filter
-     - −74.5 (ring devices −92.9, tail current −74.5)
-     - −76.9 (ring devices −93.8, tail current −77.0)
+   * - Process and supply, BAND at
+     - Band
+     - vctrl at −40 °C
+     - vctrl at 125 °C
+   * - Typical, −40 °C
+     - 13
+     - 0.721 to 0.889 V
+     - 0.779 to 0.916 V
+   * - Typical, 27 °C
+     - 13
+     - 0.732 to 0.880 V
+     - 0.787 to 0.908 V
+   * - Typical, 125 °C
+     - 13
+     - 0.742 to 0.871 V
+     - 0.795 to 0.901 V
+   * - Slow, −40 °C
+     - 6
+     - 0.746 to 0.964 V
+     - 0.720 to 0.881 V
+   * - Slow, 27 °C
+     - 6
+     - 0.783 to 0.933 V
+     - 0.745 to 0.857 V
+   * - Slow, 125 °C
+     - 6
+     - 0.793 to 0.924 V
+     - 0.752 to 0.850 V
+   * - Fast, −40 °C
+     - 25
+     - 0.783 to 0.905 V
+     - 0.794 to 0.899 V
+   * - Fast, 27 °C
+     - 25
+     - 0.793 to 0.896 V
+     - 0.802 to 0.891 V
+   * - Fast, 125 °C
+     - 26
+     - 0.919 to 1.005 V
+     - 0.883 to 0.959 V
+   * - Fast at 1.71 V, 125 °C
+     - 23
+     - 0.801 to 0.938 V
+     - 0.757 to 0.870 V
 
-These estimates were made before the band-switch bleeds. With them, the model bench at slow in
-the sign-off run gives L(1 MHz) = −77.3 dBc/Hz from the same method.
+Every value lies inside the 0.60 to 1.10 V window. At fast and 125 °C 960 MHz falls in band 26,
+one band from the row's limit of 27.
 
-What remains is mostly flicker in the vbn diode and the replica tail, whose sizes set the
-tuning. Nine times the gate area on the devices that set vbn gave −82.1 dBc/Hz at 1 MHz at slow
-(block bench), but the long diode stopped tracking the stage tails, and 960 MHz moved from band 12
-to band 5 at fast and from band 5 to band 3 at typical, so it was not kept
-(doc/failures/vco-tail_reference_area.md). Above about 3 MHz the white noise of the diode and the
-tails sets the spectrum, and area does not lower it.
+The tails sit in saturation. benches/blocks/vco_tail.sp reads stage 1's tail at the moment its
+inputs cross, in bands 0, 8, 16 and 31 at 0.60 and 1.10 V (runs tail2_CORNER). The tail's
+drain-source voltage exceeds its Vdsat by at least 107 mV at typical, 88 mV at slow, 147 mV at
+fast and 138 mV at fast, 125 °C, 1.71 V. At slow and −40 °C the margin is 42 to 67 mV in band 0,
+7 to 24 mV in band 8 and −15 to 5 mV in band 31, so bands above about 16 leave saturation at
+the top of the window there. BAND picks band 6 at that crossing. Wider tails gave more margin but
+slowed the ring at fast and moved 960 MHz to band 27 and 28 (runs v11 and v12, outside CI).
+
+The VCO's phase noise at 1 MHz at slow, from elmwood/blocknoise.py in the model bench (run
+model2, impulse sensitivity from 20 charge kicks in one transient, .noise at 12 bias points of
+the cycle, and the tail current noise times the measured df/dI), is −77.4 dBc/Hz: ring devices
+−94.9 and tail current −77.5 dBc/Hz. This is an estimate from device noise and simulated
+sensitivities. The vbn diode and the tails have eight times the gate area of the sixteen-band
+VCO, and the phase noise is the same as before (−77.3 dBc/Hz). A .noise run at the DC
+balanced point (slow, band 6, 0.80 V, run vnoise) gives 91% of the noise on vbn at 1 MHz from
+the vbn diode itself, 73% of it flicker, and 5% from the floor mirror. Now that the tails are in
+saturation, a tail split into a filtered floor part and a tuned part, which failed with tails in
+triode (doc/failures/vco-split_tail_noise.md), can move the diode's noise out of the ring.
 
 Bench benches/blocks/cml2cmos_clock.sp, first loop's figures:
 
@@ -379,7 +503,7 @@ After reset CTRL.enable is 0 and the sequencer waits in BIAS with pfd_hold high 
 tap applied. Write the inj_str you want into DAC0 to DAC3, then set CTRL.enable, and the sequence
 runs to RUN with no further writes. Clearing enable or writing restart returns the sequencer to
 BIAS from any state. STATUS.state reads the number beside each state. The times are those of the
-cold start in the logic bench at the slow corner's parameters (run logic5, below).
+cold start in the logic bench at the slow corner's parameters (run logic_tb, below).
 
 .. list-table::
    :header-rows: 1
@@ -395,11 +519,11 @@ cold start in the logic bench at the slow corner's parameters (run logic5, below
    * - BAND (1)
      - pfd_hold high, middle tap, band under search from band 16
      - Seven counts, or six when the band found counts 512 or has no neighbour toward 512
-     - 77.85 µs
+     - 77.88 µs
    * - GAIN (2)
      - pfd_hold high, low tap, then high tap, then middle tap
      - Two counts and 128 cycles at the middle tap, FAIL on a bad difference
-     - 93.56 µs
+     - 93.58 µs
    * - CLOSE (3)
      - pfd_hold high, no tap
      - One cycle
@@ -411,7 +535,7 @@ cold start in the logic bench at the slow corner's parameters (run logic5, below
    * - CAL (5)
      - The tile from the calibrator, with out_en and cal_en high
      - RUN after the fourth ratio, BAND or FAIL on a loss of lock
-     - 1280.27 µs
+     - 1325.73 µs
    * - RUN (6)
      - Code, range and inj_str of the active ratio, inj_en and out_en high unless its cal_fail
        is set
@@ -550,19 +674,18 @@ ratio does the same. In RUN inj_en and out_en stay low while the active ratio's 
 Outside RUN and CAL they are low, and dac, tile_range and inj_str follow the DACn of the active
 ratio.
 
-Logic bench, run logic5 (tb/run.py), model of the slow corner from the sign-off run ci3
-(schematic). The logic bench of the later sign-off run of `.ci/run` printed the same cases, times
-and codes. These are figures of the logic around the model, not of transistors. The feedback
+Logic bench, run logic_tb (tb/run.py, outside sign-off), model of the slow corner from the model
+and divider runs model2 and div1 of the 32-band VCO (schematic). These are figures of the logic around the model, not of transistors. The feedback
 follows the band curve and the cycle-by-cycle lock run of the model. The tile is the Adler model
 with the slow corner's measured shift and width of the locking range per ratio, and each code's
 free-running frequency comes from a curve through the divider bench's measured points. Each case
 compares the results of the logic with the model's rules on the same plant.
 
-All 13 cases pass and reset_unknown_outputs is 0. The cold start reaches RUN 1464.5 µs of
+All 16 cases pass and reset_unknown_outputs is 0. The cold start reaches RUN 1545.1 µs of
 simulated time after the enable write, with the state times in the table above. BAND chooses
-band 4, GAIN chooses cp_code 2 from counts 1969 and 2133, and the model locks at vctrl 0.8016 V.
-Calibration stores (code, range, width) of (186, 3, 13) at 4/3, (91, 3, 16) at 3/2, (123, 2, 9)
-at 5/3 and (117, 1, 24) at 2. Each case also checks that pfd_hold was high whenever a preset was
+band 6, GAIN chooses cp_code 1 from counts 1918 and 2189, and the model locks at vctrl 0.8015 V.
+Calibration stores (code, range, width) of (185, 3, 13) at 4/3, (91, 3, 16) at 3/2, (121, 2, 4)
+at 5/3 and (118, 1, 23) at 2. Each case also checks that pfd_hold was high whenever a preset was
 applied and that out_en was high whenever cal_en was.
 
 .. list-table::
@@ -574,12 +697,21 @@ applied and that out_en was high whenever cal_en was.
      - Band, cp_code and each ratio's code, range and width by the model's rules, locked vctrl
    * - ratio_steps
      - All twelve ratio changes in RUN, one write each, reach the tile in 20.8 ns (limit 21 ns) and lock
+   * - bias_before_band (A2)
+     - BIAS holds pfd_hold and the middle tap for 1248 cycles (26 µs, at least 25 µs) before the
+       first BAND count
+   * - band_register
+     - BAND register reset value and overrides to bands 31, 0 and 21
+   * - band_search_ends
+     - 960 MHz exactly on band 0 and band 31, and half a step beyond each
    * - band_one_step_from_middle (DR1)
-     - Band and locked vctrl with 960 MHz at bands 7 and 9 and halfway between 8 and 9 and 5 and 6
+     - Band and locked vctrl with 960 MHz at bands 15 and 17 and halfway between 16 and 17 and 13
+       and 14, where either band of a pair may be found when a count reads one edge more
    * - pfd_hold_with_presets (DR2)
      - pfd_hold high whenever a preset is applied, through a cold start and a relock
    * - gain_code_boundary (DR3, L6)
-     - cp_code by the GAIN rule at tap count differences of 157, 156, 176 and 175
+     - cp_code by the GAIN rule at tap count differences of 218, 217, 245 and 244, each counted
+       exactly by the logic
    * - codes_straddling_target (DR4)
      - 5/3 codes at 573.1 and 576.1 MHz and a 1.5-code locking range, the nearer stored and locked
    * - target_outside_span (DR5)

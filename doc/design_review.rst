@@ -11,7 +11,7 @@ C12), and the plan's third edition and its amendments were reviewed before the w
 budget and the range (T1 to T5, A1 to A5). The table keeps each case, its severity, the fix, and the test or run that covers it. "Not built yet" means that the
 covering part is still on the pending list (signoff/pending) and nothing checks the fix today.
 The logic bench runs the SystemVerilog logic on Icarus around the model at the slow corner's
-parameters (tb/, run logic5), so its cases check the logic's rules, not transistors.
+parameters (tb/, run logic_tb), so its cases check the logic's rules, not transistors.
 
 .. list-table::
    :header-rows: 1
@@ -32,11 +32,11 @@ parameters (tb/, run logic5), so its cases check the logic's rules, not transist
      - The model bench runs the band search on transistors at the middle tap, prints the chosen
        band and the locked control voltage (model.vctrl_v, row vctrl_after_band), and runs the
        model's cold start from the middle tap through lock (rows cold_start_lock and
-       cold_start_vctrl) at every corner. The runs at 1.71 and 1.89 V are the slow and fast
-       corners; the other supply and temperature crossings are not run. The logic bench case
-       band_one_step_from_middle puts 960 MHz on bands 7 and 9, one step from band 8, and halfway
-       between bands 8 and 9 and bands 5 and 6, and checks the band against the model's rule and
-       the locked control voltage against the window.
+       cold_start_vctrl) at every corner, and the band bench runs it at the two crossings (rows
+       band_slow_cold, vctrl_slow_cold, band_fast_hot and vctrl_fast_hot). The logic bench case
+       band_one_step_from_middle puts 960 MHz on bands 15 and 17, one step from band 16, and
+       halfway between bands 16 and 17 and bands 13 and 14, and checks the band against the
+       model's rule and the locked control voltage against the window.
    * - DR2
      - Nothing stops the PFD while a preset is applied, so about Icp/2 flows into the tap, 0.25 V
        through about 5 kΩ, more than a band step.

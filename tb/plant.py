@@ -285,6 +285,45 @@ class Plant:
         return sequence.band_search(
             lambda band: self.count(self.feedback_hz(band, self.taps[1]), sequence.BAND_TARGET))
 
+    def band_outcomes(self):
+        """Every band that the BAND rule can give when each count may read one edge more.
+
+        A counter over a fixed window counts a clock whose edges do not fall on a whole number
+        of windows either way, depending on the clock's phase at the window's start, and each
+        count of the search is a window of its own.
+        """
+        def exact(band):
+            hz = self.feedback_hz(band, self.taps[1])
+            return Fraction(hz) * sequence.BAND_TARGET / Fraction(blocks.REF_HZ)
+
+        found = set()
+        pending = [()]
+        while pending:
+            choices = pending.pop()
+            undecided = []
+
+            def reading(band):
+                value = exact(band)
+                index = len(undecided)
+                undecided.append(value != math.floor(value))
+                if not undecided[-1]:
+                    return int(value)
+                if index < len(choices):
+                    return math.floor(value) + choices[index]
+                return math.floor(value)
+
+            band, _ = sequence.band_search(reading)
+            found.add(band)
+
+            # branch on the first fractional count not decided yet
+            for index in range(len(choices), len(undecided)):
+                if undecided[index]:
+                    padding = tuple(0 for _ in range(len(choices), index))
+                    pending.append(choices + padding + (1,))
+                    pending.append(choices + padding + (0,))
+                    break
+        return found
+
     def tap_counts(self, band):
         """2048-cycle feedback counts at the low and high taps."""
         return tuple(self.count(self.feedback_hz(band, tap), sequence.GAIN_CYCLES)

@@ -79,11 +79,16 @@ async def cold_start(bench, checks, auto_relock=0, limit_us=COLD_START_US):
 
 
 async def check_band(bench, checks):
-    """The band found against the BAND rule, on the model's counts and on the logic's own."""
+    """The band found against the BAND rule, on the model's counts and on the logic's own.
+
+    A count whose edges do not fall on a whole number may read one edge more, so near a tie
+    the rule on the model gives either band.
+    """
     band_wanted, counts = bench.plant.expected_band()
+    allowed = bench.plant.band_outcomes()
     found = (await bench.read("BAND"))[0] & BAND_MASK
-    checks.expect(found == band_wanted, f"band {found}, BAND rule on the model {band_wanted} "
-                                        f"(counts {counts})")
+    checks.expect(found in allowed, f"band {found}, BAND rule on the model {band_wanted} "
+                                    f"(counts {counts}), {sorted(allowed)} with one edge more")
     counted = bench.band_searches[-1] if bench.band_searches else []
     try:
         replayed = sequence.replay_band_search(counted)

@@ -414,3 +414,20 @@ def test_dead_tile_runs_at_zero(slow):
     assert dead.tile_hz(2, 123, True, 0) == (0.0, None)
     assert dead.expected_calibration(FIVE_THIRDS).cal_fail
     assert not slow.dead
+
+
+# band outcomes with one edge more
+
+def test_band_outcomes_inside_a_band_give_one_band(slow):
+    assert slow.band_outcomes() == {slow.expected_band()[0]}
+
+
+def test_band_outcomes_halfway_give_both_bands(slow):
+    halfway = plant.target_at_band(slow, 13.5)
+    assert halfway.band_outcomes() == {13, 14}
+    assert halfway.expected_band()[0] in {13, 14}
+
+
+def test_band_outcomes_one_step_away_give_that_band(slow):
+    for position in (15, 17):
+        assert plant.target_at_band(slow, position).band_outcomes() == {position}

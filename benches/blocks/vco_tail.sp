@@ -30,9 +30,9 @@ set vsup = "$&supply"
 destroy all
 
 * stage 1's inputs cross when outp meets outn; its tail must stay above Vdsat there
-echo "progress: bands 0 and 31 at 0.60 and 1.10 V"
+echo "progress: bands 0, 8, 16 and 31 at 0.60 and 1.10 V"
 let worst = 1
-foreach code 0 31
+foreach code 0 8 16 31
   foreach control 0.6 1.1
     let c = $code
     alter vband0 = (c - 2 * floor(c / 2)) * $vsup

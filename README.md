@@ -14,21 +14,21 @@ the PLL, watches its lock, calibrates each tile ratio and answers the APB bus is
 ## Block diagram
 
 ```
- ref 48 MHz ─► PFD ─► CP ─► filter ─► vctrl ─► 3-stage ring (16 bands) ─► CML-to-CMOS ─► clk960 ──► tile
+ ref 48 MHz ─► PFD ─► CP ─► filter ─► vctrl ─► 3-stage ring (32 bands) ─► CML-to-CMOS ─► clk960 ──► tile
                ▲      ▲                 ▲                                       │                      │
                │   cp_code       preset taps                                    ▼                      ├─► 2-stage ring ◄─ range, 8-bit DAC
                └──────────── ÷5 ◄── ÷2 ◄── ÷2 (TSPC) ◄──────────────────────────┘                      │   pulse shaper, window, PMOS switch
- constant-gm bias ─► CP, filter taps, ring, buffers, tile DAC                                          ├─► tile buffers ─► clk_i, clk_q
+ constant-gm bias ─► CP, filter taps, buffers, tile DAC; ring current ─► VCO floor                     ├─► tile buffers ─► clk_i, clk_q
                                                                                                        └─► ÷8 prescaler ─► cal_clk
 ```
 
 | block | file | circuit |
 |---|---|---|
-| constant-gm bias | circuits/bias.spice | beta multiplier on res_high_po with a start-up leg, six 10 µA outputs |
+| bias | circuits/bias.spice | beta multiplier on res_high_po with a start-up leg and five outputs; a Vgs-over-R ring current with its own start-up for the VCO floor |
 | PFD | circuits/pfd.spice | two resettable flip-flops, AND and reset delay, pfd_hold |
-| charge pump | circuits/charge_pump.spice | cascoded current steering, dummy branch held by an lvt follower, cp_code[2:0] in eight levels (64 to 141 µA in ×1.12 steps) |
+| charge pump | circuits/charge_pump.spice | cascoded current steering, dummy branch held by an lvt follower, cp_code[2:0] in eight levels (46 to 102 µA in ×1.12 steps) |
 | loop filter | circuits/loop_filter.spice | 8.8 kΩ res_high_po, 65 pF and 2.6 pF cap_mim_m3_1, preset taps at 0.47·vdd and ±I_g·R_g |
-| ring VCO | circuits/vco.spice | three differential stages, lvt pairs, symmetric loads, 16 bands of switched MIM, filtered floor current |
+| ring VCO | circuits/vco.spice | three differential stages, lvt pairs, symmetric loads, 32 bands of switched MIM, floor from the filtered ring current |
 | CML-to-CMOS | circuits/cml2cmos.spice | differential amplifier and inverters for the divider, the tile and 100 fF of route |
 | feedback divider | circuits/fb_divider.spice | TSPC ÷2, ÷2 and a self-correcting ÷5 |
 | tile divider | circuits/tile_divider.spice | two-stage ring, 2-bit range and segmented 8-bit DAC, pulse shaper, window from I and Q, NAND-gated PMOS switches, inj_str, inj_en |

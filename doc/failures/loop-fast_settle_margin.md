@@ -16,3 +16,5 @@ up to 6 ps. At slow and typical the same placement leaves the tile moving by 0.4
 The bracket change was withdrawn, so the fast corner runs at code 82 again. The thin margin stays
 open in signoff/pending (loop_settle_fast) until the placement reaches the whole loop's own static
 offset at fast.
+
+With the 32-band VCO the fast corner's tile moved 5.05 ps (run loop2/fast, centre code 81) and the loop bench failed. The release fell on the last feedback edge of the alignment run, 68.8 ns at fast against 48.5 ns at slow and typical, because the divider's phase differs by corner, so fast had only six reference cycles between the release and the window where the others had seven. The release now falls on the last feedback edge that leaves seven cycles, at 48.0 ns at fast, and the tile moved 2.89 ps there (run loop3/fast).
