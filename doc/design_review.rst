@@ -366,8 +366,8 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - serious
      - Each target at least 24 codes from either end of one range under mismatch.
      - The duty bench's 16 samples in CI, each calibrating all four ratios. In the sign-off run
-       samples 11 and 13 fail at 4/3, whose target lies above the top of range 3 there. The span
-       margin is not built yet.
+       ci_ring samples 3, 8 and 10 fail at 4/3 and sample 15 at 3/2, where no two codes of the
+       range straddle the target. The span margin is not built yet.
    * - C11
      - Five of the twelve ratio changes of the runt run were unlocked after 250 ns, because the
        DAC switches its units off and kicks their shared gate.
