@@ -320,6 +320,14 @@ the vbn diode itself, 73% of it flicker, and 5% from the floor mirror. Now that 
 saturation, a tail split into a filtered floor part and a tuned part, which failed with tails in
 triode (doc/failures/vco-split_tail_noise.md), can move the diode's noise out of the ring.
 
+At the two crossings the PLL's blocks, measured on transistors, give a loop that the model
+starts and locks: at slow and −40 °C band 6, cp_code 7, 1.19 MHz and 63.2° of phase margin,
+locked at 0.860 V, and at fast, 125 °C and 1.71 V band 23, cp_code 0, 1.50 MHz and 61.9°, locked
+at 0.814 V, with a pump mismatch of 0.57% there on the real bias (runs coldx, model cold start
+from the middle tap). The whole-loop bench does not run at the crossings yet, because the tile,
+still on the constant-gm core, does not cover them: at slow and −40 °C range 3 does not reach
+576 MHz, and at fast, 125 °C and 1.71 V code 0 of range 0 free-runs at 738 MHz (runs loopx).
+
 Bench benches/blocks/cml2cmos_clock.sp, first loop's figures:
 
 .. list-table::
