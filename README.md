@@ -145,8 +145,8 @@ free-running cycles have been counted.
 ## Results
 
 The figures below come from the sign-off run ci_ring of `.ci/run` on a clean clone of this
-design (`signoff run signoff/elmwood.toml`, before the last commit, which changes only this
-README and the pending list). "Schematic" means transistor schematics with junction areas and
+design (`signoff run signoff/elmwood.toml`, before the last commits, which change only this
+README, the datasheet, the design review and the pending list). "Schematic" means transistor schematics with junction areas and
 estimated wire loads; no block is drawn yet. The model's jitter is an estimate from device noise
 and simulated sensitivities, and the transistor runs are noiseless, so their jitter is
 deterministic jitter only. The model bench measures the tile and the noise only at slow, where
