@@ -93,11 +93,8 @@ def measured_band_step(bench, setting):
     band, frequencies = setting["band"], setting["frequencies"]
     if band - 1 not in frequencies and band + 1 not in frequencies:
         neighbour = band + 1 if band < blocks.BANDS - 1 else band - 1
-        (frequencies[neighbour],) = blocks.ring_frequencies(
-            bench, f"band{neighbour}", [(neighbour, setting["taps"][1])],
-            [blocks.band_estimate(frequencies, neighbour)])
-        bench.say(f"  band {neighbour:2d} at {setting['taps'][1]:.3f} V: "
-                  f"{frequencies[neighbour] / 1e6:7.1f} MHz, for the band step")
+        blocks.measure_band(bench, frequencies, neighbour, setting["taps"][1],
+                            ", for the band step")
     step = blocks.band_step(frequencies, band)
     neighbours = ", ".join(f"band {other} {frequencies[other] / 1e6:.1f} MHz"
                            for other in (band - 1, band + 1) if other in frequencies)

@@ -13,7 +13,7 @@ REF_HZ = 48e6
 DIVIDE = 20
 VCO_HZ = REF_HZ * DIVIDE
 BANDS = sequence.BANDS
-BAND_PINS = 5
+BAND_PINS = (BANDS - 1).bit_length()
 CP_CODES = [sequence.pump_current(code) for code in range(sequence.CP_CODES)]
 STEPS_PER_CYCLE = 50
 RATIOS = {"4_3": (4, 3), "3_2": (3, 2), "5_3": (5, 3), "2": (2, 1)}
@@ -227,19 +227,23 @@ def check_bracket(frequencies, band):
                            f"{found:.1f} MHz and band {neighbour} {other:.1f} MHz")
 
 
+def measure_band(bench, frequencies, band, middle, note=""):
+    """One band's frequency at the middle tap, added to `frequencies`, from an estimate off the
+    bands measured before it."""
+    (frequencies[band],) = ring_frequencies(bench, f"band{band}", [(band, middle)],
+                                            [band_estimate(frequencies, band)])
+    bench.say(f"  band {band:2d} at {middle:.3f} V: {frequencies[band] / 1e6:7.1f} MHz{note}")
+    return frequencies[band]
+
+
 def search_band(bench, middle):
     """The start-up band search on transistors: 512-cycle feedback counts at the middle tap.
     The search fails when no band brackets 960 MHz there."""
     frequencies = {}
 
-    def measure_band(band):
-        (frequencies[band],) = ring_frequencies(bench, f"band{band}", [(band, middle)],
-                                                [band_estimate(frequencies, band)])
-        bench.say(f"  band {band:2d} at {middle:.3f} V: {frequencies[band] / 1e6:7.1f} MHz")
-
     def feedback_count(band):
         if band not in frequencies:
-            measure_band(band)
+            measure_band(bench, frequencies, band, middle)
         return sequence.count(frequencies[band] / DIVIDE, 512)
 
     band, counts = sequence.band_search(feedback_count)
@@ -247,7 +251,7 @@ def search_band(bench, middle):
     # measure the neighbour that an exact count leaves out
     neighbour = bracket_neighbour(frequencies, band)
     if neighbour is not None and 0 <= neighbour < BANDS and neighbour not in frequencies:
-        measure_band(neighbour)
+        measure_band(bench, frequencies, neighbour, middle)
     check_bracket(frequencies, band)
     return band, frequencies, counts
 

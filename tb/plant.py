@@ -16,8 +16,7 @@ from elmwood.model.loop import LoopParams, simulate_lock, vco_frequency
 from elmwood.model.tile import RATIOS, VCO_HZ, AdlerParams, locks, tile_ratio
 
 PRESCALE = 8
-CONTROL_WINDOW = (0.60, 1.10)
-TUNING_VOLTS = np.linspace(*CONTROL_WINDOW, 11)
+TUNING_VOLTS = np.linspace(*blocks.CONTROL_WINDOW, 11)
 BAND_TOLERANCE = 0.005
 # a tap count this far above a whole count, so that the feedback's phase rarely adds an edge
 COUNT_FRACTION = 0.02
