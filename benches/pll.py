@@ -44,7 +44,7 @@ SETTLE_BAND = 100e-12
 SETTLE_HOLD = 20
 JITTER_BAND = (10e3, 24e6)
 EDGE = 200e-12
-BAND_BUDGET = 300e-9
+RANGE_BUDGET = 300e-9
 MODEL_VCO_BUDGET = 600e-9
 TEMPERATURE_NAMES = {-40: "m40c", 125: "125c"}
 TARGET_NAMES = ("below", "", "above")
@@ -72,6 +72,7 @@ def pll_setting(bench):
     figure("vctrl_v", vctrl)
     figure("kvco_mhz_per_v", gain / 1e6)
     figure("cp_code", cp_code)
+    figure("gain_difference", count_high - count_low)
     for name, voltage in zip(("low", "middle", "high"), taps):
         figure(f"tap_{name}_v", voltage)
     with open(bench.folder / "bands.csv", "w") as handle:
@@ -803,6 +804,11 @@ def run_long(bench):
 
 # gain and model benches
 
+def margins(icp, r, c1, c2, gain):
+    """The model's unity-gain frequency and phase margin, sampling delay included."""
+    return loop_model.loop_margins(icp, r, c1, c2, gain, n=blocks.DIVIDE, f_ref=blocks.REF_HZ)
+
+
 def loop_gain(bench):
     """Band, gain and loop components on transistors, and the model's bandwidth and phase
     margin with the sampling delay."""
@@ -810,8 +816,7 @@ def loop_gain(bench):
     params = loop_parameters(bench, setting)
     gain = local_gain(setting["taps"], setting["curve"], setting["vctrl"])
     icp = (params.icp_up + params.icp_dn) / 2
-    bandwidth, margin = loop_model.loop_margins(icp, params.r, params.c1, params.c2, gain,
-                                                n=blocks.DIVIDE, f_ref=blocks.REF_HZ)
+    bandwidth, margin = margins(icp, params.r, params.c1, params.c2, gain)
     bench.say(f"loop model: bandwidth {bandwidth / 1e6:.3f} MHz, phase margin {margin:.1f} deg")
     figure("kvco_local_mhz_per_v", gain / 1e6)
     figure("bandwidth_mhz", bandwidth / 1e6)
@@ -823,14 +828,29 @@ def run_gain(bench):
     loop_gain(bench)
 
 
-def run_band(bench):
-    """BAND and the tuning curve alone, the short bench of the crossing rows."""
+def run_range(bench):
+    """BAND, GAIN and the loop's margins at one point of the range, and again with the band and
+    cp_code chosen there at the other end of the temperature range: the short bench of the
+    project's rows at the points of the range that are not corners. The detector's reset time
+    does not enter the margins, so it is not measured here."""
     setting = pll_setting(bench)
-    step = measured_band_step(bench, setting)
-    figure("band_step_pct", 100 * step)
+    icp_up, icp_down = blocks.pump_currents(bench, setting["cp_code"], setting["vctrl"])
+    r, c1, c2 = blocks.filter_values(bench)
+    gain = local_gain(setting["taps"], setting["curve"], setting["vctrl"])
+    bandwidth, margin = margins((icp_up + icp_down) / 2, r, c1, c2, gain)
+    bench.say(f"pump {icp_up * 1e6:.2f} / {icp_down * 1e6:.2f} uA, R {r / 1e3:.3f} kohm, "
+              f"C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, Kvco {gain / 1e6:.1f} MHz/V: "
+              f"bandwidth {bandwidth / 1e6:.3f} MHz, phase margin {margin:.1f} deg")
+    figure("icp_ua", (icp_up + icp_down) / 2 * 1e6)
+    figure("filter_r_kohm", r / 1e3)
+    figure("kvco_local_mhz_per_v", gain / 1e6)
+    figure("bandwidth_mhz", bandwidth / 1e6)
+    figure("phase_margin_deg", margin)
+    curves = vctrl_over_temperature(bench, setting)
+    margins_after_temperature(bench, setting, curves)
     spent = bench.simulated["vco"]
-    bench.say(f"VCO and divider time {spent * 1e9:.0f} ns, budget {BAND_BUDGET * 1e9:.0f} ns"
-              + ("" if spent <= BAND_BUDGET else ", over budget"))
+    bench.say(f"VCO and divider time {spent * 1e9:.0f} ns, budget {RANGE_BUDGET * 1e9:.0f} ns"
+              + ("" if spent <= RANGE_BUDGET else ", over budget"))
 
 
 # control voltage over temperature
@@ -838,7 +858,8 @@ def run_band(bench):
 def temperature_curve(bench, setting, temp, targets):
     """The chosen band's ring at one temperature, at both window ends and the middle tap, and
     the control voltage for each target frequency. The voltage nearest a window end is run
-    once more when it lies inside the window."""
+    once more when it lies inside the window. Returns the curve and, for each target, the
+    voltage and whether it lies outside the measured span."""
     band, taps = setting["band"], setting["taps"]
     low, high = blocks.CONTROL_WINDOW
     voltages = [low, taps[1], high]
@@ -864,19 +885,30 @@ def temperature_curve(bench, setting, temp, targets):
         curve.append((nearest, frequency))
     else:
         bench.say(f"  {temp} C: {nearest:.4f} V lies outside the window, not refined")
-    return [blocks.voltage_for(curve, target) for target in targets]
+    return curve, [blocks.voltage_for(curve, target) for target in targets]
 
 
 def vctrl_over_temperature(bench, setting):
     """Control voltage of the band chosen at the corner, at both ends of the temperature range,
-    for 960 MHz and for 960 MHz moved half a band step either way."""
+    for 960 MHz and for 960 MHz moved half a band step either way. At an end that is the
+    bench's own temperature the tuning curve through the taps serves, because it was measured
+    there and spans every target. Returns the curve used at each end."""
     start = bench.simulated["vco"]
     step = measured_band_step(bench, setting)
+    figure("band_step_pct", 100 * step)
     targets = blocks.residual_targets(step)
     found = []
+    curves = {}
     for temp in blocks.TEMPERATURES:
-        for target, (vctrl, outside), label in zip(
-                targets, temperature_curve(bench, setting, temp, targets), TARGET_NAMES):
+        if temp == bench.temp:
+            bench.say(f"band {setting['band']} at {temp} C, the bench's own temperature: the "
+                      "tuning curve through the taps")
+            curve = list(setting["curve"])
+            results = [blocks.voltage_for(curve, target) for target in targets]
+        else:
+            curve, results = temperature_curve(bench, setting, temp, targets)
+        curves[temp] = curve
+        for target, (vctrl, outside), label in zip(targets, results, TARGET_NAMES):
             note = (", extrapolated from the two nearest measured points, outside the "
                     "measured span" if outside else "")
             bench.say(f"band {setting['band']} at {temp} C: {target / 1e6:.2f} MHz at "
@@ -890,6 +922,50 @@ def vctrl_over_temperature(bench, setting):
     spent = bench.simulated["vco"] - start
     bench.say(f"control voltage over temperature: {lowest:.4f} to {highest:.4f} V, "
               f"{spent * 1e9:.0f} ns of VCO and divider")
+    return curves
+
+
+def margins_after_temperature(bench, setting, curves):
+    """The model's margin and bandwidth at the band and cp_code chosen at the bench's own
+    temperature, with the pump, the filter and the ring at each other end of the temperature
+    range, where the loop locks at 960 MHz. GAIN runs once, at start-up, so the die's later
+    temperature must not take the loop out of its limits. An end where 960 MHz lies outside
+    the band's measured span has no lock to judge, so it prints no figure and says why."""
+    low, high = blocks.CONTROL_WINDOW
+    found = []
+    for temp, curve in curves.items():
+        if temp == bench.temp:
+            continue
+        name = TEMPERATURE_NAMES[temp]
+        vctrl, outside = blocks.voltage_for(curve, blocks.VCO_HZ)
+        if outside:
+            bench.say(f"band {setting['band']} at {temp} C reaches 960 MHz only at {vctrl:.4f} "
+                      "V, outside its measured span: no margin there")
+            continue
+        voltages = sorted({low, setting["taps"][1], high} & set(dict(curve)))
+        if len(voltages) != 3:
+            raise RuntimeError(f"the curve at {temp} C lacks the window ends and the middle tap")
+        gain = local_gain(voltages, curve, vctrl)
+        icp_up, icp_down = blocks.pump_currents(bench, setting["cp_code"], vctrl, temp=temp)
+        r, c1, c2 = blocks.filter_values(bench, temp=temp)
+        icp = (icp_up + icp_down) / 2
+        bandwidth, margin = margins(icp, r, c1, c2, gain)
+        bench.say(f"band {setting['band']}, cp_code {setting['cp_code']} at {temp} C: "
+                  f"{vctrl:.4f} V, Kvco {gain / 1e6:.1f} MHz/V, pump {icp * 1e6:.2f} uA, "
+                  f"R {r / 1e3:.3f} kohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF: "
+                  f"bandwidth {bandwidth / 1e6:.3f} MHz, phase margin {margin:.1f} deg")
+        figure(f"kvco_local_{name}_mhz_per_v", gain / 1e6)
+        figure(f"icp_{name}_ua", icp * 1e6)
+        figure(f"filter_r_{name}_kohm", r / 1e3)
+        figure(f"bandwidth_{name}_mhz", bandwidth / 1e6)
+        figure(f"phase_margin_{name}_deg", margin)
+        found.append((margin, bandwidth))
+    if not found:
+        bench.say("no other end of the temperature range locks at 960 MHz in this band")
+        return
+    figure("phase_margin_temp_deg", min(margin for margin, _ in found))
+    figure("bandwidth_temp_min_mhz", min(bandwidth for _, bandwidth in found) / 1e6)
+    figure("bandwidth_temp_max_mhz", max(bandwidth for _, bandwidth in found) / 1e6)
 
 
 def run_model(bench):
@@ -905,8 +981,10 @@ def run_model(bench):
     if cold.lock_time is not None:
         figure("cold_lock_us", cold.lock_time * 1e6)
 
-    # control voltage of the chosen band at both ends of the temperature range
-    vctrl_over_temperature(bench, setting)
+    # control voltage of the chosen band at both ends of the temperature range, and the
+    # loop's margins there at the corner's cp_code
+    curves = vctrl_over_temperature(bench, setting)
+    margins_after_temperature(bench, setting, curves)
     spent = bench.simulated["vco"]
     bench.say(f"VCO and divider time {spent * 1e9:.0f} ns, budget "
               f"{MODEL_VCO_BUDGET * 1e9:.0f} ns" + ("" if spent <= MODEL_VCO_BUDGET
@@ -981,7 +1059,7 @@ def run_model(bench):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    runs = {"gain": run_gain, "band": run_band, "model": run_model, "loop": run_loop,
+    runs = {"gain": run_gain, "range": run_range, "model": run_model, "loop": run_loop,
             "long": run_long}
     parser.add_argument("bench", choices=tuple(runs))
     bench_name = parser.parse_args().bench

@@ -16,7 +16,8 @@ xn_kick pg kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 * ring current, Vgs over R
 * The ring's frequency at a fixed current rises with temperature, so the rings take a current
 * that falls about 0.1 %/K, where the core's rises about 0.3 %/K. The pump and the filter taps
-* stay on the core, because the GAIN rule relies on I_g*R_g.
+* take it too, both from copies of one device, because GAIN picks cp_code once at start-up:
+* on the core the loop gain at that code rose about 1.9 times from -40 to 125 C.
 xn_ring_ref ry rx vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; weak inversion, Vgs falls about 2 mV/K
 xn_ring_follow rz ry rx vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; lvt, holds Vgs of xn_ring_ref across xr_ring, wide so rx stays a fast node
 xr_ring rx vss vss sky130_fd_pr__res_high_po w=0.35 l=62 ; about 62 kohm, 10 uA at typical
@@ -29,8 +30,8 @@ xp_ring_kick ry rk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 
 * output mirrors
 xn_vco ib_vco rx vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; ring current for the VCO floor, copy of xn_ring_ref
-xn_cp ib_cp ng vss vss sky130_fd_pr__nfet_01v8 w=5.76 l=4 ad=1.67 as=1.67 pd=12.1 ps=12.1 ; 0.72 of xn_unit, pump 46 to 102 uA for the VCO's 240 to 330 MHz/V
-xn_flt ib_flt ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
+xn_cp ib_cp rx vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; copy of xn_ring_ref, pump unit 59.5 uA at typical
+xn_flt ib_flt rx vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; copy of xn_ring_ref, the taps' I_g
 xn_cml ib_cml ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
 xn_tile ib_tile ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
 xn_tbuf ib_tbuf ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit

@@ -52,6 +52,14 @@ def target(ratio, clock=VCO_HZ):
     return clock * denominator / numerator
 
 
+def temperature_lines(temp):
+    """Deck lines that run a deck at `temp` in place of the header's temperature, and the words
+    that say so in its title. A later .temp overrides the header's."""
+    if temp is None:
+        return [], ""
+    return [f".temp {temp:g}"], f" at {temp:g} C"
+
+
 def bias_instance(index):
     return (f"xbias{index} ibcp{index} ibflt{index} ibvco{index} ibcml{index} ibtile{index} "
             f"ibtbuf{index} vdd 0 bias")
@@ -75,15 +83,18 @@ def tap_voltages(bench):
     return [values[f"tap{tap}"] for tap in range(3)]
 
 
-def filter_values(bench):
-    """R, C1 and C2 of the loop filter with every preset off, from its impedance.
+def filter_values(bench, temp=None):
+    """R, C1 and C2 of the loop filter with every preset off, from its impedance, at the
+    header's temperature or at `temp`.
 
     C2 comes from the impedance at 300 MHz, where it dominates. Then at 1 MHz the admittance
     less that of C2 is the series branch R + 1/(jw C1), which gives R and C1 exactly.
     """
     high, low = 300e6, 1e6
+    heat, at = temperature_lines(temp)
     deck = "\n".join([
-        bench.preamble("filter impedance"),
+        bench.preamble(f"filter impedance{at}"),
+        *heat,
         "vip vdd 0 {vdd}",
         bias_instance(0),
         "xfilter vctrl zero zero zero ibflt0 vdd 0 loop_filter",
@@ -101,7 +112,7 @@ def filter_values(bench):
         ".end",
         "",
     ])
-    log = bench.simulate("filter", deck)
+    log = bench.simulate("filter" if temp is None else f"filter_{temp:g}c", deck)
     values = measured(log, ["low_real", "low_imag", "high_imag"])
     c2 = -1 / (2 * math.pi * high * values["high_imag"])
     admittance = 1 / complex(values["low_real"], values["low_imag"])
@@ -145,9 +156,7 @@ def ring_frequencies(bench, name, points, expected=None, temp=None):
     if len(expected) != len(points):
         raise ValueError("one expected frequency is needed for each point")
 
-    # A later .temp overrides the header's.
-    heat = [] if temp is None else [f".temp {temp:g}"]
-    at = "" if temp is None else f" at {temp:g} C"
+    heat, at = temperature_lines(temp)
 
     def deck(title, band, vctrl, stop):
         return "\n".join([
@@ -402,14 +411,18 @@ def window_extremes(voltages):
 
 # charge pump and detector
 
-def pump_currents(bench, cp_code, vctrl):
-    """Up and down currents of the pump at a control voltage, both sides held on in turn."""
+def pump_currents(bench, cp_code, vctrl, temp=None):
+    """Up and down currents of the pump at a control voltage, both sides held on in turn, at
+    the header's temperature or at `temp`."""
+    heat, at = temperature_lines(temp)
+    suffix = "" if temp is None else f"_{temp:g}c"
     decks = []
     for side, up, down in (("up", "one", "zero"), ("down", "zero", "one")):
         up_bar = "zero" if up == "one" else "one"
         down_bar = "zero" if down == "one" else "one"
-        decks.append((f"pump_{side}", "\n".join([
-            bench.preamble(f"pump current {side}, code {cp_code}"),
+        decks.append((f"pump_{side}{suffix}", "\n".join([
+            bench.preamble(f"pump current {side}, code {cp_code}{at}"),
+            *heat,
             "vip vdd 0 {vdd}",
             bias_instance(0),
             f"xcp {up} {up_bar} {down} {down_bar} {bits(cp_code, 3)} ibcp0 vout vdd 0 charge_pump",

@@ -19,7 +19,7 @@ BIAS_CYCLES = 1248
 GAIN_CYCLES = 2048
 CP_CODES = 8
 CP_STEP = 1.12
-CP_UNIT = 46.08e-6
+CP_UNIT = 59.5e-6
 DAC_CODES = 256
 DAC_START = 128
 FREE_CYCLES = 384
@@ -37,7 +37,7 @@ NOMINAL_PRODUCT = NOMINAL_WEIGHT * NOMINAL_DIFFERENCE
 
 
 def pump_current(code):
-    """Nominal pump current in A at cp_code: 46.08 uA x 1.12^code."""
+    """Nominal pump current in A at cp_code: 59.5 uA x 1.12^code."""
     code = check.whole(code, "code")
     if code >= CP_CODES:
         raise ValueError(f"cp_code runs from 0 to {CP_CODES - 1}, got {code}")
