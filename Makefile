@@ -4,11 +4,17 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 SIM := build/sim
 LONG := build/long
+RANGE := build/range
+RANGE_RUN ?= range
+RANGE_CORNERS := typical slow fast slow_passives_low fast_passives_high typical_passives_high \
+                 typical_passives_low
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+space := $(subst ,, )
+comma := ,
 
-.PHONY: all deps sim sim-model sim-loop plots loop-long duty runt logic rtl-tables test check pending \
-        clean
+.PHONY: all deps sim sim-model sim-loop plots loop-long duty runt range logic rtl-tables test check \
+        pending clean
 
 all: check
 
@@ -51,6 +57,14 @@ duty: deps
 runt: deps
 	-signoff sim signoff/elmwood.toml runt --corner slow --samples 0 --out build/runt
 	@$(PYTHON) scripts/bench_status.py build/runt/spec/runt/slow
+
+# the range bench at every point of the range: each process with its own and the opposite
+# resistors and capacitors, at both supplies and both ends of the temperature range, then the
+# datasheet's table of it (name the run with RANGE_RUN=...)
+range: deps
+	-signoff sim benches/range.toml range --corner $(subst $(space),$(comma),$(strip $(RANGE_CORNERS))) \
+	  --at vdd=1.71,1.89 --at temp=-40,125 -j $(JOBS) --out $(RANGE)
+	$(PYTHON) scripts/range_table.py $(RANGE) $(RANGE_RUN) doc/range.rst
 
 # the logic bench around the model and the reset test, on Icarus
 logic: deps

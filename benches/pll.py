@@ -1064,7 +1064,8 @@ def main():
     parser.add_argument("bench", choices=tuple(runs))
     bench_name = parser.parse_args().bench
     bench = Bench(bench_name)
-    bench.say(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
+    bench.say(f"corner {bench.corner}, vdd {bench.vdd} V, temperature {bench.temp:g} C, "
+              f"folder {bench.folder}")
     runs[bench_name](bench)
     bench.report_time()
 

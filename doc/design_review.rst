@@ -8,7 +8,9 @@ reading its netlists, benches and figures and by rerunning the tile divider alon
 the plan's second edition was reviewed before further design work (S1 to S7). The corners, the
 model and the logic were reviewed by reading, by rerunning CI and by runs at two crossings (C1 to
 C12), and the plan's third edition and its amendments were reviewed before the work on the CPU
-budget and the range (T1 to T5, A1 to A5). The table keeps each case, its severity, the fix, and the test or run that covers it. "Not built yet" means that the
+budget and the range (T1 to T5, A1 to A5). The PLL across the range was reviewed by rerunning
+CI, by runs at six points of the range that no row named and by reading the tracking path
+against the circuits and the logic (P1 to P6). The table keeps each case, its severity, the fix, and the test or run that covers it. "Not built yet" means that the
 covering part is still on the pending list (signoff/pending) and nothing checks the fix today.
 The logic bench runs the SystemVerilog logic on Icarus around the model at the slow corner's
 parameters (tb/, run logic_tb), so its cases check the logic's rules, not transistors.
@@ -32,8 +34,9 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - The model bench runs the band search on transistors at the middle tap, prints the chosen
        band and the locked control voltage (model.vctrl_v, row vctrl_after_band), and runs the
        model's cold start from the middle tap through lock (rows cold_start_lock and
-       cold_start_vctrl) at every corner, and the band bench runs it at the two crossings (rows
-       band_slow_cold, vctrl_slow_cold, band_fast_hot and vctrl_fast_hot). The logic bench case
+       cold_start_vctrl) at every corner, and the range bench runs the search at both supplies and
+       both ends of the temperature range at every corner (rows range_band and range_vctrl). The
+       logic bench case
        band_one_step_from_middle puts 960 MHz on bands 15 and 17, one step from band 16, and
        halfway between bands 16 and 17 and bands 13 and 14, and checks the band against the
        model's rule and the locked control voltage against the window.
@@ -59,7 +62,7 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
        bench) hold at every corner, and two planted faults (six filter plates in place of 36, and
        16 pump base units in place of 64) must fail them. The logic's rule is a table generated
        from the model's gain_code, and the logic bench case gain_code_boundary sets Kvco so that
-       the tap counts differ by 157, 156, 176 and 175, on both sides of two code boundaries.
+       the tap counts differ by 169, 168, 189 and 188, on both sides of two code boundaries.
    * - DR4
      - A sign-only DAC search with 1 MHz counts stores a code up to 1.33 codes from the target, which
        can lie outside a 1.5-code locking range, and nothing reports it.
@@ -187,8 +190,9 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - serious
      - New band capacitor weights (2.1, 3.8, 7.9 and 16.5 fF per side) and longer loads: the band
        search picks band 5 at typical, 4 at slow and 11 at fast, every step under 5%.
-     - vco_band and vctrl_after_band rows at every corner. The crossings miss the band row
-       because of the bias block's current there, and stand in signoff/pending.
+     - vco_band and vctrl_after_band rows at every corner, and range_band and range_vctrl at both
+       supplies and both ends of the temperature range at every corner. The steps of the
+       32-band VCO are in signoff/pending (band_step).
    * - L6
      - The loop bench picked cp_code from Kvco alone, so at slow the bandwidth rose to about
        1.9 MHz.
@@ -289,8 +293,8 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - A ring current whose temperature coefficient holds the rings' frequencies, for the VCO
        floor and the tile DAC.
      - The PLL's part: the bias block's ring current (Vgs over R, −0.11 %/K) feeds the VCO floor,
-       and the rows band_slow_cold, vctrl_slow_cold, band_fast_hot and vctrl_fast_hot run the band
-       bench at both crossings (bands 6 and 23 in runs v10/slow_cold and v10/fast_hot). The
+       and the range bench's rows run the band search at both crossings among the twelve points
+       of its rows (range_band and range_vctrl). The
        tile's part is not built yet (signoff/pending, crossings).
    * - C2
      - A calibrated tile holds lock over ±3.7 °C at typical.
@@ -345,7 +349,8 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - The band search fails at once, with its reason, when 960 MHz lies outside every band, and
        the tuning curve refuses a control voltage outside the supply.
      - tests/test_band_bracket.py (made-up band tables in both orders, a missing and a garbled
-       count). The crossing rows that would show it on transistors are not built yet.
+       count). The range bench at every point of the range (make range) found a bracketing band
+       at all 28 points, so no run on transistors has shown the failure yet.
    * - C8
      - The 5/3 locking range is narrowest at typical (3.6 MHz), and the deterministic jitter is
        34.1 ps at fast, where its row does not bind.
@@ -439,5 +444,51 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - A trim step in a tracking loop bounded only by lock puts up to 2 ns on clk960.
      - serious, if tracking is chosen
      - A step before the floor filter, at most 0.4 MHz, at most once per 10 µs.
-     - Not applicable: the VCO holds its band by finer bands and gain (A1), and no tracking loop
-       was built.
+     - Not built yet: the tracking path that P1 calls for (signoff/pending, tracking).
+   * - P1
+     - The band chosen at one end of the temperature range does not hold lock over the whole range
+       at every point of it. At ss, 1.71 V with low passives, band 15 chosen at −40 °C needs
+       0.45 V at 125 °C, and at ff, 1.71 V with high passives, band 9 chosen at 125 °C needs
+       0.48 V at −40 °C. At a fixed band and vctrl the ring moves by up to about 12% over the
+       range, with a sign that follows the passives and the supply.
+     - serious
+     - A slow tracking path that moves a trim of the VCO floor current. Until it is built, the
+       points where the band does not hold are run outside CI and listed with their figures.
+     - The range bench's rows range_vctrl_temp_min and range_vctrl_temp_max at both supplies and
+       both ends of the temperature range at every corner, and `make range` at every point of the
+       range with each process against the opposite passives too (datasheet, loop across the
+       range). The tracking path is not built yet (signoff/pending, tracking), and the points
+       where the band does not hold stand in signoff/pending (range_vctrl_temp_min, range_sweep).
+   * - P2
+     - GAIN picks cp_code once, at start-up, and on the constant-gm core the loop gain at that
+       code rose about 1.9 times from −40 to 125 °C: 2.58 MHz and 50.0° at slow, 1.71 V after a
+       start at −40 °C.
+     - serious
+     - The pump and the filter taps on the ring current, from two copies of one device, the
+       GAIN table regenerated on the new pump unit, and the margin and bandwidth judged at the
+       other end of the temperature range.
+     - The model bench's rows margin_after_temperature, bandwidth_after_temperature_low and
+       bandwidth_after_temperature_high at every corner (both ends at typical), the range bench's
+       rows range_margin_after_temperature and range_bandwidth_after_temperature_low and _high
+       at twelve points, and `make range` at all 28 points (datasheet, loop across the range).
+   * - P3
+     - A tracking trim that holds until the next BAND stays frozen for good after one loss of
+       lock in RUN with auto_relock clear.
+     - moderate
+     - Tracking runs while locked is high in LOCK, CAL and RUN, holds while it is low and goes to
+       the middle only at BAND.
+     - Not built yet: the tracking path (signoff/pending, tracking).
+   * - P4
+     - An analog tracking integrator with no bound on its slew moves the ring by 68 MHz at up to
+       4 MHz/µs when it is released at LOCK.
+     - moderate
+     - The output slew limited to about 0.4 MHz per 10 µs.
+     - Not built yet: the tracking path (signoff/pending, tracking).
+   * - P6
+     - GAIN reached an end of its eight codes at four of six points of the range.
+     - minor
+     - With the pump and the taps on the ring current, the tap span no longer follows the
+       resistor corner, and the GAIN table was regenerated so that the count differences of the
+       whole range (119 to 194 in the range sweep) fall on codes 1 to 6.
+     - The rows gain_code_spare (model bench, every corner) and range_gain_code (range bench,
+       twelve points) hold cp_code between 1 and 6, and `make range` prints it at all 28 points.

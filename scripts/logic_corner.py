@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from elmwood import blocks  # noqa: E402
+from elmwood.model import sequence  # noqa: E402
 
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 WHOLE = r"[-+]?\d+"
@@ -89,11 +90,21 @@ def model_figures(text):
     figures["kvco"] = value(text, "kvco_mhz_per_v", exponent=6)
     figures["pump"] = value(text, "icp_ua", exponent=-6)
     figures["cp_code"] = value(text, "cp_code", WHOLE)
+    figures["gain_difference"] = value(text, "gain_difference", WHOLE)
     figures["r"] = value(text, "filter_r_kohm", exponent=3)
     figures["c1"] = value(text, "filter_c1_pf", exponent=-12)
     figures["c2"] = value(text, "filter_c2_pf", exponent=-12)
     figures["t_reset"] = value(text, "pfd_reset_ps", exponent=-12)
     figures["pump_mismatch"] = value(text, "pump_mismatch_pct", exponent=-2)
+
+    # Refuse a cp_code off the model's GAIN rule: such a log was made on another pump unit,
+    # whose code limits the plant does not share.
+    if figures["gain_difference"] <= 0:
+        raise LogError(f"gain_difference {figures['gain_difference']} is not positive")
+    ruled = sequence.gain_code(0, figures["gain_difference"])
+    if ruled != figures["cp_code"]:
+        raise LogError(f"cp_code {figures['cp_code']} is not the GAIN rule's code {ruled} for a "
+                       f"tap count difference of {figures['gain_difference']}")
     return figures
 
 

@@ -285,11 +285,17 @@ class Plant:
             lambda band: self.count(self.feedback_hz(band, self.taps[1]), sequence.BAND_TARGET))
 
     def band_outcomes(self):
-        """Every band that the BAND rule can give when each count may read one edge more.
+        """Every band that the BAND rule can give when each count may read one edge more."""
+        return {band for band, _ in self.band_searches()}
+
+    def band_searches(self):
+        """Every (band, counts) that the BAND rule can give when each count may read one edge
+        more, the counts as a tuple of (band, count) in the order counted.
 
         A counter over a fixed window counts a clock whose edges do not fall on a whole number
         of windows either way, depending on the clock's phase at the window's start, and each
-        count of the search is a window of its own.
+        count of the search is a window of its own. A count read one edge higher can turn the
+        search onto other bands, and so change its length too.
         """
         def exact(band):
             hz = self.feedback_hz(band, self.taps[1])
@@ -311,8 +317,8 @@ class Plant:
                     return math.floor(value) + choices[index]
                 return math.floor(value)
 
-            band, _ = sequence.band_search(reading)
-            found.add(band)
+            band, counted = sequence.band_search(reading)
+            found.add((band, tuple(counted)))
 
             # branch on the first fractional count not decided yet
             for index in range(len(choices), len(undecided)):

@@ -82,10 +82,12 @@ async def check_band(bench, checks):
     """The band found against the BAND rule, on the model's counts and on the logic's own.
 
     A count whose edges do not fall on a whole number may read one edge more, so near a tie
-    the rule on the model gives either band.
+    the rule on the model gives either band. Each count of the logic's search must be one
+    that the model can read, on a path that the rule takes from the counts before it.
     """
     band_wanted, counts = bench.plant.expected_band()
-    allowed = bench.plant.band_outcomes()
+    searches = bench.plant.band_searches()
+    allowed = {band for band, _ in searches}
     found = (await bench.read("BAND"))[0] & BAND_MASK
     checks.expect(found in allowed, f"band {found}, BAND rule on the model {band_wanted} "
                                     f"(counts {counts}), {sorted(allowed)} with one edge more")
@@ -94,9 +96,10 @@ async def check_band(bench, checks):
         replayed = sequence.replay_band_search(counted)
     except ValueError as error:
         replayed = f"none ({error})"
-    checks.expect(replayed == found and len(counted) == len(counts),
+    checks.expect(replayed == found and (found, tuple(counted)) in searches,
                   f"the logic's {len(counted)} counts {counted} give band {replayed} by the BAND "
-                  f"rule, {len(counts)} counts on the model")
+                  f"rule, one of the model's {len(searches)} searches with one edge more "
+                  f"({len(counts)} counts without)")
     return found
 
 
@@ -340,8 +343,8 @@ async def pfd_hold_with_presets(dut):
 async def gain_code_boundary(dut):
     """DR3 and L6: Kvco on a cp_code boundary, the logic against the GAIN rule."""
     checks = None
-    # either side of code 2's limits, 218 and 245
-    for difference in (218, 217, 245, 244):
+    # either side of code 2's limits, 169 and 189
+    for difference in (169, 168, 189, 188):
         plant = plants.set_tap_difference(plants.Plant.from_file(CORNER), difference)
         bench, checks = await begin(dut, f"gain_{difference}", plant, checks)
         await bench.write("CTRL", ctrl())

@@ -211,7 +211,8 @@ class Rings:
 
 
 LINES = {-40: (300e6, 756e6), 125: (300e6, 624e6)}
-SETTING = dict(band=10, taps=[0.69, 0.85, 1.0], frequencies={10: 970e6, 11: 940e6},
+SETTING = dict(band=10, cp_code=5, taps=[0.69, 0.85, 1.0], vctrl=0.8167,
+               frequencies={10: 970e6, 11: 940e6},
                curve=[(0.69, 922e6), (0.85, 970e6), (1.0, 1015e6)])
 
 
@@ -267,6 +268,7 @@ def test_temperature_part_fails_on_a_garbled_frequency(monkeypatch):
 
 class Quiet:
     vdd = 1.8
+    temp = 27
 
     def __init__(self):
         self.said = []
@@ -276,27 +278,37 @@ class Quiet:
         self.said.append(text)
 
 
-def test_band_bench_measures_a_neighbour_only_when_none_was(monkeypatch, capsys):
+def test_range_bench_measures_a_neighbour_only_when_none_was(monkeypatch, capsys):
     print("band 10 counted exactly 512: band 11 is measured for the step")
     asked = []
+    rings = Rings(LINES)
 
     def neighbour(bench, name, points, expected=None, temp=None):
         asked.append((temp, points))
-        return [940e6 for _ in points]
+        if temp is None:
+            return [940e6 for _ in points]
+        return rings(bench, name, points, expected, temp)
 
     monkeypatch.setattr(blocks, "ring_frequencies", neighbour)
+    monkeypatch.setattr(blocks, "pump_currents",
+                        lambda bench, cp_code, vctrl, temp=None: (60e-6, 60e-6))
+    monkeypatch.setattr(blocks, "filter_values",
+                        lambda bench, temp=None: (8.8e3, 65e-12, 2.6e-12))
     setting = dict(SETTING, frequencies={10: 960e6, 8: 1020e6})
     monkeypatch.setattr(pll, "pll_setting", lambda bench: setting)
-    pll.run_band(Quiet())
+    pll.run_range(Quiet())
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
                    if " = " in line)
-    assert asked == [(None, [(11, 0.85)])]
+    assert [entry for entry in asked if entry[0] is None] == [(None, [(11, 0.85)])]
+    # a 2.1% step puts the hot 949.8 MHz at 1.086 V, inside the window, so it is refined
+    assert [temp for temp, _ in asked] == [None, -40, -40, 125, 125]
     assert float(printed["band_step_pct"]) == pytest.approx(100 * (960 / 940 - 1), rel=1e-6)
 
     asked.clear()
     setting["frequencies"] = {10: 960e6, 9: 990e6}
-    pll.run_band(Quiet())
-    assert asked == []
+    pll.run_range(Quiet())
+    assert [entry for entry in asked if entry[0] is None] == []
+    assert [temp for temp, _ in asked] == [-40, -40, 125]
 
 
 @pytest.mark.parametrize("step", [0.02, 0.04, 0.06])

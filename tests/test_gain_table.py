@@ -20,8 +20,10 @@ def table_code(bounds, difference):
 
 
 def test_bounds_of_the_nominal_product():
-    # 2 P / (1.12^c + 1.12^(c+1)) rounded up, with P = (100 uA / 46.08 uA) x 133.5
-    assert gain_table.limits() == [274, 245, 218, 195, 174, 156, 139]
+    print("GAIN limits of the 59.5 uA pump unit")
+    # 2 P / (1.12^c + 1.12^(c+1)) rounded up, with P = (100 uA / 59.5 uA) x 133.5 = 224.37:
+    # 211.67, 188.99, 168.74, 150.66, 134.52, 120.11 and 107.24
+    assert gain_table.limits() == [212, 189, 169, 151, 135, 121, 108]
 
 
 def test_table_gives_the_rule_at_every_difference():

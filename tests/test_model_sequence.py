@@ -41,9 +41,12 @@ def test_count_refuses_garbage(args):
 
 
 def test_pump_current_steps():
-    assert sequence.pump_current(0) == approx(46.08e-6)
-    assert sequence.pump_current(7) == approx(46.08e-6 * 1.12**7)
-    assert sequence.pump_current(7) == approx(101.9e-6, rel=1e-3)
+    print("pump current of codes 0, 5 and 7 on the 59.5 uA unit")
+    assert sequence.pump_current(0) == approx(59.5e-6)
+    assert sequence.pump_current(5) == approx(59.5e-6 * 1.12**5)
+    assert sequence.pump_current(5) == approx(104.86e-6, rel=1e-3)
+    assert sequence.pump_current(7) == approx(59.5e-6 * 1.12**7)
+    assert sequence.pump_current(7) == approx(131.54e-6, rel=1e-3)
     for code in (-1, 8, 2.0):
         with pytest.raises(ValueError):
             sequence.pump_current(code)
@@ -152,24 +155,30 @@ def test_band_search_refuses_garbage(function):
 # GAIN
 
 def test_gain_code_at_the_nominal_difference():
+    print("cp_code at the nominal difference and two codes either side of code 4")
     assert sequence.NOMINAL_DIFFERENCE == 133.5
-    assert sequence.NOMINAL_PRODUCT == approx(100 / 46.08 * 133.5)
+    assert sequence.NOMINAL_PRODUCT == approx(100 / 59.5 * 133.5)
 
-    # The nominal difference takes code 7 (101.9 uA), the code nearest 100 uA.
-    assert sequence.gain_code(1000, 1000 + 133.5) == 7
-    assert sequence.gain_code(1000, 1000 + 133.5 * 1.12**2) == 5
+    # The nominal difference takes code 5 (104.9 uA), the code nearest 100 uA: code 4 gives
+    # 93.6 uA. A difference 1.12^2 times larger takes the code two lower.
+    assert sequence.gain_code(1000, 1000 + 133.5) == 5
+    assert sequence.gain_code(1000, 1000 + 133.5 * 1.12**2) == 3
 
-    # step two codes either way from 184.1, where code 4 meets the nominal product
-    assert sequence.gain_code(1000, 1000 + 184.1) == 4
-    assert sequence.gain_code(1000, 1000 + 184.1 * 1.12**2) == 2
-    assert sequence.gain_code(1000, 1000 + 184.1 / 1.12**2) == 6
+    # step two codes either way from 142.6, where code 4 meets the nominal product
+    # (224.37 / 1.12^4 = 142.59)
+    assert sequence.gain_code(1000, 1000 + 142.6) == 4
+    assert sequence.gain_code(1000, 1000 + 142.6 * 1.12**2) == 2
+    assert sequence.gain_code(1000, 1000 + 142.6 / 1.12**2) == 6
     assert sequence.gain_code(0, 10000) == 0
     assert sequence.gain_code(0, 5) == 7
 
 
-@pytest.mark.parametrize("kvco, differences, code", [(KVCO, (133, 134), 7),
-                                                     (280e6, (186, 187), 4)])
+# 133 and 134 lie between code 5's limit of 121 and code 4's of 135; 186 and 187 between code
+# 2's 169 and code 1's 189
+@pytest.mark.parametrize("kvco, differences, code", [(KVCO, (133, 134), 5),
+                                                     (280e6, (186, 187), 2)])
 def test_gain_code_follows_the_tap_spread(kvco, differences, code):
+    print(f"Kvco {kvco / 1e6:.0f} MHz/V over the tap spread takes cp_code {code}")
     difference = sequence.count((960e6 + kvco * 0.1565) / 20, 2048) - sequence.count(
         (960e6 - kvco * 0.1565) / 20, 2048
     )
@@ -393,8 +402,8 @@ def test_cold_start_locks_near_the_middle_tap():
     print(f"cold start: band {result.band}, cp_code {result.cp_code}, vctrl {result.vctrl:.4f} V, "
           f"lock after {result.lock_time * 1e6:.2f} us")
     assert result.band == band == nearest
-    # 200 MHz/V counts a difference of 133, below code 6's limit of 139
-    assert result.cp_code == code == 7
+    # 200 MHz/V counts a difference of 133, below code 4's limit of 135 and above code 5's of 121
+    assert result.cp_code == code == 5
     assert result.vctrl == approx(locked, abs=1e-4)
     assert result.lock_time == approx(1024 * REF, rel=1e-9)
 

@@ -68,6 +68,7 @@ def test_generator_gives_the_figures_in_si_units(tmp_path):
     assert corner["taps"] == [0.6, 0.8, 1.0]
     assert corner["bands"] == {"4": 960.5e6, "8": 850e6}
     assert (corner["band"], corner["cp_code"], corner["vctrl"]) == (4, 3, 0.79)
+    assert corner["gain_difference"] == 160
     assert corner["kvco"] == 200e6 and corner["pump"] == 90.5e-6
     assert (corner["r"], corner["c1"], corner["c2"]) == (10e3, 70e-12, 3e-12)
     assert corner["t_reset"] == 600e-12 and corner["pump_mismatch"] == -0.005
@@ -81,6 +82,18 @@ def test_generator_gives_the_figures_in_si_units(tmp_path):
     json_path = tmp_path / "corner.json"
     json_path.write_text(result.stdout)
     assert plant.load_corner(json_path)["tile"]["4_3"]["free_code"] == 197
+
+
+def test_generator_reads_a_corner_line_with_its_temperature(tmp_path):
+    texts = []
+    for name in ("model", "divider"):
+        text = (CASES / f"logic_corner_{name}.log").read_text()
+        assert f"{name}: corner slow, vdd 1.71 V, folder" in text
+        texts.append(text.replace("vdd 1.71 V, folder", "vdd 1.71 V, temperature 125 C, folder"))
+    result = generate(tmp_path, *texts)
+    assert result.returncode == 0, result.stderr
+    corner = json.loads(result.stdout)
+    assert (corner["corner"], corner["vdd"]) == ("slow", 1.71)
 
 
 def test_generator_reads_two_digit_bands(tmp_path):
@@ -97,6 +110,9 @@ def test_generator_reads_two_digit_bands(tmp_path):
     ("model", "icp_ua = 90.5", "icp_ua = 9o.5", "icp_ua"),
     ("model", "band  4 at 0.800 V:   960.5 MHz", "band  4 at 0.800 V:   96x.5 MHz", "96x.5"),
     ("model", "cp_code = 3", "cp_code = 3.5", "cp_code"),
+    ("model", "gain_difference = 160\n", "", "gain_difference"),
+    ("model", "gain_difference = 160", "gain_difference = 0", "not positive"),
+    ("model", "cp_code = 3", "cp_code = 2", "GAIN rule's code 3"),
     ("divider", "range 2 code 255:   670.0 MHz", "range 2 code 255:   670.0 GHz", "670.0 GHz"),
     ("divider", "divider: range 3 code   0:   530.0 MHz\n", "", "range 3 code 0"),
     ("divider", "shift_mhz_5_3 = 6.5\n", "", "shift_mhz_5_3"),
@@ -175,10 +191,10 @@ def test_vco_fit_recovers_a_binary_array():
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"16": None, "8": None}, "four measured bands"),
+    ({"16": None, "8": None, "5": None}, "four measured bands"),
     ({"16": 1100e6}, "fall as the band rises"),
-    ({"7": -931.2e6}, "positive"),
-    ({"7": 951.2e6}, "misses a measured band"),
+    ({"7": -930.5e6}, "positive"),
+    ({"7": 950.5e6}, "misses a measured band"),
 ])
 def test_vco_fit_refuses_a_short_or_garbled_band_table(recorded, change, message):
     bands = {int(band): hz for band, hz in recorded["bands"].items()}
@@ -223,15 +239,17 @@ def test_loop_params_scale_the_measured_pump(slow, recorded):
         recorded[key] for key in ("r", "c1", "c2", "t_reset"))
 
 
-def test_lock_run_holds_lock(slow):
-    vctrl = slow.locked_vctrl(6)
-    run = slow.lock_run(6, 1, vctrl, 0.0, 48)
+def test_lock_run_holds_lock(slow, recorded):
+    band, code = recorded["band"], recorded["cp_code"]
+    vctrl = slow.locked_vctrl(band)
+    run = slow.lock_run(band, code, vctrl, 0.0, 48)
     assert np.max(np.abs(run.offsets)) < 5e-12
     assert run.vctrl[-1] == approx(vctrl, abs=1e-4)
 
 
-def test_lock_run_corrects_a_late_feedback(slow):
-    run = slow.lock_run(6, 1, slow.locked_vctrl(6), 2e-9, 48)
+def test_lock_run_corrects_a_late_feedback(slow, recorded):
+    band, code = recorded["band"], recorded["cp_code"]
+    run = slow.lock_run(band, code, slow.locked_vctrl(band), 2e-9, 48)
     assert run.vctrl[1] > run.vctrl[0]
     assert abs(run.offsets[-1]) < abs(run.offsets[0]) / 4
 
@@ -288,12 +306,15 @@ def test_expected_band_is_the_signoff_band(slow, recorded):
     band, counts = slow.expected_band()
     assert band == recorded["band"]
 
-    # the model bench's own search visited 16, 8, 4, 6, 7, 6 and 7
-    assert [entry[0] for entry in counts] == [16, 8, 4, 6, 7, 6, 7]
+    # the model bench's own search visited 16, 8, 4, 6, 5, 5 and 6
+    assert [entry[0] for entry in counts] == [16, 8, 4, 6, 5, 5, 6]
     for visited, count in counts:
         measured = recorded["bands"][str(visited)]
         assert count == sequence.count(measured / 20, sequence.BAND_TARGET)
-    assert slow.expected_gain(band)[0] == recorded["cp_code"]
+
+    # the straight tuning line counts the bench's tap difference
+    code, (low, high) = slow.expected_gain(band)
+    assert (code, high - low) == (recorded["cp_code"], recorded["gain_difference"])
 
 
 def test_plant_takes_a_table_of_32_bands():
@@ -341,12 +362,12 @@ def test_target_at_band(high_gain, position, band):
     assert moved.expected_band()[0] == band
     assert moved.gain(band) == approx(high_gain.kvco * moved.band_hz(band) / high_gain.kvco_hz)
 
-    # 280 MHz/V gives tap differences of 234 to 240, inside code 2's span of 218 to 244
-    assert moved.expected_gain(band)[0] == 2
+    # 350 MHz/V gives tap differences of 198 to 203, inside code 1's span of 189 to 211
+    assert moved.expected_gain(band)[0] == 1
 
 
-# code 2 runs from a difference of 218 to 244 by the GAIN rule
-@pytest.mark.parametrize("difference, code", [(218, 2), (217, 3), (244, 2), (245, 1)])
+# code 2 runs from a difference of 169 to 188 by the GAIN rule
+@pytest.mark.parametrize("difference, code", [(169, 2), (168, 3), (188, 2), (189, 1)])
 def test_tap_difference_on_a_code_boundary(slow, recorded, difference, code):
     moved = plant.set_tap_difference(slow, difference)
     band = recorded["band"]
@@ -420,6 +441,20 @@ def test_dead_tile_runs_at_zero(slow):
 
 def test_band_outcomes_inside_a_band_give_one_band(slow):
     assert slow.band_outcomes() == {slow.expected_band()[0]}
+
+
+def test_band_searches_take_each_count_either_way(slow):
+    searches = slow.band_searches()
+    band, counts = slow.expected_band()
+    assert (band, tuple(counts)) in searches
+
+    # band 6 counts 512.75: a 513 turns the search to band 7, and a later 512 ends it early
+    assert (6, ((16, 337), (8, 465), (4, 553), (6, 513), (7, 496), (6, 512))) in searches
+    for found, counted in searches:
+        assert found == sequence.replay_band_search(list(counted))
+        for visited, count in counted:
+            floor = slow.count(slow.feedback_hz(visited, slow.taps[1]), sequence.BAND_TARGET)
+            assert count - floor in (0, 1)
 
 
 def test_band_outcomes_halfway_give_both_bands(slow):
