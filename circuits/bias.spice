@@ -28,10 +28,16 @@ xp_ring_sense rk rz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64
 xn_ring_sink rk ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 1.2 uA from the core, pulls rk low while the ring current is dead
 xp_ring_kick ry rk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lifts ry while rk is low
 
+* ring current for the pump and the taps
+* A second diode carries them, because two more gates on rx made the Vgs loop ring at about
+* 8 MHz for 4 us after start-up.
+xp_ring_out rc rz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 15/16 of xp_ring_mirror, whose drain sits about 0.3 V higher
+xn_ring_out rc rc vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; diode matching xn_ring_ref
+
 * output mirrors
 xn_vco ib_vco rx vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; ring current for the VCO floor, copy of xn_ring_ref
-xn_cp ib_cp rx vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; copy of xn_ring_ref, pump unit 59.5 uA at typical
-xn_flt ib_flt rx vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; copy of xn_ring_ref, the taps' I_g
+xn_cp ib_cp rc vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; copy of xn_ring_out, pump unit 59.5 uA at typical
+xn_flt ib_flt rc vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; copy of xn_ring_out, the taps' I_g
 xn_cml ib_cml ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
 xn_tile ib_tile ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
 xn_tbuf ib_tbuf ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
@@ -43,6 +49,7 @@ cw_kick kick vss 1f ; wire load estimate
 cw_ry ry vss 2f ; wire load estimate
 cw_rx rx vss 2f ; wire load estimate
 cw_rk rk vss 1f ; wire load estimate
+cw_rc rc vss 2f ; wire load estimate
 cw_ib_cp ib_cp vss 20f ; wire load estimate, 20 fF for each route across the macro, 1 to 5 fF locally
 cw_ib_flt ib_flt vss 20f ; wire load estimate
 cw_ib_vco ib_vco vss 20f ; wire load estimate

@@ -97,7 +97,7 @@ xn_pass_dn7 gate_dn7 step7 nbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xn_park_dn7 gate_dn7 step7_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks the segment at vss
 
 * up sources
-xp_up_base xu_base ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=64 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 64 units of ib/10 (0.72 uA from the bias block), Vov about 0.15 V
+xp_up_base xu_base ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=64 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 64 units of ib/10, 0.93 uA each on the 9.3 uA ring current at typical
 xp_upc_base yu pbc xu_base vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=64 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one cascode unit per source unit
 xp_up_1 xu_1 gate_up1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 8 units, each total is 64*1.12^code rounded to a unit
 xp_upc_1 yu pbc xu_1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one cascode unit per source unit
@@ -141,7 +141,7 @@ xn_sw_dnd dummy dnb yd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.1
 * replica follower holding dummy at vctrl
 xn_amp_p amid vctrl tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; lvt pair keeps the tail out of triode at 0.6 V
 xn_amp_m dummy dummy tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches xn_amp_p
-xp_amp_d amid amid vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 15 uA at Vsg near 1 V
+xp_amp_d amid amid vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 19 uA at Vsg near 1.1 V at typical
 xp_amp_o dummy amid vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches xp_amp_d
 xn_tail tail nbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 units, covers the up/down mismatch with margin
 

@@ -22,16 +22,16 @@ xr_top div_top tap_mid vss sky130_fd_pr__res_high_po w=0.35 l=15 ; 0.53 of the s
 xr_bottom tap_mid div_bottom vss sky130_fd_pr__res_high_po w=0.35 l=13.55 ; 30 kohm string, 7.5 kohm at the tap
 xn_div div_bottom enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 200 ohm
 
-* offset legs, 20 uA through each R_g
-xp_ref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; ten 1 uA units
-xp_src_high src_high ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 uA into tap_high
+* offset legs, twice ib through each R_g
+xp_ref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; ten units of ib
+xp_src_high src_high ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice ib into tap_high, 18.6 uA at typical
 xp_sw_high tap_high enable_b src_high vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series switch, drop absorbed by the source
-xp_src_sink src_sink ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 uA into the sink diode
+xp_src_sink src_sink ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice ib into the sink diode
 xp_sw_sink sink_ref enable_b src_sink vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xp_sw_high
-xn_sink_ref sink_ref sink_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 unit diode, 1 uA units
-xn_sink sink_low sink_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 uA out of tap_low
+xn_sink_ref sink_ref sink_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 unit diode
+xn_sink sink_low sink_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice ib out of tap_low
 xn_sw_low tap_low enable sink_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series switch, static
-xr_gain_high tap_high tap_mid vss sky130_fd_pr__res_high_po w=0.35 l=7 ; R_g 7.9 kohm, I_g*R_g = 0.16 V leaves room for the high resistor corner
+xr_gain_high tap_high tap_mid vss sky130_fd_pr__res_high_po w=0.35 l=7 ; R_g 7.9 kohm, I_g*R_g 0.135 to 0.154 V over the corners
 xr_gain_low tap_mid tap_low vss sky130_fd_pr__res_high_po w=0.35 l=7 ; matches xr_gain_high
 
 * tap switches

@@ -22,20 +22,24 @@ Bias
 ----
 
 The bias block holds two references. A constant-gm core (a beta multiplier on res_high_po with a
-start-up leg) gives 10 µA outputs for the charge pump, the filter taps, the CML buffer, the tile
-and the tile buffers, because the GAIN rule relies on the filter taps' I_g·R_g. Its current rises
-about 0.3 %/K, which held the rings' frequencies only at the three signed-off corners, where the
-rise cancels the devices' own change of speed (design review, C1).
+start-up leg) gives 10 µA outputs for the CML buffer, the tile and the tile buffers. Its current
+rises about 0.3 %/K, which held the rings' frequencies only at the three signed-off corners, where
+the rise cancels the devices' own change of speed (design review, C1).
 
-The VCO floor takes a ring current instead. It is the gate-source voltage of a wide nfet_01v8 in
-weak inversion held across 62 kΩ of res_high_po by an lvt follower and a 1:1 lvt PMOS mirror, so
-it falls about 0.11 %/K and holds the ring's frequency at a fixed band and vctrl. The gate-source
-voltage was chosen over a junction voltage because it needs no bipolar device and fits the
-1.71 V supply beside a PMOS diode. The cell has a second state with no current, so an NMOS copy of
-the core's current holds a kick PMOS on until the cell's own copy lifts its gate. A 4 pF MIM
+The VCO floor, the charge pump (ib_cp) and the filter taps (ib_flt) take a ring current instead,
+each through its own copy of the reference device. It is the gate-source voltage of a wide
+nfet_01v8 in weak inversion held across 62 kΩ of res_high_po by an lvt follower and a 1:1 lvt PMOS
+mirror, so it falls about 0.11 %/K and holds the ring's frequency at a fixed band and vctrl. The
+gate-source voltage was chosen over a junction voltage because it needs no bipolar device and fits
+the 1.71 V supply beside a PMOS diode. The cell has a second state with no current, so an NMOS copy
+of the core's current holds a kick PMOS on until the cell's own copy lifts its gate. A 4 pF MIM
 capacitor on the reference device's drain keeps the loop stable (doc/failures/bias-ring_*.md). The
-VCO takes the ring current through its own mirror; the tile's DAC reference gets a second mirror
-when the tile moves to it.
+tile's DAC reference gets a further copy when the tile moves to it.
+
+The pump and the taps moved to the ring current because GAIN picks cp_code once at start-up. On
+the core the loop gain at that code rose about 1.9 times from −40 to 125 °C. The taps' offset
+I_g·R_g is twice the reference device's gate-source voltage times R_g over the 62 kΩ resistor,
+both res_high_po, so it follows that device and no longer the resistor corner.
 
 Benches benches/blocks/bias_startup.sp (1 µs supply ramp, each output terminated in a
 diode-connected PMOS, read at 3 µs), bias_supply.sp and bias_temperature.sp, runs
@@ -53,57 +57,99 @@ bias_startup_CORNER, bias_supply_CORNER and btemp_CORNER, schematic:
    * - Core outputs at 3 µs
      - 10.00 µA
      - 10.82 µA
-     - 9.73 µA
+     - 9.74 µA
      - 6.78 µA
      - 15.53 µA
    * - Ring current (ib_vco) at 3 µs
-     - 9.14 µA
+     - 9.13 µA
      - 7.25 µA
-     - 11.16 µA
+     - 11.04 µA
      - 8.72 µA
-     - 8.94 µA
-   * - Ring current at 90%
-     - 1.42 µs
-     - 1.64 µs
-     - 1.25 µs
-     - 1.66 µs
-     - 1.30 µs
+     - 8.93 µA
+   * - Pump reference (ib_cp) at 3 µs
+     - 9.13 µA
+     - 7.25 µA
+     - 11.04 µA
+     - 8.72 µA
+     - 8.93 µA
+   * - Tap reference (ib_flt) at 3 µs
+     - 9.13 µA
+     - 7.25 µA
+     - 11.04 µA
+     - 8.72 µA
+     - 8.93 µA
+   * - Ring current swing from 2.5 to 3 µs
+     - 0.05 µA
+     - 0.03 µA
+     - 1.15 µA
+     - 0.04 µA
+     - 0.31 µA
+   * - Core outputs at 90%
+     - 0.82 µs
+     - 0.86 µs
+     - 0.80 µs
+     - 0.90 µs
+     - 0.90 µs
+   * - Ring current, ib_cp and ib_flt at 90%
+     - 1.35 µs
+     - 1.53 µs
+     - 1.21 µs
+     - 1.61 µs
+     - 1.23 µs
    * - Core change from −40 to 125 °C
      - +0.30 %/K
      - +0.29 %/K
      - +0.31 %/K
      - +0.29 %/K
      - +0.31 %/K
-   * - Ring current change from −40 to 125 °C
+   * - Ring current, ib_cp and ib_flt change from −40 to 125 °C
      - −0.115 %/K
      - −0.108 %/K
      - −0.119 %/K
      - −0.108 %/K
      - −0.112 %/K
-   * - Ring current change from 1.71 to 1.89 V
+   * - ib_cp at −40 and 125 °C
+     - 9.74, 8.00 µA
+     - 8.72, 7.25 µA
+     - 11.16, 9.12 µA
+     - 8.72, 7.25 µA
+     - 10.82, 8.94 µA
+   * - Ring current, ib_cp and ib_flt change from 1.71 to 1.89 V
      - +2.6%
      - +2.2%
      - +3.2%
      - +3.5%
      - +2.0%
    * - Power, six outputs included
-     - 0.180 mW
-     - 0.170 mW
-     - 0.199 mW
-     - 0.131 mW
-     - 0.238 mW
+     - 0.177 mW
+     - 0.158 mW
+     - 0.203 mW
+     - 0.138 mW
+     - 0.215 mW
 
 With each process against the opposite resistor and capacitor corner (runs
-bias_startup_slow_passives_low and bias_startup_fast_passives_high) the ring current is 9.97 and
-8.21 µA and starts within 1.49 µs. The temperature sweep gives the slow corner's process and
-supply at every temperature, so its slow and slow-at-−40 °C columns are the same run.
+bias_startup_slow_passives_low and bias_startup_fast_passives_high) the ring current, ib_cp and
+ib_flt are 10.00 and 8.22 µA and reach 90% within 1.44 µs. The temperature sweep gives the slow
+corner's process and supply at every temperature, so its slow and slow-at-−40 °C columns are the
+same run. bias_temperature.sp also sweeps the temperature at 1.71 and 1.89 V. Over ss and ff,
+each with both passive corners, at both supplies and both ends of the temperature range, ib_cp
+runs from 6.50 µA (ff, high passives, 125 °C, 1.71 V, run btemp_fast_passives_high) to 12.28 µA
+(ss, low passives, −40 °C, 1.89 V, run btemp_slow_passives_low), and is 11.83 µA at that point at
+1.71 V. The resistor corner moves it more than the process does.
+
+With the pump's and the filter's copies on rx the ring current's loop rings at about 8 MHz after
+start-up. At fast it swings 1.15 µA from 2.5 to 3 µs, 0.31 µA from 3 to 4 µs and 3.5 nA from 5
+to 6 µs, and settles at 11.16 µA (run bias_startup_long_fast, the start-up deck run to 10 µs).
+The sequencer's BIAS state lasts 1248 reference cycles (26 µs), so the pump and the taps see a
+settled current.
 
 Charge pump and loop filter
 ---------------------------
 
-Benches benches/blocks/charge_pump_currents.sp and charge_pump_charge.sp with an ideal 7.2 µA
-bench source, the pump's share of the bias core (runs blk_charge_pump_currents_CORNER and
-blk_cpq_CORNER), and loop_filter_preset.sp and loop_filter_leakage.sp with the real bias.
+Benches benches/blocks/charge_pump_currents.sp and charge_pump_charge.sp run the pump on the bias
+block's ib_cp (runs cp_ring_CORNER and cpq_ring_CORNER), and loop_filter_preset.sp and
+loop_filter_leakage.sp run the filter on its ib_flt (runs lf_preset_ring_CORNER and
+lf_leak_ring_CORNER). Every figure below comes from these schematic runs.
 
 .. list-table::
    :header-rows: 1
@@ -112,39 +158,94 @@ blk_cpq_CORNER), and loop_filter_preset.sp and loop_filter_leakage.sp with the r
      - Typical
      - Slow
      - Fast
+     - Slow, −40 °C
+     - Fast, 125 °C, 1.71 V
+   * - ib_cp into the pump
+     - 9.30 µA
+     - 7.37 µA
+     - 11.38 µA
+     - 8.91 µA
+     - 9.09 µA
    * - Pump current at codes 0, 4 and 7 (vctrl 0.85 V)
-     - 45.9, 72.4, 101.0 µA
-     - 46.3, 73.0, 101.9 µA
-     - 45.5, 71.9, 100.3 µA
-   * - Worst up/down mismatch, vctrl 0.6 to 1.1 V, codes 0, 4 and 7
-     - 0.16%
+     - 59.5, 93.9, 131.1 µA
+     - 47.4, 74.7, 104.3 µA
+     - 72.6, 114.6, 160.0 µA
+     - 56.7, 89.5, 124.9 µA
+     - 58.4, 91.9, 127.9 µA
+   * - Worst up/down mismatch, vctrl 0.60 to 1.10 V, codes 0, 4 and 7
+     - 0.13%
      - 0.12%
-     - 0.20%
+     - 0.14%
+     - 0.09%
+     - 1.41%
+   * - The same with 6.5 or 12.3 µA at 1.71 or 1.89 V
+     - 0.18%
+     - 0.22%
+     - 0.22%
+     - 0.16%
+     - 2.36%
+   * - Least Vds − Vdsat of the up sources and cascodes, codes 0 to 7
+     - 128 mV
+     - 97 mV
+     - 116 mV
+     - 97 mV
+     - 80 mV
+   * - Least Vds − Vdsat of the down sources and cascodes, codes 0 to 7
+     - 119 mV
+     - 128 mV
+     - 109 mV
+     - 108 mV
+     - 123 mV
    * - Net charge per reference cycle at zero phase error, code 4
-     - −0.95 fC
-     - −1.19 fC
-     - −0.78 fC
-   * - Pump power, code 4
-     - 0.222 mW
-     -
-     -
+     - −1.10 fC
+     - −1.24 fC
+     - −0.98 fC
+     - −0.50 fC
+     - −0.84 fC
+   * - Pump power, both switches off, code 4
+     - 0.288 mW
+     - 0.217 mW
+     - 0.369 mW
+     - 0.260 mW
+     - 0.269 mW
+   * - ib_flt into the filter
+     - 9.30 µA
+     - 7.37 µA
+     - 11.38 µA
+     - 8.91 µA
+     - 9.09 µA
    * - Preset taps low, middle, high
-     - 0.689, 0.846, 1.002 V
-     - 0.626, 0.808, 0.990 V
-     - 0.749, 0.885, 1.020 V
+     - 0.699, 0.845, 0.991 V
+     - 0.671, 0.806, 0.941 V
+     - 0.732, 0.885, 1.038 V
+     - 0.658, 0.803, 0.951 V
+     - 0.669, 0.804, 0.938 V
+   * - Middle tap less low tap
+     - 146 mV
+     - 135 mV
+     - 154 mV
+     - 145 mV
+     - 135 mV
    * - Leakage into vctrl with every preset off, vctrl 0.85 V
      - −0.4 pA
      - −1.15 nA
      - −0.6 pA
+     - −0.03 pA
+     - −22.0 nA
    * - Filter R, total C, C2 (AC sweep)
      - 8.79 kΩ, 67.6 pF, 2.62 pF
      - 10.52 kΩ, 75.9 pF, 2.94 pF
      - 7.35 kΩ, 59.8 pF, 2.32 pF
+     - 9.65 kΩ, 75.9 pF, 2.94 pF
+     - 8.01 kΩ, 59.8 pF, 2.32 pF
+
+The mismatch and the margins are read at eleven points from 0.60 to 1.10 V. The up
+cascodes' margin is least at 1.10 V and the down cascodes' at 0.60 V.
 
 The pump decodes cp_code[2:0] into seven thermometer segments on its base, so it has eight
-levels. The bias block gives it 0.72 of its 10 µA unit, which centres the GAIN rule's codes on
-the VCO's gain of 240 to 330 MHz/V. At typical with the 7.2 µA bench source and vctrl at 0.85 V
-(charge_pump_currents.sp):
+levels. Its base is 6.4 times ib_cp, so code 0 gives 59.5 µA on the 9.3 µA ring current at
+typical, and the codes follow 59.5·1.12^code µA, the unit on which the GAIN rule is computed. At
+typical with vctrl at 0.85 V (run cp_ring_typical):
 
 .. list-table::
    :header-rows: 1
@@ -159,19 +260,44 @@ the VCO's gain of 240 to 330 MHz/V. At typical with the 7.2 µA bench source and
      - 6
      - 7
    * - Up current (µA)
-     - 45.9
-     - 51.6
-     - 57.3
-     - 64.5
-     - 72.4
-     - 81.0
-     - 90.3
-     - 101.0
+     - 59.5
+     - 67.0
+     - 74.4
+     - 83.7
+     - 93.9
+     - 105.1
+     - 117.2
+     - 131.1
 
-The pump codes follow 46.08·1.12^code µA. At fast, 125 °C, 1.71 V the mismatch reaches 0.73 to
-1.88% with the 7.2 µA bench source, where it was 0.41 to 1.25% at 10 µA (run cp10). With the
-real bias in place of the bench source the low tap at the slow corner is 0.610 V, 10 mV inside the
-0.60 to 1.10 V control window.
+ib_cp spans 6.50 to 12.28 µA over the range (Bias), so charge_pump_currents.sp also runs the pump
+from a bench source at 6.5 and 12.3 µA, each at 1.71 and 1.89 V, with the corner's devices and
+temperature. At the low supply the range's highest current, 11.83 µA, comes with ss, low passives
+and −40 °C, and the pump has no resistor, so run cp_ring_slow_cold covers it. There code 6 gives
+155 µA at 12.3 µA and 1.71 V, and with vctrl at 1.10 V the up sources keep 104 mV and their
+cascodes 127 mV over Vdsat, with a mismatch of 0.08%. At 125 °C the range gives ss at 1.71 V at
+most 10.14 µA (run cp_ring_slow_passives_low), where the up cascodes keep 28 mV at code 6 and 13 mV
+at code 7 (129 and 144 µA). The bench source's 12.3 µA at ss and 125 °C, which the range does not
+reach, takes them out of saturation from code 5 up. With each process against the opposite passives
+the mismatch is at most 0.13% (run cp_ring_slow_passives_low) and 0.18% (run
+cp_ring_fast_passives_high), and the net charge at code 4 is −1.60 and −0.84 fC (runs
+cpq_ring_slow_passives_low and cpq_ring_fast_passives_high).
+
+At ff and 125 °C the pump misses the plan's 1%. The down current falls short of the up current by
+about 0.6 µA at code 0, 1.3 µA at code 4 and 1.7 µA at code 7 at 0.60 V, and by about half that at
+1.10 V, whatever the reference. On the crossing's own 9.09 µA (run cp_ring_fast_hot) the mismatch
+is 1.07 to 1.41% at 0.60 V and exceeds 1% below about 0.88 V at code 4. With high passives the
+range takes ib_cp down to 6.5 µA there, where the mismatch is 1.7 to 2.4% at 0.60 V and still 1.0
+to 1.4% at 1.10 V at codes 4 and 7. This is not repaired yet.
+
+The filter's legs carry twice ib_flt, 18.6 µA at typical, through each 7.9 kΩ R_g. The taps'
+offset falls with the reference device's gate-source voltage, from 145 to 154 mV at −40 °C to 135
+to 139 mV at 125 °C, and the resistor corner moves it by 3.5 mV at most (135.3 mV at slow and
+138.8 mV at slow with low passives). The low tap stays inside the 0.60 to 1.10 V control window at
+every point. It is lowest at slow and −40 °C, at 0.658 V, and the high tap is highest at fast, at
+1.038 V. With each process against the opposite passives the taps are 0.666, 0.805 and 0.944 V
+(run lf_preset_ring_slow_passives_low) and 0.737, 0.888 and 1.038 V (run
+lf_preset_ring_fast_passives_high). At ff and 125 °C the leakage at vctrl with every preset off
+is −22.0 nA (run lf_leak_ring_fast_hot, design review, C12).
 
 VCO and CML-to-CMOS buffer
 --------------------------

@@ -41,9 +41,9 @@ meas tran supply_ua find supply at=3u
 let power_mw = supply_ua * 1e-3 * vdd[length(vdd)-1]
 print power_mw
 
-* start-up time is taken to 90% of the final unit current
-let target = 0.9 * i_cp_ua
-meas tran t_start when cp=target rise=1
+* core start-up, to 90% of the final unit current
+let target = 0.9 * i_tbuf_ua
+meas tran t_start when tbuf=target rise=1
 let t_start_us = t_start * 1e6
 print t_start_us
 
@@ -52,6 +52,13 @@ let ring_target = 0.9 * i_vco_ua
 meas tran t_ring when vco=ring_target rise=1
 let t_ring_us = t_ring * 1e6
 print t_ring_us
+let cp_target = 0.9 * i_cp_ua
+meas tran t_cp when cp=cp_target rise=1
+let t_cp_us = t_cp * 1e6
+let flt_target = 0.9 * i_flt_ua
+meas tran t_flt when flt=flt_target rise=1
+let t_flt_us = t_flt * 1e6
+print t_cp_us t_flt_us
 meas tran ring_low min vco from=2.5u to=3u
 meas tran ring_high max vco from=2.5u to=3u
 let ring_ripple_ua = ring_high - ring_low

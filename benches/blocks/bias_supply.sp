@@ -21,16 +21,21 @@ xl_tbuf ib_tbuf vdd load
 echo "progress: sweeping vdd from 1.71 to 1.89 V"
 dc vdd 1.71 1.89 0.01
 let cp = v.xl_cp.vsense#branch*1e6
+let flt = v.xl_flt.vsense#branch*1e6
 let tbuf = v.xl_tbuf.vsense#branch*1e6
 let vco = v.xl_vco.vsense#branch*1e6
 meas dc i_cp_171_ua find cp at=1.71
 meas dc i_cp_189_ua find cp at=1.89
+meas dc i_flt_171_ua find flt at=1.71
+meas dc i_flt_189_ua find flt at=1.89
 meas dc i_tbuf_171_ua find tbuf at=1.71
 meas dc i_tbuf_189_ua find tbuf at=1.89
 meas dc i_vco_171_ua find vco at=1.71
 meas dc i_vco_189_ua find vco at=1.89
-let line_pct = 100 * (i_cp_189_ua - i_cp_171_ua) / i_cp_171_ua
+let line_pct = 100 * (i_tbuf_189_ua - i_tbuf_171_ua) / i_tbuf_171_ua
 let ring_line_pct = 100 * (i_vco_189_ua - i_vco_171_ua) / i_vco_171_ua
-print line_pct ring_line_pct
+let cp_line_pct = 100 * (i_cp_189_ua - i_cp_171_ua) / i_cp_171_ua
+let flt_line_pct = 100 * (i_flt_189_ua - i_flt_171_ua) / i_flt_171_ua
+print line_pct ring_line_pct cp_line_pct flt_line_pct
 .endc
 .end

@@ -1,13 +1,24 @@
 * charge pump charge per reference cycle
 .include corner.spice
+.include circuits/bias.spice
 .include circuits/charge_pump.spice
 
 vdd vdd 0 {vdd}
-* the bias block gives the pump 0.72 of its 10 uA unit
-ibias ib 0 7.2u
+vmeter vdd vdd_cp 0
 vctrl vctrl 0 0.85
 
-* code 4, about 72 uA
+* bias block, its other outputs on diode loads
+.subckt load ib vdd
+xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends load
+xbias ib ib_flt ib_vco ib_cml ib_tile ib_tbuf vdd 0 bias
+xl_flt ib_flt vdd load
+xl_vco ib_vco vdd load
+xl_cml ib_cml vdd load
+xl_tile ib_tile vdd load
+xl_tbuf ib_tbuf vdd load
+
+* code 4, 10.1 times the ring current, about 94 uA at typical
 vc0 code0 0 0
 vc1 code1 0 0
 vc2 code2 0 {vdd}
@@ -28,7 +39,7 @@ xd_upb upb_in upb vdd driver
 xd_dn dn_in dn vdd driver
 xd_dnb dnb_in dnb vdd driver
 
-xpump up upb dn dnb code0 code1 code2 ib vctrl vdd 0 charge_pump
+xpump up upb dn dnb code0 code1 code2 ib vctrl vdd_cp 0 charge_pump
 
 .options method=trap maxstep=10p
 .tran 5p 127n
@@ -55,6 +66,12 @@ let q_dn_expected = i_dn_ua * 10.05
 let up10ns_error_pct = 100 * (charge_up10ns_fc - q_up_expected) / q_up_expected
 let dn10ns_error_pct = 100 * (charge_dn10ns_fc - q_dn_expected) / q_dn_expected
 print up10ns_error_pct dn10ns_error_pct
+
+* pump supply over one cycle at zero phase error
+let ipump = vmeter#branch * 1e6
+meas tran supply_zero_ua avg ipump from=43.1n to=63.9n
+let power_zero_mw = supply_zero_ua * 1e-3 * v(vdd)[0]
+print power_zero_mw
 
 * dummy tracking
 let offset = (v(xpump.dummy) - v(vctrl)) * 1e3
