@@ -123,8 +123,6 @@ def limit(figures, rows):
 def label(corner):
     process = corner["process"]
     res, cap = corner.get("res", "typical"), corner.get("cap", "typical")
-    if res == cap == "typical":
-        return process
     if res == cap:
         return f"{process}, R and C {res}"
     return f"{process}, R {res}, C {cap}"
