@@ -18,6 +18,39 @@ Closed loop
 The figures of the model, loop and divider benches at each corner are in the results table of
 the README, each with the run that made it.
 
+Loop across the range
+~~~~~~~~~~~~~~~~~~~~~
+
+GAIN picks cp_code once, at start-up, so the loop gain at that code must hold while the die
+later moves anywhere in −40 to 125 °C. The pump and the filter's preset taps therefore share the
+bias block's ring current, the same current that sets the VCO floor. Because that current is a
+gate-source voltage over res_high_po, the taps' I_g·R_g no longer follows the resistor corner,
+and Icp·R follows only the gate-source voltage. The loop gain at a fixed code still rises with
+temperature, because the VCO's gain at a fixed band rises by up to about 1.35 times from −40 to
+125 °C while the pump current falls about 18%. The model bench prints the phase margin and
+bandwidth at the corner's band and cp_code with the pump, the filter and the ring at the other
+end of the temperature range (rows margin_after_temperature, bandwidth_after_temperature_low and
+bandwidth_after_temperature_high, both ends at typical).
+
+The range bench (benches/pll.py range) runs BAND, GAIN, the margins and the band's control
+voltage at both temperature ends at one point of the range. Its rows hold every corner at 1.71 and
+1.89 V and at −40 and 125 °C in CI. `make range` runs it at all 28 points, each process with its
+own and the opposite resistors and capacitors, and writes the table below (schematic, model for
+the margins, run range_rc):
+
+.. include:: range.rst
+
+Over the whole range GAIN picks codes 1 to 5, so a code is to spare at either end, and the
+bandwidth after a change to the other temperature end stays between 1.10 and 1.75 MHz with at
+least 59.8° of margin wherever the band still locks there. The band that BAND picks does not hold
+960 MHz over the whole temperature range at 11 of the 28 points. At the corners' own passives
+this happens at ss, 1.89 V, 125 °C, where band 8 needs 0.502 V at −40 °C. With the opposite
+passives the band needs as little as 0.364 V (ss with low passives, 1.71 V, band 15 chosen at
+−40 °C) or as much as 1.309 V (the same process and supply, band 18 chosen at 125 °C) at the
+other end. At five points 960 MHz leaves the band's measured span there, so no margin is given.
+The slow tracking path of the VCO floor that keeps vctrl near the middle of its window once the
+loop has locked is not built yet (signoff/pending, tracking).
+
 Bias
 ----
 
@@ -26,24 +59,37 @@ start-up leg) gives 10 µA outputs for the CML buffer, the tile and the tile buf
 rises about 0.3 %/K, which held the rings' frequencies only at the three signed-off corners, where
 the rise cancels the devices' own change of speed (design review, C1).
 
-The VCO floor, the charge pump (ib_cp) and the filter taps (ib_flt) take a ring current instead,
-each through its own copy of the reference device. It is the gate-source voltage of a wide
-nfet_01v8 in weak inversion held across 62 kΩ of res_high_po by an lvt follower and a 1:1 lvt PMOS
-mirror, so it falls about 0.11 %/K and holds the ring's frequency at a fixed band and vctrl. The
-gate-source voltage was chosen over a junction voltage because it needs no bipolar device and fits
-the 1.71 V supply beside a PMOS diode. The cell has a second state with no current, so an NMOS copy
-of the core's current holds a kick PMOS on until the cell's own copy lifts its gate. A 4 pF MIM
-capacitor on the reference device's drain keeps the loop stable (doc/failures/bias-ring_*.md). The
-tile's DAC reference gets a further copy when the tile moves to it.
+The VCO floor, the charge pump (ib_cp) and the filter taps (ib_flt) take a ring current instead. It
+is the gate-source voltage of a wide nfet_01v8 in weak inversion held across 62 kΩ of res_high_po
+by an lvt follower and a 1:1 lvt PMOS mirror, so it falls about 0.11 %/K and holds the ring's
+frequency at a fixed band and vctrl. The gate-source voltage was chosen over a junction voltage
+because it needs no bipolar device and fits the 1.71 V supply beside a PMOS diode. The cell has a
+second state with no current, so an NMOS copy of the core's current holds a kick PMOS on until the
+cell's own copy lifts its gate. A 4 pF MIM capacitor on the reference device's drain keeps the loop
+stable (doc/failures/bias-ring_*.md). The tile's DAC reference gets a further copy when the tile
+moves to it.
+
+The VCO floor mirrors the reference device itself. The pump and the taps take the ring current
+through a second diode, fed by a PMOS of 15/16 the size of the loop's mirror, so that the Vgs
+loop's node carries only the VCO floor's mirror. With the pump's and the taps' two gates on that
+node as well, the loop rang at about 8 MHz after start-up and at fast settled only after about
+5 µs (run bias_startup_long_fast, the start-up deck run to 10 µs, schematic). On the second diode
+the ring current at fast is within about 2 nA of its settled value at 3 µs (run
+bias_startup_long_rc15_fast, schematic). What remains alternates from one 2 ns time step to the
+next, which is the trapezoidal integration's own ringing, and the mean of two steps holds within
+0.01 nA from 2.5 µs on (run bias_startup_wave_rc_fast, schematic). ib_cp and ib_flt differ from
+the ring current by −1.9% (ff, 125 °C, 1.89 V, run btemp_rc_fast) to +3.1% (ss, −40 °C, 1.71 V,
+run btemp_rc_slow_cold), so they fall about 0.13 %/K.
 
 The pump and the taps moved to the ring current because GAIN picks cp_code once at start-up. On
 the core the loop gain at that code rose about 1.9 times from −40 to 125 °C. The taps' offset
-I_g·R_g is twice the reference device's gate-source voltage times R_g over the 62 kΩ resistor,
-both res_high_po, so it follows that device and no longer the resistor corner.
+I_g·R_g is, within the second diode's error, twice the reference device's gate-source voltage
+times R_g over the 62 kΩ resistor, both res_high_po, so it follows that device and no longer the
+resistor corner.
 
 Benches benches/blocks/bias_startup.sp (1 µs supply ramp, each output terminated in a
 diode-connected PMOS, read at 3 µs), bias_supply.sp and bias_temperature.sp, runs
-bias_startup_CORNER, bias_supply_CORNER and btemp_CORNER, schematic:
+bias_startup_rc_CORNER, bias_supply_rc_CORNER and btemp_rc_CORNER, schematic:
 
 .. list-table::
    :header-rows: 1
@@ -61,95 +107,112 @@ bias_startup_CORNER, bias_supply_CORNER and btemp_CORNER, schematic:
      - 6.78 µA
      - 15.53 µA
    * - Ring current (ib_vco) at 3 µs
-     - 9.13 µA
+     - 9.14 µA
      - 7.25 µA
-     - 11.04 µA
+     - 11.16 µA
      - 8.72 µA
-     - 8.93 µA
+     - 8.94 µA
    * - Pump reference (ib_cp) at 3 µs
-     - 9.13 µA
-     - 7.25 µA
-     - 11.04 µA
-     - 8.72 µA
-     - 8.93 µA
+     - 9.15 µA
+     - 7.17 µA
+     - 11.29 µA
+     - 8.99 µA
+     - 8.78 µA
    * - Tap reference (ib_flt) at 3 µs
-     - 9.13 µA
-     - 7.25 µA
-     - 11.04 µA
-     - 8.72 µA
-     - 8.93 µA
+     - 9.15 µA
+     - 7.17 µA
+     - 11.29 µA
+     - 8.99 µA
+     - 8.78 µA
    * - Ring current swing from 2.5 to 3 µs
-     - 0.05 µA
-     - 0.03 µA
-     - 1.15 µA
-     - 0.04 µA
-     - 0.31 µA
+     - 0.02 nA
+     - 0.01 nA
+     - 7.6 nA
+     - 0.11 nA
+     - 0.01 nA
    * - Core outputs at 90%
      - 0.82 µs
      - 0.86 µs
      - 0.80 µs
      - 0.90 µs
      - 0.90 µs
-   * - Ring current, ib_cp and ib_flt at 90%
-     - 1.35 µs
-     - 1.53 µs
-     - 1.21 µs
-     - 1.61 µs
+   * - Ring current at 90%
+     - 1.38 µs
+     - 1.59 µs
      - 1.23 µs
+     - 1.61 µs
+     - 1.28 µs
+   * - ib_cp and ib_flt at 90%
+     - 1.30 µs
+     - 1.46 µs
+     - 1.17 µs
+     - 1.51 µs
+     - 1.21 µs
    * - Core change from −40 to 125 °C
      - +0.30 %/K
      - +0.29 %/K
      - +0.31 %/K
      - +0.29 %/K
      - +0.31 %/K
-   * - Ring current, ib_cp and ib_flt change from −40 to 125 °C
+   * - Ring current change from −40 to 125 °C
      - −0.115 %/K
      - −0.108 %/K
      - −0.119 %/K
      - −0.108 %/K
      - −0.112 %/K
+   * - ib_cp and ib_flt change from −40 to 125 °C
+     - −0.136 %/K
+     - −0.132 %/K
+     - −0.137 %/K
+     - −0.132 %/K
+     - −0.132 %/K
    * - ib_cp at −40 and 125 °C
-     - 9.74, 8.00 µA
-     - 8.72, 7.25 µA
-     - 11.16, 9.12 µA
-     - 8.72, 7.25 µA
-     - 10.82, 8.94 µA
-   * - Ring current, ib_cp and ib_flt change from 1.71 to 1.89 V
+     - 9.94, 7.88 µA
+     - 8.99, 7.17 µA
+     - 11.29, 8.95 µA
+     - 8.99, 7.17 µA
+     - 11.00, 8.78 µA
+   * - Ring current change from 1.71 to 1.89 V
      - +2.6%
      - +2.2%
      - +3.2%
      - +3.5%
      - +2.0%
+   * - ib_cp and ib_flt change from 1.71 to 1.89 V
+     - +2.3%
+     - +2.0%
+     - +2.7%
+     - +2.9%
+     - +1.9%
    * - Power, six outputs included
-     - 0.177 mW
-     - 0.158 mW
-     - 0.203 mW
-     - 0.138 mW
-     - 0.215 mW
+     - 0.194 mW
+     - 0.170 mW
+     - 0.226 mW
+     - 0.155 mW
+     - 0.230 mW
 
 With each process against the opposite resistor and capacitor corner (runs
-bias_startup_slow_passives_low and bias_startup_fast_passives_high) the ring current, ib_cp and
-ib_flt are 10.00 and 8.22 µA and reach 90% within 1.44 µs. The temperature sweep gives the slow
-corner's process and supply at every temperature, so its slow and slow-at-−40 °C columns are the
-same run. bias_temperature.sp also sweeps the temperature at 1.71 and 1.89 V. Over ss and ff,
-each with both passive corners, at both supplies and both ends of the temperature range, ib_cp
-runs from 6.50 µA (ff, high passives, 125 °C, 1.71 V, run btemp_fast_passives_high) to 12.28 µA
-(ss, low passives, −40 °C, 1.89 V, run btemp_slow_passives_low), and is 11.83 µA at that point at
-1.71 V. The resistor corner moves it more than the process does.
+bias_startup_rc_slow_passives_low and bias_startup_rc_fast_passives_high) the ring current is
+9.97 and 8.21 µA, ib_cp and ib_flt are 9.84 and 8.36 µA, and all reach 90% within 1.44 µs. The
+temperature sweep gives the slow corner's process and supply at every temperature, so its slow
+and slow-at-−40 °C columns are the same run. bias_temperature.sp also sweeps the temperature at
+1.71 and 1.89 V. Over ss and ff, each with both passive corners, at both supplies and both ends of
+the temperature range, ib_cp runs from 6.40 µA (ff, high passives, 125 °C, 1.71 V, run
+btemp_rc_fast_passives_high) to 12.51 µA (ss, low passives, −40 °C, 1.89 V, run
+btemp_rc_slow_passives_low), and is 12.15 µA at that point at 1.71 V. The resistor corner moves it
+more than the process does.
 
-With the pump's and the filter's copies on rx the ring current's loop rings at about 8 MHz after
-start-up. At fast it swings 1.15 µA from 2.5 to 3 µs, 0.31 µA from 3 to 4 µs and 3.5 nA from 5
-to 6 µs, and settles at 11.16 µA (run bias_startup_long_fast, the start-up deck run to 10 µs).
-The sequencer's BIAS state lasts 1248 reference cycles (26 µs), so the pump and the taps see a
-settled current.
+The swing from 2.5 to 3 µs at fast is the step-to-step alternation described above, and the ring
+current settles there at 11.16 µA (run bias_startup_long_rc15_fast). The sequencer's BIAS state
+lasts 1248 reference cycles (26 µs), so the pump and the taps see a settled current.
 
 Charge pump and loop filter
 ---------------------------
 
 Benches benches/blocks/charge_pump_currents.sp and charge_pump_charge.sp run the pump on the bias
-block's ib_cp (runs cp_ring_CORNER and cpq_ring_CORNER), and loop_filter_preset.sp and
-loop_filter_leakage.sp run the filter on its ib_flt (runs lf_preset_ring_CORNER and
-lf_leak_ring_CORNER). Every figure below comes from these schematic runs.
+block's ib_cp (runs cp_rc_CORNER and cpq_rc_CORNER), and loop_filter_preset.sp and
+loop_filter_leakage.sp run the filter on its ib_flt (runs lf_preset_rc_CORNER and
+lf_leak_rc_CORNER). Every figure below comes from these schematic runs.
 
 .. list-table::
    :header-rows: 1
@@ -161,71 +224,71 @@ lf_leak_ring_CORNER). Every figure below comes from these schematic runs.
      - Slow, −40 °C
      - Fast, 125 °C, 1.71 V
    * - ib_cp into the pump
-     - 9.30 µA
-     - 7.37 µA
-     - 11.38 µA
-     - 8.91 µA
-     - 9.09 µA
+     - 9.31 µA
+     - 7.29 µA
+     - 11.51 µA
+     - 9.18 µA
+     - 8.93 µA
    * - Pump current at codes 0, 4 and 7 (vctrl 0.85 V)
-     - 59.5, 93.9, 131.1 µA
-     - 47.4, 74.7, 104.3 µA
-     - 72.6, 114.6, 160.0 µA
-     - 56.7, 89.5, 124.9 µA
-     - 58.4, 91.9, 127.9 µA
+     - 59.6, 94.1, 131.3 µA
+     - 46.9, 73.9, 103.2 µA
+     - 73.5, 116.0, 161.9 µA
+     - 58.5, 92.3, 128.9 µA
+     - 57.4, 90.2, 125.6 µA
    * - Worst up/down mismatch, vctrl 0.60 to 1.10 V, codes 0, 4 and 7
      - 0.13%
      - 0.12%
      - 0.14%
      - 0.09%
-     - 1.41%
-   * - The same with 6.5 or 12.3 µA at 1.71 or 1.89 V
+     - 1.44%
+   * - The same with 6.4 or 12.8 µA at 1.71 or 1.89 V (runs cp_ends_CORNER)
      - 0.18%
-     - 0.22%
+     - 0.26%
      - 0.22%
      - 0.16%
-     - 2.36%
+     - 2.40%
    * - Least Vds − Vdsat of the up sources and cascodes, codes 0 to 7
      - 128 mV
+     - 100 mV
+     - 117 mV
      - 97 mV
-     - 116 mV
-     - 97 mV
-     - 80 mV
+     - 84 mV
    * - Least Vds − Vdsat of the down sources and cascodes, codes 0 to 7
      - 119 mV
-     - 128 mV
-     - 109 mV
-     - 108 mV
-     - 123 mV
+     - 127 mV
+     - 110 mV
+     - 110 mV
+     - 122 mV
    * - Net charge per reference cycle at zero phase error, code 4
      - −1.10 fC
-     - −1.24 fC
+     - −1.22 fC
      - −0.98 fC
      - −0.50 fC
-     - −0.84 fC
+     - −0.82 fC
    * - Pump power, both switches off, code 4
      - 0.288 mW
-     - 0.217 mW
-     - 0.369 mW
-     - 0.260 mW
-     - 0.269 mW
+     - 0.215 mW
+     - 0.373 mW
+     - 0.268 mW
+     - 0.264 mW
    * - ib_flt into the filter
-     - 9.30 µA
-     - 7.37 µA
-     - 11.38 µA
-     - 8.91 µA
-     - 9.09 µA
+     - 9.32 µA
+     - 7.29 µA
+     - 11.52 µA
+     - 9.18 µA
+     - 8.93 µA
    * - Preset taps low, middle, high
      - 0.699, 0.845, 0.991 V
-     - 0.671, 0.806, 0.941 V
-     - 0.732, 0.885, 1.038 V
-     - 0.658, 0.803, 0.951 V
-     - 0.669, 0.804, 0.938 V
+     - 0.672, 0.806, 0.939 V
+     - 0.730, 0.885, 1.040 V
+     - 0.654, 0.803, 0.956 V
+     - 0.672, 0.804, 0.935 V
    * - Middle tap less low tap
      - 146 mV
-     - 135 mV
-     - 154 mV
-     - 145 mV
-     - 135 mV
+     - 134 mV
+     - 155 mV
+     - 150 mV
+     - 133 mV
    * - Leakage into vctrl with every preset off, vctrl 0.85 V
      - −0.4 pA
      - −1.15 nA
@@ -243,9 +306,9 @@ The mismatch and the margins are read at eleven points from 0.60 to 1.10 V. The 
 cascodes' margin is least at 1.10 V and the down cascodes' at 0.60 V.
 
 The pump decodes cp_code[2:0] into seven thermometer segments on its base, so it has eight
-levels. Its base is 6.4 times ib_cp, so code 0 gives 59.5 µA on the 9.3 µA ring current at
-typical, and the codes follow 59.5·1.12^code µA, the unit on which the GAIN rule is computed. At
-typical with vctrl at 0.85 V (run cp_ring_typical):
+levels. Its base is 6.4 times ib_cp, so code 0 gives 59.6 µA on the 9.31 µA ib_cp at typical,
+and the codes follow 59.5·1.12^code µA, the unit on which the GAIN rule is computed, within 0.7%.
+At typical with vctrl at 0.85 V (run cp_rc_typical):
 
 .. list-table::
    :header-rows: 1
@@ -260,44 +323,48 @@ typical with vctrl at 0.85 V (run cp_ring_typical):
      - 6
      - 7
    * - Up current (µA)
-     - 59.5
-     - 67.0
-     - 74.4
-     - 83.7
-     - 93.9
-     - 105.1
-     - 117.2
-     - 131.1
+     - 59.6
+     - 67.1
+     - 74.5
+     - 83.8
+     - 94.1
+     - 105.2
+     - 117.3
+     - 131.3
 
-ib_cp spans 6.50 to 12.28 µA over the range (Bias), so charge_pump_currents.sp also runs the pump
-from a bench source at 6.5 and 12.3 µA, each at 1.71 and 1.89 V, with the corner's devices and
-temperature. At the low supply the range's highest current, 11.83 µA, comes with ss, low passives
-and −40 °C, and the pump has no resistor, so run cp_ring_slow_cold covers it. There code 6 gives
-155 µA at 12.3 µA and 1.71 V, and with vctrl at 1.10 V the up sources keep 104 mV and their
-cascodes 127 mV over Vdsat, with a mismatch of 0.08%. At 125 °C the range gives ss at 1.71 V at
-most 10.14 µA (run cp_ring_slow_passives_low), where the up cascodes keep 28 mV at code 6 and 13 mV
-at code 7 (129 and 144 µA). The bench source's 12.3 µA at ss and 125 °C, which the range does not
-reach, takes them out of saturation from code 5 up. With each process against the opposite passives
-the mismatch is at most 0.13% (run cp_ring_slow_passives_low) and 0.18% (run
-cp_ring_fast_passives_high), and the net charge at code 4 is −1.60 and −0.84 fC (runs
-cpq_ring_slow_passives_low and cpq_ring_fast_passives_high).
+ib_cp spans 6.40 to 12.51 µA over the range on the bias benches' diode loads (Bias), and the
+pump's own input takes 1.6 to 2.2% more than those loads at the seven corners (runs cp_rc_CORNER
+against bias_startup_rc_CORNER). charge_pump_currents.sp also runs the pump from a bench source at
+6.4 and 12.8 µA, each at 1.71 and 1.89 V, with the corner's devices and temperature (runs
+cp_ends_CORNER). The range's low end, about 6.5 µA at the pump, and its high end, with ss, low
+passives and −40 °C, about 12.4 µA at the pump at 1.71 V and 12.8 µA at 1.89 V, lie inside those
+sources. The pump has no resistor, so the nearest run to the high end is cp_ends_slow_cold. There
+code 6 gives 161 µA at 12.8 µA and 1.71 V, and with vctrl at 1.10 V the up sources keep 105 mV and
+their cascodes 118 mV over Vdsat, with a mismatch of 0.08%. At 125 °C the
+range gives ss at 1.71 V at most 10.01 µA (run cp_rc_slow_passives_low), where the up cascodes
+keep 31 mV at code 6 and 16 mV at code 7 (127 and 142 µA). The bench source's 12.8 µA at ss and
+125 °C, which the range does not reach, takes them out of saturation from code 4 up (run
+cp_ends_slow). With each process against the opposite passives the mismatch is at most 0.13% (run
+cp_rc_slow_passives_low) and 0.18% (run cp_rc_fast_passives_high), and the net charge at code 4
+is −1.59 and −0.85 fC (runs cpq_rc_slow_passives_low and cpq_rc_fast_passives_high).
 
 At ff and 125 °C the pump misses the plan's 1%. The down current falls short of the up current by
 about 0.6 µA at code 0, 1.3 µA at code 4 and 1.7 µA at code 7 at 0.60 V, and by about half that at
-1.10 V, whatever the reference. On the crossing's own 9.09 µA (run cp_ring_fast_hot) the mismatch
-is 1.07 to 1.41% at 0.60 V and exceeds 1% below about 0.88 V at code 4. With high passives the
-range takes ib_cp down to 6.5 µA there, where the mismatch is 1.7 to 2.4% at 0.60 V and still 1.0
-to 1.4% at 1.10 V at codes 4 and 7. This is not repaired yet.
+1.10 V, whatever the reference (run cp_rc_fast_hot). On the crossing's own 8.93 µA the mismatch
+is 1.10 to 1.44% at 0.60 V and exceeds 1% below about 0.90 V at code 4. With high passives the
+range takes ib_cp down to about 6.5 µA there. At 6.4 µA the mismatch is 1.7 to 2.4% at 0.60 V
+and still 0.9 to 1.4% at 1.10 V (run cp_ends_fast_hot). This is not repaired yet
+(signoff/pending, crossings).
 
 The filter's legs carry twice ib_flt, 18.6 µA at typical, through each 7.9 kΩ R_g. The taps'
-offset falls with the reference device's gate-source voltage, from 145 to 154 mV at −40 °C to 135
-to 139 mV at 125 °C, and the resistor corner moves it by 3.5 mV at most (135.3 mV at slow and
-138.8 mV at slow with low passives). The low tap stays inside the 0.60 to 1.10 V control window at
-every point. It is lowest at slow and −40 °C, at 0.658 V, and the high tap is highest at fast, at
-1.038 V. With each process against the opposite passives the taps are 0.666, 0.805 and 0.944 V
-(run lf_preset_ring_slow_passives_low) and 0.737, 0.888 and 1.038 V (run
-lf_preset_ring_fast_passives_high). At ff and 125 °C the leakage at vctrl with every preset off
-is −22.0 nA (run lf_leak_ring_fast_hot, design review, C12).
+offset falls with the reference device's gate-source voltage, from 150 to 155 mV at −40 °C to 133
+to 137 mV at 125 °C, and the resistor corner moves it by 3.2 mV at most (133.9 mV at slow and
+137.1 mV at slow with low passives). The low tap stays inside the 0.60 to 1.10 V control window at
+every point. It is lowest at slow and −40 °C, at 0.654 V, and the high tap is highest at fast with
+high passives, at 1.041 V. With each process against the opposite passives the taps are 0.667,
+0.804 and 0.942 V (run lf_preset_rc_slow_passives_low) and 0.734, 0.888 and 1.041 V (run
+lf_preset_rc_fast_passives_high). At ff and 125 °C the leakage at vctrl with every preset off
+is −22.0 nA (run lf_leak_rc_fast_hot, design review, C12).
 
 VCO and CML-to-CMOS buffer
 --------------------------
@@ -370,11 +437,13 @@ fast, and in the band that BAND picks the step is 4.2% at typical and 5.4% at sl
 (band bench, runs band2). The step stands in signoff/pending (band_step). The VCO takes
 2.5 to 4.4 mW, over the plan's 2.1 mW, because the larger band array needs more tail current.
 
-The band chosen at any temperature holds 960 MHz over the whole range. For each corner's process
-and supply, BAND was run at −40, 27 and 125 °C and the chosen band was then run at −40 and
-125 °C for 960 MHz and for 960 MHz moved half a band step either way (VCO, CML buffer and feedback
-divider, runs v10, outside CI; the model bench's rows vctrl_temp_min and vctrl_temp_max do the
-same for the corner's own temperature in CI):
+At each corner's own process, supply and passives the band chosen at any temperature holds
+960 MHz over the whole range. For each corner's process and supply, BAND was run at −40, 27 and
+125 °C and the chosen band was then run at −40 and 125 °C for 960 MHz and for 960 MHz moved half
+a band step either way (VCO, CML buffer and feedback divider, runs v10, outside CI, on the
+constant-gm pump, which does not enter these figures; the model bench's rows vctrl_temp_min and
+vctrl_temp_max do the same in CI). At the other points of the range the band does not always
+hold, as the loop across the range above shows.
 
 .. list-table::
    :header-rows: 1
@@ -449,9 +518,10 @@ triode (doc/failures/vco-split_tail_noise.md), can move the diode's noise out of
 At the two crossings the PLL's blocks, measured on transistors, give a loop that the model
 starts and locks: at slow and −40 °C band 6, cp_code 7, 1.19 MHz and 63.2° of phase margin,
 locked at 0.860 V, and at fast, 125 °C and 1.71 V band 23, cp_code 0, 1.50 MHz and 61.9°, locked
-at 0.814 V, with a pump mismatch of 0.57% there on the real bias (runs coldx, model cold start
-from the middle tap). The whole-loop bench does not run at the crossings yet, because the tile,
-still on the constant-gm core, does not cover them: at slow and −40 °C range 3 does not reach
+at 0.814 V (runs coldx, model cold start from the middle tap). At fast, 125 °C and 1.71 V the
+pump's mismatch at code 0 on its own ib_cp is 0.85% at 0.80 V and 0.79% at 0.85 V (run
+cp_rc_fast_hot, schematic). The whole-loop bench does not run at the crossings yet, because the
+tile, still on the constant-gm core, does not cover them: at slow and −40 °C range 3 does not reach
 576 MHz, and at fast, 125 °C and 1.71 V code 0 of range 0 free-runs at 738 MHz (runs loopx).
 
 Bench benches/blocks/cml2cmos_clock.sp, first loop's figures:
@@ -700,14 +770,14 @@ of 8192 or more, sends the sequencer to FAIL.
    :header-rows: 1
 
    * - Count difference
-     - 197 or more
-     - 176 to 196
-     - 157 to 175
-     - 141 to 156
-     - 126 to 140
-     - 112 to 125
-     - 100 to 111
-     - 1 to 99
+     - 212 or more
+     - 189 to 211
+     - 169 to 188
+     - 151 to 168
+     - 135 to 150
+     - 121 to 134
+     - 108 to 120
+     - 1 to 107
    * - cp_code
      - 0
      - 1

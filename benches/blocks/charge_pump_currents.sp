@@ -40,9 +40,10 @@ xpump up upb dn dnb code0 code1 code2 ib vctrl vdd_cp 0 charge_pump
 shell rm -f figures.txt
 
 * reference cases
-* bias is the corner's own ring current. bias_temperature.sp puts the range's ends at 6.50 uA
-* (ff, high passives, 125 C) and 12.28 uA (ss, low passives, -40 C), so the bench source runs
-* 6.5 and 12.3 uA at both supplies on the corner's devices and temperature.
+* bias is the corner's own ring current. bias_temperature.sp puts the range's ends at 6.40 uA
+* (ff, high passives, 125 C) and 12.51 uA (ss, low passives, -40 C) into diode loads, and the
+* pump's own input takes about 2% more, so the bench source runs 6.4 and 12.8 uA at both
+* supplies on the corner's devices and temperature.
 foreach case 0 1 2 3 4
   if $case = 0
     set name = bias
@@ -52,22 +53,22 @@ foreach case 0 1 2 3 4
   if $case = 1
     set name = low171
     set supply = 1.71
-    set iref = 6.5e-6
+    set iref = 6.4e-6
   end
   if $case = 2
     set name = low189
     set supply = 1.89
-    set iref = 6.5e-6
+    set iref = 6.4e-6
   end
   if $case = 3
     set name = high171
     set supply = 1.71
-    set iref = 12.3e-6
+    set iref = 12.8e-6
   end
   if $case = 4
     set name = high189
     set supply = 1.89
-    set iref = 12.3e-6
+    set iref = 12.8e-6
   end
   if $case = 0
     alter rsel resistance = 1e-3

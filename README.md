@@ -18,15 +18,15 @@ the PLL, watches its lock, calibrates each tile ratio and answers the APB bus is
                ▲      ▲                 ▲                                       │                      │
                │   cp_code       preset taps                                    ▼                      ├─► 2-stage ring ◄─ range, 8-bit DAC
                └──────────── ÷5 ◄── ÷2 ◄── ÷2 (TSPC) ◄──────────────────────────┘                      │   pulse shaper, window, PMOS switch
- constant-gm bias ─► CP, filter taps, buffers, tile DAC; ring current ─► VCO floor                     ├─► tile buffers ─► clk_i, clk_q
+ constant-gm bias ─► buffers, tile DAC; ring current ─► VCO floor, CP, filter taps                     ├─► tile buffers ─► clk_i, clk_q
                                                                                                        └─► ÷8 prescaler ─► cal_clk
 ```
 
 | block | file | circuit |
 |---|---|---|
-| bias | circuits/bias.spice | beta multiplier on res_high_po with a start-up leg and five outputs; a Vgs-over-R ring current with its own start-up for the VCO floor |
+| bias | circuits/bias.spice | beta multiplier on res_high_po with a start-up leg for the buffers and the tile; a Vgs-over-R ring current with its own start-up for the VCO floor, the pump and the filter taps |
 | PFD | circuits/pfd.spice | two resettable flip-flops, AND and reset delay, pfd_hold |
-| charge pump | circuits/charge_pump.spice | cascoded current steering, dummy branch held by an lvt follower, cp_code[2:0] in eight levels (46 to 102 µA in ×1.12 steps) |
+| charge pump | circuits/charge_pump.spice | cascoded current steering, dummy branch held by an lvt follower, cp_code[2:0] in eight levels (59.5 to 131 µA at typical in ×1.12 steps) |
 | loop filter | circuits/loop_filter.spice | 8.8 kΩ res_high_po, 65 pF and 2.6 pF cap_mim_m3_1, preset taps at 0.47·vdd and ±I_g·R_g |
 | ring VCO | circuits/vco.spice | three differential stages, lvt pairs, symmetric loads, 32 bands of switched MIM, floor from the filtered ring current |
 | CML-to-CMOS | circuits/cml2cmos.spice | differential amplifier and inverters for the divider, the tile and 100 fF of route |
@@ -53,14 +53,17 @@ failing item is on the pending list, which is the state of the project today.
 
 `make sim` prints every row's verdict, met or not, and fails only when a bench's simulation fails
 (scripts/bench_status.py reads each bench's log). Longer runs are make targets of their own:
-`make loop-long` (the first loop's whole-transistor run, 1.5 µs after a 1 ns step). `make duty`
+`make loop-long` (the first loop's whole-transistor run, 1.5 µs after a 1 ns step). `make range`
+runs the range bench at all 28 points of the range (each process with its own and the opposite
+resistors and capacitors, at 1.71 and 1.89 V and at −40 and 125 °C) and writes its table,
+doc/range.rst, for the datasheet; name the run with `RANGE_RUN=NAME`. `make duty`
 (16 mismatch samples at slow) and `make runt` (twelve ratio changes at slow) run those two
 benches of the sign-off configuration alone. `make logic` runs the logic bench and the reset test
 alone, in about two minutes.
 
 ## How the benches work
 
-benches/pll.py serves the gain, model and loop benches, and benches/divider.py the divider, duty
+benches/pll.py serves the gain, range, model and loop benches, and benches/divider.py the divider, duty
 and runt benches. Each measures what it uses at its own corner, and sample where it has one,
 through the sign-off's header and netlist (elmwood/blocks.py and elmwood/blocknoise.py), picks
 settings by the same rules as the start-up logic (elmwood/model/sequence.py), runs, and prints its
@@ -87,15 +90,23 @@ figures. Benches share no results and read no other bench's log.
   currents, R, C1 and C2 and the PFD's reset time, and the model's margin and bandwidth with the
   sampling delay. It is the shortest bench that shows a fault of the pump or the filter, so the
   two planted circuit faults aim at its own rows, gain_margin and gain_bandwidth.
+- GAIN picks cp_code once, at start-up, so the model and range benches also judge the loop at the
+  other end of the temperature range. They run the chosen band there at both window ends and the
+  middle tap, find the control voltage for 960 MHz, measure the pump at the chosen code and the
+  filter at that temperature, and print the model's margin and bandwidth there. At an end that
+  is the bench's own temperature the tuning curve through the taps serves.
 - The model bench (model) measures the same, and runs the model: margin and bandwidth, and a cold
   start from the middle tap through BAND, GAIN and lock. Where the ratio_change and jitter rows
   bind (the slow corner) it also calibrates the tile at each ratio, which gives the Adler
   parameters, measures the noise of each block, and runs the twelve ratio changes and the phase
   noise by source. At every corner it also runs the chosen band at −40 and 125 °C for 960 MHz
   and for 960 MHz moved half a band step either way, which gives vctrl_temp_min and
-  vctrl_temp_max.
-- The band bench (band) runs only the band search and the tuning curve to 960 MHz. Its rows sit
-  at the two crossings, slow at −40 °C and fast at 125 °C and 1.71 V.
+  vctrl_temp_max, and the margin and bandwidth at the other end of the temperature range
+  (phase_margin_temp_deg, bandwidth_temp_min_mhz and bandwidth_temp_max_mhz).
+- The range bench (range) runs the band search, GAIN, the pump and filter, the margins, and the
+  chosen band at the other end of the temperature range, with the margins there. Its rows hold
+  every corner at 1.71 and 1.89 V and at −40 and 125 °C (twelve runs), and `make range` runs it at
+  every point of the range.
 - The loop bench (loop) runs the whole transistor loop at divide-by 5/3 from lock, with the tile
   at its centred code. The reference is placed on the feedback edges that the VCO and the
   feedback divider alone give at the preset control voltage, at the static offset to which the
