@@ -4,11 +4,12 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 SIM := build/sim
 LONG := build/long
+FINE ?= build/fine
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim sim-model sim-loop plots loop-long duty runt logic rtl-tables test check pending \
-        clean
+.PHONY: all deps sim sim-model sim-loop plots loop-long loop-fine loop-fine-step loop-fine-quarter \
+        duty runt logic rtl-tables test check pending clean
 
 all: check
 
@@ -42,6 +43,19 @@ plots: deps
 loop-long: deps
 	-signoff sim benches/loop_long.toml loop --corner typical --out $(LONG)
 	@$(PYTHON) scripts/bench_status.py $(LONG)/spec/loop/typical
+
+# the loop bench at slow beside the same bench with the alignment, settling and transistor runs
+# at a quarter of their step, and the offsets of the two compared; about 15 and 40 minutes of CPU
+loop-fine: deps
+	$(MAKE) --no-print-directory -j2 loop-fine-step loop-fine-quarter
+	@$(PYTHON) scripts/bench_status.py $(FINE)/step/spec/loop/slow $(FINE)/quarter/spec/loop/slow
+	$(PYTHON) scripts/step_compare.py $(FINE)/step/spec/loop/slow $(FINE)/quarter/spec/loop/slow
+
+loop-fine-step:
+	-signoff sim signoff/elmwood.toml loop --corner slow --out $(FINE)/step
+
+loop-fine-quarter:
+	-signoff sim benches/loop_fine.toml loop --corner slow --out $(FINE)/quarter
 
 # the tile's duty under mismatch (16 samples) and its runt check, at the slow corner, each
 # bench calibrating its own codes

@@ -40,6 +40,7 @@ ALIGN_RUNS = 3
 ALIGN_TOLERANCE = 20e3
 SETTLE_CYCLES = 144
 SETTLE_STEP = 20e-12
+LOOP_STEP = 1 / (blocks.STEPS_PER_CYCLE * blocks.VCO_HZ)
 SETTLE_BAND = 100e-12
 SETTLE_HOLD = 20
 JITTER_BAND = (10e3, 24e6)
@@ -288,6 +289,13 @@ def injection_run(bench, tile):
 
 # transistor loop run
 
+def tran_line(step, stop):
+    """Transient to `stop` at a maximum step of `step`, from time zero."""
+    if not (math.isfinite(step) and math.isfinite(stop) and 0 < step < stop):
+        raise ValueError(f"a transient of {stop!r} s at a {step!r} s step")
+    return f".tran {step:.4g} {stop:.6g} 0 {step:.4g}"
+
+
 def reference_pwl(first_edge, cycles, step_cycle, step):
     """Reference source edges: falling source edges make rising ref edges after the kit
     inverter. From step_cycle on, every edge comes `step` earlier."""
@@ -299,8 +307,8 @@ def reference_pwl(first_edge, cycles, step_cycle, step):
     return " ".join(f"{time:.12g} {level}" for time, level in points)
 
 
-def loop_deck(bench, title, setting, tile, reference, release, stop, save, kick, enable):
-    step = 1 / (blocks.STEPS_PER_CYCLE * blocks.VCO_HZ)
+def loop_deck(bench, title, setting, tile, reference, release, stop, save, kick, enable,
+              step=LOOP_STEP):
     vctrl = setting["vctrl"]
     return "\n".join([
         bench.preamble(title),
@@ -329,7 +337,7 @@ def loop_deck(bench, title, setting, tile, reference, release, stop, save, kick,
         f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xfilter.{FILTER_C1})={vctrl:.6f} "
         f"v(xpll.xvco.{blocks.VCO_KICK})=0.2 v(fb)=0 {tile_averages('xtile', bench.vdd)}",
         f".ic {divider_start('xpll.xdiv.', bench.vdd)}",
-        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        tran_line(step, stop),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -347,11 +355,10 @@ LOOP_SAVE = ["v(ref)", "v(fb)", "v(clk960)", "v(clki)", "i(vip)"]
 VCO_SAVE = ["v(ref)", "v(fb)", "v(clk960)"]
 
 
-def vco_deck(bench, title, setting, vctrl, probe, stop):
+def vco_deck(bench, title, setting, vctrl, probe, stop, step=LOOP_STEP):
     """The PLL's blocks as pll_top holds them, with the detector held, and no tile: the ring
     starts as in the loop run, so its feedback edges are the loop's until the release. One
     reference edge at `probe` gives the reference buffer's delay."""
-    step = 1 / (blocks.STEPS_PER_CYCLE * blocks.VCO_HZ)
     return "\n".join([
         bench.preamble(title),
         "vip vdd 0 {vdd}",
@@ -373,7 +380,7 @@ def vco_deck(bench, title, setting, vctrl, probe, stop):
         f".ic v(vctrl)={vctrl:.6f} v(xfilter.{FILTER_C1})={vctrl:.6f} "
         f"v(xvco.{blocks.VCO_KICK})=0.2 v(fb)=0",
         f".ic {divider_start('xdiv.', bench.vdd)}",
-        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        tran_line(step, stop),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -393,7 +400,7 @@ def vco_edges(bench, name):
     return [measure.crossings(time, waves[node], level, "rise") for node in VCO_SAVE]
 
 
-def vco_alignment(bench, setting, release_by=VCO_RUN - RELEASE_MARGIN):
+def vco_alignment(bench, setting, release_by=VCO_RUN - RELEASE_MARGIN, step=LOOP_STEP):
     """The feedback and clk960 edges of the loop until the release, from the PLL's blocks
     alone with the detector held. The release falls on the last feedback edge before
     release_by.
@@ -408,7 +415,7 @@ def vco_alignment(bench, setting, release_by=VCO_RUN - RELEASE_MARGIN):
     for attempt in range(ALIGN_RUNS):
         name = f"vco_align{attempt}"
         bench.say(f"{name}: PLL blocks alone at {vctrl:.6f} V for {VCO_RUN * 1e9:.0f} ns")
-        bench.simulate(name, vco_deck(bench, name, setting, vctrl, ALIGN_PROBE, VCO_RUN))
+        bench.simulate(name, vco_deck(bench, name, setting, vctrl, ALIGN_PROBE, VCO_RUN, step))
         ref_edges, fb_edges, clock_edges = vco_edges(bench, name)
         fb_edges = fb_edges[fb_edges < min(release_by, VCO_RUN - RELEASE_MARGIN)]
         if fb_edges.size < 3 or ref_edges.size != 1:
@@ -493,7 +500,7 @@ def pump_static(params):
 
 
 def transistor_run(bench, setting, tile, alignment, injection, static, locked=CYCLES_LOCKED,
-                   after=CYCLES_STEP, span=LOOP_SPAN):
+                   after=CYCLES_STEP, span=LOOP_SPAN, step=LOOP_STEP):
     """The whole loop from lock: the preset and the reference from the PLL's blocks alone, the
     reference `static` after the feedback at the release, the tile kicked so that it starts
     where it locks on the bench clock, CYCLES_LOCKED reference cycles in lock once the tile
@@ -516,9 +523,10 @@ def transistor_run(bench, setting, tile, alignment, injection, static, locked=CY
     bench.say(f"release at {release * 1e9:.2f} ns, static offset placed at {static * 1e12:.2f} "
               f"ps, window from {times['window'] * 1e9:.2f} ns, step after "
               f"{times['boundary'] * 1e9:.2f} ns, stop at {times['stop'] * 1e9:.2f} ns")
-    bench.say(f"transistor run: {times['stop'] * 1e9:.0f} ns at corner {bench.corner}")
+    bench.say(f"transistor run: {times['stop'] * 1e9:.0f} ns at corner {bench.corner}, "
+              f"{step * 1e12:.1f} ps step")
     deck = loop_deck(bench, "loop", dict(setting, vctrl=alignment["vctrl"]), tile, reference,
-                     release, times["stop"], LOOP_SAVE, kick, enable)
+                     release, times["stop"], LOOP_SAVE, kick, enable, step)
     bench.simulate("loop", deck)
     return dict(times, release=release, static_placed=static)
 
@@ -632,7 +640,7 @@ def long_figures(bench, release, stop):
 
 # settling run, behavioural oscillator and dividers
 
-def settling_deck(bench, setting, params, stop):
+def settling_deck(bench, setting, params, stop, step=SETTLE_STEP):
     """PFD, pump and filter on transistors; the oscillator and divider are a phase integrator
     fitted to the tuning curve measured at this corner. The phase is kept as the excess over
     48 MHz, in feedback cycles, so that it stays small, and the feedback edge is shaped like
@@ -644,7 +652,6 @@ def settling_deck(bench, setting, params, stop):
     high = (bench.vdd, f4 + (bench.vdd - v4) * (f4 - f3) / (v4 - v3))
     table = ", ".join(f"{voltage:.6f}, {(frequency - blocks.VCO_HZ) / blocks.DIVIDE:.6g}"
                       for voltage, frequency in [low] + points + [high])
-    step = SETTLE_STEP
     vctrl = setting["vctrl"]
     first = REF_PERIOD / 4
     return "\n".join([
@@ -668,7 +675,7 @@ def settling_deck(bench, setting, params, stop):
         f"xcp up upb dn dnb {bits(setting['cp_code'], 3)} ibcp vctrl vdd 0 charge_pump",
         "xfilter vctrl zero zero zero ibflt vdd 0 loop_filter",
         f".ic v(vctrl)={vctrl:.5f} v(xfilter.{FILTER_C1})={vctrl:.5f} v(excess)=0",
-        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        tran_line(step, stop),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -686,10 +693,11 @@ def bias_line():
     return "xbias ibcp ibflt ibvco ibcml ibtile ibtbuf vdd 0 bias"
 
 
-def settling_run(bench, setting, params):
+def settling_run(bench, setting, params, step=SETTLE_STEP):
     stop = (SETTLE_CYCLES + 1.5) * REF_PERIOD
-    bench.say(f"settling run: {stop * 1e6:.2f} us, behavioural oscillator and dividers")
-    bench.simulate("settle", settling_deck(bench, setting, params, stop))
+    bench.say(f"settling run: {stop * 1e6:.2f} us, behavioural oscillator and dividers, "
+              f"{step * 1e12:.1f} ps step")
+    bench.simulate("settle", settling_deck(bench, setting, params, stop, step))
     time, waves = measure.read_wrdata(bench.folder / "settle.txt", ["v(ref)", "v(fb)"])
     level = bench.vdd / 2
     ref_edges = measure.crossings(time, waves["v(ref)"], level, "rise")
@@ -757,7 +765,7 @@ def model_agreement(bench, params, setting, transistor, settling):
             handle.write(f"settling,{cycle},{value * 1e12:.3f},{model_value * 1e12:.3f}\n")
 
 
-def run_loop(bench):
+def run_loop(bench, divisor=1):
     setting = pll_setting(bench)
     params = loop_parameters(bench, setting)
     curves = blocks.TileCurves()
@@ -776,16 +784,24 @@ def run_loop(bench):
     # tile follows clk960 (doc/failures/loop-fast_settle_margin.md).
     release_by = (LOOP_SPAN - STOP_MARGIN + PHASE_STEP
                   - (CYCLES_LOCKED + CYCLES_STEP - 1 + SETTLE_LEAD) * REF_PERIOD)
-    alignment = vco_alignment(bench, setting, release_by)
+    alignment = vco_alignment(bench, setting, release_by, LOOP_STEP / divisor)
     # The detector, pump and filter settle to a static offset of their own (36 ps at slow,
     # against 0.4 ps from the pump's mismatch alone), and the loop placed elsewhere spent its
     # window moving there (doc/failures/loop-static_offset_placement.md).
-    settling = settling_run(bench, setting, params)
-    times = transistor_run(bench, setting, tile, alignment, injection, settling["static"])
+    settling = settling_run(bench, setting, params, SETTLE_STEP / divisor)
+    times = transistor_run(bench, setting, tile, alignment, injection, settling["static"],
+                           step=LOOP_STEP / divisor)
     transistor = transistor_figures(bench, times)
     transistor.update(preset=alignment["vctrl"], table_offset=alignment["table_offset"])
     figure("lock_error_ps", max(transistor["lock_error"], settling["lock_error"]) * 1e12)
     model_agreement(bench, params, setting, transistor, settling)
+
+
+def run_quarter(bench):
+    """The loop bench with every deck of the loop at a quarter of its step: the alignment,
+    the settling run and the transistor run. The alignment must run at the loop's own step,
+    because the ring's frequency depends on the step."""
+    run_loop(bench, divisor=4)
 
 
 def run_long(bench):
@@ -1060,7 +1076,7 @@ def run_model(bench):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     runs = {"gain": run_gain, "range": run_range, "model": run_model, "loop": run_loop,
-            "long": run_long}
+            "quarter": run_quarter, "long": run_long}
     parser.add_argument("bench", choices=tuple(runs))
     bench_name = parser.parse_args().bench
     bench = Bench(bench_name)

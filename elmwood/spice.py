@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 import threading
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from contextlib import contextmanager
@@ -89,6 +90,7 @@ class Bench:
         (self.folder / ".spiceinit").write_text(spiceinit())
         (self.folder / "kit_cells.spice").write_text(kit_cells())
         self.simulated = dict.fromkeys(ACCOUNTS, 0.0)
+        self.spent = dict.fromkeys(ACCOUNTS, 0.0)
         self.section_name = None
         self.lock = threading.Lock()
 
@@ -114,17 +116,16 @@ class Bench:
         """Run one deck and return its log. Any ngspice error fails the bench, except a failed
         measure that the caller expects and checks itself."""
         account, seconds = simulated_time(deck, self.section_name)
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        returncode, log, cpu = run_ngspice(path)
         if account:
             with self.lock:
                 self.simulated[account] += seconds
-        path = self.folder / f"{name}.sp"
-        path.write_text(deck)
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
-                                capture_output=True, text=True)
-        log = result.stdout + result.stderr
+                self.spent[account] += cpu
         (self.folder / f"{name}.log").write_text(log)
-        if result.returncode != 0:
-            raise RuntimeError(f"ngspice failed on {name} (exit {result.returncode}):\n"
+        if returncode != 0:
+            raise RuntimeError(f"ngspice failed on {name} (exit {returncode}):\n"
                                + "\n".join(log.splitlines()[-15:]))
         errors = [line for line in log.splitlines()
                   if re.search(r"\berror\b", line, re.IGNORECASE)
@@ -165,10 +166,13 @@ class Bench:
             self.section_name = None
 
     def report_time(self):
-        """Print the simulated time of each account, and the ngspice CPU."""
+        """Print the simulated time and the ngspice CPU of each account, and the whole CPU."""
         for account, seconds in self.simulated.items():
             figure(f"sim_{account}_ns", seconds * 1e9)
-        spent = ", ".join(f"{ACCOUNTS[account]} {seconds * 1e9:.0f} ns"
+        for account, seconds in self.spent.items():
+            figure(f"cpu_{account}_s", seconds)
+        spent = ", ".join(f"{ACCOUNTS[account]} {seconds * 1e9:.0f} ns in "
+                          f"{self.spent[account]:.0f} s"
                           for account, seconds in self.simulated.items() if seconds)
         self.say(f"simulated at corner {self.corner}: {spent or 'no transient'}")
         figure("cpu_s", self.cpu())
@@ -178,6 +182,22 @@ class Bench:
     def cpu():
         times = os.times()
         return times.children_user + times.children_system
+
+
+def run_ngspice(path):
+    """Run one deck in its folder; return the exit code, the log (output, then errors) and the
+    run's own CPU seconds. The child is reaped here with wait4, because the children's total
+    from os.times mixes runs that overlap in simulate_all."""
+    with tempfile.TemporaryFile("w+") as output, tempfile.TemporaryFile("w+") as errors:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent,
+                                   stdin=subprocess.DEVNULL, stdout=output, stderr=errors,
+                                   text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        errors.seek(0)
+        log = output.read() + errors.read()
+    return process.returncode, log, usage.ru_utime + usage.ru_stime
 
 
 def measured(log, names):

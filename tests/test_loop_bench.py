@@ -1,7 +1,11 @@
 """Loop bench timing and tile phase"""
 
 import importlib.util
+import os
+import sys
+import threading
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -10,6 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 loader = importlib.util.spec_from_file_location("pll_loop_bench", ROOT / "benches" / "pll.py")
 pll = importlib.util.module_from_spec(loader)
 loader.loader.exec_module(pll)
+loader = importlib.util.spec_from_file_location("step_compare",
+                                                ROOT / "scripts" / "step_compare.py")
+step_compare = importlib.util.module_from_spec(loader)
+loader.loader.exec_module(step_compare)
 
 CLOCK = 1 / 960e6
 TILE = 1 / 576e6
@@ -192,3 +200,144 @@ def test_divider_start_holds_count_zero_with_masters_on_their_outputs():
     assert values["v(xdiv.xff0.m)"] == "1.8"
     assert values["v(xdiv.xff1.m)"] == values["v(xdiv.q0)"]
     assert values["v(xdiv.xff2.m)"] == values["v(xdiv.q1)"]
+
+
+
+def tran_step(deck):
+    (line,) = [line for line in deck.splitlines() if line.startswith(".tran")]
+    words = line.split()
+    assert words[1] == words[4]
+    return float(words[1]), float(words[2])
+
+
+def test_loop_decks_run_at_the_step_they_are_given():
+    print("alignment, settling and transistor decks at the bench's step and at a quarter")
+    params = SimpleNamespace(tuning=[(0.6, 900e6), (0.8, 960e6), (1.0, 1020e6)])
+    decks = {
+        "vco": lambda step: pll.vco_deck(FakeBench, "align", SETTING, 0.8, 2e-9, 75e-9, step),
+        "loop": lambda step: pll.loop_deck(FakeBench, "loop", SETTING, FakeTile, "0 1", 50e-9,
+                                           700e-9, pll.LOOP_SAVE, 0.3e-9, 10.2e-9, step),
+        "settle": lambda step: pll.settling_deck(FakeBench, SETTING, params, 3e-6, step),
+    }
+    assert tran_step(decks["vco"](pll.LOOP_STEP)) == (pytest.approx(20.83e-12), 75e-9)
+    assert tran_step(decks["loop"](pll.LOOP_STEP / 4)) == (pytest.approx(5.208e-12), 700e-9)
+    assert tran_step(decks["settle"](pll.SETTLE_STEP / 4)) == (pytest.approx(5e-12), 3e-6)
+    assert tran_step(pll.settling_deck(FakeBench, SETTING, params, 3e-6)) == \
+        (pytest.approx(20e-12), 3e-6)
+    for deck in decks.values():
+        with pytest.raises(ValueError):
+            deck(-pll.LOOP_STEP)
+
+
+def test_tran_line_holds_the_step_and_stop():
+    assert pll.tran_line(20e-12, 3.03125e-6) == ".tran 2e-11 3.03125e-06 0 2e-11"
+    assert pll.LOOP_STEP == pytest.approx(1 / (50 * 960e6))
+    for step, stop in ((0.0, 1e-6), (1e-6, 1e-9), (float("nan"), 1e-6), (1e-12, float("inf"))):
+        with pytest.raises(ValueError):
+            pll.tran_line(step, stop)
+
+
+FAKE_NGSPICE = """#!{python}
+import sys, time
+print("output of", sys.argv[-1])
+print("errors of", sys.argv[-1], file=sys.stderr)
+while time.process_time() < {seconds}:
+    pass
+sys.exit({code})
+"""
+
+
+def fake_ngspice(tmp_path, monkeypatch, seconds, code, tools="tools"):
+    tools = tmp_path / tools
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(FAKE_NGSPICE.format(python=sys.executable, seconds=seconds, code=code))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.end\n")
+    return deck
+
+
+def test_ngspice_run_returns_its_own_cpu_and_log(tmp_path, monkeypatch):
+    print("a run that spends 0.4 s of CPU while the caller waits")
+    from elmwood import spice
+    deck = fake_ngspice(tmp_path, monkeypatch, 0.4, 0)
+    code, log, cpu = spice.run_ngspice(deck)
+    assert code == 0
+    assert log == "output of deck.sp\nerrors of deck.sp\n"
+    assert cpu == pytest.approx(0.4, abs=0.12)
+
+
+def test_ngspice_run_passes_its_exit_code_on(tmp_path, monkeypatch):
+    from elmwood import spice
+    code, log, cpu = spice.run_ngspice(fake_ngspice(tmp_path, monkeypatch, 0.0, 3))
+    assert code == 3
+    assert cpu < 0.2
+    with pytest.raises(FileNotFoundError):
+        spice.run_ngspice(tmp_path / "absent" / "deck.sp")
+
+
+def test_bench_counts_cpu_by_account(tmp_path, monkeypatch, capsys):
+    print("a settling deck of 3 us that spends 0.3 s")
+    from elmwood import spice
+    fake_ngspice(tmp_path, monkeypatch, 0.3, 0)
+    bench = object.__new__(spice.Bench)
+    bench.name, bench.corner, bench.folder = "loop", "slow", tmp_path
+    bench.simulated = dict.fromkeys(spice.ACCOUNTS, 0.0)
+    bench.spent = dict.fromkeys(spice.ACCOUNTS, 0.0)
+    bench.section_name = None
+    bench.lock = threading.Lock()
+    deck = "xcp a charge_pump\nxfilter b loop_filter\n.tran 20p 3u\n"
+    assert bench.simulate("settle", deck) == "output of settle.sp\nerrors of settle.sp\n"
+    assert bench.simulated["settling"] == pytest.approx(3e-6)
+    assert bench.spent["settling"] == pytest.approx(0.3, abs=0.1)
+    assert bench.spent["loop"] == 0.0
+    bench.report_time()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line)
+    assert float(printed["cpu_settling_s"]) == pytest.approx(bench.spent["settling"], rel=1e-5)
+    assert float(printed["sim_settling_ns"]) == pytest.approx(3000)
+    fake_ngspice(tmp_path, monkeypatch, 0.0, 1, tools="failing")
+    with pytest.raises(RuntimeError, match="exit 1"):
+        bench.simulate("settle", deck)
+
+
+def write_log(folder, figures):
+    folder.mkdir()
+    (folder / "command.log").write_text("loop: corner slow\n" + "".join(
+        f"{name} = {value}\n" for name, value in figures.items()) + "loop: done in 9 s\n")
+    return folder
+
+
+STEP_FIGURES = dict(static_offset_ps=49.05, lock_error_ps=51.94, lock_error_transistor_ps=51.94,
+                    settling_static_ps=33.10, lock_error_settling_ps=33.65, dj_pp_ps=23.22,
+                    cpu_s=895)
+
+
+def test_step_compare_judges_the_offsets_within_10_ps(tmp_path):
+    print("quarter-step run 1.1 ps above, then 12 ps below")
+    step = step_compare.figures(write_log(tmp_path / "step", STEP_FIGURES))
+    assert step["static_offset_ps"] == 49.05
+    quarter = dict(step, static_offset_ps=50.15, cpu_s=2214)
+    rows, failing = step_compare.compare(step, quarter)
+    assert failing == []
+    by_name = {row[0]: row for row in rows}
+    assert by_name["static_offset_ps"][3] == pytest.approx(1.1)
+    assert by_name["cpu_s"][3] == pytest.approx(1319)
+    assert not by_name["cpu_s"][4]
+    _, failing = step_compare.compare(step, dict(quarter, static_offset_ps=37.05))
+    assert failing == ["static_offset_ps"]
+    _, failing = step_compare.compare(step, dict(quarter, lock_error_ps=float("nan")))
+    assert failing == ["lock_error_ps"]
+
+
+def test_step_compare_fails_on_missing_or_garbled_runs(tmp_path):
+    with pytest.raises(ValueError):
+        step_compare.figures(tmp_path / "absent")
+    with pytest.raises(ValueError):
+        step_compare.figures(write_log(tmp_path / "garbled", dict(static_offset_ps="4x.1")))
+    step = dict(STEP_FIGURES)
+    del step["settling_static_ps"]
+    _, failing = step_compare.compare(step, STEP_FIGURES)
+    assert failing == ["settling_static_ps"]

@@ -53,7 +53,11 @@ failing item is on the pending list, which is the state of the project today.
 
 `make sim` prints every row's verdict, met or not, and fails only when a bench's simulation fails
 (scripts/bench_status.py reads each bench's log). Longer runs are make targets of their own:
-`make loop-long` (the first loop's whole-transistor run, 1.5 µs after a 1 ns step). `make duty`
+`make loop-long` (the first loop's whole-transistor run, 1.5 µs after a 1 ns step). `make
+loop-fine` runs the loop bench at slow beside the same bench with its alignment, settling and
+transistor runs at a quarter of their step (benches/loop_fine.toml), and scripts/step_compare.py
+fails it when their static offsets or lock errors differ by more than 10 ps
+(doc/failures/loop-static_offset_time_step.md). `make duty`
 (16 mismatch samples at slow) and `make runt` (twelve ratio changes at slow) run those two
 benches of the sign-off configuration alone. `make logic` runs the logic bench and the reset test
 alone, in about two minutes.
@@ -248,8 +252,10 @@ from the loop bench at typical and the model bench at slow, drawn by `make sim` 
 Every bench prints the transistor time it simulated, by kind, and the ngspice CPU it spent, as
 figures: sim_loop_ns (whole loop), sim_tile_ns (tile alone), sim_vco_ns (VCO, divider, detector
 and pump alone), sim_settling_ns (the settling run's detector, pump and filter), sim_noise_ns
-(the noise runs) and cpu_s. The plan's budget is a count of simulated nanoseconds per bench and
-corner, because CPU per ns differs by about two between machines.
+(the noise runs), the ngspice CPU of each kind (cpu_loop_s, cpu_tile_s, cpu_vco_s,
+cpu_settling_s and cpu_noise_s) and the whole ngspice CPU, cpu_s. The plan's budget is a count
+of simulated nanoseconds per bench and corner, because CPU per ns differs by about two between
+machines.
 
 Before this budget work the benches were not counted by a run. The table below counts the decks
 that they wrote, from their run lengths in the code and, for the divider bench at slow, the 44
