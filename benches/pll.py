@@ -784,6 +784,9 @@ def run_loop(bench, divisor=1):
     # tile follows clk960 (doc/failures/loop-fast_settle_margin.md).
     release_by = (LOOP_SPAN - STOP_MARGIN + PHASE_STEP
                   - (CYCLES_LOCKED + CYCLES_STEP - 1 + SETTLE_LEAD) * REF_PERIOD)
+    # The alignment runs at the transistor run's step, because the ring runs 1.2 MHz faster at
+    # slow at a quarter of it, and a preset from another step leaves the window pulling in
+    # (doc/failures/loop-static_offset_time_step.md).
     alignment = vco_alignment(bench, setting, release_by, LOOP_STEP / divisor)
     # The detector, pump and filter settle to a static offset of their own (36 ps at slow,
     # against 0.4 ps from the pump's mismatch alone), and the loop placed elsewhere spent its
@@ -798,9 +801,8 @@ def run_loop(bench, divisor=1):
 
 
 def run_quarter(bench):
-    """The loop bench with every deck of the loop at a quarter of its step: the alignment,
-    the settling run and the transistor run. The alignment must run at the loop's own step,
-    because the ring's frequency depends on the step."""
+    """The loop bench with the alignment, the settling run and the transistor run at a quarter
+    of their step, the reference that the loop bench's offsets are compared with."""
     run_loop(bench, divisor=4)
 
 
