@@ -484,6 +484,20 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - moderate
      - The output slew limited to about 0.4 MHz per 10 µs.
      - Not built yet: the tracking path (signoff/pending, tracking).
+   * - P5
+     - The slow loop run at the bench's 20.8 ps step settled to about 51 ps of static offset,
+       while the same deck at a 5.2 ps step moved from −74 to −26 ps over the same 20 cycles.
+     - minor
+     - None needed in the circuit. The quarter-step deck had kept the preset that the alignment
+       found at 20.8 ps, and the ring runs 0.12% faster at 5.2 ps, so its window showed a pull-in
+       from 1.16 MHz. With the alignment, the settling run and the transistor run all at a
+       quarter of the step, the static offset and the lock error agree with the bench's within
+       1.1 and 0.6 ps, and the settling run's offset within 0.2 ps
+       (doc/failures/loop-static_offset_time_step.md).
+     - `make loop-fine` (outside CI) runs the loop bench at slow beside its quarter-step version
+       and fails when the offsets or lock errors differ by more than 10 ps; runs p5_fine/step and
+       p5_fine/quarter, slow only. The whole loop's own offset (49 ps) still differs from the
+       settling run's (33 ps) by 16 ps at either step.
    * - P6
      - GAIN reached an end of its eight codes at four of six points of the range.
      - minor
