@@ -1,7 +1,7 @@
 # Loop offset at a quarter of the step moved with the ring, not the pump
 
 A run of the loop bench's transistor deck at a 5.2 ps maximum step, against the bench's 20.8 ps,
-looked as if the static offset were not converged in the time step. On this tree at slow, the deck
+looked as if the static offset were not converged in the time step. On the tree of commit d6134c6 (the pump on the ring current, before its second diode) at slow, the deck
 of run p5_base with only its step changed gave a static offset of -45.0 ps over the 20-cycle
 window, moving from -70.8 to -22.1 ps, and a lock error of 70.8 ps (run loop_q_only, schematic).
 Its feedback came 37.5 ps before the reference at the release, where the bench had placed it
