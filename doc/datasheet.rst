@@ -434,7 +434,7 @@ With each process against the opposite passives, 960 MHz lies in band 18 (slow p
 passives) and band 12 (fast process, high passives). The largest step lies between the lowest
 bands, which hold the least capacitance. It exceeds the 5% of the plan at every corner but
 fast, and in the band that BAND picks the step is 4.2% at typical and 5.4% at slow and −40 °C
-(band bench, runs band2). The step stands in signoff/pending (band_step). The VCO takes
+(the band bench that the range bench replaced, runs band2). The step stands in signoff/pending (band_step). The VCO takes
 2.5 to 4.4 mW, over the plan's 2.1 mW, because the larger band array needs more tail current.
 
 At each corner's own process, supply and passives the band chosen at any temperature holds

@@ -52,7 +52,7 @@ signoff/pending. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN
 failing item is on the pending list, which is the state of the project today.
 
 `make sim` prints every row's verdict, met or not, and fails only when a bench's simulation fails
-(scripts/bench_status.py reads each bench's log). Longer runs are make targets of their own:
+(scripts/bench_status.py reads each bench's log). It took 14 minutes on 8 cores (run sim_range). Longer runs are make targets of their own:
 `make loop-long` (the first loop's whole-transistor run, 1.5 µs after a 1 ns step). `make
 loop-fine` runs the loop bench at slow beside the same bench with its alignment, settling and
 transistor runs at a quarter of their step (benches/loop_fine.toml), and scripts/step_compare.py
@@ -159,49 +159,58 @@ free-running cycles have been counted.
 
 ## Results
 
-The figures below come from the sign-off run ci_ring of `.ci/run` on a clean clone of this
+The figures below come from the sign-off run ci_range of `.ci/run` on a clean clone of this
 design (`signoff run signoff/elmwood.toml`, before the last commits, which change only this
-README, the datasheet, the design review and the pending list). "Schematic" means transistor schematics with junction areas and
-estimated wire loads; no block is drawn yet. The model's jitter is an estimate from device noise
-and simulated sensitivities, and the transistor runs are noiseless, so their jitter is
-deterministic jitter only. The model bench measures the tile and the noise only at slow, where
-the ratio_change and jitter rows bind. The band bench runs only at the two crossings, slow at
-−40 °C and fast at 125 °C and 1.71 V, where its rows sit.
+README, the datasheet, the design review, the pending list and the plots). "Schematic" means
+transistor schematics with junction areas and estimated wire loads; no block is drawn yet. The
+model's jitter is an estimate from device noise and simulated sensitivities, and the transistor
+runs are noiseless, so their jitter is deterministic jitter only. The model bench measures the
+tile and the noise only at slow, where the ratio_change and jitter rows bind. The range bench
+runs at every corner at 1.71 and 1.89 V and at −40 and 125 °C, twelve points in all, and the
+table gives the worst of them.
 
 | figure | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
-| loop.lock_error_ps | at most 100 ps | 32.8 | 54.0 | 42.8 | transistor run in lock and settling run, schematic |
-| loop.lock_error_transistor_ps |  | 32.6 | 54.0 | 42.8 | transistor run, 20 cycles in lock, schematic |
-| loop.lock_error_settling_ps |  | 32.8 | 34.1 | 31.7 | settling run, last 20 cycles, behavioural oscillator |
-| loop.settling_static_ps, loop.static_offset_ps |  | 32.6, 30.9 | 33.6, 51.1 | 31.7, 39.7 | reference placed at the first, whole loop settles to the second, schematic |
-| loop.tile_settle_move_ps | at most 5 ps (bench rule) | 0.71 | 0.21 | 2.89 | transistor run, two cycles before the window, schematic |
+| loop.lock_error_ps | at most 100 ps | 33.8 | 52.1 | 32.2 | transistor run in lock and settling run, schematic |
+| loop.lock_error_transistor_ps |  | 33.8 | 52.1 | 32.0 | transistor run, 20 cycles in lock, schematic |
+| loop.lock_error_settling_ps |  | 32.9 | 33.6 | 32.2 | settling run, last 20 cycles, behavioural oscillator |
+| loop.settling_static_ps, loop.static_offset_ps |  | 32.7, 31.7 | 33.1, 49.2 | 32.2, 27.6 | reference placed at the first, whole loop settles to the second, schematic |
+| loop.tile_settle_move_ps | at most 5 ps (bench rule) | 1.07 | 0.17 | 2.92 | transistor run, two cycles before the window, schematic |
 | loop.tile_cycles_window |  | 240 | 240 | 240 | transistor run, tile cycles against clk960 in the window |
 | loop.tile_slips | 0 cycles | 0 | 0 | 0 | transistor run, schematic |
-| loop.tile_walk_ps | at most 20 ps (own row) | 1.77 | 1.89 | 8.92 | transistor run, schematic |
-| loop.dj_pp_ps (drift) | at most 30 ps (slow) | 8.68 (3.71) | 23.7 (-6.55) | 35.4 (-3.45) | transistor run, noiseless, schematic |
-| loop.power_mw | at most 18 mW (typical) | 6.75 | 5.88 | 7.71 | transistor run, schematic |
-| loop.model_error_pct | at most 20% | 6.06 | 8.70 | 8.92 | model against both runs |
+| loop.tile_walk_ps | at most 20 ps (own row) | 2.16 | 1.88 | 8.87 | transistor run, schematic |
+| loop.dj_pp_ps (drift) | at most 30 ps (slow) | 8.96 (3.68) | 23.3 (-6.13) | 36.5 (8.31) | transistor run, noiseless, schematic |
+| loop.power_mw | at most 18 mW (typical) | 6.81 | 5.88 | 7.80 | transistor run, schematic |
+| loop.model_error_pct | at most 20% | 7.41 | 9.09 | 7.20 | model against both runs |
 | loop.tile_slips_after_step |  | 0 | 0 | 0 | transistor run, schematic |
 | loop.switch_overdrive_v |  | 0.926 | 0.909 | 1.06 | tile alone, schematic |
-| gain.phase_margin_deg, gain.bandwidth_mhz | own rows, as the model's | 62.8, 1.31 | 61.6, 1.41 | 61.3, 1.27 | model, gain bench |
-| model.phase_margin_deg | at least 55° | 62.8 | 61.6 | 61.3 | model |
-| model.bandwidth_mhz | 1 to 2 MHz | 1.31 | 1.41 | 1.27 | model |
-| model.band, model.cp_code | band 4 to 27 (own row) | 13 (3) | 6 (1) | 25 (5) | band search and GAIN on transistors |
-| model.vctrl_v | 0.65 to 1.05 V (own row) | 0.837 | 0.802 | 0.848 | tuning curve, schematic |
-| model.vctrl_temp_min_v, model.vctrl_temp_max_v | 0.60 V and 1.10 V (own rows) | 0.732, 0.908 | 0.752, 0.924 | 0.783, 0.905 | the corner's band at −40 and 125 °C, schematic |
-| model.kvco_local_mhz_per_v |  | 301 | 318 | 284 | tuning curve, schematic |
-| model.cold_vctrl_v | 0.60 to 1.10 V (own row) | 0.837 | 0.802 | 0.847 | model cold start |
-| band.band, band.vctrl_v | 4 to 27, 0.65 to 1.05 V (own rows) |  | 6, 0.861 at −40 °C | 23, 0.815 at 125 °C, 1.71 V | band bench at the crossings, schematic |
+| gain.phase_margin_deg, gain.bandwidth_mhz | own rows, as the model's | 62.0, 1.51 | 61.1, 1.47 | 61.4, 1.35 | model, gain bench |
+| model.phase_margin_deg | at least 55° | 62.0 | 61.1 | 61.4 | model |
+| model.bandwidth_mhz | 1 to 2 MHz | 1.51 | 1.47 | 1.35 | model |
+| model.phase_margin_temp_deg | at least 55° (own row) | 62.1 | 62.9 | 62.0 | model, the corner's cp_code at the other temperature end (both at typical) |
+| model.bandwidth_temp_min_mhz, model.bandwidth_temp_max_mhz | 1 to 2 MHz (own rows) | 1.38, 1.47 | 1.27 | 1.33 | model, the corner's cp_code at the other temperature end |
+| model.band, model.cp_code | band 4 to 27, code 1 to 6 (own rows) | 13 (2) | 6 (2) | 25 (1) | band search and GAIN on transistors |
+| model.gain_difference |  | 188 | 183 | 189 | 2048-cycle tap counts on transistors |
+| model.icp_ua |  | 74.5 | 58.6 | 82.7 | pump at the chosen code, schematic |
+| model.vctrl_v | 0.65 to 1.05 V (own row) | 0.837 | 0.802 | 0.846 | tuning curve, schematic |
+| model.vctrl_temp_min_v, model.vctrl_temp_max_v | 0.60 V and 1.10 V (own rows) | 0.732, 0.908 | 0.734, 0.946 | 0.782, 0.905 | the corner's band at −40 and 125 °C, schematic |
+| model.kvco_local_mhz_per_v |  | 301 | 321 | 283 | tuning curve, schematic |
+| model.cold_vctrl_v | 0.60 to 1.10 V (own row) | 0.837 | 0.802 | 0.846 | model cold start |
+| range.band, range.vctrl_v | 4 to 27, 0.65 to 1.05 V (own rows) | 11 to 14, 0.734 to 0.878 | 6 to 9, 0.802 to 0.902 | 22 to 26, 0.784 to 0.922 | range bench at 1.71 and 1.89 V, −40 and 125 °C, schematic |
+| range.vctrl_temp_min_v, range.vctrl_temp_max_v | 0.60 V and 1.10 V (own rows) | 0.628, 1.016 | 0.502, 1.088 | 0.725, 1.005 | the same, the point's band at both temperature ends |
+| range.cp_code | 1 to 6 (own row) | 1 to 3 | 2 to 3 | 1 to 2 | the same |
+| range.phase_margin_deg, range.bandwidth_mhz | own rows | 62.1, 1.36 to 1.47 | 61.0, 1.38 to 1.48 | 61.4, 1.35 to 1.48 | the same, model |
+| range.phase_margin_temp_deg, range.bandwidth_temp_min_mhz to _max_mhz | own rows | 61.3, 1.28 to 1.61 | 59.8, 1.20 to 1.62 | 61.5, 1.33 to 1.45 | the same, model at the other temperature end |
 | model.ratio_change_ns | at most 250 ns (slow) |  | 637 |  | model, Adler parameters from tile transients |
-| model.jitter_rms_ps | at most 12 ps (slow) |  | 44.1 |  | model, estimate from device noise and simulated sensitivities |
+| model.jitter_rms_ps | at most 12 ps (slow) |  | 43.6 |  | model, estimate from device noise and simulated sensitivities |
 | divider.free_min_mhz | at most 480 MHz | 330 | 307 | 401 | tile alone, schematic |
 | divider.free_max_mhz | at least 720 MHz | 857 | 752 | 1019 | tile alone, schematic |
 | divider.lock_codes_4_3 (MHz, shift) | at least 1.5 codes | 11.1 (12.3, 8.65) | 13.7 (9.16, 7.89) | 13.9 (17.0, 10.5) | tile alone, schematic |
 | divider.lock_codes_3_2 (MHz, shift) | at least 1.5 codes | 14.5 (13.6, 8.63) | 16.0 (16.0, 8.28) | 18.4 (16.1, 8.84) | tile alone, schematic |
-| divider.lock_codes_5_3 (MHz, shift) | at least 1.5 codes | 3.21 (3.36, 7.16) | 3.66 (3.14, 8.20) | 14.1 (13.7, 10.3) | tile alone, schematic |
+| divider.lock_codes_5_3 (MHz, shift) | at least 1.5 codes | 3.21 (3.36, 7.16) | 3.66 (3.14, 8.20) | 13.8 (13.4, 10.5) | tile alone, schematic |
 | divider.lock_codes_2 (MHz, shift) | at least 1.5 codes | 22.3 (19.5, 9.41) | 23.0 (17.5, 8.50) | 25.7 (22.8, 11.2) | tile alone, schematic |
 | divider.tie_pp_ps_5_3 |  | 3.78 | 17.9 | 24.8 | tile alone at its 5/3 centre, noiseless, schematic |
-| duty.duty_min_pct, duty.duty_max_pct | 47 to 53% (slow, 16 samples) |  | 48.32 to 51.55 (12 samples; 3, 8, 10 and 15 fail) |  | tile alone at each sample's centred codes, schematic |
+| duty.duty_min_pct, duty.duty_max_pct | 47 to 53% (slow, 16 samples) |  | 48.75 to 51.63 (7 samples; 3, 4, 5, 7, 8, 9, 10, 13 and 14 fail) |  | tile alone at each sample's centred codes, schematic |
 | runt.min_pulse_ps | at least 556 ps (slow) |  | 636.7 (5 of 12 changes end outside their range) |  | tile alone through the twelve changes, schematic |
 | logic.failures | 0 cases | 0 |  |  | logic bench on Icarus around the model, slow corner's parameters |
 | logic.cases | at least 6 cases | 16 |  |  | logic bench |
@@ -209,22 +218,26 @@ the ratio_change and jitter rows bind. The band bench runs only at the two cross
 
 Met at every corner: loop_lock, tile_lock, power, model_agreement, phase_margin, loop_bandwidth,
 dac_span_low and dac_span_high, the four lock_range rows, and the own rows tile_walk, vco_band,
-vctrl_after_band, vctrl_temp_min, vctrl_temp_max, cold_start_lock, cold_start_vctrl, gain_margin
-and gain_bandwidth. The crossing rows band_slow_cold, vctrl_slow_cold, band_fast_hot and
-vctrl_fast_hot are met. no_runt is met at slow (636.7 ps against 556 ps), and
-deterministic_jitter at slow (23.7 ps with -6.6 ps of drift over the 20 cycles in lock). The
-logic rows logic_bench, logic_cases and logic_reset are met. They have no analog corner, and
-signoff lists them under typical. The loop bench counts 240 tile cycles in its 20-cycle window at
-every corner. Spec: 32 of 45 items passed.
+vctrl_after_band, vctrl_temp_min, vctrl_temp_max, gain_code_spare, margin_after_temperature,
+bandwidth_after_temperature_low and _high, cold_start_lock, cold_start_vctrl, gain_margin and
+gain_bandwidth. At the range bench's twelve points range_band, range_vctrl, range_vctrl_temp_max,
+range_gain_code, range_margin, range_bandwidth, range_margin_after_temperature and
+range_bandwidth_after_temperature_low and _high are met. no_runt is met at slow (636.7 ps
+against 556 ps), and deterministic_jitter at slow (23.3 ps with -6.1 ps of drift over the 20
+cycles in lock). The logic rows logic_bench, logic_cases and logic_reset are met. They have no
+analog corner, and signoff lists them under typical. Spec: 41 of 55 items passed.
 
 These miss and stand in signoff/pending with their figures, attempts and reasons:
-centre_shift_5_3 (7.16, 8.20 and 10.3 MHz at typical, slow and fast), jitter (44.1 ps),
-ratio_change (637 ns, from the 5/3 range that the model bench read at slow), and duty_low and
-duty_high, where samples 3, 8 and 10 fail at 4/3 and sample 15 at 3/2, because the calibration
-finds no two codes of the range that straddle the target (design review C10). The bias block's
-new devices changed every mismatch sample's draws, so these are not the samples of the earlier
-sign-off run, where 11 and 13 failed. The other 12 samples give 48.32 to 51.55% over the four
-ratios.
+centre_shift_5_3 (7.16, 8.20 and 10.5 MHz at typical, slow and fast), jitter (43.6 ps),
+ratio_change (637 ns, from the 5/3 range that the model bench read at slow),
+range_vctrl_temp_min (0.502 V at slow, 1.89 V, 125 °C, where band 8 does not hold 960 MHz at
+−40 °C, design review P1), and duty_low and duty_high. In the duty bench samples 3, 5, 7, 8, 10, 13
+and 14 fail at 4/3 and sample 9 at 5/3, because the calibration finds no two codes of the range
+that straddle the target (design review C10), and in sample 4 ngspice stops at the first time
+point of a beat run at ratio 2. The bias block's new devices changed every mismatch sample's
+draws, so these are not the samples of the earlier sign-off run. The other 7 samples give 48.75
+to 51.63% over the four ratios. The range sweep outside CI (`make range`, datasheet, loop across
+the range) adds the points with the opposite passives.
 
 The locking ranges came down from the earlier sign-off run's (7.7 MHz at 5/3 and slow, 9.24 MHz at
 4/3) wherever the earlier run read them early in the tile's start-up: the beat window now opens
@@ -250,7 +263,7 @@ allowed.
 The lock transient at typical (loop bench), the bands of the search and the chosen band's curve,
 and the phase noise by source at slow (model bench) are plotted in doc/plots/ by scripts/plots.py
 from the loop bench at typical and the model bench at slow, drawn by `make sim` on this design
-(run sim_32band, the same benches and code as the sign-off run above).
+(run sim_range, the same benches and code as the sign-off run above).
 
 ![lock transient](doc/plots/lock_transient.png)
 
@@ -281,36 +294,38 @@ code of then (run base_typ, 382.5 ns and 56 s). The CPU column is the sign-off r
 | duty (a sample) | | 1.2 to 2.6 µs | | 600 to 1080 s | the divider bench at slow first, then two 55 ns runs a placement |
 | runt | | 3.25 µs | | about 1440 s | one run through the twelve changes, after the divider bench at slow |
 
-In the sign-off run ci_ring each bench printed these counts and its CPU (schematic, one corner a
-run, eight bench runs at a time on the machine, a second ngspice run inside a bench only on a free
-core):
+In the sign-off run ci_range each bench printed these counts and its CPU (schematic, one corner
+a run, eight bench runs at a time on the machine, a second ngspice run inside a bench only on a
+free core):
 
 | bench | corner | whole loop | tile alone | VCO and divider | settling run | noise runs | CPU | plan's count |
 |---|---|---|---|---|---|---|---|---|
 | gain | fast |  |  | 274 ns |  |  | 42 s | VCO and divider 600 ns |
-| gain | slow |  |  | 281 ns |  |  | 32 s | VCO and divider 600 ns |
-| gain | typical |  |  | 249 ns |  |  | 29 s | VCO and divider 600 ns |
-| band | slow, −40 °C |  |  | 240 ns |  |  | 29 s | VCO and divider 300 ns |
-| band | fast, 125 °C, 1.71 V |  |  | 233 ns |  |  | 26 s | VCO and divider 300 ns |
-| model | fast |  |  | 466 ns |  |  | 73 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
-| model | slow |  | 1295 ns | 473 ns |  | 443 ns | 409 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
-| model | typical |  |  | 442 ns |  |  | 55 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
-| loop | fast | 699 ns | 526 ns | 424 ns | 3031 ns |  | 781 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
-| loop | slow | 699 ns | 500 ns | 506 ns | 3031 ns |  | 672 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
-| loop | typical | 699 ns | 500 ns | 399 ns | 3031 ns |  | 699 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
-| divider | fast |  | 2695 ns |  |  |  | 601 s | tile 2.5 µs |
-| divider | slow |  | 2462 ns |  |  |  | 490 s | tile 2.5 µs |
-| divider | typical |  | 2521 ns |  |  |  | 523 s | tile 2.5 µs |
-| runt | slow |  | 4500 ns |  |  |  | 839 s | tile 4.5 µs |
-| duty (16 samples; 3, 8, 10 and 15 fail) | slow | | 1814 to 1986 ns a passing sample | | | | 358 to 388 s a passing sample | tile 0.9 µs a sample |
+| gain | slow |  |  | 280 ns |  |  | 34 s | VCO and divider 600 ns |
+| gain | typical |  |  | 249 ns |  |  | 33 s | VCO and divider 600 ns |
+| range | twelve points |  |  | 304 to 337 ns a point |  |  | 42 to 58 s a point | VCO and divider 300 ns (crossing rows) |
+| model | fast |  |  | 370 ns |  |  | 60 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
+| model | slow |  | 1295 ns | 376 ns |  | 443 ns | 456 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
+| model | typical |  |  | 442 ns |  |  | 64 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
+| loop | fast | 699 ns | 526 ns | 424 ns | 3031 ns |  | 1014 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
+| loop | slow | 699 ns | 500 ns | 430 ns | 3031 ns |  | 866 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
+| loop | typical | 699 ns | 500 ns | 399 ns | 3031 ns |  | 884 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
+| divider | fast |  | 2695 ns |  |  |  | 700 s | tile 2.5 µs |
+| divider | slow |  | 2462 ns |  |  |  | 565 s | tile 2.5 µs |
+| divider | typical |  | 2521 ns |  |  |  | 602 s | tile 2.5 µs |
+| runt | slow |  | 4500 ns |  |  |  | 915 s | tile 4.5 µs |
+| duty (16 samples; 9 fail) | slow | | 1875 to 1963 ns a passing sample | | | | 421 to 452 s a passing sample | tile 0.9 µs a sample |
 
-On 8 cores the whole `.ci/run` took 1670 s (28 minutes), with nothing else running on the
-machine: 1586 s for the specification check and 71 s for the three planted faults. The earlier
-sign-off run, on the sixteen-band VCO, took 2688 s, and its benches took about 1.6 to 1.9 times
-the CPU for the same counts of tile and loop time (the loop bench 1132 to 1282 s against 672 to
-781 s), so the machine ran faster in this run. The 32-band search costs the loop and model
-benches more VCO time: the loop bench's VCO and divider runs are now 399 to 506 ns against the
-plan's 300 (cpu_budget in signoff/pending).
+On 8 cores the whole `.ci/run` took 1720 s (29 minutes), with nothing else running on the
+machine: 1624 s for the specification check and 82 s for the three planted faults. The range
+bench's twelve runs take about 9 minutes of CPU. The model bench at slow and fast no longer runs
+the ring at its own temperature end, where the tuning curve through the taps serves, so it
+spends about 100 ns less VCO time there than in the sign-off run ci_ring. The sign-off run
+ci_ring took 1670 s, before the range bench, the margins after a temperature change and the
+pump's move to the ring current, and its loop bench took 672 to 781 s of CPU against 866 to 1014 s here for
+the same decks, so the machine ran slower in this run. The loop bench's VCO and divider runs
+are 399 to 430 ns against the plan's 300, and the range bench spends 304 to 337 ns a point
+against the 300 ns that the plan counts for a crossing row (cpu_budget in signoff/pending).
 
 The budget work before the earlier run had cut CI from 7398 s to 2688 s. Most of that gain was
 CPU per simulated nanosecond, not fewer nanoseconds. Each bench used to
@@ -328,12 +343,12 @@ alone for 2577 s of CPU.
 The duty bench is still about twice its count: each sample runs four calibrations, each with
 its free-running runs and a 205 ns beat run, and four duty runs of 2 Adler time constants and
 24 cycles. The divider bench is over its count at typical and fast by 21 and 195 ns, and the
-loop bench's VCO and divider runs by 99 to 206 ns. signoff/pending keeps them as cpu_budget.
-The faults all failed their rows: the C1 fault gave a phase margin of 22.2 to 31.7° and the pump
-fault a bandwidth of 0.52 to 0.79 MHz on the gain bench at three corners, and the calibration
+loop bench's VCO and divider runs by 99 to 130 ns. signoff/pending keeps them as cpu_budget.
+The faults all failed their rows: the C1 fault gave a phase margin of 22.8 to 32.0° and the pump
+fault a bandwidth of 0.54 to 0.66 MHz on the gain bench at three corners, and the calibration
 storing the lower edge of the locking range failed 4 of the logic bench's 16 cases. The verdict
-was SIGNOFF OPEN, with 32 of the 45 specification items met. `make sim` was run on this design
-(run sim_32band) and drew the plots above.
+was SIGNOFF OPEN, with 41 of the 55 specification items met. `make sim` was run on this design
+(run sim_range) and drew the plots above.
 
 The first loop's whole-transistor run (`make loop-long`, 1.5 µs after a 1 ns step) was not rerun
 on the repaired circuits. On the first design it gave a lock error of 34.9, 64.0 and 34.7 ps at
