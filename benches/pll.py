@@ -827,6 +827,28 @@ def margins(icp, r, c1, c2, gain):
     return loop_model.loop_margins(icp, r, c1, c2, gain, n=blocks.DIVIDE, f_ref=blocks.REF_HZ)
 
 
+def measured_margins(bench, cp_code, vctrl, gain, temp=None, name=""):
+    """The pump at cp_code and vctrl and the filter, measured at the header's temperature or at
+    `temp`, and the model's bandwidth and margin with them at the ring's gain. The figures carry
+    `name` after their first word."""
+    icp_up, icp_down = blocks.pump_currents(bench, cp_code, vctrl, temp=temp)
+    r, c1, c2 = blocks.filter_values(bench, temp=temp)
+    icp = (icp_up + icp_down) / 2
+    bandwidth, margin = margins(icp, r, c1, c2, gain)
+    at = "" if temp is None else f" at {temp:g} C"
+    bench.say(f"cp_code {cp_code}{at}, {vctrl:.4f} V: pump {icp_up * 1e6:.2f} / "
+              f"{icp_down * 1e6:.2f} uA, R {r / 1e3:.3f} kohm, C1 {c1 * 1e12:.2f} pF, "
+              f"C2 {c2 * 1e12:.3f} pF, Kvco {gain / 1e6:.1f} MHz/V: bandwidth "
+              f"{bandwidth / 1e6:.3f} MHz, phase margin {margin:.1f} deg")
+    suffix = f"_{name}" if name else ""
+    figure(f"kvco_local{suffix}_mhz_per_v", gain / 1e6)
+    figure(f"icp{suffix}_ua", icp * 1e6)
+    figure(f"filter_r{suffix}_kohm", r / 1e3)
+    figure(f"bandwidth{suffix}_mhz", bandwidth / 1e6)
+    figure(f"phase_margin{suffix}_deg", margin)
+    return bandwidth, margin
+
+
 def loop_gain(bench):
     """Band, gain and loop components on transistors, and the model's bandwidth and phase
     margin with the sampling delay."""
@@ -852,18 +874,8 @@ def run_range(bench):
     project's rows at the points of the range that are not corners. The detector's reset time
     does not enter the margins, so it is not measured here."""
     setting = pll_setting(bench)
-    icp_up, icp_down = blocks.pump_currents(bench, setting["cp_code"], setting["vctrl"])
-    r, c1, c2 = blocks.filter_values(bench)
     gain = local_gain(setting["taps"], setting["curve"], setting["vctrl"])
-    bandwidth, margin = margins((icp_up + icp_down) / 2, r, c1, c2, gain)
-    bench.say(f"pump {icp_up * 1e6:.2f} / {icp_down * 1e6:.2f} uA, R {r / 1e3:.3f} kohm, "
-              f"C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, Kvco {gain / 1e6:.1f} MHz/V: "
-              f"bandwidth {bandwidth / 1e6:.3f} MHz, phase margin {margin:.1f} deg")
-    figure("icp_ua", (icp_up + icp_down) / 2 * 1e6)
-    figure("filter_r_kohm", r / 1e3)
-    figure("kvco_local_mhz_per_v", gain / 1e6)
-    figure("bandwidth_mhz", bandwidth / 1e6)
-    figure("phase_margin_deg", margin)
+    measured_margins(bench, setting["cp_code"], setting["vctrl"], gain)
     curves = vctrl_over_temperature(bench, setting)
     margins_after_temperature(bench, setting, curves)
     spent = bench.simulated["vco"]
@@ -964,19 +976,7 @@ def margins_after_temperature(bench, setting, curves):
         if len(voltages) != 3:
             raise RuntimeError(f"the curve at {temp} C lacks the window ends and the middle tap")
         gain = local_gain(voltages, curve, vctrl)
-        icp_up, icp_down = blocks.pump_currents(bench, setting["cp_code"], vctrl, temp=temp)
-        r, c1, c2 = blocks.filter_values(bench, temp=temp)
-        icp = (icp_up + icp_down) / 2
-        bandwidth, margin = margins(icp, r, c1, c2, gain)
-        bench.say(f"band {setting['band']}, cp_code {setting['cp_code']} at {temp} C: "
-                  f"{vctrl:.4f} V, Kvco {gain / 1e6:.1f} MHz/V, pump {icp * 1e6:.2f} uA, "
-                  f"R {r / 1e3:.3f} kohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF: "
-                  f"bandwidth {bandwidth / 1e6:.3f} MHz, phase margin {margin:.1f} deg")
-        figure(f"kvco_local_{name}_mhz_per_v", gain / 1e6)
-        figure(f"icp_{name}_ua", icp * 1e6)
-        figure(f"filter_r_{name}_kohm", r / 1e3)
-        figure(f"bandwidth_{name}_mhz", bandwidth / 1e6)
-        figure(f"phase_margin_{name}_deg", margin)
+        bandwidth, margin = measured_margins(bench, setting["cp_code"], vctrl, gain, temp, name)
         found.append((margin, bandwidth))
     if not found:
         bench.say("no other end of the temperature range locks at 960 MHz in this band")
