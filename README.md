@@ -317,7 +317,9 @@ free core):
 | duty (16 samples; 9 fail) | slow | | 1875 to 1963 ns a passing sample | | | | 421 to 452 s a passing sample | tile 0.9 µs a sample |
 
 On 8 cores the whole `.ci/run` took 1720 s (29 minutes), with nothing else running on the
-machine: 1624 s for the specification check and 82 s for the three planted faults. The range
+machine: 1624 s for the specification check and 82 s for the three planted faults. A second
+run after the range bench's pump and filter measurement was gathered into one function (run
+ci_range2) gave every one of the 55 items the same figure and took 1892 s. The range
 bench's twelve runs take about 9 minutes of CPU. The model bench at slow and fast no longer runs
 the ring at its own temperature end, where the tuning curve through the taps serves, so it
 spends about 100 ns less VCO time there than in the sign-off run ci_ring. The sign-off run
