@@ -260,7 +260,7 @@ def runt_deck(bench, settings, first, order, title):
         lines.append(f"r{name} {name}_src {name} 200")
     dac = " ".join(f"dac{bit}" for bit in range(8))
     lines += [
-        f"xtile0 clk960 {dac} rng0 rng1 {bits(blocks.INJ_STR, 2)} one one zero ibtile0 ibtbuf0 "
+        f"xtile0 clk960 {dac} rng0 rng1 {bits(blocks.INJ_STR, 2)} one one zero zero ibtile0 ibtbuf0 "
         "clki0 clkq0 cal0 vdd 0 tile_top",
         "cloadi0 clki0 0 20f",
         "cloadq0 clkq0 0 20f",

@@ -331,7 +331,7 @@ def loop_deck(bench, title, setting, tile, reference, release, stop, save, kick,
         f"vinj injsrc 0 pwl(0 0 {enable:.12g} 0 {enable + 100e-12:.12g} {{vdd}})",
         "rinj injsrc inj 200",
         f"xtile clk960 {bits(tile.centre_code, 8)} {bits(tile.range_code, 2)} "
-        f"{bits(blocks.INJ_STR, 2)} inj one zero ibtile ibtbuf clki clkq calclk vdd 0 tile_top",
+        f"{bits(blocks.INJ_STR, 2)} inj one zero zero ibtile ibtbuf clki clkq calclk vdd 0 tile_top",
         "cloadi clki 0 20f",
         "cloadq clkq 0 20f",
         f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xfilter.{FILTER_C1})={vctrl:.6f} "

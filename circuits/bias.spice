@@ -28,7 +28,7 @@ xp_ring_sense rk rz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64
 xn_ring_sink rk ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 1.2 uA from the core, pulls rk low while the ring current is dead
 xp_ring_kick ry rk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lifts ry while rk is low
 
-* ring current for the pump and the taps
+* ring current for the pump, the taps and the tile
 * A second diode carries them, because two more gates on rx made the Vgs loop ring at about
 * 8 MHz for 4 us after start-up.
 xp_ring_out rc rz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 15/16 of xp_ring_mirror, whose drain sits about 0.3 V higher
@@ -39,7 +39,7 @@ xn_vco ib_vco rx vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=9
 xn_cp ib_cp rc vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; copy of xn_ring_out, pump unit 59.5 uA at typical
 xn_flt ib_flt rc vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; copy of xn_ring_out, the taps' I_g
 xn_cml ib_cml ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
-xn_tile ib_tile ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
+xn_tile ib_tile rc vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; copy of xn_ring_out, the tile DAC's reference
 xn_tbuf ib_tbuf ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
 
 * wire load estimates

@@ -38,10 +38,10 @@ xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4
 .ends tile_divider_nand3
 
 .subckt tile_divider_switch s d gate vdd
-xp d gate s vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum, carries at most 4 uA
+xp d gate s vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; lvt, so that four in series leave the cascode 0.2 V at ss and -40 C
 .ends tile_divider_switch
 
-.subckt tile_divider clk960 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 range0 range1 inj_str0 inj_str1 inj_en ib ip in qp qn vdd vss
+.subckt tile_divider clk960 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 range0 range1 inj_str0 inj_str1 inj_en settle ib ip in qp qn vdd vss
 
 * Form the quadrature ring
 xstage_i qn qp ip in tail_i vdd vss tile_divider_stage
@@ -51,94 +51,175 @@ xc_in in vss sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 ; matches xc_ip
 xc_qp qp vss sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 ; matches xc_ip
 xc_qn qn vss sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 ; matches xc_ip
 
-* Mirror the bias into the DAC
-xp_ref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 40 units of 0.25 uA take the 10 uA bias
-xp_base sum ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=240 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; base of 240 units holds the step near 1 MHz and code 0 above the start-up current
+* Mirror the ring current into the DAC
+* The units' gate sits behind a 1 kHz filter, because the locked ring turns slow noise on its current into flat phase noise. The switch
+* across the resistor is closed from reset until calibration starts, so that the gate settles in about a microsecond.
+xp_ref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 40 units of 0.25 uA take the 10 uA ring current
+xr_ref ib ib_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=2000 ; about 15 Mohm with the units' gates puts the corner under 1 kHz
+xinv_settle settle settle_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
+xn_settle ib settle ib_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long enough to keep its charge on opening small
+xp_settle ib settle_b ib_f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matches xn_settle, so their charges cancel
+xp_base base ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=240 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; base of 240 units holds the step near 1 MHz and code 0 above the start-up current
+xq_base sum ib base vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=240 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt cascode on the unfiltered gate leaves the units 0.4 V, so a range change does not move their drains
 
-* Switch the binary LSBs
+* Steer the binary LSBs
+* Every cell is cascoded and steers its current into the sum or into vss, so no code change moves a unit drain or kicks the filtered gate.
 xinv_bit0 dac0 bit0_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
 xinv_bit1 dac1 bit1_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
 xinv_bit2 dac2 bit2_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
 xinv_bit3 dac3 bit3_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xp_cell0 cell0 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit, 8 um2 so that 15 units and a segment differ by under a third of a unit at 3 sigma
-xp_cell1 cell1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units
-xp_cell2 cell2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four units
-xp_cell3 cell3 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; eight units
-xsw0 cell0 sum bit0_b vdd tile_divider_switch
-xsw1 cell1 sum bit1_b vdd tile_divider_switch
-xsw2 cell2 sum bit2_b vdd tile_divider_switch
-xsw3 cell3 sum bit3_b vdd tile_divider_switch
+xp_cell0 cell0 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit, 8 um2 so that 15 units and a segment differ by under a third of a unit at 3 sigma
+xq_cell0 cas0 ib cell0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xsw0 cas0 sum bit0_b vdd tile_divider_switch
+xdump0 cas0 vss dac0 vdd tile_divider_switch
+xp_cell1 cell1 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units
+xq_cell1 cas1 ib cell1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xsw1 cas1 sum bit1_b vdd tile_divider_switch
+xdump1 cas1 vss dac1 vdd tile_divider_switch
+xp_cell2 cell2 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four units
+xq_cell2 cas2 ib cell2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xsw2 cas2 sum bit2_b vdd tile_divider_switch
+xdump2 cas2 vss dac2 vdd tile_divider_switch
+xp_cell3 cell3 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; eight units
+xq_cell3 cas3 ib cell3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xsw3 cas3 sum bit3_b vdd tile_divider_switch
+xdump3 cas3 vss dac3 vdd tile_divider_switch
 
-* Switch the thermometer segments
-* Segment k carries 16 units and conducts when dac[7:4] is k or more. Its switches form the decode directly, so no segment turns off as the code rises.
+* Steer the thermometer segments
+* Segment k carries 16 units and goes to the sum when dac[7:4] is k or more. Its switches form the decode directly, and the dump
+* network is the dual of the sum network on the true bits.
 xinv_bit4 dac4 bit4_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
 xinv_bit5 dac5 bit5_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
 xinv_bit6 dac6 bit6_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
 xinv_bit7 dac7 bit7_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xp_seg1 seg1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xs1a seg1 sum bit7_b vdd tile_divider_switch
-xs1b seg1 sum bit6_b vdd tile_divider_switch
-xs1c seg1 sum bit5_b vdd tile_divider_switch
-xs1d seg1 sum bit4_b vdd tile_divider_switch
-xp_seg2 seg2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xs2a seg2 sum bit7_b vdd tile_divider_switch
-xs2b seg2 sum bit6_b vdd tile_divider_switch
-xs2c seg2 sum bit5_b vdd tile_divider_switch
-xp_seg3 seg3 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xs3a seg3 sum bit7_b vdd tile_divider_switch
-xs3b seg3 sum bit6_b vdd tile_divider_switch
-xs3c seg3 s3c bit5_b vdd tile_divider_switch
-xs3d s3c sum bit4_b vdd tile_divider_switch
-xp_seg4 seg4 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xs4a seg4 sum bit7_b vdd tile_divider_switch
-xs4b seg4 sum bit6_b vdd tile_divider_switch
-xp_seg5 seg5 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xs5a seg5 sum bit7_b vdd tile_divider_switch
-xs5b seg5 s5b bit6_b vdd tile_divider_switch
-xs5c s5b sum bit5_b vdd tile_divider_switch
-xs5d s5b sum bit4_b vdd tile_divider_switch
-xp_seg6 seg6 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xs6a seg6 sum bit7_b vdd tile_divider_switch
-xs6b seg6 s6b bit6_b vdd tile_divider_switch
-xs6c s6b sum bit5_b vdd tile_divider_switch
-xp_seg7 seg7 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xs7a seg7 sum bit7_b vdd tile_divider_switch
-xs7b seg7 s7b bit6_b vdd tile_divider_switch
-xs7c s7b s7c bit5_b vdd tile_divider_switch
-xs7d s7c sum bit4_b vdd tile_divider_switch
-xp_seg8 seg8 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xs8a seg8 sum bit7_b vdd tile_divider_switch
-xp_seg9 seg9 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xs9a seg9 s9a bit7_b vdd tile_divider_switch
+xp_seg1 seg1 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xq_seg1 cseg1 ib seg1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xs1a cseg1 sum bit7_b vdd tile_divider_switch
+xs1b cseg1 sum bit6_b vdd tile_divider_switch
+xs1c cseg1 sum bit5_b vdd tile_divider_switch
+xs1d cseg1 sum bit4_b vdd tile_divider_switch
+xd1a cseg1 d1a dac7 vdd tile_divider_switch
+xd1b d1a d1b dac6 vdd tile_divider_switch
+xd1c d1b d1c2 dac5 vdd tile_divider_switch
+xd1d d1c2 vss dac4 vdd tile_divider_switch
+xp_seg2 seg2 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xq_seg2 cseg2 ib seg2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xs2a cseg2 sum bit7_b vdd tile_divider_switch
+xs2b cseg2 sum bit6_b vdd tile_divider_switch
+xs2c cseg2 sum bit5_b vdd tile_divider_switch
+xd2a cseg2 d2a dac7 vdd tile_divider_switch
+xd2b d2a d2b dac6 vdd tile_divider_switch
+xd2c d2b vss dac5 vdd tile_divider_switch
+xp_seg3 seg3 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xq_seg3 cseg3 ib seg3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xs3a cseg3 sum bit7_b vdd tile_divider_switch
+xs3b cseg3 sum bit6_b vdd tile_divider_switch
+xs3c cseg3 s3a bit5_b vdd tile_divider_switch
+xs3d s3a sum bit4_b vdd tile_divider_switch
+xd3a cseg3 d3a dac7 vdd tile_divider_switch
+xd3b d3a d3b dac6 vdd tile_divider_switch
+xd3c d3b vss dac5 vdd tile_divider_switch
+xd3d d3b vss dac4 vdd tile_divider_switch
+xp_seg4 seg4 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xq_seg4 cseg4 ib seg4 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xs4a cseg4 sum bit7_b vdd tile_divider_switch
+xs4b cseg4 sum bit6_b vdd tile_divider_switch
+xd4a cseg4 d4a dac7 vdd tile_divider_switch
+xd4b d4a vss dac6 vdd tile_divider_switch
+xp_seg5 seg5 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xq_seg5 cseg5 ib seg5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xs5a cseg5 sum bit7_b vdd tile_divider_switch
+xs5b cseg5 s5a bit6_b vdd tile_divider_switch
+xs5c s5a sum bit5_b vdd tile_divider_switch
+xs5d s5a sum bit4_b vdd tile_divider_switch
+xd5a cseg5 d5a dac7 vdd tile_divider_switch
+xd5b d5a vss dac6 vdd tile_divider_switch
+xd5c d5a d5b dac5 vdd tile_divider_switch
+xd5d d5b vss dac4 vdd tile_divider_switch
+xp_seg6 seg6 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xq_seg6 cseg6 ib seg6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xs6a cseg6 sum bit7_b vdd tile_divider_switch
+xs6b cseg6 s6a bit6_b vdd tile_divider_switch
+xs6c s6a sum bit5_b vdd tile_divider_switch
+xd6a cseg6 d6a dac7 vdd tile_divider_switch
+xd6b d6a vss dac6 vdd tile_divider_switch
+xd6c d6a vss dac5 vdd tile_divider_switch
+xp_seg7 seg7 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xq_seg7 cseg7 ib seg7 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xs7a cseg7 sum bit7_b vdd tile_divider_switch
+xs7b cseg7 s7a bit6_b vdd tile_divider_switch
+xs7c s7a s7b bit5_b vdd tile_divider_switch
+xs7d s7b sum bit4_b vdd tile_divider_switch
+xd7a cseg7 d7a dac7 vdd tile_divider_switch
+xd7b d7a vss dac6 vdd tile_divider_switch
+xd7c d7a vss dac5 vdd tile_divider_switch
+xd7d d7a vss dac4 vdd tile_divider_switch
+xp_seg8 seg8 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xq_seg8 cseg8 ib seg8 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xs8a cseg8 sum bit7_b vdd tile_divider_switch
+xd8a cseg8 vss dac7 vdd tile_divider_switch
+xp_seg9 seg9 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xq_seg9 cseg9 ib seg9 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xs9a cseg9 s9a bit7_b vdd tile_divider_switch
 xs9b s9a sum bit6_b vdd tile_divider_switch
 xs9c s9a sum bit5_b vdd tile_divider_switch
 xs9d s9a sum bit4_b vdd tile_divider_switch
-xp_seg10 seg10 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xs10a seg10 s10a bit7_b vdd tile_divider_switch
+xd9a cseg9 vss dac7 vdd tile_divider_switch
+xd9b cseg9 d9a dac6 vdd tile_divider_switch
+xd9c d9a d9b dac5 vdd tile_divider_switch
+xd9d d9b vss dac4 vdd tile_divider_switch
+xp_seg10 seg10 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xq_seg10 cseg10 ib seg10 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xs10a cseg10 s10a bit7_b vdd tile_divider_switch
 xs10b s10a sum bit6_b vdd tile_divider_switch
 xs10c s10a sum bit5_b vdd tile_divider_switch
-xp_seg11 seg11 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xs11a seg11 s11a bit7_b vdd tile_divider_switch
+xd10a cseg10 vss dac7 vdd tile_divider_switch
+xd10b cseg10 d10a dac6 vdd tile_divider_switch
+xd10c d10a vss dac5 vdd tile_divider_switch
+xp_seg11 seg11 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xq_seg11 cseg11 ib seg11 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xs11a cseg11 s11a bit7_b vdd tile_divider_switch
 xs11b s11a sum bit6_b vdd tile_divider_switch
-xs11c s11a s11c bit5_b vdd tile_divider_switch
-xs11d s11c sum bit4_b vdd tile_divider_switch
-xp_seg12 seg12 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xs12a seg12 s12a bit7_b vdd tile_divider_switch
+xs11c s11a s11b bit5_b vdd tile_divider_switch
+xs11d s11b sum bit4_b vdd tile_divider_switch
+xd11a cseg11 vss dac7 vdd tile_divider_switch
+xd11b cseg11 d11a dac6 vdd tile_divider_switch
+xd11c d11a vss dac5 vdd tile_divider_switch
+xd11d d11a vss dac4 vdd tile_divider_switch
+xp_seg12 seg12 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xq_seg12 cseg12 ib seg12 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xs12a cseg12 s12a bit7_b vdd tile_divider_switch
 xs12b s12a sum bit6_b vdd tile_divider_switch
-xp_seg13 seg13 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xs13a seg13 s13a bit7_b vdd tile_divider_switch
+xd12a cseg12 vss dac7 vdd tile_divider_switch
+xd12b cseg12 vss dac6 vdd tile_divider_switch
+xp_seg13 seg13 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xq_seg13 cseg13 ib seg13 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xs13a cseg13 s13a bit7_b vdd tile_divider_switch
 xs13b s13a s13b bit6_b vdd tile_divider_switch
 xs13c s13b sum bit5_b vdd tile_divider_switch
 xs13d s13b sum bit4_b vdd tile_divider_switch
-xp_seg14 seg14 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xs14a seg14 s14a bit7_b vdd tile_divider_switch
+xd13a cseg13 vss dac7 vdd tile_divider_switch
+xd13b cseg13 vss dac6 vdd tile_divider_switch
+xd13c cseg13 d13a dac5 vdd tile_divider_switch
+xd13d d13a vss dac4 vdd tile_divider_switch
+xp_seg14 seg14 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xq_seg14 cseg14 ib seg14 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xs14a cseg14 s14a bit7_b vdd tile_divider_switch
 xs14b s14a s14b bit6_b vdd tile_divider_switch
 xs14c s14b sum bit5_b vdd tile_divider_switch
-xp_seg15 seg15 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xs15a seg15 s15a bit7_b vdd tile_divider_switch
+xd14a cseg14 vss dac7 vdd tile_divider_switch
+xd14b cseg14 vss dac6 vdd tile_divider_switch
+xd14c cseg14 vss dac5 vdd tile_divider_switch
+xp_seg15 seg15 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
+xq_seg15 cseg15 ib seg15 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xs15a cseg15 s15a bit7_b vdd tile_divider_switch
 xs15b s15a s15b bit6_b vdd tile_divider_switch
-xs15c s15b s15c bit5_b vdd tile_divider_switch
-xs15d s15c sum bit4_b vdd tile_divider_switch
+xs15c s15b s15c2 bit5_b vdd tile_divider_switch
+xs15d s15c2 sum bit4_b vdd tile_divider_switch
+xd15a cseg15 vss dac7 vdd tile_divider_switch
+xd15b cseg15 vss dac6 vdd tile_divider_switch
+xd15c cseg15 vss dac5 vdd tile_divider_switch
+xd15d cseg15 vss dac4 vdd tile_divider_switch
 
 * Scale the DAC by range
 * range[1:0] sets the sum diode to 15, 11, 8 or 6 fingers against 16 in each tail, so the ranges step by about 1.35 in current. Scaling the whole DAC keeps the relative step the same in every range, and the ring capacitance stays fixed because a switched capacitor on the ring nodes stopped the ring.
@@ -154,9 +235,9 @@ xn_sum_c sum_c sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=4 ad=0.58 as=0.58
 xn_sw_c sum diode_c sum_c vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drop under 10 mV
 
 * Filter the tail gates
-* A code or range change then ramps the tail current over about 5 ns, so that the ring's swing keeps up. A step made the ring run near 900 MHz for 3 ns after a change to 4/3 and cut a 490 ps pulse.
-xr_gate sum tail_gate vss sky130_fd_pr__res_high_po w=1.41 l=8.4 ; 2 kohm, wide for low 1/f
-xc_gate tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 ; 2.5 pF, 5 ns with xr_gate, inside the 20 ns that the ratio change allows the DAC
+* A code or range change then ramps the tail current over about 3 ns, so that the ring's swing keeps up. A step made the ring run near 900 MHz for 3 ns after a change to 4/3 and cut a 490 ps pulse.
+xr_gate sum tail_gate vss sky130_fd_pr__res_high_po w=1.41 l=2.1 ; 500 ohm, wide for low 1/f
+xc_gate tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 0.65 pF, about 2 ns with xr_gate and the sum diode, settled to 0.25 code within the 20 ns that the ratio change allows the DAC
 
 * Mirror the DAC into the tails
 xn_tail_i tail_i tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 64 uA at range 0 code 0 for a sure start, 330 uA at the top
@@ -209,6 +290,7 @@ cw_in in vss 4f ; wire load estimate
 cw_qp qp vss 4f ; wire load estimate
 cw_qn qn vss 4f ; wire load estimate
 cw_ib ib vss 5f ; wire load estimate
+cw_ib_f ib_f vss 5f ; wire load estimate
 cw_sum sum vss 5f ; wire load estimate
 cw_tail_gate tail_gate vss 5f ; wire load estimate
 cw_window window vss 3f ; wire load estimate
@@ -268,15 +350,10 @@ cw_seg12 seg12 vss 1f ; wire load estimate
 cw_seg13 seg13 vss 1f ; wire load estimate
 cw_seg14 seg14 vss 1f ; wire load estimate
 cw_seg15 seg15 vss 1f ; wire load estimate
-cw_s3c s3c vss 1f ; wire load estimate
-cw_s5b s5b vss 1f ; wire load estimate
-cw_s6b s6b vss 1f ; wire load estimate
 cw_s7b s7b vss 1f ; wire load estimate
-cw_s7c s7c vss 1f ; wire load estimate
 cw_s9a s9a vss 1f ; wire load estimate
 cw_s10a s10a vss 1f ; wire load estimate
 cw_s11a s11a vss 1f ; wire load estimate
-cw_s11c s11c vss 1f ; wire load estimate
 cw_s12a s12a vss 1f ; wire load estimate
 cw_s13a s13a vss 1f ; wire load estimate
 cw_s13b s13b vss 1f ; wire load estimate
@@ -284,5 +361,48 @@ cw_s14a s14a vss 1f ; wire load estimate
 cw_s14b s14b vss 1f ; wire load estimate
 cw_s15a s15a vss 1f ; wire load estimate
 cw_s15b s15b vss 1f ; wire load estimate
-cw_s15c s15c vss 1f ; wire load estimate
+cw_base base vss 1f ; wire load estimate
+cw_cas0 cas0 vss 1f ; wire load estimate
+cw_cas1 cas1 vss 1f ; wire load estimate
+cw_cas2 cas2 vss 1f ; wire load estimate
+cw_cas3 cas3 vss 1f ; wire load estimate
+cw_cseg1 cseg1 vss 1f ; wire load estimate
+cw_cseg10 cseg10 vss 1f ; wire load estimate
+cw_cseg11 cseg11 vss 1f ; wire load estimate
+cw_cseg12 cseg12 vss 1f ; wire load estimate
+cw_cseg13 cseg13 vss 1f ; wire load estimate
+cw_cseg14 cseg14 vss 1f ; wire load estimate
+cw_cseg15 cseg15 vss 1f ; wire load estimate
+cw_cseg2 cseg2 vss 1f ; wire load estimate
+cw_cseg3 cseg3 vss 1f ; wire load estimate
+cw_cseg4 cseg4 vss 1f ; wire load estimate
+cw_cseg5 cseg5 vss 1f ; wire load estimate
+cw_cseg6 cseg6 vss 1f ; wire load estimate
+cw_cseg7 cseg7 vss 1f ; wire load estimate
+cw_cseg8 cseg8 vss 1f ; wire load estimate
+cw_cseg9 cseg9 vss 1f ; wire load estimate
+cw_d10a d10a vss 1f ; wire load estimate
+cw_d11a d11a vss 1f ; wire load estimate
+cw_d13a d13a vss 1f ; wire load estimate
+cw_d1a d1a vss 1f ; wire load estimate
+cw_d1b d1b vss 1f ; wire load estimate
+cw_d1c2 d1c2 vss 1f ; wire load estimate
+cw_d2a d2a vss 1f ; wire load estimate
+cw_d2b d2b vss 1f ; wire load estimate
+cw_d3a d3a vss 1f ; wire load estimate
+cw_d3b d3b vss 1f ; wire load estimate
+cw_d4a d4a vss 1f ; wire load estimate
+cw_d5a d5a vss 1f ; wire load estimate
+cw_d5b d5b vss 1f ; wire load estimate
+cw_d6a d6a vss 1f ; wire load estimate
+cw_d7a d7a vss 1f ; wire load estimate
+cw_d9a d9a vss 1f ; wire load estimate
+cw_d9b d9b vss 1f ; wire load estimate
+cw_s11b s11b vss 1f ; wire load estimate
+cw_s15c2 s15c2 vss 1f ; wire load estimate
+cw_s3a s3a vss 1f ; wire load estimate
+cw_s5a s5a vss 1f ; wire load estimate
+cw_s6a s6a vss 1f ; wire load estimate
+cw_s7a s7a vss 1f ; wire load estimate
+cw_settle_b settle_b vss 1f ; wire load estimate
 .ends tile_divider

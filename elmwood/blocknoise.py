@@ -609,7 +609,7 @@ def tile_ring(range_code, dac_code):
         name="tile",
         circuit="\n".join([
             "xbias ib_cp ib_flt ib_vco ib_cml ib_tile ib_tbuf vddb 0 bias",
-            f"xring zero {bits(dac_code, 8)} {bits(range_code, 2)} zero zero zero ib_tile "
+            f"xring zero {bits(dac_code, 8)} {bits(range_code, 2)} zero zero zero zero ib_tile "
             "ip in qp qn vring 0 tile_divider",
             "xtbuf ip in qp qn one ib_tbuf clk_i clk_q vddb 0 tile_buffer",
             "cload_i clk_i 0 20f",

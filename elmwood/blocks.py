@@ -472,7 +472,7 @@ def tile_instance(index, range_code, dac_code, clock, injection, enable_at=INJEC
         f"{enable_at + 100e-12:.6g} {{vdd}})",
         f"rinj{index} injsrc{index} inj{index} 200",
         f"xtile{index} {clock} {bits(dac_code, 8)} {bits(range_code, 2)} {bits(INJ_STR, 2)} "
-        f"{enable} one zero ibtile{index} ibtbuf{index} clki{index} clkq{index} cal{index} "
+        f"{enable} one zero zero ibtile{index} ibtbuf{index} clki{index} clkq{index} cal{index} "
         f"vdd 0 tile_top",
         f"cloadi{index} clki{index} 0 20f",
         f"cloadq{index} clkq{index} 0 20f",

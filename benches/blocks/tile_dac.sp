@@ -40,7 +40,8 @@ vstr0 inj_str0 0 0
 vstr1 inj_str1 0 0
 ven inj_en 0 0
 vclk clk960 0 0
-xdut clk960 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 range0 range1 inj_str0 inj_str1 inj_en ib_tile ip in qp qn vdd 0 tile_divider
+vsettle settle 0 0
+xdut clk960 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 range0 range1 inj_str0 inj_str1 inj_en settle ib_tile ip in qp qn vdd 0 tile_divider
 
 .control
 * Read the DAC current on each side of the three marked boundaries

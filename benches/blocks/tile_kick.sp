@@ -58,7 +58,8 @@ ven inj_en 0 {vdd}
 ven_out out_en 0 {vdd}
 
 * Load the divider with the buffer
-xdut clk960 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 range0 range1 inj_str0 inj_str1 inj_en ib_tile ip in qp qn vdd 0 tile_divider
+vsettle settle 0 0
+xdut clk960 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 range0 range1 inj_str0 inj_str1 inj_en settle ib_tile ip in qp qn vdd 0 tile_divider
 xbuf ip in qp qn out_en ib_tbuf clk_i clk_q vddb 0 tile_buffer
 cload_i clk_i 0 25f
 cload_q clk_q 0 20f
