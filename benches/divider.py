@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tile divider, duty and runt benches"""
+"""Tile divider, duty, runt and span benches"""
 
 import argparse
 import math
@@ -10,13 +10,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from elmwood import blocks, measure  # noqa: E402
+from elmwood.model import sequence  # noqa: E402
 from elmwood.spice import Bench, bits, clock_source, figure  # noqa: E402
 
 RUNT_CHANGE = 250e-9
 # The twelve ratio changes as two chains of six, each from its own initial lock, run side by
-# side; together they hold every ordered pair of ratios once.
-RUNT_CHAINS = (("2", "4_3", "3_2", "5_3", "2", "5_3", "4_3"),
-               ("4_3", "2", "3_2", "4_3", "5_3", "3_2", "2"))
+# side.
+RUNT_CHAINS = blocks.RATIO_CHAINS
 
 
 # divider bench
@@ -41,8 +41,10 @@ def run_divider(bench):
     figure("free_min_mhz", frequencies[0] / 1e6)
     figure("free_max_mhz", frequencies[-1] / 1e6)
 
+    tiles = {}
     for ratio in blocks.RATIOS:
         tile = blocks.calibrate_tile(bench, ratio, curves)
+        tiles[ratio] = tile
         step = curves[tile.range_code].step(tile.centre_code)
         run, tie = blocks.tile_centre_check(bench, tile)
         codes = tile.lock.width / step
@@ -63,6 +65,126 @@ def run_divider(bench):
         figure(f"margin_codes_{ratio}", min(tile.free_code, blocks.CODES - 1 - tile.free_code))
         if math.isfinite(tie):
             figure(f"tie_pp_ps_{ratio}", tie * 1e12)
+
+    dac_figures(bench, tiles)
+    hold_figures(bench, tiles, curves)
+
+
+# DAC steps with the ring held
+
+def dac_figures(bench, tiles):
+    """Tail current after each of the twelve ratio changes at the calibrated codes, and the
+    DAC's start from its gate at vdd."""
+    settings = {ratio: (tile.range_code, tile.centre_code) for ratio, tile in tiles.items()}
+    changes = blocks.dac_steps(bench, "dac", settings)
+    for index, change in enumerate(changes, 1):
+        settle = ("still outside at the next change" if change.settle is None
+                  else f"within {blocks.DAC_TOLERANCE} code after {change.settle * 1e9:.1f} ns")
+        bench.say(f"DAC change {index}, {change.old} to {change.new} (range {change.setting[0]} "
+                  f"code {change.setting[1]}): "
+                  + ", ".join(f"{error:+.3f} code at {read * 1e9:g} ns"
+                              for error, read in zip(change.errors, blocks.DAC_READS))
+                  + f", {settle}")
+    for position, read in enumerate(blocks.DAC_READS):
+        worst = max(abs(change.errors[position]) for change in changes)
+        figure(f"dac_error_{read_name(read)}_codes", worst)
+    unsettled = [index for index, change in enumerate(changes, 1) if change.settle is None]
+    if unsettled:
+        bench.say(f"DAC changes {', '.join(map(str, unsettled))} are not within "
+                  f"{blocks.DAC_TOLERANCE} code when the next change starts, so no settling "
+                  "time is printed")
+    else:
+        figure("dac_settle_ns", max(change.settle for change in changes) * 1e9)
+
+    start = blocks.dac_cold_start(bench, "dac_cold")
+    if start is None:
+        bench.say(f"DAC from its gate at vdd is not within {blocks.DAC_TOLERANCE} code of its "
+                  f"operating point after {blocks.COLD_STOP * 1e6:g} us")
+    else:
+        bench.say(f"DAC from its gate at vdd, settle high: within {blocks.DAC_TOLERANCE} code "
+                  f"after {start * 1e6:.2f} us")
+        figure("settle_start_us", start * 1e6)
+
+
+def read_name(read):
+    """A read time as it appears in a figure's name: 20ns, 50us."""
+    if read < 1e-6:
+        return f"{read * 1e9:g}ns"
+    return f"{read * 1e6:g}us"
+
+
+# temperature after calibration
+
+HOLD_STEP = 20
+
+
+def hold_temperature(frequencies, low, high, goal):
+    """Temperature change that a calibrated code holds on each side, cold and hot.
+
+    `frequencies` are the code's free-running frequencies at the corner's temperature less
+    HOLD_STEP, at it, and plus HOLD_STEP; `low` and `high` the locking range at the corner's
+    temperature. The range moves with the free-running frequency, linear in temperature on
+    each side, until the goal leaves it. A side on which the frequency does not move holds
+    without end, and a goal outside the range holds nothing.
+    """
+    colder, middle, hotter = (float(value) for value in frequencies)
+    if not all(math.isfinite(value) and value > 0 for value in (colder, middle, hotter)):
+        raise ValueError(f"free-running frequencies must be positive: {frequencies!r}")
+    if not low < high:
+        raise ValueError(f"locking range {low / 1e6:.3f} to {high / 1e6:.3f} MHz is empty")
+    if not low <= goal <= high:
+        return 0.0, 0.0
+
+    def side(slope):
+        if slope > 0:
+            return (goal - low) / slope
+        if slope < 0:
+            return (high - goal) / -slope
+        return math.inf
+
+    # cooling moves the frequency by minus the cold side's slope
+    return side(-(middle - colder) / HOLD_STEP), side((hotter - middle) / HOLD_STEP)
+
+
+def hold_figures(bench, tiles, curves):
+    """Free-running frequency of each calibrated code at the corner's temperature and
+    HOLD_STEP either side, and the temperature change each ratio holds."""
+    settings = {ratio: (tile.range_code, tile.centre_code) for ratio, tile in tiles.items()}
+    middle = {ratio: curves[tile.range_code].points.get(tile.centre_code)
+              for ratio, tile in tiles.items()}
+    missing = [ratio for ratio, frequency in middle.items() if frequency is None]
+    if missing:
+        found = blocks.tile_free(bench, "hold", [settings[ratio] for ratio in missing],
+                                 [tiles[ratio].free_hz for ratio in missing])
+        middle.update(zip(missing, found))
+    if any(frequency is None for frequency in middle.values()):
+        raise RuntimeError("a calibrated code does not oscillate")
+    sides = {}
+    for offset in (-HOLD_STEP, HOLD_STEP):
+        temp = bench.temp + offset
+        bench.say(f"free-running runs at {temp:g} C, a .temp line after the header")
+        found = blocks.tile_free(bench, f"hold_{temp:g}c".replace("-", "m"),
+                                 list(settings.values()),
+                                 [tile.free_hz for tile in tiles.values()], temp=temp)
+        for ratio, frequency in zip(tiles, found):
+            if frequency is None:
+                raise RuntimeError(f"{ratio}: the calibrated code does not oscillate at "
+                                   f"{temp:g} C")
+            sides.setdefault(ratio, {})[offset] = frequency
+
+    holds = []
+    for ratio, tile in tiles.items():
+        frequencies = (sides[ratio][-HOLD_STEP], middle[ratio], sides[ratio][HOLD_STEP])
+        low, high = centred_range(tile)
+        cold, hot = hold_temperature(frequencies, low, high, blocks.target(ratio))
+        bench.say(f"{ratio}: range {tile.range_code} code {tile.centre_code} free-runs at "
+                  + ", ".join(f"{frequency / 1e6:.2f}" for frequency in frequencies)
+                  + f" MHz at {bench.temp - HOLD_STEP:g}, {bench.temp:g} and "
+                  f"{bench.temp + HOLD_STEP:g} C, range {low / 1e6:.2f} to {high / 1e6:.2f} MHz, "
+                  f"holds {cold:.1f} C colder and {hot:.1f} C hotter")
+        figure(f"hold_temp_c_{ratio}", min(cold, hot))
+        holds.append(min(cold, hot))
+    figure("hold_temp_c", min(holds))
 
 
 # duty and runt benches
@@ -343,9 +465,135 @@ def run_runt(bench):
     figure("changes_outside_range", outside)
 
 
+# span benches
+
+# Mismatch moved one duty sample's tile by about 8% (Design review of the architecture, C10), so
+# each target needs that shift in codes beside the 24 to spare.
+WORST_MISMATCH_SHIFT = 0.08
+SPAN_ROUNDS = 3
+SCALED_MARGIN = 0.9
+LOWEST = (0, 0)
+HIGHEST = (blocks.RANGES - 1, blocks.CODES - 1)
+
+
+def start_guess(range_code, code):
+    """A frequency the tile is unlikely to run below at a code, from RANGE_EXPECTED."""
+    return blocks.predict_frequency({sequence.DAC_START: blocks.RANGE_EXPECTED[range_code]},
+                                    code)
+
+
+def span_read(bench, name, goals, ranges, starts=(), ends=()):
+    """Free-running readings for the calibration rule at each goal, each from a short run from
+    a kick: whether each end code of `starts` and `ends` starts, the readings of `ends`, code
+    128 of each of `ranges`, of the ranges above one at a time while the goals lie above them,
+    then codes that bracket each goal in the range the rule picks. The readings of `ends`
+    scale the expected frequencies of the runs after them. Returns the readings by (range,
+    code), the code 128 readings by range, and the end codes that do not start."""
+    readings, dead = blocks.short_free(bench, f"{name}_ends", list(starts) + list(ends),
+                                       {end: start_guess(*end) for end in starts + ends},
+                                       checks=ends, starts=starts)
+    read = [end for end in ends if end in readings]
+    if read:
+        scale = math.exp(sum(math.log(readings[end] / start_guess(*end)) for end in read)
+                         / len(read))
+        margin = SCALED_MARGIN
+    else:
+        scale, margin = 1.0, blocks.FREE_MARGIN
+
+    # read code 128 of the ranges, more while the goals run above the ranges read
+    points = [(range_code, sequence.DAC_START) for range_code in ranges]
+    while True:
+        found, _ = blocks.short_free(bench, f"{name}_ranges", points,
+                                     {point: scale * start_guess(*point) for point in points},
+                                     margin=margin)
+        readings.update(found)
+        top = max(range_code for range_code, _ in points)
+        code_128 = {range_code: readings[(range_code, sequence.DAC_START)]
+                    for range_code in range(top + 1)}
+        if top == blocks.RANGES - 1 or code_128[top] >= max(goals):
+            break
+        bench.say(f"  range {top} runs below {max(goals) / 1e6:.2f} MHz at code 128, range "
+                  f"{top + 1} read too")
+        points = [(top + 1, sequence.DAC_START)]
+
+    # read codes around each goal until a close pair gives it
+    for attempt in range(SPAN_ROUNDS):
+        wanted = {}
+        for goal in goals:
+            range_code = blocks.rule_range(code_128, goal)
+            points = {code: frequency for (other, code), frequency in readings.items()
+                      if other == range_code}
+            if blocks.goal_code(points, goal) is None:
+                wanted.update({(range_code, code): blocks.predict_frequency(points, code)
+                               for code in blocks.bracket_codes(points, goal)})
+        if not wanted:
+            return readings, code_128, dead
+        found, _ = blocks.short_free(bench, f"{name}_codes{attempt}", list(wanted), wanted,
+                                     margin=blocks.SHORT_MARGIN)
+        readings.update(found)
+    raise RuntimeError(f"no two codes close to each goal after {SPAN_ROUNDS} rounds")
+
+
+def spare_codes(code, step, goal):
+    """Codes between a goal's code and the nearer end of its range, less the worst mismatch
+    shift of the goal in codes there."""
+    if not step > 0:
+        raise ValueError(f"DAC step of {step / 1e6:.4f} MHz at code {code:.1f}")
+    shift = WORST_MISMATCH_SHIFT * goal / step
+    return min(code, blocks.CODES - 1 - code) - shift, shift
+
+
+def run_span(bench):
+    goals = {ratio: blocks.target(ratio) for ratio in blocks.RATIOS}
+    readings, code_128, dead = span_read(bench, "span", list(goals.values()),
+                                         range(blocks.RANGES), starts=(LOWEST,),
+                                         ends=(HIGHEST,))
+    for end in (LOWEST, HIGHEST):
+        bench.say(f"range {end[0]} code {end[1]} "
+                  + ("does not start" if end in dead else "starts from a kick"
+                     + (f", {readings[end] / 1e6:.2f} MHz" if end in readings else "")))
+    figure("dead_end_codes", len(dead))
+    bench.say("code 128: " + ", ".join(f"range {range_code} {frequency / 1e6:.2f} MHz"
+                                       for range_code, frequency in sorted(code_128.items())))
+
+    spares = []
+    for ratio, goal in goals.items():
+        range_code = blocks.rule_range(code_128, goal)
+        points = {code: frequency for (other, code), frequency in readings.items()
+                  if other == range_code}
+        code, step = blocks.goal_code(points, goal)
+        spare, shift = spare_codes(code, step, goal)
+        bench.say(f"{ratio}: {goal / 1e6:.2f} MHz at range {range_code} code {code:.1f}, "
+                  f"{step / 1e6:.3f} MHz a code, worst mismatch shift "
+                  f"{WORST_MISMATCH_SHIFT:.0%} = {shift:.1f} codes, {spare:.1f} codes to spare")
+        figure(f"range_{ratio}", range_code)
+        figure(f"code_{ratio}", code)
+        figure(f"shift_codes_{ratio}", shift)
+        figure(f"spare_codes_{ratio}", spare)
+        spares.append(spare)
+    figure("spare_codes", min(spares))
+
+
+def run_span_low(bench):
+    goal = blocks.target("2")
+    readings, code_128, dead = span_read(bench, "low", [goal], [0], starts=(LOWEST,))
+    bench.say(f"range {LOWEST[0]} code {LOWEST[1]} "
+              + ("does not start" if dead else "starts from a kick"
+                 + (f", {readings[LOWEST] / 1e6:.2f} MHz" if LOWEST in readings else "")))
+    figure("dead_end_codes", len(dead))
+    range_code = blocks.rule_range(code_128, goal)
+    points = {code: frequency for (other, code), frequency in readings.items()
+              if other == range_code}
+    code, step = blocks.goal_code(points, goal)
+    bench.say(f"2: {goal / 1e6:.2f} MHz at range {range_code} code {code:.1f}, "
+              f"{step / 1e6:.3f} MHz a code")
+    figure("range_2", range_code)
+    figure("code_2", code)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("divider", "duty", "runt"))
+    parser.add_argument("bench", choices=("divider", "duty", "runt", "span", "span_low"))
     parser.add_argument("--settled", action="store_true",
                         help="duty: also read each ratio from a run settled to 7.2 tau")
     arguments = parser.parse_args()
@@ -355,7 +603,8 @@ def main():
         if arguments.bench == "duty":
             run_duty(bench, arguments.settled)
         else:
-            {"divider": run_divider, "runt": run_runt}[arguments.bench](bench)
+            {"divider": run_divider, "runt": run_runt, "span": run_span,
+             "span_low": run_span_low}[arguments.bench](bench)
     finally:
         # the counts of a bench that fails are printed too
         bench.report_time()

@@ -1026,7 +1026,10 @@ def run_model(bench):
                   f"range {tile.lock.width / 1e6:.2f} MHz, shift {tile.shift_hz / 1e6:+.2f} MHz")
         adler[ratio.replace("_", "/")] = tile_model.AdlerParams(
             tile.free_hz, tile.shift_hz, tile.lock.width, blocks.target(ratio))
-    worst, change = tile_model.worst_ratio_change(adler)
+    settle = blocks.dac_settle(bench, {ratio: (tile.range_code, tile.centre_code)
+                                       for ratio, tile in settings.items()})
+    figure("dac_settle_ns", settle * 1e9)
+    worst, change = tile_model.worst_ratio_change(adler, dac_settle=settle)
     figure("ratio_change_ns", worst * 1e9)
     bench.say(f"worst ratio change {change[0]} to {change[1]}: {worst * 1e9:.1f} ns")
 

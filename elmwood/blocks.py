@@ -529,10 +529,12 @@ def free_frequency(edges, before=math.inf):
     return FREE_PERIODS / span
 
 
-def free_deck(bench, title, range_code, code, stop):
+def free_deck(bench, title, range_code, code, stop, temp=None):
     step = 1 / (STEPS_PER_CYCLE * VCO_HZ)
+    heat, at = temperature_lines(temp)
     return "\n".join([
-        bench.preamble(f"tile free-running, range {range_code}, code {code}"),
+        bench.preamble(f"tile free-running, range {range_code}, code {code}{at}"),
+        *heat,
         "vip vdd 0 {vdd}",
         clock_source("clk960", 1 / VCO_HZ),
         tile_instance(0, range_code, code, "clk960", injection=False),
@@ -550,10 +552,11 @@ def free_deck(bench, title, range_code, code, stop):
     ])
 
 
-def tile_free(bench, name, points, expected=None):
+def tile_free(bench, name, points, expected=None, temp=None):
     """Free-running tile frequency, injection off, for each (range, code); None where the ring
     does not oscillate. Each run lasts long enough for the expected frequency (FREE_FLOOR when
-    none is given) and runs again twice as long when the ring turns out slower."""
+    none is given) and runs again twice as long when the ring turns out slower. With `temp`
+    the decks run at that temperature in place of the header's."""
     expected = list(expected) if expected is not None else [FREE_FLOOR] * len(points)
     if len(expected) != len(points):
         raise ValueError("one expected frequency is needed for each point")
@@ -563,7 +566,7 @@ def tile_free(bench, name, points, expected=None):
         titles = [f"{name}_r{points[index][0]}_c{points[index][1]}"
                   + (f"_long{attempt}" if attempt else "") for index in pending]
         bench.simulate_all([(title, free_deck(bench, title, *points[index],
-                                              free_span(expected[index])))
+                                              free_span(expected[index]), temp))
                             for title, index in zip(titles, pending)])
         slower = []
         for title, index in zip(titles, pending):
@@ -970,3 +973,441 @@ def tile_centre_check(bench, setting):
     if run.locked:
         tie, _ = measure.jitter_pp(run.edges, 1 / target(setting.ratio))
     return run, tie
+
+
+# codes stepped through segments
+
+CODE_EDGE = 100e-12
+
+
+def code_sources(segments):
+    """Sources that step the DAC and range inputs through (start, end, range, code) segments,
+    each bit a PWL level through 200 ohm that moves in the last CODE_EDGE of its segment."""
+    lines = []
+    for bit in range(10):
+        name = f"dac{bit}" if bit < 8 else f"rng{bit - 8}"
+        points = []
+        for start, end, range_code, code in segments:
+            value = "{vdd}" if (code | range_code << 8) >> bit & 1 else "0"
+            points += [f"{start:.9g} {value}", f"{end - CODE_EDGE:.9g} {value}"]
+        lines.append(f"v{name} {name}_src 0 pwl({' '.join(points)})")
+        lines.append(f"r{name} {name}_src {name} 200")
+    return lines
+
+
+def segment_times(durations):
+    """(start, end) of back-to-back segments of the given durations."""
+    ends = np.cumsum(durations)
+    return list(zip(np.concatenate([[0.0], ends[:-1]]).tolist(), ends.tolist()))
+
+
+# DAC steps with the ring held
+
+# The twelve ratio changes as two chains of six, each from its own setting; together they hold
+# every ordered pair of ratios once.
+RATIO_CHAINS = (("2", "4_3", "3_2", "5_3", "2", "5_3", "4_3"),
+                ("4_3", "2", "3_2", "4_3", "5_3", "3_2", "2"))
+DAC_CURRENT = "@m.xdut0.xn_tail_i.msky130_fd_pr__nfet_01v8[id]"
+DAC_TOLERANCE = 0.25
+DAC_READS = (20e-9, 50e-6)
+DAC_FIRST = 0.1e-6
+DAC_HOLD = 50.2e-6
+DAC_SHORT_HOLD = 0.1e-6
+DAC_TIME_STEP = 1e-9
+DAC_LARGEST_STEP = 2e-6
+COLD_STOP = 20e-6
+
+# A tail current read to a hundredth of a code needs tolerances well below the defaults.
+DAC_OPTIONS = ".options reltol=1e-5 abstol=1e-14 vntol=1e-8"
+
+
+def held_divider(settle):
+    """The tile divider alone with its bias, the ring held at its balanced point by shorts
+    across I and Q, the clock and injection off."""
+    dac = " ".join(f"dac{bit}" for bit in range(8))
+    return "\n".join([
+        bias_instance(0),
+        f"xdut0 zero {dac} rng0 rng1 zero zero zero {settle} ibtile0 ip0 in0 qp0 qn0 vdd 0 "
+        "tile_divider",
+        "vhold_i ip0 in0 0",
+        "vhold_q qp0 qn0 0",
+    ])
+
+
+def dac_op_deck(bench, settings):
+    """Operating point of the held divider at each (range, code), by alter on the bit
+    sources."""
+    lines = [bench.preamble("tile DAC operating points"), DAC_OPTIONS, "vip vdd 0 {vdd}"]
+    lines += [f"v{name} {name} 0 0" for name in
+              [f"dac{bit}" for bit in range(8)] + ["rng0", "rng1"]]
+    lines += [held_divider("zero"), ".control"]
+    for index, (range_code, code) in enumerate(settings):
+        word = code | range_code << 8
+        for bit in range(10):
+            name = f"dac{bit}" if bit < 8 else f"rng{bit - 8}"
+            lines.append(f"alter v{name} dc = {bench.vdd if word >> bit & 1 else 0:g}")
+        lines += ["op", f"let tail{index} = {DAC_CURRENT}", f"print tail{index}"]
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def dac_currents(bench, name, settings):
+    """Tail current of the held divider at each (range, code), from operating points."""
+    settings = list(settings)
+    log = bench.simulate(name, dac_op_deck(bench, settings))
+    values = measured(log, [f"tail{index}" for index in range(len(settings))])
+    return {setting: values[f"tail{index}"] for index, setting in enumerate(settings)}
+
+
+def neighbour(code):
+    """The code next to `code` that the DAC step is taken to."""
+    return code + 1 if code < CODES - 1 else code - 1
+
+
+def dac_step_deck(bench, title, description, segments, stop, settle="zero", cold=False,
+                  largest=None):
+    """The held divider stepped through (start, end, range, code) segments, its tail current
+    written to `title`.txt. With `cold` the units' shared gate starts at vdd, every unit
+    off."""
+    largest = largest or min(stop / 25, DAC_LARGEST_STEP)
+    lines = [bench.preamble(description), DAC_OPTIONS, "vip vdd 0 {vdd}", *code_sources(segments),
+             held_divider(settle)]
+    if cold:
+        lines.append(f".ic v(xdut0.ib_f)={bench.vdd:g}")
+    lines += [
+        f".tran {DAC_TIME_STEP:.4g} {stop:.9g} 0 {largest:.4g}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"save {DAC_CURRENT}",
+        "run",
+        f"let tail = {DAC_CURRENT}",
+        f"wrdata {title}.txt tail",
+        ".endc\n.end\n",
+    ]
+    return "\n".join(lines)
+
+
+@dataclass
+class DacChange:
+    old: str
+    new: str
+    setting: tuple
+    start: float
+    errors: list
+    settle: float
+
+
+def code_errors(time, current, start, end, final, step, reads):
+    """Error in codes at each read after `start`, and the time after `start` from which the
+    current stays within DAC_TOLERANCE codes of `final` until `end` (None when it is outside
+    at `end`). `step` is the current of one code there."""
+    if not step:
+        raise ValueError("a DAC step of zero current")
+    errors = [(measure.value_at(time, current, start + read) - final) / abs(step)
+              for read in reads]
+    settle = measure.settling_time(time, current, start, end, final,
+                                   DAC_TOLERANCE * abs(step))
+    return errors, settle
+
+
+def dac_steps(bench, name, settings, hold=DAC_HOLD, reads=DAC_READS, chains=RATIO_CHAINS):
+    """The twelve ratio changes on the held divider, one run for each chain, each setting held
+    for `hold`: for each change the tail current's error in codes at each of `reads` after it,
+    against the operating point of the new setting, and its settling time. `settings` maps
+    each ratio to its (range, code)."""
+    if any(read >= hold for read in reads):
+        raise ValueError(f"a read at {max(reads) * 1e9:.0f} ns lies outside a hold of "
+                         f"{hold * 1e9:.0f} ns")
+    pairs = sorted({settings[ratio] for order in chains for ratio in order})
+    currents = dac_currents(bench, f"{name}_op",
+                            pairs + [(range_code, neighbour(code)) for range_code, code in pairs])
+    decks, plans = [], []
+    for index, order in enumerate(chains):
+        times = segment_times([DAC_FIRST] + [hold] * (len(order) - 1))
+        segments = [(start, end, *settings[ratio]) for (start, end), ratio in zip(times, order)]
+        title = f"{name}{index}"
+        plans.append((title, order, times))
+        decks.append((title, dac_step_deck(bench, title, f"DAC steps through {' '.join(order)}, "
+                                                         "ring held", segments, times[-1][1])))
+    with bench.section("tile"):
+        bench.simulate_all(decks)
+
+    changes = []
+    for title, order, times in plans:
+        time, waves = measure.read_wrdata(bench.folder / f"{title}.txt", ["tail"])
+        for old, new, (start, end) in zip(order, order[1:], times[1:]):
+            range_code, code = settings[new]
+            final = currents[(range_code, code)]
+            step = abs(currents[(range_code, neighbour(code))] - final)
+            errors, settle = code_errors(time, waves["tail"], start, end - CODE_EDGE, final,
+                                         step, reads)
+            changes.append(DacChange(old, new, (range_code, code), start, errors, settle))
+    return changes
+
+
+def dac_settle(bench, settings, hold=DAC_SHORT_HOLD):
+    """Worst time over the twelve ratio changes after which the tail current stays within
+    DAC_TOLERANCE codes of its new operating point, each setting held for `hold`. A change
+    still outside at the end of its hold fails."""
+    changes = dac_steps(bench, "dac", settings, hold=hold, reads=DAC_READS[:1])
+    late = [f"{change.old} to {change.new}" for change in changes if change.settle is None]
+    if late:
+        raise RuntimeError(f"DAC not within {DAC_TOLERANCE} code {hold * 1e9:.0f} ns after the "
+                           f"change {', '.join(late)}")
+    worst = max(changes, key=lambda change: change.settle)
+    bench.say(f"DAC settles within {DAC_TOLERANCE} code in at most {worst.settle * 1e9:.1f} ns, "
+              f"{worst.old} to {worst.new}")
+    return worst.settle
+
+
+def dac_cold_start(bench, name, setting=(0, sequence.DAC_START), stop=COLD_STOP):
+    """Time for the tail current to come within DAC_TOLERANCE codes of its operating point
+    from the units' gate at vdd with the settle switch closed; None when it has not by
+    `stop`."""
+    range_code, code = setting
+    currents = dac_currents(bench, f"{name}_op", [setting, (range_code, neighbour(code))])
+    final = currents[setting]
+    step = abs(currents[(range_code, neighbour(code))] - final)
+    deck = dac_step_deck(bench, name, f"DAC from its gate at vdd, settle high, range "
+                                      f"{range_code} code {code}",
+                         [(0.0, stop, range_code, code)], stop, settle="one", cold=True,
+                         largest=stop / 1000)
+    with bench.section("tile"):
+        bench.simulate(name, deck)
+    time, waves = measure.read_wrdata(bench.folder / f"{name}.txt", ["tail"])
+    return measure.settling_time(time, waves["tail"], 0.0, stop, final,
+                                 DAC_TOLERANCE * step)
+
+
+# short free-running reads
+
+# From a kick the ring comes within a tenth of a code in five to nine cycles, the most in
+# mismatch samples at fast and at 125 C. A code change in a running ring settles with the DAC's
+# own tail, about 2.7 ns at typical and 5 ns at slow, so a fresh start costs less than a step of
+# even a few codes. The duty loop's averages start at mid-supply and then move the ring by a few
+# hundredths of a percent over their 40 ns, which sets how closely two halves of a read agree.
+SHORT_SKIP = 7
+SHORT_START = 5
+SHORT_HALF = 2
+SHORT_SETTLED = 0.2
+SHORT_MARGIN = 0.95
+# The ring's frequency rises about as the 0.6th power of its current.
+SHORT_EXPONENT = 0.6
+RING_SAVE = ["v(clki0)", "v(xtile0.ip)", "v(xtile0.in)"]
+
+
+def code_step(frequency, code, exponent=SHORT_EXPONENT):
+    """Estimated Hz per code at a code running at `frequency`."""
+    return exponent * frequency / (UNIT_BASE + code)
+
+
+@dataclass
+class ShortReading:
+    frequency: float
+    first: float
+    second: float
+    settled: bool
+
+
+def short_reading(edges, code, half=SHORT_HALF, settled=SHORT_SETTLED, skip=SHORT_SKIP):
+    """Frequency over the last 2*half cycles of a run from a kick, after at least `skip`
+    cycles of start, and whether it has settled: the two halves agree within `settled` codes
+    at `code`. None when the edges run short."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < skip + 2 * half + 1:
+        return None
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("rising edges out of order")
+    last = edges[-(2 * half + 1):]
+    first = half / (last[half] - last[0])
+    second = half / (last[-1] - last[half])
+    frequency = 2 * half / (last[-1] - last[0])
+    tolerance = settled * code_step(frequency, code)
+    return ShortReading(frequency, first, second, abs(first - second) <= tolerance)
+
+
+def short_span(expected, margin, read=True, half=SHORT_HALF):
+    """Length of a run from a kick at a frequency that may lie `margin` below the expected
+    one: its start and a read, or without `read` only enough cycles to show whether the ring
+    keeps running."""
+    cycles = SHORT_SKIP + 2 * half + 1.2 if read else SHORT_START
+    return 0.4e-9 + cycles / (margin * expected)
+
+
+def short_deck(bench, title, range_code, code, stop):
+    """The tile free-running, injection off, from a kick with the averages of the buffer's
+    duty loop at mid-supply.
+
+    The clock is held low. Near 960 MHz its feedthrough pulls the free-running ring by about
+    0.1% over their beat, which a read of a few cycles would take for a ring still settling.
+    """
+    step = 1 / (STEPS_PER_CYCLE * VCO_HZ)
+    return "\n".join([
+        bench.preamble(f"tile free-running from a kick, range {range_code}, code {code}"),
+        "vip vdd 0 {vdd}",
+        tile_instance(0, range_code, code, "zero", injection=False),
+        tile_kick(),
+        ".ic " + " ".join(f"v(xtile0.{node})={bench.vdd / 2:.4g}" for node in TILE_AVERAGES),
+        f".tran {step:.4g} {stop:.9g} 0 {step:.4g}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"save {' '.join(RING_SAVE)}",
+        "run",
+        f"wrdata {title}.txt {' '.join(RING_SAVE)}",
+        ".endc\n.end\n",
+    ])
+
+
+def read_short(time, waves, vdd, code):
+    """The reading of a run from a kick (None where its edges run short), and whether the ring
+    runs: across I it still swings over an eighth of the supply in the last quarter of the
+    run. The buffer's output toggles on its own on a ring that has stopped, so the ring is
+    read itself, and the frequency comes from its I crossings, which the time step places far
+    more finely than the buffer's fast edges."""
+    across = waves["v(xtile0.ip)"] - waves["v(xtile0.in)"]
+    inside = across[time > 0.75 * time[-1]]
+    started = bool(inside.size) and float(np.ptp(inside)) >= vdd / 8
+    return short_reading(measure.crossings(time, across, 0.0, "rise"), code), started
+
+
+def short_free(bench, name, points, expected, margin=FREE_MARGIN, checks=(), starts=()):
+    """Free-running frequency at each (range, code), one short run from a kick each. Returns
+    the readings by (range, code) and the codes of `checks` and `starts` where the ring does
+    not start. A code of `checks` is read only where its run gives a settled reading, and a
+    code of `starts` is only started. Any other code whose edges run short or whose reading
+    has not settled runs again twice as long, up to FREE_RETRIES times, and fails where the
+    ring does not start."""
+    expected = dict(expected)
+    starts = set(starts)
+    checks = set(checks) | starts
+    readings, dead = {}, []
+    pending = list(points)
+    for attempt in range(FREE_RETRIES + 1):
+        titles = [f"{name}_r{range_code}_c{code}" + (f"_again{attempt}" if attempt else "")
+                  for range_code, code in pending]
+        bench.simulate_all([
+            (title, short_deck(bench, title, *point,
+                               short_span(expected[point], margin, point not in starts)))
+            for title, point in zip(titles, pending)])
+        late = {}
+        for title, point in zip(titles, pending):
+            time, waves = measure.read_wrdata(bench.folder / f"{title}.txt", RING_SAVE)
+            reading, started = read_short(time, waves, bench.vdd, point[1])
+            if not started:
+                if point not in checks:
+                    raise RuntimeError(f"tile ring stops at range {point[0]} code {point[1]}")
+                dead.append(point)
+            elif point in checks:
+                if point not in starts and reading is not None and reading.settled:
+                    readings[point] = reading.frequency
+            elif reading is None or not reading.settled:
+                if reading is not None:
+                    bench.say(f"  range {point[0]} code {point[1]} reads "
+                              f"{reading.first / 1e6:.3f} then {reading.second / 1e6:.3f} MHz, "
+                              "not settled, run again twice as long")
+                expected[point] /= 2
+                late[point] = reading
+            else:
+                readings[point] = reading.frequency
+        pending = list(late)
+        if not pending:
+            return readings, dead
+    range_code, code = pending[0]
+    reading = late[pending[0]]
+    if reading is None:
+        raise RuntimeError(f"{name}: range {range_code} code {code} gives too few edges after "
+                           "every retry")
+    raise RuntimeError(f"{name}: range {range_code} code {code} reads {reading.first / 1e6:.3f} "
+                       f"then {reading.second / 1e6:.3f} MHz after every retry, not settled")
+
+
+# span of the ranges
+
+SPAN_PAIR = 12
+SPAN_REACH = 16
+
+
+def rule_range(code_128, goal):
+    """The range whose code 128 runs nearest the goal, a tie keeping the lower, as CAL picks
+    it. Frequency rises with range, so the ranges above the first that reaches the goal lie
+    farther from it and may be left unread."""
+    ranges = sorted(code_128)
+    if not ranges or ranges != list(range(len(ranges))):
+        raise ValueError(f"code 128 must be read in ranges 0 up, got {ranges}")
+    if len(ranges) < RANGES and code_128[ranges[-1]] < goal:
+        raise ValueError(f"range {ranges[-1]} runs below {goal / 1e6:.2f} MHz at code 128 and "
+                         "the ranges above it are not read")
+    errors = [abs(code_128[range_code] - goal) for range_code in ranges]
+    return errors.index(min(errors))
+
+
+def _curve_points(points):
+    ordered = sorted(points.items())
+    for (code, frequency), (later, higher) in zip(ordered, ordered[1:]):
+        if higher <= frequency:
+            raise RuntimeError(f"tile frequency falls from {frequency / 1e6:.2f} MHz at code "
+                               f"{code} to {higher / 1e6:.2f} MHz at code {later}")
+    return ordered
+
+
+def goal_code(points, goal):
+    """Code where the goal falls in one range, read from {code: Hz}, and the Hz per code there:
+    linear through two read codes at most SPAN_PAIR apart that straddle it or lie within
+    SPAN_REACH codes of it, or beyond an end code of the range. None when no such pair is
+    read."""
+    ordered = _curve_points(points)
+    best = None
+    for (low, f_low), (high, f_high) in zip(ordered, ordered[1:]):
+        if high - low > SPAN_PAIR:
+            continue
+        step = (f_high - f_low) / (high - low)
+        code = low + (goal - f_low) / step
+        beyond = max(low - code, code - high, 0.0)
+        outside = (low == 0 and code < low) or (high == CODES - 1 and code > high)
+        if beyond > SPAN_REACH and not outside:
+            continue
+        if best is None or beyond < best[0]:
+            best = (beyond, code, step)
+    return None if best is None else (best[1], best[2])
+
+
+def predict_code(points, goal, exponent=SHORT_EXPONENT):
+    """Estimated code for the goal in one range: linear between the two read codes nearest the
+    goal in frequency, or from one read code by the ring's power law in the DAC's current."""
+    ordered = _curve_points(points)
+    if not ordered:
+        raise ValueError("no code read in this range")
+    if len(ordered) == 1:
+        code, frequency = ordered[0]
+        return (UNIT_BASE + code) * (goal / frequency) ** (1 / exponent) - UNIT_BASE
+    (c1, f1), (c2, f2) = sorted(sorted(ordered, key=lambda point: abs(point[1] - goal))[:2])
+    return c1 + (goal - f1) * (c2 - c1) / (f2 - f1)
+
+
+def predict_frequency(points, code, exponent=SHORT_EXPONENT):
+    """Estimated frequency at a code from the read code nearest it, by the power law."""
+    ordered = _curve_points(points)
+    if not ordered:
+        raise ValueError("no code read in this range")
+    near, frequency = min(ordered, key=lambda point: abs(point[0] - code))
+    return frequency * ((UNIT_BASE + code) / (UNIT_BASE + near)) ** exponent
+
+
+def bracket_codes(points, goal):
+    """Codes to read so that a pair brackets the goal's estimated code: one code SPAN_PAIR
+    from a read code within SPAN_PAIR of it, else a pair around it, inside the range."""
+    estimate = predict_code(points, goal)
+    near = min(points, key=lambda code: abs(code - estimate))
+    if abs(near - estimate) <= SPAN_PAIR:
+        other = near + SPAN_PAIR if estimate >= near else near - SPAN_PAIR
+        if not 0 <= other < CODES:
+            other = near - SPAN_PAIR if other >= CODES else near + SPAN_PAIR
+        codes = [other]
+    else:
+        low = min(max(int(round(estimate - SPAN_PAIR / 2)), 0), CODES - 1 - SPAN_PAIR)
+        codes = [low, low + SPAN_PAIR]
+    return [code for code in codes if code not in points]

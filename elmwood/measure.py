@@ -492,3 +492,47 @@ def beat_swing(edges, goal, group, t_start):
     frequencies = group / spans
     slipped = (edges.size - 1) - goal * (edges[-1] - edges[0])
     return float(frequencies.min()), float(frequencies.max()), float(slipped)
+
+
+# settling
+
+def value_at(time, value, instant):
+    """Value of a waveform at an instant inside it, linear between samples."""
+    time, value = _waveform(time, value)
+    instant = _number(instant, "instant")
+    if not time[0] <= instant <= time[-1]:
+        raise ValueError(f"{instant:.9g} s lies outside the waveform, {time[0]:.9g} to "
+                         f"{time[-1]:.9g} s")
+    return float(np.interp(instant, time, value))
+
+
+def settling_time(time, value, t_start, t_stop, final, band):
+    """Time after t_start from which the waveform stays within `band` of `final` until t_stop,
+    linear between samples; 0 when it never leaves the band, None when it is outside the band
+    at t_stop."""
+    time, value = _waveform(time, value)
+    t_start, t_stop = _window(t_start, t_stop)
+    final = _number(final, "final")
+    band = _number(band, "band")
+    if band <= 0:
+        raise ValueError(f"band must be positive, got {band}")
+    if t_start < time[0] or t_stop > time[-1]:
+        raise ValueError(f"window {t_start:.9g} to {t_stop:.9g} s runs outside the waveform, "
+                         f"{time[0]:.9g} to {time[-1]:.9g} s")
+
+    # take the samples inside the window and its two ends
+    inside = (time > t_start) & (time < t_stop)
+    times = np.concatenate([[t_start], time[inside], [t_stop]])
+    values = np.concatenate([[np.interp(t_start, time, value)], value[inside],
+                             [np.interp(t_stop, time, value)]])
+    if abs(values[-1] - final) > band:
+        return None
+    outside = np.flatnonzero(np.abs(values - final) > band)
+    if outside.size == 0:
+        return 0.0
+
+    # find where the last excursion re-enters the band
+    last = int(outside[-1])
+    edge = final + band if values[last] > final else final - band
+    fraction = (values[last] - edge) / (values[last] - values[last + 1])
+    return float(times[last] + fraction * (times[last + 1] - times[last]) - t_start)

@@ -1,5 +1,6 @@
 """Duty and runt benches' own readings"""
 
+import dataclasses
 import importlib.util
 import math
 import re
@@ -349,3 +350,179 @@ def test_each_ratio_is_calibrated_with_the_shifts_before_it(monkeypatch):
     tiles = divider.calibrate_ratios(SimpleNamespace(say=print))
     assert list(tiles) == list(blocks.RATIOS)
     assert seen == [(ratio, "TileCurves", 1) for ratio in blocks.RATIOS]
+
+
+# DAC figures
+
+def dac_change(old, new, errors, settle):
+    return blocks.DacChange(old, new, (1, 100), 0.0, errors, settle)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_dac_figures_print_the_worst_change(monkeypatch, capsys, order):
+    changes = [dac_change("2", "4_3", [0.05, -0.02], 12e-9),
+               dac_change("4_3", "2", [-0.31, 0.01], 25e-9),
+               dac_change("3_2", "5_3", [0.12, 0.09], 8e-9)][::order]
+    monkeypatch.setattr(blocks, "dac_steps", lambda bench, name, settings: changes)
+    monkeypatch.setattr(blocks, "dac_cold_start", lambda bench, name: 1.5e-6)
+    divider.dac_figures(SimpleNamespace(say=print), {"2": tile(ratio="2")})
+    figures = printed(capsys.readouterr().out)
+    assert figures["dac_error_20ns_codes"] == pytest.approx(0.31)
+    assert figures["dac_error_50us_codes"] == pytest.approx(0.09)
+    assert figures["dac_settle_ns"] == pytest.approx(25)
+    assert figures["settle_start_us"] == pytest.approx(1.5)
+
+
+def test_dac_figures_leave_out_a_settling_time_never_reached(monkeypatch, capsys):
+    changes = [dac_change("2", "4_3", [0.05, 0.4], None), dac_change("4_3", "2", [0.1, 0.0], 9e-9)]
+    monkeypatch.setattr(blocks, "dac_steps", lambda bench, name, settings: changes)
+    monkeypatch.setattr(blocks, "dac_cold_start", lambda bench, name: None)
+    divider.dac_figures(SimpleNamespace(say=print), {"2": tile(ratio="2")})
+    out = capsys.readouterr().out
+    figures = printed(out)
+    assert "dac_settle_ns" not in figures and "settle_start_us" not in figures
+    assert figures["dac_error_50us_codes"] == pytest.approx(0.4)
+    assert "not within 0.25 code" in out
+
+
+def test_read_names():
+    assert [divider.read_name(read) for read in blocks.DAC_READS] == ["20ns", "50us"]
+
+
+# temperature after calibration
+
+def test_hold_on_a_rising_frequency():
+    # 17 MHz for 10 C on either side: the range 714 to 726 MHz holds 720 MHz for 6/1.7 C
+    # hotter, when its bottom reaches 720, and 6/1.7 C colder, when its top does
+    cold, hot = divider.hold_temperature((676e6, 710e6, 744e6), 714e6, 726e6, 720e6)
+    assert (cold, hot) == (pytest.approx(6 / 1.7), pytest.approx(6 / 1.7))
+
+
+def test_hold_sides_take_their_own_slopes_and_edges():
+    # colder: 1 MHz/C falls on the top edge 4 MHz away; hotter: 0.5 MHz/C rises on the bottom
+    # edge 8 MHz away
+    cold, hot = divider.hold_temperature((690e6, 710e6, 720e6), 712e6, 724e6, 720e6)
+    assert (cold, hot) == (pytest.approx(4.0), pytest.approx(16.0))
+
+
+def test_hold_on_a_falling_frequency():
+    cold, hot = divider.hold_temperature((730e6, 710e6, 700e6), 712e6, 724e6, 720e6)
+    assert (cold, hot) == (pytest.approx(8.0), pytest.approx(8.0))
+
+
+def test_hold_without_a_move_is_endless_and_outside_the_range_is_nothing():
+    assert divider.hold_temperature((710e6, 710e6, 720e6), 712e6, 724e6, 720e6)[0] == math.inf
+    assert divider.hold_temperature((690e6, 710e6, 730e6), 712e6, 718e6, 720e6) == (0.0, 0.0)
+
+
+def test_hold_refuses_an_empty_range_or_a_missing_frequency():
+    with pytest.raises(ValueError, match="empty"):
+        divider.hold_temperature((690e6, 710e6, 730e6), 724e6, 712e6, 720e6)
+    with pytest.raises(ValueError, match="positive"):
+        divider.hold_temperature((690e6, math.nan, 730e6), 712e6, 724e6, 720e6)
+    with pytest.raises(ValueError):
+        divider.hold_temperature((690e6, 710e6), 712e6, 724e6, 720e6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_figures_take_the_smaller_side_and_ratio(monkeypatch, capsys, order):
+    tiles = {"5_3": tile(width=10e6, free=570e6, ratio="5_3"),
+             "2": dataclasses.replace(tile(width=10e6, free=476e6, ratio="2"), centre_code=90)}
+    tiles = dict(list(tiles.items())[::order])
+    slopes = {"5_3": (0.5e6, 1.0e6), "2": (2.0e6, 0.25e6)}
+    runs = []
+
+    def tile_free(bench, name, points, expected, temp=None):
+        runs.append((name, temp, list(points)))
+        by_code = {tiles[ratio].centre_code: ratio for ratio in tiles}
+        out = []
+        for _, code in points:
+            ratio = by_code[code]
+            cold, hot = slopes[ratio]
+            middle = tiles[ratio].free_hz
+            out.append(middle if temp is None else
+                       middle - 20 * cold if temp < 27 else middle + 20 * hot)
+        return out
+
+    monkeypatch.setattr(blocks, "tile_free", tile_free)
+    # the 5/3 code's frequency comes from its curve, the ratio 2 code is run for it
+    curves = {2: SimpleNamespace(points={131: 570e6})}
+    divider.hold_figures(SimpleNamespace(say=print, temp=27.0), tiles, curves)
+    figures = printed(capsys.readouterr().out)
+    # 5/3: 567 to 577 MHz holds 576 MHz for 9 MHz down and 1 MHz up;
+    # 2: 473 to 483 MHz holds 480 MHz for 3 MHz down and 7 MHz up
+    assert figures["hold_temp_c_5_3"] == pytest.approx(min(1 / 0.5, 9 / 1.0))
+    assert figures["hold_temp_c_2"] == pytest.approx(min(3 / 2.0, 7 / 0.25))
+    assert figures["hold_temp_c"] == pytest.approx(1.5)
+    assert sorted(temp for _, temp, _ in runs if temp is not None) == [7.0, 47.0]
+    assert [points for name, temp, points in runs if temp is None] == [[(2, 90)]]
+
+
+# span benches
+
+def test_spare_codes_from_the_nearer_end():
+    # 720 MHz at code 200, 1 MHz a code: 55 codes to the top, less 57.6 codes of shift
+    assert divider.spare_codes(200.0, 1e6, 720e6) == (pytest.approx(55 - 57.6),
+                                                       pytest.approx(57.6))
+    assert divider.spare_codes(60.0, 0.96e6, 480e6)[0] == pytest.approx(60 - 40)
+    with pytest.raises(ValueError, match="step"):
+        divider.spare_codes(60.0, -1e6, 480e6)
+
+
+class Tile:
+    """A tile 0.8 MHz a code above 300 MHz at code 0 of range 0, each range 1.2 times faster."""
+
+    def __call__(self, range_code, code):
+        return (300e6 + 0.8e6 * code) * 1.2 ** range_code
+
+
+@pytest.fixture
+def span_tile(monkeypatch):
+    model = Tile()
+    runs = []
+
+    def short_free(bench, name, points, expected, margin=None, checks=(), starts=()):
+        runs.append(list(points))
+        dead = [point for point in points if point in model.dead]
+        return {point: model(*point) for point in points if point not in dead}, dead
+
+    model.dead = []
+    model.runs = runs
+    monkeypatch.setattr(blocks, "short_free", short_free)
+    return model
+
+
+def test_span_reads_the_goal_codes_of_the_rule(span_tile, capsys):
+    divider.run_span(SimpleNamespace(say=print))
+    figures = printed(capsys.readouterr().out)
+    code_128 = {range_code: span_tile(range_code, 128) for range_code in range(4)}
+    spares = []
+    for ratio in blocks.RATIOS:
+        goal = blocks.target(ratio)
+        range_code = blocks.rule_range(code_128, goal)
+        code = (goal / 1.2 ** range_code - 300e6) / 0.8e6
+        step = 0.8e6 * 1.2 ** range_code
+        assert figures[f"range_{ratio}"] == range_code
+        assert figures[f"code_{ratio}"] == pytest.approx(code, rel=1e-5)
+        spare = min(code, 255 - code) - 0.08 * goal / step
+        assert figures[f"spare_codes_{ratio}"] == pytest.approx(spare, rel=1e-5)
+        spares.append(spare)
+    assert figures["spare_codes"] == pytest.approx(min(spares), rel=1e-5)
+    assert figures["dead_end_codes"] == 0
+    assert span_tile.runs[0] == [divider.LOWEST, divider.HIGHEST]
+
+
+def test_span_counts_an_end_that_does_not_start(span_tile, capsys):
+    span_tile.dead = [divider.HIGHEST]
+    divider.run_span(SimpleNamespace(say=print))
+    assert printed(capsys.readouterr().out)["dead_end_codes"] == 1
+
+
+def test_low_end_reads_ranges_up_to_the_goal(span_tile, capsys):
+    divider.run_span_low(SimpleNamespace(say=print))
+    figures = printed(capsys.readouterr().out)
+    # range 0 runs 402.4 MHz at code 128, range 1 482.9 MHz: 480 MHz falls in range 1
+    assert figures["range_2"] == 1
+    assert figures["code_2"] == pytest.approx((480e6 / 1.2 - 300e6) / 0.8e6, rel=1e-5)
+    assert [point for run in span_tile.runs for point in run][:3] == [(0, 0), (0, 128), (1, 128)]
+    assert (2, 128) not in [point for run in span_tile.runs for point in run]

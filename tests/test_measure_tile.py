@@ -120,3 +120,67 @@ def test_beat_swing_refuses_bad_groups_and_short_trains():
         measure.beat_swing(edges, 576e6, 3, 49e-9)
     with pytest.raises(ValueError):
         measure.beat_swing(edges[::-1], 576e6, 3, 0)
+
+
+# settling after a step
+
+def decay(final=1e-4, start=1.2e-4, tau=3e-9, stop=60e-9, step=0.05e-9):
+    """A current that relaxes from `start` to `final` with time constant tau."""
+    time = np.linspace(0, stop, int(round(stop / step)) + 1)
+    return time, final + (start - final) * np.exp(-time / tau)
+
+
+def test_value_between_samples_is_linear():
+    time = np.array([0.0, 1e-9, 2e-9])
+    assert measure.value_at(time, np.array([0.0, 2.0, 3.0]), 1.5e-9) == pytest.approx(2.5)
+
+
+def test_value_outside_the_waveform_fails():
+    with pytest.raises(ValueError, match="outside"):
+        measure.value_at(np.array([0.0, 1e-9]), np.array([0.0, 1.0]), 2e-9)
+
+
+@pytest.mark.parametrize("start", [1.2e-4, 0.8e-4])
+def test_settling_of_an_exponential_from_either_side(start):
+    # |start - final| = 2e-5 falls to 1e-7 after tau ln(200) = 15.9 ns
+    time, current = decay(start=start)
+    settle = measure.settling_time(time, current, 0.0, 60e-9, 1e-4, 1e-7)
+    assert settle == pytest.approx(3e-9 * np.log(200), rel=1e-3)
+
+
+def test_settling_counts_from_the_window_start():
+    time, current = decay()
+    shifted = np.concatenate([[-10e-9], time])
+    held = np.concatenate([[1.2e-4], current])
+    assert measure.settling_time(shifted, held, 0.0, 60e-9, 1e-4, 1e-7) == pytest.approx(
+        3e-9 * np.log(200), rel=1e-3)
+
+
+def test_settling_takes_the_last_excursion():
+    # a ringing approach leaves the band a last time on its far side
+    time = np.linspace(0, 100e-9, 5001)
+    value = 1.0 + 0.5 * np.exp(-time / 10e-9) * np.cos(2 * np.pi * time / 20e-9)
+    settle = measure.settling_time(time, value, 0.0, 100e-9, 1.0, 0.05)
+    outside = np.flatnonzero(np.abs(value - 1.0) > 0.05)
+    assert settle == pytest.approx(time[outside[-1]], abs=0.05e-9)
+    assert settle > 20e-9
+
+
+def test_settled_throughout_gives_zero_and_outside_at_the_end_gives_none():
+    time, current = decay()
+    assert measure.settling_time(time, current, 40e-9, 60e-9, 1e-4, 1e-7) == 0.0
+    assert measure.settling_time(time, current, 0.0, 10e-9, 1e-4, 1e-7) is None
+
+
+def test_settling_refuses_a_bad_band_window_or_waveform():
+    time, current = decay()
+    with pytest.raises(ValueError, match="band"):
+        measure.settling_time(time, current, 0.0, 60e-9, 1e-4, 0.0)
+    with pytest.raises(ValueError, match="outside"):
+        measure.settling_time(time, current, 0.0, 80e-9, 1e-4, 1e-7)
+    with pytest.raises(ValueError, match="empty"):
+        measure.settling_time(time, current, 30e-9, 20e-9, 1e-4, 1e-7)
+    with pytest.raises(ValueError, match="increasing"):
+        measure.settling_time(time[::-1], current, 0.0, 50e-9, 1e-4, 1e-7)
+    with pytest.raises(ValueError, match="samples"):
+        measure.settling_time(time, current[:-1], 0.0, 50e-9, 1e-4, 1e-7)
