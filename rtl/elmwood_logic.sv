@@ -22,9 +22,11 @@ module elmwood_logic (
   output logic [1:0]  inj_str,
   output logic        inj_en,
   output logic        out_en,
-  output logic        cal_en
+  output logic        cal_en,
+  output logic        settle
 );
 
+  localparam logic [2:0] CAL = 3'd5;
   localparam logic [2:0] RUN = 3'd6;
 
   logic        rst_sync_n;
@@ -68,6 +70,7 @@ module elmwood_logic (
   logic        running;
   logic        calibrating;
   logic        serving;
+  logic        filtered;
 
   // reset released on the reference clock
   elmwood_sync reset_sync (.clk(clk), .rst_n(rst_n), .d(1'b1), .q(rst_sync_n));
@@ -124,6 +127,10 @@ module elmwood_logic (
   assign calibrating = cal_active && !running;
   assign serving     = running && !cal_fail_next[ratio_next];
 
+  // Close the DAC gate's settling switch in every state but CAL and RUN, FAIL included: the
+  // tile is idle there and every way out of FAIL passes through BIAS.
+  assign filtered    = (state_next == CAL) || running;
+
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       dac        <= 8'd128;
@@ -132,6 +139,7 @@ module elmwood_logic (
       inj_en     <= 1'b0;
       out_en     <= 1'b0;
       cal_en     <= 1'b0;
+      settle     <= 1'b1;
     end else begin
       dac        <= calibrating ? cal_dac : active_setting[7:0];
       tile_range <= calibrating ? cal_range : active_setting[9:8];
@@ -139,6 +147,7 @@ module elmwood_logic (
       inj_en     <= calibrating ? cal_inj_en : serving;
       out_en     <= calibrating || serving;
       cal_en     <= calibrating;
+      settle     <= !filtered;
     end
 
 endmodule

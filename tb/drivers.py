@@ -13,7 +13,9 @@ REGISTERS = {"CTRL": 0x00, "STATUS": 0x04, "BAND": 0x08, "CP": 0x0C, "DAC0": 0x1
              "WIDTH": 0x28}
 READ_ONLY = ("COUNT", "ID", "WIDTH")
 OUTPUTS = ("prdata", "pready", "pslverr", "band", "cp_code", "pfd_hold", "preset", "dac",
-           "tile_range", "inj_str", "inj_en", "out_en", "cal_en")
+           "tile_range", "inj_str", "inj_en", "out_en", "cal_en", "settle")
+# states in which the DAC gate's settling switch is open
+FILTERED_STATES = ("CAL", "RUN")
 
 # the feedback's first edge after the loop closes, as a fraction of the reference period
 CLOSE_OFFSET = 0.25
@@ -21,6 +23,8 @@ CLOSE_OFFSET = 0.25
 LOCK_CYCLES = 2048
 # a locked tile's prescaled clock sits this far past the 1/30-period grid of every pattern
 ANCHOR_PS = REF_PS / 60
+# the prescaled clock follows a drifting DAC gate in steps this far apart
+GATE_STEP_PS = 48 * REF_PS
 
 
 def now_ps():
@@ -38,6 +42,10 @@ class Bench:
         self.locked_vctrl = None
         self.hold_violations = []
         self.load_violations = []
+        self.settle_violations = []
+        self.settle_changes = []
+        self.reset_ps = None
+        self.tile_locked = None
         self.presets_applied = 0
         self.disturbed = None
         self.broken = None
@@ -58,6 +66,7 @@ class Bench:
     async def start(self):
         dut = self.dut
         dut.rst_n.value = 0
+        self.reset_ps = now_ps()
         dut.psel.value = 0
         dut.penable.value = 0
         dut.pwrite.value = 0
@@ -70,7 +79,10 @@ class Bench:
             await RisingEdge(dut.clk)
         self.tasks = [cocotb.start_soon(self.pll_driver()), cocotb.start_soon(self.tile_driver()),
                       cocotb.start_soon(self.tile_watch()), cocotb.start_soon(self.store_watch()),
-                      cocotb.start_soon(self.state_watch()), cocotb.start_soon(self.band_watch())]
+                      cocotb.start_soon(self.state_watch()), cocotb.start_soon(self.band_watch()),
+                      cocotb.start_soon(self.settle_watch())]
+        if self.plant.gate is not None:
+            self.tasks.append(cocotb.start_soon(self.gate_drift()))
         await FallingEdge(dut.clk)
         dut.rst_n.value = 1
         for _ in range(4):
@@ -166,18 +178,28 @@ class Bench:
             self.apply_tile()
             await dut.tile_bus.value_change
 
-    def apply_tile(self):
+    def apply_tile(self, drift=False):
+        """Set the prescaled clock from the tile's inputs and the DAC gate.
+
+        On a drift of the gate alone, a tile that stays locked to the same ratio is left as it
+        runs, so that it keeps its phase to the reference.
+        """
         dut = self.dut
+        cal_en = int(dut.cal_en.value)
+        self.move_gate()
+        if drift and not cal_en:
+            return
+        hz, locked = 0.0, None
+        if cal_en:
+            hz, locked = self.plant.tile_hz(int(dut.tile_range.value), int(dut.dac.value),
+                                            bool(int(dut.inj_en.value)), int(dut.inj_str.value))
+        if drift and locked is not None and locked == self.tile_locked:
+            return
+        self.tile_locked = locked
         if self.anchor_task is not None and not self.anchor_task.done():
             self.anchor_task.cancel()
-        cal_en = int(dut.cal_en.value)
-        if cal_en and not int(dut.out_en.value):
+        if not drift and cal_en and not int(dut.out_en.value):
             self.load_violations.append((now_ps(), self.state()))
-        if not cal_en:
-            dut.cal_half.value = 0.0
-            return
-        hz, locked = self.plant.tile_hz(int(dut.tile_range.value), int(dut.dac.value),
-                                        bool(int(dut.inj_en.value)), int(dut.inj_str.value))
         if hz <= 0:
             dut.cal_half.value = 0.0
             return
@@ -186,6 +208,40 @@ class Bench:
             dut.cal_half.value = half
         else:
             self.anchor_task = cocotb.start_soon(self.anchor(half))
+
+    def move_gate(self):
+        """Bring the plant's DAC gate to now, with the settling switch as the logic drives it."""
+        gate = self.plant.gate
+        if gate is None:
+            return
+        closed = bool(int(self.dut.settle.value))
+        was_closed = gate.closed
+        level = gate.advance(self.gate_seconds(), closed)
+        if closed != was_closed:
+            self.settle_changes.append((now_ps(), closed, level))
+
+    def gate_seconds(self):
+        return (now_ps() - self.reset_ps) * 1e-12
+
+    async def gate_drift(self):
+        while True:
+            await Timer(round(GATE_STEP_PS), "ps")
+            self.apply_tile(drift=True)
+
+    async def settle_watch(self):
+        """Move the DAC gate on each change of settle, and check it: high outside CAL and RUN,
+        low in those."""
+        settle = self.dut.settle
+        while True:
+            self.check_settle()
+            await settle.value_change
+            self.move_gate()
+            await ReadOnly()
+
+    def check_settle(self):
+        settle = int(self.dut.settle.value)
+        if settle != (self.state() not in FILTERED_STATES):
+            self.settle_violations.append((now_ps(), self.state(), settle))
 
     async def anchor(self, half):
         dut = self.dut
@@ -212,6 +268,8 @@ class Bench:
         while True:
             await signal.value_change
             self.transitions.append((now_ps(), self.state()))
+            await ReadOnly()
+            self.check_settle()
 
     async def band_watch(self):
         """Every BAND count as (band, count), one list per band search."""

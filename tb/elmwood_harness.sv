@@ -27,6 +27,7 @@ module elmwood_harness;
   logic        inj_en;
   logic        out_en;
   logic        cal_en;
+  logic        settle;
 
   // clock sources that the plant sets
   real         fb_half = 0.0;
@@ -48,7 +49,7 @@ module elmwood_harness;
     .prdata(prdata), .pready(pready), .pslverr(pslverr),
     .fb(fb), .band(band), .cp_code(cp_code), .pfd_hold(pfd_hold), .preset(preset),
     .cal_clk(cal_clk), .dac(dac), .tile_range(tile_range), .inj_str(inj_str),
-    .inj_en(inj_en), .out_en(out_en), .cal_en(cal_en)
+    .inj_en(inj_en), .out_en(out_en), .cal_en(cal_en), .settle(settle)
   );
 
   // 48 MHz reference

@@ -25,6 +25,9 @@ WIDE_STEP = 3e6
 CORNER_KEYS = ("corner", "vdd", "taps", "bands", "band", "vctrl", "kvco", "pump", "cp_code",
                "r", "c1", "c2", "t_reset", "pump_mismatch", "tile", "inj_str")
 RATIO_KEYS = ("range", "free_code", "centre_code", "step", "shift", "width", "codes_locking")
+# DAC gate time constants with the settling switch closed and open (a 1 kHz filter)
+SWITCH_TAU = 1e-6
+FILTER_TAU = 160e-6
 
 
 # ratios
@@ -79,6 +82,47 @@ def load_corner(path):
     return corner
 
 
+class DacGate:
+    """The tile DAC's shared gate, as the tile's current over its settled value.
+
+    The gate relaxes to its reference along one exponential between changes of the settling
+    switch, with SWITCH_TAU while the switch is closed and FILTER_TAU while it is open. Time
+    runs in seconds from reset, where the current is `start` and the switch is closed.
+    """
+
+    def __init__(self, start=0.0, closed=True, switch_tau=SWITCH_TAU, filter_tau=FILTER_TAU):
+        for name, value in (("start", start), ("switch_tau", switch_tau),
+                            ("filter_tau", filter_tau)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise ValueError(f"gate {name} must be a number, got {value!r}")
+        if start < 0:
+            raise ValueError(f"gate start is a current over its settled value, got {start}")
+        if switch_tau <= 0 or filter_tau <= 0:
+            raise ValueError(f"gate time constants must be positive, got {switch_tau} and "
+                             f"{filter_tau}")
+        self.switch_tau = float(switch_tau)
+        self.filter_tau = float(filter_tau)
+        self.closed = bool(closed)
+        self.time = 0.0
+        self.level = float(start)
+
+    def at(self, time):
+        """The current over its settled value at `time`, with the switch as it is now."""
+        if not math.isfinite(time) or time < self.time:
+            raise ValueError(f"gate time {time} s is before the last change at {self.time} s")
+        tau = self.switch_tau if self.closed else self.filter_tau
+        return 1.0 - (1.0 - self.level) * math.exp(-(time - self.time) / tau)
+
+    def advance(self, time, closed=None):
+        """Move the gate on to `time`, then set the switch when `closed` is given."""
+        self.level = self.at(time)
+        self.time = float(time)
+        if closed is not None:
+            self.closed = bool(closed)
+        return self.level
+
+
 @dataclass
 class RatioTile:
     """One ratio's calibration at the corner: range, codes, and step, shift and width in Hz."""
@@ -97,7 +141,9 @@ class Plant:
 
     A test case may change any attribute before use: the band curve (band_zero_hz,
     band_slope, band_bend, band_shortfall, band_residuals), kvco and kvco_hz, the pump and
-    filter, tile_points per range, the Adler figures in ratios, dead and inj_str.
+    filter, tile_points per range, the Adler figures in ratios, dead and inj_str. gate is
+    None for a settled DAC gate, or a DacGate whose level scales the tile's free-running
+    frequency, which follows the DAC current one for one.
     """
 
     def __init__(self, corner):
@@ -143,6 +189,7 @@ class Plant:
             self.tile_points[tile_range] = sorted(points)
         self.inj_str = int(corner["inj_str"])
         self.dead = False
+        self.gate = None
         self._curves = {}
         for tile_range in range(blocks.RANGES):
             self.tile_curve(tile_range)
@@ -242,11 +289,18 @@ class Plant:
         return curve
 
     def tile_free_hz(self, tile_range, code):
-        """Injection-off frequency of the tile, 0 for a dead tile."""
+        """Injection-off frequency of the tile at the gate's level, 0 for a dead tile."""
         code = _whole(code, "code", blocks.CODES)
         if self.dead:
             return 0.0
-        return float(self.tile_curve(tile_range)(code))
+        level = 1.0 if self.gate is None else self.gate.level
+        return level * float(self.tile_curve(tile_range)(code))
+
+    def settled(self):
+        """Copy of the plant with its DAC gate settled."""
+        plant = copy.deepcopy(self)
+        plant.gate = None
+        return plant
 
     def adler(self, ratio, tile_range, code):
         ratio = ratio_of(ratio)
@@ -262,7 +316,7 @@ class Plant:
         outside it at the Adler average, target - sign(detuning) sqrt(detuning^2 - (W/2)^2).
         """
         free = self.tile_free_hz(tile_range, code)
-        if self.dead or not inj_en:
+        if free <= 0 or not inj_en:
             return free, None
         if inj_str != self.inj_str:
             raise ValueError(f"the tile is modelled at inj_str {self.inj_str} only, got {inj_str}")

@@ -19,6 +19,8 @@ WRITE_LIMIT_PS = 21000
 BAND_MASK = 0x1F
 # 25 us of BIAS at 48 MHz, so that the VCO floor filter has settled before BAND counts
 BIAS_MIN_CYCLES = 1200
+# a tenth of the finest code step (0.1%), as a share of the DAC current
+GATE_SETTLED = 1e-4
 
 
 def ctrl(enable=1, restart=0, auto_relock=0, ratio=RESET_RATIO):
@@ -47,6 +49,9 @@ class Checks:
         unloaded = self.bench.load_violations
         self.expect(not unloaded, f"out_en high whenever the prescaler counts, so calibration "
                                   f"sees the RUN loads ({len(unloaded)} violations {unloaded[:3]})")
+        wrong = self.bench.settle_violations
+        self.expect(not wrong, f"settle high in every state but CAL and RUN, low in those "
+                               f"({len(wrong)} violations {wrong[:3]})")
         self.bench.stop()
 
     def finish(self):
@@ -152,12 +157,15 @@ def outcomes(plant, index):
     return results
 
 
-async def check_calibration(bench, checks, ratios=range(4)):
+async def check_calibration(bench, checks, ratios=range(4), reference=None):
+    """The stored calibration against the CAL rule on the reference plant, the bench's own by
+    default."""
+    reference = bench.plant if reference is None else reference
     status = (await bench.read("STATUS"))[0]
     widths = (await bench.read("WIDTH"))[0]
     results = {}
     for index in ratios:
-        wanted = bench.plant.expected_calibration(index)
+        wanted = reference.expected_calibration(index)
         setting = (await bench.read(f"DAC{index}"))[0]
         code, tile_range = setting & 0xFF, setting >> 8 & 0x3
         width = widths >> 8 * index & 0xFF
@@ -170,7 +178,7 @@ async def check_calibration(bench, checks, ratios=range(4)):
                       f"{name}: free-running code {free}, CAL rule {wanted.free_code} "
                       f"(one code apart where a count reads either side of the target)")
         if not wanted.cal_fail:
-            allowed = {result[:3] for result in outcomes(bench.plant, index) if not result[3]}
+            allowed = {result[:3] for result in outcomes(reference, index) if not result[3]}
             checks.expect((code, tile_range, width) in allowed,
                           f"{name}: code {code} range {tile_range} width {width}, CAL rule "
                           f"(code, range, width) {sorted(allowed)}")
@@ -216,6 +224,48 @@ async def cold_start_to_run(dut):
         status = (await bench.read("STATUS"))[0]
         checks.expect(status >> 4 & 1 and status >> 6 & 1 and not status >> 5 & 1,
                       f"STATUS 0x{status:04x}: locked, cal_done, no lost_lock")
+    checks.finish()
+
+
+@cocotb.test()
+async def cold_dac_gate(dut):
+    """A2: the DAC units off at reset, the switch settles their gate before CAL, and CAL
+    stores what it stores on a settled plant."""
+    plant = plants.Plant.from_file(CORNER)
+    plant.gate = plants.DacGate(start=0.0)
+    bench, checks = await begin(dut, "cold_gate", plant)
+    reached, took = await cold_start(bench, checks)
+    checks.expect(reached, f"reaches RUN ({took:.0f} us)")
+    entered = [time for time, state in bench.transitions if state == "CAL"]
+    changes = bench.settle_changes
+    checks.expect(len(entered) == 1 and len(changes) == 1 and not changes[0][1]
+                  and changes[0][0] == entered[0],
+                  f"the switch opens once, as CAL starts (changes {changes}, CAL entered at "
+                  f"{entered})")
+    if changes:
+        time, _, level = changes[0]
+        bench.say(f"the switch opens {(time - bench.reset_ps) / 1e6:.1f} us after reset with the "
+                  f"DAC current at {level:.9f} of its settled value")
+        checks.expect(abs(1 - level) <= GATE_SETTLED,
+                      f"DAC current {level:.6f} of its settled value as CAL starts, within "
+                      f"{GATE_SETTLED}")
+    if reached:
+        results = await check_calibration(bench, checks, reference=plant.settled())
+        failed = [RATIO_NAMES[index] for index, result in results.items() if result[3]]
+        checks.expect(not failed, f"cal_fail clear at every ratio (set at {failed})")
+    checks.finish()
+
+
+@cocotb.test()
+async def settle_in_fail(dut):
+    """A loop that never locks ends in FAIL with the DAC gate's switch closed."""
+    bench, checks = await begin(dut, "settle_fail")
+    bench.break_loop(1.02)
+    await bench.write("CTRL", ctrl())
+    reached = await bench.wait_state("FAIL", COLD_START_US)
+    await FallingEdge(dut.clk)
+    settle = int(dut.settle.value)
+    checks.expect(reached and settle == 1, f"{bench.state()} with settle {settle}")
     checks.finish()
 
 

@@ -466,3 +466,84 @@ def test_band_outcomes_halfway_give_both_bands(slow):
 def test_band_outcomes_one_step_away_give_that_band(slow):
     for position in (15, 17):
         assert plant.target_at_band(slow, position).band_outcomes() == {position}
+
+
+# DAC gate
+
+# the slow corner's cold start opens the settling switch 219.5 us after reset
+CAL_START = 219.5e-6
+
+
+def cold_plant(slow, closed):
+    cold = copy.deepcopy(slow)
+    cold.gate = plant.DacGate(start=0.0, closed=closed)
+    return cold
+
+
+def test_gate_without_the_switch_is_far_off_when_cal_starts(slow):
+    cold = cold_plant(slow, closed=False)
+    cold.gate.advance(CAL_START)
+    assert cold.gate.level == approx(1 - math.exp(-219.5 / 160))
+
+    # code 128 of range 3 runs 25.4% slow, some 195 codes at the local step
+    settled = slow.tile_free_hz(3, 128)
+    assert cold.tile_free_hz(3, 128) == approx(0.746369 * settled, rel=1e-6)
+    step = float(slow.tile_curve(3).derivative()(128))
+    assert (settled - cold.tile_free_hz(3, 128)) / step == approx(194.92, rel=1e-4)
+
+
+def test_gate_without_the_switch_fails_calibration(slow):
+    cold = cold_plant(slow, closed=False)
+    cold.gate.advance(CAL_START)
+    for ratio in plant.RATIOS[:3]:
+        assert cold.expected_calibration(ratio).cal_fail
+    assert not slow.expected_calibration(plant.RATIOS[0]).cal_fail
+    wanted = slow.expected_calibration(plant.RATIOS[3])
+    moved = cold.expected_calibration(plant.RATIOS[3])
+    assert (moved.centre_code, moved.range) != (wanted.centre_code, wanted.range)
+
+
+def test_gate_with_the_switch_settles_before_cal(slow):
+    cold = cold_plant(slow, closed=True)
+    assert cold.gate.advance(5e-6) == approx(1 - math.exp(-5))
+    cold.gate.advance(CAL_START, closed=False)
+    assert cold.gate.level == approx(1.0, rel=0, abs=1e-15)
+    assert cold.tile_free_hz(3, 128) == approx(slow.tile_free_hz(3, 128))
+    assert cold.settled().gate is None
+    for ratio in plant.RATIOS:
+        assert cold.expected_calibration(ratio) == slow.expected_calibration(ratio)
+
+
+def test_gate_takes_the_time_constant_of_each_switch_position():
+    gate = plant.DacGate(start=0.0)
+    assert gate.advance(2e-6, closed=False) == approx(1 - math.exp(-2))
+    assert gate.advance(162e-6, closed=True) == approx(1 - math.exp(-2 - 1))
+    assert gate.advance(163e-6) == approx(1 - math.exp(-2 - 1 - 1))
+
+    # a gate that starts above its value falls to it
+    high = plant.DacGate(start=2.0, closed=False)
+    assert high.advance(80e-6) == approx(1 + math.exp(-0.5))
+    assert high.at(80e-6 + 160e-6) == approx(1 + math.exp(-1.5))
+
+
+def test_units_off_stop_the_tile(slow):
+    cold = cold_plant(slow, closed=False)
+    assert cold.tile_hz(2, 123, True, slow.inj_str) == (0.0, None)
+
+
+@pytest.mark.parametrize("arguments", [{"start": -0.1}, {"start": math.nan}, {"start": "cold"},
+                                       {"switch_tau": 0.0}, {"filter_tau": -160e-6},
+                                       {"filter_tau": math.inf}])
+def test_gate_refuses_garbled_figures(arguments):
+    with pytest.raises(ValueError):
+        plant.DacGate(**arguments)
+
+
+@pytest.mark.parametrize("time", [9e-6, math.nan])
+def test_gate_refuses_a_time_before_its_last_change(time):
+    gate = plant.DacGate()
+    gate.advance(10e-6)
+    with pytest.raises(ValueError):
+        gate.at(time)
+    with pytest.raises(ValueError):
+        gate.advance(time)
