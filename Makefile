@@ -9,13 +9,16 @@ RANGE_RUN ?= range
 RANGE_CORNERS := typical slow fast slow_passives_low fast_passives_high typical_passives_high \
                  typical_passives_low
 FINE ?= build/fine
+CROSSINGS := build/crossings
+CROSSINGS_RUN ?= crossings
+CROSSINGS_JOBS ?= $(shell if [ $(JOBS) -lt 4 ]; then echo $(JOBS); else echo 4; fi)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 space := $(subst ,, )
 comma := ,
 
 .PHONY: all deps sim sim-model sim-loop plots loop-long loop-fine loop-fine-step loop-fine-quarter \
-        duty runt range logic rtl-tables test check pending clean
+        duty runt range crossings logic rtl-tables test check pending clean
 
 all: check
 
@@ -79,6 +82,14 @@ range: deps
 	-signoff sim benches/range.toml range --corner $(subst $(space),$(comma),$(strip $(RANGE_CORNERS))) \
 	  --at vdd=1.71,1.89 --at temp=-40,125 -j $(JOBS) --out $(RANGE)
 	$(PYTHON) scripts/range_table.py $(RANGE) $(RANGE_RUN) doc/range.rst
+
+# each block's shortest bench once at the four crossings of the kit, one run folder each, then
+# the table of what works there (name the run with CROSSINGS_RUN=...)
+# A block that misses its figure is a failed cell of the table, so only a failed simulation or
+# an unreadable log stops the target. At most four ngspice runs go at once.
+crossings: deps
+	$(PYTHON) scripts/crossings.py --jobs $(CROSSINGS_JOBS) --out $(CROSSINGS) --run $(CROSSINGS_RUN) \
+	  --table doc/crossings.rst
 
 # the logic bench around the model and the reset test, on Icarus
 logic: deps
