@@ -15,9 +15,10 @@ vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
 vband3 band3 0 0
+vband4 band4 0 0
 
 * ring source, converter and its load (divider, tile and route)
-xvco vctrl band0 band1 band2 band3 vco_ib outp outn vdd 0 vco
+xvco vctrl band0 band1 band2 band3 band4 vco_ib outp outn vdd 0 vco
 xcml outp outn cml_ib clk vddc 0 cml2cmos
 cclk clk 0 115f
 
@@ -36,15 +37,17 @@ echo "progress: band search at vctrl 0.846"
 let code = 0
 let best = 0
 let error_best = 1e12
-while code < 16
+while code < 32
   let b0 = (code - 2 * floor(code / 2)) * $vsup
   let b1 = (floor(code / 2) - 2 * floor(code / 4)) * $vsup
   let b2 = (floor(code / 4) - 2 * floor(code / 8)) * $vsup
-  let b3 = floor(code / 8) * $vsup
+  let b3 = (floor(code / 8) - 2 * floor(code / 16)) * $vsup
+  let b4 = floor(code / 16) * $vsup
   alter vband0 = b0
   alter vband1 = b1
   alter vband2 = b2
   alter vband3 = b3
+  alter vband4 = b4
   tran 20p 24n
   let vd = v(outp) - v(outn)
   let period = 0
@@ -72,11 +75,13 @@ let code = $code
 let b0 = (code - 2 * floor(code / 2)) * $vsup
 let b1 = (floor(code / 2) - 2 * floor(code / 4)) * $vsup
 let b2 = (floor(code / 4) - 2 * floor(code / 8)) * $vsup
-let b3 = floor(code / 8) * $vsup
+let b3 = (floor(code / 8) - 2 * floor(code / 16)) * $vsup
+let b4 = floor(code / 16) * $vsup
 alter vband0 = b0
 alter vband1 = b1
 alter vband2 = b2
 alter vband3 = b3
+alter vband4 = b4
 
 * trim vctrl onto 960 MHz, a Newton step from 270 MHz/V and then two secant steps
 let vc_old = 0.846
