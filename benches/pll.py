@@ -1035,6 +1035,8 @@ def run_model(bench):
     with bench.section("noise"):
         vco = blocknoise.vco_noise(bench, setting["band"], setting["vctrl"])
         ring = blocknoise.tile_ring_noise(bench, tile.range_code, tile.centre_code)
+        gate = blocknoise.tile_reference_noise(bench, tile.range_code, tile.centre_code,
+                                               ring["gate_sensitivity"])
         pump = blocknoise.pump_noise(bench, setting["cp_code"], setting["vctrl"])
         reference = blocknoise.reference_noise(bench, setting["cp_code"], setting["vctrl"])
         buffers = blocknoise.buffer_noise(bench, setting["band"], setting["vctrl"],
@@ -1052,7 +1054,8 @@ def run_model(bench):
     spectra = noise_model.pll_output_phase_noise(frequencies, loop, sources)
     tile_spectra = noise_model.tile_phase_noise(
         frequencies, spectra, "4/3", ring["white"], ring["flicker"], tile.lock.width,
-        buffer=noise_model.OutputNoise(buffers["tile_buffer"]))
+        buffer=noise_model.OutputNoise(buffers["tile_buffer"]),
+        gate=noise_model.GateNoise(gate["frequency"], gate["density"], gate["sensitivity"]))
     jitter = noise_model.integrated_jitter(frequencies, tile_spectra["total"], *JITTER_BAND,
                                            blocks.target("4_3"))
     bench.say("jitter at 720 MHz, 10 kHz to 24 MHz, an estimate from device noise and "

@@ -38,6 +38,12 @@ DRIFT = 0.002
 START = "istart 0 {node} pulse(0 20u 0.1n 10p 10p 0.1n 1)"
 PUMP_FIT_STOP = 10e6
 SUPPLY = "vring_supply vddb vring dc 0 ac 1"
+GATE_NOISE_START = 10
+GATE_NOISE_POINTS = 10
+GATE_HOLD = "1u"
+GATE_PLATEAU = 0.05
+REPLICA_DROP = 10e-3
+NOISELESS_BODIES = ("sky130_fd_pr__res_xhigh_po",)
 
 
 # ngspice raw files
@@ -422,6 +428,8 @@ class Ring:
     carrier: float
     settle: float
     charge: float
+    gate: str = ""
+    load: str = ""
 
 
 def _ring_deck(bench, ring, title, knob, kicks=(), save=None):
@@ -443,19 +451,28 @@ def _ring_deck(bench, ring, title, knob, kicks=(), save=None):
 
 
 def _free_run(bench, ring, label, knob, with_noise):
-    """Supply current at the operating point, its noise, and a short settled transient."""
+    """Supply current at the operating point, its noise, and a short settled transient.
+
+    A ring whose bias comes through a filtered gate has that gate held quiet in the supply's
+    .noise, by a capacitor that leaves the operating point alone, because the model counts
+    the gate's noise as a source of its own.
+    """
     step = 1 / (RING_STEPS * ring.carrier)
     window = 5 / ring.carrier
     control = [".control", "set filetype=ascii", "op",
                "let supply = i(vring_supply)", "echo supply = $&supply"]
+    if ring.gate:
+        control += [f"let gate = v({ring.gate})", "echo gate = $&gate"]
     if with_noise:
         control += [f"noise v(isupply) vring_supply dec {NOISE_POINTS} {NOISE_START:g} "
                     f"{NOISE_STOP:g}",
                     "setplot noise1", f"wrdata {label}_supply.dat onoise_spectrum"]
     control += ["destroy all", _transient(step, ring.settle + window, ring.settle),
                 f"write {label}.raw", ".endc", ".end", ""]
-    return label, _ring_deck(bench, ring, f"{ring.name} free run {label}", knob) + "\n" + \
-        "\n".join(control)
+    deck = _ring_deck(bench, ring, f"{ring.name} free run {label}", knob)
+    if with_noise and ring.gate:
+        deck += f"\nchold_gate {ring.gate} 0 {GATE_HOLD}"
+    return label, deck + "\n" + "\n".join(control)
 
 
 def _ring_edges(vectors, ring):
@@ -481,11 +498,15 @@ def _oscillation(vectors, ring, label):
     return rises, falls, period
 
 
-def _supply(log, label):
-    match = re.search(r"^supply\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+def _echoed(log, name, label):
+    match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
     if not match:
-        raise RuntimeError(f"{label}: no supply current at the operating point")
+        raise RuntimeError(f"{label}: no {name} at the operating point")
     return float(match.group(1))
+
+
+def _supply(log, label):
+    return _echoed(log, "supply", label)
 
 
 def ring_noise(bench, ring):
@@ -509,6 +530,18 @@ def ring_noise(bench, ring):
         raise RuntimeError(f"{label}: the knob step moved neither current nor frequency")
     gain = frequency_step / current_step
 
+    # take the frequency's sensitivity to a filtered gate from the same step
+    gate_gain = None
+    if ring.gate:
+        gate_step = _echoed(logs[1], "gate", f"{label}_step") - _echoed(logs[0], "gate",
+                                                                       f"{label}_free")
+        if gate_step == 0:
+            raise RuntimeError(f"{label}: the knob step did not move {ring.gate}")
+        gate_gain = frequency_step / gate_step
+        bench.say(f"{label}: the knob moved {ring.gate} by {gate_step * 1e3:+.3f} mV, "
+                  f"df/dV there {gate_gain * 1e-9:+.3f} MHz/mV; its noise is held out of "
+                  f"the supply's .noise")
+
     # The bias block's pole rolls the tail noise off above a few MHz, so the fit stops at
     # 1 MHz and overstates it beyond.
     frequency, density = read_spectrum(bench.folder / f"{label}_free_supply.dat")
@@ -518,7 +551,10 @@ def ring_noise(bench, ring):
               f"{gain * 1e-12:.3f} MHz/uA")
 
     # sample the bias points over one cycle
-    held = _members(base, [ring.prefix])
+    # A load with latches of its own is held too, because with the tile ring held alone the
+    # tile buffer's operating point at range 2, code 128 and slow went through a failed gmin
+    # step, which ngspice reports as an error.
+    held = _members(base, [ring.prefix] + ([ring.load] if ring.load else []))
     held += [node for node in ring.ports if node not in held]
     start = rises[0]
     phases = (np.arange(BIAS_POINTS) + 0.5) / BIAS_POINTS
@@ -576,6 +612,7 @@ def ring_noise(bench, ring):
         "tail_white": gain ** 2 * tail_white,
         "tail_flicker": gain ** 2 * tail_flicker,
         "residual": residual,
+        "gate_sensitivity": gate_gain,
         "cpu": bench.cpu() - cpu,
     }
     level = phase_noise_dbc(result["white"], result["flicker"], 1e6)
@@ -617,7 +654,183 @@ def tile_ring(range_code, dac_code):
         ]),
         prefix="xring.", ports=("ip", "in", "qp", "qn"), output=("ip", "in"), kick="ip",
         nodes=4, knob="iknob ib_tile 0 dc {value:.4g}", knob_base=0.0, knob_step=0.5e-6,
-        carrier=TILE_HZ, settle=40e-9, charge=0.25e-15)
+        carrier=TILE_HZ, settle=40e-9, charge=0.25e-15, gate="xring.ib_f", load="xtbuf.")
+
+
+def kit_resistors(subcircuits, top, models=NOISELESS_BODIES):
+    """Instances of the given kit resistor models under the top-level lines, from a flat walk.
+
+    Each is (instance, (end, end, body) as flat node names, model, parameters). A parameter
+    that names a subcircuit parameter cannot be copied to the top level and fails.
+    """
+    found = []
+
+    def walk(lines, prefix, mapping, depth):
+        if depth > 20:
+            raise RuntimeError("subcircuits nest too deeply")
+
+        def named(node):
+            return mapping.get(node, node if node in ("0", "gnd") else prefix + node)
+
+        for fields in lines:
+            nodes = [field for field in fields[1:] if "=" not in field]
+            if fields[0][0] != "x" or len(nodes) < 2:
+                continue
+            model, pins = nodes[-1], [named(node) for node in nodes[:-1]]
+            instance = prefix + fields[0]
+            if model in models:
+                parameters = [field for field in fields[1:] if "=" in field]
+                if len(pins) != 3:
+                    raise RuntimeError(f"{instance}: a kit resistor has 3 terminals, "
+                                       f"found {len(pins)}")
+                if any("{" in field or field.startswith("=") or field.endswith("=")
+                       for field in parameters):
+                    raise RuntimeError(f"{instance}: cannot copy the parameters "
+                                       f"{' '.join(parameters)}")
+                found.append((instance, tuple(pins), model, parameters))
+            elif model in subcircuits:
+                ports, body = subcircuits[model]
+                walk(body, f"{instance}.", dict(zip(ports, pins)), depth + 1)
+
+    walk(top, "", {}, 0)
+    return found
+
+
+def body_noise_lines(resistors, drop=REPLICA_DROP):
+    """Elements and control lines that give each resistor body the thermal noise ngspice omits.
+
+    ngspice turns a resistor whose value depends on its own voltage into a behavioural source,
+    which has no noise. A replica with its top end on the original's and its other end drop
+    lower gives the resistance at the operating point. A linear resistor of that value,
+    shorted by a 0 V source, makes the noise current 4kT/R, and a current-controlled source
+    copies it across the original's ends. None of it moves the operating point.
+    """
+    elements, control = [], []
+    for index, (_, (top, bottom, body), model, parameters) in enumerate(resistors):
+        elements += [
+            f"erep{index} rep{index}_a 0 {top} 0 1",
+            f"vrep{index} rep{index}_a rep{index}_t dc 0",
+            f"xrep{index} rep{index}_t rep{index}_b {body} {model} {' '.join(parameters)}",
+            f"eoff{index} rep{index}_c 0 {top} 0 1",
+            f"voff{index} rep{index}_c rep{index}_b dc {drop:g}",
+            f"rbody{index} body{index} 0 1meg",
+            f"vbody{index} body{index} 0 dc 0",
+            f"fbody{index} {top} {bottom} vbody{index} 1",
+        ]
+        control += [f"let resistance{index} = {drop:g} / i(vrep{index})",
+                    f"echo resistance_{index} = $&resistance{index}",
+                    f"alter rbody{index} = $&resistance{index}"]
+    return elements, control
+
+
+def filter_corner(frequency, gain):
+    """Frequency where a low-pass power gain falls to half its value at the first point,
+    interpolated linearly in log frequency and log gain.
+
+    The sweep must start on the plateau, so its first two points may differ by
+    GATE_PLATEAU at most, and the gain must fall through half inside it.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 4:
+        raise RuntimeError("filter corner needs matching frequency and gain arrays of 4 points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise RuntimeError("filter corner input holds a non-finite value")
+    if np.any(frequency <= 0) or np.any(gain <= 0) or np.any(np.diff(frequency) <= 0):
+        raise RuntimeError("filter corner needs increasing positive frequencies and gains")
+    if abs(gain[1] / gain[0] - 1) > GATE_PLATEAU:
+        raise RuntimeError(f"the gain moves {abs(gain[1] / gain[0] - 1):.1%} between the first "
+                           f"two points, so the sweep starts above the corner")
+    below = np.flatnonzero(gain < gain[0] / 2)
+    if below.size == 0:
+        raise RuntimeError(f"the gain does not fall to half inside {frequency[0]:.3g} to "
+                           f"{frequency[-1]:.3g} Hz")
+    index = int(below[0])
+    ends = np.log(gain[index - 1:index + 1])
+    share = (math.log(gain[0] / 2) - ends[0]) / (ends[1] - ends[0])
+    return float(frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** share)
+
+
+def read_gate_noise(path):
+    """Frequency, output noise density in V^2/Hz and power gain from the input, from a
+    wrdata file of onoise_spectrum and inoise_spectrum."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RuntimeError(f"cannot read gate noise {path}: {error}") from None
+    if table.shape[1] != 4 or table.shape[0] < 10:
+        raise RuntimeError(f"gate noise {path} has shape {table.shape}, wants 10 rows of 4")
+    if not np.all(np.isfinite(table)):
+        raise RuntimeError(f"gate noise {path} holds a non-finite value")
+    frequency, output, input_noise = table[:, 0], table[:, 1], table[:, 3]
+    if not np.array_equal(frequency, table[:, 2]):
+        raise RuntimeError(f"gate noise {path} pairs its spectra on different frequencies")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise RuntimeError(f"gate noise {path} has frequencies that do not rise")
+    if np.any(output <= 0) or np.any(input_noise <= 0):
+        raise RuntimeError(f"gate noise {path} holds a density of zero or less")
+    return frequency, output ** 2, (output / input_noise) ** 2
+
+
+def tile_reference_noise(bench, range_code, dac_code, sensitivity):
+    """Voltage noise at the tile DAC's filtered gate and the filter's corner, from .noise at
+    the operating point with injection off.
+
+    The gate's noise counts the ring current, the reference diode and the filter resistor,
+    whose body gets back here the thermal noise that ngspice omits. The knob, given an AC
+    value, is the input, so the power gain from it is the filter's response. sensitivity is
+    the free-running frequency's change per volt at the gate, from ring_noise's knob step.
+    A second run without the restored bodies gives their share.
+    """
+    cpu = bench.cpu()
+    ring = tile_ring(range_code, dac_code)
+    if sensitivity is None or not math.isfinite(sensitivity) or sensitivity == 0:
+        raise RuntimeError(f"tile reference: no sensitivity to the gate, got {sensitivity}")
+    texts = _included(bench.netlist) + [(bench.folder / "kit_cells.spice").read_text()]
+    top = [line.lower().split() for line in _logical_lines(ring.circuit)]
+    resistors = kit_resistors(_subcircuits(texts), top)
+    elements, control = body_noise_lines(resistors)
+    knob = ring.knob.format(value=ring.knob_base)
+    sweep = (f"noise v({ring.gate}) {knob.split()[0]} dec {GATE_NOISE_POINTS} "
+             f"{GATE_NOISE_START:g} {NOISE_STOP:g}")
+
+    # run with the bodies' noise, then without it
+    name = "tile_reference"
+    lines = [bench.preamble("tile reference filter noise"), SUPPLY, ring.circuit,
+             f"{knob} ac 1", *elements, ".control", "op", f"let gate = v({ring.gate})",
+             "echo gate = $&gate", *control, sweep, "setplot noise1",
+             f"wrdata {name}.dat onoise_spectrum inoise_spectrum", "destroy all"]
+    lines += [f"alter fbody{index} gain = 0" for index in range(len(resistors))]
+    lines += [sweep, "setplot noise1", f"wrdata {name}_devices.dat onoise_spectrum "
+              "inoise_spectrum", ".endc", ".end", ""]
+    bench.say(f"tile reference: .noise at {ring.gate} with injection off, "
+              f"{len(resistors)} resistor bodies given their thermal noise")
+    log = bench.simulate(name, "\n".join(lines))
+    gate = _echoed(log, "gate", name)
+    values = [_echoed(log, f"resistance_{index}", name) for index in range(len(resistors))]
+    if any(not value > 0 for value in values):
+        raise RuntimeError(f"{name}: a replica resistance is not positive: {values}")
+    frequency, density, gain = read_gate_noise(bench.folder / f"{name}.dat")
+    devices_frequency, devices, _ = read_gate_noise(bench.folder / f"{name}_devices.dat")
+    if not np.array_equal(frequency, devices_frequency):
+        raise RuntimeError(f"{name}: the two runs sweep different frequencies")
+    corner = filter_corner(frequency, gain)
+
+    # report the parts at two offsets
+    listing = ", ".join(f"{instance} {value / 1e6:.2f} Mohm"
+                        for (instance, *_), value in zip(resistors, values))
+    bench.say(f"tile reference: gate at {gate:.4f} V, filter corner {corner:.0f} Hz, bodies "
+              f"{listing or 'none'}")
+    for offset, offset_name in ((1e4, "10 kHz"), (1e6, "1 MHz")):
+        level = float(np.exp(np.interp(math.log(offset), np.log(frequency), np.log(density))))
+        rest = float(np.exp(np.interp(math.log(offset), np.log(frequency), np.log(devices))))
+        bench.say(f"tile reference: at {offset_name} the gate holds "
+                  f"{math.sqrt(level) * 1e9:.2f} nV/sqrt(Hz), {1 - rest / level:.0%} of its "
+                  f"power from the resistor bodies, so the tile's frequency noise is "
+                  f"{abs(sensitivity) * math.sqrt(level):.3g} Hz/sqrt(Hz), {ESTIMATE}")
+    return {"frequency": frequency, "density": density, "sensitivity": sensitivity,
+            "corner": corner, "gate": gate, "bodies": dict(zip((r[0] for r in resistors), values)),
+            "cpu": bench.cpu() - cpu}
 
 
 def vco_noise(bench, band, vctrl):

@@ -1,11 +1,13 @@
 """Block noise arithmetic"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from elmwood import blocknoise
+from elmwood.model import noise
 
 
 # white and flicker fit
@@ -292,3 +294,144 @@ def test_kicks_alternate_in_sign():
         [-2 * math.pi * 1e-3 / 2e-15, 2 * math.pi * 1e-3 / 2e-15])
     with pytest.raises(RuntimeError):
         blocknoise.isf([1e-12], 1e-9, [0.0])
+
+
+# tile reference filter
+
+CASES = Path(__file__).parent / "cases" / "noise"
+GATE_R = 15e6 + 12e3
+GATE_C = 21.5e-12
+GATE_CORNER = 1 / (2 * math.pi * GATE_R * GATE_C)
+
+
+def test_gate_noise_of_a_resistor_through_its_corner():
+    frequency, density, gain = blocknoise.read_gate_noise(CASES / "gate_rc.txt")
+    thermal = 4 * noise.BOLTZMANN * 300.15 * GATE_R
+    response = 1 / (1 + (frequency / GATE_CORNER) ** 2)
+    print(f"gate case: 4kTR {math.sqrt(thermal) * 1e9:.1f} nV/sqrt(Hz), "
+          f"corner {GATE_CORNER:.1f} Hz")
+    assert density == pytest.approx(thermal * response, rel=1e-5)
+    assert gain == pytest.approx(12e3 ** 2 * response, rel=1e-5)
+
+
+def test_filter_corner_of_the_case():
+    frequency, _, gain = blocknoise.read_gate_noise(CASES / "gate_rc.txt")
+    corner = blocknoise.filter_corner(frequency, gain)
+    print(f"gate case: corner found at {corner:.1f} Hz against {GATE_CORNER:.1f} Hz")
+    assert corner == pytest.approx(GATE_CORNER, rel=5e-3)
+
+
+def test_gate_jitter_of_the_case_in_closed_form():
+    frequency, density, _ = blocknoise.read_gate_noise(CASES / "gate_rc.txt")
+    sensitivity, lock_range, carrier = 4.6e9, 9.2e6, 720e6
+    band = np.logspace(4, math.log10(24e6), 400)
+    spectra = noise.tile_phase_noise(band, {"vco": np.full(band.size, 1e-20)}, "4/3", 1e3, 0.0,
+                                     lock_range,
+                                     gate=noise.GateNoise(frequency, density, sensitivity))
+    jitter = noise.integrated_jitter(band, spectra["tile reference"], 1e4, 24e6, carrier)
+
+    # integrate K^2 4kTR / ((1 + (f/fc)^2) (f^2 + fp^2)) by partial fractions
+    pole = lock_range / 2
+    level = sensitivity ** 2 * 4 * noise.BOLTZMANN * 300.15 * GATE_R * GATE_CORNER ** 2
+
+    def primitive(f):
+        return (math.atan(f / GATE_CORNER) / GATE_CORNER - math.atan(f / pole) / pole) / (
+            pole ** 2 - GATE_CORNER ** 2)
+
+    expected = math.sqrt(level * (primitive(24e6) - primitive(1e4))) / (2 * math.pi * carrier)
+    print(f"gate case: {jitter * 1e12:.4f} ps rms against {expected * 1e12:.4f} ps in closed form")
+    assert jitter == pytest.approx(expected, rel=1e-3)
+
+
+def test_filter_corner_rejects_garbled_input():
+    frequency = np.logspace(1, 8, 71)
+    gain = 1 / (1 + (frequency / 500) ** 2)
+    with pytest.raises(RuntimeError):
+        blocknoise.filter_corner(frequency[20:], gain[20:])
+    with pytest.raises(RuntimeError):
+        blocknoise.filter_corner(frequency[:10], gain[:10])
+    broken = gain.copy()
+    broken[30] = np.nan
+    with pytest.raises(RuntimeError):
+        blocknoise.filter_corner(frequency, broken)
+    with pytest.raises(RuntimeError):
+        blocknoise.filter_corner(frequency[::-1], gain)
+    with pytest.raises(RuntimeError):
+        blocknoise.filter_corner(frequency, gain[:-1])
+
+
+@pytest.mark.parametrize("garble", [
+    lambda lines: lines[:5],
+    lambda lines: [lines[0].replace("4.98736012e-07", "nan")] + lines[1:],
+    lambda lines: [lines[0].replace("4.98736012e-07", "4.98736012x-07")] + lines[1:],
+    lambda lines: [" ".join(line.split()[:2]) for line in lines],
+    lambda lines: [lines[1]] + [lines[0]] + lines[2:],
+    lambda lines: [lines[0].replace(" 1.00000000e+01  4.15", " 1.10000000e+01  4.15")]
+    + lines[1:],
+    lambda lines: [lines[0].replace("4.98736012e-07", "-4.98736012e-07")] + lines[1:],
+])
+def test_read_gate_noise_rejects_garbled_files(tmp_path, garble):
+    lines = (CASES / "gate_rc.txt").read_text().splitlines()
+    path = tmp_path / "gate.txt"
+    path.write_text("\n".join(garble(lines)) + "\n")
+    with pytest.raises(RuntimeError):
+        blocknoise.read_gate_noise(path)
+
+
+def test_read_gate_noise_needs_the_file(tmp_path):
+    with pytest.raises(RuntimeError):
+        blocknoise.read_gate_noise(tmp_path / "missing.txt")
+
+
+RESISTORS = """
+.subckt filter ib ib_f vss
+xr_ref ib ib_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=2000
+xr_gate ib mid vss sky130_fd_pr__res_high_po w=1.41 l=2.1
+.ends filter
+.subckt dac ib vdd vss
+xfilter ib ib_f vss filter
+.ends dac
+.subckt sized a b vss len=12
+xr a b vss sky130_fd_pr__res_xhigh_po w=0.35 l={len}
+.ends sized
+"""
+
+
+def test_kit_resistors_are_found_with_flat_nodes():
+    subcircuits = blocknoise._subcircuits([RESISTORS])
+    top = [line.split() for line in ["xring ib_tile vring 0 dac"]]
+    found = blocknoise.kit_resistors(subcircuits, top)
+    assert found == [("xring.xfilter.xr_ref", ("ib_tile", "xring.ib_f", "0"),
+                      "sky130_fd_pr__res_xhigh_po", ["w=0.35", "l=2000"])]
+    with pytest.raises(RuntimeError):
+        blocknoise.kit_resistors(subcircuits, [["xs", "a", "b", "0", "sized"]])
+
+
+def test_body_noise_copies_a_shorted_resistor_across_the_ends():
+    resistors = [("xring.xr_ref", ("ib_tile", "xring.ib_f", "0"), "sky130_fd_pr__res_xhigh_po",
+                  ["w=0.35", "l=2000"])]
+    elements, control = blocknoise.body_noise_lines(resistors, drop=0.01)
+    assert "xrep0 rep0_t rep0_b 0 sky130_fd_pr__res_xhigh_po w=0.35 l=2000" in elements
+    assert "voff0 rep0_c rep0_b dc 0.01" in elements
+    assert "vbody0 body0 0 dc 0" in elements
+    assert "fbody0 ib_tile xring.ib_f vbody0 1" in elements
+    assert control == ["let resistance0 = 0.01 / i(vrep0)", "echo resistance_0 = $&resistance0",
+                       "alter rbody0 = $&resistance0"]
+
+
+class DeckOnly:
+    def preamble(self, title):
+        return f"* {title}\n"
+
+
+def test_supply_noise_holds_the_filtered_gate_quiet():
+    ring = blocknoise.tile_ring(3, 128)
+    _, with_noise = blocknoise._free_run(DeckOnly(), ring, "tile_free", 0.0, True)
+    _, stepped = blocknoise._free_run(DeckOnly(), ring, "tile_step", 0.5e-6, False)
+    hold = f"chold_gate xring.ib_f 0 {blocknoise.GATE_HOLD}"
+    assert hold in with_noise.splitlines()
+    assert hold not in stepped.splitlines()
+    for deck in (with_noise, stepped):
+        assert "echo gate = $&gate" in deck.splitlines()
+    _, vco = blocknoise._free_run(DeckOnly(), blocknoise.vco_ring(8, 0.85), "vco", 0.85, True)
+    assert "chold_gate" not in vco

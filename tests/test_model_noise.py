@@ -201,6 +201,56 @@ def test_tile_noise_refuses_garbage(change):
         noise.tile_phase_noise(**args)
 
 
+def gate(**change):
+    frequency = np.logspace(1, 8, 71)
+    fields = dict(frequency=frequency, density=2.5e-13 / (1 + (frequency / 500.0) ** 2),
+                  sensitivity=-4.6e9)
+    fields.update(change)
+    return noise.GateNoise(**fields)
+
+
+def test_gate_noise_scales_by_the_sensitivity_squared():
+    f = np.array([10.0, 10**2.7, 1e4, 1e8])
+    spectrum = noise.gate_frequency_noise(f, gate())
+    assert spectrum == approx(4.6e9**2 * 2.5e-13 / (1 + (f / 500.0) ** 2), rel=1e-9)
+
+
+def test_gate_noise_is_flat_inside_the_locking_range():
+    lock_range = 9.2e6
+    f = np.array([2e4, 4e4, 4.6e6])
+    flat = gate(density=np.full(71, 1e-16))
+    spectra = noise.tile_phase_noise(f, {"vco": [1e-9, 1e-10, 1e-12]}, "4/3", 1e3, 0.0,
+                                     lock_range, gate=flat)
+    level = 4.6e9**2 * 1e-16 / (lock_range / 2) ** 2
+    assert spectra["tile reference"][:2] == approx([level, level], rel=1e-3)
+    assert spectra["tile reference"][2] == approx(level / 2, rel=1e-9)
+    total = spectra["vco"] + spectra["tile ring"] + spectra["tile reference"]
+    assert spectra["total"] == approx(total, rel=1e-12)
+
+
+def test_tile_noise_without_a_gate_has_no_reference_source():
+    spectra = noise.tile_phase_noise([1e5, 1e6], {"vco": [1e-9, 1e-11]}, "4/3", 1e3, 0.0, 15e6)
+    assert "tile reference" not in spectra
+
+
+@pytest.mark.parametrize("change", [
+    {"frequency": np.logspace(4, 8, 71)}, {"frequency": np.logspace(1, 7, 71)},
+    {"density": np.full(71, -1e-16)}, {"density": np.full(70, 1e-16)},
+    {"density": np.r_[np.full(70, 1e-16), np.nan]}, {"sensitivity": 0.0},
+    {"sensitivity": float("nan")}, {"frequency": np.logspace(8, 1, 71)},
+    {"sensitivity": "fast"},
+])
+def test_gate_noise_refuses_garbage(change):
+    with pytest.raises(ValueError):
+        noise.gate_frequency_noise(np.array([1e3, 1e6, 24e6]), gate(**change))
+
+
+def test_tile_noise_refuses_a_gate_of_another_kind():
+    with pytest.raises(ValueError):
+        noise.tile_phase_noise([1e5, 1e6], {"vco": [1e-9, 1e-11]}, "4/3", 1e3, 0.0, 15e6,
+                               gate=noise.OutputNoise(1e-16))
+
+
 # jitter
 
 def test_jitter_of_one_over_f_squared_is_exact():

@@ -108,6 +108,16 @@ class OutputNoise:
     s_phi_white: float
 
 
+@dataclass
+class GateNoise:
+    """Voltage noise at the tile DAC's filtered gate, density in V^2/Hz at frequency in Hz,
+    and the tile's free-running frequency per volt at that gate, Hz/V."""
+
+    frequency: object
+    density: object
+    sensitivity: float
+
+
 SOURCE_NAMES = {
     VcoNoise: "vco",
     PumpNoise: "pump",
@@ -171,6 +181,32 @@ def _loop(loop):
     return loop
 
 
+def gate_frequency_noise(f, gate):
+    """Tile frequency-noise PSD in Hz^2/Hz, sensitivity^2 times the gate's voltage noise.
+
+    The density is taken linear in log f between its samples and never extrapolated.
+    """
+    if not isinstance(gate, GateNoise):
+        raise ValueError(f"gate must be a GateNoise, got {gate!r}")
+    f = check.frequencies(f)
+    frequency = check.increasing(check.array(gate.frequency, "gate.frequency", minimum=2),
+                                 "gate.frequency")
+    density = check.array(gate.density, "gate.density", minimum=2)
+    sensitivity = check.number(gate.sensitivity, "gate.sensitivity")
+    if density.size != frequency.size:
+        raise ValueError(f"gate.density has {density.size} points but gate.frequency has "
+                         f"{frequency.size}")
+    if frequency[0] <= 0 or np.any(density <= 0):
+        raise ValueError("gate.frequency and gate.density must be positive")
+    if sensitivity == 0:
+        raise ValueError("gate.sensitivity must not be zero")
+    if np.min(f) < frequency[0] or np.max(f) > frequency[-1]:
+        raise ValueError(f"f runs from {np.min(f):.6g} to {np.max(f):.6g} Hz, outside the gate "
+                         f"noise's {frequency[0]:.6g} to {frequency[-1]:.6g} Hz")
+    level = np.exp(np.interp(np.log(f), np.log(frequency), np.log(density)))
+    return sensitivity**2 * level
+
+
 # closed loop
 
 def pll_output_phase_noise(f, loop, sources):
@@ -211,13 +247,17 @@ def pll_output_phase_noise(f, loop, sources):
     return spectra
 
 
-def tile_phase_noise(f, pll_spectra, ratio, tile_white, tile_flicker, lock_range, buffer=None):
-    """S_phi at the tile output from each PLL source, the tile ring, the buffer and in total.
+def tile_phase_noise(f, pll_spectra, ratio, tile_white, tile_flicker, lock_range, buffer=None,
+                     gate=None):
+    """S_phi at the tile output from each PLL source, the tile ring, its reference filter,
+    the buffer and in total.
 
     The PLL phase divides by the ratio and passes the injection-locking
     low-pass with its pole at fp = W / 2 (Adler, pi W rad/s), and the tile
-    ring's own noise passes the complementary high-pass. buffer is an
-    OutputNoise added after the tile.
+    ring's own noise passes the complementary high-pass. gate is a GateNoise,
+    whose frequency noise moves the ring like the ring's own, so it passes the
+    same high-pass and comes out as S_f / (f^2 + fp^2), flat at S_f / fp^2 well
+    inside the range. buffer is an OutputNoise added after the tile.
     """
     f = check.frequencies(f)
     ratio = tile_ratio(ratio)
@@ -240,8 +280,10 @@ def tile_phase_noise(f, pll_spectra, ratio, tile_white, tile_flicker, lock_range
     if not spectra:
         raise ValueError("pll_spectra holds no source besides 'total'")
 
-    # add the tile ring and buffer
+    # add the tile ring, its reference filter and the buffer
     spectra["tile ring"] = oscillator_phase_noise(f, tile_white, tile_flicker) * high_pass
+    if gate is not None:
+        spectra["tile reference"] = gate_frequency_noise(f, gate) / f**2 * high_pass
     if buffer is not None:
         if not isinstance(buffer, OutputNoise):
             raise ValueError(f"buffer must be an OutputNoise, got {buffer!r}")
