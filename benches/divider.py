@@ -576,7 +576,7 @@ def run_span(bench):
 
 def run_span_low(bench):
     goal = blocks.target("2")
-    readings, code_128, dead = span_read(bench, "low", [goal], [0], starts=(LOWEST,))
+    readings, code_128, dead = span_read(bench, "low", [goal], [0], ends=(LOWEST,))
     bench.say(f"range {LOWEST[0]} code {LOWEST[1]} "
               + ("does not start" if dead else "starts from a kick"
                  + (f", {readings[LOWEST] / 1e6:.2f} MHz" if LOWEST in readings else "")))

@@ -1328,7 +1328,7 @@ def short_free(bench, name, points, expected, margin=FREE_MARGIN, checks=(), sta
 # span of the ranges
 
 SPAN_PAIR = 12
-SPAN_REACH = 16
+SPAN_REACH = 6
 
 
 def rule_range(code_128, goal):

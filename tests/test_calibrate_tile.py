@@ -559,8 +559,8 @@ def test_goal_code_through_a_close_pair():
 
 def test_goal_code_reaches_beyond_a_pair_but_not_far():
     points = {100: 500e6, 112: 512e6}
-    assert blocks.goal_code(points, 520e6)[0] == pytest.approx(120)
-    assert blocks.goal_code(points, 540e6) is None
+    assert blocks.goal_code(points, 517e6)[0] == pytest.approx(117)
+    assert blocks.goal_code(points, 520e6) is None
     assert blocks.goal_code({0: 300e6, 128: 400e6}, 350e6) is None
 
 
