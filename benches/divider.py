@@ -467,7 +467,7 @@ def run_runt(bench):
 
 # span benches
 
-# Mismatch moved one duty sample's tile by about 8% (Design review of the architecture, C10), so
+# Mismatch moved duty samples by about 8% (Design review of the architecture, C10 and A5), so
 # each target needs that shift in codes beside the 24 to spare.
 WORST_MISMATCH_SHIFT = 0.08
 SPAN_ROUNDS = 3
