@@ -3,9 +3,9 @@
 .subckt tile_divider_stage inp inn outp outn tail vdd vss
 xin_p outn inp tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 0.25 um keeps gds under the latch gain up to 330 uA at the fast corner
 xin_n outp inn tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches xin_p
-xload_p outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; lvt diode load keeps the common mode above 1.1 V
-xload_n outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xload_p
-xlatch_p outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; wider than the diode for the hysteresis a two-stage ring needs
+xload_p outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt diode load keeps the common mode above 1.1 V, 0.5 um so that its output conductance leaves the load negative at ff and 125 C
+xload_n outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches xload_p
+xlatch_p outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; stronger than the diode for the hysteresis a two-stage ring needs
 xlatch_n outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches xlatch_p
 .ends tile_divider_stage
 
@@ -46,21 +46,21 @@ xp d gate s vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.
 * Form the quadrature ring
 xstage_i qn qp ip in tail_i vdd vss tile_divider_stage
 xstage_q ip in qp qn tail_q vdd vss tile_divider_stage
-xc_ip ip vss sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 ; puts 480 MHz above code 24 of range 0 at the fast corner and swamps the buffer's gate load
-xc_in in vss sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 ; matches xc_ip
-xc_qp qp vss sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 ; matches xc_ip
-xc_qn qn vss sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 ; matches xc_ip
+xc_ip ip vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF, so that 720 MHz at slow needs under 400 uA a tail, clear of the current where the tail leaves saturation
+xc_in in vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; matches xc_ip
+xc_qp qp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; matches xc_ip
+xc_qn qn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; matches xc_ip
 
 * Mirror the ring current into the DAC
 * The units' gate sits behind a 1 kHz filter, because the locked ring turns slow noise on its current into flat phase noise. The switch
 * across the resistor is closed from reset until calibration starts, so that the gate settles in about a microsecond.
-xp_ref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 40 units of 0.25 uA take the 10 uA ring current
+xp_ref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=38 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 38 units of about 0.26 uA take the 10 uA ring current
 xr_ref ib ib_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=2000 ; about 15 Mohm with the units' gates puts the corner under 1 kHz
 xinv_settle settle settle_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
 xn_settle ib settle ib_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long enough to keep its charge on opening small
 xp_settle ib settle_b ib_f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matches xn_settle, so their charges cancel
-xp_base base ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=240 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; base of 240 units holds the step near 1 MHz and code 0 above the start-up current
-xq_base sum ib base vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=240 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt cascode on the unfiltered gate leaves the units 0.4 V, so a range change does not move their drains
+xp_base base ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=120 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; base of 120 units, so a range spans 3.1x in current and the step stays under 2 MHz at 576 MHz
+xq_base sum ib base vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=120 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt cascode on the unfiltered gate leaves the units 0.4 V, so a range change does not move their drains
 
 * Steer the binary LSBs
 * Every cell is cascoded and steers its current into the sum or into vss, so no code change moves a unit drain or kicks the filtered gate.
@@ -222,26 +222,26 @@ xd15c cseg15 vss dac5 vdd tile_divider_switch
 xd15d cseg15 vss dac4 vdd tile_divider_switch
 
 * Scale the DAC by range
-* range[1:0] sets the sum diode to 15, 11, 8 or 6 fingers against 16 in each tail, so the ranges step by about 1.35 in current. Scaling the whole DAC keeps the relative step the same in every range, and the ring capacitance stays fixed because a switched capacitor on the ring nodes stopped the ring.
+* range[1:0] sets the sum diode to 18, 12, 8 or 6 fingers against 32 in each tail, so the ranges step by 1.33 to 1.5 in current and cover the ring current's 2x spread over process and passives. Scaling the whole DAC keeps the relative step the same in every range, and the ring capacitance stays fixed because a switched capacitor on the ring nodes stopped the ring.
 xnand_r2 range0 range1 diode_a vdd vss tile_divider_nand2 ; on below range 3
 xinv_r1 range1 diode_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; on below range 2
 xnor_r0 range0 range1 diode_c vdd vss tile_divider_nor2 wp=1 wn=0.42 ; on in range 0 only
 xn_sum sum sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; six fingers always on
 xn_sum_a sum_a sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two more below range 3
-xn_sw_a sum diode_a sum_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drop under 10 mV
-xn_sum_b sum_b sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three more below range 2
-xn_sw_b sum diode_b sum_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drop under 10 mV
-xn_sum_c sum_c sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four more in range 0
-xn_sw_c sum diode_c sum_c vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drop under 10 mV
+xn_sw_a sum diode_a sum_a vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 50 uA
+xn_sum_b sum_b sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four more below range 2
+xn_sw_b sum diode_b sum_b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 50 uA
+xn_sum_c sum_c sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; six more in range 0
+xn_sw_c sum diode_c sum_c vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 50 uA
 
 * Filter the tail gates
 * A code or range change then ramps the tail current over about 3 ns, so that the ring's swing keeps up. A step made the ring run near 900 MHz for 3 ns after a change to 4/3 and cut a 490 ps pulse.
-xr_gate sum tail_gate vss sky130_fd_pr__res_high_po w=1.41 l=2.1 ; 500 ohm, wide for low 1/f
-xc_gate tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 0.65 pF, about 2 ns with xr_gate and the sum diode, settled to 0.25 code within the 20 ns that the ratio change allows the DAC
+xr_gate sum tail_gate vss sky130_fd_pr__res_high_po w=1.41 l=1.05 ; 250 ohm, wide for low 1/f
+xc_gate tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF beside about 1 pF of tail gates, about 2 ns with xr_gate and the sum diode, settled to 0.25 code within the 20 ns that the ratio change allows the DAC
 
 * Mirror the DAC into the tails
-xn_tail_i tail_i tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 64 uA at range 0 code 0 for a sure start, 330 uA at the top
-xn_tail_q tail_q tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xn_tail_i
+xn_tail_i tail_i tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 32 fingers keep Vdsat under the input pair at 600 uA, about 60 uA at range 0 code 0
+xn_tail_q tail_q tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xn_tail_i
 
 * Copy I and Q to CMOS
 * The window is the AND of CMOS copies of I and Q, narrowed below 90 degrees by the comparators' offset and carried toward the falling I crossing by their delay.
@@ -250,13 +250,13 @@ xcmpa_n cmpa_x in cmpa_t vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 
 xcmpa_p cmpa_o ip cmpa_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small gate load on the ring
 xcmpa_lx cmpa_x cmpa_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
 xcmpa_lo cmpa_o cmpa_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches the mirror diode
-xcmpa_tail cmpa_t tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=21 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.3 ring tails, as in the first window, so the delay tracks the ring period
+xcmpa_tail cmpa_t tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=42 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.3 ring tails, as in the first window, so the delay tracks the ring period
 xinv_cmpa cmpa_o win_a vdd vss tile_divider_inv wp=1 wn=0.5 ; light load on the comparator
 xcmpb_n cmpb_x qn cmpb_t vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; wider than the other side for the offset that narrows the window
 xcmpb_p cmpb_o qp cmpb_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small gate load on the ring
 xcmpb_lx cmpb_x cmpb_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
 xcmpb_lo cmpb_o cmpb_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches the mirror diode
-xcmpb_tail cmpb_t tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=21 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.3 ring tails, as in the first window, so the delay tracks the ring period
+xcmpb_tail cmpb_t tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=42 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.3 ring tails, as in the first window, so the delay tracks the ring period
 xinv_cmpb cmpb_o win_b vdd vss tile_divider_inv wp=1 wn=0.5 ; light load on the comparator
 xnand_win win_a win_b window_b vdd vss tile_divider_nand2 ; minimum
 xinv_win window_b window vdd vss tile_divider_inv wp=2 wn=1 ; drives three NAND inputs
