@@ -105,7 +105,10 @@ class Bench:
             f".include {ROOT / 'circuits' / 'pll_top.spice'}",
             f".include {ROOT / 'circuits' / 'tile_top.spice'}",
             ".include kit_cells.spice",
-            ".options method=trap",
+            # The tile DAC's switch stacks leave nodes between two off switches on junction
+            # leakage alone, and the first time point of a transient can then fail to converge;
+            # 1 Tohm to ground at every node moves the 15 Mohm reference filter by under 20 uV.
+            ".options method=trap rshunt=1e12",
             "vbench vddb 0 {vdd}",
             "rone one vddb 100",
             "rzero zero 0 100",

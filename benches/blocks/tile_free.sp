@@ -56,7 +56,7 @@ xbuf ip in qp qn out_en ib_tbuf clk_i clk_q vddb 0 tile_buffer
 cload_i clk_i 0 25f
 cload_q clk_q 0 20f
 
-.options method=trap maxstep=25p
+.options method=trap maxstep=25p rshunt=1e12
 .tran 25p 60n
 
 .control

@@ -66,7 +66,7 @@ cload_i clk_i 0 25f
 cload_q clk_q 0 20f
 ikick ip 0 pulse(0 1u 0.2n 50p 50p 0.3n 1)
 
-.options method=trap maxstep=20p
+.options method=trap maxstep=20p rshunt=1e12
 
 .control
 * Set the case: ratio num/den, range, code, strength and the MHz per code there from tile_free

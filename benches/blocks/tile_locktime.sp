@@ -67,7 +67,7 @@ cload_q clk_q 0 20f
 * Kick the ring differentially at start
 ikick ip 0 pulse(0 1u 0.2n 50p 50p 0.3n 1)
 
-.options method=trap maxstep=20p
+.options method=trap maxstep=20p rshunt=1e12
 .tran 20p 250n
 
 .control
