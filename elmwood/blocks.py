@@ -496,7 +496,7 @@ FREE_PERIODS = 8
 FREE_FLOOR = 300e6
 FREE_MARGIN = 0.85
 FREE_RETRIES = 2
-UNIT_BASE = 240
+UNIT_BASE = 120
 
 
 def tile_kick(instance="xtile0", delay=0.1e-9):

@@ -588,7 +588,8 @@ def test_goal_code_refuses_a_falling_curve():
 def test_prediction_from_one_code_follows_the_power_law():
     # 2^(1/0.6) = 3.175, so twice the frequency needs 3.175 times the current
     code = blocks.predict_code({0: 300e6}, 600e6)
-    assert code == pytest.approx(240 * 2 ** (1 / 0.6) - 240)
+    assert code == pytest.approx(blocks.UNIT_BASE * (2 ** (1 / 0.6) - 1))
+    assert code == pytest.approx(261, abs=1)
     assert blocks.predict_frequency({0: 300e6}, code) == pytest.approx(600e6)
 
 
