@@ -167,14 +167,22 @@ def hold_figures(bench, tiles, curves):
                                  list(settings.values()),
                                  [tile.free_hz for tile in tiles.values()], temp=temp)
         for ratio, frequency in zip(tiles, found):
-            if frequency is None:
-                raise RuntimeError(f"{ratio}: the calibrated code does not oscillate at "
-                                   f"{temp:g} C")
             sides.setdefault(ratio, {})[offset] = frequency
 
+    # A code whose ring stops HOLD_STEP away leaves its hold undecided: the ratio's figure and
+    # the worst are not printed, so the row fails, and the divider's other figures stand.
     holds = []
+    stopped = []
     for ratio, tile in tiles.items():
         frequencies = (sides[ratio][-HOLD_STEP], middle[ratio], sides[ratio][HOLD_STEP])
+        if None in frequencies:
+            quiet = [bench.temp + offset for offset in (-HOLD_STEP, HOLD_STEP)
+                     if sides[ratio][offset] is None]
+            bench.say(f"{ratio}: range {tile.range_code} code {tile.centre_code} gives no "
+                      f"clock at {', '.join(f'{temp:g}' for temp in quiet)} C, so its hold is "
+                      "not measured")
+            stopped.append(ratio)
+            continue
         low, high = centred_range(tile)
         cold, hot = hold_temperature(frequencies, low, high, blocks.target(ratio))
         bench.say(f"{ratio}: range {tile.range_code} code {tile.centre_code} free-runs at "
@@ -184,6 +192,10 @@ def hold_figures(bench, tiles, curves):
                   f"holds {cold:.1f} C colder and {hot:.1f} C hotter")
         figure(f"hold_temp_c_{ratio}", min(cold, hot))
         holds.append(min(cold, hot))
+    if stopped:
+        bench.say(f"hold_temp_c is not printed: no clock from {', '.join(stopped)} at a "
+                  f"temperature {HOLD_STEP} C away")
+        return
     figure("hold_temp_c", min(holds))
 
 

@@ -300,7 +300,11 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - A calibrated tile holds lock over ±3.7 °C at typical.
      - serious
      - The same ring current.
-     - Not built yet: the temperature-hold row of the divider bench.
+     - The tile DAC's reference is the bias block's ring current. The divider bench's row
+       hold_temperature runs each calibrated code 20 °C either side of the corner and gives the
+       change each ratio holds. At slow (run div_slow) ratio 2's code gives no clock at 105 °C,
+       so the row is not measured there (signoff/pending, hold_temperature); typical and fast
+       are not run yet.
    * - C3
      - The loop bench took its lock, tile and power figures over 4.5 reference cycles (54 tile
        cycles), where the rows name the last 20 (240).
@@ -372,14 +376,20 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - Each target at least 24 codes from either end of one range under mismatch.
      - The duty bench's 16 samples in CI, each calibrating all four ratios. In the sign-off run
        ci_ring samples 3, 8 and 10 fail at 4/3 and sample 15 at 3/2, where no two codes of the
-       range straddle the target. The span margin is not built yet.
+       range straddle the target. The span bench (rows span_spare and span_dead_ends, and at
+       both crossings) gives at least 28.5 codes beyond the worst 8% mismatch shift at the three
+       corners and the two crossings on the schematic (runs span_c, span_sc, span_fh). The
+       duty bench on the new DAC and the span bench under mismatch at fast are not run yet.
    * - C11
      - Five of the twelve ratio changes of the runt run were unlocked after 250 ns, because the
        DAC switches its units off and kicks their shared gate.
      - serious
      - Steered or cascoded units, and the model takes the DAC's measured settling.
      - The runt bench prints the tile's frequency over the last 50 ns of each change. The DAC
-       repair is not built yet.
+       now steers cascoded units into the sum or vss; the divider bench steps it through the
+       twelve changes: at slow (run div_slow) 0.007 code at 50 µs but 0.952 code at 20 ns
+       (signoff/pending, dac_error_20ns), within 0.25 code after 25 ns at worst. The model's
+       ratio change takes the measured settling (dac_settle_ns).
    * - C12
      - At the crossings the loop filter leaks 20 to 24 nA, and the tile block bench's ring does
        not start at range 0 codes 0 and 32.
@@ -419,7 +429,9 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - moderate
      - The ring current from the bias, filtered at 1 kHz or lower, as a source of the jitter
        model.
-     - Not built yet: the tile's reference on the ring current.
+     - The tile's reference is the ring current behind a 15 MΩ xhigh_po and MIM filter (480 to
+       750 Hz over the corners); the model's jitter estimate has it as a source
+       (model.jitter_tile_reference_ps). The jitter row stands in signoff/pending.
    * - A1
      - A ring that moves ±3% over the range leaves too little of the control window for the band
        residual, and the first row judged only the residual that the corner left.
@@ -434,12 +446,17 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - serious
      - BIAS at least 25 µs, and a reset switch or a long wait for the tile filter.
      - BIAS lasts 1248 reference cycles (26 µs), checked by the logic bench's bias_before_band
-       case. The tile filter is not built yet.
+       case. A switch across the tile filter's resistor is closed by the logic's settle output
+       outside CAL and RUN (logic bench cases cold_dac_gate and settle_in_fail); the divider
+       bench's cold start from the gate at vdd reaches 0.25 code after 8.15 µs at slow (run
+       div_slow).
    * - A3 and A5
      - The kick of steered units on a filtered gate, and the span under mismatch.
      - serious
      - As the plan's amendments.
-     - Not built yet: the tile work that follows.
+     - A3: cascoded steered units, the rows dac_error_20ns and dac_error_50us (the 20 ns row
+       is missed, as C11). A5: the span rows at the corners and crossings, as C10; the 16-sample
+       row at fast for ratio 2's low end (span_low_code) is not run yet.
    * - A4
      - A trim step in a tracking loop bounded only by lock puts up to 2 ns on clk960.
      - serious, if tracking is chosen
