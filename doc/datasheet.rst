@@ -591,12 +591,28 @@ cycles, shown from four starting states at every corner.
 Tile divider
 ------------
 
-The tile ring is tuned by a DAC of a 240-unit base, 4 binary LSBs and 15 thermometer segments of
-16 units (dac[7:4] decoded in each segment's switches), and range[1:0] scales the whole DAC by
-switching the sum diode between 15, 11, 8 and 6 fingers against 16 in each tail. The window is
-the AND of comparator copies of I and Q. A short across I only advances this ring, so the
-locking range lies above the free-running frequency, and calibration centres each code in the
-range it measures (divider bench).
+The tile ring is tuned by a DAC on the bias block's ring current: a 38-unit reference diode
+whose gate reaches the units through a 15 MΩ xhigh_po resistor and a MIM capacitor (480 to 750 Hz
+over the corners), with a switch across the resistor that the logic's settle output closes
+outside CAL and RUN. A 120-unit base, 4 binary LSBs and 15 thermometer segments of 16 units are
+cascoded (lvt, w=2 l=1, gate at ib) and steered into the sum or into vss, so a code change moves
+no unit drain. range[1:0] switches the sum diode between 18, 12, 8 and 6 fingers against 32 in
+each tail. The window is the AND of comparator copies of I and Q. A short across I only
+advances this ring, so the locking range lies above the free-running frequency, and calibration
+centres each code in the range it measures (divider bench).
+
+On this circuit, schematic: the span bench gives each target's code and the codes spare beyond
+its worst 8% mismatch shift to the nearer end of its range, at least 39.5 codes at the three
+corners (run span_c), 43.2 at slow and −40 °C (run span_sc) and 28.5 at fast, 125 °C, 1.71 V
+(run span_fh), against 24, and range 0 code 0 and range 3 code 255 start at every one of these
+points. The divider bench at slow (run div_slow) gives locking ranges of 5.97, 8.01, 3.67 and
+6.85 MHz at 4/3, 3/2, 5/3 and 2 (3.86, 4.41, 2.47 and 5.80 codes), a DAC error after the twelve
+ratio changes of 0.952 code at 20 ns and 0.007 code at 50 µs, and a start from the gate at vdd
+within 0.25 code after 8.15 µs; its temperature hold is not measured, because ratio 2's code
+gives no clock at 105 °C (signoff/pending). The runt bench at slow (run runt_v2) puts the
+tile's frequency over the last 50 ns of each of the twelve ratio changes inside its target's
+locking range, with a narrowest pulse of 675.4 ps. The divider bench's DAC and hold figures at
+typical and fast and the duty bench have not been run on this circuit.
 
 Free-running range ends, injection off (benches/blocks/tile_free.sp with the 45-degree window of
 an earlier cut, whose comparators loaded the ring alike; the divider bench prints the final

@@ -18,7 +18,7 @@ the PLL, watches its lock, calibrates each tile ratio and answers the APB bus is
                ▲      ▲                 ▲                                       │                      │
                │   cp_code       preset taps                                    ▼                      ├─► 2-stage ring ◄─ range, 8-bit DAC
                └──────────── ÷5 ◄── ÷2 ◄── ÷2 (TSPC) ◄──────────────────────────┘                      │   pulse shaper, window, PMOS switch
- constant-gm bias ─► buffers, tile DAC; ring current ─► VCO floor, CP, filter taps                     ├─► tile buffers ─► clk_i, clk_q
+ constant-gm bias ─► buffers; ring current ─► VCO floor, CP, filter taps, tile DAC                     ├─► tile buffers ─► clk_i, clk_q
                                                                                                        └─► ÷8 prescaler ─► cal_clk
 ```
 
