@@ -605,7 +605,8 @@ On this circuit, schematic: the span bench gives each target's code and the code
 its worst 8% mismatch shift to the nearer end of its range, at least 39.5 codes at the three
 corners (run span_c), 43.2 at slow and −40 °C (run span_sc) and 28.5 at fast, 125 °C, 1.71 V
 (run span_fh), against 24, and range 0 code 0 and range 3 code 255 start at every one of these
-points. The divider bench at slow (run div_slow) gives locking ranges of 5.97, 8.01, 3.67 and
+points. Under mismatch at fast, 16 samples, 480 MHz falls at code 83.2 or higher of its range and
+range 0 code 0 starts in every sample (run span_low_fast). The divider bench at slow (run div_slow) gives locking ranges of 5.97, 8.01, 3.67 and
 6.85 MHz at 4/3, 3/2, 5/3 and 2 (3.86, 4.41, 2.47 and 5.80 codes), a DAC error after the twelve
 ratio changes of 0.952 code at 20 ns and 0.007 code at 50 µs, and a start from the gate at vdd
 within 0.25 code after 8.15 µs; its temperature hold is not measured, because ratio 2's code

@@ -378,8 +378,9 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
        ci_ring samples 3, 8 and 10 fail at 4/3 and sample 15 at 3/2, where no two codes of the
        range straddle the target. The span bench (rows span_spare and span_dead_ends, and at
        both crossings) gives at least 28.5 codes beyond the worst 8% mismatch shift at the three
-       corners and the two crossings on the schematic (runs span_c, span_sc, span_fh). The
-       duty bench on the new DAC and the span bench under mismatch at fast are not run yet.
+       corners and the two crossings on the schematic (runs span_c, span_sc, span_fh), and the
+       16-sample row at fast puts 480 MHz at code 83 or higher with range 0 code 0 starting in
+       every sample (run span_low_fast). The duty bench on the new DAC is not run yet.
    * - C11
      - Five of the twelve ratio changes of the runt run were unlocked after 250 ns, because the
        DAC switches its units off and kicks their shared gate.
@@ -456,7 +457,8 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - As the plan's amendments.
      - A3: cascoded steered units, the rows dac_error_20ns and dac_error_50us (the 20 ns row
        is missed, as C11). A5: the span rows at the corners and crossings, as C10; the 16-sample
-       row at fast for ratio 2's low end (span_low_code) is not run yet.
+       rows at fast for ratio 2's low end: code 83.2 at worst of 16 samples, every sample starting
+       at range 0 code 0 (run span_low_fast).
    * - A4
      - A trim step in a tracking loop bounded only by lock puts up to 2 ns on clk960.
      - serious, if tracking is chosen
