@@ -610,7 +610,10 @@ range 0 code 0 starts in every sample (run span_low_fast). The divider bench at 
 6.85 MHz at 4/3, 3/2, 5/3 and 2 (3.86, 4.41, 2.47 and 5.80 codes), a DAC error after the twelve
 ratio changes of 0.952 code at 20 ns and 0.007 code at 50 µs, and a start from the gate at vdd
 within 0.25 code after 8.15 µs; its temperature hold is not measured, because ratio 2's code
-gives no clock at 105 °C (signoff/pending). The runt bench at slow (run runt_v2) puts the
+gives no clock at 105 °C (signoff/pending). At typical (run div_typ) the DAC error is 0.050 code
+at 20 ns and 0.007 code at 50 µs, and a calibrated tile holds only 3.76 °C (4/3, whose code
+free-runs 732.76, 717.82 and 707.07 MHz at 7, 27 and 47 °C against a 4.98 MHz locking range);
+the hold row is unmet. The runt bench at slow (run runt_v2) puts the
 tile's frequency over the last 50 ns of each of the twelve ratio changes inside its target's
 locking range, with a narrowest pulse of 675.4 ps. The divider bench's DAC and hold figures at
 typical and fast and the duty bench have not been run on this circuit.

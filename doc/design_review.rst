@@ -302,9 +302,10 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - The same ring current.
      - The tile DAC's reference is the bias block's ring current. The divider bench's row
        hold_temperature runs each calibrated code 20 °C either side of the corner and gives the
-       change each ratio holds. At slow (run div_slow) ratio 2's code gives no clock at 105 °C,
-       so the row is not measured there (signoff/pending, hold_temperature); typical and fast
-       are not run yet.
+       change each ratio holds. At typical (run div_typ) the worst ratio, 4/3, holds 3.76 °C: the
+       tile still falls about 0.09 %/K on the ring current. At slow (run div_slow) ratio 2's
+       code gives no clock at 105 °C, so the row is not measured there; fast is not run yet
+       (signoff/pending, hold_temperature).
    * - C3
      - The loop bench took its lock, tile and power figures over 4.5 reference cycles (54 tile
        cycles), where the rows name the last 20 (240).
