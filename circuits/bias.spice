@@ -39,7 +39,12 @@ xn_vco ib_vco rx vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=9
 xn_cp ib_cp rc vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; copy of xn_ring_out, pump unit 59.5 uA at typical
 xn_flt ib_flt rc vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; copy of xn_ring_out, the taps' I_g
 xn_cml ib_cml ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
-xn_tile ib_tile rc vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; copy of xn_ring_out, the tile DAC's reference
+* The tile takes 22% of its reference from the core. The ring current alone falls about
+* 0.16 %/K, and a calibrated tile code on it lost lock 4 C away at typical. The ring's own drift
+* at a fixed current changes with process, so the share only brings each corner under about
+* 0.2 MHz/K at 720 MHz.
+xn_tile ib_tile rc vss vss sky130_fd_pr__nfet_01v8 w=37.44 l=4 ad=10.86 as=10.86 pd=75.46 ps=75.46 ; 78% of a copy of xn_ring_out
+xn_tile_core ib_tile ng vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=4 ad=0.51 as=0.51 pd=4.10 ps=4.10 ; 22% of a copy of xn_unit, rising about 0.3 %/K
 xn_tbuf ib_tbuf ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
 
 * wire load estimates

@@ -222,16 +222,16 @@ xd15c cseg15 vss dac5 vdd tile_divider_switch
 xd15d cseg15 vss dac4 vdd tile_divider_switch
 
 * Scale the DAC by range
-* range[1:0] sets the sum diode to 18, 12, 8 or 6 fingers against 32 in each tail, so the ranges step by 1.33 to 1.5 in current and cover the ring current's 2x spread over process and passives. Scaling the whole DAC keeps the relative step the same in every range, and the ring capacitance stays fixed because a switched capacitor on the ring nodes stopped the ring.
+* range[1:0] sets the sum diode to 20, 13, 9 or 6 fingers against 32 in each tail, so the ranges step by 1.44 to 1.54 in current and cover the tile reference's spread over process, passives and temperature. Scaling the whole DAC keeps the relative step the same in every range, and the ring capacitance stays fixed because a switched capacitor on the ring nodes stopped the ring.
 xnand_r2 range0 range1 diode_a vdd vss tile_divider_nand2 ; on below range 3
 xinv_r1 range1 diode_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; on below range 2
 xnor_r0 range0 range1 diode_c vdd vss tile_divider_nor2 wp=1 wn=0.42 ; on in range 0 only
 xn_sum sum sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; six fingers always on
-xn_sum_a sum_a sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two more below range 3
+xn_sum_a sum_a sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three more below range 3
 xn_sw_a sum diode_a sum_a vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 50 uA
 xn_sum_b sum_b sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four more below range 2
 xn_sw_b sum diode_b sum_b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 50 uA
-xn_sum_c sum_c sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; six more in range 0
+xn_sum_c sum_c sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; seven more in range 0, the lowest range reaching 480 MHz at fast and 125 C
 xn_sw_c sum diode_c sum_c vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 50 uA
 
 * Filter the tail gates
