@@ -530,6 +530,9 @@ def free_frequency(edges, before=math.inf):
 
 
 def free_deck(bench, title, range_code, code, stop, temp=None):
+    """The tile free-running, injection off, from a kick with the averages of the buffer's duty
+    loop held at mid-supply in the operating point. Left free, the operating point at ss and
+    105 C put one average at -6.7e8 V and the buffer never switched."""
     step = 1 / (STEPS_PER_CYCLE * VCO_HZ)
     heat, at = temperature_lines(temp)
     return "\n".join([
@@ -539,6 +542,7 @@ def free_deck(bench, title, range_code, code, stop, temp=None):
         clock_source("clk960", 1 / VCO_HZ),
         tile_instance(0, range_code, code, "clk960", injection=False),
         tile_kick(),
+        ".ic " + " ".join(f"v(xtile0.{node})={bench.vdd / 2:.4g}" for node in TILE_AVERAGES),
         f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         ".control",
         "set wr_singlescale",
