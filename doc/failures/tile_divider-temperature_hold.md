@@ -1,14 +1,26 @@
-# Tile divider: a calibrated code holds under 10 °C on the ring current
+# Tile divider: a calibrated code holds under 10 °C
 
-**Seen.** The divider bench's hold_temperature row at typical (run div_typ, schematic): the
-4/3 code, range 2 code 123, free-runs at 732.76, 717.82 and 707.07 MHz at 7, 27 and 47 °C.
-Its locking range is 4.98 MHz wide, so the target leaves it after 3.76 °C. 3/2 holds 4.38 °C
-and 5/3 6.87 °C. At slow (run div_slow) ratio 2's code, range 1 code 158, gives no clock at
-105 °C: clki0 stays near 0 V for the whole 31 ns free-running run.
+**Seen.** The divider bench's hold_temperature row, schematic. On the ring current alone (run
+div_typ) the 4/3 code at typical, range 2 code 123, free-ran at 732.76, 717.82 and 707.07 MHz at
+7, 27 and 47 °C against a 4.98 MHz locking range, so the target left the range after 3.76 °C.
+With 22% of the core current in the tile's reference the worst ratio holds 10.02 °C at typical
+(4/3, run div2_typical) and 20.03 °C at fast (5/3, run div2_fast), but at slow only 6.06 °C (5/3,
+range 2 code 140: 569.73, 573.48 and 580.59 MHz at 105, 125 and 145 °C against a 3.65 MHz
+range) and 9.1 °C at ratio 2 (run div3_slow).
 
-**Cause.** The tile DAC now takes the bias block's ring current (Vgs over R, about −0.11 %/K).
-The tile ring's frequency at a fixed current also falls with temperature, so the two do not
-cancel and the tile falls about 0.09 %/K. Why the slow corner's code stops at 105 °C, in the
-ring or in its buffer, is not found yet.
+**Cause.** The ring's swing is the Vsg of its lvt diode load at the tail current, |Vth| plus
+an overdrive. At low current the threshold, which falls with temperature, dominates and the
+ring speeds up when hot (about +0.13 %/K at 322 MHz at a fixed current, typical). At high
+current the overdrive, which rises as mobility falls, dominates and the ring slows (about
+−0.04 %/K at 1073 MHz). The ring current alone falls about 0.16 %/K at every corner. With 22% of
+the core current the 720 MHz codes still slow down when hot while the 576 and 480 MHz codes speed
+up, so no single share holds all four: the slopes run from −0.22 MHz/K (4/3 at typical,
+colder side) to +0.42 MHz/K (ratio 2 at slow, hotter side). Free-running runs near 720 MHz
+with shares of 0 and 25% at the three corners (run tc) give each slope against the share, and by
+that linear estimate any share that brings one end under the limit takes the other further
+over it.
 
-**Fix.** Not made yet. The row stays unmet in signoff/pending with its best figure.
+**Fix.** The tile's reference takes 22% of the bias core's current beside the ring current,
+which meets the row at typical and fast. At slow it stays unmet in signoff/pending with these
+figures. The next step is a load whose swing carries less of the threshold at every target, so
+that the ring's own coefficient varies less with its current.
