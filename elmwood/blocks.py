@@ -654,8 +654,8 @@ class TileCurve:
 
     def bracket(self, goal, rounds=4):
         """Measure codes until two neighbours straddle the goal, or an end code lies on the
-        goal's far side."""
-        for _ in range(rounds):
+        goal's far side. The pair read in the last round is checked too."""
+        for round_index in range(rounds + 1):
             lower = int(math.floor(self.code_for(goal)))
             lower = min(max(lower, 0), CODES - 2)
             pair = (lower, lower + 1)
@@ -664,6 +664,8 @@ class TileCurve:
                 if (low < goal <= high or (lower == 0 and goal <= low)
                         or (lower == CODES - 2 and goal > high)):
                     return pair
+            if round_index == rounds:
+                break
             self.add(pair)
         raise RuntimeError(f"range {self.range_code}: no two codes straddle "
                            f"{goal / 1e6:.2f} MHz after {rounds} rounds")

@@ -608,3 +608,31 @@ def test_bracket_pairs_around_a_far_code_inside_the_range():
     assert blocks.bracket_codes(points, 350e6) == [58, 70]
     assert blocks.bracket_codes({128: 400e6, 255: 480e6}, 478e6) == [243]
     assert blocks.bracket_codes({128: 400e6}, 250e6) == [0, 12]
+
+
+class ReadCurve(blocks.TileCurve):
+    """A tile curve whose reads come from a known function in place of ngspice."""
+
+    def __init__(self, frequency, points):
+        super().__init__(None, 3, {code: frequency(code) for code in points})
+        self.frequency = frequency
+        self.reads = []
+
+    def add(self, codes):
+        for code in codes:
+            self.reads.append(code)
+            self.points.setdefault(code, self.frequency(code))
+
+
+def test_bracket_checks_the_last_round():
+    print("bracket: the pair read in the only round straddles the goal")
+    curve = ReadCurve(lambda code: 700e6 + 2e6 * code, [0, 255])
+    assert curve.bracket(700e6 + 2e6 * 100.5, rounds=1) == (100, 101)
+    assert curve.reads == [100, 101]
+
+
+def test_bracket_fails_without_a_straddling_pair():
+    print("bracket: no round left to read a pair")
+    curve = ReadCurve(lambda code: 700e6 + 2e6 * code, [0, 255])
+    with pytest.raises(RuntimeError, match="no two codes straddle"):
+        curve.bracket(700e6 + 2e6 * 100.5, rounds=0)
