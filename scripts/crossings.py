@@ -49,19 +49,31 @@ def main():
     parser.add_argument("--table", default="doc/crossings.rst", help="table to write")
     parser.add_argument("--table-only", action="store_true",
                         help="write the table from the run folders already there")
+    parser.add_argument("--deck", action="append", default=[],
+                        help="run only this deck (repeatable), keeping the other run folders")
+    parser.add_argument("--crossing", action="append", default=[],
+                        help="run only at this crossing (repeatable)")
     args = parser.parse_args()
     if not 1 <= args.jobs <= 4:
         sys.exit("crossings: --jobs must be 1 to 4")
     out = Path(args.out)
     runs_folder = out.resolve()
+    known = {block.deck for block in crossings_table.BLOCKS}
+    unknown = sorted(set(args.deck) - known)
+    if unknown:
+        sys.exit(f"crossings: no block uses deck {', '.join(unknown)}")
+    unknown = sorted(set(args.crossing) - set(kit.CROSSINGS))
+    if unknown:
+        sys.exit(f"crossings: no crossing named {', '.join(unknown)}")
 
     # run every block's deck at every crossing
     failed = []
     if not args.table_only:
-        decks = sorted({block.deck for block in crossings_table.BLOCKS},
+        decks = sorted(set(args.deck) or known,
                        key=lambda deck: (deck not in FIRST, FIRST.index(deck) if deck in FIRST
                                          else 0, deck))
-        runs = [(deck, crossing) for deck in decks for crossing in kit.CROSSINGS]
+        runs = [(deck, crossing) for deck in decks for crossing in kit.CROSSINGS
+                if not args.crossing or crossing in args.crossing]
         print(f"crossings: {len(runs)} runs into {out}, {args.jobs} at a time", flush=True)
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             futures = {}

@@ -10,7 +10,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from elmwood import kit  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+
+import divider  # noqa: E402
+from elmwood import blocks, kit  # noqa: E402
+from elmwood.model import sequence  # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(r"^([a-z0-9_.]+)\s*=(.*)$")
@@ -330,14 +334,19 @@ def judge_tile_buffer(log, point):
     return verdict(figures, misses)
 
 
-def tile_code_frequency(frequencies, code):
-    """Frequency at a code, linear between the two measured codes around it."""
+def tile_code(frequencies, target):
+    """Code and MHz per code where the target falls in one range, linear between the two
+    measured codes around it; None when it lies outside the range."""
     codes = sorted(frequencies)
     for low, high in zip(codes, codes[1:]):
-        if low <= code <= high:
-            return frequencies[low] + (frequencies[high] - frequencies[low]) * (code - low) / (
-                high - low)
-    raise Undecided(f"code {code} lies outside the measured codes")
+        if frequencies[high] <= frequencies[low]:
+            raise Undecided(f"the frequency falls from code {low} to code {high}")
+    for low, high in zip(codes, codes[1:]):
+        f_low, f_high = frequencies[low], frequencies[high]
+        if f_low <= target <= f_high:
+            step = (f_high - f_low) / (high - low)
+            return low + (target - f_low) / step, step
+    return None
 
 
 def judge_tile_divider(log, point):
@@ -348,49 +357,68 @@ def judge_tile_divider(log, point):
         if (tag,) not in swing:
             raise Undecided(f"the log gives no swing_rc{tag}")
         ranges.setdefault(int(tag) // 1000, {})[int(tag) % 1000] = (value, swing[(tag,)])
-    if sorted(ranges) != [0, 1, 2, 3] or any(
-            {0, TILE_TOP_CODE} - set(codes) for codes in ranges.values()):
-        raise Undecided("the log does not give codes 0 and 255 of all four ranges")
+    if sorted(ranges) != list(range(blocks.RANGES)) or any(
+            {0, sequence.DAC_START, TILE_TOP_CODE} - set(codes) for codes in ranges.values()):
+        raise Undecided("the log does not give codes 0, 128 and 255 of all four ranges")
 
-    # ring start at the end codes
-    ends = [(number, code, ranges[number][code][1]) for number in sorted(ranges)
-            for code in (0, TILE_TOP_CODE)]
-    stopped = [f"range {number} code {code}" for number, code, value in ends
-               if value < TILE_SWING_V]
-    least = min(ends, key=lambda end: end[2])
+    # A code runs when the deck read its period and it swings enough to drive the buffer.
+    def runs(value):
+        return value[0] > 0 and value[1] >= TILE_SWING_V
 
-    # targets at least 24 codes from either end of a range whose every measured code runs
-    running, still, placed = [], [], set()
-    for number in sorted(ranges):
+    # every measured code
+    measured = [(number, code, value) for number, codes in sorted(ranges.items())
+                for code, value in sorted(codes.items())]
+    silent = [f"range {number} code {code}" for number, code, value in measured
+              if value[0] <= 0]
+    small = [f"range {number} code {code}" for number, code, value in measured
+             if value[0] > 0 and value[1] < TILE_SWING_V]
+    least = min(measured, key=lambda entry: entry[2][1])
+
+    # Take each target in the range that calibration picks from the counts at code 128, a ring
+    # that does not run counting nothing, and judge it as the span bench does.
+    code_128 = {number: codes[sequence.DAC_START][0] if runs(codes[sequence.DAC_START]) else 0.0
+                for number, codes in ranges.items()}
+    placed, misses = [], []
+    for target in TILE_TARGETS_MHZ:
+        number = blocks.rule_range(code_128, target)
         codes = ranges[number]
-        count = sum(value[1] < TILE_SWING_V for value in codes.values())
-        if count:
-            still.append((number, f"{count} of {len(codes)}"))
+        still = sum(not runs(value) for value in codes.values())
+        if still:
+            misses.append(f"{target:.0f} MHz in range {number}, which does not run at "
+                          f"{still} of {len(codes)} measured codes")
             continue
-        running.append((number, f"{codes[0][0]:.0f}–{codes[TILE_TOP_CODE][0]:.0f}"))
-        frequencies = {code: value[0] for code, value in codes.items()}
-        low = tile_code_frequency(frequencies, TILE_SPARE_CODES)
-        high = tile_code_frequency(frequencies, TILE_TOP_CODE - TILE_SPARE_CODES)
-        placed.update(target for target in TILE_TARGETS_MHZ if low <= target <= high)
-    missing = [f"{target:.0f}" for target in TILE_TARGETS_MHZ if target not in placed]
+        found = tile_code({code: value[0] for code, value in codes.items()}, target)
+        if found is None:
+            misses.append(f"{target:.0f} MHz outside range {number} "
+                          f"({codes[0][0]:.0f}–{codes[TILE_TOP_CODE][0]:.0f} MHz)")
+            continue
+        code, step = found
+        spare, _ = divider.spare_codes(code, step, target)
+        placed.append((target, number, code, spare))
+        if spare < TILE_SPARE_CODES:
+            misses.append(f"{target:.0f} MHz {spare:.0f} codes to spare in range {number}")
 
-    figures = [f"Least end-code swing {least[2]:.2f} V (range {least[0]} code {least[1]})"]
-    if running:
-        figures.append(f"{plural('range', running)} {spoken(n for n, _ in running)} "
-                       f"{'run' if len(running) > 1 else 'runs'} "
-                       f"{spoken(span for _, span in running)} MHz")
-    if still:
-        figures.append(f"{plural('range', still)} {spoken(n for n, _ in still)} "
-                       f"{'stay' if len(still) > 1 else 'stays'} still at "
-                       f"{spoken(count for _, count in still)} measured codes")
-    misses = []
-    if stopped:
-        misses.append(f"no start at {len(stopped)} end codes" if len(stopped) > 2 else
-                      f"no start at {spoken(stopped)}")
-    if missing:
-        misses.append(f"{spoken(missing)} MHz not {TILE_SPARE_CODES} codes inside a running "
-                      f"range")
-    return verdict(spoken(figures) + ".", misses)
+    figures = [f"Least swing {least[2][1]:.2f} V (range {least[0]} code {least[1]})."]
+    spans = [(number, f"{codes[0][0]:.0f}–{codes[TILE_TOP_CODE][0]:.0f}")
+             for number, codes in sorted(ranges.items())
+             if runs(codes[0]) and runs(codes[TILE_TOP_CODE])]
+    if spans:
+        figures.append(f"{plural('Range', spans)} {spoken(n for n, _ in spans)} "
+                       f"{'run' if len(spans) > 1 else 'runs'} "
+                       f"{spoken(span for _, span in spans)} MHz from code 0 to 255.")
+    if placed:
+        figures.append("Calibration places " + spoken(
+            f"{target:.0f} MHz at range {number} code {code:.0f} ({spare:.0f} codes to spare)"
+            for target, number, code, spare in placed) + ".")
+    found_misses = []
+    if silent:
+        found_misses.append(f"no period at {len(silent)} codes" if len(silent) > 2 else
+                            f"no period at {spoken(silent)}")
+    if small:
+        found_misses.append(f"under {TILE_SWING_V} V of swing at {len(small)} codes"
+                            if len(small) > 2 else
+                            f"under {TILE_SWING_V} V of swing at {spoken(small)}")
+    return verdict(" ".join(figures), found_misses + misses)
 
 
 BLOCKS = [
@@ -432,10 +460,12 @@ BLOCKS = [
           "50 ± 1.5% on both outputs.",
           judge_tile_buffer, ()),
     Block("tile_divider", "tile_free",
-          "With injection off the ring starts from rest (at least 0.5 V of differential swing "
-          "from 40 to 60 ns) at codes 0 and 255 of every range, and 480, 576, 640 and 720 MHz "
-          "each lie at least 24 codes from either end of a range that runs at every measured "
-          "code, taken linear between those codes.",
+          "With injection off the ring starts from a 5 mV nudge (a period read after 40 ns and "
+          "at least 0.5 V of differential swing from 40 to 60 ns) at every measured code (0 to "
+          "255 in steps of 32, and 255) of every range. Each of 480, 576, 640 and 720 MHz, in the range whose code 128 runs nearest "
+          "it as calibration picks, lies at least 24 codes from either end of that range "
+          "beside its worst mismatch shift of 8% in codes there, taken linear between the "
+          "measured codes, and that range runs at all of them.",
           judge_tile_divider, ("tper",)),
 ]
 
@@ -465,6 +495,8 @@ def table(folder, run):
         f".. Generated by scripts/crossings_table.py from the block bench runs in {folder} "
         f"(run {run}, make crossings).",
         "   Do not edit by hand.",
+        "",
+        f"Every figure is from the block schematics on transistors (run {run}).",
         "",
         ".. list-table::",
         "   :header-rows: 1",

@@ -257,34 +257,106 @@ def test_buffer_failed_edge_measure_fails(tmp_path):
     assert result.text == "Fails, the measure tn failed, so the figures after it do not decide."
 
 
-def test_tile_code_frequency_is_linear_between_codes():
+def test_tile_code_is_linear_between_codes():
+    print("tile: 424 MHz at code 24 of 400 + 1 MHz a code, 448 MHz at code 40 on a 2 MHz step")
     frequencies = {0: 400.0, 32: 432.0, 64: 496.0}
-    assert crossings_table.tile_code_frequency(frequencies, 24) == pytest.approx(424.0)
-    assert crossings_table.tile_code_frequency(frequencies, 40) == pytest.approx(448.0)
-    with pytest.raises(crossings_table.Undecided):
-        crossings_table.tile_code_frequency(frequencies, 65)
+    assert crossings_table.tile_code(frequencies, 424.0) == pytest.approx((24.0, 1.0))
+    assert crossings_table.tile_code(frequencies, 448.0) == pytest.approx((40.0, 2.0))
+    assert crossings_table.tile_code(frequencies, 497.0) is None
+    assert crossings_table.tile_code(frequencies, 399.0) is None
+    with pytest.raises(crossings_table.Undecided, match="falls from code 32 to code 64"):
+        crossings_table.tile_code({0: 400.0, 32: 432.0, 64: 430.0}, 410.0)
+
+
+def range_lines(number, frequency):
+    """A text edit that gives range `number` the frequency(code) at every measured code."""
+    def change(text):
+        lines = []
+        for line in text.splitlines():
+            name = line.split(" = ")[0]
+            if name.startswith("fmhz_rc") and int(name[7:]) // 1000 == number:
+                line = f"{name} = {frequency(int(name[7:]) % 1000)}"
+            lines.append(line)
+        return "\n".join(lines) + "\n"
+    return change
+
+
+def started(text):
+    return text.replace("swing_rc0 = 0.004", "swing_rc0 = 0.8")
 
 
 def test_tile_known_answer(tmp_path):
-    print("tile: range 0 code 0 swings 4 mV, every target still 24 codes inside ranges 1 to 3")
+    print("tile: range 0 code 0 swings 4 mV, so 480 MHz, which calibration puts in range 0, "
+          "fails; started, every target has 37 to 79 codes to spare")
     result = cell(tmp_path, "tile_divider")
     assert not result.works
-    assert result.text == ("Fails, no start at range 0 code 0. Least end-code swing 0.00 V "
-                           "(range 0 code 0), ranges 1, 2 and 3 run 380–699, 470–852 and "
-                           "560–1006 MHz and range 0 stays still at 1 of 9 measured codes.")
-    result = cell(tmp_path, "tile_divider", lambda text: text.replace("swing_rc0 = 0.004",
-                                                                      "swing_rc0 = 0.8"))
+    assert result.text == (
+        "Fails, under 0.5 V of swing at range 0 code 0 and 480 MHz in range 0, which does not "
+        "run at 1 of 9 measured codes. Least swing 0.00 V (range 0 code 0). Ranges 1, "
+        "2 and 3 run 380–699, 470–852 and 560–1006 MHz from code 0 to 255. Calibration places "
+        "576 MHz at range 1 code 157 (61 codes to spare), 640 MHz at range 2 code 113 (79 codes "
+        "to spare) and 720 MHz at range 2 code 167 (50 codes to spare).")
+    result = cell(tmp_path, "tile_divider", started)
     assert result.works
-    assert "Least end-code swing 0.80 V (range 0 code 0)" in result.text
-    assert "ranges 0, 1, 2 and 3 run 300–555, 380–699, 470–852 and 560–1006 MHz" in result.text
+    assert "Least swing 0.80 V (range 0 code 0)" in result.text
+    assert "Ranges 0, 1, 2 and 3 run 300–555, 380–699, 470–852 and 560–1006 MHz" in result.text
+    assert "480 MHz at range 0 code 180 (37 codes to spare)" in result.text
 
 
-def test_tile_target_outside_running_ranges(tmp_path):
-    print("tile: range 1 stalls at code 128, so 480 MHz lies only in range 2's first 24 codes")
-    result = cell(tmp_path, "tile_divider", lambda text: text.replace("swing_rc1128 = 0.9",
-                                                                      "swing_rc1128 = 0.004"))
+def test_tile_mismatch_shift_counts(tmp_path):
+    print("tile: range 0 at 400 + 0.5 MHz a code puts 480 MHz at code 160, 95 codes from the "
+          "top less a 77-code shift, 18 to spare")
+    result = cell(tmp_path, "tile_divider",
+                  lambda text: range_lines(0, lambda code: 400 + 0.5 * code)(started(text)))
     assert not result.works
-    assert "Fails, no start at range 0 code 0 and 480 MHz not 24 codes inside" in result.text
+    assert "Fails, 480 MHz 18 codes to spare in range 0." in result.text
+    assert "480 MHz at range 0 code 160 (18 codes to spare)" in result.text
+
+
+def test_tile_range_as_calibration_picks_it(tmp_path):
+    print("tile: range 3 at 600 + 2 MHz a code holds 720 MHz at code 60, but calibration picks "
+          "range 2 (code 128 at 662 against 856 MHz), where it sits at code 167")
+    result = cell(tmp_path, "tile_divider",
+                  lambda text: range_lines(3, lambda code: 600 + 2 * code)(started(text)))
+    assert result.works
+    assert "720 MHz at range 2 code 167 (50 codes to spare)" in result.text
+    print("tile: with range 2 at 512 + 1 MHz a code, 720 MHz goes to range 2 at code 208")
+    result = cell(tmp_path, "tile_divider", lambda text: range_lines(
+        2, lambda code: 512 + code)(range_lines(3, lambda code: 600 + 2 * code)(started(text))))
+    assert not result.works
+    assert "720 MHz at range 2 code 208 (-11 codes to spare)" in result.text
+    assert "Fails, 720 MHz -11 codes to spare in range 2." in result.text
+
+
+def test_tile_still_code_128_counts_nothing(tmp_path):
+    print("tile: range 1 still at code 128 counts 0 MHz, so 576 MHz goes to range 2")
+    result = cell(tmp_path, "tile_divider", lambda text: started(text).replace(
+        "swing_rc1128 = 0.9", "swing_rc1128 = 0.004"))
+    assert not result.works
+    assert result.text.startswith("Fails, under 0.5 V of swing at range 1 code 128. ")
+    assert "Ranges 0, 1, 2 and 3 run" in result.text
+    assert "576 MHz at range 2 code 71 (40 codes to spare)" in result.text
+
+
+def test_tile_without_a_period_fails(tmp_path):
+    print("tile: no period at range 3 code 255, then at every end code")
+    result = cell(tmp_path, "tile_divider", lambda text: started(text).replace(
+        "fmhz_rc3255 = 1006.25", "fmhz_rc3255 = 0"))
+    assert not result.works
+    assert result.text.startswith("Fails, no period at range 3 code 255.")
+    result = cell(tmp_path, "tile_divider", lambda text: "\n".join(
+        f"{line.split(' = ')[0]} = 0" if line.startswith("fmhz_rc") and
+        line.split(" = ")[0][-3:] in ("rc0", "000", "255") else line
+        for line in text.splitlines()))
+    assert result.text.startswith("Fails, no period at 8 codes")
+
+
+def test_tile_without_code_128_fails(tmp_path):
+    print("tile: a log without range 2 code 128, which calibration needs")
+    result = cell(tmp_path, "tile_divider", lambda text: text.replace(
+        "fmhz_rc2128 = 662\n", ""))
+    assert result == crossings_table.Cell(
+        False, "Fails, the log does not give codes 0, 128 and 255 of all four ranges.")
 
 
 @pytest.mark.parametrize("change, message", [
@@ -378,3 +450,7 @@ def test_runner_writes_the_table_and_fails_on_a_failed_run(tmp_path):
     assert "crossings: FAILED:" in result.stdout
     result = subprocess.run(command + ["--jobs", "5"], capture_output=True, text=True)
     assert result.returncode != 0 and "1 to 4" in result.stderr
+    result = subprocess.run(command[:2] + ["--deck", "tile_fre", "--out", str(tmp_path / "none")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "no block uses deck tile_fre" in result.stderr
+    assert not (tmp_path / "none").exists()

@@ -56,8 +56,10 @@ xbuf ip in qp qn out_en ib_tbuf clk_i clk_q vddb 0 tile_buffer
 cload_i clk_i 0 25f
 cload_q clk_q 0 20f
 
+* Run on to 80 ns so that four periods after 40 ns read rings down to about 125 MHz, because
+* the slowest codes at ss and -40 C run near 220 MHz and 60 ns held too few of their periods.
 .options method=trap maxstep=25p rshunt=1e12
-.tran 25p 60n
+.tran 25p 80n
 
 .control
 set codes = ( 0 32 64 96 128 160 192 224 255 )
@@ -70,9 +72,12 @@ foreach r $ranges
     reset
     run
     let vd = v(ip)-v(in)
-    let tper = 1
+    let tper = 0
     meas tran tper trig vd val=0 td=40n rise=1 targ vd val=0 td=40n rise=5
-    let fmhz = 4/tper/1e6
+    let fmhz = 0
+    if tper > 0
+      let fmhz = 4/tper/1e6
+    end
     meas tran swing pp vd from=40n to=60n
     meas tran cm_i avg v(ip) from=40n to=60n
     meas tran idd avg i(vdd) from=40n to=60n
@@ -85,5 +90,9 @@ foreach r $ranges
     echo "power_mw_rc$&tag = $&pw"
   end
 end
+
+* count the simulated tile time
+let simulated = $#codes * $#ranges * 80
+echo "simulated_ns = $&simulated"
 .endc
 .end
