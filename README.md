@@ -18,13 +18,13 @@ the PLL, watches its lock, calibrates each tile ratio and answers the APB bus is
                ▲      ▲                 ▲                                       │                      │
                │   cp_code       preset taps                                    ▼                      ├─► 2-stage ring ◄─ range, 8-bit DAC
                └──────────── ÷5 ◄── ÷2 ◄── ÷2 (TSPC) ◄──────────────────────────┘                      │   pulse shaper, window, PMOS switch
- constant-gm bias ─► buffers; ring current ─► VCO floor, CP, filter taps, tile DAC                     ├─► tile buffers ─► clk_i, clk_q
+ constant-gm bias ─► buffers; ring current ─► VCO floor, CP, filter taps; both ─► tile DAC             ├─► tile buffers ─► clk_i, clk_q
                                                                                                        └─► ÷8 prescaler ─► cal_clk
 ```
 
 | block | file | circuit |
 |---|---|---|
-| bias | circuits/bias.spice | beta multiplier on res_high_po with a start-up leg for the buffers and the tile; a Vgs-over-R ring current with its own start-up for the VCO floor, the pump and the filter taps |
+| bias | circuits/bias.spice | beta multiplier on res_high_po with a start-up leg for the buffers; a Vgs-over-R ring current with its own start-up for the VCO floor, the pump and the filter taps; the tile DAC's reference from 78% ring current and 22% core current |
 | PFD | circuits/pfd.spice | two resettable flip-flops, AND and reset delay, pfd_hold |
 | charge pump | circuits/charge_pump.spice | cascoded current steering, dummy branch held by an lvt follower, cp_code[2:0] in eight levels (59.5 to 131 µA at typical in ×1.12 steps) |
 | loop filter | circuits/loop_filter.spice | 8.8 kΩ res_high_po, 65 pF and 2.6 pF cap_mim_m3_1, preset taps at 0.47·vdd and ±I_g·R_g |
@@ -270,6 +270,32 @@ from the loop bench at typical and the model bench at slow, drawn by `make sim` 
 ![VCO bands](doc/plots/vco_tuning.png)
 
 ![phase noise by source](doc/plots/phase_noise.png)
+
+### Crossings
+
+`make crossings` runs each block's shortest bench once at the four crossings, the points of the
+range that the three corners do not cover (run crossings_v2, schematic). The full table with
+each cell's figures is doc/crossings.rst, written by scripts/crossings_table.py.
+
+| block | bench | slow_cold (ss, 1.71 V, −40 °C, R and C high) | fast_hot (ff, 1.71 V, 125 °C, R and C low) | slow_passives_low (ss, 1.71 V, 125 °C, R and C low) | fast_passives_high (ff, 1.89 V, −40 °C, R and C high) |
+|---|---|---|---|---|---|
+| bias | bias_startup.sp | works | works | works | works |
+| PFD | pfd_reset.sp | works | works | works | works |
+| charge pump | charge_pump_currents.sp | works (−0.09%) | fails, +1.44% one-sided mismatch at 0.60 V | works (−0.13%) | works (−0.18%) |
+| loop filter | loop_filter_leakage.sp | works | fails, −23.8 nA leakage at 0.60 V | works | works |
+| VCO | vco_tuning.sp | works, band 6 at 0.860 V | works, band 23 at 0.814 V | works, band 18 at 0.784 V | works, band 12 at 0.778 V |
+| CML-to-CMOS | cml2cmos_clock.sp | works, 51.92% duty | works, 49.76% | works, 51.64% | works, 48.76% |
+| feedback divider | fb_divider_startup.sp | works | works | works | works |
+| prescaler | prescaler_clock.sp | works | works | works | works |
+| tile buffer | tile_buffer_duty.sp | fails, 48.46% at 720 MHz | works | works | works |
+| tile divider | tile_free.sp | works | fails, 0.47 V of swing at range 0 code 0 | works | works |
+
+Each failed cell stands in signoff/pending under its own key (crossing_pump_fast_hot,
+crossing_filter_leak_fast_hot, crossing_buffer_duty_slow_cold and crossing_tile_swing_fast_hot)
+with its cause. The pump's one-sided figure comes from the idle up switch's leakage with the
+dummy at its rail, and with both sides on, as in lock, the mismatch there is −0.04 to −0.20%.
+The tile's span rows at the two crossings kept as rows with `at` are met (span bench, runs
+span2_slow and span2_fast).
 
 ### CPU time and run time
 
