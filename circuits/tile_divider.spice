@@ -226,22 +226,33 @@ xd15d cseg15 vss dac4 vdd tile_divider_switch
 xnand_r2 range0 range1 diode_a vdd vss tile_divider_nand2 ; on below range 3
 xinv_r1 range1 diode_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; on below range 2
 xnor_r0 range0 range1 diode_c vdd vss tile_divider_nor2 wp=1 wn=0.42 ; on in range 0 only
-xn_sum sum sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; six fingers always on
-xn_sum_a sum_a sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three more below range 3
-xn_sw_a sum diode_a sum_a vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 50 uA
-xn_sum_b sum_b sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four more below range 2
-xn_sw_b sum diode_b sum_b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 50 uA
-xn_sum_c sum_c sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; seven more in range 0, the lowest range reaching 480 MHz at fast and 125 C
-xn_sw_c sum diode_c sum_c vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 50 uA
 
-* Filter the tail gates
-* A code or range change then ramps the tail current over about 3 ns, so that the ring's swing keeps up. A step made the ring run near 900 MHz for 3 ns after a change to 4/3 and cut a 490 ps pulse.
-xr_gate sum tail_gate vss sky130_fd_pr__res_high_po w=1.41 l=1.05 ; 250 ohm, wide for low 1/f
-xc_gate tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF beside about 1 pF of tail gates, about 2 ns with xr_gate and the sum diode, settled to 0.25 code within the 20 ns that the ratio change allows the DAC
+* Switch each extra finger at its drain and its gate
+* An idle finger's gate is held at vss, because with its gate on the sum its channel put about 0.1 pF there in range 3 and slowed
+* that range's settling. The drain switches stay for their drop, without which the ranges moved by up to 0.44 code.
+xn_sum sum sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; six fingers always on
+xn_sum_a sum_a diode_gate_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three more below range 3
+xn_sw_a sum diode_a sum_a vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 50 uA
+xinv_off_a diode_a diode_off_a vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
+xn_pass_a sum diode_a diode_gate_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, no DC current, so the gates sit at the sum
+xn_hold_a diode_gate_a diode_off_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the idle gates
+xn_sum_b sum_b diode_gate_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four more below range 2
+xn_sw_b sum diode_b sum_b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 50 uA
+xinv_off_b diode_b diode_off_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
+xn_pass_b sum diode_b diode_gate_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xn_pass_a
+xn_hold_b diode_gate_b diode_off_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xn_hold_a
+xn_sum_c sum_c diode_gate_c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; seven more in range 0, the lowest range reaching 480 MHz at fast and 125 C
+xn_sw_c sum diode_c sum_c vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 50 uA
+xinv_off_c diode_c diode_off_c vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
+xn_pass_c sum diode_c diode_gate_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xn_pass_a
+xn_hold_c diode_gate_c diode_off_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xn_hold_a
 
 * Mirror the DAC into the tails
-xn_tail_i tail_i tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 32 fingers keep Vdsat under the input pair at 600 uA, about 60 uA at range 0 code 0
-xn_tail_q tail_q tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xn_tail_i
+* The tails sit on the sum with no filter between. The sum diode alone ramps a change over about 2.5 ns at slow in range 3, which
+* the ring's swing follows. A 250 ohm (600 ohm at slow with high passives) and 0.2 pF filter there made that 4 ns and left a change
+* into range 3 about 1 code out 20 ns later.
+xn_tail_i tail_i sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 32 fingers keep Vdsat under the input pair at 600 uA, about 60 uA at range 0 code 0
+xn_tail_q tail_q sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xn_tail_i
 
 * Copy I and Q to CMOS
 * The window is the AND of CMOS copies of I and Q, narrowed below 90 degrees by the comparators' offset and carried toward the falling I crossing by their delay.
@@ -250,13 +261,13 @@ xcmpa_n cmpa_x in cmpa_t vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 
 xcmpa_p cmpa_o ip cmpa_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small gate load on the ring
 xcmpa_lx cmpa_x cmpa_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
 xcmpa_lo cmpa_o cmpa_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches the mirror diode
-xcmpa_tail cmpa_t tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=42 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.3 ring tails, as in the first window, so the delay tracks the ring period
+xcmpa_tail cmpa_t sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=42 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.3 ring tails, as in the first window, so the delay tracks the ring period
 xinv_cmpa cmpa_o win_a vdd vss tile_divider_inv wp=1 wn=0.5 ; light load on the comparator
 xcmpb_n cmpb_x qn cmpb_t vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; wider than the other side for the offset that narrows the window
 xcmpb_p cmpb_o qp cmpb_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small gate load on the ring
 xcmpb_lx cmpb_x cmpb_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
 xcmpb_lo cmpb_o cmpb_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches the mirror diode
-xcmpb_tail cmpb_t tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=42 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.3 ring tails, as in the first window, so the delay tracks the ring period
+xcmpb_tail cmpb_t sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=42 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.3 ring tails, as in the first window, so the delay tracks the ring period
 xinv_cmpb cmpb_o win_b vdd vss tile_divider_inv wp=1 wn=0.5 ; light load on the comparator
 xnand_win win_a win_b window_b vdd vss tile_divider_nand2 ; minimum
 xinv_win window_b window vdd vss tile_divider_inv wp=2 wn=1 ; drives three NAND inputs
@@ -284,15 +295,14 @@ xnand_gate2 pulse window en2 gate2 vdd vss tile_divider_nand3 ; pulls the gate t
 xp_inj2 ip gate2 in vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; two units for inj_str1
 
 * Add wire load estimates
-* 4 fF on the ring outputs that also run to the buffer, 5 fF on the mirror rails across the DAC, 1 to 3 fF on local nets
+* 4 fF on the ring outputs that also run to the buffer, 5 fF on the mirror rails across the DAC, 10 fF on the sum that runs on to the tails, 1 to 3 fF on local nets
 cw_ip ip vss 4f ; wire load estimate
 cw_in in vss 4f ; wire load estimate
 cw_qp qp vss 4f ; wire load estimate
 cw_qn qn vss 4f ; wire load estimate
 cw_ib ib vss 5f ; wire load estimate
 cw_ib_f ib_f vss 5f ; wire load estimate
-cw_sum sum vss 5f ; wire load estimate
-cw_tail_gate tail_gate vss 5f ; wire load estimate
+cw_sum sum vss 10f ; wire load estimate
 cw_window window vss 3f ; wire load estimate
 cw_pulse pulse vss 3f ; wire load estimate
 cw_tail_i tail_i vss 1f ; wire load estimate
@@ -335,6 +345,12 @@ cw_diode_c diode_c vss 1f ; wire load estimate
 cw_sum_a sum_a vss 1f ; wire load estimate
 cw_sum_b sum_b vss 1f ; wire load estimate
 cw_sum_c sum_c vss 1f ; wire load estimate
+cw_diode_gate_a diode_gate_a vss 1f ; wire load estimate
+cw_diode_off_a diode_off_a vss 1f ; wire load estimate
+cw_diode_gate_b diode_gate_b vss 1f ; wire load estimate
+cw_diode_off_b diode_off_b vss 1f ; wire load estimate
+cw_diode_gate_c diode_gate_c vss 1f ; wire load estimate
+cw_diode_off_c diode_off_c vss 1f ; wire load estimate
 cw_seg1 seg1 vss 1f ; wire load estimate
 cw_seg2 seg2 vss 1f ; wire load estimate
 cw_seg3 seg3 vss 1f ; wire load estimate

@@ -653,12 +653,18 @@ range 3). At slow, 1.71 V and 125 °C the I common mode is 1.10 V at range 3 cod
 switch overdrive 0.75 V (benches/blocks/tile_switch.sp); at −40 °C the common mode falls to
 1.03 V at that code, below the plan's 1.1 V, with 0.49 V of overdrive.
 
-The tail gates sit behind a 2 kΩ poly resistor and a 2.5 pF MIM capacitor, so that a code or
-range change ramps the tail current over about 5 ns. With a step in place of the ramp the ring ran
-near 900 MHz for 3 ns after every change to 4/3 and cut a 486 ps pulse. With the ramp the
-narrowest pulse through the twelve ratio changes at slow was 636 ps against the 556 ps limit
-(run runt2, schematic), and 636.7 ps in the sign-off run's runt bench, which calibrates its own
-codes at slow.
+The tail gates sit on the sum diode itself, whose conductance against about 1.3 pF of tail,
+comparator and cascode drain capacitance ramps a code or range change over about 2.5 ns at slow
+in range 3. With a step in place of the ramp the ring ran near 900 MHz for 3 ns after every change
+to 4/3 and cut a 486 ps pulse. Each switched sum finger keeps its drain switch, and a gate switch
+holds an idle finger's gate at vss, so that no idle channel loads the sum. A 250 Ω resistor and
+0.2 pF between the diode and the tail gates had slowed a change into range 3 to about 4 ns and
+left it 0.863 code out 20 ns later at slow (run div2_slow, doc/failures/tile_dac-range_step.md).
+On this circuit, schematic, the worst DAC error 20 ns after the twelve ratio changes is 0.123,
+0.012 and 0.003 code at slow, typical and fast (runs dac_slow, dac_typ and dac_fast), and at most
+0.009 code at 50 µs. The runt bench at slow gives a narrowest pulse of 669.9 ps against the 556 ps
+limit, with every change inside its target's locking range over its last 50 ns (run
+dac_runt_slow).
 
 Tile buffer
 -----------

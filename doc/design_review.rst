@@ -389,9 +389,11 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - Steered or cascoded units, and the model takes the DAC's measured settling.
      - The runt bench prints the tile's frequency over the last 50 ns of each change. The DAC
        now steers cascoded units into the sum or vss; the divider bench steps it through the
-       twelve changes: at slow (run div_slow) 0.007 code at 50 µs but 0.952 code at 20 ns
-       (signoff/pending, dac_error_20ns), within 0.25 code after 25 ns at worst. The model's
-       ratio change takes the measured settling (dac_settle_ns).
+       twelve changes: at slow (run dac_slow) 0.123 code at 20 ns and 0.005 code at 50 µs,
+       within 0.25 code after 17.7 ns at worst, once the tails sit on the sum diode itself and
+       an idle sum finger's gate is held at vss (0.863 code before, run div2_slow,
+       doc/failures/tile_dac-range_step.md). The model's ratio change takes the measured
+       settling (dac_settle_ns).
    * - C12
      - At the crossings the loop filter leaks 20 to 24 nA, and the tile block bench's ring does
        not start at range 0 codes 0 and 32.
@@ -456,8 +458,8 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - The kick of steered units on a filtered gate, and the span under mismatch.
      - serious
      - As the plan's amendments.
-     - A3: cascoded steered units, the rows dac_error_20ns and dac_error_50us (the 20 ns row
-       is missed, as C11). A5: the span rows at the corners and crossings, as C10; the 16-sample
+     - A3: cascoded steered units, the rows dac_error_20ns and dac_error_50us (both met on the
+       schematic at the three corners, runs dac_slow, dac_typ and dac_fast, as C11). A5: the span rows at the corners and crossings, as C10; the 16-sample
        rows at fast for ratio 2's low end: code 83.2 at worst of 16 samples, every sample starting
        at range 0 code 0 (run span_low_fast).
    * - A4
