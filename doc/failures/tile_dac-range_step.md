@@ -43,4 +43,5 @@ every code and range is unchanged: ranges 0 to 3 at codes 0, 60, 128 and 254 mov
 The scratch runs of the held DAC (folder dac_probe, slow, schematic) gave 0.987 code before the
 fix and 0.124 code after it for the step from range 1 code 158 to range 3 code 96. The runt
 bench at slow gives a narrowest pulse of 669.9 ps against the 556 ps row, with every change
-inside its target's locking range over its last 50 ns (run dac_runt_slow).
+inside its target's locking range over its last 50 ns (run dac_runt_slow), against 666.8 ps
+with the filter in place (run dac_runt_base).
