@@ -591,67 +591,76 @@ cycles, shown from four starting states at every corner.
 Tile divider
 ------------
 
-The tile ring is tuned by a DAC on the bias block's ring current: a 38-unit reference diode
-whose gate reaches the units through a 15 MΩ xhigh_po resistor and a MIM capacitor (480 to 750 Hz
-over the corners), with a switch across the resistor that the logic's settle output closes
-outside CAL and RUN. A 120-unit base, 4 binary LSBs and 15 thermometer segments of 16 units are
-cascoded (lvt, w=2 l=1, gate at ib) and steered into the sum or into vss, so a code change moves
-no unit drain. range[1:0] switches the sum diode between 18, 12, 8 and 6 fingers against 32 in
-each tail. The window is the AND of comparator copies of I and Q. A short across I only
-advances this ring, so the locking range lies above the free-running frequency, and calibration
-centres each code in the range it measures (divider bench).
+The tile ring is tuned by a DAC whose reference takes 78% of the bias block's ring current and
+22% of its constant-gm core current: a 38-unit reference diode whose gate reaches the units
+through a 15 MΩ xhigh_po resistor and a MIM capacitor (480 to 750 Hz over the corners), with a
+switch across the resistor that the logic's settle output closes outside CAL and RUN. A 120-unit
+base, 4 binary LSBs and 15 thermometer segments of 16 units are cascoded (lvt, w=2 l=1, gate at
+ib) and steered into the sum or into vss, so a code change moves no unit drain. range[1:0]
+switches the sum diode between 20, 13, 9 and 6 fingers against 32 in each tail. The window is
+the AND of comparator copies of I and Q. A short across I only advances this ring, so the
+locking range lies above the free-running frequency, and calibration centres each code in the
+range it measures (divider bench).
 
-On this circuit, schematic: the span bench gives each target's code and the codes spare beyond
-its worst 8% mismatch shift to the nearer end of its range, at least 39.5 codes at the three
-corners (run span_c), 43.2 at slow and −40 °C (run span_sc) and 28.5 at fast, 125 °C, 1.71 V
-(run span_fh), against 24, and range 0 code 0 and range 3 code 255 start at every one of these
-points. Under mismatch at fast, 16 samples, 480 MHz falls at code 83.2 or higher of its range and
-range 0 code 0 starts in every sample (run span_low_fast). The divider bench at slow (run div_slow) gives locking ranges of 5.97, 8.01, 3.67 and
-6.85 MHz at 4/3, 3/2, 5/3 and 2 (3.86, 4.41, 2.47 and 5.80 codes), a DAC error after the twelve
-ratio changes of 0.952 code at 20 ns and 0.007 code at 50 µs, and a start from the gate at vdd
-within 0.25 code after 8.15 µs; its temperature hold is not measured, because ratio 2's code
-gives no clock at 105 °C (signoff/pending). At typical (run div_typ) the DAC error is 0.050 code
-at 20 ns and 0.007 code at 50 µs, and a calibrated tile holds only 3.76 °C (4/3, whose code
-free-runs 732.76, 717.82 and 707.07 MHz at 7, 27 and 47 °C against a 4.98 MHz locking range);
-the hold row is unmet. The runt bench at slow (run runt_v2) puts the
-tile's frequency over the last 50 ns of each of the twelve ratio changes inside its target's
-locking range, with a narrowest pulse of 675.4 ps. The divider bench's DAC and hold figures at
-typical and fast and the duty bench have not been run on this circuit.
+The core share sets the tile's drift after calibration. On the ring current alone a calibrated
+4/3 code at typical drifted 0.64 MHz/K and held lock over only 3.76 °C (run div_typ). The ring's
+own drift at a fixed current follows its tail current, because the lvt diode load's swing is its
+threshold plus an overdrive, so low codes speed up when hot and high codes slow down. No single
+coefficient of the reference holds every target, and 22% balances 720 MHz at typical against
+576 MHz at slow (doc/failures/tile_divider-temperature_hold.md).
 
-Free-running range ends, injection off (benches/blocks/tile_free.sp with the 45-degree window of
-an earlier cut, whose comparators loaded the ring alike; the divider bench prints the final
-design's lowest and highest codes):
+Divider bench on this circuit, schematic (runs dac_slow, dac_typ and dac_fast), each ratio at its
+calibrated code:
 
 .. list-table::
    :header-rows: 1
 
-   * - MHz, code 0 to 255
-     - Range 0
-     - Range 1
-     - Range 2
-     - Range 3
-   * - Typical
-     - 339–519
-     - 407–620
-     - 491–740
-     - 579–861
-   * - Slow
-     - 312–482
-     - 377–573
-     - 455–674
-     - 536–753
-   * - Fast
-     - 417–625
-     - 497–743
-     - 593–885
-     - 696–1030
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Lowest and highest free-running frequency, MHz
+     - 200.8, 1096.6
+     - 182.5, 853.5
+     - 224.1, 1406.2
+   * - Range and code, 4/3, 3/2, 5/3, 2
+     - 2/159, 2/116, 1/174, 1/107
+     - 3/128, 3/84, 2/140, 1/164
+     - 2/93, 1/145, 1/112, 0/155
+   * - Locking range, MHz, 4/3, 3/2, 5/3, 2
+     - 5.06, 4.46, 5.50, 18.77
+     - 5.97, 7.95, 3.66, 6.63
+     - 9.27, 13.18, 11.09, 39.99
+   * - Centre above the free-running frequency at 5/3, MHz (limit ±4)
+     - 2.48
+     - 2.28
+     - 5.29
+   * - Temperature held, worst ratio, °C (limit 10)
+     - 10.10 (4/3)
+     - 6.31 (5/3)
+     - 19.41 (5/3)
+   * - DAC error 20 ns and 50 µs after the twelve ratio changes, code
+     - 0.012, 0.009
+     - 0.123, 0.005
+     - 0.003, 0.003
+   * - DAC start from the gate at vdd to 0.25 code, µs
+     - 4.09
+     - 7.89
+     - 2.77
 
-Every target lies at least 64 codes from either end of one range, and every step near a target
-is at most 1.17 MHz per code. The DAC steps at codes 15/16, 127/128 and 239/240 were 0.16 to
-0.51 µA and all positive at the slow corner over six mismatch seeds (benches/blocks/tile_dac.sp,
-range 3). At slow, 1.71 V and 125 °C the I common mode is 1.10 V at range 3 code 255 and the
-switch overdrive 0.75 V (benches/blocks/tile_switch.sp); at −40 °C the common mode falls to
-1.03 V at that code, below the plan's 1.1 V, with 0.49 V of overdrive.
+The hold is read from each code's free-running frequency at the corner's temperature and 20 °C
+either side, against the locking range it measured. At slow the 5/3 code runs at 569.68, 573.29
+and 580.41 MHz at 105, 125 and 145 °C against a 3.66 MHz range, so the row is unmet there and
+stands in signoff/pending. The 5/3 centre at fast is unmet as well (centre_shift_5_3 in
+signoff/pending).
+
+The span bench gives each target's code and the codes spare beyond its worst 8% mismatch shift
+to the nearer end of the range that calibration picks (schematic): 45.9, 53.6 and 58.0 codes at
+typical, slow and fast (runs span2_typical, span2_slow and span2_fast), 54.6 at slow and −40 °C,
+and 24.4 at fast, 125 °C, 1.71 V, where 480 MHz falls at range 0 code 45.0, against 24. Range 0
+code 0 and range 3 code 255 start at every one of these points. Under mismatch at fast, 16
+samples, 480 MHz falls at code 85.3 or higher of its range and range 0 code 0 starts in every
+sample (run span_low2).
 
 The tail gates sit on the sum diode itself, whose conductance against about 1.3 pF of tail,
 comparator and cascode drain capacitance ramps a code or range change over about 2.5 ns at slow
