@@ -3,10 +3,10 @@
 **Seen.** The divider bench's hold_temperature row, schematic. On the ring current alone (run
 div_typ) the 4/3 code at typical, range 2 code 123, free-ran at 732.76, 717.82 and 707.07 MHz at
 7, 27 and 47 °C against a 4.98 MHz locking range, so the target left the range after 3.76 °C.
-With 22% of the core current in the tile's reference the worst ratio holds 10.02 °C at typical
-(4/3, run div2_typical) and 20.03 °C at fast (5/3, run div2_fast), but at slow only 6.06 °C (5/3,
-range 2 code 140: 569.73, 573.48 and 580.59 MHz at 105, 125 and 145 °C against a 3.65 MHz
-range) and 9.1 °C at ratio 2 (run div3_slow).
+With 22% of the core current in the tile's reference the worst ratio holds 10.10 °C at typical
+(4/3, run dac_typ) and 19.41 °C at fast (5/3, run dac_fast), but at slow only 6.31 °C (5/3,
+range 2 code 140: 569.68, 573.29 and 580.41 MHz at 105, 125 and 145 °C against a 3.66 MHz
+range) and 8.7 °C at ratio 2 (run dac_slow).
 
 **Cause.** The ring's swing is the Vsg of its lvt diode load at the tail current, |Vth| plus
 an overdrive. At low current the threshold, which falls with temperature, dominates and the
