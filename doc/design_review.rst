@@ -294,18 +294,26 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
        floor and the tile DAC.
      - The PLL's part: the bias block's ring current (Vgs over R, −0.11 %/K) feeds the VCO floor,
        and the range bench's rows run the band search at both crossings among the twelve points
-       of its rows (range_band and range_vctrl). The
-       tile's part is not built yet (signoff/pending, crossings).
+       of its rows (range_band and range_vctrl). The tile's part: the DAC's reference takes 78% of
+       the ring current and 22% of the core current, and the span rows at the two crossings
+       (span_spare_slow_cold and span_spare_fast_hot, with their end-code rows) give 54.6 and 24.4
+       codes beyond the worst mismatch shift against 24, every end code starting (runs span2_slow and
+       span2_fast). `make crossings` runs the tile's block bench at all four crossings (run
+       crossings_v2): the span holds at slow_cold, slow_passives_low and fast_passives_high. At
+       fast_hot range 0 code 0 swings 0.47 V, under the buffer's checked 0.5 V, so that cell
+       fails the three targets that calibration places in range 0 there (signoff/pending,
+       crossing_tile_swing_fast_hot).
    * - C2
      - A calibrated tile holds lock over ±3.7 °C at typical.
      - serious
      - The same ring current.
-     - The tile DAC's reference is the bias block's ring current. The divider bench's row
-       hold_temperature runs each calibrated code 20 °C either side of the corner and gives the
-       change each ratio holds. At typical (run div_typ) the worst ratio, 4/3, holds 3.76 °C: the
-       tile still falls about 0.09 %/K on the ring current. At slow (run div_slow) ratio 2's
-       code gives no clock at 105 °C, so the row is not measured there; fast is not run yet
-       (signoff/pending, hold_temperature).
+     - The tile DAC's reference takes 22% of the core current beside the ring current. The divider
+       bench's row hold_temperature runs each calibrated code 20 °C either side of the corner and
+       gives the change each ratio holds: 10.10 °C at typical (4/3) and 19.41 °C at fast (5/3), but
+       6.31 °C at slow (5/3), where the row stands unmet (runs dac_typ, dac_fast and dac_slow;
+       signoff/pending, hold_temperature). The ring's own drift changes sign with its tail current,
+       so no single coefficient holds every target (doc/failures/tile_divider-temperature_hold.md).
+       On the ring current alone the worst was 3.76 °C at typical (run div_typ).
    * - C3
      - The loop bench took its lock, tile and power figures over 4.5 reference cycles (54 tile
        cycles), where the rows name the last 20 (240).
@@ -399,14 +407,18 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
        not start at range 0 codes 0 and 32.
      - minor
      - The crossings sweep records both.
-     - Not built yet: the crossings sweep (signoff/pending, crossings).
+     - `make crossings` (run crossings_v2, doc/crossings.rst and the README) records every block at
+       the four crossings. The filter still leaks −23.8 nA at fast_hot, through the off tap switches'
+       pfet halves (signoff/pending, crossing_filter_leak_fast_hot). The tile ring starts at every
+       end code of every range at all four crossings, and at fast_hot its swing at range 0 code 0 is
+       0.47 V (signoff/pending, crossing_tile_swing_fast_hot).
    * - T1
      - A copy of the VCO's tail current as the tile's reference moves the VCO by ±11 to 13% over
        temperature and does not follow process.
      - serious
      - A ring current from the bias, whose coefficient holds the rings' frequencies.
      - As C9 for the VCO. Process and supply are covered by 32 bands, not by the current. The
-       tile's reference is not built yet.
+       tile's reference is 78% ring current and 22% core current, as C2.
    * - T2
      - A sweep of the bench clock cannot read a locking range to a tenth of a code within any
        budget.
@@ -451,17 +463,18 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - BIAS at least 25 µs, and a reset switch or a long wait for the tile filter.
      - BIAS lasts 1248 reference cycles (26 µs), checked by the logic bench's bias_before_band
        case. A switch across the tile filter's resistor is closed by the logic's settle output
-       outside CAL and RUN (logic bench cases cold_dac_gate and settle_in_fail); the divider
-       bench's cold start from the gate at vdd reaches 0.25 code after 8.15 µs at slow (run
-       div_slow).
+       outside CAL and RUN (logic bench cases cold_dac_gate and settle_in_fail). The divider bench's
+       start from the gate at vdd reaches 0.25 code after 4.09, 7.89 and 2.77 µs at typical, slow and
+       fast (runs dac_typ, dac_slow and dac_fast).
    * - A3 and A5
      - The kick of steered units on a filtered gate, and the span under mismatch.
      - serious
      - As the plan's amendments.
      - A3: cascoded steered units, the rows dac_error_20ns and dac_error_50us (both met on the
-       schematic at the three corners, runs dac_slow, dac_typ and dac_fast, as C11). A5: the span rows at the corners and crossings, as C10; the 16-sample
-       rows at fast for ratio 2's low end: code 83.2 at worst of 16 samples, every sample starting
-       at range 0 code 0 (run span_low_fast).
+       schematic at the three corners, runs dac_slow, dac_typ and dac_fast, as C11). A5: the span
+       rows at the corners and crossings, as C10, and the 16-sample rows at fast for ratio 2's low
+       end: 480 MHz at code 85.3 at worst of 16 samples, every sample starting at range 0 code 0
+       (run span_low2).
    * - A4
      - A trim step in a tracking loop bounded only by lock puts up to 2 ns on clk960.
      - serious, if tracking is chosen
