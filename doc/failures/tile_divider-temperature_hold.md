@@ -20,7 +20,12 @@ with shares of 0 and 25% at the three corners (run tc) give each slope against t
 that linear estimate any share that brings one end under the limit takes the other further
 over it.
 
+A load with more overdrive in its swing did not help. With the diode loads at l=0.7, or at
+w=5, the free-running slope at typical still changed sign between the high and the low codes,
+from −0.03 to 0 %/K at 575 MHz to +0.08 to +0.10 %/K at 372 MHz with l=0.7, a wider spread than
+the kept circuit's (−0.03 to 0 %/K at 717 MHz, +0.05 to +0.07 %/K at 472 MHz), and the ring ran
+34 to 39% slower at the same code (run tc3).
+
 **Fix.** The tile's reference takes 22% of the bias core's current beside the ring current,
 which meets the row at typical and fast. At slow it stays unmet in signoff/pending with these
-figures. The next step is a load whose swing carries less of the threshold at every target, so
-that the ring's own coefficient varies less with its current.
+figures and three attempts. Holding a tile over a wider change needs tracking after calibration.
