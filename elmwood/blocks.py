@@ -614,6 +614,19 @@ class TileCurve:
                 raise RuntimeError(f"tile ring stops at range {self.range_code} code {code}")
             self.put(code, frequency)
 
+    def offer(self, code, frequency):
+        """Keep a frequency read in another kind of run where it agrees with the curve's own
+        readings, and return whether it was kept. A beat run's free-running count sits up to
+        about 0.4% off a free-running run's, more than a code's step, so a count that would make
+        the curve fall is left out and the curve keeps its own readings."""
+        if code in self.points:
+            return False
+        ordered = sorted({**self.points, code: frequency}.items())
+        if any(later[1] <= earlier[1] for earlier, later in zip(ordered, ordered[1:])):
+            return False
+        self.points[code] = frequency
+        return True
+
     def put(self, code, frequency):
         """Keep a frequency measured elsewhere, unless the code is measured already."""
         self.points.setdefault(code, frequency)
@@ -934,7 +947,10 @@ def calibrate_tile(bench, ratio, curves, rounds=CENTRE_ROUNDS, code=None, label=
     for attempt in range(rounds):
         lock = lock_range(bench, f"range_{label}{ratio}_{attempt}", free.range, code, ratio,
                           curve(code))
-        curve.put(code, lock.free)
+        if not curve.offer(code, lock.free):
+            bench.say(f"  range {free.range} code {code}: the beat run's free-running count, "
+                      f"{lock.free / 1e6:.2f} MHz, disagrees with the free-running runs and is "
+                      "not kept in the curve")
         result = sequence.calibrate(count_free, adler_locks(curves, lock, code, goal),
                                     goal / 1e6, ranges=RANGES)
         if result.cal_fail or abs(result.centre_code - code) <= CENTRE_TOLERANCE:

@@ -23,6 +23,10 @@ class Curve:
     def put(self, code, frequency):
         assert frequency == pytest.approx(self(code))
 
+    def offer(self, code, frequency):
+        assert frequency == pytest.approx(self(code))
+        return True
+
     def bracket(self, goal):
         code = int(goal / 1e6 - self.offset)
         return code, code + 1
@@ -636,3 +640,29 @@ def test_bracket_fails_without_a_straddling_pair():
     curve = ReadCurve(lambda code: 700e6 + 2e6 * code, [0, 255])
     with pytest.raises(RuntimeError, match="no two codes straddle"):
         curve.bracket(700e6 + 2e6 * 100.5, rounds=0)
+
+
+def test_offer_keeps_an_agreeing_count():
+    print("offer: a count between its neighbours is kept")
+    curve = ReadCurve(lambda code: 700e6 + 2e6 * code, [100, 102])
+    assert curve.offer(101, 902e6)
+    assert curve.points[101] == 902e6
+
+
+def test_offer_leaves_out_a_count_that_makes_the_curve_fall():
+    print("offer: a count under the code below it is left out, and put still refuses it")
+    curve = ReadCurve(lambda code: 700e6 + 2e6 * code, [106, 107, 108])
+    curve.points.pop(106)
+    assert not curve.offer(106, 915.0e6)
+    assert 106 not in curve.points
+    assert curve.offer(105, 910e6)
+    assert not curve.offer(104, 911e6)
+    with pytest.raises(RuntimeError, match="not monotonic"):
+        curve.put(104, 911e6)
+
+
+def test_offer_does_not_replace_a_reading():
+    print("offer: a code already read keeps its reading")
+    curve = ReadCurve(lambda code: 700e6 + 2e6 * code, [100])
+    assert not curve.offer(100, 901e6)
+    assert curve.points[100] == 900e6
