@@ -616,11 +616,12 @@ class TileCurve:
 
     def offer(self, code, frequency):
         """Keep a frequency read in another kind of run where it agrees with the curve's own
-        readings, and return whether it was kept. A beat run's free-running count sits up to
-        about 0.4% off a free-running run's, more than a code's step, so a count that would make
-        the curve fall is left out and the curve keeps its own readings."""
+        readings. A beat run's free-running count sits up to about 0.4% off a free-running
+        run's, more than a code's step, so a count that would make the curve fall is left out
+        and the curve keeps its own readings. Returns False only for a count left out; a code
+        read already keeps its reading."""
         if code in self.points:
-            return False
+            return True
         ordered = sorted({**self.points, code: frequency}.items())
         if any(later[1] <= earlier[1] for earlier, later in zip(ordered, ordered[1:])):
             return False

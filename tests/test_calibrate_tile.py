@@ -664,5 +664,5 @@ def test_offer_leaves_out_a_count_that_makes_the_curve_fall():
 def test_offer_does_not_replace_a_reading():
     print("offer: a code already read keeps its reading")
     curve = ReadCurve(lambda code: 700e6 + 2e6 * code, [100])
-    assert not curve.offer(100, 901e6)
+    assert curve.offer(100, 901e6)
     assert curve.points[100] == 900e6
