@@ -262,8 +262,10 @@ allowed.
 
 The lock transient at typical (loop bench), the bands of the search and the chosen band's curve,
 and the phase noise by source at slow (model bench) are plotted in doc/plots/ by scripts/plots.py
-from the loop bench at typical and the model bench at slow, drawn by `make sim` on this design
-(run sim_range, the same benches and code as the sign-off run above).
+from the loop bench at typical and the model bench at slow, drawn by `make sim` (run sim_range)
+before the tile's reference took its share of the core current and its tail gates moved onto
+the sum node. The loop's blocks are the same; the tile's noise sources differ by the figures in
+the jitter row below.
 
 ![lock transient](doc/plots/lock_transient.png)
 
