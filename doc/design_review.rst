@@ -383,13 +383,14 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - In one of 16 duty samples the 4/3 code lay above the top of the fastest range.
      - serious
      - Each target at least 24 codes from either end of one range under mismatch.
-     - The duty bench's 16 samples in CI, each calibrating all four ratios. In the sign-off run
-       ci_ring samples 3, 8 and 10 fail at 4/3 and sample 15 at 3/2, where no two codes of the
-       range straddle the target. The span bench (rows span_spare and span_dead_ends, and at
-       both crossings) gives at least 28.5 codes beyond the worst 8% mismatch shift at the three
-       corners and the two crossings on the schematic (runs span_c, span_sc, span_fh), and the
-       16-sample row at fast puts 480 MHz at code 83 or higher with range 0 code 0 starting in
-       every sample (run span_low_fast). The duty bench on the new DAC is not run yet.
+     - The duty bench's 16 samples at slow, each calibrating all four ratios: every ratio locks in
+       every sample, with 48.70 to 51.12% over the four ratios (run duty4, schematic). The span
+       bench (rows span_spare and span_dead_ends, and at both crossings) gives at least 24.4 codes
+       beyond the worst 8% mismatch shift at the three corners and the two crossings (runs
+       span2_typical, span2_slow and span2_fast), and the 16-sample row at fast puts 480 MHz at
+       code 85.3 or higher with range 0 code 0 starting in every sample (run span_low2). Two
+       faults of the bench's calibration model showed in samples 4 and 16 and are mended
+       (doc/failures/calibration-bracket_last_round.md, calibration-beat_count_in_curve.md).
    * - C11
      - Five of the twelve ratio changes of the runt run were unlocked after 250 ns, because the
        DAC switches its units off and kicks their shared gate.
@@ -401,7 +402,8 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
        within 0.25 code after 17.7 ns at worst, once the tails sit on the sum diode itself and
        an idle sum finger's gate is held at vss (0.863 code before, run div2_slow,
        doc/failures/tile_dac-range_step.md). The model's ratio change takes the measured
-       settling (dac_settle_ns).
+       settling (dac_settle_ns). The runt bench at slow ends every one of the twelve changes
+       inside its target's locking range, with a narrowest pulse of 671.4 ps (run runt3).
    * - C12
      - At the crossings the loop filter leaks 20 to 24 nA, and the tile block bench's ring does
        not start at range 0 codes 0 and 32.
