@@ -157,10 +157,6 @@ def divider_start(prefix, vdd):
 
 # tile start
 
-def tile_averages(instance, vdd):
-    return " ".join(f"v({instance}.{node})={vdd / 2:.4g}" for node in blocks.TILE_AVERAGES)
-
-
 def pattern_phase(tile_edges, clock_edges, t_start, t_stop):
     """Phase of the tile against clk960 at each whole 5/3 pattern in a window, as a delay from
     0 to P, the clock period over 3.
@@ -239,7 +235,7 @@ def injection_run(bench, tile):
         "croute clk960 0 100f",
         blocks.tile_instance(0, tile.range_code, tile.centre_code, "clk960", injection=True),
         blocks.tile_kick("xtile0", TILE_KICK),
-        f".ic {tile_averages('xtile0', bench.vdd)}",
+        f".ic {blocks.tile_averages('xtile0', bench.vdd)}",
         f".tran {step:.4g} {INJECTION_RUN:.6g} 0 {step:.4g}",
         ".control",
         "set wr_singlescale",
@@ -335,7 +331,7 @@ def loop_deck(bench, title, setting, tile, reference, release, stop, save, kick,
         "cloadi clki 0 20f",
         "cloadq clkq 0 20f",
         f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xfilter.{FILTER_C1})={vctrl:.6f} "
-        f"v(xpll.xvco.{blocks.VCO_KICK})=0.2 v(fb)=0 {tile_averages('xtile', bench.vdd)}",
+        f"v(xpll.xvco.{blocks.VCO_KICK})=0.2 v(fb)=0 {blocks.tile_averages('xtile', bench.vdd)}",
         f".ic {divider_start('xpll.xdiv.', bench.vdd)}",
         tran_line(step, stop),
         ".control",

@@ -479,14 +479,17 @@ def tile_instance(index, range_code, dac_code, clock, injection, enable_at=INJEC
     ])
 
 
+def tile_averages(instance, vdd):
+    """Initial conditions of the buffer's four duty-loop averages at mid-supply."""
+    return " ".join(f"v({instance}.{node})={vdd / 2:.4g}" for node in TILE_AVERAGES)
+
+
 def tile_start(instance, vdd):
     """Initial conditions of one tile: a kick off the ring's balanced point, and the averages of
     the buffer's duty loop at mid-supply. From the stopped ring's operating point the averages
     start at the rails and take about 100 ns through their 40 ns RC, which holds the ring up to
     1.3% slow meanwhile."""
-    nodes = [f"v({instance}.{TILE_KICK})=0.3"]
-    nodes += [f"v({instance}.{node})={vdd / 2:.4g}" for node in TILE_AVERAGES]
-    return " ".join(nodes)
+    return f"v({instance}.{TILE_KICK})=0.3 {tile_averages(instance, vdd)}"
 
 
 # free-running frequency
@@ -542,7 +545,7 @@ def free_deck(bench, title, range_code, code, stop, temp=None):
         clock_source("clk960", 1 / VCO_HZ),
         tile_instance(0, range_code, code, "clk960", injection=False),
         tile_kick(),
-        ".ic " + " ".join(f"v(xtile0.{node})={bench.vdd / 2:.4g}" for node in TILE_AVERAGES),
+        f".ic {tile_averages('xtile0', bench.vdd)}",
         f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         ".control",
         "set wr_singlescale",
@@ -1272,7 +1275,7 @@ def short_deck(bench, title, range_code, code, stop):
         "vip vdd 0 {vdd}",
         tile_instance(0, range_code, code, "zero", injection=False),
         tile_kick(),
-        ".ic " + " ".join(f"v(xtile0.{node})={bench.vdd / 2:.4g}" for node in TILE_AVERAGES),
+        f".ic {tile_averages('xtile0', bench.vdd)}",
         f".tran {step:.4g} {stop:.9g} 0 {step:.4g}",
         ".control",
         "set wr_singlescale",
