@@ -41,8 +41,8 @@ xn_flt ib_flt rc vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=9
 xn_cml ib_cml ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
 * The tile takes 22% of its reference from the core. The ring current alone falls about
 * 0.16 %/K, and a calibrated tile code on it lost lock 4 C away at typical. The ring's own drift
-* at a fixed current changes with process, so the share only brings each corner under about
-* 0.2 MHz/K at 720 MHz.
+* at a fixed current changes sign with that current, so no share holds every target, and 22%
+* balances 720 MHz at typical against 576 MHz at slow.
 xn_tile ib_tile rc vss vss sky130_fd_pr__nfet_01v8 w=37.44 l=4 ad=10.86 as=10.86 pd=75.46 ps=75.46 ; 78% of a copy of xn_ring_out
 xn_tile_core ib_tile ng vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=4 ad=0.51 as=0.51 pd=4.10 ps=4.10 ; 22% of a copy of xn_unit, rising about 0.3 %/K
 xn_tbuf ib_tbuf ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
