@@ -159,7 +159,7 @@ free-running cycles have been counted.
 
 ## Results
 
-The figures below come from the sign-off run ci_range of `.ci/run` on a clean clone of this
+The figures below come from the sign-off run ci_tile of `.ci/run` on a clean clone of this
 design (`signoff run signoff/elmwood.toml`, before the last commits, which change only this
 README, the datasheet, the design review, the pending list and the plots). "Schematic" means
 transistor schematics with junction areas and estimated wire loads; no block is drawn yet. The
@@ -171,19 +171,19 @@ table gives the worst of them.
 
 | figure | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
-| loop.lock_error_ps | at most 100 ps | 33.8 | 52.1 | 32.2 | transistor run in lock and settling run, schematic |
-| loop.lock_error_transistor_ps |  | 33.8 | 52.1 | 32.0 | transistor run, 20 cycles in lock, schematic |
+| loop.lock_error_ps | at most 100 ps | 34.7 | 52.0 | 40.3 | transistor run in lock and settling run, schematic |
+| loop.lock_error_transistor_ps |  | 34.7 | 52.0 | 40.3 | transistor run, 20 cycles in lock, schematic |
 | loop.lock_error_settling_ps |  | 32.9 | 33.6 | 32.2 | settling run, last 20 cycles, behavioural oscillator |
-| loop.settling_static_ps, loop.static_offset_ps |  | 32.7, 31.7 | 33.1, 49.2 | 32.2, 27.6 | reference placed at the first, whole loop settles to the second, schematic |
-| loop.tile_settle_move_ps | at most 5 ps (bench rule) | 1.07 | 0.17 | 2.92 | transistor run, two cycles before the window, schematic |
+| loop.settling_static_ps, loop.static_offset_ps |  | 32.7, 33.9 | 33.1, 49.2 | 32.2, 38.1 | reference placed at the first, whole loop settles to the second, schematic |
+| loop.tile_settle_move_ps | at most 5 ps (bench rule) | 0.64 | 0.73 | 0.91 | transistor run, two cycles before the window, schematic |
 | loop.tile_cycles_window |  | 240 | 240 | 240 | transistor run, tile cycles against clk960 in the window |
 | loop.tile_slips | 0 cycles | 0 | 0 | 0 | transistor run, schematic |
-| loop.tile_walk_ps | at most 20 ps (own row) | 2.16 | 1.88 | 8.87 | transistor run, schematic |
-| loop.dj_pp_ps (drift) | at most 30 ps (slow) | 8.96 (3.68) | 23.3 (-6.13) | 36.5 (8.31) | transistor run, noiseless, schematic |
-| loop.power_mw | at most 18 mW (typical) | 6.81 | 5.88 | 7.80 | transistor run, schematic |
-| loop.model_error_pct | at most 20% | 7.41 | 9.09 | 7.20 | model against both runs |
+| loop.tile_walk_ps | at most 20 ps (own row) | 0.92 | 1.61 | 0.62 | transistor run, schematic |
+| loop.dj_pp_ps | at most 30 ps (slow) | 13.2 | 15.7 | 42.5 | transistor run, noiseless, schematic |
+| loop.power_mw | at most 18 mW (typical) | 6.90 | 5.77 | 8.22 | transistor run, schematic |
+| loop.model_error_pct | at most 20% | 7.41 | 9.09 | 6.25 | model against both runs |
 | loop.tile_slips_after_step |  | 0 | 0 | 0 | transistor run, schematic |
-| loop.switch_overdrive_v |  | 0.926 | 0.909 | 1.06 | tile alone, schematic |
+| loop.switch_overdrive_v |  | 0.900 | 0.896 | 1.02 | tile alone, schematic |
 | gain.phase_margin_deg, gain.bandwidth_mhz | own rows, as the model's | 62.0, 1.51 | 61.1, 1.47 | 61.4, 1.35 | model, gain bench |
 | model.phase_margin_deg | at least 55° | 62.0 | 61.1 | 61.4 | model |
 | model.bandwidth_mhz | 1 to 2 MHz | 1.51 | 1.47 | 1.35 | model |
@@ -201,43 +201,46 @@ table gives the worst of them.
 | range.cp_code | 1 to 6 (own row) | 1 to 3 | 2 to 3 | 1 to 2 | the same |
 | range.phase_margin_deg, range.bandwidth_mhz | own rows | 62.1, 1.36 to 1.47 | 61.0, 1.38 to 1.48 | 61.4, 1.35 to 1.48 | the same, model |
 | range.phase_margin_temp_deg, range.bandwidth_temp_min_mhz to _max_mhz | own rows | 61.3, 1.28 to 1.61 | 59.8, 1.20 to 1.62 | 61.5, 1.33 to 1.45 | the same, model at the other temperature end |
-| model.ratio_change_ns | at most 250 ns (slow) |  | 637 |  | model, Adler parameters from tile transients |
-| model.jitter_rms_ps | at most 12 ps (slow) |  | 43.6 |  | model, estimate from device noise and simulated sensitivities |
-| divider.free_min_mhz | at most 480 MHz | 330 | 307 | 401 | tile alone, schematic |
-| divider.free_max_mhz | at least 720 MHz | 857 | 752 | 1019 | tile alone, schematic |
-| divider.lock_codes_4_3 (MHz, shift) | at least 1.5 codes | 11.1 (12.3, 8.65) | 13.7 (9.16, 7.89) | 13.9 (17.0, 10.5) | tile alone, schematic |
-| divider.lock_codes_3_2 (MHz, shift) | at least 1.5 codes | 14.5 (13.6, 8.63) | 16.0 (16.0, 8.28) | 18.4 (16.1, 8.84) | tile alone, schematic |
-| divider.lock_codes_5_3 (MHz, shift) | at least 1.5 codes | 3.21 (3.36, 7.16) | 3.66 (3.14, 8.20) | 13.8 (13.4, 10.5) | tile alone, schematic |
-| divider.lock_codes_2 (MHz, shift) | at least 1.5 codes | 22.3 (19.5, 9.41) | 23.0 (17.5, 8.50) | 25.7 (22.8, 11.2) | tile alone, schematic |
-| divider.tie_pp_ps_5_3 |  | 3.78 | 17.9 | 24.8 | tile alone at its 5/3 centre, noiseless, schematic |
-| duty.duty_min_pct, duty.duty_max_pct | 47 to 53% (slow, 16 samples) |  | 48.75 to 51.63 (7 samples; 3, 4, 5, 7, 8, 9, 10, 13 and 14 fail) |  | tile alone at each sample's centred codes, schematic |
-| runt.min_pulse_ps | at least 556 ps (slow) |  | 636.7 (5 of 12 changes end outside their range) |  | tile alone through the twelve changes, schematic |
+| model.ratio_change_ns | at most 250 ns (slow) |  | 1047 |  | model, Adler parameters from tile transients and the DAC's measured settling |
+| model.jitter_rms_ps | at most 12 ps (slow) |  | 39.5 |  | model, estimate from device noise and simulated sensitivities |
+| divider.free_min_mhz | at most 480 MHz | 201 | 183 | 224 | tile alone, schematic |
+| divider.free_max_mhz | at least 720 MHz | 1096 | 854 | 1404 | tile alone, schematic |
+| divider.lock_codes_4_3 (MHz, shift) | at least 1.5 codes | 3.00 (5.29, 2.28) | 3.46 (5.69, 3.82) | 4.16 (9.49, 3.95) | tile alone, schematic |
+| divider.lock_codes_3_2 (MHz, shift) | at least 1.5 codes | 2.35 (4.53, 2.00) | 4.18 (8.09, 3.52) | 6.26 (13.6, 5.67) | tile alone, schematic |
+| divider.lock_codes_5_3 (MHz, shift) | at least 1.5 codes; shift ±4 MHz | 4.04 (5.77, 2.48) | 2.53 (3.60, 2.26) | 4.95 (11.1, 5.10) | tile alone, schematic |
+| divider.lock_codes_2 (MHz, shift) | at least 1.5 codes | 11.9 (18.8, 8.37) | 5.77 (6.69, 3.18) | 27.6 (38.6, 17.7) | tile alone, schematic |
+| divider.tie_pp_ps_5_3 |  | 9.10 | 8.68 | 28.6 | tile alone at its 5/3 centre, noiseless, schematic |
+| divider.hold_temp_c | at least 10 °C | 13.2 | 6.20 | 19.7 | tile alone, each calibrated code 20 °C either side, schematic |
+| divider.dac_error_20ns_codes, _50us_codes | at most 0.25 code | 0.012, 0.009 | 0.123, 0.005 | 0.003, 0.003 | held DAC through the twelve ratio changes, schematic |
+| span.spare_codes | at least 24 codes | 45.9 | 53.6, 55.8 at −40 °C | 58.0, 24.4 at 125 °C and 1.71 V | span bench, every end code starting, schematic |
+| span_low.code_2 | at least 24 codes (fast, 16 samples) |  |  | 82.4 | span bench under mismatch, schematic |
+| duty.duty_min_pct, duty.duty_max_pct | 47 to 53% (slow, 16 samples) |  | 48.70 to 51.12, every ratio locking in every sample |  | tile alone at each sample's centred codes, schematic |
+| runt.min_pulse_ps | at least 556 ps (slow) |  | 671.4, every change inside its range over its last 50 ns |  | tile alone through the twelve changes, schematic |
 | logic.failures | 0 cases | 0 |  |  | logic bench on Icarus around the model, slow corner's parameters |
 | logic.cases | at least 6 cases | 16 |  |  | logic bench |
 | logic.reset_unknown_outputs | 0 outputs | 0 |  |  | reset test on Icarus |
 
 Met at every corner: loop_lock, tile_lock, power, model_agreement, phase_margin, loop_bandwidth,
-dac_span_low and dac_span_high, the four lock_range rows, and the own rows tile_walk, vco_band,
+dac_span_low and dac_span_high, the four lock_range rows, dac_error_20ns and dac_error_50us, the
+span rows at the corners and at both crossings, and the own rows tile_walk, vco_band,
 vctrl_after_band, vctrl_temp_min, vctrl_temp_max, gain_code_spare, margin_after_temperature,
 bandwidth_after_temperature_low and _high, cold_start_lock, cold_start_vctrl, gain_margin and
 gain_bandwidth. At the range bench's twelve points range_band, range_vctrl, range_vctrl_temp_max,
 range_gain_code, range_margin, range_bandwidth, range_margin_after_temperature and
-range_bandwidth_after_temperature_low and _high are met. no_runt is met at slow (636.7 ps
-against 556 ps), and deterministic_jitter at slow (23.3 ps with -6.1 ps of drift over the 20
-cycles in lock). The logic rows logic_bench, logic_cases and logic_reset are met. They have no
-analog corner, and signoff lists them under typical. Spec: 41 of 55 items passed.
+range_bandwidth_after_temperature_low and _high are met. no_runt is met at slow (671.4 ps
+against 556 ps, every change inside its target's locking range), deterministic_jitter at slow
+(15.7 ps), duty_low and duty_high in all 16 samples, and span_low_code and span_low_start at
+fast in all 16 samples. The logic rows logic_bench, logic_cases and logic_reset are met. They
+have no analog corner, and signoff lists them under typical. Spec: 53 of 66 items passed.
 
-These miss and stand in signoff/pending with their figures, attempts and reasons:
-centre_shift_5_3 (7.16, 8.20 and 10.5 MHz at typical, slow and fast), jitter (43.6 ps),
-ratio_change (637 ns, from the 5/3 range that the model bench read at slow),
+These miss and stand in signoff/pending with their figures, attempts and reasons: jitter
+(39.5 ps), ratio_change (1047 ns, from the 5/3 range that the model bench read at slow),
+centre_shift_5_3 (5.10 MHz at fast), hold_temperature (6.20 °C at slow, where the 5/3 code's
+drift changes sign with the tail current, doc/failures/tile_divider-temperature_hold.md) and
 range_vctrl_temp_min (0.502 V at slow, 1.89 V, 125 °C, where band 8 does not hold 960 MHz at
-−40 °C, design review P1), and duty_low and duty_high. In the duty bench samples 3, 5, 7, 8, 10, 13
-and 14 fail at 4/3 and sample 9 at 5/3, because the calibration finds no two codes of the range
-that straddle the target (design review C10), and in sample 4 ngspice stops at the first time
-point of a beat run at ratio 2. The bias block's new devices changed every mismatch sample's
-draws, so these are not the samples of the earlier sign-off run. The other 7 samples give 48.75
-to 51.63% over the four ratios. The range sweep outside CI (`make range`, datasheet, loop across
-the range) adds the points with the opposite passives.
+−40 °C, design review P1). The flow and bring-up rows are not built yet. The range sweep outside
+CI (`make range`, datasheet, loop across the range) adds the points with the opposite passives,
+and the crossings sweep below the blocks at the four crossings.
 
 The locking ranges came down from the earlier sign-off run's (7.7 MHz at 5/3 and slow, 9.24 MHz at
 4/3) wherever the earlier run read them early in the tile's start-up: the beat window now opens
@@ -322,38 +325,44 @@ code of then (run base_typ, 382.5 ns and 56 s). The CPU column is the sign-off r
 | duty (a sample) | | 1.2 to 2.6 µs | | 600 to 1080 s | the divider bench at slow first, then two 55 ns runs a placement |
 | runt | | 3.25 µs | | about 1440 s | one run through the twelve changes, after the divider bench at slow |
 
-In the sign-off run ci_range each bench printed these counts and its CPU (schematic, one corner
+In the sign-off run ci_tile each bench printed these counts and its CPU (schematic, one corner
 a run, eight bench runs at a time on the machine, a second ngspice run inside a bench only on a
 free core):
 
 | bench | corner | whole loop | tile alone | VCO and divider | settling run | noise runs | CPU | plan's count |
 |---|---|---|---|---|---|---|---|---|
-| gain | fast |  |  | 274 ns |  |  | 42 s | VCO and divider 600 ns |
-| gain | slow |  |  | 280 ns |  |  | 34 s | VCO and divider 600 ns |
-| gain | typical |  |  | 249 ns |  |  | 33 s | VCO and divider 600 ns |
-| range | twelve points |  |  | 304 to 337 ns a point |  |  | 42 to 58 s a point | VCO and divider 300 ns (crossing rows) |
-| model | fast |  |  | 370 ns |  |  | 60 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
-| model | slow |  | 1295 ns | 376 ns |  | 443 ns | 456 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
-| model | typical |  |  | 442 ns |  |  | 64 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
-| loop | fast | 699 ns | 526 ns | 424 ns | 3031 ns |  | 1014 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
-| loop | slow | 699 ns | 500 ns | 430 ns | 3031 ns |  | 866 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
-| loop | typical | 699 ns | 500 ns | 399 ns | 3031 ns |  | 884 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
-| divider | fast |  | 2695 ns |  |  |  | 700 s | tile 2.5 µs |
-| divider | slow |  | 2462 ns |  |  |  | 565 s | tile 2.5 µs |
-| divider | typical |  | 2521 ns |  |  |  | 602 s | tile 2.5 µs |
-| runt | slow |  | 4500 ns |  |  |  | 915 s | tile 4.5 µs |
-| duty (16 samples; 9 fail) | slow | | 1875 to 1963 ns a passing sample | | | | 421 to 452 s a passing sample | tile 0.9 µs a sample |
+| gain | fast |  |  | 274 ns |  |  | 38 s | VCO and divider 600 ns |
+| gain | slow |  |  | 280 ns |  |  | 38 s | VCO and divider 600 ns |
+| gain | typical |  |  | 249 ns |  |  | 35 s | VCO and divider 600 ns |
+| range | twelve points |  |  | 304 to 337 ns a point |  |  | 40 to 47 s a point | VCO and divider 300 ns (crossing rows) |
+| model | fast |  |  | 370 ns |  |  | 57 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
+| model | slow |  | 2975 ns | 376 ns |  | 442 ns | 696 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
+| model | typical |  |  | 442 ns |  |  | 66 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
+| loop | fast | 699 ns | 533 ns | 424 ns | 3031 ns |  | 1118 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
+| loop | slow | 699 ns | 714 ns | 430 ns | 3031 ns |  | 994 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
+| loop | typical | 699 ns | 713 ns | 399 ns | 3031 ns |  | 1098 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
+| divider | fast |  | 625.6 µs |  |  |  | 1101 s | tile 2.5 µs |
+| divider | slow |  | 625.5 µs |  |  |  | 918 s | tile 2.5 µs |
+| divider | typical |  | 625.8 µs |  |  |  | 1057 s | tile 2.5 µs |
+| runt | slow |  | 4574 ns |  |  |  | 1159 s | tile 4.5 µs |
+| duty (16 samples) | slow | | 1872 to 2450 ns a sample | | | | 537 to 684 s a sample | tile 0.9 µs a sample |
 
-On 8 cores the whole `.ci/run` took 1720 s (29 minutes), with nothing else running on the
-machine: 1624 s for the specification check and 82 s for the three planted faults. A second
+The divider bench's tile count holds 622.6 µs of DAC runs with the ring held (the twelve ratio
+changes, each setting held 50.2 µs for the 50 µs read, and the start from the gate at vdd),
+which cost little CPU for their length, and about 3 µs of the ring's own runs.
+
+On 8 cores the whole `.ci/run` took 2898 s (48 minutes) in the sign-off run ci_tile, with
+nothing else running on the machine. The earlier runs below were made on earlier designs.
+
+In the sign-off run ci_range the whole `.ci/run` took 1720 s (29 minutes): 1624 s for the specification check and 82 s for the three planted faults. A second
 run after the range bench's pump and filter measurement was gathered into one function (run
 ci_range2) gave every one of the 55 items the same figure and took 1892 s. The range
 bench's twelve runs take about 9 minutes of CPU. The model bench at slow and fast no longer runs
 the ring at its own temperature end, where the tuning curve through the taps serves, so it
 spends about 100 ns less VCO time there than in the sign-off run ci_ring. The sign-off run
 ci_ring took 1670 s, before the range bench, the margins after a temperature change and the
-pump's move to the ring current, and its loop bench took 672 to 781 s of CPU against 866 to 1014 s here for
-the same decks, so the machine ran slower in this run. The loop bench's VCO and divider runs
+pump's move to the ring current, and its loop bench took 672 to 781 s of CPU against 866 to 1014 s in ci_range for
+the same decks, so the machine ran slower in that run. The loop bench's VCO and divider runs
 are 399 to 430 ns against the plan's 300, and the range bench spends 304 to 337 ns a point
 against the 300 ns that the plan counts for a crossing row (cpu_budget in signoff/pending).
 
@@ -372,12 +381,13 @@ alone for 2577 s of CPU.
 
 The duty bench is still about twice its count: each sample runs four calibrations, each with
 its free-running runs and a 205 ns beat run, and four duty runs of 2 Adler time constants and
-24 cycles. The divider bench is over its count at typical and fast by 21 and 195 ns, and the
-loop bench's VCO and divider runs by 99 to 130 ns. signoff/pending keeps them as cpu_budget.
-The faults all failed their rows: the C1 fault gave a phase margin of 22.8 to 32.0° and the pump
+24 cycles. The divider bench is over its count by its DAC runs with the ring held, the runt
+bench by 74 ns, the loop bench's tile runs by 113 ns at typical and slow (not looked into yet), and its VCO and divider runs by 99 to 130 ns. signoff/pending keeps
+them as cpu_budget. In the sign-off run ci_tile the three planted faults all failed their rows
+(63 s). In the earlier sign-off run the faults all failed their rows: the C1 fault gave a phase margin of 22.8 to 32.0° and the pump
 fault a bandwidth of 0.54 to 0.66 MHz on the gain bench at three corners, and the calibration
 storing the lower edge of the locking range failed 4 of the logic bench's 16 cases. The verdict
-was SIGNOFF OPEN, with 41 of the 55 specification items met. `make sim` was run on this design
+was SIGNOFF OPEN, with 41 of the 55 specification items met. `make sim` was run on that design
 (run sim_range) and drew the plots above.
 
 The first loop's whole-transistor run (`make loop-long`, 1.5 µs after a 1 ns step) was not rerun
