@@ -11,7 +11,7 @@ from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4")
+KIT_CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_16")
 WORKERS = 2
 
 
@@ -281,10 +281,17 @@ def bits(value, width):
 
 
 def clock_source(node, period, delay=0.0, edge=50e-12):
-    """Bench clock with real edges through a kit inverter and 50 ohm."""
+    """Bench clock with real edges: 50 ohm into a taper of kit inverters whose last stage, two
+    inv_16 side by side, drives clk960 about as hard as the CML-to-CMOS stage's 17 um output
+    inverter (rise under 90 ps into 100 fF at slow, at 125 and -40 C). One inv_4 alone, 4 um of
+    hvt pull-up, left clk960 at 1.32 V peak at ss, 1.71 V, -40 C, and the tile's pulse shaper
+    never fired there."""
     return "\n".join([
         f"vsrc_{node} src_{node} 0 pulse(0 {{vdd}} {delay:.12g} {edge:.3g} {edge:.3g} "
         f"{period / 2 - edge:.12g} {period:.12g})",
         f"rsrc_{node} src_{node} drv_{node} 50",
-        f"xdrv_{node} drv_{node} 0 0 vddb vddb {node} sky130_fd_sc_hd__inv_4",
+        f"xdrv_{node} drv_{node} 0 0 vddb vddb mid_{node} sky130_fd_sc_hd__inv_4",
+        f"xdrv2_{node} mid_{node} 0 0 vddb vddb midb_{node} sky130_fd_sc_hd__inv_16",
+        f"xdrv3_{node} midb_{node} 0 0 vddb vddb {node} sky130_fd_sc_hd__inv_16",
+        f"xdrv4_{node} midb_{node} 0 0 vddb vddb {node} sky130_fd_sc_hd__inv_16",
     ])
