@@ -102,14 +102,21 @@ rtl-tables:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# tests, then every sign-off configuration, then the open items
+# tests, then every sign-off configuration, then the open items, and last each
+# configuration's verdict again, so that the final line is signoff's own
 check: test
-	@status=0; \
+	@mkdir -p build/check; status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  echo "check: signoff run $$config"; \
-	  signoff run $$config -j $(JOBS) || status=1; \
+	  log=build/check/$$(basename $$config .toml).log; \
+	  { signoff run $$config -j $(JOBS) || echo $$? > $$log.status; } 2>&1 | tee $$log; \
+	  if [ -e $$log.status ]; then status=1; rm -f $$log.status; fi; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  echo "check: verdict of $$config:"; \
+	  tail -n 1 build/check/$$(basename $$config .toml).log; \
+	done; \
 	exit $$status
 
 pending:
