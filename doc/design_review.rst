@@ -543,3 +543,63 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
        whole range (119 to 194 in the range sweep) fall on codes 1 to 6.
      - The rows gain_code_spare (model bench, every corner) and range_gain_code (range bench,
        twelve points) hold cp_code between 1 and 6, and `make range` prints it at all 28 points.
+   * - D2
+     - The filtered DAC gate (ib_f) is about 15 MΩ on about 18 pF of unit gates, and one code at
+       code 128 is about 0.4 mV there. 1 fF of coupling from a line that swings 1.8 V puts about a
+       quarter of a code on it for about 0.27 ms, and unequal settle-switch junctions leak about
+       8 pA (a third of a code) at 125 °C.
+     - serious, for the layout
+     - Drawing rules: ib_f and its resistor shielded by metal at vdd, no signal across them, each
+       DAC bit beside its complement symmetric about ib_f, the settle switches' diffusions drawn to
+       the schematic, the resistor written in the netlist as its drawn segments, and coupling kept
+       in the extraction.
+     - Not built yet: the drawn tile (signoff/pending, layout). The netlist already writes the
+       resistor as the straight segments to be drawn.
+   * - D3
+     - The injection's effect rises about three times from slow to fast, and nothing is weaker
+       than strength 0: at 5/3 and fast the tile alone shows 28.6 ps of TIE, the loop 42.5 ps of
+       deterministic jitter and the centre 5.1 MHz above the free-running frequency.
+     - moderate
+     - A weaker injection step at about 0.6 to 0.7 of today's unit and one strength rule shared by
+       the logic, the model and the benches.
+     - Not built yet (signoff/pending, strength_rule). The centre shift is held by the row
+       centre_shift_5_3 at every corner, pending at fast.
+   * - D4
+     - 1 mV between the sum diode's source and the tails' sources moves the tail current by about
+       1%, about 3.9 MHz at 720 MHz, and a shared 3 Ω strap drifts with the metal's coefficient.
+     - moderate, for the layout
+     - Drawing rules: the sum diode's fingers inside the tail array on a vss of their own, the DAC
+       reference inside the unit array, the sum clear of clk960, the pulse, the window and the
+       switch gates, and a short window path.
+     - Not built yet: the drawn tile and its extracted lock and hold rows (signoff/pending,
+       layout). The netlist groups the fingers as they will be placed.
+   * - D5
+     - The VCO's noise is its tail reference by 17 dB: L(1 MHz) −77.4 dBc/Hz against −94.9 for
+       the ring's own devices.
+     - serious
+     - The split VCO tail, after the specification stands.
+     - The model bench's VCO split and the jitter figure (pending, jitter). The split tail is not
+       built yet.
+   * - D6
+     - The ratio-change row cannot be reached by injection strength, because a stronger injection
+       moves the 5/3 range's centre away from the free-running frequency, and a strong injection
+       held only for the capture gains about 25%.
+     - serious
+     - A change of the tile's method, judged first with the model and one tile run each, after
+       the specification stands.
+     - Not built yet (signoff/pending, ratio_change).
+   * - D7
+     - The README, the datasheet and the pending list quoted one figure from different runs, and
+       `make check` ended with the pending list rather than with the sign-off's verdict.
+     - minor
+     - One sign-off run's figures in the README and the datasheet, each naming its run, and the
+       history of earlier runs in the failure notes. `make check` prints each configuration's
+       verdict again after the open items, so that its last line is signoff's own.
+     - Reading the README beside the sign-off report; the last line of `make check`.
+   * - D9
+     - Nothing watches a tile once it runs, so a tile that drifts out of its locking range runs at
+       its beat frequency with no status bit.
+     - serious
+     - A tile lock monitor in RUN, with tile_lost and a recalibration with auto_recal, built with
+       the tile's tracking.
+     - Not built yet (signoff/pending, tracking).
