@@ -603,3 +603,56 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - A tile lock monitor in RUN, with tile_lost and a recalibration with auto_recal, built with
        the tile's tracking.
      - Not built yet (signoff/pending, tracking).
+   * - E1
+     - The split VCO tail's floor filter (time constant at least 16 µs) starts at its rail, so at
+       BAND's last count the floor is still about 5% low, half a band step.
+     - serious
+     - A settle switch across the floor filter's resistor, closed from reset until GAIN ends, and
+       the model's cold start from the gate's power-up value.
+     - Not built yet: the split tail comes with the tracking path (signoff/pending, jitter and
+       tracking).
+   * - E2
+     - A half-unit injection strength at fast 5/3 gives about 5.5 MHz, 2.5 codes and a hold of
+       about 6 to 10 °C, so a strength rule that weighs only width and jitter breaks the hold.
+     - serious
+     - A weaker step at about 0.6 to 0.7 of the unit, kept only where width and hold still meet
+       their rows, with a written order of precedence.
+     - Not built yet (signoff/pending, strength_rule).
+   * - E5
+     - A synchronous restart from rest cannot be phased by the injection, because at rest the
+       comparators' offset holds the window shut.
+     - serious
+     - The release itself sets the phase, and the model takes the restart's delay and phase from
+       a tile run.
+     - Not built yet: the ratio-change method (signoff/pending, ratio_change).
+   * - E6
+     - An analog tracking integrator bounded only by the loop bandwidth may cross over at about
+       14 kHz and keep about 36° in its own loop through a 10 kHz floor filter.
+     - moderate
+     - Its crossover at most a fifth of the floor filter's corner as well.
+     - Not built yet (signoff/pending, tracking).
+   * - E7
+     - The drawn tile's CPU line counted 0.8 µs of tile a corner, but its DAC-step rows need about
+       620 µs of held DAC a corner on the extracted netlist.
+     - minor
+     - Those runs budgeted in CPU seconds from one measured run.
+     - Not built yet: the drawn tile (signoff/pending, layout). On the schematic the DAC-step decks
+       of the divider bench at slow finished within 7 s of wall time, read from their logs' times
+       (run base_div_slow).
+   * - E8
+     - Three figures in the plan disagreed (the kick that moves 1.25 codes, the 0.27 ms filter,
+       BIAS of 1248 cycles).
+     - minor
+     - Corrected in the plan.
+     - Reading.
+   * - F1 to F8
+     - The tile's tracking over temperature: trim steps of about 28 ps at 5/3 and slow, a dead
+       band below one count, only the active ratio tracked, the trim's span, a replica that holds
+       the free-running frequency while the range's centre moves, a recalibration after a loss of
+       the PLL's lock that leaves the tile dark, the live clock driven through the search, and the
+       cost of 16 mismatch samples.
+     - serious to moderate
+     - Requirements for either form of the tracking (plan, "Holding a tile over temperature").
+     - Not built yet (signoff/pending, tracking). The lock bench prints each ratio's locking
+       range and its centre's shift at both temperature ends of every corner, which the tracking
+       needs (F5).
