@@ -48,6 +48,14 @@ EDGE = 200e-12
 RANGE_BUDGET = 300e-9
 MODEL_VCO_BUDGET = 600e-9
 TEMPERATURE_NAMES = {-40: "m40c", 125: "125c"}
+
+# tile ring noise by part, with the figure that carries each share of the jitter
+TILE_PARTS = {
+    "devices": ("tile ring devices", "jitter_tile_devices_ps"),
+    "sum path": ("tile sum path", "jitter_tile_sum_ps"),
+    "tails": ("tile tails", "jitter_tile_tails_ps"),
+    "other": ("tile supply other", "jitter_tile_other_ps"),
+}
 TARGET_NAMES = ("below", "", "above")
 
 # nodes set at time zero, so that neither ring rests at its balanced point
@@ -1051,22 +1059,36 @@ def run_model(bench):
     }
     frequencies = np.logspace(math.log10(JITTER_BAND[0]), math.log10(JITTER_BAND[1]), 400)
     spectra = noise_model.pll_output_phase_noise(frequencies, loop, sources)
+    parts = {"devices": (ring["ring_white"], ring["ring_flicker"]), **ring["parts"]}
+    if set(parts) != set(TILE_PARTS):
+        raise RuntimeError(f"tile ring parts {sorted(parts)} differ from {sorted(TILE_PARTS)}")
     tile_spectra = noise_model.tile_phase_noise(
         frequencies, spectra, "4/3", ring["white"], ring["flicker"], tile.lock.width,
         buffer=noise_model.OutputNoise(buffers["tile_buffer"]),
-        gate=noise_model.GateNoise(gate["frequency"], gate["density"], gate["sensitivity"]))
+        gate=noise_model.GateNoise(gate["frequency"], gate["density"], gate["sensitivity"]),
+        ring_parts={TILE_PARTS[name][0]: value for name, value in parts.items()})
     jitter = noise_model.integrated_jitter(frequencies, tile_spectra["total"], *JITTER_BAND,
                                            blocks.target("4_3"))
     bench.say("jitter at 720 MHz, 10 kHz to 24 MHz, an estimate from device noise and "
               "simulated sensitivities, by source:")
+    names = {source: name for source, name in TILE_PARTS.values()}
     for name, spectrum in tile_spectra.items():
         share = noise_model.integrated_jitter(frequencies, spectrum, *JITTER_BAND,
                                               blocks.target("4_3"))
-        bench.say(f"  {name:16s} {share * 1e12:7.2f} ps rms")
-        if name != "total":
+        bench.say(f"  {name:18s} {share * 1e12:7.2f} ps rms")
+        if name in names:
+            figure(names[name], share * 1e12)
+        elif name != "total":
             figure(f"jitter_{name.replace(' ', '_').replace('-', '_').lower()}_ps", share * 1e12)
+
+    # the tile ring as one source, as before its split
+    whole = sum(tile_spectra[source] for source, _ in TILE_PARTS.values())
+    figure("jitter_tile_ring_ps", noise_model.integrated_jitter(
+        frequencies, whole, *JITTER_BAND, blocks.target("4_3")) * 1e12)
     figure("vco_l1mhz_dbc", noise_model.dbc_per_hz(
         noise_model.oscillator_phase_noise(np.array([1e6]), vco["white"], vco["flicker"]))[0])
+    figure("tile_l1mhz_dbc", noise_model.dbc_per_hz(
+        noise_model.oscillator_phase_noise(np.array([1e6]), ring["white"], ring["flicker"]))[0])
     figure("jitter_rms_ps", jitter * 1e12)
     with open(bench.folder / "phase_noise.csv", "w", newline="") as handle:
         writer = csv.writer(handle)

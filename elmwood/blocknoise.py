@@ -3,6 +3,7 @@
 import math
 import re
 from dataclasses import dataclass
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 import numpy as np
@@ -44,6 +45,29 @@ GATE_HOLD = "1u"
 GATE_PLATEAU = 0.05
 REPLICA_DROP = 10e-3
 NOISELESS_BODIES = ("sky130_fd_pr__res_xhigh_po",)
+SUM_MISMATCH = 0.01
+
+
+@dataclass(frozen=True)
+class DeviceGroup:
+    """Devices of a ring's block, by instance name patterns inside it, whose share of the
+    supply current's noise is reported apart. A group that carries the tail current itself is
+    converted by the frequency's change per its own current; any other by the change per
+    supply current, as the knob moves them together."""
+
+    name: str
+    patterns: tuple
+    carries_tail: bool = False
+
+
+# tile supply noise by device group
+# The patterns name instances inside tile_divider. Each must match at least one device, so that
+# a renamed device fails the bench instead of moving its noise into the rest.
+TILE_GROUPS = (
+    DeviceGroup("sum path", ("xn_sum*", "xn_sw_*", "xp_base", "xp_cell*", "xp_seg*", "xq_*")),
+    DeviceGroup("tails", ("xn_tail_*",), carries_tail=True),
+)
+OTHER_GROUP = "other"
 
 
 # ngspice raw files
@@ -94,7 +118,86 @@ def read_spectrum(path):
     return table[:, 0], table[:, 1] ** 2
 
 
+def read_contributions(path):
+    """Frequency, output noise density and each device's part of it, all squared per Hz, from
+    an ascii raw file of a .noise run that lists every device's contribution.
+
+    A device's vector is its total; the vectors of its noise generators carry its name plus a
+    suffix and are left out. The devices must add up to the output noise.
+    """
+    vectors = read_raw(path)
+    if "frequency" not in vectors or "onoise_spectrum" not in vectors:
+        raise RuntimeError(f"{path} holds no noise spectrum")
+    frequency, total = vectors["frequency"], vectors["onoise_spectrum"] ** 2
+    if frequency.size < 4 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise RuntimeError(f"{path} has frequencies that are not positive and rising")
+    names = {name for name in vectors if re.match(r"onoise[._]", name)} - {"onoise_spectrum"}
+
+    # keep each device's total, not its generators
+    devices = {}
+    for name in names:
+        if any(name[index] in "._" and name[:index] in names for index in range(len(name))):
+            continue
+        instance = re.sub(r"^[a-z]\.", "", name[len("onoise") + 1:])
+        if not instance or instance in devices:
+            raise RuntimeError(f"{path}: cannot name the device of {name}")
+        devices[instance] = vectors[name] ** 2
+    if not devices:
+        raise RuntimeError(f"{path} lists no device contributions")
+
+    # check that the devices account for the output noise
+    summed = sum(devices.values())
+    if np.any(total <= 0) or np.any(np.abs(summed / total - 1) > SUM_MISMATCH):
+        worst = float(np.max(np.abs(summed / np.where(total > 0, total, np.inf) - 1)))
+        raise RuntimeError(f"{path}: the devices add up to the output noise only within "
+                           f"{worst:.1%}")
+    return frequency, total, devices
+
+
 # pure arithmetic
+
+def group_of(instance, prefix, groups):
+    """Name of the group whose pattern matches the instance's element inside prefix, or None.
+    A device in two groups fails."""
+    if not instance.startswith(prefix):
+        return None
+    element = instance[len(prefix):].split(".")[0]
+    owners = [group.name for group in groups
+              if any(fnmatchcase(element, pattern) for pattern in group.patterns)]
+    if len(owners) > 1:
+        raise RuntimeError(f"{instance} falls in the groups {', '.join(owners)}")
+    return owners[0] if owners else None
+
+
+def group_members(instances, prefix, groups):
+    """Instances of each group, keyed by group name. A pattern that matches no instance fails."""
+    members = {group.name: [] for group in groups}
+    for instance in instances:
+        owner = group_of(instance, prefix, groups)
+        if owner:
+            members[owner].append(instance)
+    for group in groups:
+        for pattern in group.patterns:
+            elements = {instance[len(prefix):].split(".")[0] for instance in members[group.name]}
+            if not any(fnmatchcase(element, pattern) for element in elements):
+                raise RuntimeError(f"device group {group.name}: {pattern} matches no device "
+                                   f"under {prefix}")
+    return members
+
+
+def group_noise(devices, prefix, groups):
+    """Noise density of each group and of the other devices, keyed by group name, and the
+    members of each group."""
+    if any(group.name == OTHER_GROUP for group in groups):
+        raise RuntimeError(f"no device group may be called {OTHER_GROUP}")
+    members = group_members(list(devices), prefix, groups)
+    parts = {name: sum((devices[instance] for instance in listed), 0.0)
+             for name, listed in members.items()}
+    grouped = {instance for listed in members.values() for instance in listed}
+    parts[OTHER_GROUP] = sum((density for instance, density in devices.items()
+                              if instance not in grouped), 0.0)
+    return parts, members
+
 
 def fit_white_flicker(frequency, density):
     """White level and flicker coefficient of density = white + flicker / f.
@@ -430,6 +533,7 @@ class Ring:
     charge: float
     gate: str = ""
     load: str = ""
+    groups: tuple = ()
 
 
 def _ring_deck(bench, ring, title, knob, kicks=(), save=None):
@@ -450,12 +554,13 @@ def _ring_deck(bench, ring, title, knob, kicks=(), save=None):
     return "\n".join(lines)
 
 
-def _free_run(bench, ring, label, knob, with_noise):
+def _free_run(bench, ring, label, knob, with_noise, devices=()):
     """Supply current at the operating point, its noise, and a short settled transient.
 
     A ring whose bias comes through a filtered gate has that gate held quiet in the supply's
     .noise, by a capacitor that leaves the operating point alone, because the model counts
-    the gate's noise as a source of its own.
+    the gate's noise as a source of its own. A ring with device groups gets every device's
+    part of the supply noise and the drain current of each ngspice device in devices.
     """
     step = 1 / (RING_STEPS * ring.carrier)
     window = 5 / ring.carrier
@@ -463,10 +568,15 @@ def _free_run(bench, ring, label, knob, with_noise):
                "let supply = i(vring_supply)", "echo supply = $&supply"]
     if ring.gate:
         control += [f"let gate = v({ring.gate})", "echo gate = $&gate"]
+    for index, device in enumerate(devices):
+        control += [f"let drain{index} = @{device}[id]", f"echo drain_{index} = $&drain{index}"]
     if with_noise:
+        summary = " 1" if ring.groups else ""
         control += [f"noise v(isupply) vring_supply dec {NOISE_POINTS} {NOISE_START:g} "
-                    f"{NOISE_STOP:g}",
+                    f"{NOISE_STOP:g}{summary}",
                     "setplot noise1", f"wrdata {label}_supply.dat onoise_spectrum"]
+        if ring.groups:
+            control.append(f"write {label}_supply.raw")
     control += ["destroy all", _transient(step, ring.settle + window, ring.settle),
                 f"write {label}.raw", ".endc", ".end", ""]
     deck = _ring_deck(bench, ring, f"{ring.name} free run {label}", knob)
@@ -509,14 +619,75 @@ def _supply(log, label):
     return _echoed(log, "supply", label)
 
 
+def _carrying_devices(bench, ring):
+    """(group name, ngspice device) of every transistor in a group that carries the tail."""
+    if not any(group.carries_tail for group in ring.groups):
+        return []
+    texts = _included(bench.netlist) + [(bench.folder / "kit_cells.spice").read_text()]
+    top = [line.lower().split() for line in _logical_lines(ring.circuit)]
+    transistors = dict(kit_transistors(_subcircuits(texts), top))
+    carrying = [group for group in ring.groups if group.carries_tail]
+    members = group_members(list(transistors), ring.prefix, carrying)
+    return [(name, transistor_device(instance, transistors[instance]))
+            for name, listed in members.items() for instance in listed]
+
+
+def _supply_parts(bench, ring, label, logs, carrying, gain, frequency_step):
+    """Frequency noise (white, flicker) of each device group's part of the supply noise.
+
+    A group that carries the tail current passes its own noise to the ring one for one, so it
+    is converted by the frequency's change per its own drain current in the knob step. The
+    rest move with the knob and are converted by the change per supply current.
+    """
+    frequency, total, devices = read_contributions(bench.folder / f"{label}_free_supply.raw")
+    parts, members = group_noise(devices, ring.prefix, ring.groups)
+
+    # take each carrying group's sensitivity from its own current
+    gains = dict.fromkeys(parts, gain)
+    for group in ring.groups:
+        if not group.carries_tail:
+            continue
+        listed = [index for index, (name, _) in enumerate(carrying) if name == group.name]
+        simulated = {device[2:] for name, device in carrying if name == group.name}
+        if simulated != set(members[group.name]):
+            raise RuntimeError(f"{label}: the {group.name} devices of the netlist and of the "
+                               f".noise run differ")
+        change = sum(_echoed(logs[1], f"drain_{index}", f"{label}_step")
+                     - _echoed(logs[0], f"drain_{index}", f"{label}_free") for index in listed)
+        if change == 0:
+            raise RuntimeError(f"{label}: the knob step did not move the {group.name} current")
+        gains[group.name] = frequency_step / change
+        bench.say(f"{label}: the knob moved the {group.name} by {change * 1e6:+.3f} uA, df/dI "
+                  f"there {gains[group.name] * 1e-12:.3f} MHz/uA")
+
+    # fit each part below the bias block's pole
+    inside = frequency <= TAIL_FIT_STOP
+    result = {}
+    for name, density in parts.items():
+        white, flicker = fit_white_flicker(frequency[inside], np.broadcast_to(
+            density, frequency.shape)[inside])
+        result[name] = (gains[name] ** 2 * white, gains[name] ** 2 * flicker)
+    index = int(np.argmin(np.abs(np.log(frequency / 1e6))))
+    loudest = sorted((instance for instance in devices
+                      if group_of(instance, ring.prefix, ring.groups) is None),
+                     key=lambda instance: -devices[instance][index])[:3]
+    shares = ", ".join(f"{name} {float(np.broadcast_to(density, frequency.shape)[index] / total[index]):.1%}"
+                       for name, density in parts.items())
+    bench.say(f"{label}: supply noise at {frequency[index] / 1e6:.0f} MHz by group: {shares}; "
+              f"loudest other devices {', '.join(loudest)}")
+    return result
+
+
 def ring_noise(bench, ring):
     """Frequency noise of a free-running ring from its ISF, node noise and tail noise."""
     cpu = bench.cpu()
     label = ring.name
+    carrying = _carrying_devices(bench, ring)
+    devices = [device for _, device in carrying]
     bench.say(f"{label}: free runs at the knob and the knob stepped")
     logs = bench.simulate_all([
-        _free_run(bench, ring, f"{label}_free", ring.knob_base, True),
-        _free_run(bench, ring, f"{label}_step", ring.knob_base + ring.knob_step, False),
+        _free_run(bench, ring, f"{label}_free", ring.knob_base, True, devices),
+        _free_run(bench, ring, f"{label}_step", ring.knob_base + ring.knob_step, False, devices),
     ])
     base = read_raw(bench.folder / f"{label}_free.raw")
     stepped = read_raw(bench.folder / f"{label}_step.raw")
@@ -547,8 +718,19 @@ def ring_noise(bench, ring):
     frequency, density = read_spectrum(bench.folder / f"{label}_free_supply.dat")
     inside = frequency <= TAIL_FIT_STOP
     tail_white, tail_flicker = fit_white_flicker(frequency[inside], density[inside])
+    tail_white, tail_flicker = gain ** 2 * tail_white, gain ** 2 * tail_flicker
     bench.say(f"{label}: period {period * 1e12:.1f} ps, df/dI of the supply "
               f"{gain * 1e-12:.3f} MHz/uA")
+
+    # split the tail current by device group
+    parts = {}
+    if ring.groups:
+        parts = _supply_parts(bench, ring, label, logs, carrying, gain, frequency_step)
+        whole = phase_noise_dbc(tail_white, tail_flicker, 1e6)
+        tail_white = sum(white for white, _ in parts.values())
+        tail_flicker = sum(flicker for _, flicker in parts.values())
+        bench.say(f"{label}: tail current L(1 MHz) {phase_noise_dbc(tail_white, tail_flicker, 1e6):.1f} "
+                  f"dBc/Hz by group, {whole:.1f} with the whole supply at df/dI of the supply")
 
     # sample the bias points over one cycle
     # A load with latches of its own is held too, because with the tile ring held alone the
@@ -602,15 +784,16 @@ def ring_noise(bench, ring):
     ring_white, ring_flicker = ring_frequency_noise(kick_phase, sensitivity, phases, white,
                                                     flicker, ring.nodes)
     result = {
-        "white": ring_white + gain ** 2 * tail_white,
-        "flicker": ring_flicker + gain ** 2 * tail_flicker,
+        "white": ring_white + tail_white,
+        "flicker": ring_flicker + tail_flicker,
         "period": fitted,
         "isf": [[float(phase), float(value)] for phase, value in zip(kick_phase, sensitivity)],
         "kicks": KICKS,
         "ring_white": ring_white,
         "ring_flicker": ring_flicker,
-        "tail_white": gain ** 2 * tail_white,
-        "tail_flicker": gain ** 2 * tail_flicker,
+        "tail_white": tail_white,
+        "tail_flicker": tail_flicker,
+        "parts": parts,
         "residual": residual,
         "gate_sensitivity": gate_gain,
         "cpu": bench.cpu() - cpu,
@@ -623,6 +806,9 @@ def ring_noise(bench, ring):
     bench.say(f"{label}: L(1 MHz) {level:.1f} dBc/Hz at {1e-6 / fitted:.1f} MHz, ring devices "
               f"{ring_level:.1f} and tail current {tail_level:.1f} dBc/Hz, {ESTIMATE}, "
               f"{result['cpu']:.0f} s of CPU")
+    for name, (white, flicker) in parts.items():
+        bench.say(f"{label}: tail current from the {name}: L(1 MHz) "
+                  f"{phase_noise_dbc(white, flicker, 1e6):.1f} dBc/Hz, {ESTIMATE}")
     return result
 
 
@@ -654,7 +840,8 @@ def tile_ring(range_code, dac_code):
         ]),
         prefix="xring.", ports=("ip", "in", "qp", "qn"), output=("ip", "in"), kick="ip",
         nodes=4, knob="iknob ib_tile 0 dc {value:.4g}", knob_base=0.0, knob_step=0.5e-6,
-        carrier=TILE_HZ, settle=40e-9, charge=0.25e-15, gate="xring.ib_f", load="xtbuf.")
+        carrier=TILE_HZ, settle=40e-9, charge=0.25e-15, gate="xring.ib_f", load="xtbuf.",
+        groups=TILE_GROUPS)
 
 
 def kit_resistors(subcircuits, top, models=NOISELESS_BODIES):
@@ -694,6 +881,32 @@ def kit_resistors(subcircuits, top, models=NOISELESS_BODIES):
 
     walk(top, "", {}, 0)
     return found
+
+
+def kit_transistors(subcircuits, top):
+    """Kit transistors under the top-level lines, from a flat walk, as (instance, model)."""
+    found = []
+
+    def walk(lines, prefix, depth):
+        if depth > 20:
+            raise RuntimeError("subcircuits nest too deeply")
+        for fields in lines:
+            nodes = [field for field in fields[1:] if "=" not in field]
+            if fields[0][0] != "x" or len(nodes) < 2:
+                continue
+            model, instance = nodes[-1], prefix + fields[0]
+            if model.startswith("sky130_fd_pr__") and "fet" in model:
+                found.append((instance, model))
+            elif model in subcircuits:
+                walk(subcircuits[model][1], f"{instance}.", depth + 1)
+
+    walk(top, "", 0)
+    return found
+
+
+def transistor_device(instance, model):
+    """ngspice's name for the one device inside a kit transistor."""
+    return f"m.{instance}.m{model}"
 
 
 def body_noise_lines(resistors, drop=REPLICA_DROP):

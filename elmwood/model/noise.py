@@ -248,7 +248,7 @@ def pll_output_phase_noise(f, loop, sources):
 
 
 def tile_phase_noise(f, pll_spectra, ratio, tile_white, tile_flicker, lock_range, buffer=None,
-                     gate=None):
+                     gate=None, ring_parts=None):
     """S_phi at the tile output from each PLL source, the tile ring, its reference filter,
     the buffer and in total.
 
@@ -258,10 +258,17 @@ def tile_phase_noise(f, pll_spectra, ratio, tile_white, tile_flicker, lock_range
     whose frequency noise moves the ring like the ring's own, so it passes the
     same high-pass and comes out as S_f / (f^2 + fp^2), flat at S_f / fp^2 well
     inside the range. buffer is an OutputNoise added after the tile.
+
+    ring_parts maps a source name to its (white, flicker) part of the tile ring's
+    frequency noise. The parts must add up to tile_white and tile_flicker, and
+    each then stands as a source in place of the tile ring.
     """
     f = check.frequencies(f)
     ratio = tile_ratio(ratio)
     lock_range = check.positive(lock_range, "lock_range")
+    tile_white = check.non_negative(tile_white, "tile_white")
+    tile_flicker = check.non_negative(tile_flicker, "tile_flicker")
+    parts = _ring_parts(ring_parts, tile_white, tile_flicker)
     if not isinstance(pll_spectra, Mapping) or not pll_spectra:
         raise ValueError("pll_spectra must be a non-empty mapping from source name to S_phi")
     pole = lock_range / 2
@@ -281,7 +288,10 @@ def tile_phase_noise(f, pll_spectra, ratio, tile_white, tile_flicker, lock_range
         raise ValueError("pll_spectra holds no source besides 'total'")
 
     # add the tile ring, its reference filter and the buffer
-    spectra["tile ring"] = oscillator_phase_noise(f, tile_white, tile_flicker) * high_pass
+    for name, (white, flicker) in parts.items():
+        if name in spectra or name in ("total", "tile reference", "tile buffer"):
+            raise ValueError(f"ring part {name!r} clashes with another source")
+        spectra[name] = oscillator_phase_noise(f, white, flicker) * high_pass
     if gate is not None:
         spectra["tile reference"] = gate_frequency_noise(f, gate) / f**2 * high_pass
     if buffer is not None:
@@ -290,6 +300,27 @@ def tile_phase_noise(f, pll_spectra, ratio, tile_white, tile_flicker, lock_range
         spectra["tile buffer"] = np.full(f.shape, check.non_negative(buffer.s_phi_white, "buffer"))
     spectra["total"] = sum(spectra.values(), np.zeros(f.shape))
     return spectra
+
+
+def _ring_parts(ring_parts, tile_white, tile_flicker):
+    if ring_parts is None:
+        return {"tile ring": (tile_white, tile_flicker)}
+    if not isinstance(ring_parts, Mapping) or not ring_parts:
+        raise ValueError("ring_parts must be a non-empty mapping from name to (white, flicker)")
+    parts = {}
+    for name, value in ring_parts.items():
+        try:
+            white, flicker = value
+        except (TypeError, ValueError):
+            raise ValueError(f"ring part {name!r} must be (white, flicker), got {value!r}") from None
+        parts[name] = (check.non_negative(white, f"{name}.white"),
+                       check.non_negative(flicker, f"{name}.flicker"))
+    for index, (field, whole) in enumerate((("white", tile_white), ("flicker", tile_flicker))):
+        summed = sum(part[index] for part in parts.values())
+        if not math.isclose(summed, whole, rel_tol=1e-9, abs_tol=1e-300):
+            raise ValueError(f"ring parts add up to {field} {summed:.6g}, the tile ring has "
+                             f"{whole:.6g}")
+    return parts
 
 
 # jitter
