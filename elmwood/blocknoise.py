@@ -125,6 +125,8 @@ def read_contributions(path):
     A device's vector is its total; the vectors of its noise generators carry its name plus a
     suffix and are left out. The devices must add up to the output noise.
     """
+    if not Path(path).is_file():
+        raise RuntimeError(f"missing noise file {path}")
     vectors = read_raw(path)
     if "frequency" not in vectors or "onoise_spectrum" not in vectors:
         raise RuntimeError(f"{path} holds no noise spectrum")
@@ -641,6 +643,7 @@ def _supply_parts(bench, ring, label, logs, carrying, gain, frequency_step):
     """
     frequency, total, devices = read_contributions(bench.folder / f"{label}_free_supply.raw")
     parts, members = group_noise(devices, ring.prefix, ring.groups)
+    parts = {name: np.broadcast_to(density, frequency.shape) for name, density in parts.items()}
 
     # take each carrying group's sensitivity from its own current
     gains = dict.fromkeys(parts, gain)
@@ -664,14 +667,15 @@ def _supply_parts(bench, ring, label, logs, carrying, gain, frequency_step):
     inside = frequency <= TAIL_FIT_STOP
     result = {}
     for name, density in parts.items():
-        white, flicker = fit_white_flicker(frequency[inside], np.broadcast_to(
-            density, frequency.shape)[inside])
+        white, flicker = fit_white_flicker(frequency[inside], density[inside])
         result[name] = (gains[name] ** 2 * white, gains[name] ** 2 * flicker)
+
+    # list the shares at 1 MHz and the loudest devices left out of every group
     index = int(np.argmin(np.abs(np.log(frequency / 1e6))))
     loudest = sorted((instance for instance in devices
                       if group_of(instance, ring.prefix, ring.groups) is None),
                      key=lambda instance: -devices[instance][index])[:3]
-    shares = ", ".join(f"{name} {float(np.broadcast_to(density, frequency.shape)[index] / total[index]):.1%}"
+    shares = ", ".join(f"{name} {density[index] / total[index]:.1%}"
                        for name, density in parts.items())
     bench.say(f"{label}: supply noise at {frequency[index] / 1e6:.0f} MHz by group: {shares}; "
               f"loudest other devices {', '.join(loudest)}")
@@ -729,8 +733,9 @@ def ring_noise(bench, ring):
         whole = phase_noise_dbc(tail_white, tail_flicker, 1e6)
         tail_white = sum(white for white, _ in parts.values())
         tail_flicker = sum(flicker for _, flicker in parts.values())
-        bench.say(f"{label}: tail current L(1 MHz) {phase_noise_dbc(tail_white, tail_flicker, 1e6):.1f} "
-                  f"dBc/Hz by group, {whole:.1f} with the whole supply at df/dI of the supply")
+        split = phase_noise_dbc(tail_white, tail_flicker, 1e6)
+        bench.say(f"{label}: tail current L(1 MHz) {split:.1f} dBc/Hz by group, {whole:.1f} "
+                  f"with the whole supply at df/dI of the supply")
 
     # sample the bias points over one cycle
     # A load with latches of its own is held too, because with the tile ring held alone the

@@ -75,16 +75,24 @@ def phase_noise(model, out):
     table = rows(model / "phase_noise.csv")
     names = [name for name in table[0] if name != "frequency_hz"]
     frequency = [float(row["frequency_hz"]) for row in table]
-    figure, axes = plt.subplots(figsize=(6.5, 4))
-    for name in names:
+    figure, axes = plt.subplots(figsize=(7, 4.4))
+
+    # The tile ring's parts are dashed, so that a dozen sources stay apart.
+    colours = plt.cm.tab20.colors
+    for index, name in enumerate(names):
+        total = name.startswith("total")
+        label = name.replace(" (dBc/Hz)", "")
+        dashed = label.startswith("tile ring devices") or label in (
+            "tile sum path", "tile tails", "tile supply other")
         axes.semilogx(frequency, [float(row[name]) for row in table],
-                      linewidth=1.6 if name.startswith("total") else 0.9,
-                      label=name.replace(" (dBc/Hz)", ""))
+                      linewidth=1.6 if total else 0.9, linestyle="--" if dashed else "-",
+                      color="black" if total else colours[2 * index % 20 + index // 10],
+                      label=label)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) at 720 MHz (dBc/Hz)")
     axes.set_title(f"Phase noise by source at the {model.name} corner (model)\nan estimate from "
                    "device noise and simulated sensitivities", fontsize=8)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=6.5, ncol=2)
     axes.grid(linewidth=0.3)
     save(figure, out / "phase_noise.png")
 

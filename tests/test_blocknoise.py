@@ -435,3 +435,154 @@ def test_supply_noise_holds_the_filtered_gate_quiet():
         assert "echo gate = $&gate" in deck.splitlines()
     _, vco = blocknoise._free_run(DeckOnly(), blocknoise.vco_ring(8, 0.85), "vco", 0.85, True)
     assert "chold_gate" not in vco
+
+
+# supply noise by device group
+
+CONTRIBUTIONS = Path(__file__).parent / "cases" / "noise" / "contributions.raw"
+BOLTZMANN = 1.380649e-23
+PARALLEL = 1 / (1 / 1e3 + 1 / 2e3 + 1 / 4e3 + 1 / 8e3)
+GROUPS = (blocknoise.DeviceGroup("sum path", ("xn_sum*",)),
+          blocknoise.DeviceGroup("tails", ("xn_tail_*",), carries_tail=True))
+
+
+def resistor_noise(resistance):
+    return 4 * BOLTZMANN * 300.15 / resistance * PARALLEL ** 2
+
+
+def test_contributions_of_the_case():
+    frequency, total, devices = blocknoise.read_contributions(CONTRIBUTIONS)
+    assert frequency == pytest.approx(np.logspace(3, 6, 7))
+    assert set(devices) == {"rin", "xring.xn_sum.rchan", "xring.xn_tail_i.rchan",
+                            "xring.xcmpa_tail.rchan"}
+    assert devices["xring.xn_sum.rchan"] == pytest.approx(resistor_noise(2e3), rel=1e-3)
+    assert devices["xring.xcmpa_tail.rchan"] == pytest.approx(resistor_noise(8e3), rel=1e-3)
+    assert total == pytest.approx(4 * BOLTZMANN * 300.15 * PARALLEL, rel=1e-3)
+
+
+def test_groups_of_the_case():
+    _, total, devices = blocknoise.read_contributions(CONTRIBUTIONS)
+    parts, members = blocknoise.group_noise(devices, "xring.", GROUPS)
+    assert parts["sum path"] / total == pytest.approx(0.5 / 1.875, rel=1e-6)
+    assert parts["tails"] / total == pytest.approx(0.25 / 1.875, rel=1e-6)
+    assert parts["other"] / total == pytest.approx(1.125 / 1.875, rel=1e-6)
+    assert members == {"sum path": ["xring.xn_sum.rchan"], "tails": ["xring.xn_tail_i.rchan"]}
+
+
+def test_a_pattern_that_matches_nothing_fails():
+    _, _, devices = blocknoise.read_contributions(CONTRIBUTIONS)
+    renamed = (blocknoise.DeviceGroup("sum path", ("xn_sum*", "xn_diode*")),)
+    with pytest.raises(RuntimeError, match="xn_diode"):
+        blocknoise.group_noise(devices, "xring.", renamed)
+    with pytest.raises(RuntimeError, match="matches no device"):
+        blocknoise.group_noise(devices, "xtile.", GROUPS)
+
+
+def test_a_device_in_two_groups_fails():
+    _, _, devices = blocknoise.read_contributions(CONTRIBUTIONS)
+    overlapping = GROUPS + (blocknoise.DeviceGroup("wide", ("xn_*",)),)
+    with pytest.raises(RuntimeError, match="groups"):
+        blocknoise.group_noise(devices, "xring.", overlapping)
+    with pytest.raises(RuntimeError):
+        blocknoise.group_noise(devices, "xring.", (blocknoise.DeviceGroup("other", ("xn_*",)),))
+
+
+def test_only_the_element_inside_the_block_is_matched():
+    assert blocknoise.group_of("xring.xn_sum.msky130_fd_pr__nfet_01v8", "xring.", GROUPS) \
+        == "sum path"
+    assert blocknoise.group_of("xbias.xn_sum.msky130_fd_pr__nfet_01v8", "xring.", GROUPS) is None
+    assert blocknoise.group_of("xring.xd1a.xn_sum.m", "xring.", GROUPS) is None
+
+
+def garble_sum(text):
+    lines = text.splitlines()
+    index = lines.index("Values:") + 3
+    lines[index] = "\t9.0e-09"
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.rsplit("\n", 4)[0] + "\n",
+    lambda text: text.replace("onoise_spectrum", "onoise_total"),
+    lambda text: text.replace("onoise_r.xring.xn_sum.rchan\t", "onoise_r.xring.xn_sum.rchan_x\t"),
+    garble_sum,
+    lambda text: text.replace("1.000000000000000e+03", "nan", 1),
+])
+def test_a_garbled_noise_file_fails(tmp_path, garble):
+    path = tmp_path / "supply.raw"
+    path.write_text(garble(CONTRIBUTIONS.read_text()))
+    with pytest.raises(RuntimeError):
+        blocknoise.read_contributions(path)
+
+
+def test_a_missing_noise_file_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        blocknoise.read_contributions(tmp_path / "supply.raw")
+
+
+class FolderBench:
+    def __init__(self, folder):
+        self.folder = folder
+        self.said = []
+
+    def say(self, text):
+        self.said.append(text)
+
+
+def test_each_group_takes_its_own_sensitivity(tmp_path):
+    (tmp_path / "ring_free_supply.raw").write_text(CONTRIBUTIONS.read_text())
+    ring = blocknoise.Ring(name="ring", circuit="", prefix="xring.", ports=(), output=(),
+                           kick="", nodes=4, knob="", knob_base=0.0, knob_step=1.0, carrier=1.0,
+                           settle=1.0, charge=1.0, groups=GROUPS)
+    carrying = [("tails", "r.xring.xn_tail_i.rchan")]
+    logs = ["drain_0 = 2e-05\n", "drain_0 = 5e-05\n"]
+    parts = blocknoise._supply_parts(FolderBench(tmp_path), ring, "ring", logs, carrying,
+                                     gain=2e9, frequency_step=6e6)
+    assert parts["sum path"][0] == pytest.approx(2e9 ** 2 * resistor_noise(2e3), rel=1e-3)
+    assert parts["tails"][0] == pytest.approx(2e11 ** 2 * resistor_noise(4e3), rel=1e-3)
+    assert parts["other"][0] == pytest.approx(
+        2e9 ** 2 * (resistor_noise(1e3) + resistor_noise(8e3)), rel=1e-3)
+    for name in parts:
+        assert parts[name][1] == pytest.approx(0.0, abs=1e-6 * parts[name][0])
+
+
+def test_a_carrying_group_must_match_the_netlist(tmp_path):
+    (tmp_path / "ring_free_supply.raw").write_text(CONTRIBUTIONS.read_text())
+    ring = blocknoise.Ring(name="ring", circuit="", prefix="xring.", ports=(), output=(),
+                           kick="", nodes=4, knob="", knob_base=0.0, knob_step=1.0, carrier=1.0,
+                           settle=1.0, charge=1.0, groups=GROUPS)
+    carrying = [("tails", "m.xring.xn_tail_q.msky130_fd_pr__nfet_01v8")]
+    with pytest.raises(RuntimeError, match="differ"):
+        blocknoise._supply_parts(FolderBench(tmp_path), ring, "ring",
+                                 ["drain_0 = 1e-05\n", "drain_0 = 2e-05\n"], carrying, 2e9, 6e6)
+
+
+TILE_NETLIST = Path(__file__).resolve().parent.parent / "circuits" / "tile_divider.spice"
+
+
+def test_tile_groups_match_the_tile_divider():
+    ring = blocknoise.tile_ring(3, 128)
+    subcircuits = blocknoise._subcircuits([TILE_NETLIST.read_text()])
+    top = [line.lower().split() for line in blocknoise._logical_lines(ring.circuit)]
+    transistors = dict(blocknoise.kit_transistors(subcircuits, top))
+    members = blocknoise.group_members(list(transistors), ring.prefix, ring.groups)
+    assert sorted(members["tails"]) == ["xring.xn_tail_i", "xring.xn_tail_q"]
+    assert "xring.xn_sum" in members["sum path"]
+    assert "xring.xd1a.xp" in transistors
+    assert not any(instance.startswith("xring.xstage") for instance in members["sum path"])
+    assert blocknoise.transistor_device("xring.xn_tail_i", transistors["xring.xn_tail_i"]) \
+        == "m.xring.xn_tail_i.msky130_fd_pr__nfet_01v8"
+
+
+def test_supply_noise_lists_devices_only_for_a_ring_with_groups():
+    ring = blocknoise.tile_ring(3, 128)
+    devices = ["m.xring.xn_tail_i.msky130_fd_pr__nfet_01v8"]
+    _, deck = blocknoise._free_run(DeckOnly(), ring, "tile_free", 0.0, True, devices)
+    lines = deck.splitlines()
+    assert "noise v(isupply) vring_supply dec 5 1000 1e+08 1" in lines
+    assert "write tile_free_supply.raw" in lines
+    assert "let drain0 = @m.xring.xn_tail_i.msky130_fd_pr__nfet_01v8[id]" in lines
+    assert "echo drain_0 = $&drain0" in lines
+    _, vco = blocknoise._free_run(DeckOnly(), blocknoise.vco_ring(8, 0.85), "vco", 0.85, True)
+    assert "noise v(isupply) vring_supply dec 5 1000 1e+08" in vco.splitlines()
+    assert "supply.raw" not in vco

@@ -201,6 +201,38 @@ def test_tile_noise_refuses_garbage(change):
         noise.tile_phase_noise(**args)
 
 
+def test_tile_ring_parts_stand_in_for_the_tile_ring():
+    lock_range = 15e6
+    f = np.array([1e4, 7.5e6, 2e7])
+    pll = {"vco": np.array([1e-9, 1e-12, 1e-13])}
+    whole = noise.tile_phase_noise(f, pll, "4/3", 4e3, 2e9, lock_range)
+    parts = {"tile ring devices": (1e3, 0.0), "tile sum path": (2.5e3, 2e9),
+             "tile tails": (5e2, 0.0)}
+    split = noise.tile_phase_noise(f, pll, "4/3", 4e3, 2e9, lock_range, ring_parts=parts)
+    assert "tile ring" not in split
+    assert split["tile sum path"][1] == approx(
+        0.5 * noise.oscillator_phase_noise(f[1:2], 2.5e3, 2e9)[0], rel=1e-12)
+    assert split["tile ring devices"] / split["tile tails"] == approx([2.0] * 3, rel=1e-12)
+    summed = split["tile ring devices"] + split["tile sum path"] + split["tile tails"]
+    assert summed == approx(whole["tile ring"], rel=1e-12)
+    assert split["total"] == approx(whole["total"], rel=1e-12)
+
+
+@pytest.mark.parametrize("parts", [
+    {"tile ring devices": (1e3, 0.0), "tile tails": (2e3, 0.0)},
+    {"tile ring devices": (1e3, 0.0), "tile tails": (3e3, 1e9)},
+    {"tile ring devices": (-1e3, 0.0), "tile tails": (5e3, 0.0)},
+    {"tile ring devices": 4e3},
+    {"vco": (4e3, 0.0)},
+    {"tile buffer": (4e3, 0.0)},
+    {},
+])
+def test_tile_ring_parts_must_add_up(parts):
+    with pytest.raises(ValueError):
+        noise.tile_phase_noise([1e5, 1e6], {"vco": [1e-9, 1e-11]}, "4/3", 4e3, 0.0, 15e6,
+                               buffer=noise.OutputNoise(1e-16), ring_parts=parts)
+
+
 def gate(**change):
     frequency = np.logspace(1, 8, 71)
     fields = dict(frequency=frequency, density=2.5e-13 / (1 + (frequency / 500.0) ** 2),

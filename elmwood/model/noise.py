@@ -312,7 +312,8 @@ def _ring_parts(ring_parts, tile_white, tile_flicker):
         try:
             white, flicker = value
         except (TypeError, ValueError):
-            raise ValueError(f"ring part {name!r} must be (white, flicker), got {value!r}") from None
+            raise ValueError(f"ring part {name!r} must be (white, flicker), "
+                             f"got {value!r}") from None
         parts[name] = (check.non_negative(white, f"{name}.white"),
                        check.non_negative(flicker, f"{name}.flicker"))
     for index, (field, whole) in enumerate((("white", tile_white), ("flicker", tile_flicker))):
