@@ -54,7 +54,6 @@ TILE_PARTS = {
     "devices": ("tile ring devices", "jitter_tile_devices_ps"),
     "sum path": ("tile sum path", "jitter_tile_sum_ps"),
     "tails": ("tile tails", "jitter_tile_tails_ps"),
-    "other": ("tile supply other", "jitter_tile_other_ps"),
 }
 TARGET_NAMES = ("below", "", "above")
 

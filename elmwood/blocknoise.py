@@ -50,10 +50,9 @@ SUM_MISMATCH = 0.01
 
 @dataclass(frozen=True)
 class DeviceGroup:
-    """Devices of a ring's block, by instance name patterns inside it, whose share of the
-    supply current's noise is reported apart. A group that carries the tail current itself is
-    converted by the frequency's change per its own current; any other by the change per
-    supply current, as the knob moves them together."""
+    """Devices of a ring's block, by instance name patterns inside it, whose part of the tail
+    current's noise is reported apart. The group that carries the tail current adds its own
+    noise, and the others reach it through the tails' mirror node."""
 
     name: str
     patterns: tuple
@@ -536,6 +535,7 @@ class Ring:
     gate: str = ""
     load: str = ""
     groups: tuple = ()
+    mirror: str = ""
 
 
 def _ring_deck(bench, ring, title, knob, kicks=(), save=None):
@@ -562,7 +562,8 @@ def _free_run(bench, ring, label, knob, with_noise, devices=()):
     A ring whose bias comes through a filtered gate has that gate held quiet in the supply's
     .noise, by a capacitor that leaves the operating point alone, because the model counts
     the gate's noise as a source of its own. A ring with device groups gets every device's
-    part of the supply noise and the drain current of each ngspice device in devices.
+    part of the supply noise and of the mirror node's noise, and the drain current and
+    transconductance of each ngspice device in devices.
     """
     step = 1 / (RING_STEPS * ring.carrier)
     window = 5 / ring.carrier
@@ -571,14 +572,18 @@ def _free_run(bench, ring, label, knob, with_noise, devices=()):
     if ring.gate:
         control += [f"let gate = v({ring.gate})", "echo gate = $&gate"]
     for index, device in enumerate(devices):
-        control += [f"let drain{index} = @{device}[id]", f"echo drain_{index} = $&drain{index}"]
+        for value in ("id", "gm"):
+            control += [f"let {value}{index} = @{device}[{value}]",
+                        f"echo {value}_{index} = $&{value}{index}"]
+    sweep = f"dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}" + (" 1" if ring.groups else "")
     if with_noise:
-        summary = " 1" if ring.groups else ""
-        control += [f"noise v(isupply) vring_supply dec {NOISE_POINTS} {NOISE_START:g} "
-                    f"{NOISE_STOP:g}{summary}",
+        control += [f"noise v(isupply) vring_supply {sweep}",
                     "setplot noise1", f"wrdata {label}_supply.dat onoise_spectrum"]
         if ring.groups:
-            control.append(f"write {label}_supply.raw")
+            control += [f"write {label}_supply.raw", "destroy all"]
+        if ring.groups and ring.mirror:
+            control += [f"noise v({ring.mirror}) vring_supply {sweep}", "setplot noise1",
+                        f"write {label}_mirror.raw"]
     control += ["destroy all", _transient(step, ring.settle + window, ring.settle),
                 f"write {label}.raw", ".endc", ".end", ""]
     deck = _ring_deck(bench, ring, f"{ring.name} free run {label}", knob)
@@ -635,40 +640,41 @@ def _carrying_devices(bench, ring):
 
 
 def _supply_parts(bench, ring, label, logs, carrying, gain, frequency_step):
-    """Frequency noise (white, flicker) of each device group's part of the supply noise.
+    """Frequency noise (white, flicker) of each device group's part of the tail current.
 
-    A group that carries the tail current passes its own noise to the ring one for one, so it
-    is converted by the frequency's change per its own drain current in the knob step. The
-    rest move with the knob and are converted by the change per supply current.
+    The group that carries the tail current passes its own noise to the ring one for one, so
+    its part of the supply noise is converted by the frequency's change per its own drain
+    current in the knob step. Every other device reaches the tails through the mirror node,
+    whose noise each moves times the tails' transconductance. A ring without a mirror node
+    converts the other groups' parts of the supply noise by the change per supply current.
     """
     frequency, total, devices = read_contributions(bench.folder / f"{label}_free_supply.raw")
     parts, members = group_noise(devices, ring.prefix, ring.groups)
     parts = {name: np.broadcast_to(density, frequency.shape) for name, density in parts.items()}
+    carriers = [group.name for group in ring.groups if group.carries_tail]
+    if ring.mirror and len(carriers) != 1:
+        raise RuntimeError(f"{label}: a mirror node needs one group that carries the tail, "
+                           f"found {len(carriers)}")
 
     # take each carrying group's sensitivity from its own current
     gains = dict.fromkeys(parts, gain)
-    for group in ring.groups:
-        if not group.carries_tail:
-            continue
-        listed = [index for index, (name, _) in enumerate(carrying) if name == group.name]
-        simulated = {device[2:] for name, device in carrying if name == group.name}
-        if simulated != set(members[group.name]):
-            raise RuntimeError(f"{label}: the {group.name} devices of the netlist and of the "
+    transconductance = {}
+    for name in carriers:
+        listed = [index for index, (owner, _) in enumerate(carrying) if owner == name]
+        simulated = {device[2:] for owner, device in carrying if owner == name}
+        if simulated != set(members[name]):
+            raise RuntimeError(f"{label}: the {name} devices of the netlist and of the "
                                f".noise run differ")
-        change = sum(_echoed(logs[1], f"drain_{index}", f"{label}_step")
-                     - _echoed(logs[0], f"drain_{index}", f"{label}_free") for index in listed)
+        change = sum(_echoed(logs[1], f"id_{index}", f"{label}_step")
+                     - _echoed(logs[0], f"id_{index}", f"{label}_free") for index in listed)
         if change == 0:
-            raise RuntimeError(f"{label}: the knob step did not move the {group.name} current")
-        gains[group.name] = frequency_step / change
-        bench.say(f"{label}: the knob moved the {group.name} by {change * 1e6:+.3f} uA, df/dI "
-                  f"there {gains[group.name] * 1e-12:.3f} MHz/uA")
-
-    # fit each part below the bias block's pole
-    inside = frequency <= TAIL_FIT_STOP
-    result = {}
-    for name, density in parts.items():
-        white, flicker = fit_white_flicker(frequency[inside], density[inside])
-        result[name] = (gains[name] ** 2 * white, gains[name] ** 2 * flicker)
+            raise RuntimeError(f"{label}: the knob step did not move the {name} current")
+        gains[name] = frequency_step / change
+        transconductance[name] = sum(_echoed(logs[0], f"gm_{index}", f"{label}_free")
+                                     for index in listed)
+        bench.say(f"{label}: the knob moved the {name} by {change * 1e6:+.3f} uA, df/dI "
+                  f"there {gains[name] * 1e-12:.3f} MHz/uA, their gm "
+                  f"{transconductance[name] * 1e3:.3f} mS")
 
     # list the shares at 1 MHz and the loudest devices left out of every group
     index = int(np.argmin(np.abs(np.log(frequency / 1e6))))
@@ -679,6 +685,43 @@ def _supply_parts(bench, ring, label, logs, carrying, gain, frequency_step):
                        for name, density in parts.items())
     bench.say(f"{label}: supply noise at {frequency[index] / 1e6:.0f} MHz by group: {shares}; "
               f"loudest other devices {', '.join(loudest)}")
+
+    # The carrying group's own noise reaches the mirror node only through its gate
+    # capacitance, so it is left out there. The devices outside every group must stay under
+    # 1% of that node's noise, so that a renamed device cannot drop out of the split.
+    if ring.mirror:
+        mirror_frequency, mirror_total, mirror_devices = read_contributions(
+            bench.folder / f"{label}_free_mirror.raw")
+        if not np.array_equal(mirror_frequency, frequency):
+            raise RuntimeError(f"{label}: the supply and mirror runs sweep different frequencies")
+        mirrored, _ = group_noise(mirror_devices, ring.prefix, ring.groups)
+        mirrored = {name: np.broadcast_to(density, frequency.shape)
+                    for name, density in mirrored.items()}
+        inside = frequency <= TAIL_FIT_STOP
+        rest = float(np.max(mirrored[OTHER_GROUP][inside] / mirror_total[inside]))
+        if rest > SUM_MISMATCH:
+            outside = sorted((instance for instance in mirror_devices
+                              if group_of(instance, ring.prefix, ring.groups) is None),
+                             key=lambda instance: -mirror_devices[instance][0])[:3]
+            raise RuntimeError(f"{label}: devices outside every group carry {rest:.1%} of the "
+                               f"noise at {ring.mirror}, the loudest {', '.join(outside)}")
+        carrier = carriers[0]
+        scale = transconductance[carrier] * gains[carrier]
+        parts = {name: mirrored[name] if name != carrier else density
+                 for name, density in parts.items() if name != OTHER_GROUP}
+        gains.update({name: scale for name in parts if name != carrier})
+        shares = ", ".join(f"{name} {density[index] / mirror_total[index]:.1%}"
+                           for name, density in mirrored.items())
+        bench.say(f"{label}: {ring.mirror} noise at {frequency[index] / 1e6:.0f} MHz by group: "
+                  f"{shares}; the supply's other devices do not reach the tails and are left "
+                  f"out")
+
+    # fit each part below the bias block's pole
+    inside = frequency <= TAIL_FIT_STOP
+    result = {}
+    for name, density in parts.items():
+        white, flicker = fit_white_flicker(frequency[inside], density[inside])
+        result[name] = (gains[name] ** 2 * white, gains[name] ** 2 * flicker)
     return result
 
 
@@ -846,7 +889,7 @@ def tile_ring(range_code, dac_code):
         prefix="xring.", ports=("ip", "in", "qp", "qn"), output=("ip", "in"), kick="ip",
         nodes=4, knob="iknob ib_tile 0 dc {value:.4g}", knob_base=0.0, knob_step=0.5e-6,
         carrier=TILE_HZ, settle=40e-9, charge=0.25e-15, gate="xring.ib_f", load="xtbuf.",
-        groups=TILE_GROUPS)
+        groups=TILE_GROUPS, mirror="xring.sum")
 
 
 def kit_resistors(subcircuits, top, models=NOISELESS_BODIES):

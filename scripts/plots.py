@@ -82,8 +82,7 @@ def phase_noise(model, out):
     for index, name in enumerate(names):
         total = name.startswith("total")
         label = name.replace(" (dBc/Hz)", "")
-        dashed = label.startswith("tile ring devices") or label in (
-            "tile sum path", "tile tails", "tile supply other")
+        dashed = label in ("tile ring devices", "tile sum path", "tile tails")
         axes.semilogx(frequency, [float(row[name]) for row in table],
                       linewidth=1.6 if total else 0.9, linestyle="--" if dashed else "-",
                       color="black" if total else colours[2 * index % 20 + index // 10],

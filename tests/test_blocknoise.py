@@ -535,7 +535,7 @@ def test_each_group_takes_its_own_sensitivity(tmp_path):
                            kick="", nodes=4, knob="", knob_base=0.0, knob_step=1.0, carrier=1.0,
                            settle=1.0, charge=1.0, groups=GROUPS)
     carrying = [("tails", "r.xring.xn_tail_i.rchan")]
-    logs = ["drain_0 = 2e-05\n", "drain_0 = 5e-05\n"]
+    logs = ["id_0 = 2e-05\ngm_0 = 1e-03\n", "id_0 = 5e-05\ngm_0 = 1e-03\n"]
     parts = blocknoise._supply_parts(FolderBench(tmp_path), ring, "ring", logs, carrying,
                                      gain=2e9, frequency_step=6e6)
     assert parts["sum path"][0] == pytest.approx(2e9 ** 2 * resistor_noise(2e3), rel=1e-3)
@@ -554,7 +554,8 @@ def test_a_carrying_group_must_match_the_netlist(tmp_path):
     carrying = [("tails", "m.xring.xn_tail_q.msky130_fd_pr__nfet_01v8")]
     with pytest.raises(RuntimeError, match="differ"):
         blocknoise._supply_parts(FolderBench(tmp_path), ring, "ring",
-                                 ["drain_0 = 1e-05\n", "drain_0 = 2e-05\n"], carrying, 2e9, 6e6)
+                                 ["id_0 = 1e-05\ngm_0 = 1e-03\n", "id_0 = 2e-05\ngm_0 = 1e-03\n"],
+                                 carrying, 2e9, 6e6)
 
 
 TILE_NETLIST = Path(__file__).resolve().parent.parent / "circuits" / "tile_divider.spice"
@@ -581,8 +582,58 @@ def test_supply_noise_lists_devices_only_for_a_ring_with_groups():
     lines = deck.splitlines()
     assert "noise v(isupply) vring_supply dec 5 1000 1e+08 1" in lines
     assert "write tile_free_supply.raw" in lines
-    assert "let drain0 = @m.xring.xn_tail_i.msky130_fd_pr__nfet_01v8[id]" in lines
-    assert "echo drain_0 = $&drain0" in lines
+    assert "let id0 = @m.xring.xn_tail_i.msky130_fd_pr__nfet_01v8[id]" in lines
+    assert "echo id_0 = $&id0" in lines
+    assert "let gm0 = @m.xring.xn_tail_i.msky130_fd_pr__nfet_01v8[gm]" in lines
+    assert "noise v(xring.sum) vring_supply dec 5 1000 1e+08 1" in lines
+    assert "write tile_free_mirror.raw" in lines
     _, vco = blocknoise._free_run(DeckOnly(), blocknoise.vco_ring(8, 0.85), "vco", 0.85, True)
     assert "noise v(isupply) vring_supply dec 5 1000 1e+08" in vco.splitlines()
     assert "supply.raw" not in vco
+
+
+MIRROR = Path(__file__).parent / "cases" / "noise" / "mirror.raw"
+MIRROR_PARALLEL = 1 / (1 / 2e3 + 1 / 4e3 + 1 / 8e3 + 2 / 1e9)
+MIRROR_GROUPS = (blocknoise.DeviceGroup("sum path", ("xn_sum*", "xp_base")),
+                 blocknoise.DeviceGroup("tails", ("xn_tail_*",), carries_tail=True))
+
+
+def mirror_ring(groups=MIRROR_GROUPS):
+    return blocknoise.Ring(name="ring", circuit="", prefix="xring.", ports=(), output=(),
+                           kick="", nodes=4, knob="", knob_base=0.0, knob_step=1.0, carrier=1.0,
+                           settle=1.0, charge=1.0, groups=groups, mirror="xring.out")
+
+
+def mirror_folder(tmp_path):
+    for name in ("supply", "mirror"):
+        (tmp_path / f"ring_free_{name}.raw").write_text(MIRROR.read_text())
+    return FolderBench(tmp_path)
+
+
+def test_mirror_node_parts_take_the_tails_transconductance(tmp_path):
+    carrying = [("tails", "r.xring.xn_tail_i.rchan")]
+    logs = ["id_0 = 2e-05\ngm_0 = 4e-03\n", "id_0 = 5e-05\ngm_0 = 9e-03\n"]
+    parts = blocknoise._supply_parts(mirror_folder(tmp_path), mirror_ring(), "ring", logs,
+                                     carrying, gain=1e9, frequency_step=6e6)
+    thermal = 4 * BOLTZMANN * 300.15 * MIRROR_PARALLEL ** 2
+    assert set(parts) == {"sum path", "tails"}
+    assert parts["sum path"][0] == pytest.approx((4e-3 * 2e11) ** 2 * thermal * (1 / 2e3 + 1 / 4e3),
+                                                 rel=1e-3)
+    assert parts["tails"][0] == pytest.approx(2e11 ** 2 * thermal / 8e3, rel=1e-3)
+
+
+def test_devices_outside_every_group_must_not_reach_the_mirror(tmp_path):
+    groups = (blocknoise.DeviceGroup("sum path", ("xn_sum*",)),
+              blocknoise.DeviceGroup("tails", ("xn_tail_*",), carries_tail=True))
+    carrying = [("tails", "r.xring.xn_tail_i.rchan")]
+    logs = ["id_0 = 2e-05\ngm_0 = 4e-03\n", "id_0 = 5e-05\ngm_0 = 9e-03\n"]
+    with pytest.raises(RuntimeError, match="xp_base"):
+        blocknoise._supply_parts(mirror_folder(tmp_path), mirror_ring(groups), "ring", logs,
+                                 carrying, 1e9, 6e6)
+
+
+def test_a_mirror_needs_one_carrying_group(tmp_path):
+    groups = (blocknoise.DeviceGroup("sum path", ("xn_sum*", "xp_base", "xn_tail_*")),)
+    with pytest.raises(RuntimeError, match="one group that carries"):
+        blocknoise._supply_parts(mirror_folder(tmp_path), mirror_ring(groups), "ring",
+                                 ["", ""], [], 1e9, 6e6)

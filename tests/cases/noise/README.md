@@ -8,3 +8,6 @@ contributions.raw is generated: `ngspice -b contributions.sp` in this folder wri
 output noise of four resistors (1, 2, 4 and 8 kohm) in parallel at 27 °C, three of them inside a
 block instance named xring, with every device's contribution listed, in the form the tile's
 supply noise split reads.
+
+mirror.raw is generated the same way by mirror.sp: 2, 4 and 8 kohm inside xring with two 1 Gohm
+resistors, one of them outside it, so that every device that matters falls in a group.
