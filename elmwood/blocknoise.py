@@ -3,6 +3,7 @@
 import math
 import re
 from dataclasses import dataclass
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 import numpy as np
@@ -44,6 +45,28 @@ GATE_HOLD = "1u"
 GATE_PLATEAU = 0.05
 REPLICA_DROP = 10e-3
 NOISELESS_BODIES = ("sky130_fd_pr__res_xhigh_po",)
+SUM_MISMATCH = 0.01
+
+
+@dataclass(frozen=True)
+class DeviceGroup:
+    """Devices of a ring's block, by instance name patterns inside it, whose part of the tail
+    current's noise is reported apart. The group that carries the tail current adds its own
+    noise, and the others reach it through the tails' mirror node."""
+
+    name: str
+    patterns: tuple
+    carries_tail: bool = False
+
+
+# tile supply noise by device group
+# The patterns name instances inside tile_divider. Each must match at least one device, so that
+# a renamed device fails the bench instead of moving its noise into the rest.
+TILE_GROUPS = (
+    DeviceGroup("sum path", ("xn_sum*", "xn_sw_*", "xp_base", "xp_cell*", "xp_seg*", "xq_*")),
+    DeviceGroup("tails", ("xn_tail_*",), carries_tail=True),
+)
+OTHER_GROUP = "other"
 
 
 # ngspice raw files
@@ -94,7 +117,88 @@ def read_spectrum(path):
     return table[:, 0], table[:, 1] ** 2
 
 
+def read_contributions(path):
+    """Frequency, output noise density and each device's part of it, all squared per Hz, from
+    an ascii raw file of a .noise run that lists every device's contribution.
+
+    A device's vector is its total; the vectors of its noise generators carry its name plus a
+    suffix and are left out. The devices must add up to the output noise.
+    """
+    if not Path(path).is_file():
+        raise RuntimeError(f"missing noise file {path}")
+    vectors = read_raw(path)
+    if "frequency" not in vectors or "onoise_spectrum" not in vectors:
+        raise RuntimeError(f"{path} holds no noise spectrum")
+    frequency, total = vectors["frequency"], vectors["onoise_spectrum"] ** 2
+    if frequency.size < 4 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise RuntimeError(f"{path} has frequencies that are not positive and rising")
+    names = {name for name in vectors if re.match(r"onoise[._]", name)} - {"onoise_spectrum"}
+
+    # keep each device's total, not its generators
+    devices = {}
+    for name in names:
+        if any(name[index] in "._" and name[:index] in names for index in range(len(name))):
+            continue
+        instance = re.sub(r"^[a-z]\.", "", name[len("onoise") + 1:])
+        if not instance or instance in devices:
+            raise RuntimeError(f"{path}: cannot name the device of {name}")
+        devices[instance] = vectors[name] ** 2
+    if not devices:
+        raise RuntimeError(f"{path} lists no device contributions")
+
+    # check that the devices account for the output noise
+    summed = sum(devices.values())
+    if np.any(total <= 0) or np.any(np.abs(summed / total - 1) > SUM_MISMATCH):
+        worst = float(np.max(np.abs(summed / np.where(total > 0, total, np.inf) - 1)))
+        raise RuntimeError(f"{path}: the devices add up to the output noise only within "
+                           f"{worst:.1%}")
+    return frequency, total, devices
+
+
 # pure arithmetic
+
+def group_of(instance, prefix, groups):
+    """Name of the group whose pattern matches the instance's element inside prefix, or None.
+    A device in two groups fails."""
+    if not instance.startswith(prefix):
+        return None
+    element = instance[len(prefix):].split(".")[0]
+    owners = [group.name for group in groups
+              if any(fnmatchcase(element, pattern) for pattern in group.patterns)]
+    if len(owners) > 1:
+        raise RuntimeError(f"{instance} falls in the groups {', '.join(owners)}")
+    return owners[0] if owners else None
+
+
+def group_members(instances, prefix, groups):
+    """Instances of each group, keyed by group name. A pattern that matches no instance fails."""
+    members = {group.name: [] for group in groups}
+    for instance in instances:
+        owner = group_of(instance, prefix, groups)
+        if owner:
+            members[owner].append(instance)
+    for group in groups:
+        for pattern in group.patterns:
+            elements = {instance[len(prefix):].split(".")[0] for instance in members[group.name]}
+            if not any(fnmatchcase(element, pattern) for element in elements):
+                raise RuntimeError(f"device group {group.name}: {pattern} matches no device "
+                                   f"under {prefix}")
+    return members
+
+
+def group_noise(devices, prefix, groups):
+    """Noise density of each group and of the other devices, keyed by group name, and the
+    members of each group."""
+    if any(group.name == OTHER_GROUP for group in groups):
+        raise RuntimeError(f"no device group may be called {OTHER_GROUP}")
+    members = group_members(list(devices), prefix, groups)
+    parts = {name: sum((devices[instance] for instance in listed), 0.0)
+             for name, listed in members.items()}
+    grouped = {instance for listed in members.values() for instance in listed}
+    parts[OTHER_GROUP] = sum((density for instance, density in devices.items()
+                              if instance not in grouped), 0.0)
+    return parts, members
+
 
 def fit_white_flicker(frequency, density):
     """White level and flicker coefficient of density = white + flicker / f.
@@ -430,6 +534,8 @@ class Ring:
     charge: float
     gate: str = ""
     load: str = ""
+    groups: tuple = ()
+    mirror: str = ""
 
 
 def _ring_deck(bench, ring, title, knob, kicks=(), save=None):
@@ -450,12 +556,14 @@ def _ring_deck(bench, ring, title, knob, kicks=(), save=None):
     return "\n".join(lines)
 
 
-def _free_run(bench, ring, label, knob, with_noise):
+def _free_run(bench, ring, label, knob, with_noise, devices=()):
     """Supply current at the operating point, its noise, and a short settled transient.
 
     A ring whose bias comes through a filtered gate has that gate held quiet in the supply's
     .noise, by a capacitor that leaves the operating point alone, because the model counts
-    the gate's noise as a source of its own.
+    the gate's noise as a source of its own. A ring with device groups gets every device's
+    part of the supply noise and of the mirror node's noise, and the drain current and
+    transconductance of each ngspice device in devices.
     """
     step = 1 / (RING_STEPS * ring.carrier)
     window = 5 / ring.carrier
@@ -463,10 +571,19 @@ def _free_run(bench, ring, label, knob, with_noise):
                "let supply = i(vring_supply)", "echo supply = $&supply"]
     if ring.gate:
         control += [f"let gate = v({ring.gate})", "echo gate = $&gate"]
+    for index, device in enumerate(devices):
+        for value in ("id", "gm"):
+            control += [f"let {value}{index} = @{device}[{value}]",
+                        f"echo {value}_{index} = $&{value}{index}"]
+    sweep = f"dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}" + (" 1" if ring.groups else "")
     if with_noise:
-        control += [f"noise v(isupply) vring_supply dec {NOISE_POINTS} {NOISE_START:g} "
-                    f"{NOISE_STOP:g}",
+        control += [f"noise v(isupply) vring_supply {sweep}",
                     "setplot noise1", f"wrdata {label}_supply.dat onoise_spectrum"]
+        if ring.groups:
+            control += [f"write {label}_supply.raw", "destroy all"]
+        if ring.groups and ring.mirror:
+            control += [f"noise v({ring.mirror}) vring_supply {sweep}", "setplot noise1",
+                        f"write {label}_mirror.raw"]
     control += ["destroy all", _transient(step, ring.settle + window, ring.settle),
                 f"write {label}.raw", ".endc", ".end", ""]
     deck = _ring_deck(bench, ring, f"{ring.name} free run {label}", knob)
@@ -509,14 +626,115 @@ def _supply(log, label):
     return _echoed(log, "supply", label)
 
 
+def _carrying_devices(bench, ring):
+    """(group name, ngspice device) of every transistor in a group that carries the tail."""
+    if not any(group.carries_tail for group in ring.groups):
+        return []
+    texts = _included(bench.netlist) + [(bench.folder / "kit_cells.spice").read_text()]
+    top = [line.lower().split() for line in _logical_lines(ring.circuit)]
+    transistors = dict(kit_transistors(_subcircuits(texts), top))
+    carrying = [group for group in ring.groups if group.carries_tail]
+    members = group_members(list(transistors), ring.prefix, carrying)
+    return [(name, transistor_device(instance, transistors[instance]))
+            for name, listed in members.items() for instance in listed]
+
+
+def _supply_parts(bench, ring, label, logs, carrying, gain, frequency_step):
+    """Frequency noise (white, flicker) of each device group's part of the tail current.
+
+    The group that carries the tail current passes its own noise to the ring one for one, so
+    its part of the supply noise is converted by the frequency's change per its own drain
+    current in the knob step. Every other device reaches the tails through the mirror node,
+    whose noise each moves times the tails' transconductance. A ring without a mirror node
+    converts the other groups' parts of the supply noise by the change per supply current.
+    """
+    frequency, total, devices = read_contributions(bench.folder / f"{label}_free_supply.raw")
+    parts, members = group_noise(devices, ring.prefix, ring.groups)
+    parts = {name: np.broadcast_to(density, frequency.shape) for name, density in parts.items()}
+    carriers = [group.name for group in ring.groups if group.carries_tail]
+    if ring.mirror and len(carriers) != 1:
+        raise RuntimeError(f"{label}: a mirror node needs one group that carries the tail, "
+                           f"found {len(carriers)}")
+
+    # take each carrying group's sensitivity from its own current
+    gains = dict.fromkeys(parts, gain)
+    transconductance = {}
+    for name in carriers:
+        listed = [index for index, (owner, _) in enumerate(carrying) if owner == name]
+        simulated = {device[2:] for owner, device in carrying if owner == name}
+        if simulated != set(members[name]):
+            raise RuntimeError(f"{label}: the {name} devices of the netlist and of the "
+                               f".noise run differ")
+        change = sum(_echoed(logs[1], f"id_{index}", f"{label}_step")
+                     - _echoed(logs[0], f"id_{index}", f"{label}_free") for index in listed)
+        if change == 0:
+            raise RuntimeError(f"{label}: the knob step did not move the {name} current")
+        gains[name] = frequency_step / change
+        transconductance[name] = sum(_echoed(logs[0], f"gm_{index}", f"{label}_free")
+                                     for index in listed)
+        bench.say(f"{label}: the knob moved the {name} by {change * 1e6:+.3f} uA, df/dI "
+                  f"there {gains[name] * 1e-12:.3f} MHz/uA, their gm "
+                  f"{transconductance[name] * 1e3:.3f} mS")
+
+    # list the shares at 1 MHz and the loudest devices left out of every group
+    index = int(np.argmin(np.abs(np.log(frequency / 1e6))))
+    loudest = sorted((instance for instance in devices
+                      if group_of(instance, ring.prefix, ring.groups) is None),
+                     key=lambda instance: -devices[instance][index])[:3]
+    shares = ", ".join(f"{name} {density[index] / total[index]:.1%}"
+                       for name, density in parts.items())
+    bench.say(f"{label}: supply noise at {frequency[index] / 1e6:.0f} MHz by group: {shares}; "
+              f"loudest other devices {', '.join(loudest)}")
+
+    # The carrying group's own noise reaches the mirror node only through its gate
+    # capacitance, so it is left out there. The devices outside every group must stay under
+    # 1% of that node's noise, so that a renamed device cannot drop out of the split.
+    if ring.mirror:
+        mirror_frequency, mirror_total, mirror_devices = read_contributions(
+            bench.folder / f"{label}_free_mirror.raw")
+        if not np.array_equal(mirror_frequency, frequency):
+            raise RuntimeError(f"{label}: the supply and mirror runs sweep different frequencies")
+        mirrored, _ = group_noise(mirror_devices, ring.prefix, ring.groups)
+        mirrored = {name: np.broadcast_to(density, frequency.shape)
+                    for name, density in mirrored.items()}
+        inside = frequency <= TAIL_FIT_STOP
+        rest = float(np.max(mirrored[OTHER_GROUP][inside] / mirror_total[inside]))
+        if rest > SUM_MISMATCH:
+            outside = sorted((instance for instance in mirror_devices
+                              if group_of(instance, ring.prefix, ring.groups) is None),
+                             key=lambda instance: -mirror_devices[instance][0])[:3]
+            raise RuntimeError(f"{label}: devices outside every group carry {rest:.1%} of the "
+                               f"noise at {ring.mirror}, the loudest {', '.join(outside)}")
+        carrier = carriers[0]
+        scale = transconductance[carrier] * gains[carrier]
+        parts = {name: mirrored[name] if name != carrier else density
+                 for name, density in parts.items() if name != OTHER_GROUP}
+        gains.update({name: scale for name in parts if name != carrier})
+        shares = ", ".join(f"{name} {density[index] / mirror_total[index]:.1%}"
+                           for name, density in mirrored.items())
+        bench.say(f"{label}: {ring.mirror} noise at {frequency[index] / 1e6:.0f} MHz by group: "
+                  f"{shares}; the supply's other devices do not reach the tails and are left "
+                  f"out")
+
+    # fit each part below the bias block's pole
+    inside = frequency <= TAIL_FIT_STOP
+    result = {}
+    for name, density in parts.items():
+        white, flicker = fit_white_flicker(frequency[inside], density[inside])
+        result[name] = (gains[name] ** 2 * white, gains[name] ** 2 * flicker)
+    return result
+
+
 def ring_noise(bench, ring):
     """Frequency noise of a free-running ring from its ISF, node noise and tail noise."""
     cpu = bench.cpu()
     label = ring.name
+    carrying = _carrying_devices(bench, ring)
+    devices = [device for _, device in carrying]
     bench.say(f"{label}: free runs at the knob and the knob stepped")
     logs = bench.simulate_all([
-        _free_run(bench, ring, f"{label}_free", ring.knob_base, True),
-        _free_run(bench, ring, f"{label}_step", ring.knob_base + ring.knob_step, False),
+        _free_run(bench, ring, f"{label}_free", ring.knob_base, True, devices),
+        _free_run(bench, ring, f"{label}_step", ring.knob_base + ring.knob_step, False, devices),
     ])
     base = read_raw(bench.folder / f"{label}_free.raw")
     stepped = read_raw(bench.folder / f"{label}_step.raw")
@@ -547,8 +765,20 @@ def ring_noise(bench, ring):
     frequency, density = read_spectrum(bench.folder / f"{label}_free_supply.dat")
     inside = frequency <= TAIL_FIT_STOP
     tail_white, tail_flicker = fit_white_flicker(frequency[inside], density[inside])
+    tail_white, tail_flicker = gain ** 2 * tail_white, gain ** 2 * tail_flicker
     bench.say(f"{label}: period {period * 1e12:.1f} ps, df/dI of the supply "
               f"{gain * 1e-12:.3f} MHz/uA")
+
+    # split the tail current by device group
+    parts = {}
+    if ring.groups:
+        parts = _supply_parts(bench, ring, label, logs, carrying, gain, frequency_step)
+        whole = phase_noise_dbc(tail_white, tail_flicker, 1e6)
+        tail_white = sum(white for white, _ in parts.values())
+        tail_flicker = sum(flicker for _, flicker in parts.values())
+        split = phase_noise_dbc(tail_white, tail_flicker, 1e6)
+        bench.say(f"{label}: tail current L(1 MHz) {split:.1f} dBc/Hz by group, {whole:.1f} "
+                  f"with the whole supply at df/dI of the supply")
 
     # sample the bias points over one cycle
     # A load with latches of its own is held too, because with the tile ring held alone the
@@ -602,15 +832,16 @@ def ring_noise(bench, ring):
     ring_white, ring_flicker = ring_frequency_noise(kick_phase, sensitivity, phases, white,
                                                     flicker, ring.nodes)
     result = {
-        "white": ring_white + gain ** 2 * tail_white,
-        "flicker": ring_flicker + gain ** 2 * tail_flicker,
+        "white": ring_white + tail_white,
+        "flicker": ring_flicker + tail_flicker,
         "period": fitted,
         "isf": [[float(phase), float(value)] for phase, value in zip(kick_phase, sensitivity)],
         "kicks": KICKS,
         "ring_white": ring_white,
         "ring_flicker": ring_flicker,
-        "tail_white": gain ** 2 * tail_white,
-        "tail_flicker": gain ** 2 * tail_flicker,
+        "tail_white": tail_white,
+        "tail_flicker": tail_flicker,
+        "parts": parts,
         "residual": residual,
         "gate_sensitivity": gate_gain,
         "cpu": bench.cpu() - cpu,
@@ -623,6 +854,9 @@ def ring_noise(bench, ring):
     bench.say(f"{label}: L(1 MHz) {level:.1f} dBc/Hz at {1e-6 / fitted:.1f} MHz, ring devices "
               f"{ring_level:.1f} and tail current {tail_level:.1f} dBc/Hz, {ESTIMATE}, "
               f"{result['cpu']:.0f} s of CPU")
+    for name, (white, flicker) in parts.items():
+        bench.say(f"{label}: tail current from the {name}: L(1 MHz) "
+                  f"{phase_noise_dbc(white, flicker, 1e6):.1f} dBc/Hz, {ESTIMATE}")
     return result
 
 
@@ -654,7 +888,8 @@ def tile_ring(range_code, dac_code):
         ]),
         prefix="xring.", ports=("ip", "in", "qp", "qn"), output=("ip", "in"), kick="ip",
         nodes=4, knob="iknob ib_tile 0 dc {value:.4g}", knob_base=0.0, knob_step=0.5e-6,
-        carrier=TILE_HZ, settle=40e-9, charge=0.25e-15, gate="xring.ib_f", load="xtbuf.")
+        carrier=TILE_HZ, settle=40e-9, charge=0.25e-15, gate="xring.ib_f", load="xtbuf.",
+        groups=TILE_GROUPS, mirror="xring.sum")
 
 
 def kit_resistors(subcircuits, top, models=NOISELESS_BODIES):
@@ -694,6 +929,32 @@ def kit_resistors(subcircuits, top, models=NOISELESS_BODIES):
 
     walk(top, "", {}, 0)
     return found
+
+
+def kit_transistors(subcircuits, top):
+    """Kit transistors under the top-level lines, from a flat walk, as (instance, model)."""
+    found = []
+
+    def walk(lines, prefix, depth):
+        if depth > 20:
+            raise RuntimeError("subcircuits nest too deeply")
+        for fields in lines:
+            nodes = [field for field in fields[1:] if "=" not in field]
+            if fields[0][0] != "x" or len(nodes) < 2:
+                continue
+            model, instance = nodes[-1], prefix + fields[0]
+            if model.startswith("sky130_fd_pr__") and "fet" in model:
+                found.append((instance, model))
+            elif model in subcircuits:
+                walk(subcircuits[model][1], f"{instance}.", depth + 1)
+
+    walk(top, "", 0)
+    return found
+
+
+def transistor_device(instance, model):
+    """ngspice's name for the one device inside a kit transistor."""
+    return f"m.{instance}.m{model}"
 
 
 def body_noise_lines(resistors, drop=REPLICA_DROP):
