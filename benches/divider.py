@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
-"""Tile divider, duty, runt and span benches"""
+"""Tile divider, duty, runt, span and lock benches"""
 
 import argparse
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from elmwood import blocks, measure  # noqa: E402
+from elmwood import blocks, measure, spice  # noqa: E402
 from elmwood.model import sequence  # noqa: E402
 from elmwood.spice import Bench, bits, clock_source, figure  # noqa: E402
 
@@ -72,9 +75,9 @@ def run_divider(bench):
 
 # DAC steps with the ring held
 
-def dac_figures(bench, tiles):
-    """Tail current after each of the twelve ratio changes at the calibrated codes, and the
-    DAC's start from its gate at vdd."""
+def dac_figures(bench, tiles, cold_start=True):
+    """Tail current after each of the twelve ratio changes at the calibrated codes, and with
+    `cold_start` the DAC's start from its gate at vdd."""
     settings = {ratio: (tile.range_code, tile.centre_code) for ratio, tile in tiles.items()}
     changes = blocks.dac_steps(bench, "dac", settings)
     for index, change in enumerate(changes, 1):
@@ -95,6 +98,8 @@ def dac_figures(bench, tiles):
                   "time is printed")
     else:
         figure("dac_settle_ns", max(change.settle for change in changes) * 1e9)
+    if not cold_start:
+        return
 
     start = blocks.dac_cold_start(bench, "dac_cold")
     if start is None:
@@ -603,9 +608,233 @@ def run_span_low(bench):
     figure("code_2", code)
 
 
+# lock bench
+
+# A beat run reads at least BEAT_TURNS whole beats at the beat frequency expected from the
+# shifts measured before it, and never more than the divider bench's window. The first ratio's
+# window expects no shift, because SHIFT_GUESS overstates the shifts at slow (2 to 4 MHz).
+BEAT_TURNS = 2
+PROBES = ["v(xtile0.xdiv.pulse)", "v(xtile0.xdiv.gate0)"]
+PROBE_READ = 20e-9
+
+
+def beat_window(shift):
+    """Beat window for a run whose target lies DETUNING below the free-running frequency and an
+    expected `shift` below the range's centre."""
+    return min(blocks.BEAT_WINDOW, BEAT_TURNS / (blocks.DETUNING + max(shift, 0.0)))
+
+
+def read_curves(readings):
+    """Free-running curves by range from short readings keyed by (range, code)."""
+    curves = blocks.TileCurves()
+    for (range_code, code), frequency in sorted(readings.items()):
+        curves.setdefault(range_code, blocks.TileCurve(None, range_code)).put(code, frequency)
+    missing = [range_code for range_code in range(blocks.RANGES)
+               if range_code not in curves or sequence.DAC_START not in curves[range_code].points]
+    if missing:
+        raise RuntimeError(f"code {sequence.DAC_START} is not read in range "
+                           f"{', '.join(map(str, missing))}")
+    return curves
+
+
+def local_step(curve, code):
+    """Hz per code at a code: the slope of the read pair around it."""
+    codes = sorted(curve.points)
+    if len(codes) < 2:
+        raise RuntimeError(f"range {curve.range_code} has one read code, no step")
+    return curve(code + 0.5) - curve(code - 0.5)
+
+
+def placed_tile(bench, ratio, curves, shift, window):
+    """The calibration rule on the short readings' curves, with one beat run placed where a
+    range `shift` above the free-running frequency would be centred, read over `window`."""
+    goal = blocks.target(ratio)
+
+    def count_free(range_code, code):
+        return curves[range_code](code) / 1e6
+
+    free = sequence.calibrate(count_free, lambda *_: True, goal / 1e6, ranges=blocks.RANGES)
+    curve = curves[free.range]
+    code = min(max(int(round(curve.code_for(goal - shift))), 0), blocks.CODES - 1)
+    lock = blocks.lock_range(bench, f"range_{ratio}", free.range, code, ratio, curve(code),
+                             window=window)
+    result = sequence.calibrate(count_free, blocks.adler_locks(curves, lock, code, goal),
+                                goal / 1e6, ranges=blocks.RANGES)
+    centre = result.free_code if result.cal_fail else result.centre_code
+    if result.cal_fail:
+        bench.say(f"  {ratio}: calibration fails, the free-running code {centre} stands in")
+    # The range moves with the curve's own change from the beat run's code, because the beat
+    # run reads its free-running count with the clock on and the short runs with it held low.
+    moved = curve(centre) - curve(code)
+    tile = blocks.TileSetting(ratio, result.range, result.free_code, centre,
+                              0 if result.cal_fail else result.width, result.cal_fail,
+                              lock, lock.shift, lock.free + moved)
+    return tile, code
+
+
+def placed_tiles(bench, curves):
+    """Every ratio placed from one beat run: the first from SHIFT_GUESS with a window that
+    expects no shift, the others side by side from the shift that the first measured."""
+    ratios = list(blocks.RATIOS)
+    first = placed_tile(bench, ratios[0], curves, curves.shift_guess(), beat_window(0.0))
+    if not first[0].cal_fail:
+        curves.shifts.append(first[0].shift_hz)
+    shift = curves.shift_guess()
+    with ThreadPoolExecutor(max_workers=spice.WORKERS) as pool:
+        others = list(pool.map(lambda ratio: placed_tile(bench, ratio, curves, shift,
+                                                         beat_window(shift)), ratios[1:]))
+    return dict(zip(ratios, [first] + others))
+
+
+def pulse_shape(time, pulse, gate, vdd, start, period=1 / blocks.VCO_HZ):
+    """The shaper's pulse and the switch gate after `start`: the widest pulse at half supply
+    (0 when none reaches it), the lowest peak of the pulse in a whole clock period, and the
+    gate's lowest level."""
+    time = np.asarray(time, dtype=float)
+    pulse = np.asarray(pulse, dtype=float)
+    gate = np.asarray(gate, dtype=float)
+    if not (time.shape == pulse.shape == gate.shape and time.size > 1):
+        raise ValueError("pulse and gate waveforms must share one time axis")
+    if not time[0] <= start < time[-1] - period:
+        raise ValueError(f"read from {start * 1e9:.2f} ns leaves no whole clock period in the "
+                         f"run to {time[-1] * 1e9:.2f} ns")
+    rises = measure.crossings(time, pulse, vdd / 2, "rise")
+    falls = measure.crossings(time, pulse, vdd / 2, "fall")
+    widths = [falls[falls > rise][0] - rise for rise in rises[rises > start]
+              if np.any(falls > rise)]
+    whole = int((time[-1] - start) // period)
+    peaks = [pulse[(time >= start + index * period)
+                   & (time < start + (index + 1) * period)].max() for index in range(whole)]
+    inside = time >= start
+    return (max(widths) if widths else 0.0), min(peaks), float(gate[inside].min())
+
+
+def centre_lock(bench, tile):
+    """The centre code at the nominal clock, as confirm_lock runs it, with the pulse and the
+    switch gate saved: the TileRun and the pulse's shape over the run's last PROBE_READ."""
+    name = f"centre_{tile.ratio}"
+    goal = blocks.target(tile.ratio)
+    stops = [blocks.LOCK_SETTLE + (2 * blocks.LOCK_WINDOW + 3) / goal,
+             2 * blocks.LOCK_SETTLE + (2 * blocks.LOCK_WINDOW + 3) / goal]
+    for attempt, stop in enumerate(stops):
+        title = name + ("_long" if attempt else "")
+        bench.simulate_all(blocks.tile_lock_decks(bench, title, tile.range_code,
+                                                  tile.centre_code, tile.ratio,
+                                                  [blocks.VCO_HZ], stop, probes=PROBES))
+        time, waves = measure.read_wrdata(bench.folder / f"{title}_0.txt", ["v(clki0)"] + PROBES)
+        run = blocks.lock_verdict(time, waves["v(clki0)"], bench.vdd / 2, goal)
+        shape = pulse_shape(time, *(waves[probe] for probe in PROBES), bench.vdd,
+                            stop - PROBE_READ)
+        if run.locked or attempt:
+            return run, shape
+        bench.say(f"  {tile.ratio}: range {tile.range_code} code {tile.centre_code} has not "
+                  f"settled at {blocks.LOCK_SETTLE * 1e9:.0f} ns, run again twice as long")
+
+
+def hold_sides(temp, ends=blocks.TEMPERATURES):
+    """Offsets of the hold runs at a temperature: inward only at an end of the range."""
+    low, high = ends
+    if temp <= low:
+        return (HOLD_STEP,)
+    if temp >= high:
+        return (-HOLD_STEP,)
+    return (-HOLD_STEP, HOLD_STEP)
+
+
+def point_hold(frequencies, low, high, goal):
+    """Temperature change held on the sides read: `frequencies` maps -HOLD_STEP, 0 and
+    +HOLD_STEP to the code's free-running frequency, the side not read left out."""
+    if 0 not in frequencies or not set(frequencies) - {0} <= {-HOLD_STEP, HOLD_STEP}:
+        raise ValueError(f"hold needs the corner's temperature and a side, got "
+                         f"{sorted(frequencies)}")
+    if len(frequencies) < 2:
+        raise ValueError("hold needs a side read")
+    middle = frequencies[0]
+    cold, hot = hold_temperature((frequencies.get(-HOLD_STEP, middle), middle,
+                                  frequencies.get(HOLD_STEP, middle)), low, high, goal)
+    return min(side for offset, side in ((-HOLD_STEP, cold), (HOLD_STEP, hot))
+               if offset in frequencies)
+
+
+def lock_holds(bench, tiles, curves):
+    """Short runs of each calibrated code HOLD_STEP inward, or both ways inside the range; the
+    corner's own frequency comes from the curve of the same kind of run."""
+    settings = {ratio: (tile.range_code, tile.centre_code) for ratio, tile in tiles.items()}
+    frequencies = {ratio: {0: curves[tile.range_code](tile.centre_code)}
+                   for ratio, tile in tiles.items()}
+    for offset in hold_sides(bench.temp):
+        temp = bench.temp + offset
+        bench.say(f"short free-running runs at {temp:g} C, a .temp line after the header")
+        found, _ = blocks.short_free(
+            bench, f"hold_{temp:g}c".replace("-", "m"), list(settings.values()),
+            {settings[ratio]: frequencies[ratio][0] for ratio in tiles},
+            margin=blocks.FREE_MARGIN, temp=temp)
+        for ratio in tiles:
+            frequencies[ratio][offset] = found[settings[ratio]]
+    holds = []
+    for ratio, tile in tiles.items():
+        low, high = centred_range(tile)
+        hold = point_hold(frequencies[ratio], low, high, blocks.target(ratio))
+        bench.say(f"{ratio}: range {tile.range_code} code {tile.centre_code} free-runs at "
+                  + ", ".join(f"{frequencies[ratio][offset] / 1e6:.2f} MHz at "
+                              f"{bench.temp + offset:g} C" for offset in sorted(frequencies[ratio]))
+                  + f", range {low / 1e6:.2f} to {high / 1e6:.2f} MHz, holds {hold:.1f} C")
+        figure(f"hold_temp_c_{ratio}", hold)
+        holds.append(hold)
+    figure("hold_temp_c", min(holds))
+
+
+def run_lock(bench):
+    goals = {ratio: blocks.target(ratio) for ratio in blocks.RATIOS}
+    readings, _, _ = span_read(bench, "lock", list(goals.values()), range(blocks.RANGES))
+    curves = read_curves(readings)
+    placed = placed_tiles(bench, curves)
+    tiles = {ratio: tile for ratio, (tile, _) in placed.items()}
+    with ThreadPoolExecutor(max_workers=spice.WORKERS) as pool:
+        checks = dict(zip(tiles, pool.map(lambda tile: centre_lock(bench, tile),
+                                          tiles.values())))
+    codes, locks, shapes = [], [], []
+    for ratio, (tile, beat_code) in placed.items():
+        step = local_step(curves[tile.range_code], tile.centre_code)
+        run, shape = checks[ratio]
+        width = tile.lock.width / step
+        locked = run.locked and not tile.cal_fail
+        bench.say(f"{ratio}: range {tile.range_code}, free-running code {tile.free_code}, beat "
+                  f"run at code {beat_code}, centre code {tile.centre_code}, "
+                  f"{tile.lock.width / 1e6:.2f} MHz = {width:.2f} codes of {step / 1e6:.3f} MHz, "
+                  f"shift {tile.shift_hz / 1e6:+.2f} MHz, centre "
+                  + ("locks" if run.locked else "does not lock")
+                  + f"; pulse {shape[0] * 1e12:.0f} ps wide, {shape[1]:.3f} V high, switch gate "
+                  f"down to {shape[2]:.3f} V")
+        figure(f"lock_codes_{ratio}", width if locked else 0.0)
+        figure(f"lock_mhz_{ratio}", tile.lock.width / 1e6)
+        figure(f"shift_mhz_{ratio}", tile.shift_hz / 1e6)
+        figure(f"centre_locks_{ratio}", int(run.locked))
+        figure(f"range_{ratio}", tile.range_code)
+        figure(f"centre_code_{ratio}", tile.centre_code)
+        figure(f"step_mhz_{ratio}", step / 1e6)
+        codes.append(width if locked else 0.0)
+        locks.append(int(run.locked))
+        shapes.append(shape)
+    figure("lock_codes", min(codes))
+    figure("centre_locks", min(locks))
+    figure("pulse_width_ps", max(shape[0] for shape in shapes) * 1e12)
+    figure("pulse_height_v", min(shape[1] for shape in shapes))
+    figure("gate_low_v", max(shape[2] for shape in shapes))
+
+    lock_holds(bench, tiles, curves)
+    # The held DAC's runs cost CPU by their node count, not by the ring's ns, so their 100 us
+    # is kept out of the tile's count.
+    before = bench.simulated["tile"], bench.spent["tile"]
+    dac_figures(bench, tiles, cold_start=False)
+    bench.simulated["held"] += bench.simulated["tile"] - before[0]
+    bench.spent["held"] += bench.spent["tile"] - before[1]
+    bench.simulated["tile"], bench.spent["tile"] = before
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("divider", "duty", "runt", "span", "span_low"))
+    parser.add_argument("bench", choices=("divider", "duty", "runt", "span", "span_low", "lock"))
     parser.add_argument("--settled", action="store_true",
                         help="duty: also read each ratio from a run settled to 7.2 tau")
     arguments = parser.parse_args()
@@ -616,7 +845,7 @@ def main():
             run_duty(bench, arguments.settled)
         else:
             {"divider": run_divider, "runt": run_runt, "span": run_span,
-             "span_low": run_span_low}[arguments.bench](bench)
+             "span_low": run_span_low, "lock": run_lock}[arguments.bench](bench)
     finally:
         # the counts of a bench that fails are printed too
         bench.report_time()

@@ -705,8 +705,10 @@ class TileRun:
     duty_max: float = math.nan
 
 
-def tile_lock_decks(bench, name, range_code, code, ratio, clocks, stop):
+def tile_lock_decks(bench, name, range_code, code, ratio, clocks, stop, probes=()):
+    """Lock decks at each clock frequency, each writing v(clki0) and the nodes of `probes`."""
     step = 1 / (STEPS_PER_CYCLE * VCO_HZ)
+    saved = " ".join(["v(clki0)", *probes])
     decks = []
     for index, clock in enumerate(clocks):
         title = f"{name}_{index}"
@@ -723,9 +725,9 @@ def tile_lock_decks(bench, name, range_code, code, ratio, clocks, stop):
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=12",
-            "save v(clki0)",
+            f"save {saved}",
             "run",
-            f"wrdata {title}.txt v(clki0)",
+            f"wrdata {title}.txt {saved}",
             ".endc\n.end\n",
         ])))
     return decks
@@ -814,7 +816,8 @@ class TileCurves(dict):
         return float(np.mean(self.shifts)) if self.shifts else SHIFT_GUESS
 
 
-def lock_range(bench, name, range_code, code, ratio, free, detuning=DETUNING, attempts=3):
+def lock_range(bench, name, range_code, code, ratio, free, detuning=DETUNING, attempts=3,
+               window=BEAT_WINDOW):
     """Locking range in tile frequency at one code, and the code's free-running frequency, from
     one run.
 
@@ -822,8 +825,8 @@ def lock_range(bench, name, range_code, code, ratio, free, detuning=DETUNING, at
     injection is then enabled with the bench clock putting the target `detuning` below the
     expected free-running frequency `free`. Outside its range an Adler oscillator's frequency
     swings between the range's two edges, so a window with more than one whole beat gives
-    both. A run that stays locked, or slips less than BEAT_SLIPS cycles, is repeated with the
-    detuning doubled.
+    both. A run that stays locked, or slips less than BEAT_SLIPS cycles over the `window` read
+    after BEAT_SETTLE, is repeated with the detuning doubled.
     """
     numerator, denominator = RATIOS[ratio]
     step = 1 / (STEPS_PER_CYCLE * VCO_HZ)
@@ -831,7 +834,7 @@ def lock_range(bench, name, range_code, code, ratio, free, detuning=DETUNING, at
     for attempt in range(attempts):
         goal = free - detuning
         clock = goal * numerator / denominator
-        stop = enable + BEAT_SETTLE + BEAT_WINDOW
+        stop = enable + BEAT_SETTLE + window
         title = f"{name}_beat{attempt}"
         deck = "\n".join([
             bench.preamble(f"tile locking range {ratio}, range {range_code}, code {code}, "
@@ -1262,7 +1265,7 @@ def short_span(expected, margin, read=True, half=SHORT_HALF):
     return 0.4e-9 + cycles / (margin * expected)
 
 
-def short_deck(bench, title, range_code, code, stop):
+def short_deck(bench, title, range_code, code, stop, temp=None):
     """The tile free-running, injection off, from a kick with the averages of the buffer's
     duty loop at mid-supply.
 
@@ -1270,8 +1273,10 @@ def short_deck(bench, title, range_code, code, stop):
     0.1% over their beat, which a read of a few cycles would take for a ring still settling.
     """
     step = 1 / (STEPS_PER_CYCLE * VCO_HZ)
+    heat, at = temperature_lines(temp)
     return "\n".join([
-        bench.preamble(f"tile free-running from a kick, range {range_code}, code {code}"),
+        bench.preamble(f"tile free-running from a kick, range {range_code}, code {code}{at}"),
+        *heat,
         "vip vdd 0 {vdd}",
         tile_instance(0, range_code, code, "zero", injection=False),
         tile_kick(),
@@ -1300,13 +1305,15 @@ def read_short(time, waves, vdd, code):
     return short_reading(measure.crossings(time, across, 0.0, "rise"), code), started
 
 
-def short_free(bench, name, points, expected, margin=FREE_MARGIN, checks=(), starts=()):
+def short_free(bench, name, points, expected, margin=FREE_MARGIN, checks=(), starts=(),
+               temp=None):
     """Free-running frequency at each (range, code), one short run from a kick each. Returns
     the readings by (range, code) and the codes of `checks` and `starts` where the ring does
     not start. A code of `checks` is read only where its run gives a settled reading, and a
     code of `starts` is only started. Any other code whose edges run short or whose reading
     has not settled runs again twice as long, up to FREE_RETRIES times, and fails where the
-    ring does not start."""
+    ring does not start. With `temp` the decks run at that temperature in place of the
+    header's."""
     expected = dict(expected)
     starts = set(starts)
     checks = set(checks) | starts
@@ -1317,7 +1324,8 @@ def short_free(bench, name, points, expected, margin=FREE_MARGIN, checks=(), sta
                   for range_code, code in pending]
         bench.simulate_all([
             (title, short_deck(bench, title, *point,
-                               short_span(expected[point], margin, point not in starts)))
+                               short_span(expected[point], margin, point not in starts),
+                               temp=temp))
             for title, point in zip(titles, pending)])
         late = {}
         for title, point in zip(titles, pending):

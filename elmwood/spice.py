@@ -33,6 +33,7 @@ ACCOUNTS = {
     "vco": "VCO, divider, detector and pump alone",
     "settling": "settling run (detector, pump and filter)",
     "noise": "noise runs",
+    "held": "DAC with the ring held",
 }
 TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

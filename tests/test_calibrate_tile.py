@@ -459,7 +459,7 @@ def short_runs(monkeypatch):
         bench = ShortBench(plan)
         titles = {}
 
-        def deck(bench_, title, range_code, code, stop):
+        def deck(bench_, title, range_code, code, stop, temp=None):
             titles[title] = (range_code, code)
             bench.stops.append((range_code, code, stop))
             return ""
