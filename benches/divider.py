@@ -312,7 +312,7 @@ def placed_duty(bench, ratio, curves):
     """Calibration of one ratio placed from one beat run, and its duty once captured. Where
     the placed code does not capture, the placement is measured again from the predicted centre
     with the full calibration rounds, and read again with the settled run to fall back on."""
-    tile = blocks.calibrate_tile(bench, ratio, curves, rounds=PLACEMENT_ROUNDS)
+    tile = lean_calibrate(bench, ratio, curves, rounds=PLACEMENT_ROUNDS)
     describe(bench, tile)
     if tile.cal_fail:
         return tile, None, None
@@ -321,7 +321,7 @@ def placed_duty(bench, ratio, curves):
         return tile, run, stop
     bench.say(f"  {ratio}: range {tile.range_code} code {tile.centre_code} has not captured "
               f"{CAPTURE_TAUS} tau after injection, placement measured again there")
-    again = blocks.calibrate_tile(bench, ratio, curves, code=tile.centre_code, label="again_")
+    again = lean_calibrate(bench, ratio, curves, code=tile.centre_code, label="again_")
     describe(bench, again)
     if again.cal_fail:
         return again, None, None
@@ -334,8 +334,7 @@ def placed_duty(bench, ratio, curves):
 
 
 def run_duty(bench, settled=False):
-    curves = blocks.TileCurves()
-    blocks.range_curves(bench, curves)
+    curves = short_curves(bench, "duty")
     lowest, highest, differences, failed = [], [], [], []
     for ratio in blocks.RATIOS:
         tile, run, stop = placed_duty(bench, ratio, curves)
@@ -645,9 +644,12 @@ def local_step(curve, code):
     return curve(code + 0.5) - curve(code - 0.5)
 
 
-def placed_tile(bench, ratio, curves, shift, window):
-    """The calibration rule on the short readings' curves, with one beat run placed where a
-    range `shift` above the free-running frequency would be centred, read over `window`."""
+def placed_tile(bench, ratio, curves, shift, window, code=None, rounds=1, label=""):
+    """The calibration rule on the short readings' curves. A beat run read over `window` is
+    placed at `code`, or where none is given where a range `shift` above the free-running
+    frequency would be centred, and then, up to `rounds` beat runs in all, at each predicted
+    centre until it stays within CENTRE_TOLERANCE codes. Returns the setting and the code of
+    the last beat run."""
     goal = blocks.target(ratio)
 
     def count_free(range_code, code):
@@ -655,11 +657,20 @@ def placed_tile(bench, ratio, curves, shift, window):
 
     free = sequence.calibrate(count_free, lambda *_: True, goal / 1e6, ranges=blocks.RANGES)
     curve = curves[free.range]
-    code = min(max(int(round(curve.code_for(goal - shift))), 0), blocks.CODES - 1)
-    lock = blocks.lock_range(bench, f"range_{ratio}", free.range, code, ratio, curve(code),
-                             window=window)
-    result = sequence.calibrate(count_free, blocks.adler_locks(curves, lock, code, goal),
-                                goal / 1e6, ranges=blocks.RANGES)
+    if code is None:
+        code = int(round(curve.code_for(goal - shift)))
+    code = min(max(code, 0), blocks.CODES - 1)
+    for attempt in range(rounds):
+        lock = blocks.lock_range(bench, f"range_{label}{ratio}_{attempt}", free.range, code,
+                                 ratio, curve(code), window=window)
+        result = sequence.calibrate(count_free, blocks.adler_locks(curves, lock, code, goal),
+                                    goal / 1e6, ranges=blocks.RANGES)
+        if (result.cal_fail or abs(result.centre_code - code) <= blocks.CENTRE_TOLERANCE
+                or attempt == rounds - 1):
+            break
+        bench.say(f"  {ratio}: centre predicted at code {result.centre_code}, "
+                  f"{result.centre_code - code:+d} from code {code}, measured again there")
+        code = result.centre_code
     centre = result.free_code if result.cal_fail else result.centre_code
     if result.cal_fail:
         bench.say(f"  {ratio}: calibration fails, the free-running code {centre} stands in")
@@ -670,6 +681,23 @@ def placed_tile(bench, ratio, curves, shift, window):
                               0 if result.cal_fail else result.width, result.cal_fail,
                               lock, lock.shift, lock.free + moved)
     return tile, code
+
+
+def lean_calibrate(bench, ratio, curves, rounds=blocks.CENTRE_ROUNDS, code=None, label=""):
+    """placed_tile from the shifts measured so far, which the new one joins."""
+    shift = curves.shift_guess()
+    tile, _ = placed_tile(bench, ratio, curves, shift,
+                          beat_window(shift if curves.shifts else 0.0), code, rounds, label)
+    if not tile.cal_fail:
+        curves.shifts.append(tile.shift_hz)
+    return tile
+
+
+def short_curves(bench, name):
+    """Curves of every range from short free-running reads around each ratio's target."""
+    readings, _, _ = span_read(bench, name, [blocks.target(ratio) for ratio in blocks.RATIOS],
+                               range(blocks.RANGES))
+    return read_curves(readings)
 
 
 def placed_tiles(bench, curves):
@@ -785,9 +813,7 @@ def lock_holds(bench, tiles, curves):
 
 
 def run_lock(bench):
-    goals = {ratio: blocks.target(ratio) for ratio in blocks.RATIOS}
-    readings, _, _ = span_read(bench, "lock", list(goals.values()), range(blocks.RANGES))
-    curves = read_curves(readings)
+    curves = short_curves(bench, "lock")
     placed = placed_tiles(bench, curves)
     tiles = {ratio: tile for ratio, (tile, _) in placed.items()}
     with ThreadPoolExecutor(max_workers=spice.WORKERS) as pool:
