@@ -272,11 +272,11 @@ xinv_cmpb cmpb_o win_b vdd vss tile_divider_inv wp=1 wn=0.5 ; light load on the 
 xnand_win win_a win_b window_b vdd vss tile_divider_nand2 ; minimum
 xinv_win window_b window vdd vss tile_divider_inv wp=2 wn=1 ; drives three NAND inputs
 
-* Shape the clock into pulses of about 210 ps
+* Shape the clock into pulses of 140 to 275 ps, about a fifth of its period
 xinv_clk clk960 clk_b vdd vss tile_divider_inv wp=1 wn=0.5 ; about 3 fF on clk960
-xinv_dl1 clk_b dl1 vdd vss tile_divider_inv wp=1.0 wn=0.5 l=0.28 ; long channel sets the pulse width
-xinv_dl2 dl1 dl2 vdd vss tile_divider_inv wp=1.0 wn=0.5 l=0.28 ; as xinv_dl1
-xinv_dl3 dl2 clk_late vdd vss tile_divider_inv wp=1.0 wn=0.5 l=0.28 ; as xinv_dl1
+xinv_dl1 clk_b dl1 vdd vss tile_divider_inv wp=1.0 wn=0.5 l=0.25 ; long channel sets the pulse width, 0.25 um for 0.26 of a clk960 period at slow, clear of 1/3
+xinv_dl2 dl1 dl2 vdd vss tile_divider_inv wp=1.0 wn=0.5 l=0.25 ; as xinv_dl1
+xinv_dl3 dl2 clk_late vdd vss tile_divider_inv wp=1.0 wn=0.5 l=0.25 ; as xinv_dl1
 xnor_pulse clk_b clk_late pulse vdd vss tile_divider_nor2 ; high while clk960 is high and its late copy still low
 
 * Decode the injection enables
