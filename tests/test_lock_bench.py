@@ -292,3 +292,76 @@ def test_one_round_keeps_the_first_placement(lock_tile):
     curves = divider.short_curves(bench, "lock")
     divider.lean_calibrate(bench, "4_3", curves, rounds=1)
     assert len(model.beats) == 1
+
+
+# centre lock with the pulse saved
+
+def tile_wave(frequency, stop, sample=5e-12):
+    time = np.arange(0, stop, sample)
+    return time, VDD * (np.sin(2 * np.pi * frequency * time) > 0)
+
+
+class LockBench:
+    """Runs that return, in turn, a tile clock at each frequency with pulses of a width."""
+
+    def __init__(self, runs):
+        self.runs = list(runs)
+        self.vdd = VDD
+        self.folder = Path(".")
+        self.titles = []
+        self.waves = {}
+
+    def say(self, text):
+        print(text)
+
+    def simulate_all(self, decks):
+        for title, deck in decks:
+            stop = float(re.search(r"^\.tran \S+ (\S+)", deck, re.M).group(1))
+            frequency, width = self.runs.pop(0)
+            time, clock = tile_wave(frequency, stop)
+            pulse_time, pulse, gate = pulses(width, VDD, -0.05, count=int(stop / PERIOD) + 2,
+                                             sample=5e-12)
+            self.titles.append((title, stop))
+            self.waves[f"{title}.txt"] = (time, {
+                "v(clki0)": clock,
+                "v(xtile0.xdiv.pulse)": np.interp(time, pulse_time, pulse),
+                "v(xtile0.xdiv.gate0)": np.interp(time, pulse_time, gate, right=VDD)})
+
+
+@pytest.fixture
+def lock_runs(monkeypatch):
+    def use(runs):
+        bench = LockBench(runs)
+        monkeypatch.setattr(blocks, "tile_lock_decks",
+                            lambda bench_, name, range_code, code, ratio, clocks, stop, probes=():
+                            [(f"{name}_0", f".tran 20p {stop:.9g}\n{' '.join(probes)}")])
+        monkeypatch.setattr(divider.measure, "read_wrdata",
+                            lambda path, names: bench.waves[Path(path).name])
+        return bench
+    return use
+
+
+def test_centre_lock_reads_the_pulse_of_a_run_that_locks(lock_runs):
+    goal = blocks.target("5_3")
+    bench = lock_runs([(goal, 200e-12)])
+    setting = blocks.TileSetting("5_3", 2, 120, 120, 3, False,
+                                 blocks.LockRange(574e6, 578e6, 1, 575e6), 1e6, 575e6)
+    run, (width, height, low) = divider.centre_lock(bench, setting)
+    assert run.locked
+    assert [title for title, _ in bench.titles] == ["centre_5_3_0"]
+    assert width == pytest.approx(200e-12, abs=6e-12)
+    assert height == pytest.approx(VDD)
+    assert low == pytest.approx(-0.05, abs=0.01)
+
+
+def test_centre_lock_that_has_not_settled_runs_twice_as_long(lock_runs):
+    goal = blocks.target("5_3")
+    bench = lock_runs([(goal + 1e6, 200e-12), (goal + 1e6, 300e-12)])
+    setting = blocks.TileSetting("5_3", 2, 120, 120, 3, False,
+                                 blocks.LockRange(574e6, 578e6, 1, 575e6), 1e6, 575e6)
+    run, (width, _, _) = divider.centre_lock(bench, setting)
+    assert not run.locked
+    (first, short), (second, long) = bench.titles
+    assert (first, second) == ("centre_5_3_0", "centre_5_3_long_0")
+    assert long - short == pytest.approx(blocks.LOCK_SETTLE)
+    assert width == pytest.approx(300e-12, abs=6e-12)
