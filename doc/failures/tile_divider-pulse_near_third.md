@@ -11,8 +11,11 @@ switch 0.56 to 0.75 V above its threshold (run w_slow_-40_1.71, 4/3 at range 3 c
 
 The delay inverters are now 0.25 µm long. The pulse then spans 142 ps at fast, 199 ps at
 typical, 236 ps at ss, 1.71 V, −40 °C and 273 ps at slow (0.136 to 0.262 of the period), and
-it still swings to within 0.12 V of the supply at ss, 1.71 V, −40 °C (runs pulse_fast,
-pulse_typical, pulse_slow_cold and pulse_slow, schematic). At ss, 1.71 V, −40 °C the locking
-ranges became 3.78, 4.28, 1.91 and 4.72 codes (run x_l025_slow_-40_1.71, schematic), so the
-narrower pulse costs the cold end nothing. Lengths of 0.24 and 0.22 µm gave 258 and 227 ps at
+its lowest peak at ss, 1.71 V, −40 °C is 1.59 V (runs pulse_fast, pulse_typical,
+pulse_slow_cold, pulse_slow and x_l025_slow_-40_1.71, schematic). At ss, 1.71 V, −40 °C the
+locking ranges became 3.78, 4.28, 1.91 and 4.72 codes (run x_l025_slow_-40_1.71, schematic),
+so the narrower pulse costs the cold end nothing. There the window of the centred 5/3 code
+spans −33° to +59° of the falling I crossing, and the switch is 0.32 V above its threshold for
+the pulse nearest the crossing, where both I outputs sit near 0.95 V and the body effect lifts
+the threshold to 0.69 V, and 0.71 V for the later pulse (run wC_slow_-40_1.71). Lengths of 0.24 and 0.22 µm gave 258 and 227 ps at
 slow but 135 and 117 ps at fast, further below a fifth, and were not kept.
