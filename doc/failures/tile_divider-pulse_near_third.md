@@ -14,7 +14,10 @@ typical, 236 ps at ss, 1.71 V, −40 °C and 273 ps at slow (0.136 to 0.262 of t
 its lowest peak at ss, 1.71 V, −40 °C is 1.59 V (runs pulse_fast, pulse_typical,
 pulse_slow_cold, pulse_slow and x_l025_slow_-40_1.71, schematic). At ss, 1.71 V, −40 °C the
 locking ranges became 3.78, 4.28, 1.91 and 4.72 codes (run x_l025_slow_-40_1.71, schematic),
-so the narrower pulse costs the cold end nothing. There the window of the centred 5/3 code
+so the narrower pulse costs the cold end nothing. At ss, 1.89 V, −40 °C the centred 3/2 code
+(range 2 code 155) did not lock with the longer pulse, its range read 3.98 MHz (run
+p_slow_-40_1.89), and with the shorter one it locks, with 4.50 MHz or 2.40 codes (run
+c_slow_-40_1.89). There the window of the centred 5/3 code
 spans −33° to +59° of the falling I crossing, and the switch is 0.32 V above its threshold for
 the pulse nearest the crossing, where both I outputs sit near 0.95 V and the body effect lifts
 the threshold to 0.69 V, and 0.71 V for the later pulse (run wC_slow_-40_1.71). Lengths of 0.24 and 0.22 µm gave 258 and 227 ps at
