@@ -245,26 +245,26 @@ xd15c cseg15 vss dac5 vdd tile_divider_switch
 xd15d cseg15 vss dac4 vdd tile_divider_switch
 
 * Scale the DAC by range
-* range[1:0] sets the sum diode to 152, 91, 63 or 42 fingers against 32 in each tail, so the ranges step by 1.44 to 1.67 in current and cover the tile reference's spread over process, passives and temperature. Scaling the whole DAC keeps the relative step the same in every range, and the ring capacitance stays fixed because a switched capacitor on the ring nodes stopped the ring.
+* range[1:0] sets the sum diode to 190, 123, 85 or 56 fingers against 32 in each tail, so the ranges step by 1.45 to 1.54 in current and cover the tile reference's spread over process, passives and temperature. Scaling the whole DAC keeps the relative step the same in every range, and the ring capacitance stays fixed because a switched capacitor on the ring nodes stopped the ring.
 xnand_r2 range0 range1 diode_a vdd vss tile_divider_nand2 ; on below range 3
 xinv_r1 range1 diode_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; on below range 2
 xnor_r0 range0 range1 diode_c vdd vss tile_divider_nor2 wp=1 wn=0.42 ; on in range 0 only
 
 * Form the sum diode
 * Its fingers are placed inside the tail array on a vss of their own that carries no other current, because 1 mV between the
-* diode's and the tails' sources moves the tail current by about 1%. The sum's noise reaches each ring tail at a gain of 0.76 or
+* diode's and the tails' sources moves the tail current by about 1%. The sum's noise reaches each ring tail at a gain of 0.57 or
 * less, and the diode's gate area sets that noise. An idle finger keeps its gate on the sum and only its drain is switched, so a
 * range change moves no gate charge onto the sum; its channel stays part of the sum's capacitance in every range.
-xn_sum sum sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.8 m=42 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 42 fingers as the tails' own, a gain of 0.76 into each ring tail in range 3, and the area that keeps the sum path's jitter near 5 ps at slow
-xn_sum_a sum_a sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.8 m=21 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 21 more below range 3
-xn_sw_a sum diode_a sum_a vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=7 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 230 uA
-xn_sum_b sum_b sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.8 m=28 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 28 more below range 2
-xn_sw_b sum diode_b sum_b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=7 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 210 uA
-xn_sum_c sum_c sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.8 m=61 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 61 more in range 0, which then reaches 480 MHz at ff, 1.89 V and 125 C with 24 codes and the mismatch shift to spare
-xn_sw_c sum diode_c sum_c vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=9 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 275 uA
+xn_sum sum sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.8 m=56 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the tails' own finger, a gain of 0.57 into each ring tail in range 3, and the area that keeps the sum path's jitter under 5 ps at slow
+xn_sum_a sum_a sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.8 m=29 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 29 more below range 3
+xn_sw_a sum diode_a sum_a vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=7 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at the top code at ss and -40 C
+xn_sum_b sum_b sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.8 m=38 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 38 more below range 2
+xn_sw_b sum diode_b sum_b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=7 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at the top code at ss and -40 C
+xn_sum_c sum_c sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.8 m=67 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 67 more in range 0, which then reaches 480 MHz at ff, 1.89 V and 125 C with 24 codes and the mismatch shift to spare
+xn_sw_c sum diode_c sum_c vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 20 mV at the top code at ss and -40 C, less than the old switches
 
 * Slow the sum
-* The larger diode alone would settle the sum in about 1.4 ns at slow in range 3, and a tail current that steps faster than the
+* The larger diode alone would settle the sum in about 2.0 ns at slow in range 3, and a tail current that steps faster than the
 * ring's swing can follow cut 486 to 542 ps pulses after a change into 4/3. The capacitor holds the ramp near its former 2.5 ns.
 xc_sum sum vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; about 1.9 pF beside the gates, a time constant near 2.5 ns at slow in range 3
 
