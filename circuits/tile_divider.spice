@@ -55,7 +55,7 @@ xc_qn qn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; matches xc_ip
 * The units' gate sits behind a 1 kHz filter, because the locked ring turns slow noise on its current into flat phase noise. The switch
 * across the resistor is closed from reset until calibration starts, so that the gate settles in about a microsecond.
 * The reference diode is placed inside the unit array on the units' own vdd.
-xp_ref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 m=19 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 19 units of about 1.84 uA take the 35 uA tile reference, seven times the old unit current at the same density
+xp_ref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=19 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 19 units of about 1.84 uA take the 35 uA tile reference, seven times the old unit current at the same density
 
 * Filter the units' gate
 * The 15 Mohm resistor is 20 straight segments of 100 um, drawn side by side under a vdd shield and joined by metal at alternate ends.
@@ -82,7 +82,7 @@ xr_ref20 ref19 ib_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
 xinv_settle settle settle_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
 xn_settle ib settle ib_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long enough to keep its charge on opening small
 xp_settle ib settle_b ib_f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matches xn_settle, so their charges cancel
-xp_base base ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 m=120 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; base of 120 units, so a range spans 3.1x in current and the step stays under 2 MHz at 576 MHz; w=7 carries seven times the old unit's current at its density, so that the sum diode can be seven times larger
+xp_base base ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=120 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; base of 120 units, so a range spans 3.1x in current and the step stays under 2 MHz at 576 MHz; seven times the old unit's W/L carries seven times its current at the same density, so that the sum diode can be seven times larger
 xq_base sum ib base vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 m=120 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; lvt cascode on the unfiltered gate leaves the units 0.4 V, so a range change does not move their drains; seven times the old width for the current
 
 * Steer the binary LSBs
@@ -91,19 +91,19 @@ xinv_bit0 dac0 bit0_b vdd vss tile_divider_inv wp=2 wn=1 ; drives up to 15 switc
 xinv_bit1 dac1 bit1_b vdd vss tile_divider_inv wp=2 wn=1 ; drives up to 15 switch gates within a nanosecond
 xinv_bit2 dac2 bit2_b vdd vss tile_divider_inv wp=2 wn=1 ; drives up to 15 switch gates within a nanosecond
 xinv_bit3 dac3 bit3_b vdd vss tile_divider_inv wp=2 wn=1 ; drives up to 15 switch gates within a nanosecond
-xp_cell0 cell0 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; one unit, 14 um2, more than the 8 um2 that keeps 15 units and a segment within a third of a unit at 3 sigma
+xp_cell0 cell0 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; one unit, 56 um2: with the old 8 um2 one of six mismatch samples at slow gained only 0.07 unit from code 15 to 16
 xq_cell0 cas0 ib cell0 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; cascode, as xq_base
 xsw0 cas0 sum bit0_b vdd tile_divider_switch
 xdump0 cas0 vss dac0 vdd tile_divider_switch
-xp_cell1 cell1 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; two units
+xp_cell1 cell1 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; two units
 xq_cell1 cas1 ib cell1 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 m=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; cascode, as xq_base
 xsw1 cas1 sum bit1_b vdd tile_divider_switch
 xdump1 cas1 vss dac1 vdd tile_divider_switch
-xp_cell2 cell2 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 m=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; four units
+xp_cell2 cell2 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; four units
 xq_cell2 cas2 ib cell2 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 m=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; cascode, as xq_base
 xsw2 cas2 sum bit2_b vdd tile_divider_switch
 xdump2 cas2 vss dac2 vdd tile_divider_switch
-xp_cell3 cell3 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 m=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; eight units
+xp_cell3 cell3 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=8 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; eight units
 xq_cell3 cas3 ib cell3 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 m=8 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; cascode, as xq_base
 xsw3 cas3 sum bit3_b vdd tile_divider_switch
 xdump3 cas3 vss dac3 vdd tile_divider_switch
@@ -115,7 +115,7 @@ xinv_bit4 dac4 bit4_b vdd vss tile_divider_inv wp=2 wn=1 ; drives up to 15 switc
 xinv_bit5 dac5 bit5_b vdd vss tile_divider_inv wp=2 wn=1 ; drives up to 15 switch gates within a nanosecond
 xinv_bit6 dac6 bit6_b vdd vss tile_divider_inv wp=2 wn=1 ; drives up to 15 switch gates within a nanosecond
 xinv_bit7 dac7 bit7_b vdd vss tile_divider_inv wp=2 wn=1 ; drives up to 15 switch gates within a nanosecond
-xp_seg1 seg1 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 16 units a segment
+xp_seg1 seg1 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 16 units a segment
 xq_seg1 cseg1 ib seg1 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; cascode, as xq_base
 xs1a cseg1 sum bit7_b vdd tile_divider_switch
 xs1b cseg1 sum bit6_b vdd tile_divider_switch
@@ -125,7 +125,7 @@ xd1a cseg1 d1a dac7 vdd tile_divider_switch
 xd1b d1a d1b dac6 vdd tile_divider_switch
 xd1c d1b d1c2 dac5 vdd tile_divider_switch
 xd1d d1c2 vss dac4 vdd tile_divider_switch
-xp_seg2 seg2 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 16 units a segment
+xp_seg2 seg2 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 16 units a segment
 xq_seg2 cseg2 ib seg2 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; cascode, as xq_base
 xs2a cseg2 sum bit7_b vdd tile_divider_switch
 xs2b cseg2 sum bit6_b vdd tile_divider_switch
@@ -133,7 +133,7 @@ xs2c cseg2 sum bit5_b vdd tile_divider_switch
 xd2a cseg2 d2a dac7 vdd tile_divider_switch
 xd2b d2a d2b dac6 vdd tile_divider_switch
 xd2c d2b vss dac5 vdd tile_divider_switch
-xp_seg3 seg3 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 16 units a segment
+xp_seg3 seg3 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 16 units a segment
 xq_seg3 cseg3 ib seg3 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; cascode, as xq_base
 xs3a cseg3 sum bit7_b vdd tile_divider_switch
 xs3b cseg3 sum bit6_b vdd tile_divider_switch
@@ -143,13 +143,13 @@ xd3a cseg3 d3a dac7 vdd tile_divider_switch
 xd3b d3a d3b dac6 vdd tile_divider_switch
 xd3c d3b vss dac5 vdd tile_divider_switch
 xd3d d3b vss dac4 vdd tile_divider_switch
-xp_seg4 seg4 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 16 units a segment
+xp_seg4 seg4 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 16 units a segment
 xq_seg4 cseg4 ib seg4 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; cascode, as xq_base
 xs4a cseg4 sum bit7_b vdd tile_divider_switch
 xs4b cseg4 sum bit6_b vdd tile_divider_switch
 xd4a cseg4 d4a dac7 vdd tile_divider_switch
 xd4b d4a vss dac6 vdd tile_divider_switch
-xp_seg5 seg5 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 16 units a segment
+xp_seg5 seg5 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 16 units a segment
 xq_seg5 cseg5 ib seg5 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; cascode, as xq_base
 xs5a cseg5 sum bit7_b vdd tile_divider_switch
 xs5b cseg5 s5a bit6_b vdd tile_divider_switch
@@ -159,7 +159,7 @@ xd5a cseg5 d5a dac7 vdd tile_divider_switch
 xd5b d5a vss dac6 vdd tile_divider_switch
 xd5c d5a d5b dac5 vdd tile_divider_switch
 xd5d d5b vss dac4 vdd tile_divider_switch
-xp_seg6 seg6 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 16 units a segment
+xp_seg6 seg6 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 16 units a segment
 xq_seg6 cseg6 ib seg6 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; cascode, as xq_base
 xs6a cseg6 sum bit7_b vdd tile_divider_switch
 xs6b cseg6 s6a bit6_b vdd tile_divider_switch
@@ -167,7 +167,7 @@ xs6c s6a sum bit5_b vdd tile_divider_switch
 xd6a cseg6 d6a dac7 vdd tile_divider_switch
 xd6b d6a vss dac6 vdd tile_divider_switch
 xd6c d6a vss dac5 vdd tile_divider_switch
-xp_seg7 seg7 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 16 units a segment
+xp_seg7 seg7 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 16 units a segment
 xq_seg7 cseg7 ib seg7 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; cascode, as xq_base
 xs7a cseg7 sum bit7_b vdd tile_divider_switch
 xs7b cseg7 s7a bit6_b vdd tile_divider_switch
@@ -177,11 +177,11 @@ xd7a cseg7 d7a dac7 vdd tile_divider_switch
 xd7b d7a vss dac6 vdd tile_divider_switch
 xd7c d7a vss dac5 vdd tile_divider_switch
 xd7d d7a vss dac4 vdd tile_divider_switch
-xp_seg8 seg8 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 16 units a segment
+xp_seg8 seg8 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 16 units a segment
 xq_seg8 cseg8 ib seg8 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; cascode, as xq_base
 xs8a cseg8 sum bit7_b vdd tile_divider_switch
 xd8a cseg8 vss dac7 vdd tile_divider_switch
-xp_seg9 seg9 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 16 units a segment
+xp_seg9 seg9 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 16 units a segment
 xq_seg9 cseg9 ib seg9 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; cascode, as xq_base
 xs9a cseg9 s9a bit7_b vdd tile_divider_switch
 xs9b s9a sum bit6_b vdd tile_divider_switch
@@ -191,7 +191,7 @@ xd9a cseg9 vss dac7 vdd tile_divider_switch
 xd9b cseg9 d9a dac6 vdd tile_divider_switch
 xd9c d9a d9b dac5 vdd tile_divider_switch
 xd9d d9b vss dac4 vdd tile_divider_switch
-xp_seg10 seg10 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 16 units a segment
+xp_seg10 seg10 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 16 units a segment
 xq_seg10 cseg10 ib seg10 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; cascode, as xq_base
 xs10a cseg10 s10a bit7_b vdd tile_divider_switch
 xs10b s10a sum bit6_b vdd tile_divider_switch
@@ -199,7 +199,7 @@ xs10c s10a sum bit5_b vdd tile_divider_switch
 xd10a cseg10 vss dac7 vdd tile_divider_switch
 xd10b cseg10 d10a dac6 vdd tile_divider_switch
 xd10c d10a vss dac5 vdd tile_divider_switch
-xp_seg11 seg11 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 16 units a segment
+xp_seg11 seg11 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 16 units a segment
 xq_seg11 cseg11 ib seg11 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; cascode, as xq_base
 xs11a cseg11 s11a bit7_b vdd tile_divider_switch
 xs11b s11a sum bit6_b vdd tile_divider_switch
@@ -209,13 +209,13 @@ xd11a cseg11 vss dac7 vdd tile_divider_switch
 xd11b cseg11 d11a dac6 vdd tile_divider_switch
 xd11c d11a vss dac5 vdd tile_divider_switch
 xd11d d11a vss dac4 vdd tile_divider_switch
-xp_seg12 seg12 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 16 units a segment
+xp_seg12 seg12 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 16 units a segment
 xq_seg12 cseg12 ib seg12 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; cascode, as xq_base
 xs12a cseg12 s12a bit7_b vdd tile_divider_switch
 xs12b s12a sum bit6_b vdd tile_divider_switch
 xd12a cseg12 vss dac7 vdd tile_divider_switch
 xd12b cseg12 vss dac6 vdd tile_divider_switch
-xp_seg13 seg13 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 16 units a segment
+xp_seg13 seg13 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 16 units a segment
 xq_seg13 cseg13 ib seg13 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; cascode, as xq_base
 xs13a cseg13 s13a bit7_b vdd tile_divider_switch
 xs13b s13a s13b bit6_b vdd tile_divider_switch
@@ -225,7 +225,7 @@ xd13a cseg13 vss dac7 vdd tile_divider_switch
 xd13b cseg13 vss dac6 vdd tile_divider_switch
 xd13c cseg13 d13a dac5 vdd tile_divider_switch
 xd13d d13a vss dac4 vdd tile_divider_switch
-xp_seg14 seg14 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 16 units a segment
+xp_seg14 seg14 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 16 units a segment
 xq_seg14 cseg14 ib seg14 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; cascode, as xq_base
 xs14a cseg14 s14a bit7_b vdd tile_divider_switch
 xs14b s14a s14b bit6_b vdd tile_divider_switch
@@ -233,7 +233,7 @@ xs14c s14b sum bit5_b vdd tile_divider_switch
 xd14a cseg14 vss dac7 vdd tile_divider_switch
 xd14b cseg14 vss dac6 vdd tile_divider_switch
 xd14c cseg14 vss dac5 vdd tile_divider_switch
-xp_seg15 seg15 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 16 units a segment
+xp_seg15 seg15 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 16 units a segment
 xq_seg15 cseg15 ib seg15 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; cascode, as xq_base
 xs15a cseg15 s15a bit7_b vdd tile_divider_switch
 xs15b s15a s15b bit6_b vdd tile_divider_switch
