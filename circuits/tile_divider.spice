@@ -52,33 +52,18 @@ xc_qp qp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; matches xc_ip
 xc_qn qn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; matches xc_ip
 
 * Mirror the ring current into the DAC
-* The units' gate sits behind a 1 kHz filter, because the locked ring turns slow noise on its current into flat phase noise. The switch
-* across the resistor is closed from reset until calibration starts, so that the gate settles in about a microsecond.
+* The units' gate sits behind a filter under 1 kHz, because the locked ring turns slow noise on its current into flat phase noise. The switch
+* across the resistor is closed from reset until calibration starts, so that the gate settles within about 35 us at slow.
 * The reference diode is placed inside the unit array on the units' own vdd.
 xp_ref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 m=19 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 19 units of about 1.84 uA take the 35 uA tile reference, seven times the old unit current at the same density
 
 * Filter the units' gate
-* The 15 Mohm resistor is 20 straight segments of 100 um, drawn side by side under a vdd shield and joined by metal at alternate ends.
-xr_ref1 ib ref1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; 20 segments of 100 um make the 2000 um, about 15 Mohm, that put the corner under 1 kHz
+* The resistor is three straight segments of 100 um, drawn side by side under a vdd shield and joined by metal at alternate ends.
+* It is a seventh of the former 15 Mohm because the units' gates are seven times larger: with 15 Mohm about 29 pA of gate leakage at
+* 125 C held the gate a whole code away from the settle switch's value.
+xr_ref1 ib ref1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; three segments of 100 um, about 2.5 Mohm on about 130 pF of unit gates, put the corner under 1 kHz
 xr_ref2 ref1 ref2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref3 ref2 ref3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref4 ref3 ref4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref5 ref4 ref5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref6 ref5 ref6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref7 ref6 ref7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref8 ref7 ref8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref9 ref8 ref9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref10 ref9 ref10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref11 ref10 ref11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref12 ref11 ref12 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref13 ref12 ref13 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref14 ref13 ref14 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref15 ref14 ref15 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref16 ref15 ref16 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref17 ref16 ref17 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref18 ref17 ref18 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref19 ref18 ref19 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref20 ref19 ib_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
+xr_ref3 ref2 ib_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
 xinv_settle settle settle_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
 xn_settle ib settle ib_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long enough to keep its charge on opening small
 xp_settle ib settle_b ib_f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matches xn_settle, so their charges cancel
@@ -436,21 +421,4 @@ cw_s7a s7a vss 1f ; wire load estimate
 cw_settle_b settle_b vss 1f ; wire load estimate
 cw_ref1 ref1 vss 1f ; wire load estimate, joint between segments
 cw_ref2 ref2 vss 1f ; wire load estimate
-cw_ref3 ref3 vss 1f ; wire load estimate
-cw_ref4 ref4 vss 1f ; wire load estimate
-cw_ref5 ref5 vss 1f ; wire load estimate
-cw_ref6 ref6 vss 1f ; wire load estimate
-cw_ref7 ref7 vss 1f ; wire load estimate
-cw_ref8 ref8 vss 1f ; wire load estimate
-cw_ref9 ref9 vss 1f ; wire load estimate
-cw_ref10 ref10 vss 1f ; wire load estimate
-cw_ref11 ref11 vss 1f ; wire load estimate
-cw_ref12 ref12 vss 1f ; wire load estimate
-cw_ref13 ref13 vss 1f ; wire load estimate
-cw_ref14 ref14 vss 1f ; wire load estimate
-cw_ref15 ref15 vss 1f ; wire load estimate
-cw_ref16 ref16 vss 1f ; wire load estimate
-cw_ref17 ref17 vss 1f ; wire load estimate
-cw_ref18 ref18 vss 1f ; wire load estimate
-cw_ref19 ref19 vss 1f ; wire load estimate
 .ends tile_divider

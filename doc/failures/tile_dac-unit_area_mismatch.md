@@ -14,6 +14,10 @@ the 2 µm unit matched worse in these samples than its 14 µm² of area suggeste
 
 **Fix.** The units are 14 µm by 4 µm (56 µm², the old W/L times seven at the old length). The same
 six seeds then step by 0.997 to 1.913 µA at the three boundaries, at least 0.68 of a unit (runs
-dacmm2_slow_s1 to dacmm2_slow_s6), and the DAC stays monotonic in every sample. The larger gate
-area puts about 130 pF on the filtered gate, so its corner falls near 100 Hz, and the settle switch
-still brings it up before calibration.
+dacmm2_slow_s1 to dacmm2_slow_s6), and the DAC stays monotonic in every sample.
+
+The larger gate area then leaked about 29 pA at slow through the 15 MΩ filter resistor, so the
+gate sat 1.09 codes from the value that the closed settle switch gives, and the divider bench's
+start from the gate at vdd never came within 0.25 code (runs div_slow and cold_slow, 200 µs). The
+resistor is now three segments of 100 µm, about 2.5 MΩ, which keeps the corner under 1 kHz on
+about 130 pF of gates, and the same start comes within 0.25 code after 34.6 µs (run cold2_slow).
