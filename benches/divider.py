@@ -312,7 +312,7 @@ def placed_duty(bench, ratio, curves):
     """Calibration of one ratio placed from one beat run, and its duty once captured. Where
     the placed code does not capture, the placement is measured again from the predicted centre
     with the full calibration rounds, and read again with the settled run to fall back on."""
-    tile = lean_calibrate(bench, ratio, curves, rounds=PLACEMENT_ROUNDS)
+    tile = blocks.calibrate_tile(bench, ratio, curves, rounds=PLACEMENT_ROUNDS)
     describe(bench, tile)
     if tile.cal_fail:
         return tile, None, None
@@ -321,7 +321,7 @@ def placed_duty(bench, ratio, curves):
         return tile, run, stop
     bench.say(f"  {ratio}: range {tile.range_code} code {tile.centre_code} has not captured "
               f"{CAPTURE_TAUS} tau after injection, placement measured again there")
-    again = lean_calibrate(bench, ratio, curves, code=tile.centre_code, label="again_")
+    again = blocks.calibrate_tile(bench, ratio, curves, code=tile.centre_code, label="again_")
     describe(bench, again)
     if again.cal_fail:
         return again, None, None
@@ -334,7 +334,8 @@ def placed_duty(bench, ratio, curves):
 
 
 def run_duty(bench, settled=False):
-    curves = short_curves(bench, "duty")
+    curves = blocks.TileCurves()
+    blocks.range_curves(bench, curves)
     lowest, highest, differences, failed = [], [], [], []
     for ratio in blocks.RATIOS:
         tile, run, stop = placed_duty(bench, ratio, curves)

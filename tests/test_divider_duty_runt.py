@@ -169,7 +169,7 @@ def test_duty_run_without_capture_runs_to_settle(tmp_path, decks, monkeypatch):
 def duty_sample(monkeypatch, runs, tiles=None):
     """Every ratio placed and read; a ratio not given locks at 50%."""
     tiles = tiles or {ratio: tile(ratio=ratio) for ratio in blocks.RATIOS}
-    monkeypatch.setattr(divider, "short_curves", lambda bench, name: None)
+    monkeypatch.setattr(blocks, "range_curves", lambda bench, curves: None)
     monkeypatch.setattr(divider, "placed_duty", lambda bench, ratio, curves: (
         tiles[ratio], runs.get(ratio, blocks.TileRun(True, [], None, 50.0, 50.0)), 1e-7))
 
@@ -236,7 +236,7 @@ def placement(monkeypatch, captured, centres):
         calls.append(("settled", setting.centre_code))
         return blocks.TileRun(True, [], None, 49.6, 50.4), 3e-7
 
-    monkeypatch.setattr(divider, "lean_calibrate", calibrate_tile)
+    monkeypatch.setattr(blocks, "calibrate_tile", calibrate_tile)
     monkeypatch.setattr(divider, "capture_run", capture_run)
     monkeypatch.setattr(divider, "duty_run", duty_run)
     monkeypatch.setattr(divider, "settled_run", settled_run)
