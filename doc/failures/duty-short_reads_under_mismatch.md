@@ -9,7 +9,8 @@ tile time fell only from 2056 to 2022 ns, because the short reads disagreed with
 the 4/3 free-running code read 120 from the short runs and 106 from the free-running runs, and
 the placement took six beat runs instead of eight with longer windows. A short run has no bench
 clock source, so its deck holds different devices, and the mismatch sample that ngspice draws for
-the tile then differs from the one in the beat and lock runs of the same seed.
+the tile most likely differs from the one in the beat and lock runs of the same seed (not yet
+confirmed by a run of one code in both kinds of deck).
 
 The duty bench keeps its own free-running runs. A short run that holds the clock source with its
 input tied low would hold the same devices, and would have to be checked against the beat run's
