@@ -10,7 +10,7 @@ model and the logic were reviewed by reading, by rerunning CI and by runs at two
 C12), and the plan's third edition and its amendments were reviewed before the work on the CPU
 budget and the range (T1 to T5, A1 to A5). The PLL across the range was reviewed by rerunning
 CI, by runs at six points of the range that no row named and by reading the tracking path
-against the circuits and the logic (P1 to P6). The table keeps each case, its severity, the fix, and the test or run that covers it. "Not built yet" means that the
+against the circuits and the logic (P1 to P6). The tile across the range was reviewed by rerunning CI, by runs at points of the range that no row named and by reading the tile's netlist before drawing (D1 to D11), and the plan's fifth edition and its section on the tile's tracking were reviewed by reading and hand calculation (E1 to E8, F1 to F8). The table keeps each case, its severity, the fix, and the test or run that covers it. "Not built yet" means that the
 covering part is still on the pending list (signoff/pending) and nothing checks the fix today.
 The logic bench runs the SystemVerilog logic on Icarus around the model at the slow corner's
 parameters (tb/, run logic_tb), so its cases check the logic's rules, not transistors.
@@ -543,6 +543,19 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
        whole range (119 to 194 in the range sweep) fall on codes 1 to 6.
      - The rows gain_code_spare (model bench, every corner) and range_gain_code (range bench,
        twelve points) hold cp_code between 1 and 6, and `make range` prints it at all 28 points.
+   * - D1
+     - The tile ring's frequency noise came from the DAC's sum: six fingers of sum diode drove
+       32-finger ring tails at a gain of 5.33 each, and the sum path gave 31.1 ps of the 720 MHz
+       jitter at slow against the ring's own devices' 11.6 ps (model estimate, run model_mirror).
+     - serious
+     - A sum-to-tail gain of 0.57 or less in every range (56 to 190 diode fingers of w=4 l=0.8
+       against 32 in each tail), DAC units of 56 µm² at seven times the old current on a 35 µA
+       reference, and the diode's and units' gate area raised with it.
+     - The model bench at slow prints the tile's noise at 1 MHz and its jitter split into the
+       ring's own devices, the tails' own devices and the sum path (model.jitter_tile_devices_ps,
+       jitter_tile_tails_ps and jitter_tile_sum_ps), and the row jitter_tile_sum holds the sum
+       path to 5 ps. It reads 6.12 ps (run model_slow2), still pending with its attempts
+       (signoff/pending, jitter_tile_sum); the whole tile ring fell from 33.4 to 12.6 ps.
    * - D2
      - The filtered DAC gate (ib_f) is about 15 MΩ on about 18 pF of unit gates, and one code at
        code 128 is about 0.4 mV there. 1 fF of coupling from a line that swings 1.8 V puts about a
@@ -596,6 +609,16 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
        history of earlier runs in the failure notes. `make check` prints each configuration's
        verdict again after the open items, so that its last line is signoff's own.
      - Reading the README beside the sign-off report; the last line of `make check`.
+   * - D8
+     - At ff, 1.89 V, 125 °C with low passives 480 MHz kept only 18.5 codes of span beyond its
+       worst mismatch shift, against 24, and the span rows ran at 1.71 V only.
+     - moderate
+     - Range 0 reaches lower on the new sum diode (190 fingers), and the span rows run at both
+       supplies at each temperature end.
+     - The span bench's rows span_spare_slow_cold and span_spare_slow_cold_1v89 (slow process,
+       −40 °C) and span_spare_fast_hot and span_spare_fast_hot_1v89 (fast process, 125 °C), with
+       their dead-end rows; at ff, 1.89 V, 125 °C with low passives the span is now 31.6 codes
+       (run span2_fast, schematic).
    * - D9
      - Nothing watches a tile once it runs, so a tile that drifts out of its locking range runs at
        its beat frequency with no status bit.
@@ -603,6 +626,29 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - A tile lock monitor in RUN, with tile_lost and a recalibration with auto_recal, built with
        the tile's tracking.
      - Not built yet (signoff/pending, tracking).
+   * - D10
+     - The tile did not lock at ss, 1.71 V, −40 °C: every locking range read under one code and
+       the pulse shaper's output peaked at 0.49 V.
+     - serious
+     - The benches' clock had come from one kit inv_4 with 4 µm of hvt pull-up, far weaker than
+       the CML-to-CMOS stage's 17 µm output inverter, and clk960 never reached the rail there
+       (doc/failures/bench-clock_drive_cold.md). The bench clock is now a taper of kit inverters
+       as strong as that stage. The pulse shaper's delay inverters went from 0.28 to 0.25 µm, so
+       the pulse spans about 142 to 273 ps, clear of a third of the period at slow
+       (doc/failures/tile_divider-pulse_near_third.md).
+     - The lock bench calibrates every ratio at both temperature ends and both supplies at every
+       corner, and its rows lock_range_across (at least 1.5 codes at every ratio) and
+       centre_locks_across (every centred code locks) hold all twelve points; it prints the
+       pulse's width and height and the switch gate's low level at each.
+   * - D11
+     - Away from 27 °C a calibrated tile holds lock over only about ±1 to ±3 °C, and the 10 °C
+       row was judged at the three corners only.
+     - serious
+     - Stated at every point where it was run; the fix is the tile's tracking.
+     - The lock bench prints the temperature each calibrated code holds toward the inside of the
+       range at all twelve points (datasheet, lock across the range), and the row
+       hold_temperature_fast_cold holds it at fast and −40 °C where it is met. Elsewhere it stands
+       in signoff/pending (hold_temperature, hold_across) until the tracking is built.
    * - E1
      - The split VCO tail's floor filter (time constant at least 16 µs) starts at its rail, so at
        BAND's last count the floor is still about 5% low, half a band step.
@@ -618,6 +664,19 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - A weaker step at about 0.6 to 0.7 of the unit, kept only where width and hold still meet
        their rows, with a written order of precedence.
      - Not built yet (signoff/pending, strength_rule).
+   * - E3
+     - A sum-to-tail gain of 1.5 alone would leave the sum path at about 10 ps.
+     - serious
+     - The sum path's own 5 ps line, met by gain and by the diode's and units' gate area.
+     - As D1: the row jitter_tile_sum (6.12 ps, pending).
+   * - E4
+     - The larger sum diode would settle the sum in about 0.75 ns where a 2.5 ns ramp keeps ratio
+       changes free of runts.
+     - serious
+     - A 1.9 pF MIM capacitor on the sum keeps its time constant at 2.38 to 2.67 ns at slow
+       (held DAC, schematic).
+     - The runt bench at slow (row no_runt) and the DAC-step rows at 20 ns and 50 µs on the
+       divider and lock benches.
    * - E5
      - A synchronous restart from rest cannot be phased by the injection, because at rest the
        comparators' offset holds the window shut.
