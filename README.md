@@ -24,14 +24,14 @@ the PLL, watches its lock, calibrates each tile ratio and answers the APB bus is
 
 | block | file | circuit |
 |---|---|---|
-| bias | circuits/bias.spice | beta multiplier on res_high_po with a start-up leg for the buffers; a Vgs-over-R ring current with its own start-up for the VCO floor, the pump and the filter taps; the tile DAC's reference from 78% ring current and 22% core current |
+| bias | circuits/bias.spice | beta multiplier on res_high_po with a start-up leg for the buffers; a Vgs-over-R ring current with its own start-up for the VCO floor, the pump and the filter taps; the tile DAC's 35 µA reference from 78% ring current and 22% core current |
 | PFD | circuits/pfd.spice | two resettable flip-flops, AND and reset delay, pfd_hold |
 | charge pump | circuits/charge_pump.spice | cascoded current steering, dummy branch held by an lvt follower, cp_code[2:0] in eight levels (59.5 to 131 µA at typical in ×1.12 steps) |
 | loop filter | circuits/loop_filter.spice | 8.8 kΩ res_high_po, 65 pF and 2.6 pF cap_mim_m3_1, preset taps at 0.47·vdd and ±I_g·R_g |
 | ring VCO | circuits/vco.spice | three differential stages, lvt pairs, symmetric loads, 32 bands of switched MIM, floor from the filtered ring current |
 | CML-to-CMOS | circuits/cml2cmos.spice | differential amplifier and inverters for the divider, the tile and 100 fF of route |
 | feedback divider | circuits/fb_divider.spice | TSPC ÷2, ÷2 and a self-correcting ÷5 |
-| tile divider | circuits/tile_divider.spice | two-stage ring, 2-bit range and segmented 8-bit DAC, pulse shaper, window from I and Q, NAND-gated PMOS switches, inj_str, inj_en |
+| tile divider | circuits/tile_divider.spice | two-stage ring, 2-bit range and segmented 8-bit DAC of cascoded, steered units, a sum diode of 56 to 190 fingers that feeds each ring tail at a gain of 0.57 or less, pulse shaper, window from I and Q, NAND-gated PMOS switches, inj_str, inj_en |
 | tile buffers | circuits/tile_buffer.spice | matched I and Q differential-to-CMOS channels biased from ib_tbuf, each with a duty loop and a glitch-free enable |
 | prescaler | circuits/prescaler.spice | three TSPC ÷2 stages, enabled during calibration |
 
@@ -132,6 +132,15 @@ figures. Benches share no results and read no other bench's log.
   gives the duty of every tile cycle read once the tile has captured the frequency. Where the
   code placed from one beat run has not captured, the range is measured again there and the
   code read again. A sample whose tile locks at no code it tries fails the bench.
+- The lock bench (lock) calibrates the tile at every ratio at one point of the range and runs
+  each centred code at the nominal clock. Its free-running curve comes from short reads of a
+  few codes, as the span bench reads them, and each ratio's locking range from one beat run
+  placed where the shifts measured before it would centre the range. It prints each ratio's
+  locking range in MHz and in codes, its centre's shift, whether the centred code locks, the
+  temperature that each code holds toward the inside of the range (from a short run 20 °C away,
+  both sides at an interior temperature), the pulse shaper's width and height and the switch
+  gate's low level, and the DAC's error through the twelve ratio changes at those codes. Its
+  rows hold both ends of the temperature range at both supplies at every corner, twelve points.
 - The runt bench (runt) calibrates the tile at slow at every ratio, then steps it through the
   twelve ratio changes at those centred codes through its real control inputs, and prints the
   narrowest pulse and the tile's frequency over the last 50 ns of each change. The changes run
@@ -153,7 +162,9 @@ must fail.
 
 The reference is a 200 ps-edge source through a kit inverter (sky130_fd_sc_hd__inv_2), clk960
 carries 100 fF of route to the tile, and the IP has its own supply, so the power figure is the IP's
-alone. In a lock run the tile's injection is enabled 10 ns after the start, once its ring runs,
+alone. Where a bench runs the tile without the PLL, clk960 comes from a 50 Ω source through a
+taper of kit inverters (inv_4, inv_16, then two inv_16 side by side), which rises in 79 to 89 ps
+into the route at ss, about as fast as the CML-to-CMOS stage's own output inverter. In a lock run the tile's injection is enabled 10 ns after the start, once its ring runs,
 as calibration enables it after its injection-off counts, and in a beat run once the ring's
 free-running cycles have been counted.
 
