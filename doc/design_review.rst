@@ -548,14 +548,15 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
        32-finger ring tails at a gain of 5.33 each, and the sum path gave 31.1 ps of the 720 MHz
        jitter at slow against the ring's own devices' 11.6 ps (model estimate, run model_mirror).
      - serious
-     - A sum-to-tail gain of 0.57 or less in every range (56 to 190 diode fingers of w=4 l=0.8
-       against 32 in each tail), DAC units of 56 µm² at seven times the old current on a 35 µA
-       reference, and the diode's and units' gate area raised with it.
+     - A sum-to-tail gain of at most 1.5 in every range with the DAC's reference raised to match.
+       A mirror of gain 0.57 (56 to 190 diode fingers of w=4 l=0.8, 56 µm² units at seven times
+       the current) brought the sum path to 6.12 ps (run model_slow2) but narrowed the locking
+       ranges by 25 to 50%, and the centred 4/3 code no longer locked at fast (run ci_sum), so it
+       was not kept (doc/failures/tile_divider-lock_range_long_tails.md).
      - The model bench at slow prints the tile's noise at 1 MHz and its jitter split into the
        ring's own devices, the tails' own devices and the sum path (model.jitter_tile_devices_ps,
        jitter_tile_tails_ps and jitter_tile_sum_ps), and the row jitter_tile_sum holds the sum
-       path to 5 ps. It reads 6.12 ps (run model_slow2), still pending with its attempts
-       (signoff/pending, jitter_tile_sum); the whole tile ring fell from 33.4 to 12.6 ps.
+       path to 5 ps. Not met (signoff/pending, jitter_tile_sum and sum_path).
    * - D2
      - The filtered DAC gate (ib_f) is about 15 MΩ on about 18 pF of unit gates, and one code at
        code 128 is about 0.4 mV there. 1 fF of coupling from a line that swings 1.8 V puts about a
@@ -613,12 +614,11 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - At ff, 1.89 V, 125 °C with low passives 480 MHz kept only 18.5 codes of span beyond its
        worst mismatch shift, against 24, and the span rows ran at 1.71 V only.
      - moderate
-     - Range 0 reaches lower on the new sum diode (190 fingers), and the span rows run at both
-       supplies at each temperature end.
+     - The span rows at both supplies at each temperature end, and range 0 reaching lower, which
+       the new sum diode was to give with the sum path.
      - The span bench's rows span_spare_slow_cold and span_spare_slow_cold_1v89 (slow process,
        −40 °C) and span_spare_fast_hot and span_spare_fast_hot_1v89 (fast process, 125 °C), with
-       their dead-end rows; at ff, 1.89 V, 125 °C with low passives the span is now 31.6 codes
-       (run span2_fast, schematic).
+       their dead-end rows. Range 0 is unchanged, because the sum path was not kept.
    * - D9
      - Nothing watches a tile once it runs, so a tile that drifts out of its locking range runs at
        its beat frequency with no status bit.
@@ -668,15 +668,16 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - A sum-to-tail gain of 1.5 alone would leave the sum path at about 10 ps.
      - serious
      - The sum path's own 5 ps line, met by gain and by the diode's and units' gate area.
-     - As D1: the row jitter_tile_sum (6.12 ps, pending).
+     - As D1: the row jitter_tile_sum, pending.
    * - E4
      - The larger sum diode would settle the sum in about 0.75 ns where a 2.5 ns ramp keeps ratio
        changes free of runts.
      - serious
-     - A 1.9 pF MIM capacitor on the sum keeps its time constant at 2.38 to 2.67 ns at slow
-       (held DAC, schematic).
-     - The runt bench at slow (row no_runt) and the DAC-step rows at 20 ns and 50 µs on the
-       divider and lock benches.
+     - A MIM capacitor on the sum. With the low-gain mirror that was tried, 1.9 pF held the sum's
+       time constant at 2.38 to 2.67 ns at slow and the runt bench gave 669.7 ps (run runt2_slow),
+       but that mirror was not kept.
+     - Not built yet (signoff/pending, sum_path); today's sum diode keeps its own 2.5 ns ramp,
+       and the runt bench at slow (row no_runt) covers it.
    * - E5
      - A synchronous restart from rest cannot be phased by the injection, because at rest the
        comparators' offset holds the window shut.

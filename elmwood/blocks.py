@@ -903,7 +903,7 @@ def adler_locks(curves, lock, code, goal):
 
 # Code 128 of each range at the slow corner less about 10%, which sizes the first run; a slower
 # ring is run again twice as long.
-RANGE_EXPECTED = (320e6, 425e6, 525e6, 635e6)
+RANGE_EXPECTED = (335e6, 405e6, 475e6, 600e6)
 
 
 def range_curves(bench, curves):

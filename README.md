@@ -24,14 +24,14 @@ the PLL, watches its lock, calibrates each tile ratio and answers the APB bus is
 
 | block | file | circuit |
 |---|---|---|
-| bias | circuits/bias.spice | beta multiplier on res_high_po with a start-up leg for the buffers; a Vgs-over-R ring current with its own start-up for the VCO floor, the pump and the filter taps; the tile DAC's 35 µA reference from 78% ring current and 22% core current |
+| bias | circuits/bias.spice | beta multiplier on res_high_po with a start-up leg for the buffers; a Vgs-over-R ring current with its own start-up for the VCO floor, the pump and the filter taps; the tile DAC's reference from 78% ring current and 22% core current |
 | PFD | circuits/pfd.spice | two resettable flip-flops, AND and reset delay, pfd_hold |
 | charge pump | circuits/charge_pump.spice | cascoded current steering, dummy branch held by an lvt follower, cp_code[2:0] in eight levels (59.5 to 131 µA at typical in ×1.12 steps) |
 | loop filter | circuits/loop_filter.spice | 8.8 kΩ res_high_po, 65 pF and 2.6 pF cap_mim_m3_1, preset taps at 0.47·vdd and ±I_g·R_g |
 | ring VCO | circuits/vco.spice | three differential stages, lvt pairs, symmetric loads, 32 bands of switched MIM, floor from the filtered ring current |
 | CML-to-CMOS | circuits/cml2cmos.spice | differential amplifier and inverters for the divider, the tile and 100 fF of route |
 | feedback divider | circuits/fb_divider.spice | TSPC ÷2, ÷2 and a self-correcting ÷5 |
-| tile divider | circuits/tile_divider.spice | two-stage ring, 2-bit range and segmented 8-bit DAC of cascoded, steered units, a sum diode of 56 to 190 fingers that feeds each ring tail at a gain of 0.57 or less, pulse shaper, window from I and Q, NAND-gated PMOS switches, inj_str, inj_en |
+| tile divider | circuits/tile_divider.spice | two-stage ring, 2-bit range and segmented 8-bit DAC of cascoded, steered units, pulse shaper, window from I and Q, NAND-gated PMOS switches, inj_str, inj_en |
 | tile buffers | circuits/tile_buffer.spice | matched I and Q differential-to-CMOS channels biased from ib_tbuf, each with a duty loop and a glitch-free enable |
 | prescaler | circuits/prescaler.spice | three TSPC ÷2 stages, enabled during calibration |
 

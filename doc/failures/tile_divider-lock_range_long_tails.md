@@ -20,3 +20,9 @@ larger capacitance, which no longer lets the tails' drains move their own gates.
 **Fix.** Open. The beat runs compared here carry a spread of about 1.5 MHz at one code between
 detunings, so each candidate needs the divider bench's own calibrated reading before a change is
 kept.
+
+**At fast.** In the sign-off run ci_sum (stopped after its divider bench at fast, schematic) the
+ranges at fast were 4.93 MHz at 4/3 and 4.55 MHz at 3/2, against 9.27 and 13.18 MHz on the
+previous tile, and the centred 4/3 code (range 1 code 115, 2.26 MHz a code) did not lock, which
+fails the specification's lock_range_4_3 row. The low-gain mirror was therefore taken out of the
+circuit, and the tile keeps its earlier sum diode until the narrowing is understood.
