@@ -684,16 +684,6 @@ def placed_tile(bench, ratio, curves, shift, window, code=None, rounds=1, label=
     return tile, code
 
 
-def lean_calibrate(bench, ratio, curves, rounds=blocks.CENTRE_ROUNDS, code=None, label=""):
-    """placed_tile from the shifts measured so far, which the new one joins."""
-    shift = curves.shift_guess()
-    tile, _ = placed_tile(bench, ratio, curves, shift,
-                          beat_window(shift if curves.shifts else 0.0), code, rounds, label)
-    if not tile.cal_fail:
-        curves.shifts.append(tile.shift_hz)
-    return tile
-
-
 def short_curves(bench, name):
     """Curves of every range from short free-running reads around each ratio's target."""
     readings, _, _ = span_read(bench, name, [blocks.target(ratio) for ratio in blocks.RATIOS],

@@ -280,17 +280,19 @@ def test_placement_measures_again_where_the_centre_moves(lock_tile):
     # SHIFT_GUESS of 9 MHz against a 2 MHz shift puts the first beat run about 4 codes low
     model, bench = lock_tile(WIDE, shift=2e6)
     curves = divider.short_curves(bench, "lock")
-    setting = divider.lean_calibrate(bench, "4_3", curves, rounds=3)
+    shift = curves.shift_guess()
+    setting, _ = divider.placed_tile(bench, "4_3", curves, shift, divider.beat_window(0.0),
+                                     rounds=3)
     codes = [code for _, code, _ in model.beats]
     assert len(codes) == 2 and codes[1] - codes[0] > blocks.CENTRE_TOLERANCE
     assert setting.centre_code == pytest.approx(codes[1], abs=blocks.CENTRE_TOLERANCE)
-    assert curves.shifts == [pytest.approx(2e6)]
+    assert setting.shift_hz == pytest.approx(2e6)
 
 
 def test_one_round_keeps_the_first_placement(lock_tile):
     model, bench = lock_tile(WIDE, shift=2e6)
     curves = divider.short_curves(bench, "lock")
-    divider.lean_calibrate(bench, "4_3", curves, rounds=1)
+    divider.placed_tile(bench, "4_3", curves, curves.shift_guess(), divider.beat_window(0.0))
     assert len(model.beats) == 1
 
 
