@@ -593,8 +593,10 @@ Tile divider
 
 The tile ring is tuned by a DAC whose reference takes 78% of the bias block's ring current and
 22% of its constant-gm core current: a 38-unit reference diode whose gate reaches the units
-through a 15 MΩ xhigh_po resistor and a MIM capacitor (480 to 750 Hz over the corners), with a
-switch across the resistor that the logic's settle output closes outside CAL and RUN. A 120-unit
+through 15 MΩ of xhigh_po, written as the 20 straight segments of 100 µm that the layout draws.
+The filter has no capacitor of its own. Its capacitance is the units' gates, about 18 pF, which
+puts its corner under 1 kHz. A switch across the resistor, which the logic's settle output closes
+outside CAL and RUN, settles the gate in about a microsecond. A 120-unit
 base, 4 binary LSBs and 15 thermometer segments of 16 units are cascoded (lvt, w=2 l=1, gate at
 ib) and steered into the sum or into vss, so a code change moves no unit drain. range[1:0]
 switches the sum diode between 20, 13, 9 and 6 fingers against 32 in each tail. The window is
@@ -674,6 +676,39 @@ On this circuit, schematic, the worst DAC error 20 ns after the twelve ratio cha
 0.009 code at 50 µs. The runt bench at slow gives a narrowest pulse of 669.9 ps against the 556 ps
 limit, with every change inside its target's locking range over its last 50 ns (run
 dac_runt_slow).
+
+Lock across the range
+~~~~~~~~~~~~~~~~~~~~~
+
+The lock bench (benches/divider.py lock) calibrates every ratio at one point of the range and
+runs each centred code at the nominal clock. Its rows hold both ends of the temperature range at
+both supplies at every corner. The table below is its output in the sign-off run ci_lock
+(schematic). The temperature held is the change toward the inside of the range after which a
+ratio's target leaves the locking range of its calibrated code, from a free-running run 20 °C
+away.
+
+.. include:: lock.rst
+
+Every ratio locks at every one of the twelve points, with its centred code inside its range.
+The pulse shaper's three delay inverters are 0.25 µm long, so the pulse spans about a seventh of
+the clk960 period at fast and −40 °C to about a quarter at slow, clear of a third, and its lowest
+peak stays above 1.5 V (doc/failures/tile_divider-pulse_near_third.md). At ss, 1.71 V, −40 °C
+the window of the centred 5/3 code spans −33° to +59° of the falling I crossing, and the switch
+is 0.32 V above its threshold for the pulse nearest the crossing (run wC_slow_-40_1.71).
+
+A calibrated tile holds its lock over temperature only at fast and −40 °C. Everywhere else the
+hold toward the inside of the range is under 10 °C, and down to about 1 °C at ss, −40 °C and
+at 125 °C at typical and fast, so a tile in RUN needs the tracking loop that the plan's later
+work adds (signoff/pending, hold_across and tracking). The DAC's error 20 ns after a ratio change
+is 0.362 code at ss, 1.71 V, −40 °C against 0.25 (signoff/pending, dac_error_20ns_across).
+
+With each process against the opposite resistors and capacitors, run outside CI (schematic,
+the same lock bench through the project's development header, runs q_slow_passives_low_-40, q_slow_passives_low_125, q_fast_passives_high_-40, q_fast_passives_high_125, q_typical_high and q_typical_low), every ratio locked at ss with low
+passives at both ends (at least 2.05 codes), at ff with high passives at −40 °C (3.81 codes) and
+at tt with high and with low passives at 27 °C (2.00 and 2.46 codes). At ff with high passives at
+125 °C the centred 5/3 code did not lock: its beat run read 571.92 to 578.58 MHz at range 1 code
+119, and the code's free-running frequency moves about 2.5 MHz/K there. These runs were made
+before the filter resistor was written as segments, on the same devices.
 
 Tile buffer
 -----------
