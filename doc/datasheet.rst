@@ -682,8 +682,10 @@ Lock across the range
 
 The lock bench (benches/divider.py lock) calibrates every ratio at one point of the range and
 runs each centred code at the nominal clock. Its rows hold both ends of the temperature range at
-both supplies at every corner. The table below is its output in the sign-off run ci_lock
-(schematic). The temperature held is the change toward the inside of the range after which a
+both supplies at every corner. The table below is its output at those twelve points
+(schematic, runs c_* through the sign-off configuration and x_l025_slow_-40_1.71 through the
+development header, on the tile's devices before its filter resistor was written as segments).
+The temperature held is the change toward the inside of the range after which a
 ratio's target leaves the locking range of its calibrated code, from a free-running run 20 °C
 away.
 

@@ -65,8 +65,8 @@ def main():
     try:
         found = read_runs(folder, corners)
         text = range_table.table(found, corners, rows, run, COLUMNS, BENCH,
-                                 "scripts/lock_table.py from the lock bench of the sign-off "
-                                 "run {run}")
+                                 "scripts/lock_table.py from the lock bench "
+                                 "runs {run}")
     except TableError as error:
         sys.exit(f"lock_table: {error}")
     Path(output).write_text(text)
