@@ -170,9 +170,11 @@ free-running cycles have been counted.
 
 ## Results
 
-The figures below come from the sign-off run ci_tile of `.ci/run` on a clean clone of this
-design (`signoff run signoff/elmwood.toml`, before the last commits, which change only this
-README, the datasheet, the design review, the pending list and the plots). "Schematic" means
+The table below comes from the sign-off run ci_tile of `.ci/run` on a clean clone of the
+previous design, before the bench clock that feeds the tile alone was made as strong as the
+CML-to-CMOS stage and before the pulse shaper's delay inverters went to 0.25 µm. Those two
+changes move every tile figure. No whole sign-off run of this design finished here, so the
+tile's figures on it are those of the bench runs in "Tile across the range" below. "Schematic" means
 transistor schematics with junction areas and estimated wire loads; no block is drawn yet. The
 model's jitter is an estimate from device noise and simulated sensitivities, and the transistor
 runs are noiseless, so their jitter is deterministic jitter only. The model bench measures the
@@ -286,6 +288,32 @@ the jitter row below.
 ![VCO bands](doc/plots/vco_tuning.png)
 
 ![phase noise by source](doc/plots/phase_noise.png)
+
+### Tile across the range
+
+These runs used this design's tile (schematic). The lock bench's figures at its twelve points are
+in the datasheet (section "Lock across the range", runs c_* and x_l025_slow_-40_1.71).
+
+| figure | limit | result | run |
+|---|---|---|---|
+| lock.lock_codes, worst ratio at the twelve points | at least 1.5 codes | 1.62 (3/2 at ss, 1.89 V, −40 °C) to 4.99; every ratio locks at every point | c_*, x_l025_slow_-40_1.71 |
+| lock.centre_locks at the twelve points | 1 | 1 at every point | c_*, x_l025_slow_-40_1.71 |
+| lock.dac_error_20ns_codes | at most 0.25 code | 0.362 at ss, 1.71 V, −40 °C (pending); 0.003 to 0.123 elsewhere | x_l025_slow_-40_1.71, c_* |
+| lock.dac_error_50us_codes | at most 0.25 code | 0.003 to 0.023 | c_*, x_l025_slow_-40_1.71 |
+| lock.hold_temp_c, inward | at least 10 °C at fast, −40 °C (own row) | 12.9 and 19.8 at fast, −40 °C; 0.9 to 7.7 at the other ten points (pending, hold_across) | c_*, x_l025_slow_-40_1.71 |
+| lock.pulse_width_ps | | 144 (fast, −40 °C, 1.89 V) to 278 (slow) | c_*, x_l025_slow_-40_1.71 |
+| span.spare_codes at 1.89 V | at least 24 codes | 68.4 at ss, −40 °C; 18.0 at ff, 125 °C (pending) | span_sc189, span_fh189 |
+| model.jitter_tile_sum_ps | at most 5 ps (slow, own row) | 31.1 (pending) | model_mirror, model estimate |
+| model.jitter_tile_devices_ps, jitter_tile_tails_ps | | 11.6, 3.8 | model_mirror, model estimate |
+| model.jitter_rms_ps | at most 12 ps (slow) | 46.1 (pending) | model_mirror, model estimate |
+
+The model's tile split comes from ngspice's per-device .noise contributions, grouped by device
+name: the tails' own devices from the supply current, and the DAC units and sum diode from the
+noise at the tails' mirror node times the tails' transconductance. The earlier figure of 39.5 ps
+took all the tail noise from the supply current and understated the sum path by 3.3 dB. A sum
+mirror of gain 0.57 that brought the sum path to 6.12 ps (run model_slow2) narrowed the locking
+ranges and lost the 4/3 lock at fast, so it is not in the circuit
+(doc/failures/tile_divider-lock_range_long_tails.md).
 
 ### Crossings
 
