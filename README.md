@@ -296,7 +296,7 @@ in the datasheet (section "Lock across the range", runs c_* and x_l025_slow_-40_
 
 | figure | limit | result | run |
 |---|---|---|---|
-| lock.lock_codes, worst ratio at the twelve points | at least 1.5 codes | 1.62 (3/2 at ss, 1.89 V, −40 °C) to 4.99; every ratio locks at every point | c_*, x_l025_slow_-40_1.71 |
+| lock.lock_codes, worst ratio at the twelve points | at least 1.5 codes | 1.62 (4/3 at ss, 1.89 V, −40 °C) to 4.99; every ratio locks at every point | c_*, x_l025_slow_-40_1.71 |
 | lock.centre_locks at the twelve points | 1 | 1 at every point | c_*, x_l025_slow_-40_1.71 |
 | lock.dac_error_20ns_codes | at most 0.25 code | 0.362 at ss, 1.71 V, −40 °C (pending); 0.003 to 0.123 elsewhere | x_l025_slow_-40_1.71, c_* |
 | lock.dac_error_50us_codes | at most 0.25 code | 0.003 to 0.023 | c_*, x_l025_slow_-40_1.71 |
