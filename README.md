@@ -291,7 +291,7 @@ the jitter row below.
 
 ### Tile across the range
 
-These runs used this design's tile (schematic). The lock bench's figures at its twelve points are
+These runs used this design's tile (schematic). The sign-off run ci_lock on this design was read from its logs before it had finished. The lock bench's figures at its twelve points are
 in the datasheet (section "Lock across the range", runs c_* and x_l025_slow_-40_1.71).
 
 | figure | limit | result | run |
@@ -303,9 +303,10 @@ in the datasheet (section "Lock across the range", runs c_* and x_l025_slow_-40_
 | lock.hold_temp_c, inward | at least 10 °C at fast, −40 °C (own row) | 12.9 and 19.8 at fast, −40 °C; 0.9 to 7.7 at the other ten points (pending, hold_across) | c_*, x_l025_slow_-40_1.71 |
 | lock.pulse_width_ps | | 144 (fast, −40 °C, 1.89 V) to 278 (slow) | c_*, x_l025_slow_-40_1.71 |
 | span.spare_codes at 1.89 V | at least 24 codes | 68.4 at ss, −40 °C; 18.0 at ff, 125 °C (pending) | span_sc189, span_fh189 |
-| model.jitter_tile_sum_ps | at most 5 ps (slow, own row) | 31.1 (pending) | model_mirror, model estimate |
-| model.jitter_tile_devices_ps, jitter_tile_tails_ps | | 11.6, 3.8 | model_mirror, model estimate |
-| model.jitter_rms_ps | at most 12 ps (slow) | 46.1 (pending) | model_mirror, model estimate |
+| model.jitter_tile_sum_ps | at most 5 ps (slow, own row) | 27.8 (pending) | sign-off run ci_lock, model estimate |
+| model.jitter_tile_devices_ps, jitter_tile_tails_ps | | 10.4, 3.4 | sign-off run ci_lock, model estimate |
+| model.jitter_rms_ps | at most 12 ps (slow) | 44.4 (pending; VCO 32.7) | sign-off run ci_lock, model estimate |
+| model.ratio_change_ns | at most 250 ns (slow) | 781.4 (pending) | sign-off run ci_lock, model |
 
 The model's tile split comes from ngspice's per-device .noise contributions, grouped by device
 name: the tails' own devices from the supply current, and the DAC units and sum diode from the
