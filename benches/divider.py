@@ -5,6 +5,7 @@ import argparse
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -750,6 +751,40 @@ def centre_lock(bench, tile):
                   f"settled at {blocks.LOCK_SETTLE * 1e9:.0f} ns, run again twice as long")
 
 
+def window_after_miss(tile, run):
+    """The calibration window without a centre code that did not lock, or None when nothing is
+    left or the run shows no frequency. The CAL's own lock test would have found that code
+    outside its range, on the side that the tile ran to, so the code and the codes beyond it
+    leave the window."""
+    if tile.cal_fail or run.locked or not run.windows or tile.codes_locking < 2:
+        return None
+    first = tile.centre_code - (tile.codes_locking - 1) // 2
+    last = first + tile.codes_locking - 1
+    if np.mean(run.windows) < blocks.target(tile.ratio):
+        first = tile.centre_code + 1
+    else:
+        last = tile.centre_code - 1
+    return (first, last) if first <= last else None
+
+
+def centre_again(bench, tile, run, curve):
+    """The setting and centre-lock run after a centre code that did not lock, from the window
+    without it; the first run and setting where no window is left."""
+    window = window_after_miss(tile, run)
+    if window is None:
+        return tile, None
+    first, last = window
+    code = (first + last) // 2
+    bench.say(f"  {tile.ratio}: range {tile.range_code} code {tile.centre_code} runs "
+              + ("below" if np.mean(run.windows) < blocks.target(tile.ratio) else "above")
+              + f" the goal and does not lock, so it leaves the window; codes {first} to "
+              f"{last} remain, centre code {code} run")
+    moved = curve(code) - curve(tile.centre_code)
+    tile = replace(tile, centre_code=code, codes_locking=last - first + 1,
+                   free_hz=tile.free_hz + moved)
+    return tile, centre_lock(bench, tile)
+
+
 def hold_sides(temp, ends=blocks.TEMPERATURES):
     """Offsets of the hold runs at a temperature: inward only at an end of the range."""
     low, high = ends
@@ -810,8 +845,18 @@ def run_lock(bench):
     with ThreadPoolExecutor(max_workers=spice.WORKERS) as pool:
         checks = dict(zip(tiles, pool.map(lambda tile: centre_lock(bench, tile),
                                           tiles.values())))
+    missed = [ratio for ratio, (run, _) in checks.items()
+              if window_after_miss(tiles[ratio], run) is not None]
+    with ThreadPoolExecutor(max_workers=spice.WORKERS) as pool:
+        again = dict(zip(missed, pool.map(
+            lambda ratio: centre_again(bench, tiles[ratio], checks[ratio][0],
+                                       curves[tiles[ratio].range_code]), missed)))
+    for ratio, (tile, check) in again.items():
+        tiles[ratio] = tile
+        checks[ratio] = check
     codes, locks, shapes = [], [], []
-    for ratio, (tile, beat_code) in placed.items():
+    for ratio, (_, beat_code) in placed.items():
+        tile = tiles[ratio]
         step = local_step(curves[tile.range_code], tile.centre_code)
         run, shape = checks[ratio]
         width = tile.lock.width / step

@@ -3,6 +3,7 @@
 import importlib.util
 import math
 import re
+from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -367,3 +368,75 @@ def test_centre_lock_that_has_not_settled_runs_twice_as_long(lock_runs):
     assert (first, second) == ("centre_5_3_0", "centre_5_3_long_0")
     assert long - short == pytest.approx(blocks.LOCK_SETTLE)
     assert width == pytest.approx(300e-12, abs=6e-12)
+
+
+# a centre code that the run shows outside its range
+
+def missing_centre(model, misses):
+    """centre_lock that misses at the codes of `misses`, running at the frequency given there."""
+    runs = []
+
+    def centre_lock(bench, tile):
+        runs.append((tile.ratio, tile.centre_code))
+        frequency = misses.get((tile.ratio, tile.centre_code))
+        if frequency is None:
+            return blocks.TileRun(True, [blocks.target(tile.ratio)] * 2, None), (2e-10, 1.8, 0.0)
+        return blocks.TileRun(False, [frequency] * 2, None), (2e-10, 1.8, 0.0)
+    return centre_lock, runs
+
+
+def test_a_centre_below_its_range_gives_way_to_the_code_above(lock_tile, monkeypatch, capsys):
+    model, bench = lock_tile(WIDE)
+    curves = divider.short_curves(bench, "lock")
+    placed = divider.placed_tiles(bench, curves)
+    tile = placed["5_3"][0]
+    assert tile.codes_locking >= 2
+    goal = blocks.target("5_3")
+    centre_lock, runs = missing_centre(model, {("5_3", tile.centre_code): goal - 1e6})
+    monkeypatch.setattr(divider, "centre_lock", centre_lock)
+    divider.run_lock(bench)
+    figures = printed(capsys.readouterr().out)
+    assert runs.count(("5_3", tile.centre_code)) == 1
+    first = tile.centre_code - (tile.codes_locking - 1) // 2
+    last = first + tile.codes_locking - 1
+    assert figures["centre_code_5_3"] == (tile.centre_code + 1 + last) // 2
+    assert figures["centre_locks_5_3"] == 1
+    assert figures["lock_codes_5_3"] > 0
+
+
+def test_a_centre_above_its_range_gives_way_to_the_codes_below(lock_tile, monkeypatch, capsys):
+    model, bench = lock_tile({**WIDE, "2": 12e6})
+    curves = divider.short_curves(bench, "lock")
+    tile = divider.placed_tiles(bench, curves)["2"][0]
+    assert tile.codes_locking >= 3
+    centre_lock, runs = missing_centre(model, {("2", tile.centre_code): blocks.target("2") + 1e6})
+    monkeypatch.setattr(divider, "centre_lock", centre_lock)
+    divider.run_lock(bench)
+    figures = printed(capsys.readouterr().out)
+    first = tile.centre_code - (tile.codes_locking - 1) // 2
+    assert figures["centre_code_2"] == (first + tile.centre_code - 1) // 2
+    assert figures["centre_code_2"] < tile.centre_code
+    assert figures["centre_locks_2"] == 1
+
+
+def test_window_after_miss_keeps_the_side_the_tile_needs():
+    lock = blocks.LockRange(574e6, 578e6, 1, 575e6)
+    goal = blocks.target("5_3")
+    tile = blocks.TileSetting("5_3", 2, 120, 120, 2, False, lock, 1e6, 575e6)
+    slow = blocks.TileRun(False, [goal - 2e6, goal - 1e6], None)
+    fast = blocks.TileRun(False, [goal + 2e6, goal + 1e6], None)
+    assert divider.window_after_miss(tile, slow) == (121, 121)
+    # a window of two codes with the tile above the goal leaves nothing below the centre
+    assert divider.window_after_miss(tile, fast) is None
+    wide = replace(tile, codes_locking=4)
+    assert divider.window_after_miss(wide, fast) == (119, 119)
+    assert divider.window_after_miss(wide, slow) == (121, 122)
+
+
+def test_window_after_miss_needs_a_failed_run_with_a_frequency():
+    lock = blocks.LockRange(574e6, 578e6, 1, 575e6)
+    tile = blocks.TileSetting("5_3", 2, 120, 120, 3, False, lock, 1e6, 575e6)
+    assert divider.window_after_miss(tile, blocks.TileRun(False, [], None)) is None
+    assert divider.window_after_miss(tile, blocks.TileRun(True, [576e6] * 2, None)) is None
+    failed = replace(tile, cal_fail=True)
+    assert divider.window_after_miss(failed, blocks.TileRun(False, [570e6] * 2, None)) is None
