@@ -682,7 +682,10 @@ Lock across the range
 
 The lock bench (benches/divider.py lock) calibrates every ratio at one point of the range and
 runs each centred code at the nominal clock. Its rows hold both ends of the temperature range at
-both supplies at every corner. The table below is its output at those twelve points
+both supplies at every corner, and the slow and fast corners' own points are held by the divider
+bench. A centred code that does not lock leaves the calibration window on the side that the tile
+ran to, as CAL's own lock test would find it, and the centre of the codes that remain is run
+(doc/failures/lock-centre_outside_window.md). The table below is its output at those twelve points
 (schematic, runs c_* through the sign-off configuration and x_l025_slow_-40_1.71 through the
 development header, on the tile's devices before its filter resistor was written as segments).
 The temperature held is the change toward the inside of the range after which a

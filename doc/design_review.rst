@@ -638,8 +638,9 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
        (doc/failures/tile_divider-pulse_near_third.md).
      - The lock bench calibrates every ratio at both temperature ends and both supplies at every
        corner, and its rows lock_range_across (at least 1.5 codes at every ratio) and
-       centre_locks_across (every centred code locks) hold all twelve points; it prints the
-       pulse's width and height and the switch gate's low level at each.
+       centre_locks_across (every centred code locks), split by corner, hold the ten points
+       besides the slow and fast corners' own, which the divider bench's lock_range rows hold;
+       it prints the pulse's width and height and the switch gate's low level at each.
    * - D11
      - Away from 27 °C a calibrated tile holds lock over only about ±1 to ±3 °C, and the 10 °C
        row was judged at the three corners only.

@@ -139,8 +139,12 @@ figures. Benches share no results and read no other bench's log.
   locking range in MHz and in codes, its centre's shift, whether the centred code locks, the
   temperature that each code holds toward the inside of the range (from a short run 20 °C away,
   both sides at an interior temperature), the pulse shaper's width and height and the switch
-  gate's low level, and the DAC's error through the twelve ratio changes at those codes. Its
-  rows hold both ends of the temperature range at both supplies at every corner, twelve points.
+  gate's low level, and the DAC's error through the twelve ratio changes at those codes. A
+  centred code that does not lock leaves the calibration window on the side the tile ran to, as
+  CAL's own lock test would have found it, and the centre of the codes left is run. Its rows
+  hold both ends of the temperature range at both supplies at every corner. The slow and fast
+  corners' own points are held by the divider bench's rows, so the lock bench runs at the other
+  ten.
 - The runt bench (runt) calibrates the tile at slow at every ratio, then steps it through the
   twelve ratio changes at those centred codes through its real control inputs, and prints the
   narrowest pulse and the tile's frequency over the last 50 ns of each change. The changes run
