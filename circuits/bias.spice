@@ -43,8 +43,8 @@ xn_cml ib_cml ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.5
 * 0.16 %/K, and a calibrated tile code on it lost lock 4 C away at typical. The ring's own drift
 * at a fixed current changes sign with that current, so no share holds every target, and 22%
 * balances 720 MHz at typical against 576 MHz at slow.
-xn_tile ib_tile rc vss vss sky130_fd_pr__nfet_01v8 w=37.44 l=4 ad=10.86 as=10.86 pd=75.46 ps=75.46 ; 78% of a copy of xn_ring_out
-xn_tile_core ib_tile ng vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=4 ad=0.51 as=0.51 pd=4.10 ps=4.10 ; 22% of a copy of xn_unit, rising about 0.3 %/K
+xn_tile ib_tile rc vss vss sky130_fd_pr__nfet_01v8 w=37.44 l=4 m=4 ad=10.86 as=10.86 pd=75.46 ps=75.46 ; 78% of four copies of xn_ring_out, so that the tile DAC's units carry four times the old current
+xn_tile_core ib_tile ng vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=4 m=4 ad=0.51 as=0.51 pd=4.10 ps=4.10 ; 22% of four copies of xn_unit, rising about 0.3 %/K
 xn_tbuf ib_tbuf ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn_unit
 
 * wire load estimates

@@ -38,7 +38,7 @@ xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4
 .ends tile_divider_nand3
 
 .subckt tile_divider_switch s d gate vdd
-xp d gate s vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; lvt, so that four in series leave the cascode 0.2 V at ss and -40 C
+xp d gate s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, and four times the old width for four times the unit current, so that four in series still leave the cascode 0.2 V at ss and -40 C
 .ends tile_divider_switch
 
 .subckt tile_divider clk960 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 range0 range1 inj_str0 inj_str1 inj_en settle ib ip in qp qn vdd vss
@@ -54,66 +54,68 @@ xc_qn qn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; matches xc_ip
 * Mirror the ring current into the DAC
 * The units' gate sits behind a 1 kHz filter, because the locked ring turns slow noise on its current into flat phase noise. The switch
 * across the resistor is closed from reset until calibration starts, so that the gate settles in about a microsecond.
-xp_ref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=38 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 38 units of about 0.26 uA take the 10 uA ring current
-* The 15 Mohm resistor is 20 straight segments of 100 um, drawn side by side under a vdd shield and joined by metal at alternate ends.
-xr_ref1 ib ref1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; 2000 um in all, about 15 Mohm, with the units' gates puts the corner under 1 kHz
-xr_ref2 ref1 ref2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref3 ref2 ref3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref4 ref3 ref4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref5 ref4 ref5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref6 ref5 ref6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref7 ref6 ref7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref8 ref7 ref8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref9 ref8 ref9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref10 ref9 ref10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref11 ref10 ref11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref12 ref11 ref12 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref13 ref12 ref13 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref14 ref13 ref14 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref15 ref14 ref15 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref16 ref15 ref16 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref17 ref16 ref17 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref18 ref17 ref18 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref19 ref18 ref19 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
-xr_ref20 ref19 ib_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=100 ; as xr_ref1
+xp_ref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=38 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 38 units of about 1.05 uA take the 40 uA tile reference, four times the old unit current at the same density
+* The resistor is 20 straight segments of 25 um, drawn side by side under a vdd shield and joined by metal at alternate ends.
+* It is a quarter of the former 15 Mohm because the units' gates are four times larger, so the corner and the offset that gate leakage
+* leaves across it stay as they were.
+xr_ref1 ib ref1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25 ; 500 um in all, about 3.7 Mohm, with the units' gates puts the corner under 1 kHz
+xr_ref2 ref1 ref2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25 ; as xr_ref1
+xr_ref3 ref2 ref3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25 ; as xr_ref1
+xr_ref4 ref3 ref4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25 ; as xr_ref1
+xr_ref5 ref4 ref5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25 ; as xr_ref1
+xr_ref6 ref5 ref6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25 ; as xr_ref1
+xr_ref7 ref6 ref7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25 ; as xr_ref1
+xr_ref8 ref7 ref8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25 ; as xr_ref1
+xr_ref9 ref8 ref9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25 ; as xr_ref1
+xr_ref10 ref9 ref10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25 ; as xr_ref1
+xr_ref11 ref10 ref11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25 ; as xr_ref1
+xr_ref12 ref11 ref12 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25 ; as xr_ref1
+xr_ref13 ref12 ref13 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25 ; as xr_ref1
+xr_ref14 ref13 ref14 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25 ; as xr_ref1
+xr_ref15 ref14 ref15 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25 ; as xr_ref1
+xr_ref16 ref15 ref16 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25 ; as xr_ref1
+xr_ref17 ref16 ref17 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25 ; as xr_ref1
+xr_ref18 ref17 ref18 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25 ; as xr_ref1
+xr_ref19 ref18 ref19 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25 ; as xr_ref1
+xr_ref20 ref19 ib_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=25 ; as xr_ref1
 xinv_settle settle settle_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
 xn_settle ib settle ib_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long enough to keep its charge on opening small
 xp_settle ib settle_b ib_f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matches xn_settle, so their charges cancel
-xp_base base ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=120 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; base of 120 units, so a range spans 3.1x in current and the step stays under 2 MHz at 576 MHz
-xq_base sum ib base vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=120 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt cascode on the unfiltered gate leaves the units 0.4 V, so a range change does not move their drains
+xp_base base ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=120 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; base of 120 units, so a range spans 3.1x in current and the step stays under 2 MHz at 576 MHz
+xq_base sum ib base vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=120 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt cascode on the unfiltered gate leaves the units 0.4 V, so a range change does not move their drains
 
 * Steer the binary LSBs
 * Every cell is cascoded and steers its current into the sum or into vss, so no code change moves a unit drain or kicks the filtered gate.
-xinv_bit0 dac0 bit0_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xinv_bit1 dac1 bit1_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xinv_bit2 dac2 bit2_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xinv_bit3 dac3 bit3_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xp_cell0 cell0 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit, 8 um2 so that 15 units and a segment differ by under a third of a unit at 3 sigma
-xq_cell0 cas0 ib cell0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xinv_bit0 dac0 bit0_b vdd vss tile_divider_inv wp=2 wn=1 ; drives up to 15 switch gates four times the old width within a nanosecond
+xinv_bit1 dac1 bit1_b vdd vss tile_divider_inv wp=2 wn=1 ; drives up to 15 switch gates four times the old width within a nanosecond
+xinv_bit2 dac2 bit2_b vdd vss tile_divider_inv wp=2 wn=1 ; drives up to 15 switch gates four times the old width within a nanosecond
+xinv_bit3 dac3 bit3_b vdd vss tile_divider_inv wp=2 wn=1 ; drives up to 15 switch gates four times the old width within a nanosecond
+xp_cell0 cell0 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one unit, 32 um2: on 8 um2 one of six mismatch samples at slow gained only 0.07 unit from code 15 to 16
+xq_cell0 cas0 ib cell0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, as xq_base
 xsw0 cas0 sum bit0_b vdd tile_divider_switch
 xdump0 cas0 vss dac0 vdd tile_divider_switch
-xp_cell1 cell1 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units
-xq_cell1 cas1 ib cell1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xp_cell1 cell1 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; two units
+xq_cell1 cas1 ib cell1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, as xq_base
 xsw1 cas1 sum bit1_b vdd tile_divider_switch
 xdump1 cas1 vss dac1 vdd tile_divider_switch
-xp_cell2 cell2 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four units
-xq_cell2 cas2 ib cell2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xp_cell2 cell2 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; four units
+xq_cell2 cas2 ib cell2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, as xq_base
 xsw2 cas2 sum bit2_b vdd tile_divider_switch
 xdump2 cas2 vss dac2 vdd tile_divider_switch
-xp_cell3 cell3 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; eight units
-xq_cell3 cas3 ib cell3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xp_cell3 cell3 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; eight units
+xq_cell3 cas3 ib cell3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, as xq_base
 xsw3 cas3 sum bit3_b vdd tile_divider_switch
 xdump3 cas3 vss dac3 vdd tile_divider_switch
 
 * Steer the thermometer segments
 * Segment k carries 16 units and goes to the sum when dac[7:4] is k or more. Its switches form the decode directly, and the dump
 * network is the dual of the sum network on the true bits.
-xinv_bit4 dac4 bit4_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xinv_bit5 dac5 bit5_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xinv_bit6 dac6 bit6_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xinv_bit7 dac7 bit7_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xp_seg1 seg1 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xq_seg1 cseg1 ib seg1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xinv_bit4 dac4 bit4_b vdd vss tile_divider_inv wp=2 wn=1 ; drives up to 15 switch gates four times the old width within a nanosecond
+xinv_bit5 dac5 bit5_b vdd vss tile_divider_inv wp=2 wn=1 ; drives up to 15 switch gates four times the old width within a nanosecond
+xinv_bit6 dac6 bit6_b vdd vss tile_divider_inv wp=2 wn=1 ; drives up to 15 switch gates four times the old width within a nanosecond
+xinv_bit7 dac7 bit7_b vdd vss tile_divider_inv wp=2 wn=1 ; drives up to 15 switch gates four times the old width within a nanosecond
+xp_seg1 seg1 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 units a segment
+xq_seg1 cseg1 ib seg1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, as xq_base
 xs1a cseg1 sum bit7_b vdd tile_divider_switch
 xs1b cseg1 sum bit6_b vdd tile_divider_switch
 xs1c cseg1 sum bit5_b vdd tile_divider_switch
@@ -122,16 +124,16 @@ xd1a cseg1 d1a dac7 vdd tile_divider_switch
 xd1b d1a d1b dac6 vdd tile_divider_switch
 xd1c d1b d1c2 dac5 vdd tile_divider_switch
 xd1d d1c2 vss dac4 vdd tile_divider_switch
-xp_seg2 seg2 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xq_seg2 cseg2 ib seg2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xp_seg2 seg2 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 units a segment
+xq_seg2 cseg2 ib seg2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, as xq_base
 xs2a cseg2 sum bit7_b vdd tile_divider_switch
 xs2b cseg2 sum bit6_b vdd tile_divider_switch
 xs2c cseg2 sum bit5_b vdd tile_divider_switch
 xd2a cseg2 d2a dac7 vdd tile_divider_switch
 xd2b d2a d2b dac6 vdd tile_divider_switch
 xd2c d2b vss dac5 vdd tile_divider_switch
-xp_seg3 seg3 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xq_seg3 cseg3 ib seg3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xp_seg3 seg3 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 units a segment
+xq_seg3 cseg3 ib seg3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, as xq_base
 xs3a cseg3 sum bit7_b vdd tile_divider_switch
 xs3b cseg3 sum bit6_b vdd tile_divider_switch
 xs3c cseg3 s3a bit5_b vdd tile_divider_switch
@@ -140,14 +142,14 @@ xd3a cseg3 d3a dac7 vdd tile_divider_switch
 xd3b d3a d3b dac6 vdd tile_divider_switch
 xd3c d3b vss dac5 vdd tile_divider_switch
 xd3d d3b vss dac4 vdd tile_divider_switch
-xp_seg4 seg4 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xq_seg4 cseg4 ib seg4 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xp_seg4 seg4 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 units a segment
+xq_seg4 cseg4 ib seg4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, as xq_base
 xs4a cseg4 sum bit7_b vdd tile_divider_switch
 xs4b cseg4 sum bit6_b vdd tile_divider_switch
 xd4a cseg4 d4a dac7 vdd tile_divider_switch
 xd4b d4a vss dac6 vdd tile_divider_switch
-xp_seg5 seg5 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xq_seg5 cseg5 ib seg5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xp_seg5 seg5 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 units a segment
+xq_seg5 cseg5 ib seg5 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, as xq_base
 xs5a cseg5 sum bit7_b vdd tile_divider_switch
 xs5b cseg5 s5a bit6_b vdd tile_divider_switch
 xs5c s5a sum bit5_b vdd tile_divider_switch
@@ -156,16 +158,16 @@ xd5a cseg5 d5a dac7 vdd tile_divider_switch
 xd5b d5a vss dac6 vdd tile_divider_switch
 xd5c d5a d5b dac5 vdd tile_divider_switch
 xd5d d5b vss dac4 vdd tile_divider_switch
-xp_seg6 seg6 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xq_seg6 cseg6 ib seg6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xp_seg6 seg6 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 units a segment
+xq_seg6 cseg6 ib seg6 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, as xq_base
 xs6a cseg6 sum bit7_b vdd tile_divider_switch
 xs6b cseg6 s6a bit6_b vdd tile_divider_switch
 xs6c s6a sum bit5_b vdd tile_divider_switch
 xd6a cseg6 d6a dac7 vdd tile_divider_switch
 xd6b d6a vss dac6 vdd tile_divider_switch
 xd6c d6a vss dac5 vdd tile_divider_switch
-xp_seg7 seg7 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xq_seg7 cseg7 ib seg7 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xp_seg7 seg7 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 units a segment
+xq_seg7 cseg7 ib seg7 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, as xq_base
 xs7a cseg7 sum bit7_b vdd tile_divider_switch
 xs7b cseg7 s7a bit6_b vdd tile_divider_switch
 xs7c s7a s7b bit5_b vdd tile_divider_switch
@@ -174,12 +176,12 @@ xd7a cseg7 d7a dac7 vdd tile_divider_switch
 xd7b d7a vss dac6 vdd tile_divider_switch
 xd7c d7a vss dac5 vdd tile_divider_switch
 xd7d d7a vss dac4 vdd tile_divider_switch
-xp_seg8 seg8 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xq_seg8 cseg8 ib seg8 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xp_seg8 seg8 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 units a segment
+xq_seg8 cseg8 ib seg8 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, as xq_base
 xs8a cseg8 sum bit7_b vdd tile_divider_switch
 xd8a cseg8 vss dac7 vdd tile_divider_switch
-xp_seg9 seg9 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xq_seg9 cseg9 ib seg9 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xp_seg9 seg9 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 units a segment
+xq_seg9 cseg9 ib seg9 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, as xq_base
 xs9a cseg9 s9a bit7_b vdd tile_divider_switch
 xs9b s9a sum bit6_b vdd tile_divider_switch
 xs9c s9a sum bit5_b vdd tile_divider_switch
@@ -188,16 +190,16 @@ xd9a cseg9 vss dac7 vdd tile_divider_switch
 xd9b cseg9 d9a dac6 vdd tile_divider_switch
 xd9c d9a d9b dac5 vdd tile_divider_switch
 xd9d d9b vss dac4 vdd tile_divider_switch
-xp_seg10 seg10 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xq_seg10 cseg10 ib seg10 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xp_seg10 seg10 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 units a segment
+xq_seg10 cseg10 ib seg10 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, as xq_base
 xs10a cseg10 s10a bit7_b vdd tile_divider_switch
 xs10b s10a sum bit6_b vdd tile_divider_switch
 xs10c s10a sum bit5_b vdd tile_divider_switch
 xd10a cseg10 vss dac7 vdd tile_divider_switch
 xd10b cseg10 d10a dac6 vdd tile_divider_switch
 xd10c d10a vss dac5 vdd tile_divider_switch
-xp_seg11 seg11 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xq_seg11 cseg11 ib seg11 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xp_seg11 seg11 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 units a segment
+xq_seg11 cseg11 ib seg11 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, as xq_base
 xs11a cseg11 s11a bit7_b vdd tile_divider_switch
 xs11b s11a sum bit6_b vdd tile_divider_switch
 xs11c s11a s11b bit5_b vdd tile_divider_switch
@@ -206,14 +208,14 @@ xd11a cseg11 vss dac7 vdd tile_divider_switch
 xd11b cseg11 d11a dac6 vdd tile_divider_switch
 xd11c d11a vss dac5 vdd tile_divider_switch
 xd11d d11a vss dac4 vdd tile_divider_switch
-xp_seg12 seg12 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xq_seg12 cseg12 ib seg12 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xp_seg12 seg12 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 units a segment
+xq_seg12 cseg12 ib seg12 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, as xq_base
 xs12a cseg12 s12a bit7_b vdd tile_divider_switch
 xs12b s12a sum bit6_b vdd tile_divider_switch
 xd12a cseg12 vss dac7 vdd tile_divider_switch
 xd12b cseg12 vss dac6 vdd tile_divider_switch
-xp_seg13 seg13 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xq_seg13 cseg13 ib seg13 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xp_seg13 seg13 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 units a segment
+xq_seg13 cseg13 ib seg13 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, as xq_base
 xs13a cseg13 s13a bit7_b vdd tile_divider_switch
 xs13b s13a s13b bit6_b vdd tile_divider_switch
 xs13c s13b sum bit5_b vdd tile_divider_switch
@@ -222,16 +224,16 @@ xd13a cseg13 vss dac7 vdd tile_divider_switch
 xd13b cseg13 vss dac6 vdd tile_divider_switch
 xd13c cseg13 d13a dac5 vdd tile_divider_switch
 xd13d d13a vss dac4 vdd tile_divider_switch
-xp_seg14 seg14 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xq_seg14 cseg14 ib seg14 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xp_seg14 seg14 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 units a segment
+xq_seg14 cseg14 ib seg14 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, as xq_base
 xs14a cseg14 s14a bit7_b vdd tile_divider_switch
 xs14b s14a s14b bit6_b vdd tile_divider_switch
 xs14c s14b sum bit5_b vdd tile_divider_switch
 xd14a cseg14 vss dac7 vdd tile_divider_switch
 xd14b cseg14 vss dac6 vdd tile_divider_switch
 xd14c cseg14 vss dac5 vdd tile_divider_switch
-xp_seg15 seg15 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units a segment
-xq_seg15 cseg15 ib seg15 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, as xq_base
+xp_seg15 seg15 ib_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 units a segment
+xq_seg15 cseg15 ib seg15 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, as xq_base
 xs15a cseg15 s15a bit7_b vdd tile_divider_switch
 xs15b s15a s15b bit6_b vdd tile_divider_switch
 xs15c s15b s15c2 bit5_b vdd tile_divider_switch
@@ -242,7 +244,7 @@ xd15c cseg15 vss dac5 vdd tile_divider_switch
 xd15d cseg15 vss dac4 vdd tile_divider_switch
 
 * Scale the DAC by range
-* range[1:0] sets the sum diode to 20, 13, 9 or 6 fingers against 32 in each tail, so the ranges step by 1.44 to 1.54 in current and cover the tile reference's spread over process, passives and temperature. Scaling the whole DAC keeps the relative step the same in every range, and the ring capacitance stays fixed because a switched capacitor on the ring nodes stopped the ring.
+* range[1:0] sets the sum diode to 80, 52, 36 or 24 fingers against 32 in each tail, so the ranges step by 1.44 to 1.54 in current and cover the tile reference's spread over process, passives and temperature. Scaling the whole DAC keeps the relative step the same in every range, and the ring capacitance stays fixed because a switched capacitor on the ring nodes stopped the ring.
 xnand_r2 range0 range1 diode_a vdd vss tile_divider_nand2 ; on below range 3
 xinv_r1 range1 diode_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; on below range 2
 xnor_r0 range0 range1 diode_c vdd vss tile_divider_nor2 wp=1 wn=0.42 ; on in range 0 only
@@ -250,27 +252,28 @@ xnor_r0 range0 range1 diode_c vdd vss tile_divider_nor2 wp=1 wn=0.42 ; on in ran
 * Switch each extra finger at its drain and its gate
 * An idle finger's gate is held at vss, because with its gate on the sum its channel put about 0.1 pF there in range 3 and slowed
 * that range's settling. The drain switches stay for their drop, without which the ranges moved by up to 0.44 code.
-xn_sum sum sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; six fingers always on
-xn_sum_a sum_a diode_gate_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three more below range 3
-xn_sw_a sum diode_a sum_a vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 50 uA
+* The diode's fingers are the tails' own and sit inside the tail array on a vss that carries no other current, because 1 mV
+* between the diode's and the tails' sources moves the tail current by about 1%.
+xn_sum sum sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 24 fingers always on, a gain of 1.33 into each ring tail in range 3, where six gave 5.33 and put the diode's flicker on the ring
+xn_sum_a sum_a diode_gate_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twelve more below range 3
+xn_sw_a sum diode_a sum_a vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 200 uA
 xinv_off_a diode_a diode_off_a vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xn_pass_a sum diode_a diode_gate_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, no DC current, so the gates sit at the sum
-xn_hold_a diode_gate_a diode_off_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the idle gates
-xn_sum_b sum_b diode_gate_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four more below range 2
-xn_sw_b sum diode_b sum_b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 50 uA
+xn_pass_a sum diode_a diode_gate_a vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; no DC current, four times the minimum for four times the gates it charges at a range change
+xn_hold_a diode_gate_a diode_off_a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; holds the idle gates, sized as xn_pass_a
+xn_sum_b sum_b diode_gate_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sixteen more below range 2
+xn_sw_b sum diode_b sum_b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 200 uA
 xinv_off_b diode_b diode_off_b vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xn_pass_b sum diode_b diode_gate_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xn_pass_a
-xn_hold_b diode_gate_b diode_off_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xn_hold_a
-xn_sum_c sum_c diode_gate_c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; seven more in range 0, the lowest range reaching 480 MHz at fast and 125 C
-xn_sw_c sum diode_c sum_c vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 50 uA
+xn_pass_b sum diode_b diode_gate_b vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; as xn_pass_a
+xn_hold_b diode_gate_b diode_off_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; as xn_hold_a
+xn_sum_c sum_c diode_gate_c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 28 more in range 0, the lowest range reaching 480 MHz at fast and 125 C
+xn_sw_c sum diode_c sum_c vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drop under 10 mV at 200 uA
 xinv_off_c diode_c diode_off_c vdd vss tile_divider_inv wp=0.5 wn=0.42 ; static, minimum
-xn_pass_c sum diode_c diode_gate_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xn_pass_a
-xn_hold_c diode_gate_c diode_off_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xn_hold_a
+xn_pass_c sum diode_c diode_gate_c vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; as xn_pass_a
+xn_hold_c diode_gate_c diode_off_c vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; as xn_hold_a
 
 * Mirror the DAC into the tails
-* The tails sit on the sum with no filter between. The sum diode alone ramps a change over about 2.5 ns at slow in range 3, which
-* the ring's swing follows. A 250 ohm (600 ohm at slow with high passives) and 0.2 pF filter there made that 4 ns and left a change
-* into range 3 about 1 code out 20 ns later.
+* The tails sit on the sum with no filter between. A 250 ohm (600 ohm at slow with high passives) and 0.2 pF filter there made a
+* change 4 ns long and left a change into range 3 about 1 code out 20 ns later.
 xn_tail_i tail_i sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 32 fingers keep Vdsat under the input pair at 600 uA, about 60 uA at range 0 code 0
 xn_tail_q tail_q sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xn_tail_i
 
@@ -315,14 +318,14 @@ xnand_gate2 pulse window en2 gate2 vdd vss tile_divider_nand3 ; pulls the gate t
 xp_inj2 ip gate2 in vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; two units for inj_str1
 
 * Add wire load estimates
-* 4 fF on the ring outputs that also run to the buffer, 5 fF on the mirror rails across the DAC, 10 fF on the sum that runs on to the tails, 1 to 3 fF on local nets
+* 4 fF on the ring outputs that also run to the buffer, 10 fF on the mirror rails across the DAC, 20 fF on the sum that runs on to the tails, 1 to 3 fF on local nets
 cw_ip ip vss 4f ; wire load estimate
 cw_in in vss 4f ; wire load estimate
 cw_qp qp vss 4f ; wire load estimate
 cw_qn qn vss 4f ; wire load estimate
-cw_ib ib vss 5f ; wire load estimate
-cw_ib_f ib_f vss 5f ; wire load estimate
-cw_sum sum vss 10f ; wire load estimate
+cw_ib ib vss 10f ; wire load estimate
+cw_ib_f ib_f vss 10f ; wire load estimate
+cw_sum sum vss 20f ; wire load estimate
 cw_window window vss 3f ; wire load estimate
 cw_pulse pulse vss 3f ; wire load estimate
 cw_tail_i tail_i vss 1f ; wire load estimate
@@ -441,4 +444,10 @@ cw_s5a s5a vss 1f ; wire load estimate
 cw_s6a s6a vss 1f ; wire load estimate
 cw_s7a s7a vss 1f ; wire load estimate
 cw_settle_b settle_b vss 1f ; wire load estimate
+
+* Slow the sum
+* The larger diode alone would settle the sum in under a nanosecond in range 3, where a ramp of about 2.5 ns keeps the ratio changes
+* free of runts, so a capacitor holds the ramp there. It is listed last, so that ngspice draws every other device's mismatch in the
+* same order with or without it.
+xc_sum sum vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; about 3.4 pF beside the tail gates, a ramp of about 2.3 ns at slow in range 3 from four times the old diode gm
 .ends tile_divider

@@ -55,7 +55,8 @@ Bias
 ----
 
 The bias block holds two references. A constant-gm core (a beta multiplier on res_high_po with a
-start-up leg) gives 10 µA outputs for the CML buffer, the tile and the tile buffers. Its current
+start-up leg) gives 10 µA outputs for the CML buffer and the tile buffers, and a share of the
+tile's 40 µA reference (Tile divider, below). Its current
 rises about 0.3 %/K, which held the rings' frequencies only at the three signed-off corners, where
 the rise cancels the devices' own change of speed (design review, C1).
 
@@ -591,15 +592,19 @@ cycles, shown from four starting states at every corner.
 Tile divider
 ------------
 
-The tile ring is tuned by a DAC whose reference takes 78% of the bias block's ring current and
-22% of its constant-gm core current: a 38-unit reference diode whose gate reaches the units
-through 15 MΩ of xhigh_po, written as the 20 straight segments of 100 µm that the layout draws.
-The filter has no capacitor of its own. Its capacitance is the units' gates, about 18 pF, which
-puts its corner under 1 kHz. A switch across the resistor, which the logic's settle output closes
+The tile ring is tuned by a DAC whose reference takes 78% of four copies of the bias block's ring
+current and 22% of four copies of its constant-gm core current, about 40 µA: a 38-unit reference
+diode whose gate reaches the units through about 3.7 MΩ of xhigh_po, written as the 20 straight
+segments of 25 µm that the layout draws. The filter has no capacitor of its own. Its capacitance
+is the units' gates, about 70 pF (375 units of 32 µm²), which puts its corner under 1 kHz. A switch across the resistor, which the logic's settle output closes
 outside CAL and RUN, settles the gate in about a microsecond. A 120-unit
-base, 4 binary LSBs and 15 thermometer segments of 16 units are cascoded (lvt, w=2 l=1, gate at
+base, 4 binary LSBs and 15 thermometer segments of 16 units are cascoded (lvt, w=8 l=1, gate at
 ib) and steered into the sum or into vss, so a code change moves no unit drain. range[1:0]
-switches the sum diode between 20, 13, 9 and 6 fingers against 32 in each tail. The window is
+switches the sum diode between 80, 52, 36 and 24 fingers against 32 in each tail, a gain of 0.40
+to 1.33 into each tail; the ranges keep the ratios of the earlier 20, 13, 9 and 6 fingers, which
+carried a quarter of the current at a gain of 1.6 to 5.33. The tail current follows the sum
+diode's relative noise, which falls with its gate area, so four times the diode area halves the
+sum path's share of the jitter (doc/failures/tile_divider-sum_path_noise.md). The window is
 the AND of comparator copies of I and Q. A short across I only advances this ring, so the
 locking range lies above the free-running frequency, and calibration centres each code in the
 range it measures (divider bench).
@@ -664,9 +669,11 @@ code 0 and range 3 code 255 start at every one of these points. Under mismatch a
 samples, 480 MHz falls at code 85.3 or higher of its range and range 0 code 0 starts in every
 sample (run span_low2).
 
-The tail gates sit on the sum diode itself, whose conductance against about 1.3 pF of tail,
-comparator and cascode drain capacitance ramps a code or range change over about 2.5 ns at slow
-in range 3. With a step in place of the ramp the ring ran near 900 MHz for 3 ns after every change
+The tail gates sit on the sum diode itself. Its 24 fingers in range 3 would settle the sum in
+under a nanosecond, so a 3.4 pF MIM on the sum, beside about 1.3 pF of tail, comparator and
+cascode drain capacitance, keeps a code or range change ramped: sized from the diode's
+transconductance, about four times that of the earlier six fingers, which ramped a change over
+about 2.5 ns at slow in range 3 alone, it gives about 2.3 ns there (estimate). With a step in place of the ramp the ring ran near 900 MHz for 3 ns after every change
 to 4/3 and cut a 486 ps pulse. Each switched sum finger keeps its drain switch, and a gate switch
 holds an idle finger's gate at vss, so that no idle channel loads the sum. A 250 Ω resistor and
 0.2 pF between the diode and the tail gates had slowed a change into range 3 to about 4 ns and

@@ -549,14 +549,18 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
        jitter at slow against the ring's own devices' 11.6 ps (model estimate, run model_mirror).
      - serious
      - A sum-to-tail gain of at most 1.5 in every range with the DAC's reference raised to match.
-       A mirror of gain 0.57 (56 to 190 diode fingers of w=4 l=0.8, 56 µm² units at seven times
-       the current) brought the sum path to 6.12 ps (run model_slow2) but narrowed the locking
-       ranges by 25 to 50%, and the centred 4/3 code no longer locked at fast (run ci_sum), so it
-       was not kept (doc/failures/tile_divider-lock_range_long_tails.md).
+       The circuit now has it: a 40 µA reference, 32 µm² units at four times the current, and 80,
+       52, 36 and 24 diode fingers against the unchanged 32-finger tails (gain 0.40 to 1.33), which
+       brought the sum path from 27.8 to 13.8 ps at slow (run sum4_model). The tails copy the
+       diode's relative noise whatever the gain, so only its gate area lowers it, and 5 ps needs
+       about 7.6 times this area again. A mirror of gain 0.57 on 0.8 µm fingers reached 6.12 ps
+       (run model_slow2) but narrowed the locking ranges by 25 to 50% and lost the centred 4/3
+       lock at fast (run ci_sum), so it was not kept
+       (doc/failures/tile_divider-sum_path_noise.md, tile_divider-lock_range_long_tails.md).
      - The model bench at slow prints the tile's noise at 1 MHz and its jitter split into the
        ring's own devices, the tails' own devices and the sum path (model.jitter_tile_devices_ps,
        jitter_tile_tails_ps and jitter_tile_sum_ps), and the row jitter_tile_sum holds the sum
-       path to 5 ps. Not met (signoff/pending, jitter_tile_sum and sum_path).
+       path to 5 ps. Not met (signoff/pending, jitter_tile_sum, with its three attempts).
    * - D2
      - The filtered DAC gate (ib_f) is about 15 MΩ on about 18 pF of unit gates, and one code at
        code 128 is about 0.4 mV there. 1 fF of coupling from a line that swings 1.8 V puts about a
@@ -669,16 +673,17 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - A sum-to-tail gain of 1.5 alone would leave the sum path at about 10 ps.
      - serious
      - The sum path's own 5 ps line, met by gain and by the diode's and units' gate area.
-     - As D1: the row jitter_tile_sum, pending.
+     - As D1: the row jitter_tile_sum, pending at 13.8 ps with gain 1.33 and four times the
+       diode's area.
    * - E4
      - The larger sum diode would settle the sum in about 0.75 ns where a 2.5 ns ramp keeps ratio
        changes free of runts.
      - serious
-     - A MIM capacitor on the sum. With the low-gain mirror that was tried, 1.9 pF held the sum's
-       time constant at 2.38 to 2.67 ns at slow and the runt bench gave 669.7 ps (run runt2_slow),
-       but that mirror was not kept.
-     - Not built yet (signoff/pending, sum_path); today's sum diode keeps its own 2.5 ns ramp,
-       and the runt bench at slow (row no_runt) covers it.
+     - A MIM capacitor on the sum: 3.4 pF beside the 24-finger diode of range 3, sized from its
+       transconductance for about 2.3 ns at slow (estimate). With the earlier low-gain mirror,
+       1.9 pF had held the sum's time constant at 2.38 to 2.67 ns at slow and the runt bench gave
+       669.7 ps (run runt2_slow).
+     - The runt bench at slow through the twelve ratio changes (row no_runt).
    * - E5
      - A synchronous restart from rest cannot be phased by the injection, because at rest the
        comparators' offset holds the window shut.

@@ -826,7 +826,9 @@ def lock_range(bench, name, range_code, code, ratio, free, detuning=DETUNING, at
     expected free-running frequency `free`. Outside its range an Adler oscillator's frequency
     swings between the range's two edges, so a window with more than one whole beat gives
     both. A run that stays locked, or slips less than BEAT_SLIPS cycles over the `window` read
-    after BEAT_SETTLE, is repeated with the detuning doubled.
+    after BEAT_SETTLE, is repeated with the detuning doubled. The duty loop's averages are held
+    at mid-supply in the operating point, as in the free-running deck, because left free they
+    came out non-physical at some codes and the buffer never switched.
     """
     numerator, denominator = RATIOS[ratio]
     step = 1 / (STEPS_PER_CYCLE * VCO_HZ)
@@ -844,6 +846,7 @@ def lock_range(bench, name, range_code, code, ratio, free, detuning=DETUNING, at
             "croute clk960 0 100f",
             tile_instance(0, range_code, code, "clk960", injection=True, enable_at=enable),
             tile_kick(),
+            f".ic {tile_averages('xtile0', bench.vdd)}",
             f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
             ".control",
             "set wr_singlescale",

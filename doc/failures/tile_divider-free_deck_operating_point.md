@@ -13,3 +13,8 @@ The buffer started from that state and never switched. The circuit was not at fa
 **Fix.** The free-running deck now holds the four duty-loop averages at mid-supply in the
 operating point, as the short runs from a kick already did. The same code then reads
 471.1 MHz at 105 °C, and the averages moved other readings by under 0.02%.
+
+**The beat deck.** The beat run that reads a locking range started from the same free operating
+point. It now holds the four averages at mid-supply too, so that every tile deck starts the
+buffer from one state; the runs of the sum path's change (runs sum4_lock and sum4_model) were
+made with it.
