@@ -4,7 +4,6 @@
 import argparse
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -700,9 +699,8 @@ def placed_tiles(bench, curves):
     if not first[0].cal_fail:
         curves.shifts.append(first[0].shift_hz)
     shift = curves.shift_guess()
-    with ThreadPoolExecutor(max_workers=spice.WORKERS) as pool:
-        others = list(pool.map(lambda ratio: placed_tile(bench, ratio, curves, shift,
-                                                         beat_window(shift)), ratios[1:]))
+    others = spice.free_map(lambda ratio: placed_tile(bench, ratio, curves, shift,
+                                                      beat_window(shift)), ratios[1:])
     return dict(zip(ratios, [first] + others))
 
 
@@ -842,15 +840,13 @@ def run_lock(bench):
     curves = short_curves(bench, "lock")
     placed = placed_tiles(bench, curves)
     tiles = {ratio: tile for ratio, (tile, _) in placed.items()}
-    with ThreadPoolExecutor(max_workers=spice.WORKERS) as pool:
-        checks = dict(zip(tiles, pool.map(lambda tile: centre_lock(bench, tile),
-                                          tiles.values())))
+    checks = dict(zip(tiles, spice.free_map(lambda tile: centre_lock(bench, tile),
+                                            tiles.values())))
     missed = [ratio for ratio, (run, _) in checks.items()
               if window_after_miss(tiles[ratio], run) is not None]
-    with ThreadPoolExecutor(max_workers=spice.WORKERS) as pool:
-        again = dict(zip(missed, pool.map(
-            lambda ratio: centre_again(bench, tiles[ratio], checks[ratio][0],
-                                       curves[tiles[ratio].range_code]), missed)))
+    again = dict(zip(missed, spice.free_map(
+        lambda ratio: centre_again(bench, tiles[ratio], checks[ratio][0],
+                                   curves[tiles[ratio].range_code]), missed)))
     for ratio, (tile, check) in again.items():
         tiles[ratio] = tile
         checks[ratio] = check

@@ -26,6 +26,25 @@ def core_free():
     return os.getloadavg()[0] + 1 <= (os.cpu_count() or 1)
 
 
+def free_map(function, items):
+    """`function` of each item, in the items' order, up to WORKERS calls at a time, starting
+    another beside a running one only on a free core (core_free). A failed call fails the
+    whole map."""
+    items = list(items)
+    results = [None] * len(items)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        running = {}
+        for index, item in enumerate(items):
+            while running and (len(running) >= WORKERS or not core_free()):
+                done, _ = wait(running, timeout=LOAD_POLL, return_when=FIRST_COMPLETED)
+                for future in done:
+                    results[running.pop(future)] = future.result()
+            running[pool.submit(function, item)] = index
+        for future in list(running):
+            results[running.pop(future)] = future.result()
+    return results
+
+
 # simulated transistor time, by what a deck holds
 ACCOUNTS = {
     "loop": "whole loop",
@@ -142,21 +161,9 @@ class Bench:
 
     def simulate_all(self, decks, may_fail=()):
         """Run small decks up to WORKERS at a time, starting another beside a running one only on
-        a free core. A bench of many oscillators in one deck is far slower, because every
-        oscillator's edges then limit the common time step."""
-        logs = [None] * len(decks)
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            running = {}
-            for index, (name, deck) in enumerate(decks):
-                while running and (len(running) >= WORKERS or not core_free()):
-                    done, _ = wait(running, timeout=LOAD_POLL, return_when=FIRST_COMPLETED)
-                    for future in done:
-                        logs[running.pop(future)] = future.result()
-                future = pool.submit(self.simulate, name, deck, may_fail=may_fail)
-                running[future] = index
-            for future in list(running):
-                logs[running.pop(future)] = future.result()
-        return logs
+        a free core (free_map). A bench of many oscillators in one deck is far slower, because
+        every oscillator's edges then limit the common time step."""
+        return free_map(lambda item: self.simulate(item[0], item[1], may_fail=may_fail), decks)
 
     @contextmanager
     def section(self, account):

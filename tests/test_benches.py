@@ -191,3 +191,54 @@ def test_a_failed_deck_fails_the_batch(monkeypatch):
     bench = object.__new__(spice.Bench)
     with pytest.raises(RuntimeError, match="deck1"):
         spice.Bench.simulate_all(bench, [(f"deck{index}", "") for index in range(3)])
+
+
+def map_overlap(monkeypatch, free, count=5):
+    """Largest number of free_map calls that ran at once, and the results in order."""
+    import threading
+    import time
+
+    state = {"now": 0, "most": 0}
+    lock = threading.Lock()
+
+    def call(item):
+        with lock:
+            state["now"] += 1
+            state["most"] = max(state["most"], state["now"])
+        # later items finish first, so that an order taken from completion would show
+        time.sleep(0.01 * (count - item))
+        with lock:
+            state["now"] -= 1
+        return item * item
+
+    monkeypatch.setattr(spice, "core_free", lambda: free)
+    monkeypatch.setattr(spice, "LOAD_POLL", 0.005)
+    results = spice.free_map(call, range(count))
+    return results, state["most"]
+
+
+def test_free_map_keeps_the_items_order(monkeypatch):
+    results, most = map_overlap(monkeypatch, True)
+    assert results == [0, 1, 4, 9, 16]
+    assert most == 2
+
+
+def test_free_map_runs_one_call_at_a_time_on_a_busy_machine(monkeypatch):
+    results, most = map_overlap(monkeypatch, False)
+    assert results == [0, 1, 4, 9, 16]
+    assert most == 1
+
+
+def test_free_map_fails_on_a_failed_call(monkeypatch):
+    def call(item):
+        if item == 2:
+            raise RuntimeError("call 2 failed")
+        return item
+
+    monkeypatch.setattr(spice, "core_free", lambda: True)
+    with pytest.raises(RuntimeError, match="call 2"):
+        spice.free_map(call, range(4))
+
+
+def test_free_map_of_nothing_is_empty():
+    assert spice.free_map(lambda item: item, []) == []
