@@ -616,8 +616,10 @@ threshold plus an overdrive, so low codes speed up when hot and high codes slow 
 coefficient of the reference holds every target, and 22% balances 720 MHz at typical against
 576 MHz at slow (doc/failures/tile_divider-temperature_hold.md).
 
-Divider bench on this circuit, schematic (runs dac_slow, dac_typ and dac_fast), each ratio at its
-calibrated code:
+Divider bench on the tile before the sum path's change, schematic (runs dac_slow, dac_typ and
+dac_fast), each ratio at its calibrated code. The change keeps every range's tail current, and
+its own figures at the three corners (run ci_sum4) are in the README's results; there the 5/3
+code at slow holds 4.82 °C and the DAC's worst error 20 ns after a change is 0.109 code:
 
 .. list-table::
    :header-rows: 1
@@ -678,7 +680,7 @@ to 4/3 and cut a 486 ps pulse. Each switched sum finger keeps its drain switch, 
 holds an idle finger's gate at vss, so that no idle channel loads the sum. A 250 Ω resistor and
 0.2 pF between the diode and the tail gates had slowed a change into range 3 to about 4 ns and
 left it 0.863 code out 20 ns later at slow (run div2_slow, doc/failures/tile_dac-range_step.md).
-On this circuit, schematic, the worst DAC error 20 ns after the twelve ratio changes is 0.123,
+Before the sum path's change, schematic, the worst DAC error 20 ns after the twelve ratio changes was 0.123,
 0.012 and 0.003 code at slow, typical and fast (runs dac_slow, dac_typ and dac_fast), and at most
 0.009 code at 50 µs. The runt bench at slow gives a narrowest pulse of 669.9 ps against the 556 ps
 limit, with every change inside its target's locking range over its last 50 ns (run
@@ -694,7 +696,12 @@ bench. A centred code that does not lock leaves the calibration window on the si
 ran to, as CAL's own lock test would find it, and the centre of the codes that remain is run
 (doc/failures/lock-centre_outside_window.md). The table below is its output at those twelve points
 (schematic, runs c_* through the sign-off configuration and x_l025_slow_-40_1.71 through the
-development header, on the tile's devices before its filter resistor was written as segments).
+development header, on the tile before the sum path's change and before its filter resistor was
+written as segments). On this tile the lock bench finished at seven of its ten points (run
+ci_sum4 and v/lock_f_125_189): every ratio locked with its centred code, at 1.56 codes or more,
+the DAC's error 20 ns after a change was at most 0.048 code, and the hold was 0.83 to 3.12 °C
+except 11.6 °C at ss, 125 °C, 1.89 V; the points at tt, −40 °C, 1.89 V and ff, 1.71 V were not
+run on it.
 The temperature held is the change toward the inside of the range after which a
 ratio's target leaves the locking range of its calibrated code, from a free-running run 20 °C
 away.
@@ -712,7 +719,8 @@ A calibrated tile holds its lock over temperature only at fast and −40 °C. Ev
 hold toward the inside of the range is under 10 °C, and down to about 1 °C at ss, −40 °C and
 at 125 °C at typical and fast, so a tile in RUN needs the tracking loop that the plan's later
 work adds (signoff/pending, hold_across and tracking). The DAC's error 20 ns after a ratio change
-is 0.362 code at ss, 1.71 V, −40 °C against 0.25 (signoff/pending, dac_error_20ns_across).
+was 0.362 code at ss, 1.71 V, −40 °C against 0.25 before the sum path's change, and is 0.0046
+code there on this tile (run ci_sum4).
 
 With each process against the opposite resistors and capacitors, run outside CI (schematic,
 the same lock bench through the project's development header, runs q_slow_passives_low_-40, q_slow_passives_low_125, q_fast_passives_high_-40, q_fast_passives_high_125, q_typical_high and q_typical_low), every ratio locked at ss with low

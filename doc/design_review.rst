@@ -551,7 +551,7 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - A sum-to-tail gain of at most 1.5 in every range with the DAC's reference raised to match.
        The circuit now has it: a 40 µA reference, 32 µm² units at four times the current, and 80,
        52, 36 and 24 diode fingers against the unchanged 32-finger tails (gain 0.40 to 1.33), which
-       brought the sum path from 27.8 to 13.8 ps at slow (run sum4_model). The tails copy the
+       brought the sum path from 27.8 to 13.6 ps at slow (run ci_sum4). The tails copy the
        diode's relative noise whatever the gain, so only its gate area lowers it, and 5 ps needs
        about 7.6 times this area again. A mirror of gain 0.57 on 0.8 µm fingers reached 6.12 ps
        (run model_slow2) but narrowed the locking ranges by 25 to 50% and lost the centred 4/3
@@ -651,7 +651,8 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - serious
      - Stated at every point where it was run; the fix is the tile's tracking.
      - The lock bench prints the temperature each calibrated code holds toward the inside of the
-       range at all twelve points (datasheet, lock across the range), and the row
+       range at its ten points, the divider bench at the corners' own two (datasheet, lock across
+       the range), and the row
        hold_temperature_fast_cold holds it at fast and −40 °C where it is met. Elsewhere it stands
        in signoff/pending (hold_temperature, hold_across) until the tracking is built.
    * - E1
@@ -673,7 +674,7 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - A sum-to-tail gain of 1.5 alone would leave the sum path at about 10 ps.
      - serious
      - The sum path's own 5 ps line, met by gain and by the diode's and units' gate area.
-     - As D1: the row jitter_tile_sum, pending at 13.8 ps with gain 1.33 and four times the
+     - As D1: the row jitter_tile_sum, pending at 13.6 ps with gain 1.33 and four times the
        diode's area.
    * - E4
      - The larger sum diode would settle the sum in about 0.75 ns where a 2.5 ns ramp keeps ratio

@@ -174,11 +174,13 @@ free-running cycles have been counted.
 
 ## Results
 
-The table below comes from the sign-off run ci_tile of `.ci/run` on a clean clone of the
-previous design, before the bench clock that feeds the tile alone was made as strong as the
-CML-to-CMOS stage and before the pulse shaper's delay inverters went to 0.25 µm. Those two
-changes move every tile figure. No whole sign-off run of this design finished here, so the
-tile's figures on it are those of the bench runs in "Tile across the range" below. "Schematic" means
+The table below comes from run ci_sum4: `.ci/run` on a clean clone of this design, with an
+empty HOME, on the 8 cores of this machine with nothing else running. That run did not finish
+in the time it was given (see "CPU time and run time"): the figures below are the bench runs it
+had finished, and its duty bench's samples 5 to 16 were stopped so that the lock bench could run
+sooner, so the duty row quotes its samples 1 to 4. The benches are deterministic, so a bench run
+at one corner gives the same figures in every run of the same netlist (the divider bench at slow
+gave the same figures in run v/div_slow and in ci_sum4). "Schematic" means
 transistor schematics with junction areas and estimated wire loads; no block is drawn yet. The
 model's jitter is an estimate from device noise and simulated sensitivities, and the transistor
 runs are noiseless, so their jitter is deterministic jitter only. The model bench measures the
@@ -188,19 +190,19 @@ table gives the worst of them.
 
 | figure | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
-| loop.lock_error_ps | at most 100 ps | 34.7 | 52.0 | 40.3 | transistor run in lock and settling run, schematic |
-| loop.lock_error_transistor_ps |  | 34.7 | 52.0 | 40.3 | transistor run, 20 cycles in lock, schematic |
+| loop.lock_error_ps | at most 100 ps | 33.4 | 52.0 | 48.9 | transistor run in lock and settling run, schematic |
+| loop.lock_error_transistor_ps |  | 33.4 | 52.0 | 48.9 | transistor run, 20 cycles in lock, schematic |
 | loop.lock_error_settling_ps |  | 32.9 | 33.6 | 32.2 | settling run, last 20 cycles, behavioural oscillator |
-| loop.settling_static_ps, loop.static_offset_ps |  | 32.7, 33.9 | 33.1, 49.2 | 32.2, 38.1 | reference placed at the first, whole loop settles to the second, schematic |
-| loop.tile_settle_move_ps | at most 5 ps (bench rule) | 0.64 | 0.73 | 0.91 | transistor run, two cycles before the window, schematic |
+| loop.settling_static_ps, loop.static_offset_ps |  | 32.7, 33.1 | 33.1, 49.2 | 32.2, 47.6 | reference placed at the first, whole loop settles to the second, schematic |
+| loop.tile_settle_move_ps | at most 5 ps (bench rule) | 0.50 | 1.18 | 0.21 | transistor run, two cycles before the window, schematic |
 | loop.tile_cycles_window |  | 240 | 240 | 240 | transistor run, tile cycles against clk960 in the window |
 | loop.tile_slips | 0 cycles | 0 | 0 | 0 | transistor run, schematic |
-| loop.tile_walk_ps | at most 20 ps (own row) | 0.92 | 1.61 | 0.62 | transistor run, schematic |
-| loop.dj_pp_ps | at most 30 ps (slow) | 13.2 | 15.7 | 42.5 | transistor run, noiseless, schematic |
-| loop.power_mw | at most 18 mW (typical) | 6.90 | 5.77 | 8.22 | transistor run, schematic |
+| loop.tile_walk_ps | at most 20 ps (own row) | 0.99 | 3.29 | 2.47 | transistor run, schematic |
+| loop.dj_pp_ps | at most 30 ps (slow) | 15.1 | 15.7 | 28.3 | transistor run, noiseless, schematic |
+| loop.power_mw | at most 18 mW (typical) | 7.42 | 6.20 | 8.88 | transistor run, schematic |
 | loop.model_error_pct | at most 20% | 7.41 | 9.09 | 6.25 | model against both runs |
 | loop.tile_slips_after_step |  | 0 | 0 | 0 | transistor run, schematic |
-| loop.switch_overdrive_v |  | 0.900 | 0.896 | 1.02 | tile alone, schematic |
+| loop.switch_overdrive_v |  | 0.903 | 0.881 | 1.01 | tile alone, schematic |
 | gain.phase_margin_deg, gain.bandwidth_mhz | own rows, as the model's | 62.0, 1.51 | 61.1, 1.47 | 61.4, 1.35 | model, gain bench |
 | model.phase_margin_deg | at least 55° | 62.0 | 61.1 | 61.4 | model |
 | model.bandwidth_mhz | 1 to 2 MHz | 1.51 | 1.47 | 1.35 | model |
@@ -218,42 +220,43 @@ table gives the worst of them.
 | range.cp_code | 1 to 6 (own row) | 1 to 3 | 2 to 3 | 1 to 2 | the same |
 | range.phase_margin_deg, range.bandwidth_mhz | own rows | 62.1, 1.36 to 1.47 | 61.0, 1.38 to 1.48 | 61.4, 1.35 to 1.48 | the same, model |
 | range.phase_margin_temp_deg, range.bandwidth_temp_min_mhz to _max_mhz | own rows | 61.3, 1.28 to 1.61 | 59.8, 1.20 to 1.62 | 61.5, 1.33 to 1.45 | the same, model at the other temperature end |
-| model.ratio_change_ns | at most 250 ns (slow) |  | 1047 |  | model, Adler parameters from tile transients and the DAC's measured settling |
-| model.jitter_rms_ps | at most 12 ps (slow) |  | 39.5 |  | model, estimate from device noise and simulated sensitivities |
+| model.ratio_change_ns | at most 250 ns (slow) |  | 890 |  | model, Adler parameters from tile transients and the DAC's measured settling |
+| model.jitter_rms_ps | at most 12 ps (slow) |  | 37.2 |  | model, estimate from device noise and simulated sensitivities |
 | divider.free_min_mhz | at most 480 MHz | 201 | 183 | 224 | tile alone, schematic |
-| divider.free_max_mhz | at least 720 MHz | 1096 | 854 | 1404 | tile alone, schematic |
-| divider.lock_codes_4_3 (MHz, shift) | at least 1.5 codes | 3.00 (5.29, 2.28) | 3.46 (5.69, 3.82) | 4.16 (9.49, 3.95) | tile alone, schematic |
-| divider.lock_codes_3_2 (MHz, shift) | at least 1.5 codes | 2.35 (4.53, 2.00) | 4.18 (8.09, 3.52) | 6.26 (13.6, 5.67) | tile alone, schematic |
-| divider.lock_codes_5_3 (MHz, shift) | at least 1.5 codes; shift ±4 MHz | 4.04 (5.77, 2.48) | 2.53 (3.60, 2.26) | 4.95 (11.1, 5.10) | tile alone, schematic |
-| divider.lock_codes_2 (MHz, shift) | at least 1.5 codes | 11.9 (18.8, 8.37) | 5.77 (6.69, 3.18) | 27.6 (38.6, 17.7) | tile alone, schematic |
-| divider.tie_pp_ps_5_3 |  | 9.10 | 8.68 | 28.6 | tile alone at its 5/3 centre, noiseless, schematic |
-| divider.hold_temp_c | at least 10 °C | 13.2 | 6.20 | 19.7 | tile alone, each calibrated code 20 °C either side, schematic |
-| divider.dac_error_20ns_codes, _50us_codes | at most 0.25 code | 0.012, 0.009 | 0.123, 0.005 | 0.003, 0.003 | held DAC through the twelve ratio changes, schematic |
-| span.spare_codes | at least 24 codes | 45.9 | 53.6, 55.8 at −40 °C | 58.0, 24.4 at 125 °C and 1.71 V | span bench, every end code starting, schematic |
-| span_low.code_2 | at least 24 codes (fast, 16 samples) |  |  | 82.4 | span bench under mismatch, schematic |
-| duty.duty_min_pct, duty.duty_max_pct | 47 to 53% (slow, 16 samples) |  | 48.70 to 51.12, every ratio locking in every sample |  | tile alone at each sample's centred codes, schematic |
-| runt.min_pulse_ps | at least 556 ps (slow) |  | 671.4, every change inside its range over its last 50 ns |  | tile alone through the twelve changes, schematic |
+| divider.free_max_mhz | at least 720 MHz | 1096 | 853 | 1404 | tile alone, schematic |
+| divider.lock_codes_4_3 (MHz, shift) | at least 1.5 codes | 3.13 (5.62, 2.50) | 3.70 (6.14, 3.72) | 3.37 (8.60, 4.13) | tile alone, schematic |
+| divider.lock_codes_3_2 (MHz, shift) | at least 1.5 codes | 2.18 (4.19, 1.97) | 4.25 (8.11, 3.62) | 6.29 (12.0, 5.57) | tile alone, schematic |
+| divider.lock_codes_5_3 (MHz, shift) | at least 1.5 codes; shift ±4 MHz | 3.43 (4.92, 2.27) | 2.55 (3.58, 2.20) | 5.15 (10.1, 4.90) | tile alone, schematic |
+| divider.lock_codes_2 (MHz, shift) | at least 1.5 codes | 10.6 (16.4, 7.20) | 5.95 (6.87, 2.89) | 22.2 (29.8, 13.7) | tile alone, schematic |
+| divider.tie_pp_ps_5_3 |  | 10.8 | 9.87 | 23.0 | tile alone at its 5/3 centre, noiseless, schematic |
+| divider.hold_temp_c | at least 10 °C | 15.0 | 4.82 | 14.1 | tile alone, each calibrated code 20 °C either side, schematic |
+| divider.dac_error_20ns_codes, _50us_codes | at most 0.25 code | 0.011, 0.009 | 0.109, 0.005 | 0.004, 0.004 | held DAC through the twelve ratio changes, schematic |
+| span.spare_codes | at least 24 codes | 45.6 | 53.3, 53.8 at −40 °C | 57.8, 24.6 at 125 °C and 1.71 V | span bench, every end code starting, schematic |
+| span_low.code_2 | at least 24 codes (fast, 16 samples) |  |  | 85.9 | span bench under mismatch, schematic |
+| duty.duty_min_pct, duty.duty_max_pct | 47 to 53% (slow, 16 samples) |  | 48.78 to 50.88 in samples 1 to 4, every ratio locking (samples 5 to 16 stopped; 48.70 to 51.12 in all 16 in ci_tile) |  | tile alone at each sample's centred codes, schematic |
+| runt.min_pulse_ps | at least 556 ps (slow) |  | 668.0 (run v/runt_slow, the same netlist) |  | tile alone through the twelve changes, schematic |
 | logic.failures | 0 cases | 0 |  |  | logic bench on Icarus around the model, slow corner's parameters |
-| logic.cases | at least 6 cases | 16 |  |  | logic bench |
+| logic.cases | at least 6 cases | 18 |  |  | logic bench |
 | logic.reset_unknown_outputs | 0 outputs | 0 |  |  | reset test on Icarus |
 
-Met at every corner: loop_lock, tile_lock, power, model_agreement, phase_margin, loop_bandwidth,
-dac_span_low and dac_span_high, the four lock_range rows, dac_error_20ns and dac_error_50us, the
-span rows at the corners and at both crossings, and the own rows tile_walk, vco_band,
-vctrl_after_band, vctrl_temp_min, vctrl_temp_max, gain_code_spare, margin_after_temperature,
-bandwidth_after_temperature_low and _high, cold_start_lock, cold_start_vctrl, gain_margin and
-gain_bandwidth. At the range bench's twelve points range_band, range_vctrl, range_vctrl_temp_max,
-range_gain_code, range_margin, range_bandwidth, range_margin_after_temperature and
-range_bandwidth_after_temperature_low and _high are met. no_runt is met at slow (671.4 ps
-against 556 ps, every change inside its target's locking range), deterministic_jitter at slow
-(15.7 ps), duty_low and duty_high in all 16 samples, and span_low_code and span_low_start at
-fast in all 16 samples. The logic rows logic_bench, logic_cases and logic_reset are met. They
-have no analog corner, and signoff lists them under typical. Spec: 53 of 66 items passed.
+In the bench runs that ci_sum4 finished these rows are met at every corner: loop_lock,
+tile_lock, power, model_agreement, phase_margin, loop_bandwidth, dac_span_low and dac_span_high,
+the four lock_range rows, dac_error_20ns and dac_error_50us, the span rows at the corners and at
+both crossings, and the own rows tile_walk, vco_band, vctrl_after_band, vctrl_temp_min,
+vctrl_temp_max, gain_code_spare, margin_after_temperature, bandwidth_after_temperature_low and
+_high, cold_start_lock, cold_start_vctrl, gain_margin and gain_bandwidth; at the range bench's
+twelve points the range rows other than range_vctrl_temp_min; deterministic_jitter at slow
+(15.7 ps), and span_low_code and span_low_start at fast in all 16 samples. The PLL's own figures
+(gain, model and range benches) are the same as in the sign-off run ci_tile to the digits shown.
+no_runt gave 668.0 ps at slow in run v/runt_slow on the same netlist; ci_sum4's own runt run had
+not finished. The logic rows logic_bench, logic_cases and logic_reset are met (18 cases, no
+failure, no unknown output after reset).
 
 These miss and stand in signoff/pending with their figures, attempts and reasons: jitter
-(39.5 ps), ratio_change (1047 ns, from the 5/3 range that the model bench read at slow),
-centre_shift_5_3 (5.10 MHz at fast), hold_temperature (6.20 °C at slow, where the 5/3 code's
-drift changes sign with the tail current, doc/failures/tile_divider-temperature_hold.md) and
+(37.2 ps, model estimate), jitter_tile_sum (13.6 ps), ratio_change (890 ns, from the 5/3 range
+that the model bench read at slow), centre_shift_5_3 (4.90 MHz at fast), hold_temperature
+(4.82 °C at slow, where the 5/3 code's drift changes sign with the tail current,
+doc/failures/tile_divider-temperature_hold.md), span_spare_fast_hot_1v89 (18.6 codes) and
 range_vctrl_temp_min (0.502 V at slow, 1.89 V, 125 °C, where band 8 does not hold 960 MHz at
 −40 °C, design review P1). The flow and bring-up rows are not built yet. The range sweep outside
 CI (`make range`, datasheet, loop across the range) adds the points with the opposite passives,
@@ -295,30 +298,38 @@ the jitter row below.
 
 ### Tile across the range
 
-These runs used this design's tile (schematic). The sign-off run ci_lock on this design was read from its logs before it had finished. The lock bench's figures at its twelve points are
-in the datasheet (section "Lock across the range", runs c_* and x_l025_slow_-40_1.71).
+The lock bench on this design's tile (schematic) finished in ci_sum4 at six of its ten points:
+ss at −40 °C (1.71 and 1.89 V) and at 125 °C, 1.89 V, and tt at −40 °C, 1.71 V and at 125 °C
+(1.71 and 1.89 V). At ff, 125 °C, 1.89 V it was run before ci_sum4 on the same netlist (run
+v/lock_f_125_189). ci_sum4's runs at tt, −40 °C, 1.89 V and at ff, 1.71 V at both temperature
+ends had not finished when this was written, so those three points are not shown on this tile.
+The datasheet's table (section "Lock across the range") holds the earlier tile's twelve points
+(runs c_*), whose tail currents this tile keeps.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| lock.lock_codes, worst ratio at the twelve points | at least 1.5 codes | 1.62 (4/3 at ss, 1.89 V, −40 °C) to 4.99; every ratio locks at every point | c_*, x_l025_slow_-40_1.71 |
-| lock.centre_locks at the twelve points | 1 | 1 at every point | c_*, x_l025_slow_-40_1.71 |
-| lock.dac_error_20ns_codes | at most 0.25 code | 0.362 at ss, 1.71 V, −40 °C (pending); 0.003 to 0.123 elsewhere | x_l025_slow_-40_1.71, c_* |
-| lock.dac_error_50us_codes | at most 0.25 code | 0.003 to 0.023 | c_*, x_l025_slow_-40_1.71 |
-| lock.hold_temp_c, inward | at least 10 °C at fast, −40 °C (own row) | 12.9 and 19.8 at fast, −40 °C; 0.9 to 7.7 at the other ten points (pending, hold_across) | c_*, x_l025_slow_-40_1.71 |
-| lock.pulse_width_ps | | 144 (fast, −40 °C, 1.89 V) to 278 (slow) | c_*, x_l025_slow_-40_1.71 |
-| span.spare_codes at 1.89 V | at least 24 codes | 68.4 at ss, −40 °C; 18.0 at ff, 125 °C (pending) | span_sc189, span_fh189 |
-| model.jitter_tile_sum_ps | at most 5 ps (slow, own row) | 27.8 (pending) | sign-off run ci_lock, model estimate |
-| model.jitter_tile_devices_ps, jitter_tile_tails_ps | | 10.4, 3.4 | sign-off run ci_lock, model estimate |
-| model.jitter_rms_ps | at most 12 ps (slow) | 44.4 (pending; VCO 32.7) | sign-off run ci_lock, model estimate |
-| model.ratio_change_ns | at most 250 ns (slow) | 781.4 (pending) | sign-off run ci_lock, model |
+| lock.lock_codes, worst ratio | at least 1.5 codes | 1.56 (ss, −40 °C, 1.89 V) to 3.69 at the seven points | ci_sum4, v/lock_f_125_189 |
+| lock.centre_locks | 1 | 1 at each of the seven | the same |
+| lock.dac_error_20ns_codes | at most 0.25 code | 0.0029 to 0.048; 0.0046 at ss, 1.71 V, −40 °C (0.362 before the sum path's change) | the same |
+| lock.dac_error_50us_codes | at most 0.25 code | 0.0035 to 0.0066 | the same |
+| lock.hold_temp_c, inward | at least 10 °C at fast, −40 °C (own row) | 0.83 (tt, −40 °C, 1.71 V) to 3.12 at six points, 11.6 at ss, 125 °C, 1.89 V (pending, hold_across) | the same |
+| span.spare_codes at 1.89 V | at least 24 codes | 66.7 at ss, −40 °C; 18.6 at ff, 125 °C (pending) | ci_sum4 |
+| model.jitter_tile_sum_ps | at most 5 ps (slow, own row) | 13.6 (pending; 27.8 before the sum path's change) | ci_sum4, model estimate |
+| model.jitter_tile_devices_ps, jitter_tile_tails_ps | | 10.1, 3.3 | ci_sum4, model estimate |
+| model.jitter_rms_ps | at most 12 ps (slow) | 37.2 (pending; VCO 32.9) | ci_sum4, model estimate |
+| model.ratio_change_ns | at most 250 ns (slow) | 890.3 (pending) | ci_sum4, model |
 
 The model's tile split comes from ngspice's per-device .noise contributions, grouped by device
 name: the tails' own devices from the supply current, and the DAC units and sum diode from the
 noise at the tails' mirror node times the tails' transconductance. The earlier figure of 39.5 ps
-took all the tail noise from the supply current and understated the sum path by 3.3 dB. A sum
-mirror of gain 0.57 that brought the sum path to 6.12 ps (run model_slow2) narrowed the locking
-ranges and lost the 4/3 lock at fast, so it is not in the circuit
-(doc/failures/tile_divider-lock_range_long_tails.md).
+took all the tail noise from the supply current and understated the sum path by 3.3 dB. The tile now
+carries four times the DAC's current on four times the sum diode's area at a sum-to-tail gain of
+0.40 to 1.33, with the tails unchanged, and a 3.4 pF MIM keeps the sum's ramp; the tails copy the
+diode's relative noise whatever the gain, so the sum path halved, and 5 ps needs about 7.6 times
+this area again. A sum mirror of gain 0.57 on 0.8 µm fingers that brought the sum path to
+6.12 ps (run model_slow2) narrowed the locking ranges and lost the 4/3 lock at fast, so it is not
+in the circuit (doc/failures/tile_divider-sum_path_noise.md,
+tile_divider-lock_range_long_tails.md).
 
 ### Crossings
 
@@ -394,6 +405,20 @@ free core):
 The divider bench's tile count holds 622.6 µs of DAC runs with the ring held (the twelve ratio
 changes, each setting held 50.2 µs for the 50 µs read, and the start from the gate at vdd),
 which cost little CPU for their length, and about 3 µs of the ring's own runs.
+
+Run ci_sum4, the `.ci/run` on a clean clone of this design, started at 10:04 UTC on this
+machine's 8 cores (Xeon at 2.0 GHz, one thread a core) and had not finished at 12:08 UTC, after
+2 h 4 min, when the figures above were taken from it; its wall time is therefore not known. Its
+benches spent about three times the CPU of the same benches in the sign-off run ci_tile: the loop
+bench 2856 to 3208 s a corner against 994 to 1118 s, the divider bench 3776 to 4334 s against 918
+to 1101 s, a duty sample 2158 to 2454 s against 537 to 684 s, for the same simulated counts to
+within a few percent (sim_loop_ns 699 ns, sim_tile_ns about 2.0 µs a duty sample). The counts
+did not change, so most of that factor is this machine's CPU; how much the tile's new sum path
+and the bench clock's taper add per simulated nanosecond was not measured apart. Its duty
+bench's samples 5 to 16 were stopped, so that its lock bench could start sooner. The `.ci/run`
+of the design before the sum path's change took 6325 s on the CI machine and failed two lock
+rows at ss, 1.71 V, −40 °C (doc/failures/lock-centre_outside_window.md); its lock bench then
+kept two to four ngspice runs each on a loaded machine (doc/failures/lock-parallel_runs.md).
 
 On 8 cores the whole `.ci/run` took 2898 s (48 minutes) in the sign-off run ci_tile, with
 nothing else running on the machine. The earlier runs below were made on earlier designs.

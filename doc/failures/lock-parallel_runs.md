@@ -1,7 +1,7 @@
 # Lock bench: a second ngspice run on a busy machine
 
-**Seen.** The sign-off run that first held the lock bench's twelve points took 6325 s on 8
-cores, against 2898 s for the sign-off run ci_tile before it. The lock bench's own processes
+**Seen.** The first `.ci/run` that held the lock bench's twelve points took 6325 s on 8 cores,
+against 2898 s for the sign-off run ci_tile before the lock bench. The lock bench's own processes
 held two to four ngspice runs each at once: its second ratio's placement and its centre-lock
 runs started beside the first on every machine state. With eight bench runs at once that kept
 well over eight ngspice runs on the 8 cores, and every bench's CPU per simulated nanosecond rose

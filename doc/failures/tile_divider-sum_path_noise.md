@@ -21,7 +21,8 @@ copies of the bias block's tile share), DAC units and cascodes of w=8 (32 µm²)
 unit current, 80, 52, 36 and 24 fingers of sum diode (w=2 l=0.4) against 32 in each tail, so that
 every range keeps its tail current at a gain of 0.40 to 1.33, and a 3.4 pF MIM on the sum for its
 ramp. The sum path fell from 27.8 to 13.8 ps and the whole estimate from 44.4 to 37.2 ps at slow
-(run sum4_model, model estimate from device noise and simulated sensitivities, schematic), and
+(run sum4_model, model estimate from device noise and simulated sensitivities, schematic; 13.6
+and 37.2 ps in run ci_sum4), and
 the DAC's error 20 ns after a ratio change at ss, 1.71 V, −40 °C from 0.36 to 0.006 code (run
 sum4_lock; both runs had the filter resistor as five segments of 100 µm, since written as the 20
 segments of 25 µm that the layout draws). It is kept. The gain itself does not set the sum path: the tails copy the diode's
