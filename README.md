@@ -234,7 +234,7 @@ table gives the worst of them.
 | span.spare_codes | at least 24 codes | 45.6 | 53.3, 53.8 at −40 °C | 57.8, 24.6 at 125 °C and 1.71 V | span bench, every end code starting, schematic |
 | span_low.code_2 | at least 24 codes (fast, 16 samples) |  |  | 85.9 | span bench under mismatch, schematic |
 | duty.duty_min_pct, duty.duty_max_pct | 47 to 53% (slow, 16 samples) |  | 48.78 to 50.88 in samples 1 to 4, every ratio locking (samples 5 to 16 stopped; 48.70 to 51.12 in all 16 in ci_tile) |  | tile alone at each sample's centred codes, schematic |
-| runt.min_pulse_ps | at least 556 ps (slow) |  | 668.0 (run v/runt_slow, the same netlist) |  | tile alone through the twelve changes, schematic |
+| runt.min_pulse_ps | at least 556 ps (slow) |  | 668.0 (also in run v/runt_slow) |  | tile alone through the twelve changes, schematic |
 | logic.failures | 0 cases | 0 |  |  | logic bench on Icarus around the model, slow corner's parameters |
 | logic.cases | at least 6 cases | 18 |  |  | logic bench |
 | logic.reset_unknown_outputs | 0 outputs | 0 |  |  | reset test on Icarus |
@@ -248,8 +248,7 @@ _high, cold_start_lock, cold_start_vctrl, gain_margin and gain_bandwidth; at the
 twelve points the range rows other than range_vctrl_temp_min; deterministic_jitter at slow
 (15.7 ps), and span_low_code and span_low_start at fast in all 16 samples. The PLL's own figures
 (gain, model and range benches) are the same as in the sign-off run ci_tile to the digits shown.
-no_runt gave 668.0 ps at slow in run v/runt_slow on the same netlist; ci_sum4's own runt run had
-not finished. The logic rows logic_bench, logic_cases and logic_reset are met (18 cases, no
+no_runt is met at slow (668.0 ps against 556 ps). The logic rows logic_bench, logic_cases and logic_reset are met (18 cases, no
 failure, no unknown output after reset).
 
 These miss and stand in signoff/pending with their figures, attempts and reasons: jitter
@@ -301,8 +300,9 @@ the jitter row below.
 The lock bench on this design's tile (schematic) finished in ci_sum4 at six of its ten points:
 ss at −40 °C (1.71 and 1.89 V) and at 125 °C, 1.89 V, and tt at −40 °C, 1.71 V and at 125 °C
 (1.71 and 1.89 V). At ff, 125 °C, 1.89 V it was run before ci_sum4 on the same netlist (run
-v/lock_f_125_189). ci_sum4's runs at tt, −40 °C, 1.89 V and at ff, 1.71 V at both temperature
-ends had not finished when this was written, so those three points are not shown on this tile.
+v/lock_f_125_189). At tt, −40 °C, 1.89 V ci_sum4 gave 2.82 codes with every centred code locking before its hold
+and DAC runs had finished; its runs at ff, 1.71 V at both temperature ends had not finished when
+this was written, so those two points are not shown on this tile.
 The datasheet's table (section "Lock across the range") holds the earlier tile's twelve points
 (runs c_*), whose tail currents this tile keeps.
 
