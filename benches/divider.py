@@ -308,20 +308,21 @@ def settled_run(bench, tile, name):
     return run, stop
 
 
-def placed_duty(bench, ratio, curves):
+def placed_duty(bench, ratio, curves, label=""):
     """Calibration of one ratio placed from one beat run, and its duty once captured. Where
     the placed code does not capture, the placement is measured again from the predicted centre
     with the full calibration rounds, and read again with the settled run to fall back on."""
-    tile = blocks.calibrate_tile(bench, ratio, curves, rounds=PLACEMENT_ROUNDS)
+    tile = blocks.calibrate_tile(bench, ratio, curves, rounds=PLACEMENT_ROUNDS, label=label)
     describe(bench, tile)
     if tile.cal_fail:
         return tile, None, None
-    run, stop = capture_run(bench, tile)
+    run, stop = capture_run(bench, tile, f"duty_{label}{ratio}")
     if run.locked:
         return tile, run, stop
     bench.say(f"  {ratio}: range {tile.range_code} code {tile.centre_code} has not captured "
               f"{CAPTURE_TAUS} tau after injection, placement measured again there")
-    again = blocks.calibrate_tile(bench, ratio, curves, code=tile.centre_code, label="again_")
+    again = blocks.calibrate_tile(bench, ratio, curves, code=tile.centre_code,
+                                  label=f"{label}again_")
     describe(bench, again)
     if again.cal_fail:
         return again, None, None
@@ -333,12 +334,77 @@ def placed_duty(bench, ratio, curves):
     return again, run, stop
 
 
+class PowerCurve:
+    """Free-running frequency against code in one range from the codes read in it, by the
+    ring's power law in the DAC's current from the read code nearest (predict_frequency). A
+    sample reads code 128 and the code of each beat run, so the steps near a beat run's code
+    come from the law there rather than from a chord to code 128."""
+
+    def __init__(self, curve):
+        self.curve = curve
+
+    def __call__(self, code):
+        return blocks.predict_frequency(self.curve.points, code)
+
+
+def sample_tile(bench, ratio, curves):
+    """One ratio placed in a mismatch sample from code 128 of each range and one beat run: the
+    beat run at the code that the power law gives for the target less the shifts measured so
+    far (SHIFT_GUESS before any), read over a window sized by that shift, and the calibration
+    rule on the power-law curves with the Adler picture of that run. Returns the setting, or
+    None where the rule fails on this picture."""
+    goal = blocks.target(ratio)
+    code_128 = {range_code: curves[range_code].points[sequence.DAC_START]
+                for range_code in range(blocks.RANGES)}
+    range_code = blocks.rule_range(code_128, goal)
+    curve = curves[range_code]
+    shift = curves.shift_guess()
+    code = int(round(blocks.predict_code(curve.points, goal - shift)))
+    code = min(max(code, 0), blocks.CODES - 1)
+    window = beat_window(shift if curves.shifts else 0.0)
+    lock = blocks.lock_range(bench, f"range_{ratio}_0", range_code, code, ratio,
+                             blocks.predict_frequency(curve.points, code), window=window)
+    if not curve.offer(code, lock.free):
+        bench.say(f"  range {range_code} code {code}: the beat run's free-running count, "
+                  f"{lock.free / 1e6:.2f} MHz, falls out of the curve's order")
+        return None
+    power = {other: PowerCurve(curves[other]) for other in range(blocks.RANGES)}
+    result = sequence.calibrate(lambda other, code: power[other](code) / 1e6,
+                                blocks.adler_locks(power, lock, code, goal), goal / 1e6,
+                                ranges=blocks.RANGES)
+    if result.cal_fail:
+        return None
+    curves.shifts.append(lock.shift)
+    centre = result.centre_code
+    return blocks.TileSetting(ratio, result.range, result.free_code, centre, result.width,
+                              False, lock, lock.shift, power[result.range](centre))
+
+
+def sampled_duty(bench, ratio, curves):
+    """A sample's placement (sample_tile) and its duty once captured; where the rule fails on
+    the sample's one beat run or the placed code does not capture, the divider bench's
+    calibration (placed_duty) from the codes read so far."""
+    tile = sample_tile(bench, ratio, curves)
+    if tile is not None:
+        describe(bench, tile)
+        run, stop = capture_run(bench, tile)
+        if run.locked:
+            return tile, run, stop
+        bench.say(f"  {ratio}: range {tile.range_code} code {tile.centre_code} has not "
+                  f"captured {CAPTURE_TAUS} tau after injection, calibrated as the divider "
+                  "bench does")
+    else:
+        bench.say(f"  {ratio}: the sample's beat run places no code, calibrated as the divider "
+                  "bench does")
+    return placed_duty(bench, ratio, curves, label="full_")
+
+
 def run_duty(bench, settled=False):
     curves = blocks.TileCurves()
     blocks.range_curves(bench, curves)
     lowest, highest, differences, failed = [], [], [], []
     for ratio in blocks.RATIOS:
-        tile, run, stop = placed_duty(bench, ratio, curves)
+        tile, run, stop = sampled_duty(bench, ratio, curves)
         if tile.cal_fail:
             bench.say(f"{ratio}: calibration finds no code that locks in this sample")
             failed.append(ratio)

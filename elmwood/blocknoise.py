@@ -466,7 +466,7 @@ def _held_deck(bench, name, circuit, states, sensed):
     """
     nodes = list(states[0])
     index = {node: number for number, node in enumerate(nodes)}
-    lines = [bench.preamble(f"held noise {name}"), circuit]
+    lines = [bench.preamble(f"held noise {name}", noise=True), circuit]
     for node, number in index.items():
         lines.append(f"vhold{number} {node} 0 dc {states[0][node]:.6f} ac 1")
     for node in sorted({node for _, node in sensed}):
@@ -539,7 +539,7 @@ class Ring:
 
 
 def _ring_deck(bench, ring, title, knob, kicks=(), save=None):
-    lines = [bench.preamble(title), SUPPLY, "hsupply isupply 0 vring_supply 1", ring.circuit,
+    lines = [bench.preamble(title, noise=True), SUPPLY, "hsupply isupply 0 vring_supply 1", ring.circuit,
              ring.knob.format(value=knob),
              START.format(node=ring.kick)]
     if kicks:
@@ -1057,7 +1057,7 @@ def tile_reference_noise(bench, range_code, dac_code, sensitivity):
 
     # run with the bodies' noise, then without it
     name = "tile_reference"
-    lines = [bench.preamble("tile reference filter noise"), SUPPLY, ring.circuit,
+    lines = [bench.preamble("tile reference filter noise", noise=True), SUPPLY, ring.circuit,
              f"{knob} ac 1", *elements, ".control", "op", f"let gate = v({ring.gate})",
              "echo gate = $&gate", *control, sweep, "setplot noise1",
              f"wrdata {name}.dat onoise_spectrum inoise_spectrum", "destroy all"]
@@ -1394,7 +1394,7 @@ def pump_noise(bench, cp_code, vctrl, pulse=None):
     cpu = bench.cpu()
     vdd = bench.vdd
     states = {"on": (vdd, 0.0, vdd, 0.0), "off": (0.0, vdd, 0.0, vdd)}
-    lines = [bench.preamble("pump noise"), _pump_circuit(cp_code, vctrl),
+    lines = [bench.preamble("pump noise", noise=True), _pump_circuit(cp_code, vctrl),
              "hsense sense 0 vout 1"]
     lines += [f"v{name} {name} 0 dc {value:.4f}" for name, value in
               zip(("up", "upb", "dn", "dnb"), states["on"])]

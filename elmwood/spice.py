@@ -54,8 +54,16 @@ ACCOUNTS = {
     "noise": "noise runs",
     "held": "DAC with the ring held",
 }
+NOISE_ANALYSIS = re.compile(r"^\s*\.?noise\s", re.IGNORECASE | re.MULTILINE)
+KLU_OPTION = re.compile(r"^\s*\.?options?\b.*\bklu\b", re.IGNORECASE | re.MULTILINE)
 TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def check_solver(name, deck):
+    """Fail a deck that asks for KLU and runs .noise, which KLU breaks."""
+    if NOISE_ANALYSIS.search(deck) and KLU_OPTION.search(deck):
+        raise RuntimeError(f"{name}: a .noise deck must not use KLU, which breaks .noise")
 
 
 def progress(bench, text):
@@ -117,7 +125,11 @@ class Bench:
     def say(self, text):
         progress(self.name, text)
 
-    def preamble(self, title):
+    def preamble(self, title, noise=False):
+        """The deck's title, includes and options. Transient and operating-point decks use the
+        KLU solver, which gave the same edges as the default sparse solver (to 2e-17 s in a beat
+        and a lock run at ss) for about 18% less CPU; a deck with a .noise analysis (`noise`)
+        keeps the default solver, because KLU breaks .noise."""
         return "\n".join([
             f"* {title}",
             f".include {self.header}",
@@ -128,7 +140,7 @@ class Bench:
             # The tile DAC's switch stacks leave nodes between two off switches on junction
             # leakage alone, and the first time point of a transient can then fail to converge;
             # 1 Tohm to ground at every node moves the 15 Mohm reference filter by under 20 uV.
-            ".options method=trap rshunt=1e12",
+            ".options method=trap rshunt=1e12" + ("" if noise else " klu"),
             "vbench vddb 0 {vdd}",
             "rone one vddb 100",
             "rzero zero 0 100",
@@ -138,6 +150,7 @@ class Bench:
     def simulate(self, name, deck, may_fail=()):
         """Run one deck and return its log. Any ngspice error fails the bench, except a failed
         measure that the caller expects and checks itself."""
+        check_solver(name, deck)
         account, seconds = simulated_time(deck, self.section_name)
         path = self.folder / f"{name}.sp"
         path.write_text(deck)

@@ -156,7 +156,7 @@ class FakeBench:
         self.decks = []
         self.said = []
 
-    def preamble(self, title):
+    def preamble(self, title, noise=False):
         return f"* {title}"
 
     def say(self, text):

@@ -1,6 +1,7 @@
 """Bench helpers"""
 
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -242,3 +243,12 @@ def test_free_map_fails_on_a_failed_call(monkeypatch):
 
 def test_free_map_of_nothing_is_empty():
     assert spice.free_map(lambda item: item, []) == []
+
+
+def test_noise_deck_with_klu_fails():
+    noise = "* pump noise\n.options method=trap klu\n.control\nop\nnoise v(sense) vout dec 5 1 1e9\n"
+    with pytest.raises(RuntimeError, match="KLU"):
+        spice.check_solver("pump", noise)
+    spice.check_solver("pump", noise.replace(" klu", ""))
+    spice.check_solver("lock", "* lock\n.options method=trap klu\n.tran 1p 1n\n")
+

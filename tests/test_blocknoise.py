@@ -420,7 +420,7 @@ def test_body_noise_copies_a_shorted_resistor_across_the_ends():
 
 
 class DeckOnly:
-    def preamble(self, title):
+    def preamble(self, title, noise=False):
         return f"* {title}\n"
 
 

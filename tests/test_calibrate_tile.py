@@ -240,7 +240,7 @@ class LogBench:
         self.log = log
         self.vdd = 1.8
 
-    def preamble(self, title):
+    def preamble(self, title, noise=False):
         return f"* {title}"
 
     def simulate(self, name, deck):
@@ -290,7 +290,7 @@ class HeldBench:
     def say(self, text):
         print(text)
 
-    def preamble(self, title):
+    def preamble(self, title, noise=False):
         return f"* {title}"
 
     @contextmanager

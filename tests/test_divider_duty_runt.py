@@ -170,7 +170,7 @@ def duty_sample(monkeypatch, runs, tiles=None):
     """Every ratio placed and read; a ratio not given locks at 50%."""
     tiles = tiles or {ratio: tile(ratio=ratio) for ratio in blocks.RATIOS}
     monkeypatch.setattr(blocks, "range_curves", lambda bench, curves: None)
-    monkeypatch.setattr(divider, "placed_duty", lambda bench, ratio, curves: (
+    monkeypatch.setattr(divider, "sampled_duty", lambda bench, ratio, curves: (
         tiles[ratio], runs.get(ratio, blocks.TileRun(True, [], None, 50.0, 50.0)), 1e-7))
 
 
@@ -526,3 +526,94 @@ def test_low_end_reads_ranges_up_to_the_goal(span_tile, capsys):
     assert figures["code_2"] == pytest.approx((480e6 / 1.2 - 300e6) / 0.8e6, rel=1e-5)
     assert [point for run in span_tile.runs for point in run][:3] == [(0, 0), (0, 128), (1, 128)]
     assert (2, 128) not in [point for run in span_tile.runs for point in run]
+
+
+# a sample's placement from code 128 and one beat run
+
+def power_curves(exponent=blocks.SHORT_EXPONENT):
+    """Curves of four ranges that follow the power law exactly from code 128."""
+    curves = blocks.TileCurves()
+    for range_code, f128 in enumerate((330e6, 430e6, 560e6, 730e6)):
+        curves[range_code] = blocks.TileCurve(None, range_code, {128: f128})
+    return curves
+
+
+def law(range_code, code):
+    f128 = (330e6, 430e6, 560e6, 730e6)[range_code]
+    return f128 * ((blocks.UNIT_BASE + code) / (blocks.UNIT_BASE + 128)) ** blocks.SHORT_EXPONENT
+
+
+def beat_at(calls, low_offset, high_offset):
+    """A beat run whose range lies at fixed offsets from the code's free-running frequency."""
+    def lock_range(bench, name, range_code, code, ratio, free, window=blocks.BEAT_WINDOW):
+        calls.append((name, range_code, code, window, free))
+        real = law(range_code, code)
+        return blocks.LockRange(real + low_offset, real + high_offset, 1, real)
+    return lock_range
+
+
+def test_sample_places_the_centre_of_a_known_range(monkeypatch):
+    calls = []
+    monkeypatch.setattr(blocks, "lock_range", beat_at(calls, 0.0, 6e6))
+    curves = power_curves()
+    first = divider.sample_tile(SimpleNamespace(say=print), "4_3", curves)
+    # 720 MHz in range 3; the range spans free to free + 6 MHz, so the centred code free-runs
+    # 3 MHz below the target
+    expected = min(range(256), key=lambda code: abs(law(3, code) - 717e6))
+    assert first.range_code == 3
+    assert abs(first.centre_code - expected) <= 1
+    assert calls[0][3] == divider.beat_window(0.0)
+    # the clock is detuned from the frequency that the power law expects at the beat's code
+    assert calls[0][4] == pytest.approx(law(3, calls[0][2]), rel=1e-9)
+    placed = round(blocks.predict_code(dict(curves[2].points), 576e6 - 3e6))
+    second = divider.sample_tile(SimpleNamespace(say=print), "5_3", curves)
+    assert second.range_code == 2
+    # the second beat run sits where the first run's shift centres the range, its window sized
+    # by that shift
+    assert calls[1][2] == placed
+    assert abs(second.centre_code - placed) <= 1
+    assert calls[1][3] == divider.beat_window(3e6)
+    assert curves.shifts == [pytest.approx(3e6), pytest.approx(3e6)]
+
+
+def test_sample_with_the_range_below_the_target_moves_up(monkeypatch):
+    """A range reaching above free-running puts the centre below the target's free code, one
+    reaching below it puts the centre above: a swapped sign would move the code the wrong
+    way."""
+    centres = []
+    for low, high in ((0.0, 6e6), (-6e6, 0.0)):
+        monkeypatch.setattr(blocks, "lock_range", beat_at([], low, high))
+        setting = divider.sample_tile(SimpleNamespace(say=print), "2", power_curves())
+        centres.append(setting.centre_code)
+    free = min(range(256), key=lambda code: abs(law(setting.range_code, code) - 480e6))
+    assert centres[0] < free < centres[1]
+
+
+def test_sample_whose_rule_fails_returns_none(monkeypatch):
+    # a range far above the target: no code within the search locks
+    monkeypatch.setattr(blocks, "lock_range", beat_at([], 60e6, 61e6))
+    assert divider.sample_tile(SimpleNamespace(say=print), "4_3", power_curves()) is None
+
+
+def test_sampled_duty_falls_back_to_the_divider_calibration(monkeypatch):
+    calls = []
+    monkeypatch.setattr(divider, "sample_tile", lambda bench, ratio, curves: tile(ratio=ratio))
+    monkeypatch.setattr(divider, "describe", lambda bench, setting: None)
+    monkeypatch.setattr(divider, "capture_run", lambda bench, setting: (
+        blocks.TileRun(False, [], None), 1e-7))
+    monkeypatch.setattr(divider, "placed_duty", lambda bench, ratio, curves, label="": (
+        calls.append(label) or ("fallback", None, None)))
+    assert divider.sampled_duty(SimpleNamespace(say=print), "5_3", None)[0] == "fallback"
+    monkeypatch.setattr(divider, "sample_tile", lambda bench, ratio, curves: None)
+    assert divider.sampled_duty(SimpleNamespace(say=print), "5_3", None)[0] == "fallback"
+    assert calls == ["full_", "full_"]
+
+
+def test_sampled_duty_keeps_a_captured_placement(monkeypatch):
+    monkeypatch.setattr(divider, "sample_tile", lambda bench, ratio, curves: tile(ratio=ratio))
+    monkeypatch.setattr(divider, "describe", lambda bench, setting: None)
+    monkeypatch.setattr(divider, "capture_run", lambda bench, setting: (
+        blocks.TileRun(True, [], None, 49.0, 51.0), 1e-7))
+    monkeypatch.setattr(divider, "placed_duty", lambda *args, **kwargs: pytest.fail("fallback"))
+    setting, run, stop = divider.sampled_duty(SimpleNamespace(say=print), "5_3", None)
+    assert (setting.centre_code, run.duty_min, stop) == (131, 49.0, 1e-7)

@@ -427,7 +427,7 @@ class DeckBench:
     def __init__(self):
         self.decks = []
 
-    def preamble(self, title):
+    def preamble(self, title, noise=False):
         return f"* {title}\n.include header.spice\n.include netlist.spice\n"
 
     def say(self, text):
