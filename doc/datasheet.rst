@@ -618,7 +618,7 @@ coefficient of the reference holds every target, and 22% balances 720 MHz at typ
 
 Divider bench on the tile before the sum path's change, schematic (runs dac_slow, dac_typ and
 dac_fast), each ratio at its calibrated code. The change keeps every range's tail current, and
-its own figures at the three corners (run ci_sum4) are in the README's results; there the 5/3
+its own figures at the three corners (sign-off run ci5) are in the README's results; there the 5/3
 code at slow holds 4.82 °C and the DAC's worst error 20 ns after a change is 0.109 code:
 
 .. list-table::
@@ -694,33 +694,31 @@ runs each centred code at the nominal clock. Its rows hold both ends of the temp
 both supplies at every corner, and the slow and fast corners' own points are held by the divider
 bench. A centred code that does not lock leaves the calibration window on the side that the tile
 ran to, as CAL's own lock test would find it, and the centre of the codes that remain is run
-(doc/failures/lock-centre_outside_window.md). The table below is its output at those twelve points
-(schematic, runs c_* through the sign-off configuration and x_l025_slow_-40_1.71 through the
-development header, on the tile before the sum path's change and before its filter resistor was
-written as segments). On this tile the lock bench finished at seven of its ten points (run
-ci_sum4 and v/lock_f_125_189): every ratio locked with its centred code, at 1.56 codes or more,
-the DAC's error 20 ns after a change was at most 0.048 code, and the hold was 0.83 to 3.12 °C
-except 11.6 °C at ss, 125 °C, 1.89 V; the points at tt, −40 °C, 1.89 V and ff, 1.71 V were not
-run on it.
-The temperature held is the change toward the inside of the range after which a
+(doc/failures/lock-centre_outside_window.md). The table below is its output at its ten points in
+the sign-off run ci5 (schematic); the slow and fast corners' own points are the divider bench's
+(README, Results). The temperature held is the change toward the inside of the range after which a
 ratio's target leaves the locking range of its calibrated code, from a free-running run 20 °C
 away.
 
 .. include:: lock.rst
 
-Every ratio locks at every one of the twelve points, with its centred code inside its range.
-The pulse shaper's three delay inverters are 0.25 µm long, so the pulse spans about a seventh of
-the clk960 period at fast and −40 °C to about a quarter at slow, clear of a third, and its lowest
-peak stays above 1.5 V (doc/failures/tile_divider-pulse_near_third.md). At ss, 1.71 V, −40 °C
+Every ratio locks at every one of the ten points with its centred code, at 1.56 codes or more (ss,
+−40 °C, 1.89 V), and at the corners' own points at 2.18 codes or more (divider bench, run ci5).
+The pulse shaper's three delay inverters are 0.25 µm long, so the pulse is 164 to 239 ps wide at
+the ten points, a sixth to a quarter of the clk960 period, clear of a third, and its lowest peak is
+at least 1.60 V (run ci5; doc/failures/tile_divider-pulse_near_third.md). At ss, 1.71 V, −40 °C
 the window of the centred 5/3 code spans −33° to +59° of the falling I crossing, and the switch
 is 0.32 V above its threshold for the pulse nearest the crossing (run wC_slow_-40_1.71).
 
-A calibrated tile holds its lock over temperature only at fast and −40 °C. Everywhere else the
-hold toward the inside of the range is under 10 °C, and down to about 1 °C at ss, −40 °C and
-at 125 °C at typical and fast, so a tile in RUN needs the tracking loop that the plan's later
-work adds (signoff/pending, hold_across and tracking). The DAC's error 20 ns after a ratio change
-was 0.362 code at ss, 1.71 V, −40 °C against 0.25 before the sum path's change, and is 0.0046
-code there on this tile (run ci_sum4).
+A calibrated tile holds its lock over 10 °C toward the inside of the range at ff, −40 °C, 1.71 V
+(14.3 °C, own row hold_temperature_fast_cold), at ss, 125 °C, 1.89 V (11.6 °C), and at the typical
+and fast corners' own points (15.0 and 14.1 °C both ways, divider bench). Everywhere else it holds
+less: 0.83 to 5.7 °C at typical at both ends, 1.36 and 3.12 °C at ss, −40 °C, 0.92 and 1.51 °C at
+ff, 125 °C, and 4.82 °C at the slow corner's own point (run ci5). A tile in RUN therefore needs the
+tracking loop that the plan's later work adds (signoff/pending, hold_across, hold_temperature and
+tracking). The DAC's error 20 ns after a ratio change is at most 0.048 code at the ten points and
+0.109 code at the slow corner's own point (run ci5); it was 0.362 code at ss, 1.71 V, −40 °C
+before the sum path's change.
 
 With each process against the opposite resistors and capacitors, run outside CI (schematic,
 the same lock bench through the project's development header, runs q_slow_passives_low_-40, q_slow_passives_low_125, q_fast_passives_high_-40, q_fast_passives_high_125, q_typical_high and q_typical_low), every ratio locked at ss with low

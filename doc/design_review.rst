@@ -267,12 +267,21 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - The duty bench cannot run the calibration rule per sample within its budget.
      - serious
      - First, each sample's code was placed from the nominal centre shift of the divider bench at
-       slow. Now each sample runs the calibration rule on its own tile, from its own free-running
-       counts and beat runs, and reads the duty two Adler time constants after the injection
-       starts, which a settled run of the nominal sample matched within 0.1 points.
+       slow. Then each sample ran the calibration rule on its own tile, from its own free-running
+       counts and beat runs. Now each sample reads code 128 of each range, places each ratio's
+       one beat run where the ring's power law in the DAC current and the shifts measured before
+       it would centre the range, and runs the calibration rule on that law's curve through the
+       codes read; where the rule fails there or the placed code has not captured, the divider
+       bench's calibration of the ratio follows. The duty is read two Adler time constants after
+       the injection starts, which a settled run of the nominal sample matched within 0.1
+       points.
      - The duty bench in the sign-off run; a sample whose tile locks at no code it tries fails the
-       bench. It takes about 2.2 µs of tile a sample against the plan's 0.9 (signoff/pending,
-       cpu_budget).
+       bench. Set beside the calibration on free-running brackets at slow, seeds 1 and 2 (runs
+       duty2_slow and k_duty2_slow, schematic), the placement picked the same centre codes but
+       one (3/2 code 84 against 85 in seed 2) and the same duty figures, 48.78 to 49.72% and
+       49.85 to 50.88% against 50.99%, in 1.39 to 1.52 µs of tile a sample against 1.92 to 2.01,
+       still over the plan's 0.9 (signoff/pending, cpu_budget). tests/test_divider_duty_runt.py
+       holds the placement's known answers.
    * - S6
      - A search in steps of two misses a range that holds only an odd code.
      - minor
@@ -551,7 +560,8 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - A sum-to-tail gain of at most 1.5 in every range with the DAC's reference raised to match.
        The circuit now has it: a 40 µA reference, 32 µm² units at four times the current, and 80,
        52, 36 and 24 diode fingers against the unchanged 32-finger tails (gain 0.40 to 1.33), which
-       brought the sum path from 27.8 to 13.6 ps at slow (run ci_sum4). The tails copy the
+       brought the sum path from 27.8 to 13.6 ps at slow (run ci_sum4; 13.9 ps in the sign-off
+       run ci5). The tails copy the
        diode's relative noise whatever the gain, so only its gate area lowers it, and 5 ps needs
        about 7.6 times this area again. A mirror of gain 0.57 on 0.8 µm fingers reached 6.12 ps
        (run model_slow2) but narrowed the locking ranges by 25 to 50% and lost the centred 4/3
@@ -644,7 +654,9 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
        corner, and its rows lock_range_across (at least 1.5 codes at every ratio) and
        centre_locks_across (every centred code locks), split by corner, hold the ten points
        besides the slow and fast corners' own, which the divider bench's lock_range rows hold;
-       it prints the pulse's width and height and the switch gate's low level at each.
+       it prints the pulse's width and height and the switch gate's low level at each. All met
+       in the sign-off run ci5: at least 1.56 codes, every centred code locking, pulses of 164
+       to 239 ps with their lowest peak at 1.60 V.
    * - D11
      - Away from 27 °C a calibrated tile holds lock over only about ±1 to ±3 °C, and the 10 °C
        row was judged at the three corners only.
@@ -653,8 +665,9 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - The lock bench prints the temperature each calibrated code holds toward the inside of the
        range at its ten points, the divider bench at the corners' own two (datasheet, lock across
        the range), and the row
-       hold_temperature_fast_cold holds it at fast and −40 °C where it is met. Elsewhere it stands
-       in signoff/pending (hold_temperature, hold_across) until the tracking is built.
+       hold_temperature_fast_cold holds it at fast and −40 °C where it is met (14.3 °C in the
+       sign-off run ci5). Elsewhere it stands in signoff/pending (hold_temperature, hold_across)
+       until the tracking is built.
    * - E1
      - The split VCO tail's floor filter (time constant at least 16 µs) starts at its rail, so at
        BAND's last count the floor is still about 5% low, half a band step.
@@ -674,8 +687,8 @@ parameters (tb/, run logic_tb), so its cases check the logic's rules, not transi
      - A sum-to-tail gain of 1.5 alone would leave the sum path at about 10 ps.
      - serious
      - The sum path's own 5 ps line, met by gain and by the diode's and units' gate area.
-     - As D1: the row jitter_tile_sum, pending at 13.6 ps with gain 1.33 and four times the
-       diode's area.
+     - As D1: the row jitter_tile_sum, pending at 13.9 ps (sign-off run ci5; 13.6 ps in run
+       ci_sum4) with gain 1.33 and four times the diode's area.
    * - E4
      - The larger sum diode would settle the sum in about 0.75 ns where a 2.5 ns ramp keeps ratio
        changes free of runts.

@@ -127,11 +127,13 @@ figures. Benches share no results and read no other bench's log.
   for each ratio the range, the free-running and centre codes, the locking range in MHz and in
   DAC steps at the centre code, the codes that lock as calibration sees them, the centre shift
   and a lock check of the centre code with its TIE.
-- The duty bench (duty) runs at slow in each of 16 mismatch samples. Each sample calibrates its
-  own tile at every ratio by the rule above and runs its centre code at the nominal clock, which
-  gives the duty of every tile cycle read once the tile has captured the frequency. Where the
-  code placed from one beat run has not captured, the range is measured again there and the
-  code read again. A sample whose tile locks at no code it tries fails the bench.
+- The duty bench (duty) runs at slow in each of 16 mismatch samples. Each sample reads code 128
+  of every range and places each ratio from one beat run: the run sits where the ring's power
+  law in the DAC current, and the centre shifts measured before it, would centre the range, and
+  the rule above runs on that law's curve through the codes read. The centre code then runs at
+  the nominal clock, which gives the duty of every tile cycle read once the tile has captured the
+  frequency. Where the rule fails there or the code has not captured, the ratio is calibrated as
+  the divider bench does it. A sample whose tile locks at no code it tries fails the bench.
 - The lock bench (lock) calibrates the tile at every ratio at one point of the range and runs
   each centred code at the nominal clock. Its free-running curve comes from short reads of a
   few codes, as the span bench reads them, and each ratio's locking range from one beat run
@@ -174,13 +176,10 @@ free-running cycles have been counted.
 
 ## Results
 
-The table below comes from run ci_sum4: `.ci/run` on a clean clone of this design, with an
-empty HOME, on the 8 cores of this machine with nothing else running. That run did not finish
-in the time it was given (see "CPU time and run time"): the figures below are the bench runs it
-had finished, and its duty bench's samples 5 to 16 were stopped so that the lock bench could run
-sooner, so the duty row quotes its samples 1 to 4. The benches are deterministic, so a bench run
-at one corner gives the same figures in every run of the same netlist (the divider bench at slow
-gave the same figures in run v/div_slow and in ci_sum4). "Schematic" means
+The table below comes from the sign-off run ci5: `.ci/run` on a clean clone of this design, with
+an empty HOME, on the 8 cores of this machine with nothing else running; it passed in 3624 s
+(SIGNOFF OPEN, every failed row on signoff/pending). doc/results.md holds every row and figure of
+that run, generated from it by scripts/results.py. "Schematic" means
 transistor schematics with junction areas and estimated wire loads; no block is drawn yet. The
 model's jitter is an estimate from device noise and simulated sensitivities, and the transistor
 runs are noiseless, so their jitter is deterministic jitter only. The model bench measures the
@@ -190,15 +189,15 @@ table gives the worst of them.
 
 | figure | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
-| loop.lock_error_ps | at most 100 ps | 33.4 | 52.0 | 48.9 | transistor run in lock and settling run, schematic |
-| loop.lock_error_transistor_ps |  | 33.4 | 52.0 | 48.9 | transistor run, 20 cycles in lock, schematic |
+| loop.lock_error_ps | at most 100 ps | 33.6 | 52.0 | 48.9 | transistor run in lock and settling run, schematic |
+| loop.lock_error_transistor_ps |  | 33.6 | 52.0 | 48.9 | transistor run, 20 cycles in lock, schematic |
 | loop.lock_error_settling_ps |  | 32.9 | 33.6 | 32.2 | settling run, last 20 cycles, behavioural oscillator |
 | loop.settling_static_ps, loop.static_offset_ps |  | 32.7, 33.1 | 33.1, 49.2 | 32.2, 47.6 | reference placed at the first, whole loop settles to the second, schematic |
-| loop.tile_settle_move_ps | at most 5 ps (bench rule) | 0.50 | 1.18 | 0.21 | transistor run, two cycles before the window, schematic |
+| loop.tile_settle_move_ps | at most 5 ps (bench rule) | 0.62 | 1.18 | 0.21 | transistor run, two cycles before the window, schematic |
 | loop.tile_cycles_window |  | 240 | 240 | 240 | transistor run, tile cycles against clk960 in the window |
 | loop.tile_slips | 0 cycles | 0 | 0 | 0 | transistor run, schematic |
 | loop.tile_walk_ps | at most 20 ps (own row) | 0.99 | 3.29 | 2.47 | transistor run, schematic |
-| loop.dj_pp_ps | at most 30 ps (slow) | 15.1 | 15.7 | 28.3 | transistor run, noiseless, schematic |
+| loop.dj_pp_ps | at most 30 ps (slow) | 15.2 | 15.7 | 27.5 | transistor run, noiseless, schematic |
 | loop.power_mw | at most 18 mW (typical) | 7.42 | 6.20 | 8.88 | transistor run, schematic |
 | loop.model_error_pct | at most 20% | 7.41 | 9.09 | 6.25 | model against both runs |
 | loop.tile_slips_after_step |  | 0 | 0 | 0 | transistor run, schematic |
@@ -224,7 +223,7 @@ table gives the worst of them.
 | model.jitter_rms_ps | at most 12 ps (slow) |  | 37.2 |  | model, estimate from device noise and simulated sensitivities |
 | divider.free_min_mhz | at most 480 MHz | 201 | 183 | 224 | tile alone, schematic |
 | divider.free_max_mhz | at least 720 MHz | 1096 | 853 | 1404 | tile alone, schematic |
-| divider.lock_codes_4_3 (MHz, shift) | at least 1.5 codes | 3.13 (5.62, 2.50) | 3.70 (6.14, 3.72) | 3.37 (8.60, 4.13) | tile alone, schematic |
+| divider.lock_codes_4_3 (MHz, shift) | at least 1.5 codes | 3.13 (5.62, 2.50) | 3.75 (6.14, 3.72) | 3.37 (8.60, 4.13) | tile alone, schematic |
 | divider.lock_codes_3_2 (MHz, shift) | at least 1.5 codes | 2.18 (4.19, 1.97) | 4.25 (8.11, 3.62) | 6.29 (12.0, 5.57) | tile alone, schematic |
 | divider.lock_codes_5_3 (MHz, shift) | at least 1.5 codes; shift ±4 MHz | 3.43 (4.92, 2.27) | 2.55 (3.58, 2.20) | 5.15 (10.1, 4.90) | tile alone, schematic |
 | divider.lock_codes_2 (MHz, shift) | at least 1.5 codes | 10.6 (16.4, 7.20) | 5.95 (6.87, 2.89) | 22.2 (29.8, 13.7) | tile alone, schematic |
@@ -233,26 +232,29 @@ table gives the worst of them.
 | divider.dac_error_20ns_codes, _50us_codes | at most 0.25 code | 0.011, 0.009 | 0.109, 0.005 | 0.004, 0.004 | held DAC through the twelve ratio changes, schematic |
 | span.spare_codes | at least 24 codes | 45.6 | 53.3, 53.8 at −40 °C | 57.8, 24.6 at 125 °C and 1.71 V | span bench, every end code starting, schematic |
 | span_low.code_2 | at least 24 codes (fast, 16 samples) |  |  | 85.9 | span bench under mismatch, schematic |
-| duty.duty_min_pct, duty.duty_max_pct | 47 to 53% (slow, 16 samples) |  | 48.78 to 50.88 in samples 1 to 4, every ratio locking (samples 5 to 16 stopped; 48.70 to 51.12 in all 16 in ci_tile) |  | tile alone at each sample's centred codes, schematic |
-| runt.min_pulse_ps | at least 556 ps (slow) |  | 668.0 (also in run v/runt_slow) |  | tile alone through the twelve changes, schematic |
+| duty.duty_min_pct, duty.duty_max_pct | 47 to 53% (slow, 16 samples) |  | 48.77 to 50.99, every ratio locking in every sample |  | tile alone at each sample's centred codes, schematic |
+| runt.min_pulse_ps | at least 556 ps (slow) |  | 669.7 (668.0 in run ci_sum4) |  | tile alone through the twelve changes, schematic |
 | logic.failures | 0 cases | 0 |  |  | logic bench on Icarus around the model, slow corner's parameters |
 | logic.cases | at least 6 cases | 18 |  |  | logic bench |
 | logic.reset_unknown_outputs | 0 outputs | 0 |  |  | reset test on Icarus |
 
-In the bench runs that ci_sum4 finished these rows are met at every corner: loop_lock,
+In ci5 these rows are met at every corner: loop_lock,
 tile_lock, power, model_agreement, phase_margin, loop_bandwidth, dac_span_low and dac_span_high,
 the four lock_range rows, dac_error_20ns and dac_error_50us, the span rows at the corners and at
 both crossings, and the own rows tile_walk, vco_band, vctrl_after_band, vctrl_temp_min,
 vctrl_temp_max, gain_code_spare, margin_after_temperature, bandwidth_after_temperature_low and
 _high, cold_start_lock, cold_start_vctrl, gain_margin and gain_bandwidth; at the range bench's
 twelve points the range rows other than range_vctrl_temp_min; deterministic_jitter at slow
-(15.7 ps), and span_low_code and span_low_start at fast in all 16 samples. The PLL's own figures
+(15.7 ps); span_low_code and span_low_start at fast in all 16 samples; duty_low and duty_high at
+slow in all 16 samples; and at the lock bench's ten points every lock_range_across,
+centre_locks_across, dac_error_20ns_across and dac_error_50us_across row, and
+hold_temperature_fast_cold (14.3 °C). The PLL's own figures
 (gain, model and range benches) are the same as in the sign-off run ci_tile to the digits shown.
-no_runt is met at slow (668.0 ps against 556 ps). The logic rows logic_bench, logic_cases and logic_reset are met (18 cases, no
+no_runt is met at slow (669.7 ps against 556 ps). The logic rows logic_bench, logic_cases and logic_reset are met (18 cases, no
 failure, no unknown output after reset).
 
 These miss and stand in signoff/pending with their figures, attempts and reasons: jitter
-(37.2 ps, model estimate), jitter_tile_sum (13.6 ps), ratio_change (890 ns, from the 5/3 range
+(37.2 ps, model estimate), jitter_tile_sum (13.9 ps), ratio_change (890 ns, from the 5/3 range
 that the model bench read at slow), centre_shift_5_3 (4.90 MHz at fast), hold_temperature
 (4.82 °C at slow, where the 5/3 code's drift changes sign with the tail current,
 doc/failures/tile_divider-temperature_hold.md), span_spare_fast_hot_1v89 (18.6 codes) and
@@ -297,27 +299,23 @@ the jitter row below.
 
 ### Tile across the range
 
-The lock bench on this design's tile (schematic) finished in ci_sum4 at six of its ten points:
-ss at −40 °C (1.71 and 1.89 V) and at 125 °C, 1.89 V, and tt at −40 °C, 1.71 V and at 125 °C
-(1.71 and 1.89 V). At ff, 125 °C, 1.89 V it was run before ci_sum4 on the same netlist (run
-v/lock_f_125_189). At tt, −40 °C, 1.89 V ci_sum4 gave 2.82 codes with every centred code locking before its hold
-and DAC runs had finished; its runs at ff, 1.71 V at both temperature ends had not finished when
-this was written, so those two points are not shown on this tile.
-The datasheet's table (section "Lock across the range") holds the earlier tile's twelve points
-(runs c_*), whose tail currents this tile keeps.
+The lock bench ran at all ten of its points in the sign-off run ci5 (schematic); doc/lock.rst,
+included in the datasheet, tables each point, and the slow and fast corners' own points are the
+divider bench's rows above.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| lock.lock_codes, worst ratio | at least 1.5 codes | 1.56 (ss, −40 °C, 1.89 V) to 3.69 at the seven points | ci_sum4, v/lock_f_125_189 |
-| lock.centre_locks | 1 | 1 at each of the seven | the same |
-| lock.dac_error_20ns_codes | at most 0.25 code | 0.0029 to 0.048; 0.0046 at ss, 1.71 V, −40 °C (0.362 before the sum path's change) | the same |
-| lock.dac_error_50us_codes | at most 0.25 code | 0.0035 to 0.0066 | the same |
-| lock.hold_temp_c, inward | at least 10 °C at fast, −40 °C (own row) | 0.83 (tt, −40 °C, 1.71 V) to 3.12 at six points, 11.6 at ss, 125 °C, 1.89 V (pending, hold_across) | the same |
-| span.spare_codes at 1.89 V | at least 24 codes | 66.7 at ss, −40 °C; 18.6 at ff, 125 °C (pending) | ci_sum4 |
-| model.jitter_tile_sum_ps | at most 5 ps (slow, own row) | 13.6 (pending; 27.8 before the sum path's change) | ci_sum4, model estimate |
-| model.jitter_tile_devices_ps, jitter_tile_tails_ps | | 10.1, 3.3 | ci_sum4, model estimate |
-| model.jitter_rms_ps | at most 12 ps (slow) | 37.2 (pending; VCO 32.9) | ci_sum4, model estimate |
-| model.ratio_change_ns | at most 250 ns (slow) | 890.3 (pending) | ci_sum4, model |
+| lock.lock_codes, worst ratio | at least 1.5 codes | 1.56 (ss, −40 °C, 1.89 V) to 4.92 at the ten points | ci5 |
+| lock.centre_locks | 1 | 1 at each of the ten | ci5 |
+| lock.dac_error_20ns_codes | at most 0.25 code | 0.0029 to 0.048; 0.0046 at ss, 1.71 V, −40 °C (0.362 before the sum path's change) | ci5 |
+| lock.dac_error_50us_codes | at most 0.25 code | 0.0035 to 0.0079 | ci5 |
+| lock.hold_temp_c, inward | at least 10 °C at ff, −40 °C, 1.71 V (own row) | 14.3 there and 11.6 at ss, 125 °C, 1.89 V; 0.83 (tt, −40 °C, 1.71 V) to 5.70 at the other eight (pending, hold_across) | ci5 |
+| lock.pulse_width_ps, pulse_height_v | | 164 to 239 ps, lowest peak 1.60 V | ci5 |
+| span.spare_codes at 1.89 V | at least 24 codes | 66.7 at ss, −40 °C; 18.6 at ff, 125 °C (pending) | ci5 |
+| model.jitter_tile_sum_ps | at most 5 ps (slow, own row) | 13.9 (pending; 27.8 before the sum path's change) | ci5, model estimate |
+| model.jitter_tile_devices_ps, jitter_tile_tails_ps | | 10.3, 3.4 | ci5, model estimate |
+| model.jitter_rms_ps | at most 12 ps (slow) | 37.2 (pending; VCO 32.7) | ci5, model estimate |
+| model.ratio_change_ns | at most 250 ns (slow) | 890.3 (pending) | ci5, model |
 
 The model's tile split comes from ngspice's per-device .noise contributions, grouped by device
 name: the tails' own devices from the supply current, and the DAC units and sum diode from the
@@ -367,97 +365,58 @@ cpu_settling_s and cpu_noise_s) and the whole ngspice CPU, cpu_s. The plan's bud
 of simulated nanoseconds per bench and corner, because CPU per ns differs by about two between
 machines.
 
-Before this budget work the benches were not counted by a run. The table below counts the decks
-that they wrote, from their run lengths in the code and, for the divider bench at slow, the 44
-decks of its sign-off run. The model bench's VCO count at typical was measured by running its
-code of then (run base_typ, 382.5 ns and 56 s). The CPU column is the sign-off run's.
+In the sign-off run ci5 each bench printed these counts and its CPU (schematic, one corner or
+point a run, eight bench runs at a time on the machine, a second ngspice run inside a bench only
+on a free core):
 
-| bench (before) | whole loop | tile alone | VCO and divider | CPU a corner | decks that cost most |
-|---|---|---|---|---|---|
-| model | | 2.6 µs at slow | 383 ns | 96 to 105 s, 3080 s at slow | four tile calibrations at slow, each from 55 ns runs of one code |
-| loop | 710 to 810 ns | 0.8 to 1.2 µs | 383 ns | 3223 to 3527 s | two held whole-loop runs of 100 ns before the 610 ns run |
-| divider | | 3.7 µs at slow | | 3605 to 4351 s | 33 free-running runs of 55 ns, one code each |
-| duty (a sample) | | 1.2 to 2.6 µs | | 600 to 1080 s | the divider bench at slow first, then two 55 ns runs a placement |
-| runt | | 3.25 µs | | about 1440 s | one run through the twelve changes, after the divider bench at slow |
-
-In the sign-off run ci_tile each bench printed these counts and its CPU (schematic, one corner
-a run, eight bench runs at a time on the machine, a second ngspice run inside a bench only on a
-free core):
-
-| bench | corner | whole loop | tile alone | VCO and divider | settling run | noise runs | CPU | plan's count |
+| bench | runs | whole loop | tile alone | VCO and divider | settling run | noise runs | CPU a run | plan's count |
 |---|---|---|---|---|---|---|---|---|
-| gain | fast |  |  | 274 ns |  |  | 38 s | VCO and divider 600 ns |
-| gain | slow |  |  | 280 ns |  |  | 38 s | VCO and divider 600 ns |
-| gain | typical |  |  | 249 ns |  |  | 35 s | VCO and divider 600 ns |
-| range | twelve points |  |  | 304 to 337 ns a point |  |  | 40 to 47 s a point | VCO and divider 300 ns (crossing rows) |
-| model | fast |  |  | 370 ns |  |  | 57 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
-| model | slow |  | 2975 ns | 376 ns |  | 442 ns | 696 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
-| model | typical |  |  | 442 ns |  |  | 66 s | VCO and divider 600 ns; at slow tile 2 µs and noise |
-| loop | fast | 699 ns | 533 ns | 424 ns | 3031 ns |  | 1118 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
-| loop | slow | 699 ns | 714 ns | 430 ns | 3031 ns |  | 994 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
-| loop | typical | 699 ns | 713 ns | 399 ns | 3031 ns |  | 1098 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
-| divider | fast |  | 625.6 µs |  |  |  | 1101 s | tile 2.5 µs |
-| divider | slow |  | 625.5 µs |  |  |  | 918 s | tile 2.5 µs |
-| divider | typical |  | 625.8 µs |  |  |  | 1057 s | tile 2.5 µs |
-| runt | slow |  | 4574 ns |  |  |  | 1159 s | tile 4.5 µs |
-| duty (16 samples) | slow | | 1872 to 2450 ns a sample | | | | 537 to 684 s a sample | tile 0.9 µs a sample |
+| loop | typical, slow, fast | 699 ns | 507 to 713 ns | 399 to 430 ns | 3031 ns | | 806 to 944 s | loop 700 ns, tile 600 ns, VCO and divider 300 ns |
+| divider | typical, slow, fast | | 625.6 µs | | | | 1079 to 1226 s | tile 2.5 µs |
+| model | typical, fast | | | 370 to 442 ns | | | 48 to 54 s | VCO and divider 600 ns |
+| model | slow | | 2964 ns | 376 ns | | 442 ns | 700 s | VCO and divider 600 ns, tile 2 µs and noise |
+| gain | typical, slow, fast | | | 249 to 280 ns | | | 28 to 32 s | VCO and divider 600 ns |
+| range | twelve points | | | 304 to 337 ns | | | 34 to 39 s | VCO and divider 300 ns (crossing rows) |
+| span | corners and four points | | 274 to 442 ns | | | | 87 to 126 s | tile 300 ns (crossing rows) |
+| span_low | 16 samples at fast | | 191 to 284 ns | | | | 53 to 79 s | tile 100 ns a sample |
+| duty | 16 samples at slow | | 1391 to 1949 ns | | | | 468 to 654 s | tile 0.9 µs a sample |
+| runt | slow | | 4559 ns | | | | 1638 s | tile 4.5 µs |
+| lock | ten points | | 1872 to 2311 ns | | | | 722 to 980 s | tile about 1 µs a point |
 
 The divider bench's tile count holds 622.6 µs of DAC runs with the ring held (the twelve ratio
-changes, each setting held 50.2 µs for the 50 µs read, and the start from the gate at vdd),
-which cost little CPU for their length, and about 3 µs of the ring's own runs.
+changes, each setting held 50.2 µs for the 50 µs read, and the start from the gate at vdd), which
+cost seconds of CPU for their length, and about 3 µs of the ring's own runs. In all the benches
+spent 26911 s of ngspice CPU; the specification check took 3548 s and the three planted faults,
+which all failed their rows, 60 s.
 
-Run ci_sum4, the `.ci/run` on a clean clone of this design, started at 10:04 UTC on this
-machine's 8 cores (Xeon at 2.0 GHz, one thread a core) and had not finished at 12:08 UTC, after
-2 h 4 min, when the figures above were taken from it; its wall time is therefore not known. Its
-benches spent about three times the CPU of the same benches in the sign-off run ci_tile: the loop
-bench 2856 to 3208 s a corner against 994 to 1118 s, the divider bench 3776 to 4334 s against 918
-to 1101 s, a duty sample 2158 to 2454 s against 537 to 684 s, for the same simulated counts to
-within a few percent (sim_loop_ns 699 ns, sim_tile_ns about 2.0 µs a duty sample). The counts
-did not change, so most of that factor is this machine's CPU; how much the tile's new sum path
-and the bench clock's taper add per simulated nanosecond was not measured apart. Its duty
-bench's samples 5 to 16 were stopped, so that its lock bench could start sooner. The `.ci/run`
-of the design before the sum path's change took 6325 s on the CI machine and failed two lock
-rows at ss, 1.71 V, −40 °C (doc/failures/lock-centre_outside_window.md); its lock bench then
-kept two to four ngspice runs each on a loaded machine (doc/failures/lock-parallel_runs.md).
+On 8 cores the whole `.ci/run` took 3624 s (60 minutes) in ci5, with nothing else running on the
+machine. Its tile runs took 0.32 to 0.39 s of CPU per ns, about the faster of the plan's two rates; at
+the slower one (0.75 s per ns of tile, 3 s per ns of whole loop) the same run would take about
+twice as long, near CI's 120 minutes, so the run time stays open in signoff/pending (cpu_budget).
+Two changes made this run shorter than the one before it. Every transient deck runs on ngspice's
+KLU solver, which gave the same edges as the default sparse solver (to 4e-16 s in a free-running,
+a beat, a capture and a centre-lock run at ss and ff) for about 17% less CPU at the same load; the .noise decks keep the
+default solver, because KLU breaks .noise, and a bench refuses a .noise deck that asks for KLU.
+Whole benches did not all repeat to every digit: against runs before the change the runt
+bench's shortest pulse moved from 668.0 to 669.7 ps, the loop bench's lock error at typical from
+33.4 to 33.6 ps and its deterministic jitter at fast from 28.3 to 27.5 ps, and the lock bench's
+worst ratio at tt, −40 °C, 1.89 V from 2.82 to 2.71 codes (runs ci_sum4 and lock_t_m40_189
+against ci5), so where a run starts from a kick or a retry the solvers' rounding shows in the
+second or third digit.
+The duty bench places each ratio of a sample from code 128 of each range and one beat run, which
+took a sample from 1.92 to 2.01 µs of tile to 1.39 to 1.52 µs, with the same centre codes but one
+and the same duty figures (seeds 1 and 2 at slow, runs duty2_slow and k_duty2_slow;
+doc/design_review.rst, S5). Merging the bench clock's kit inverter fingers into one device a side
+cut 10% more, but left one lock run at ff, 125 °C with no tile clock, so the clock keeps the kit
+cells (doc/failures/bench-clock_merged_fingers.md).
 
-On 8 cores the whole `.ci/run` took 2898 s (48 minutes) in the sign-off run ci_tile, with
-nothing else running on the machine. The earlier runs below were made on earlier designs.
-
-In the sign-off run ci_range the whole `.ci/run` took 1720 s (29 minutes): 1624 s for the specification check and 82 s for the three planted faults. A second
-run after the range bench's pump and filter measurement was gathered into one function (run
-ci_range2) gave every one of the 55 items the same figure and took 1892 s. The range
-bench's twelve runs take about 9 minutes of CPU. The model bench at slow and fast no longer runs
-the ring at its own temperature end, where the tuning curve through the taps serves, so it
-spends about 100 ns less VCO time there than in the sign-off run ci_ring. The sign-off run
-ci_ring took 1670 s, before the range bench, the margins after a temperature change and the
-pump's move to the ring current, and its loop bench took 672 to 781 s of CPU against 866 to 1014 s in ci_range for
-the same decks, so the machine ran slower in that run. The loop bench's VCO and divider runs
-are 399 to 430 ns against the plan's 300, and the range bench spends 304 to 337 ns a point
-against the 300 ns that the plan counts for a crossing row (cpu_budget in signoff/pending).
-
-The budget work before the earlier run had cut CI from 7398 s to 2688 s. Most of that gain was
-CPU per simulated nanosecond, not fewer nanoseconds. Each bench used to
-start two ngspice runs at a time, so eight bench runs kept sixteen on the 8 cores, and the tile
-took about 0.7 s of CPU per ns against about 0.3 s with one run a core. Sixteen copies of one
-201 ns beat deck at slow, run beside one loop bench, took 73.7 s of CPU each against 47.6 s
-for seven (runs cpu16 and cpu8).
-A bench now starts a second run beside its first only while the load average leaves a core
-free, which happens near the end of the run, and the tile took 0.28 to 0.36 s per ns. The duty
-and runt benches place each centre code from one beat run and let the run at that code show
-its lock, which took a duty sample from 1.9 to 2.6 µs of tile to 1.8 to 2.0 µs, and the runt
-bench runs its twelve changes as two chains of six side by side, so it no longer ends the run
-alone for 2577 s of CPU.
-
-The duty bench is still about twice its count: each sample runs four calibrations, each with
-its free-running runs and a 205 ns beat run, and four duty runs of 2 Adler time constants and
-24 cycles. The divider bench is over its count by its DAC runs with the ring held, the runt
-bench by 74 ns, the loop bench's tile runs by 113 ns at typical and slow (not looked into yet), and its VCO and divider runs by 99 to 130 ns. signoff/pending keeps
-them as cpu_budget. In the sign-off run ci_tile the three planted faults all failed their rows
-(63 s). In the earlier sign-off run the faults all failed their rows: the C1 fault gave a phase margin of 22.8 to 32.0° and the pump
-fault a bandwidth of 0.54 to 0.66 MHz on the gain bench at three corners, and the calibration
-storing the lower edge of the locking range failed 4 of the logic bench's 16 cases. The verdict
-was SIGNOFF OPEN, with 41 of the 55 specification items met. `make sim` was run on that design
-(run sim_range) and drew the plots above.
+Every bench's count is over the plan's where the table shows it. The lock bench spends four beat
+runs and four centre-lock runs a point, which its method cannot shorten; the duty bench one beat
+run and one capture run a ratio; the runt bench its twelve changes of 250 ns in two chains; the
+loop bench's tile runs and its VCO and divider runs, and the range bench, a few tens of ns each.
+signoff/pending keeps them as cpu_budget. No planted fault reruns the loop, duty or lock bench:
+the two circuit faults fail the gain bench's rows gain_margin and gain_bandwidth, and the logic
+fault the logic bench.
 
 The first loop's whole-transistor run (`make loop-long`, 1.5 µs after a 1 ns step) was not rerun
 on the repaired circuits. On the first design it gave a lock error of 34.9, 64.0 and 34.7 ps at
@@ -473,6 +432,6 @@ typical, slow and fast, and took 38 to 52 minutes of CPU a corner.
 | rtl/ | the logic in SystemVerilog, one module a file, and the GAIN table generated from the model |
 | tb/ | the logic bench, its reset test and the model of the analog side that they run around |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| scripts/ | the datasheet plots, the bench completion check, and the generators of the GAIN table and the logic bench's corner |
-| doc/ | the datasheet, the design review table, failure notes and plots |
+| scripts/ | the datasheet plots, the bench completion check, and the generators of the GAIN table, the logic bench's corner, the lock, range and crossings tables and the results page |
+| doc/ | the datasheet, the design review table, the results of the last sign-off run (results.md, generated), failure notes and plots |
 | tests/ | tests, their inputs (tests/cases/) and the planted faults (tests/faults/) |
