@@ -539,8 +539,9 @@ class Ring:
 
 
 def _ring_deck(bench, ring, title, knob, kicks=(), save=None):
-    lines = [bench.preamble(title, noise=True), SUPPLY, "hsupply isupply 0 vring_supply 1", ring.circuit,
-             ring.knob.format(value=knob),
+    # the ring's decks hold its .noise runs, so they keep the default solver
+    lines = [bench.preamble(title, noise=True), SUPPLY, "hsupply isupply 0 vring_supply 1",
+             ring.circuit, ring.knob.format(value=knob),
              START.format(node=ring.kick)]
     if kicks:
         points = ["0 0"]

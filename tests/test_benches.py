@@ -246,7 +246,8 @@ def test_free_map_of_nothing_is_empty():
 
 
 def test_noise_deck_with_klu_fails():
-    noise = "* pump noise\n.options method=trap klu\n.control\nop\nnoise v(sense) vout dec 5 1 1e9\n"
+    noise = ("* pump noise\n.options method=trap klu\n.control\nop\n"
+             "noise v(sense) vout dec 5 1 1e9\n")
     with pytest.raises(RuntimeError, match="KLU"):
         spice.check_solver("pump", noise)
     spice.check_solver("pump", noise.replace(" klu", ""))
