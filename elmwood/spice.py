@@ -127,8 +127,9 @@ class Bench:
 
     def preamble(self, title, noise=False):
         """The deck's title, includes and options. Transient and operating-point decks use the
-        KLU solver, which gave the same edges as the default sparse solver (to 2e-17 s in a beat
-        and a lock run at ss) for about 18% less CPU; a deck with a .noise analysis (`noise`)
+        KLU solver, which gave the same edges as the default sparse solver (to 4e-16 s in a
+        free-running, a beat, a capture and a centre-lock run at ss and ff) for about 17% less
+        CPU; a deck with a .noise analysis (`noise`)
         keeps the default solver, because KLU breaks .noise."""
         return "\n".join([
             f"* {title}",

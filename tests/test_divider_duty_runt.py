@@ -530,17 +530,20 @@ def test_low_end_reads_ranges_up_to_the_goal(span_tile, capsys):
 
 # a sample's placement from code 128 and one beat run
 
-def power_curves(exponent=blocks.SHORT_EXPONENT):
+CODE_128 = (330e6, 430e6, 560e6, 730e6)
+
+
+def power_curves():
     """Curves of four ranges that follow the power law exactly from code 128."""
     curves = blocks.TileCurves()
-    for range_code, f128 in enumerate((330e6, 430e6, 560e6, 730e6)):
-        curves[range_code] = blocks.TileCurve(None, range_code, {128: f128})
+    for range_code, frequency in enumerate(CODE_128):
+        curves[range_code] = blocks.TileCurve(None, range_code, {128: frequency})
     return curves
 
 
 def law(range_code, code):
-    f128 = (330e6, 430e6, 560e6, 730e6)[range_code]
-    return f128 * ((blocks.UNIT_BASE + code) / (blocks.UNIT_BASE + 128)) ** blocks.SHORT_EXPONENT
+    return CODE_128[range_code] * ((blocks.UNIT_BASE + code)
+                                   / (blocks.UNIT_BASE + 128)) ** blocks.SHORT_EXPONENT
 
 
 def beat_at(calls, low_offset, high_offset):
