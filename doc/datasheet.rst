@@ -903,8 +903,10 @@ from it, then ±1, ±3 and on to ±31, and skips codes outside 0 to 255. From th
 locks, two binary searches find the lower and upper edges of the locking range, each bounded by
 the nearest tested code that did not lock or, if there is none, by the end of the span. DACn.code
 takes the middle of the two edges (rounded down), DACn.range the range, and WIDTH the number of
-codes from edge to edge. If no code locks, cal_fail is set. With cal_fail set WIDTH reads 0 and
-DACn holds the free-running code and its range. Calibration writes only the code and range and
+codes from edge to edge. If no code counts the target twice, cal_fail is set. A code that
+free-runs or beats within 1 MHz of the target passes the same test, so a tile whose injection
+locks at no code can be stored with cal_fail clear. With cal_fail set WIDTH reads 0 and DACn
+holds the free-running code and its range. Calibration writes only the code and range and
 leaves inj_str as you wrote it. out_en and cal_en are high while calibration runs, which puts the
 RUN loads on the tile while it is counted.
 
@@ -1009,7 +1011,8 @@ applied and that out_en was high whenever cal_en was.
    * - target_outside_span (DR5)
      - Targets of 2 below code 0 and of 4/3 above code 255 set cal_fail, RUN at 2 with output off
    * - no_code_locks
-     - 5/3 with no code that locks sets cal_fail with width 0, and a change to 5/3 is refused
+     - 5/3 with no code that locks or counts the target (codes 3 MHz apart, the target midway) sets
+       cal_fail with width 0, and a change to 5/3 is refused
    * - one_odd_code (S6)
      - A 1.6-code locking range that holds one odd code only, stored with width 1
    * - failed_ratio_from_reset (DR5)
